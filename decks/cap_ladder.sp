@@ -1,0 +1,18 @@
+* accrue cap ladder {class} {corner}
+{models}
+{options}
+.temp {temp}
+.param side=1
+Vdrive plate 0 dc 0 ac 1
+Xplate plate 0 {device} w='side' l='side'
+.control
+set numdgt=12
+set freq = 1e6
+*> point c re_im
+ac lin 1 $freq $freq
+let {p}_c = mag(i(vdrive))/(2*pi*$freq)
+let {p}_re_im = real(i(vdrive))/imag(i(vdrive))
+print {p}_c {p}_re_im
+*< point
+.endc
+.end

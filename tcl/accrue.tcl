@@ -1,0 +1,15 @@
+package require Tcl 8.6
+
+namespace eval accrue {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc accrue::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+foreach part {util config table deck cache run caps measure grid liberty check_energy check_path} {
+    source [file join $accrue::root tcl $part.tcl]
+}
+source [file join $accrue::root kits sky130.tcl]

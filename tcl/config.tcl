@@ -1,0 +1,105 @@
+namespace eval config {}
+
+# A reader for the part of TOML that the limits file uses: tables, arrays of
+# tables, and keys whose values are strings, numbers or booleans.
+proc config::read_toml {path} {
+    set result [dict create]
+    set target {}
+    set line_number 0
+    foreach line [split [util::read_file $path] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[([A-Za-z0-9_.]+)\]\]$} $line -> name]} {
+            dict lappend result $name [dict create]
+            set target [list $name [expr {[llength [dict get $result $name]] - 1}]]
+            continue
+        }
+        if {[regexp {^\[([A-Za-z0-9_.]+)\]$} $line -> name]} {
+            if {![dict exists $result $name]} {
+                dict set result $name [dict create]
+            }
+            set target [list $name]
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+?)\s*(#[^"]*)?$} $line -> key value]} {
+            error "$path:$line_number: cannot read '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {$value in {true false}} {
+        } elseif {![string is double -strict $value]} {
+            error "$path:$line_number: cannot read the value of $key"
+        }
+        set result [config::assign $result $target $key $value]
+    }
+    return $result
+}
+
+proc config::assign {result target key value} {
+    if {[llength $target] == 0} {
+        dict set result $key $value
+    } elseif {[llength $target] == 1} {
+        dict set result [lindex $target 0] $key $value
+    } else {
+        lassign $target name index
+        set entries [dict get $result $name]
+        set entry [lindex $entries $index]
+        dict set entry $key $value
+        dict set result $name [lreplace $entries $index $index $entry]
+    }
+    return $result
+}
+
+proc config::limits {} {
+    return [read_toml [accrue::path signoff accrue.limits.toml]]
+}
+
+proc config::corner {name} {
+    foreach entry [dict get [limits] corner] {
+        if {[dict get $entry name] eq $name} {
+            foreach {key default} {res nominal cap nominal} {
+                if {![dict exists $entry $key]} {
+                    dict set entry $key $default
+                }
+            }
+            return $entry
+        }
+    }
+    error "unknown corner '$name': signoff/accrue.limits.toml has no such \[\[corner\]\]"
+}
+
+proc config::corner_names {} {
+    return [lmap entry [dict get [limits] corner] {dict get $entry name}]
+}
+
+# CELL DESCRIPTIONS
+proc config::cell {name} {
+    set path [accrue::path cells $name.tcl]
+    if {![file exists $path]} {
+        error "unknown cell '$name': no $path"
+    }
+    set description [dict create name $name]
+    set interpreter [interp create -safe]
+    try {
+        interp eval $interpreter [util::read_file $path]
+        foreach key [interp eval $interpreter {info vars}] {
+            if {$key in {tcl_version tcl_patchLevel tcl_platform tcl_interactive}} {
+                continue
+            }
+            dict set description $key [interp eval $interpreter [list set $key]]
+        }
+    } on error message {
+        error "$path: $message"
+    } finally {
+        interp delete $interpreter
+    }
+    foreach key {ports inputs outputs function source max_capacitance} {
+        if {![dict exists $description $key]} {
+            error "$path: the cell description sets no '$key'"
+        }
+    }
+    return $description
+}

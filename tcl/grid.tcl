@@ -1,0 +1,159 @@
+namespace eval grid {
+    variable axis_limit 12
+    variable chunk 25
+    # kit input transitions, ns
+    variable kit_slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable quantities {delay_in_rise delay_in_fall slew_in_rise slew_in_fall energy_in_rise energy_in_fall}
+}
+
+proc grid::slews {} {
+    variable kit_slews
+    return [lmap value $kit_slews {expr {double([format %.6e [expr {$value * 1e-9}]])}}]
+}
+
+# Seven loads spaced by ratio from 0.5 fF to the drive limit.
+proc grid::loads {limit {first 0.5e-15} {count 7}} {
+    if {$limit <= $first} {
+        error "drive limit [util::fmt $limit] F is not above the first load [util::fmt $first] F"
+    }
+    set ratio [expr {pow($limit / $first, 1.0 / ($count - 1))}]
+    set loads {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend loads [expr {double([format %.6e [expr {$index == $count - 1 ? $limit : $first * pow($ratio, $index)}]])}]
+    }
+    return $loads
+}
+
+proc grid::key {slew load} {
+    return [format %.6e,%.6e $slew $load]
+}
+
+proc grid::midpoints {values} {
+    set middles {}
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend middles [expr {($low + $high) / 2.0}]
+    }
+    return $middles
+}
+
+# Half the accuracy bound: 2.5 % or 1 ps for times, 2.5 % or 1 fJ for energy.
+proc grid::allowed {quantity value} {
+    set floor [expr {[string match energy* $quantity] ? 1e-15 : 1e-12}]
+    return [expr {max(0.025 * abs($value), $floor)}]
+}
+
+# One-dimensional check of an interval: the midpoint against the straight line
+# between its ends. Returns the miss beyond the allowance, or 0.
+proc grid::miss {quantity low high middle} {
+    set line [expr {($low + $high) / 2.0}]
+    set error [expr {abs($middle - $line)}]
+    set allowance [grid::allowed $quantity $middle]
+    return [expr {$error > $allowance ? $error : 0.0}]
+}
+
+proc grid::insert_sorted {values extra} {
+    return [lsort -real -unique [concat $values $extra]]
+}
+
+# Refine a table until every interval midpoint in both axes lies within half the
+# bound of bilinear interpolation, or an axis reaches its point limit.
+# simulate is a command prefix called with a list of {slew load} pairs; it returns
+# a dict of grid::key -> point dict.
+proc grid::refine {simulate slews loads} {
+    variable axis_limit
+    variable quantities
+    set points [{*}$simulate [grid::pairs $slews $loads]]
+    set misses {}
+    set round 0
+    while 1 {
+        incr round
+        set checks {}
+        foreach middle [grid::midpoints $slews] {
+            foreach load $loads {
+                lappend checks [list $middle $load]
+            }
+        }
+        foreach slew $slews {
+            foreach middle [grid::midpoints $loads] {
+                lappend checks [list $slew $middle]
+            }
+        }
+        set points [dict merge $points [{*}$simulate [grid::missing $points $checks]]]
+
+        set split_slews {}
+        set split_loads {}
+        set misses {}
+        foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] middle [grid::midpoints $slews] {
+            foreach load $loads {
+                foreach quantity $quantities {
+                    set miss [grid::miss $quantity \
+                        [dict get $points [grid::key $low $load] $quantity] \
+                        [dict get $points [grid::key $high $load] $quantity] \
+                        [dict get $points [grid::key $middle $load] $quantity]]
+                    if {$miss > 0} {
+                        lappend split_slews $middle
+                        lappend misses [list $quantity $middle $load $miss]
+                    }
+                }
+            }
+        }
+        foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] middle [grid::midpoints $loads] {
+            foreach slew $slews {
+                foreach quantity $quantities {
+                    set miss [grid::miss $quantity \
+                        [dict get $points [grid::key $slew $low] $quantity] \
+                        [dict get $points [grid::key $slew $high] $quantity] \
+                        [dict get $points [grid::key $slew $middle] $quantity]]
+                    if {$miss > 0} {
+                        lappend split_loads $middle
+                        lappend misses [list $quantity $slew $middle $miss]
+                    }
+                }
+            }
+        }
+        if {[llength $misses] == 0} {
+            break
+        }
+        set new_slews [grid::insert_sorted $slews $split_slews]
+        set new_loads [grid::insert_sorted $loads $split_loads]
+        if {[llength $new_slews] > $axis_limit || [llength $new_loads] > $axis_limit} {
+            break
+        }
+        set slews $new_slews
+        set loads $new_loads
+        set points [dict merge $points [{*}$simulate [grid::missing $points [grid::pairs $slews $loads]]]]
+    }
+    return [dict create index_1 $slews index_2 $loads points $points misses $misses rounds $round]
+}
+
+proc grid::pairs {slews loads} {
+    set pairs {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend pairs [list $slew $load]
+        }
+    }
+    return $pairs
+}
+
+proc grid::missing {points pairs} {
+    set wanted {}
+    foreach pair $pairs {
+        if {![dict exists $points [grid::key {*}$pair]]} {
+            lappend wanted $pair
+        }
+    }
+    return [lsort -unique $wanted]
+}
+
+proc grid::table {result quantity} {
+    set rows {}
+    foreach slew [dict get $result index_1] {
+        set row {}
+        foreach load [dict get $result index_2] {
+            lappend row [dict get $result points [grid::key $slew $load] $quantity]
+        }
+        lappend rows $row
+    }
+    return $rows
+}

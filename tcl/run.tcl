@@ -1,0 +1,216 @@
+namespace eval run {
+    variable launcher {ngspice -b}
+    variable jobs 0
+    variable quiet 0
+    # ngspice lines that void a deck, the specific ones first so that a message names its cause
+    variable error_patterns {
+        {(?i)could not find a valid modelname}
+        {(?i)circuit not parsed}
+        {(?i)can't find model}
+        {(?i)no such vector}
+        {(?i)is not available}
+        {(?i)\mfailed\M}
+        {(?i)timestep too small}
+        {(?i)unknown subckt}
+        {(?i)unable to find definition}
+        {(?i)fatal}
+        {(?i)aborted}
+        {(?i)^\s*error}
+        {(?i)^\s*warning}
+    }
+}
+
+proc run::set_launcher {prefix} {
+    variable launcher
+    set launcher $prefix
+}
+
+proc run::worker_count {} {
+    variable jobs
+    if {$jobs > 0} {
+        return $jobs
+    }
+    return [util::cores]
+}
+
+# Folders are kept per process, so that two runs in one tree never share a worker folder.
+proc run::worker_folder {index} {
+    set folder [accrue::path build run [pid] [format w%02d $index]]
+    file mkdir $folder
+    util::write_file [file join $folder .spiceinit] [join $deck::spiceinit \n]\n
+    return $folder
+}
+
+# Read the name = value lines that a deck prints. Every error line, a repeated
+# or missing name and a non-numeric value fail the deck with its path and line.
+proc run::parse {text expect path} {
+    set wanted [dict create]
+    foreach name $expect {
+        dict set wanted $name 1
+    }
+    run::error_lines $text $path
+    set result [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            continue
+        }
+        if {![dict exists $wanted $name]} {
+            continue
+        }
+        if {[dict exists $result $name]} {
+            error "$path: $name is printed twice (log line $line_number)"
+        }
+        if {![util::is_number $value]} {
+            error "$path: $name = $value is not a number (log line $line_number)"
+        }
+        dict set result $name $value
+    }
+    foreach name $expect {
+        if {![dict exists $result $name]} {
+            error "$path: ngspice printed no value for $name"
+        }
+    }
+    return $result
+}
+
+proc run::error_lines {text path} {
+    variable error_patterns
+    set lines [split $text \n]
+    foreach pattern $error_patterns {
+        set line_number 0
+        foreach line $lines {
+            incr line_number
+            if {[regexp $pattern $line]} {
+                error "$path: ngspice: [string trim $line] (log line $line_number)"
+            }
+        }
+    }
+}
+
+# A point whose reset failed runs the previous circuit again; its mark gives it away.
+proc run::check_marks {result points path} {
+    set index 0
+    foreach point $points {
+        incr index
+        set label [dict get $point label]
+        set mark [dict get $result ${label}_mark]
+        if {abs($mark - $index) > 1e-9} {
+            error "$path: point $label ran the circuit of point [expr {round($mark)}] (a failed reset)"
+        }
+    }
+}
+
+# Run decks made by deck::make, through the cache, on a pool of workers.
+# Returns their results in order. Any failure stops the pool and raises its message.
+proc run::decks {decks} {
+    variable state
+    array unset state
+    set state(results) [lrepeat [llength $decks] {}]
+    set state(queue) {}
+    set state(failure) {}
+    set state(running) 0
+    set state(left) 0
+    set index 0
+    foreach item $decks {
+        set key [cache::key [dict get $item text]]
+        set stored [expr {[dict exists $item stored] ? [dict get $item stored] : [dict get $item expect]}]
+        set hit [cache::lookup $key $stored]
+        if {[dict size $hit]} {
+            lset state(results) $index $hit
+            run::progress $item 0 cached
+        } else {
+            lappend state(queue) [list $index $key $item]
+            incr state(left)
+        }
+        incr index
+    }
+    set free {}
+    for {set worker 1} {$worker <= [worker_count]} {incr worker} {
+        lappend free $worker
+    }
+    set state(free) $free
+    run::launch_next
+    while {$state(running) > 0} {
+        vwait run::state(running)
+    }
+    if {$state(failure) ne ""} {
+        error $state(failure)
+    }
+    file delete -force [accrue::path build run [pid]]
+    return $state(results)
+}
+
+proc run::launch_next {} {
+    variable state
+    variable launcher
+    while {$state(failure) eq "" && [llength $state(queue)] && [llength $state(free)]} {
+        set state(queue) [lassign $state(queue) job]
+        set state(free) [lassign $state(free) worker]
+        lassign $job index key item
+        set folder [worker_folder $worker]
+        set deck_path [file join $folder deck.sp]
+        util::write_file $deck_path [dict get $item text]
+        file delete -force [file join $folder out.log]
+        set command [list sh -c {cd "$1" && shift && OMP_NUM_THREADS=1 exec "$@" deck.sp > out.log 2>&1} sh $folder {*}$launcher]
+        set channel [open |$command r]
+        fconfigure $channel -blocking 0
+        set started [clock milliseconds]
+        fileevent $channel readable [list run::finished $channel $worker $index $key $item $folder $started]
+        incr state(running)
+    }
+}
+
+proc run::finished {channel worker index key item folder started} {
+    variable state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set deck_path [file join $folder deck.sp]
+    set status [catch {close $channel} message options]
+    try {
+        set log [file join $folder out.log]
+        set text [expr {[file exists $log] ? [util::read_file $log] : ""}]
+        if {$status} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDKILLED"} {
+                error "$deck_path: ngspice was killed ([lindex $code 2])"
+            }
+            run::error_lines $text $deck_path
+            error "$deck_path: ngspice exited with status [lindex $code 2]"
+        }
+        if {![file exists $log]} {
+            error "$deck_path: ngspice left no log"
+        }
+        set result [run::parse $text [dict get $item expect] $deck_path]
+        run::check_marks $result [dict get $item points] $deck_path
+        if {[dict exists $item post]} {
+            set result [dict merge $result [{*}[dict get $item post] $folder $result]]
+        }
+        cache::store $key [dict get $item text] $result
+        lset state(results) $index $result
+        incr state(left) -1
+        run::progress $item [expr {([clock milliseconds] - $started) / 1000.0}] run
+    } on error failure {
+        if {$state(failure) eq ""} {
+            set state(failure) $failure
+        }
+    }
+    lappend state(free) $worker
+    incr state(running) -1
+    run::launch_next
+}
+
+proc run::progress {item seconds how} {
+    variable quiet
+    variable state
+    if {$quiet} {
+        return
+    }
+    puts [format "%-44s %4d points %7.1f s  %-6s %d left" \
+        [dict get $item label] [llength [dict get $item points]] $seconds $how $state(left)]
+    flush stdout
+}

@@ -1,0 +1,91 @@
+namespace eval util {}
+
+proc util::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write through a temporary file and a rename, so readers never see half a file.
+proc util::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}
+
+proc util::sha256_text {text} {
+    package require sha256
+    return [sha2::sha256 -hex [encoding convertto utf-8 $text]]
+}
+
+# The kit's model files run to megabytes, so hash them with sha256sum rather than in Tcl.
+proc util::sha256_file {path} {
+    variable file_hashes
+    set path [file normalize $path]
+    if {![info exists file_hashes($path)]} {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+        set file_hashes($path) [lindex [exec sha256sum $path] 0]
+    }
+    return $file_hashes($path)
+}
+
+proc util::need_tool {name} {
+    if {[auto_execok $name] eq ""} {
+        error "$name is not on the PATH"
+    }
+}
+
+# Tcl reads nan and inf as doubles, and a simulator value must be neither.
+proc util::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+proc util::number {value context} {
+    if {![util::is_number $value]} {
+        error "$context: '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc util::fmt {value} {
+    return [format %.10g $value]
+}
+
+proc util::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of an empty list"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc util::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "median of an empty list"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc util::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}

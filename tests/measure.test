@@ -1,0 +1,188 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# A point's printed values, built from charges in fC as the cell would see them:
+# supplied is the charge that VPWR gives, load the signed charge through the probe.
+proc point_result {supplied_rise supplied_fall load_rise load_fall {extra {}}} {
+    set result [dict create p1_delay_in_rise 1e-10 p1_delay_in_fall 1e-10 \
+        p1_slew_in_rise 5e-11 p1_slew_in_fall 5e-11 p1_tw 1e-9 p1_settled 1]
+    foreach half {rise fall} supplied [list $supplied_rise $supplied_fall] load [list $load_rise $load_fall] {
+        dict set result p1_q_vpwr_$half [expr {-$supplied * 1e-15}]
+        dict set result p1_q_vpb_$half 0.0
+        dict set result p1_q_load_$half [expr {$load * 1e-15}]
+        dict set result p1_q_vgnd_$half [expr {($supplied - $load) * 1e-15}]
+        dict set result p1_q_vnb_$half 0.0
+        dict set result p1_q_in_$half 0.0
+    }
+    return [dict merge $result $extra]
+}
+
+proc quiet_states {{low 0.0} {high 0.0}} {
+    return [dict create s0 [dict create i_supply $low] s1 [dict create i_supply $high]]
+}
+
+set corner [dict create name tt_025C_1v80 vdd 1.8 temp 25]
+
+# FINDING 2: LOAD CHARGE
+test measure-2.1 {the 10 fF rise and fall give 74.3 fJ and 13.5 fJ} -body {
+    set point [measure::arc_point [point_result 59.28 7.5 18.0 -18.0] p1 $corner [quiet_states] 1e-10 10e-15]
+    list [format %.1f [expr {[dict get $point energy_in_rise] * 1e15}]] \
+         [format %.1f [expr {[dict get $point energy_in_fall] * 1e15}]]
+} -result {74.3 13.5}
+
+test measure-2.2 {the load-charge fault gives 120.2 fJ over the pair} -setup {
+    set folder [file join [tcltest::temporaryDirectory] fault_copy]
+    file delete -force $folder
+    file mkdir [file join $folder tcl]
+    file copy [accrue::path tcl measure.tcl] [file join $folder tcl measure.tcl]
+    exec patch -s -p1 -d $folder -i [accrue::path tests faults load_charge_left_in.patch]
+    set child [interp create]
+    $child eval [list source [accrue::path tcl accrue.tcl]]
+    $child eval [list source [file join $folder tcl measure.tcl]]
+} -body {
+    set point [$child eval [list measure::arc_point [point_result 59.28 7.5 18.0 -18.0] p1 $corner [quiet_states] 1e-10 10e-15]]
+    format %.1f [expr {([dict get $point energy_in_rise] + [dict get $point energy_in_fall]) * 1e15}]
+} -cleanup {
+    interp delete $child
+    file delete -force $folder
+} -result 120.2
+
+test measure-2.3 {a load charge on the wrong edge fails} -body {
+    measure::arc_point [point_result 59.28 7.5 -18.0 18.0] p1 $corner [quiet_states] 1e-10 10e-15
+} -returnCodes error -match glob -result {*load charge 0 C on the input rise*}
+
+test measure-2.4 {a load charge 0.11 % short fails and 0.09 % short passes} -body {
+    set short [expr {18.0 * (1 - 0.0011)}]
+    set close [expr {18.0 * (1 - 0.0009)}]
+    list [catch {measure::arc_point [point_result 59.28 7.5 $short -$short] p1 $corner [quiet_states] 1e-10 10e-15}] \
+         [catch {measure::arc_point [point_result 59.28 7.5 $close -$close] p1 $corner [quiet_states] 1e-10 10e-15}]
+} -result {1 0}
+
+test measure-2.5 {a negative unate cell charges its load on the input fall} -body {
+    set point [measure::arc_point [point_result 7.5 59.28 -18.0 18.0] p1 $corner [quiet_states] 1e-10 10e-15 0]
+    format %.1f [expr {[dict get $point energy_in_fall] * 1e15}]
+} -result 74.3
+
+# FINDING 1: LEAKAGE OF EACH STATE
+# 8.5 pA before the input crosses 50 % and 7.1 pA after it, over a 1 ns window
+# whose ramp lasts 0.1 ns / 0.6; the internal charge is 5 fC on either edge.
+test measure-1.1 {leakage is taken from the state before and the state after the crossing} -body {
+    set ramp [expr {1e-10 / 0.6}]
+    set before [expr {8.5e-12 * $ramp / 2 * 1e15}]
+    set after [expr {7.1e-12 * (1e-9 - $ramp / 2) * 1e15}]
+    set rise [expr {5.0 + 18.0 + $before + $after}]
+    set fall [expr {5.0 + 7.1e-12 * $ramp / 2 * 1e15 + 8.5e-12 * (1e-9 - $ramp / 2) * 1e15}]
+    set point [measure::arc_point [point_result $rise $fall 18.0 -18.0] p1 $corner [quiet_states 8.5e-12 7.1e-12] 1e-10 10e-15]
+    list [format %.6f [expr {[dict get $point energy_in_rise] * 1e15}]] \
+         [format %.6f [expr {[dict get $point energy_in_fall] * 1e15}]]
+} -result {9.000000 9.000000}
+
+# At pA the states differ by far less than a fJ, so this case scales them to uA to show the order.
+test measure-1.2 {swapping the two states moves the energy} -body {
+    set ramp [expr {1e-10 / 0.6}]
+    set rise [expr {5.0 + 18.0 + 8.5e-6 * $ramp / 2 * 1e15 + 7.1e-6 * (1e-9 - $ramp / 2) * 1e15}]
+    set right [measure::arc_point [point_result $rise 5.0 18.0 -18.0] p1 $corner [quiet_states 8.5e-6 7.1e-6] 1e-10 10e-15]
+    set swapped [measure::arc_point [point_result $rise 5.0 18.0 -18.0] p1 $corner [quiet_states 7.1e-6 8.5e-6] 1e-10 10e-15]
+    list [format %.4f [expr {[dict get $right energy_in_rise] * 1e15}]] \
+         [format %.4f [expr {[dict get $swapped energy_in_rise] * 1e15}]]
+} -result {9.0000 6.9000}
+
+# FINDING 3: CHARGE BALANCE
+test measure-3.1 {a balance of 0.28 fC fails where the bound is 2 fJ, and 0.27 fC passes} -body {
+    set codes {}
+    foreach residual {0.28 0.27 -0.28 -0.27} {
+        set result [point_result 9.0 3.0 0.9 -0.9 [dict create p1_q_in_rise [expr {$residual * 1e-15}]]]
+        lappend codes [catch {measure::arc_point $result p1 $corner [quiet_states] 1e-10 0.5e-15}]
+    }
+    set codes
+} -result {1 0 1 0}
+
+test measure-3.2 {the balance bound is a quarter of the energy bound over VDD} -body {
+    list [format %.4g [measure::balance_bound 10e-15 40e-15 1.8]] \
+         [format %.4g [measure::balance_bound 400e-15 100e-15 1.8]] \
+         [format %.4g [measure::balance_bound 100e-15 400e-15 1.8]]
+} -result {2.778e-16 6.944e-16 6.944e-16}
+
+test measure-3.3 {a point that did not settle fails} -body {
+    measure::arc_point [point_result 9.0 3.0 0.9 -0.9 {p1_settled 2}] p1 $corner [quiet_states] 1e-10 0.5e-15
+} -returnCodes error -match glob -result {*did not settle*}
+
+test measure-3.4 {a missing printed value fails} -body {
+    measure::arc_point [dict remove [point_result 9.0 3.0 0.9 -0.9] p1_q_vnb_fall] p1 $corner [quiet_states] 1e-10 0.5e-15
+} -returnCodes error -match glob -result {*p1_q_vnb_fall*}
+
+# LEAKAGE AND GMIN
+proc levels_result {low_gmin_factor} {
+    set result {}
+    foreach state {s0 s1} current {3e-12 1.7e-12} {
+        dict set result ${state}_i_vpwr [expr {-0.1 * $current}]
+        dict set result ${state}_i_vpb [expr {-0.9 * $current}]
+        dict set result ${state}_i_vpwr_low_gmin [expr {-0.1 * $current * $low_gmin_factor}]
+        dict set result ${state}_i_vpb_low_gmin [expr {-0.9 * $current * $low_gmin_factor}]
+        dict set result ${state}_i_in 0.0
+        dict set result ${state}_level_1 0.0
+        dict set result ${state}_level_2 1.8
+    }
+    return $result
+}
+
+test measure-4.1 {leakage must hold within 1 % with gmin cut tenfold} -body {
+    set description [dict create name test nodes {n1} outputs {Y}]
+    list [catch {measure::levels [levels_result 1.011] $corner $description}] \
+         [catch {measure::levels [levels_result 1.009] $corner $description}] \
+         [catch {measure::levels [levels_result 0.989] $corner $description}] \
+         [catch {measure::levels [levels_result 0.991] $corner $description}]
+} -result {1 0 1 0}
+
+test measure-4.2 {leakage power is VDD times the current from VPWR and VPB} -body {
+    set description [dict create name test nodes {n1} outputs {Y}]
+    set states [measure::levels [levels_result 1.0] $corner $description]
+    format %.4g [dict get $states s0 power]
+} -result 5.4e-12
+
+# GRID
+test measure-5.1 {loads run by ratio from 0.5 fF to the drive limit} -body {
+    set loads [grid::loads 0.32e-12]
+    list [llength $loads] [lindex $loads 0] [lindex $loads end] \
+         [format %.4f [expr {[lindex $loads 1] / [lindex $loads 0]}]] \
+         [format %.4f [expr {[lindex $loads end] / [lindex $loads end-1]}]]
+} -result {7 5e-16 3.2e-13 2.9356 2.9356}
+
+test measure-5.2 {a drive limit below the first load fails} -body {
+    grid::loads 0.4e-15
+} -returnCodes error -match glob -result {*not above the first load*}
+
+test measure-5.3 {a midpoint 2.6 % off its line splits and 2.4 % does not} -body {
+    list [expr {[grid::miss delay_in_rise 100e-12 200e-12 [expr {150e-12 * 1.026}]] > 0}] \
+         [expr {[grid::miss delay_in_rise 100e-12 200e-12 [expr {150e-12 * 1.024}]] > 0}] \
+         [expr {[grid::miss delay_in_rise 200e-12 100e-12 [expr {150e-12 * 0.974}]] > 0}] \
+         [expr {[grid::miss delay_in_rise 200e-12 100e-12 [expr {150e-12 * 0.976}]] > 0}]
+} -result {1 0 1 0}
+
+test measure-5.4 {small values fall back to 1 ps and 1 fJ} -body {
+    list [expr {[grid::miss slew_in_rise 10e-12 12e-12 12.05e-12] > 0}] \
+         [expr {[grid::miss slew_in_rise 10e-12 12e-12 11.9e-12] > 0}] \
+         [expr {[grid::miss energy_in_rise 10e-15 12e-15 12.05e-15] > 0}] \
+         [expr {[grid::miss energy_in_rise 10e-15 12e-15 11.9e-15] > 0}]
+} -result {1 0 1 0}
+
+test measure-5.5 {refinement splits only the interval that misses} -body {
+    # delay bends sharply between 0.1 and 0.2 ns of input transition
+    proc fake_points {pairs} {
+        set points {}
+        foreach pair $pairs {
+            lassign $pair slew load
+            set bend [expr {$slew > 0.15e-9 ? ($slew - 0.15e-9) * 4 : 0.0}]
+            set value [expr {1e-10 + 2000.0 * $load + $bend}]
+            set point {}
+            foreach quantity $grid::quantities {
+                dict set point $quantity [expr {[string match energy* $quantity] ? 1e-15 * (10 + $load * 1e12) : $value}]
+            }
+            dict set points [grid::key $slew $load] $point
+        }
+        return $points
+    }
+    set result [grid::refine fake_points {0.05e-9 0.1e-9 0.2e-9 0.3e-9} {1e-15 10e-15}]
+    list [dict get $result index_2] [llength [dict get $result index_1]] [dict get $result misses]
+} -result {{1e-15 10e-15} 5 {}}
+
+cleanupTests

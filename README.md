@@ -1,0 +1,36 @@
+# accrue-joule
+
+accrue-joule characterises small sky130 macros (capacitor-DAC bit drivers, sampling switches onto MIM or MOS hold plates, MOS decap strips) and the kit cells they are built from. It writes Liberty with delay, slew, internal power and leakage per state for OpenSTA and Yosys. Every figure comes from our own ngspice runs on the kit's combined models, and every library is checked against independent runs before it is used.
+
+The tool is Tcl (tclsh 8.6 with tcllib). `bin/accrue` writes ngspice decks from the templates in `decks/`, runs them through a cache on a pool of workers, and writes the library. `doc/method.md` gives the definitions of each figure.
+
+## Set-up
+
+Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
+
+| command | what it does |
+|---|---|
+| `make lib` | sizes the plates, characterises the tt corner and writes `build/lib/tt_025C_1v80/accrue_tt_025C_1v80.lib` with the Verilog models in `build/verilog` |
+| `make test` | builds the library if needed, runs our own checks on it (plate re-simulation, independent energy run, timed path) and the tcltest suite; the last line reads `N passed, N failed` |
+
+`make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`).
+
+## Tools
+
+The project needs ngspice (45), OpenSTA (`sta`), Yosys, tclsh 8.6 with tcllib, and `signoff`, the sign-off command of this workplace. `signoff run signoff/accrue.toml` judges the library against fresh ngspice runs and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists every cell, corner, check and fault not built yet.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `bin/` | the `accrue` command |
+| `tcl/` | deck writer, runner, cache, capacitor stage, measurements, grids, Liberty, own checks |
+| `decks/` | SPICE deck templates |
+| `cells/` | cell descriptions, netlist templates and Verilog models |
+| `kits/` | the kit adapter |
+| `benches/` | sign-off benches |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tcltest files, `cases/` (our inputs), `faults/` (planted test bugs) |
+| `lib/` | the committed tt library sample |
+| `reports/` | short reports, each naming the command and commit that made it |
+| `doc/` | method and design review |
