@@ -293,13 +293,6 @@ proc caps::results_path {corner_name} {
     return [accrue::path build caps $corner_name.txt]
 }
 
-proc caps::commit {} {
-    if {[catch {exec git -C [accrue::path] rev-parse --short HEAD 2>/dev/null} commit] || $commit eq ""} {
-        return "an uncommitted tree"
-    }
-    return "commit $commit"
-}
-
 proc caps::write_netlist {description side corner_name} {
     set cell [dict get $description name]
     set template_path cells/$cell.spice
@@ -378,7 +371,7 @@ proc caps::write_report {result} {
     set vdd [dict get $result vdd]
     set micro \u00b5
     set lines [list "# Capacitor sizing at $corner_name" ""]
-    lappend lines "This report was written by `bin/accrue caps` on [caps::commit]." \
+    lappend lines "This report was written by `bin/accrue caps` on [util::commit]." \
         "Every value comes from our own ngspice runs on the combined sky130 models at $corner_name." \
         "Each plate is a square on a 1 V AC source at 1 MHz, and C = |I|/(2\u03c0f)." \
         "Re(I)/Im(I) is printed beside each value because |I| equals 2\u03c0fC only while the plate has no loss." ""

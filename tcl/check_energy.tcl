@@ -79,7 +79,7 @@ proc check_energy::integrate {rows column t_from t_to} {
             set low [expr {max($time_0, $t_from)}]
             set high [expr {min($time, $t_to)}]
             if {$high > $low} {
-                set slope [expr {($value - $value_0) / ($time - $time_0)}]
+                set slope [expr {($value - $value_0) / double($time - $time_0)}]
                 set at_low [expr {$value_0 + $slope * ($low - $time_0)}]
                 set at_high [expr {$value_0 + $slope * ($high - $time_0)}]
                 set total [expr {$total + 0.5 * ($at_low + $at_high) * ($high - $low)}]
@@ -101,7 +101,7 @@ proc check_energy::crossing {rows column level direction t_after} {
             set rising [expr {$value_0 < $level && $value >= $level}]
             set falling [expr {$value_0 > $level && $value <= $level}]
             if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-                return [expr {$time_0 + ($level - $value_0) * ($time - $time_0) / ($value - $value_0)}]
+                return [expr {$time_0 + ($level - $value_0) * ($time - $time_0) / double($value - $value_0)}]
             }
         }
         set previous [list $time $value]
@@ -119,7 +119,7 @@ proc check_energy::value_at {rows column time} {
             }
             lassign $previous time_0 value_0
             set value [lindex $row $column]
-            return [expr {$value_0 + ($value - $value_0) * ($time - $time_0) / ($now - $time_0)}]
+            return [expr {$value_0 + ($value - $value_0) * ($time - $time_0) / double($now - $time_0)}]
         }
         set previous [list $now [lindex $row $column]]
     }
@@ -426,6 +426,7 @@ proc check_energy::run {corner} {
         }
     }
     puts "energies in fJ, times in ps; bound: the worse of 5 % or 2 fJ (2 ps)"
+    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows]
     if {$failures} {
         error "energy check failed: $failures of [llength $rows] comparisons miss their bound"
     }
@@ -454,4 +455,65 @@ proc check_energy::arc_tables {data input output} {
         }
     }
     return $arc
+}
+
+proc check_energy::report_text {corner_name rows} {
+    set groups {}
+    foreach row $rows {
+        dict lappend groups [list [dict get $row cell] [dict get $row table]] $row
+    }
+    set lines [list "# Independent energy run at $corner_name" "" \
+        "Written by `bin/accrue check energy --corner $corner_name` on [util::commit]." \
+        "Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps and integrated in Tcl by the trapezoid rule." \
+        "The leakage of each state comes from the library's own `when` strings, and the library value is interpolated at the point." \
+        "The points lie off the grid in both axes, in the first, a middle and the last interval of each axis." \
+        "The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew." "" \
+        "| cell | table | points | worst error | its bound | within bound |" \
+        "|---|---|---:|---:|---:|---:|"]
+    dict for {key group} $groups {
+        lassign $key cell table
+        set worst [check_energy::worst $group]
+        set unit [expr {[string match *power $table] ? 1e15 : 1e12}]
+        set name [expr {$unit == 1e15 ? "fJ" : "ps"}]
+        set passed [llength [lsearch -all -index 1 [lmap row $group {list x [dict get $row pass]}] 1]]
+        lappend lines [format "| %s | %s | %d | %+.3f %s | %.3f %s | %d of %d |" $cell $table [llength $group] \
+            [expr {[dict get $worst error] * $unit}] $name [expr {[dict get $worst bound] * $unit}] $name \
+            $passed [llength $group]]
+    }
+    return [join $lines \n]\n
+}
+
+proc check_energy::top_plate_report {corner} {
+    set corner_name [dict get $corner name]
+    set cases [check_energy::top_plate_case $corner]
+    set library [liberty::read [check_energy::library_path $corner_name]]
+    set data [liberty::cell $library accrue_bitcap_buf]
+    set arc [check_energy::arc_tables $data A Y]
+    # the deck's full ramp of 0.1 ns is an input transition (20-80 %) of 0.06 ns
+    set library_rise [check_energy::lookup $arc rise_power 0.06e-9 0.5e-15]
+    set library_fall [check_energy::lookup $arc fall_power 0.06e-9 0.5e-15]
+    set titles {
+        held_one {top plate held at ground, bit 1 rises (the library's condition)}
+        floating_one {top plate floating, bit 1 rises, bits 2 to 4 stay low}
+        floating_all {top plate floating, all four bits rise together}
+        floating_others_high {top plate floating, bit 1 rises, bits 2 to 4 stay high}
+    }
+    set lines [list "# Bit drivers on a shared top plate at $corner_name" "" \
+        "Written by `bin/accrue report top-plate --corner $corner_name` on [util::commit], from one run of decks/top_plate.sp." \
+        "Four drivers (the transistors of sky130_fd_sc_hd__buf_2, each with its own VPWR source) drive four sized cap_mim_m3_1 plates whose other sides share one top plate." \
+        "The top plate is either held at ground or left floating (1 PΩ to ground). Each input ramps in 0.1 ns, and each driver's energy is VDD times the charge from its VPWR over 20 ns." "" \
+        "| case | bit 1 (fJ) | bit 2 (fJ) | bit 3 (fJ) | bit 4 (fJ) | top plate at the end (V) |" \
+        "|---|---:|---:|---:|---:|---:|"]
+    dict for {label title} $titles {
+        set energies [lmap energy [dict get $cases $label energies] {format %.2f [expr {$energy * 1e15}]}]
+        lappend lines "| $title | [join $energies { | }] | [format %.3f [dict get $cases $label v_top]] |"
+    }
+    lappend lines "" \
+        "The library gives accrue_bitcap_buf a rise_power of [format %.2f [expr {$library_rise * 1e15}]] fJ and a fall_power of [format %.2f [expr {$library_fall * 1e15}]] fJ at 0.06 ns and 0.5 fF, because it is characterised with the plate on VGND." \
+        "Its figures hold only where the plate's other side sits at a fixed voltage." \
+        "Where the top plate floats, a driver sees its plate in series with the others, all drivers that switch together draw almost nothing for their plates, and drivers that hold a level exchange charge with no event of their own." \
+        "A DAC whose top plate floats during conversion needs its own energy figures from a simulation of the array."
+    set path [accrue::path reports top_plate_$corner_name.md]
+    util::write_file $path [join $lines \n]\n
+    return $path
 }

@@ -315,18 +315,6 @@ proc check_path::check_conditions {library conditions} {
 }
 
 # REPORT
-proc check_path::commit {} {
-    set root [accrue::path]
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} hash]} {
-        return "an uncommitted tree"
-    }
-    if {[catch {exec git -C $root status --porcelain -- tcl decks cells kits bin tests/cases 2>/dev/null} changes]
-        || [string trim $changes] ne ""} {
-        return "an uncommitted tree"
-    }
-    return "commit [string trim $hash]"
-}
-
 proc check_path::report_text {corner_name judged command origin limit} {
     set lines [list "# Timed paths at $corner_name" ""]
     lappend lines "The chain is an input ramp into sky130_fd_sc_hd__buf_2 (u1), whose X drives A of accrue_bitcap_buf (u2), whose Y drives an external load." \
@@ -389,7 +377,7 @@ proc check_path::run {corner {report ""} {command ""}} {
             [expr {[dict get $row simulated] * 1e9}] [expr {[dict get $row timed] * 1e9}] \
             [expr {100 * [dict get $row error]}] [expr {[dict get $row pass] ? "" : "  MISS"}]]
     }
-    util::write_file $report [check_path::report_text $name $judged $command [check_path::commit] $limit]
+    util::write_file $report [check_path::report_text $name $judged $command [util::commit] $limit]
 
     set misses [dict get $judged misses]
     if {[llength $misses]} {

@@ -122,10 +122,13 @@ proc measure::settle_lines {nodes levels vdd half} {
     return [join $lines \n]
 }
 
-proc measure::arc_deck {cell corner states points {label base}} {
+proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
     variable ta
     variable q_settle
     variable doubling_limit
+    if {$max_step eq ""} {
+        set max_step $::measure::max_step
+    }
     set description [config::cell $cell]
     set input [lindex [dict get $description inputs] 0]
     set output [lindex [dict get $description outputs] 0]
@@ -139,7 +142,7 @@ proc measure::arc_deck {cell corner states points {label base}} {
         edge_in_rise [expr {$positive ? "rise" : "fall"}] edge_in_fall [expr {$positive ? "fall" : "rise"}] \
         i_leak_high [util::fmt [dict get $states s1 i_supply]] \
         i_leak_low [util::fmt [dict get $states s0 i_supply]] \
-        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $::measure::max_step] \
+        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $max_step] \
         settle_rise [measure::settle_lines $nodes [dict get $states s1 levels] $vdd rise] \
         settle_fall [measure::settle_lines $nodes [dict get $states s0 levels] $vdd fall]]
     return [deck::make [dict create template arc corner $corner fields $fields \
@@ -335,4 +338,38 @@ proc measure::plate_side {cell} {
 proc measure::round_up {value} {
     set scale [expr {10.0 ** (floor(log10($value)) - 2)}]
     return [expr {ceil($value / $scale - 1e-9) * $scale}]
+}
+
+# REPORTS
+# The options line against a 0.1 ps step cap, on one fast point where the step matters most.
+proc measure::step_report {corner} {
+    set cell sky130_fd_sc_hd__buf_2
+    set corner_name [dict get $corner name]
+    set description [config::cell $cell]
+    set levels [lindex [run::decks [list [measure::levels_deck $cell $corner]]] 0]
+    set states [measure::levels $levels $corner $description]
+    set slew 0.01e-9
+    set load 0.5e-15
+    set point [dict create label p1 params [list slew $slew cload $load tw 4e-10] \
+        vars [list tw_min 4e-10 tw_start 4e-10 carry 0]]
+    set results {}
+    foreach step [list $::measure::max_step 1e-13] {
+        set deck [measure::arc_deck $cell $corner $states [list $point] "step [util::fmt $step]" $step]
+        lappend results [measure::arc_point [lindex [run::decks [list $deck]] 0] p1 $corner $states $slew $load]
+    }
+    lassign $results ours fine
+    set lines [list "# Time step at $corner_name" "" \
+        "Written by `bin/accrue report step --corner $corner_name` on [util::commit]." \
+        "One point of $cell (0.01 ns input transition, 0.5 fF) runs twice in decks/arc.sp: with the deck's step cap of [util::fmt [expr {$::measure::max_step * 1e9}]] ns and with a 0.1 ps cap, both under the common options line `$::deck::options`." "" \
+        "| quantity | step cap [util::fmt [expr {$::measure::max_step * 1e9}]] ns | step cap 0.1 ps | difference |" "|---|---:|---:|---:|"]
+    foreach {name unit label} {delay_in_rise 1e12 {delay, output rising (ps)} delay_in_fall 1e12 {delay, output falling (ps)}
+                                 slew_in_rise 1e12 {slew, output rising (ps)} slew_in_fall 1e12 {slew, output falling (ps)}
+                                 energy_in_rise 1e15 {energy, output rising (fJ)} energy_in_fall 1e15 {energy, output falling (fJ)}} {
+        set a [expr {[dict get $ours $name] * $unit}]
+        set b [expr {[dict get $fine $name] * $unit}]
+        lappend lines [format "| %s | %.4f | %.4f | %+.4f |" $label $a $b [expr {$a - $b}]]
+    }
+    set path [accrue::path reports step_$corner_name.md]
+    util::write_file $path [join $lines \n]\n
+    return $path
 }

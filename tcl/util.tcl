@@ -89,3 +89,16 @@ proc util::cores {} {
     }
     return 1
 }
+
+# The commit that a report names, with a plain word where the sources differ from it.
+proc util::commit {} {
+    set root [accrue::path]
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} hash] || [string trim $hash] eq ""} {
+        return "an uncommitted tree"
+    }
+    if {[catch {exec git -C $root status --porcelain -- tcl decks cells kits bin benches signoff 2>/dev/null} changes]
+        || [string trim $changes] ne ""} {
+        return "commit [string trim $hash] with uncommitted changes"
+    }
+    return "commit [string trim $hash]"
+}

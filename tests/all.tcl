@@ -33,14 +33,14 @@ foreach path $files {
     incr passed $pass
     # a skipped test is a test that did not run, so it counts against the run
     incr failed $skip
-    foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
         if {$name in $listed} {
             lappend misses $name
         } else {
             incr failed
         }
     }
-    set unnamed [expr {$fail - [llength [regexp -all -inline -line {^==== \S+ .*FAILED$} $output]]}]
+    set unnamed [expr {$fail - [llength [regexp -all -inline -line {^==== \S+ FAILED$} $output]]}]
     incr failed $unnamed
 }
 if {[llength $misses]} {

@@ -204,8 +204,8 @@ test check_path-5.1 {every path at tt is within 10 % of ngspice} -body {
         [regexp -all -line {^\| c\d_(rise|fall) } [util::read_file $report]]
 } -result {{} 6 6}
 
-# Each stage is looked up by hand: u1 at the input transition and the macro's
-# A capacitance, then u2 at u1's output transition and the external load.
+# The path delay from the tables alone: u1 at the input transition and the
+# macro's A capacitance, then u2 at u1's output transition and the external load.
 proc lookup {library cell pin kind transition load} {
     set table [liberty::table $library $cell $pin $kind -related A]
     return [table::interpolate [dict get $table index_1] [dict get $table index_2] [dict get $table values] $transition $load]
@@ -228,10 +228,10 @@ test check_path-5.2 {OpenSTA's path delay is the sum of the two table lookups} -
     foreach condition $check_path::conditions {
         lassign $condition label transition load
         foreach edge {rise fall} {
-            set hand [expr {[table_path_delay $library $transition $load $edge] * 1e9}]
+            set summed [expr {[table_path_delay $library $transition $load $edge] * 1e9}]
             set sta [expr {[dict get $timed ${label}_$edge] * 1e9}]
-            if {abs($sta - $hand) > 0.01 * $hand} {
-                lappend misses [format "%s_%s OpenSTA %.5f ns, tables %.5f ns" $label $edge $sta $hand]
+            if {abs($sta - $summed) > 0.01 * $summed} {
+                lappend misses [format "%s_%s OpenSTA %.5f ns, tables %.5f ns" $label $edge $sta $summed]
             }
         }
     }

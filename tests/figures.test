@@ -64,4 +64,19 @@ test figures-3.1 {leakage of the A low state against a DC sweep of VPWR} -body {
     list [expr {abs($first - $second) < 0.01 * $second}] [expr {abs($other - $second) > 0.2 * $second}]
 } -result {1 1}
 
+# Four drivers on one top plate. Held at ground, bit 1 pays its own energy and the
+# plate's C*VDD^2. Floating, bit 1 sees 20 fF in series with the other three plates
+# (15 fF), and bits that rise together leave their plates uncharged.
+test figures-4.1 {top plate energies against the series-capacitance hand sum} -body {
+    set cases [check_energy::top_plate_case $corner]
+    set held [lindex [dict get $cases held_one energies] 0]
+    set own [expr {$held - 20e-15 * 1.8 * 1.8}]
+    set one [lindex [dict get $cases floating_one energies] 0]
+    set expected_one [expr {$own + 15e-15 * 1.8 * 1.8}]
+    set all [lindex [dict get $cases floating_all energies] 0]
+    list [expr {abs($one - $expected_one) < 0.02 * $expected_one}] \
+         [expr {abs($all - $own) < 0.15 * $own}] \
+         [format %.2f [dict get $cases floating_one v_top]]
+} -result {1 1 0.45}
+
 cleanupTests

@@ -123,6 +123,14 @@ test run-3.4 {a second store of one key leaves one whole entry} -setup {
     file delete -force $folder
 } -result {1 {p1_x 1.5}}
 
+test run-3.5 {a changed netlist changes the key of the deck that inlines it} -body {
+    set spec [dict create template levels corner $corner points {} \
+        fields {cell x instance x inputs x input_current x levels {}}]
+    set first [deck::make [dict merge $spec {netlist ".subckt cell a b\nR1 a b 1k\n.ends"}]]
+    set second [deck::make [dict merge $spec {netlist ".subckt cell a b\nR1 a b 2k\n.ends"}]]
+    expr {[cache::key [dict get $first text]] ne [cache::key [dict get $second text]]}
+} -result 1
+
 # NGSPICE
 # An nfet_01v8 of 30 um length lies past the last model bin (20.2 um).
 test run-4.1 {a model-bin error in a real run fails the deck and caches nothing} -setup {

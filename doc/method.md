@@ -1,0 +1,74 @@
+# Method
+
+We characterise each cell from ngspice runs on the kit's combined models (`libs.tech/combined/sky130.lib.spice`, the section that signoff loads for the corner) and write one Liberty file per corner. This note gives the definition of every figure in that file, the settings that the figures depend on, and the limits of their use. The figures quoted here come from the reports in `reports/`, each of which names the command and commit that made it.
+
+## Decks and runs
+
+Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
+
+- The title line comes first, then the ngspice version, the `.spiceinit` lines of the worker (`ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1`) and one line per kit file that the model section includes, with its SHA-256. The cell's subcircuit is written into the deck, both for kit cells and for our sized macros. The cache key is the SHA-256 of the whole deck text, so a changed kit file, simulator, sized plate or transistor changes the key.
+- Every deck carries one options line: `reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15`.
+  - `chgtol=1e-17` tightens the truncation-error control on charges of a few fC, which the default of 1e-14 C leaves to large steps across fast edges.
+  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15, the figure in our library. Each leakage figure must hold within 1 % when gmin is cut to 1e-16, or the run fails.
+  - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
+- A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the `reset` failed and ngspice ran the previous circuit again.
+- Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
+- Runs go through a pool of workers (`-j N`, default `nproc`), each in its own folder under `build/run/`, through the launcher prefix `ngspice -b`.
+
+The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
+
+## Plate sizing
+
+The bit plate is a square cap_mim_m3_1 sized by `bin/accrue caps`, whose report is `reports/caps_tt_025C_1v80.md`.
+
+- Capacitance is measured by the AC-current method: 1 V AC at 1 MHz across the plate, C = |I|/(2πf), with Re(I)/Im(I) printed beside it.
+- The ladder (sides 1, 2, 5, 10, 20 and 30 µm) runs in one session, and C = area·s² + edge·s + const is fitted by least squares. The three-plate solve of "Lab 02: How big is a picofarad?", Part 2, is printed beside it.
+- The plate is sized by inverting the fit (positive root) and simulated again. It must land within 0.1 % of its target, which `bin/accrue check caps` judges.
+- The sized netlist (`build/cells/accrue_bitcap_buf.spice`) is generated from `cells/accrue_bitcap_buf.spice` and says so in its first line.
+
+## Timing and energy
+
+Each arc runs in `decks/arc.sp`. The input is a straight ramp whose 20–80 % time is the table's input transition, so the full ramp lasts the transition divided by 0.6. The input rises at 10 ps and falls one window later, so each point is a rise and fall pair.
+
+| figure | definition |
+|---|---|
+| delay | input at 50 % to output at 50 % |
+| transition | output from 20 % to 80 % (rising) or 80 % to 20 % (falling) |
+| internal energy | VDD·(Q_VPWR + Q_VPB − Q_load⁺), less the leakage energy of the window |
+| leakage power | VDD·(I_VPWR + I_VPB) at a DC operating point of the state |
+| pin capacitance | charge from the input source over the swing, Q/VDD, the mean over the base grid |
+
+- Q_VPWR and Q_VPB are the charges that the two supplies at VDD deliver over the half window. Q_load⁺ is the positive part of the charge through a 0 V probe that returns the external load to ground. It must equal C_load·VDD within 0.1 % on the edge where the output rises and be nil on the other edge, or the point fails.
+- `rise_power` is the energy of the transition whose output rises, which is supply energy less the load's C·VDD². `fall_power` is the supply energy of the falling output. Their sum is the supply energy of a cycle less the load's C·VDD², which is what OpenSTA adds to its own switching power. The kit's tables split the load's energy between the two edges instead, so single edges differ from the kit's while the sums agree.
+- Leakage is subtracted per state. The state before the edge leaks until the input crosses 50 %, and the state after it leaks for the rest of the window. Both currents come from DC operating points of the same netlist and options in `decks/levels.sp`.
+- The window starts at the ramp and must end with every output and internal node within 0.1 % of VDD of its DC level in the new state, and with the supply charge over the last half of the window, less the new state's leakage, under 0.05 fC. An unsettled point doubles its window, at most six times, and then fails. The window carries over along a row of rising loads, and elsewhere starts from an estimate that grows with the load.
+- The signed charges of all sources and the probe over the pair must close within a quarter of the energy bound divided by VDD (0.28 fC where the bound is 2 fJ).
+
+A leakage state is written with `when` ("!A" and "A"), and `cell_leakage_power` is the mean of the states.
+
+## Grids
+
+Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. An axis stops at 12 points, and a table that still misses is left out of the library and listed by name.
+
+## Liberty and Verilog
+
+- The header's units, thresholds, `nom_*` values, operating conditions and `voltage_map` are read from the kit's Liberty of the same corner and must match our thresholds (50 % delay, 20–80 % slew) and the corner's voltage and temperature.
+- Templates are named by their size (`del_1_9_7`, `pwr_1_9_7`), energy is in pJ, capacitance in pF, time in ns and leakage in nW. The file is written to a temporary name and renamed.
+- The area of a kit cell is its LEF area. The area of accrue_bitcap_buf is the larger of its driver's LEF area and the footprint of the plate's met3 bottom plate (side plus 0.14 µm each way), because the plate is placed over the driver.
+- Each Verilog model in `build/verilog` is copied from `cells/` with every specify delay set to one table entry: the third input transition and the fourth load of the arc's `cell_rise` and `cell_fall`.
+
+## Own checks
+
+| check | method | bound |
+|---|---|---|
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps and integrated in Tcl; states from the library's `when` strings | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
+| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay | 10 % |
+| plate | the sized plate simulated again | 0.1 % |
+
+`reports/energy_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
+
+## Limits of use
+
+- The bit buffer's energy holds only where the plate's other side sits at a fixed voltage. In a DAC whose top plate floats during conversion, a driver sees its plate in series with the others, drivers that switch together leave their plates uncharged, and drivers that hold a level exchange charge with no event of their own. `reports/top_plate_tt_025C_1v80.md` gives four such cases from one array simulation: one bit rising onto a floating plate shared with three low bits draws 57.2 fJ, against 73.6 fJ with the plate held, and four bits rising together draw 7.9 fJ each. The library carries this caveat in a comment on the cell.
+- Three-state outputs are not built yet. When they are, an enable-to-Z table must not hold the energy that the enable pin's hidden power charges for the same edge, because OpenSTA charges an input's hidden power on every toggle whatever the output does. The enable table is then the enable event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the sum of both tables is checked against one simulated enable event (`tests/review.test`).
