@@ -95,7 +95,7 @@ Second round
    * - 3
      - An enable edge that moves Z is charged twice, once in the enable-to-Z table and once as the enable pin's hidden power.
      - held for the plan, not built yet
-     - ``review-8.3`` simulates ebufn_2 with A high and 3 fF: the planned tables charge 38.4 fJ for one enable event of 22.6 fJ. The rule for the enable tables is in ``doc/method.md``, and the case stands on the pending list as ``miss:test:review-8.3``.
+     - ``review-8.3`` simulates ebufn_2 with A high and 3 fF. In ``tclsh tests/all.tcl review.test`` at commit 5c9315c, the planned tables charged 38.4 fJ for one enable event of 22.6 fJ. The rule for the enable tables is in ``doc/method.md``, and the case stands on the pending list as ``miss:test:review-8.3``.
    * - 4
      - The cache key did not cover netlists that a deck includes, so a changed transistor could return old results.
      - held for the plan, fixed

@@ -390,7 +390,7 @@ proc caps::write_report {result} {
         lappend lines "" "The residual is the measured value less the fitted one." "" \
             "## $class fit" "" \
             "We fit C = area\u00b7s\u00b2 + edge\u00b7s + const by least squares over the [llength [dict get $fit sides]] plates." \
-            "The three-plate solve uses the [join [lrange [dict get $three sides] 0 end-1] {, }] and [lindex [dict get $three sides] end] ${micro}m plates, as \"Lab 02: How big is a picofarad?\", Part 2 does." "" \
+            "The three-plate solve uses the [join [lrange [dict get $three sides] 0 end-1] {, }] and [lindex [dict get $three sides] end] ${micro}m plates, the three that reproduce the three-term fit printed in \"Lab 02: How big is a picofarad?\", Part 2." "" \
             "| term | least squares | standard error | three-plate solve |" \
             "|---|---:|---:|---:|"
         foreach term {area edge const} unit [list "fF/${micro}m\u00b2" "fF/${micro}m" fF] {

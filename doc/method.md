@@ -70,5 +70,5 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 
 ## Limits of use
 
-- The bit buffer's energy holds only where the plate's other side sits at a fixed voltage. In a DAC whose top plate floats during conversion, a driver sees its plate in series with the others, drivers that switch together leave their plates uncharged, and drivers that hold a level exchange charge with no event of their own. `reports/top_plate_tt_025C_1v80.md` gives four such cases from one array simulation: one bit rising onto a floating plate shared with three low bits draws 57.2 fJ, against 73.6 fJ with the plate held, and four bits rising together draw 7.9 fJ each. The library carries this caveat in a comment on the cell.
+- The bit buffer's energy holds only where the plate's other side sits at a fixed voltage. In a DAC whose top plate floats during conversion, a driver sees its plate in series with the others, drivers that switch together leave their plates uncharged, and drivers that hold a level exchange charge with no event of their own. `reports/top_plate_tt_025C_1v80.md` gives four such cases from one array simulation. In `bin/accrue report top-plate` at commit 5c9315c, one bit rising onto a floating plate shared with three low bits drew 57.2 fJ, against 73.6 fJ with the plate held, and four bits rising together drew 7.9 fJ each. The library carries this caveat in a comment on the cell.
 - Three-state outputs are not built yet. When they are, an enable-to-Z table must not hold the energy that the enable pin's hidden power charges for the same edge, because OpenSTA charges an input's hidden power on every toggle whatever the output does. The enable table is then the enable event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the sum of both tables is checked against one simulated enable event (`tests/review.test`).

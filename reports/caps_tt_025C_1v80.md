@@ -1,6 +1,6 @@
 # Capacitor sizing at tt_025C_1v80
 
-This report was written by `bin/accrue caps` on an uncommitted tree.
+This report was written by `bin/accrue caps` on commit 5c9315c.
 Every value comes from our own ngspice runs on the combined sky130 models at tt_025C_1v80.
 Each plate is a square on a 1 V AC source at 1 MHz, and C = |I|/(2πf).
 Re(I)/Im(I) is printed beside each value because |I| equals 2πfC only while the plate has no loss.

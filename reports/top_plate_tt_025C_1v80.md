@@ -1,6 +1,6 @@
 # Bit drivers on a shared top plate at tt_025C_1v80
 
-Written by `bin/accrue report top-plate --corner tt_025C_1v80` on commit 3c0726a with uncommitted changes, from one run of decks/top_plate.sp.
+Written by `bin/accrue report top-plate --corner tt_025C_1v80` on commit 5c9315c, from one run of decks/top_plate.sp.
 Four drivers (the transistors of sky130_fd_sc_hd__buf_2, each with its own VPWR source) drive four sized cap_mim_m3_1 plates whose other sides share one top plate.
 The top plate is either held at ground or left floating (1 PΩ to ground). Each input ramps in 0.1 ns, and each driver's energy is VDD times the charge from its VPWR over 20 ns.
 
