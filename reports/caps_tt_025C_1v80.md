@@ -1,6 +1,6 @@
 # Capacitor sizing at tt_025C_1v80
 
-This report was written by `bin/accrue caps` on commit 5c9315c.
+This report was written by `bin/accrue caps` on commit 481a796.
 Every value comes from our own ngspice runs on the combined sky130 models at tt_025C_1v80.
 Each plate is a square on a 1 V AC source at 1 MHz, and C = |I|/(2πf).
 Re(I)/Im(I) is printed beside each value because |I| equals 2πfC only while the plate has no loss.
@@ -21,7 +21,7 @@ The residual is the measured value less the fitted one.
 ## cap_mim_m3_1 fit
 
 We fit C = area·s² + edge·s + const by least squares over the 6 plates.
-The three-plate solve uses the 1, 10 and 20 µm plates, as "Lab 02: How big is a picofarad?", Part 2 does.
+The three-plate solve uses the 1, 10 and 20 µm plates, the three that reproduce the three-term fit printed in "Lab 02: How big is a picofarad?", Part 2.
 
 | term | least squares | standard error | three-plate solve |
 |---|---:|---:|---:|
