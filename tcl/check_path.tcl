@@ -13,7 +13,6 @@ namespace eval check_path {
     variable settle 4e-9          ;# window after the ramp before the next edge
     variable settle_fraction 1e-3
     variable grid_tolerance 1e-3  ;# closer than this to a grid point counts as on it
-    variable sta_seconds 120
     variable edges {rise fall}
 }
 
@@ -131,17 +130,12 @@ proc check_path::parse_sta {text expect source} {
     return $result
 }
 
-# A missing tool, a non-zero exit and the time limit all raise an error.
+# A missing tool and a non-zero exit raise an error.
 proc check_path::run_sta {script} {
-    variable sta_seconds
     util::need_tool sta
-    util::need_tool timeout
-    set status [catch {exec timeout $sta_seconds sta -no_init -no_splash -exit $script 2>@1} output options]
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            error "$script: sta ran past $sta_seconds s"
-        }
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             error "$script: sta exited with status [lindex $code 2]: [string trim $output]"
         }

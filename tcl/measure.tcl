@@ -294,6 +294,10 @@ proc measure::characterise {cell corner} {
         rise_transition [grid::table $table slew_$out_rise] fall_transition [grid::table $table slew_$out_fall] \
         rise_power [grid::table $table energy_$out_rise] fall_power [grid::table $table energy_$out_fall] \
         misses [dict get $table misses] rounds [dict get $table rounds]]
+    set arc [measure::leave_out $cell $arc [dict create \
+        delay_$out_rise {cell_rise rise_transition} slew_$out_rise {cell_rise rise_transition} \
+        delay_$out_fall {cell_fall fall_transition} slew_$out_fall {cell_fall fall_transition} \
+        energy_$out_rise rise_power energy_$out_fall fall_power]]
     set max_slew [lindex [dict get $table index_1] end]
     set extra {}
     if {[dict exists $description note]} {
@@ -372,4 +376,47 @@ proc measure::step_report {corner} {
     set path [accrue::path reports step_$corner_name.md]
     util::write_file $path [join $lines \n]\n
     return $path
+}
+
+# A table whose midpoints still miss when an axis is full is left out of the
+# library, with the worst miss kept for its pending row. A delay goes with its
+# transition, because OpenSTA wants both of an edge.
+proc measure::leave_out {cell arc tables_of} {
+    set left_out {}
+    foreach miss [dict get $arc misses] {
+        lassign $miss quantity slew load error
+        foreach table [dict get $tables_of $quantity] {
+            if {![dict exists $left_out $table] || $error > [lindex [dict get $left_out $table] 2]} {
+                dict set left_out $table [list $slew $load $error $quantity]
+            }
+        }
+    }
+    dict for {table worst} $left_out {
+        lassign $worst slew load error quantity
+        puts [format "%s %s-%s: %s left out, %s misses its midpoint by %.3g at %.4g ns, %.4g pF" $cell \
+            [dict get $arc related] [dict get $arc pin] $table $quantity $error [expr {$slew * 1e9}] [expr {$load * 1e12}]]
+        dict unset arc $table
+    }
+    dict set arc left_out $left_out
+    return $arc
+}
+
+# Every table left out must stand on signoff/pending as arc:CELL/RELATED-PIN/TABLE.
+proc measure::check_left_out {data pending_path} {
+    set keys {}
+    foreach line [split [util::read_file $pending_path] \n] {
+        lappend keys [lindex [split [string trim $line]] 0]
+    }
+    set missing {}
+    foreach arc [dict get $data arcs] {
+        dict for {table worst} [dict get $arc left_out] {
+            set key "arc:[dict get $data name]/[dict get $arc related]-[dict get $arc pin]/$table"
+            if {$key ni $keys} {
+                lappend missing $key
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "tables left out of the library with no row in $pending_path: [join $missing {, }]"
+    }
 }

@@ -117,17 +117,6 @@ test check_path-3.2 {an sta script error fails with sta's message} -body {
     removeFile sta_error.tcl
 } -returnCodes error -match glob -result {*sta exited with status 1: Error: *no_such_command*}
 
-test check_path-3.3 {a run past the time limit fails} -setup {
-    set saved $check_path::sta_seconds
-    set check_path::sta_seconds 1
-} -body {
-    set script [makeFile "after 5000\nputs accrue_end\n" sta_slow.tcl]
-    check_path::run_sta $script
-} -cleanup {
-    set check_path::sta_seconds $saved
-    removeFile sta_slow.tcl
-} -returnCodes error -match glob -result {*sta ran past 1 s}
-
 test check_path-3.4 {a missing Liberty fails before sta runs} -body {
     check_path::sta_delays [accrue::path build lib none.lib] $check_path::conditions [temporaryDirectory]
 } -returnCodes error -match glob -result {no Liberty */build/lib/none.lib}

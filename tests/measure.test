@@ -185,4 +185,23 @@ test measure-5.5 {refinement splits only the interval that misses} -body {
     list [dict get $result index_2] [llength [dict get $result index_1]] [dict get $result misses]
 } -result {{1e-15 10e-15} 5 {}}
 
+test measure-5.6 {a table that still misses is left out, with its edge's partner} -body {
+    set arc [dict create related A pin X cell_rise r rise_transition t cell_fall f fall_transition u \
+        rise_power e fall_power g misses {{slew_in_rise 1e-10 1e-14 2e-12} {slew_in_rise 2e-10 1e-14 3e-12}}]
+    set arc [measure::leave_out cell $arc {slew_in_rise {cell_rise rise_transition} delay_in_fall {cell_fall fall_transition}}]
+    list [lsort [dict keys $arc]] [lindex [dict get $arc left_out cell_rise] 2]
+} -result {{cell_fall fall_power fall_transition left_out misses pin related rise_power} 3e-12}
+
+test measure-5.7 {a table left out with no pending row stops the library} -body {
+    set path [file join [tcltest::temporaryDirectory] pending]
+    set channel [open $path w]
+    puts $channel "arc:cell/A-X/cell_rise  misses by 3 ps"
+    close $channel
+    set data [dict create name cell arcs [list [dict create related A pin X \
+        left_out {cell_rise {1e-10 1e-14 3e-12 slew_in_rise} rise_transition {1e-10 1e-14 3e-12 slew_in_rise}}]]]
+    measure::check_left_out $data $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*no row in*: arc:cell/A-X/rise_transition}
+
 cleanupTests
