@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice and OpenSTA runs, and the plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Tests are named by their tcltest name (``tests/*.test``). Faults are the ``[[fault]]`` entries of ``signoff/accrue.toml``.
 

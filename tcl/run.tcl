@@ -20,11 +20,6 @@ namespace eval run {
     }
 }
 
-proc run::set_launcher {prefix} {
-    variable launcher
-    set launcher $prefix
-}
-
 proc run::worker_count {} {
     variable jobs
     if {$jobs > 0} {

@@ -70,19 +70,6 @@ proc util::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-proc util::median {values} {
-    set count [llength $values]
-    if {$count == 0} {
-        error "median of an empty list"
-    }
-    set sorted [lsort -real $values]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 proc util::cores {} {
     if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count

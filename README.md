@@ -26,7 +26,7 @@ The project needs ngspice (45), OpenSTA (`sta`), Yosys, tclsh 8.6 with tcllib, a
 | `bin/` | the `accrue` command |
 | `tcl/` | deck writer, runner, cache, capacitor stage, measurements, grids, Liberty, own checks |
 | `decks/` | SPICE deck templates |
-| `cells/` | cell descriptions, netlist templates and Verilog models |
+| `cells/` | cell descriptions, netlist templates and Verilog models; `cells/sized/` holds the sized netlists that `bin/accrue caps` generates, held to the build by `[[rebuilt]]` |
 | `kits/` | the kit adapter |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
