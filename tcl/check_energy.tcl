@@ -475,7 +475,10 @@ proc check_energy::report_text {corner_name rows} {
         set worst [check_energy::worst $group]
         set unit [expr {[string match *power $table] ? 1e15 : 1e12}]
         set name [expr {$unit == 1e15 ? "fJ" : "ps"}]
-        set passed [llength [lsearch -all -index 1 [lmap row $group {list x [dict get $row pass]}] 1]]
+        set passed 0
+        foreach row $group {
+            incr passed [dict get $row pass]
+        }
         lappend lines [format "| %s | %s | %d | %+.3f %s | %.3f %s | %d of %d |" $cell $table [llength $group] \
             [expr {[dict get $worst error] * $unit}] $name [expr {[dict get $worst bound] * $unit}] $name \
             $passed [llength $group]]

@@ -103,3 +103,19 @@ proc config::cell {name} {
     }
     return $description
 }
+
+# The pending list: one row a line, its key and then its reason.
+proc config::pending_rows {{path {}}} {
+    if {$path eq ""} {
+        set path [accrue::path signoff pending]
+    }
+    set rows {}
+    foreach line [split [util::read_file $path] \n] {
+        if {[regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+            dict set rows $key $reason
+        } elseif {[string trim $line] ne ""} {
+            error "$path: cannot read '$line'"
+        }
+    }
+    return $rows
+}

@@ -403,15 +403,12 @@ proc measure::leave_out {cell arc tables_of} {
 
 # Every table left out must stand on signoff/pending as arc:CELL/RELATED-PIN/TABLE.
 proc measure::check_left_out {data pending_path} {
-    set keys {}
-    foreach line [split [util::read_file $pending_path] \n] {
-        lappend keys [lindex [split [string trim $line]] 0]
-    }
+    set rows [config::pending_rows $pending_path]
     set missing {}
     foreach arc [dict get $data arcs] {
         dict for {table worst} [dict get $arc left_out] {
             set key "arc:[dict get $data name]/[dict get $arc related]-[dict get $arc pin]/$table"
-            if {$key ni $keys} {
+            if {![dict exists $rows $key]} {
                 lappend missing $key
             }
         }

@@ -2,28 +2,13 @@ source [file join [file dirname [info script]] common.tcl]
 
 # signoff 1.6c only notes a corner with no lib, so our own rows stand for such
 # corners; this check keeps them in step with the configuration.
-proc pending_rows {{path {}}} {
-    if {$path eq ""} {
-        set path [accrue::path signoff pending]
-    }
-    set rows {}
-    foreach line [split [util::read_file $path] \n] {
-        if {[regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
-            dict set rows $key $reason
-        } elseif {[string trim $line] ne ""} {
-            error "$path: cannot read '$line'"
-        }
-    }
-    return $rows
-}
-
 proc configured_corners {} {
     set text [util::read_file [accrue::path signoff accrue.toml]]
     return [lmap {- name} [regexp -all -inline {\[\[corner\]\]\s*name\s*=\s*"([^"]+)"\s*lib\s*=} $text] {set name}]
 }
 
 test pending-1.1 {every locked corner has a lib or a pending row, never both} -body {
-    set rows [pending_rows]
+    set rows [config::pending_rows]
     set configured [configured_corners]
     set wrong {}
     foreach corner [config::corner_names] {
@@ -38,7 +23,7 @@ test pending-1.1 {every locked corner has a lib or a pending row, never both} -b
 
 test pending-1.2 {every corner row starts with tool: and names the row it stands for} -body {
     set wrong {}
-    dict for {key reason} [pending_rows] {
+    dict for {key reason} [config::pending_rows] {
         if {[regexp {^corner:(\S+)/present$} $key -> corner]
             && ![string match "tool: *accrue:liberty:$corner/present*" $reason]} {
             lappend wrong $key
@@ -48,7 +33,7 @@ test pending-1.2 {every corner row starts with tool: and names the row it stands
 } -result {}
 
 test pending-1.3 {the locked wildcard rows are never kept} -body {
-    set rows [pending_rows]
+    set rows [config::pending_rows]
     lmap key {accrue:liberty:* arc:* miss:*} {expr {[dict exists $rows $key] ? $key : [continue]}}
 } -result {}
 
@@ -58,7 +43,7 @@ test pending-1.4 {a garbled pending line fails} -body {
     set channel [open $copy a]
     puts $channel "orphan-key-without-reason"
     close $channel
-    pending_rows $copy
+    config::pending_rows $copy
 } -returnCodes error -match glob -result {*pending: cannot read*}
 
 cleanupTests
