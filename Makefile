@@ -2,7 +2,7 @@ CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 ACCRUE = tclsh bin/accrue
 
-.PHONY: all caps char lib check test signoff clean
+.PHONY: all caps char lib check test signoff bench clean
 
 all: lib
 
@@ -25,6 +25,9 @@ test: check
 
 signoff: lib
 	signoff run signoff/accrue.toml
+
+bench:
+	$(ACCRUE) bench --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -46,6 +46,33 @@ proc kit::section {corner} {
     return [dict get $letters $res][dict get $letters $cap]
 }
 
+# The section's own .param and .include lines, with paths made whole, in their order.
+proc kit::section_lines {section} {
+    set lib [model_lib]
+    set body [kit::section_body $lib $section]
+    set lines {}
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            lappend lines ".include [file normalize [file join [file dirname $lib] $path]]"
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } elseif {$line ne "" && ![string match {\**} $line]} {
+            error "$lib: section $section holds a line that is neither .param nor .include: '$line'"
+        }
+    }
+    return $lines
+}
+
+proc kit::section_body {lib section} {
+    set text [util::read_file $lib]
+    if {![regexp -indices -line "^\\.lib\\s+$section\\s*\$" $text start]
+        || ![regexp -indices -line "^\\.endl\\s+$section\\s*\$" $text end]} {
+        error "$lib has no section '$section'"
+    }
+    return [string range $text [lindex $start 1]+1 [lindex $end 0]-1]
+}
+
 # Every file that the section pulls in, through nested includes, in a fixed order.
 proc kit::included_files {section} {
     variable included
@@ -53,39 +80,43 @@ proc kit::included_files {section} {
         return $included($section)
     }
     set lib [model_lib]
+    set body [kit::section_body $lib $section]
     set text [util::read_file $lib]
-    if {![regexp -indices -line "^\\.lib\\s+$section\\s*\$" $text start]
-        || ![regexp -indices -line "^\\.endl\\s+$section\\s*\$" $text end]} {
-        error "$lib has no section '$section'"
-    }
-    set body [string range $text [lindex $start 1]+1 [lindex $end 0]-1]
+    regexp -indices -line "^\\.lib\\s+$section\\s*\$" $text start
+    set first [llength [split [string range $text 0 [lindex $start 1]] \n]]
     set files [list $lib]
-    set pending [kit::includes_of $body [file dirname $lib]]
+    set pending [kit::includes_of $body [file dirname $lib] $lib $first]
     while {[llength $pending]} {
-        set pending [lassign $pending path]
+        set pending [lassign $pending entry]
+        lassign $entry path where
         set path [file normalize $path]
         if {$path in $files} {
             continue
         }
         if {![file readable $path]} {
-            error "missing kit file $path (included by section $section of $lib)"
+            error "$where: missing kit file $path (section $section)"
         }
         lappend files $path
-        lappend pending {*}[kit::includes_of [util::read_file $path] [file dirname $path]]
+        lappend pending {*}[kit::includes_of [util::read_file $path] [file dirname $path] $path 0]
     }
     set included($section) $files
     return $files
 }
 
-proc kit::includes_of {text folder} {
-    set paths {}
-    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $text] {
-        lappend paths [file join $folder $path]
+# Included paths with the file and line that name them: .include lines first, then .lib lines.
+proc kit::includes_of {text folder source offset} {
+    set includes {}
+    set libs {}
+    set line_number $offset
+    foreach line [split $text \n] {
+        incr line_number
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> path]} {
+            lappend includes [list [file join $folder $path] $source:$line_number]
+        } elseif {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+\S+} $line -> path]} {
+            lappend libs [list [file join $folder $path] $source:$line_number]
+        }
     }
-    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+\S+} $text] {
-        lappend paths [file join $folder $path]
-    }
-    return $paths
+    return [concat $includes $libs]
 }
 
 # Deck header lines: the kit files' hashes go into the deck text, so a changed
@@ -122,6 +153,14 @@ proc kit::subckt {cell} {
         error "$path: subcircuit $cell has no .ends"
     }
     return [string range $text $from [lindex $end 1]]
+}
+
+proc kit::subckt_line {cell} {
+    set text [util::read_file [cell_spice]]
+    if {![regexp -indices -nocase -line "^\\.subckt\\s+$cell\\s" $text start]} {
+        error "[cell_spice] has no subcircuit $cell"
+    }
+    return [llength [split [string range $text 0 [lindex $start 0]] \n]]
 }
 
 proc kit::liberty {corner_name} {

@@ -337,6 +337,7 @@ proc check_path::run {corner {report ""} {command ""}} {
     variable conditions
     variable edges
     variable limit
+    util::need_tool sta
     set name [dict get $corner name]
     if {$report eq ""} {
         set report [accrue::path reports path_$name.md]

@@ -17,12 +17,34 @@ proc deck::ngspice_version {} {
     return $version
 }
 
+# A bare name is a template in decks/, and a name with a folder is a path from the project's root.
 proc deck::template {name} {
-    set path [accrue::path decks $name.sp]
+    set path [accrue::path {*}[deck::source $name]]
     if {![file exists $path]} {
         error "no deck template $path"
     }
     return [util::read_file $path]
+}
+
+proc deck::source {name} {
+    if {[string match */* $name]} {
+        return [file split $name]
+    }
+    return [list decks $name.sp]
+}
+
+# Names of the .param lines ahead of the control section, in lower case
+proc deck::declared_params {lines} {
+    set names {}
+    foreach line $lines {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> body]} {
+            continue
+        }
+        foreach {- name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $body] {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
 }
 
 # Replace {field} by its value. A field left unfilled is an error with its line.
@@ -52,7 +74,7 @@ proc deck::make {spec} {
     variable spiceinit
     variable point_limit
     set name [dict get $spec template]
-    set source decks/$name.sp
+    set source [file join {*}[deck::source $name]]
     set corner [dict get $spec corner]
     set points [expr {[dict exists $spec points] ? [dict get $spec points] : {}}]
     set limit [expr {[dict exists $spec limit] ? [dict get $spec limit] : $point_limit}]
@@ -107,6 +129,7 @@ proc deck::make {spec} {
     if {[dict exists $spec point_names]} {
         lappend names {*}[dict get $spec point_names]
     }
+    set declared [deck::declared_params $before]
     set unrolled {}
     set expect $session
     set index 0
@@ -117,6 +140,10 @@ proc deck::make {spec} {
             error "$source: bad point label '$label'"
         }
         dict for {param value} [dict get $point params] {
+            # ngspice ignores alterparam of an undeclared name, so a misspelt one would run the default
+            if {[string tolower $param] ni $declared} {
+                error "$source: point $label sets '$param', which no .param line of the deck declares"
+            }
             lappend unrolled "alterparam $param = [util::fmt $value]"
         }
         if {[dict exists $point vars]} {

@@ -14,7 +14,8 @@ namespace eval measure {
 proc measure::netlist {cell} {
     set description [config::cell $cell]
     if {[dict get $description source] eq "kit"} {
-        return [kit::subckt $cell]
+        set text [kit::subckt $cell]
+        return [measure::check_netlist $description $text [kit::cell_spice] [kit::subckt_line $cell]]
     }
     set path [accrue::path build cells $cell.spice]
     if {![file exists $path]} {
@@ -23,24 +24,44 @@ proc measure::netlist {cell} {
     return [measure::check_netlist $description [util::read_file $path] $path]
 }
 
-# The subcircuit must carry exactly the ports of its description, in order.
-proc measure::check_netlist {description text path} {
+# The subcircuit must carry exactly the ports of its description, in order, and
+# end with .ends. Continuation lines are joined first. first_line places a text
+# cut from a larger file at its own line numbers.
+proc measure::check_netlist {description text path {first_line 1}} {
     set cell [dict get $description name]
-    set line_number 0
+    set line_number [expr {$first_line - 1}]
+    set statements {}
     foreach line [split $text \n] {
         incr line_number
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+        if {[string match +* $line] && [llength $statements]} {
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+        } else {
+            lappend statements [list $line_number $line]
+        }
+    }
+    set found 0
+    foreach statement $statements {
+        lassign $statement line_number line
+        if {!$found && [regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
             if {$name ne $cell} {
                 error "$path:$line_number: subcircuit '$name' where $cell was expected"
             }
+            set ports [list {*}$ports]
             if {[string map {= {}} $ports] ne $ports} {
                 set ports [lrange $ports 0 [lsearch -glob $ports *=*]-1]
             }
             if {$ports ne [dict get $description ports]} {
                 error "$path:$line_number: ports '$ports' differ from the description's '[dict get $description ports]'"
             }
+            set found $line_number
+        } elseif {$found && [regexp -nocase {^\.ends\M} $line]} {
             return $text
+        } elseif {$found && [regexp -nocase {^\.subckt\s} $line]} {
+            error "$path:$line_number: a .subckt line inside $cell, whose .ends is missing"
         }
+    }
+    if {$found} {
+        error "$path:$found: subcircuit $cell has no .ends"
     }
     error "$path: no .subckt line for $cell"
 }
@@ -218,35 +239,45 @@ proc measure::balance_bound {energy_rise energy_fall vdd} {
 }
 
 # CHARACTERISATION
+# Slews in rising order, and loads rising within each slew, so that a row can carry its window.
+proc measure::point_order {pairs} {
+    set pairs [lsort -real -index 1 $pairs]
+    return [lsort -real -index 0 $pairs]
+}
+
+# The points of one deck. Labels count from p1, and the first point of a deck starts its own window.
+proc measure::arc_points {description pairs} {
+    set window [dict get $description window]
+    set per_farad [dict get $description window_per_farad]
+    set points {}
+    set index 0
+    set previous_slew {}
+    foreach pair $pairs {
+        lassign $pair slew load
+        set shortest [measure::round_up [expr {2.0 * $slew / 0.6}]]
+        set estimate [measure::round_up [expr {$window + $per_farad * $load}]]
+        set carry [expr {$slew == $previous_slew}]
+        set previous_slew $slew
+        lappend points [dict create label p[incr index] \
+            params [list slew $slew cload $load tw $shortest] \
+            vars [list tw_min $shortest tw_start $estimate carry $carry]]
+    }
+    return $points
+}
+
 proc measure::simulate_points {cell corner states label pairs} {
     if {[llength $pairs] == 0} {
         return {}
     }
-    set pairs [lsort -real -index 1 $pairs]
-    set pairs [lsort -real -index 0 $pairs]
+    set pairs [measure::point_order $pairs]
     set description [config::cell $cell]
-    set window [dict get $description window]
-    set per_farad [dict get $description window_per_farad]
     set positive [expr {[dict get $description unate] eq "positive"}]
     set decks {}
     set chunks {}
     for {set start 0} {$start < [llength $pairs]} {incr start $grid::chunk} {
         set chunk [lrange $pairs $start [expr {$start + $grid::chunk - 1}]]
-        set points {}
-        set index 0
-        set previous_slew {}
-        foreach pair $chunk {
-            lassign $pair slew load
-            set shortest [measure::round_up [expr {2.0 * $slew / 0.6}]]
-            set estimate [measure::round_up [expr {$window + $per_farad * $load}]]
-            set carry [expr {$slew == $previous_slew}]
-            set previous_slew $slew
-            lappend points [dict create label p[incr index] \
-                params [list slew $slew cload $load tw $shortest] \
-                vars [list tw_min $shortest tw_start $estimate carry $carry]]
-        }
         lappend chunks $chunk
-        lappend decks [measure::arc_deck $cell $corner $states $points "$label [llength $decks]"]
+        lappend decks [measure::arc_deck $cell $corner $states [measure::arc_points $description $chunk] "$label [llength $decks]"]
     }
     set measured {}
     foreach chunk $chunks deck $decks result [run::decks $decks] {

@@ -2,14 +2,15 @@ namespace eval run {
     variable launcher {ngspice -b}
     variable jobs 0
     variable quiet 0
+    variable progress_channel stdout
     # ngspice lines that void a deck, the specific ones first so that a message names its cause
     variable error_patterns {
         {(?i)could not find a valid modelname}
         {(?i)circuit not parsed}
         {(?i)can't find model}
+        {(?i)\mfailed\M}
         {(?i)no such vector}
         {(?i)is not available}
-        {(?i)\mfailed\M}
         {(?i)timestep too small}
         {(?i)unknown subckt}
         {(?i)unable to find definition}
@@ -18,6 +19,20 @@ namespace eval run {
         {(?i)^\s*error}
         {(?i)^\s*warning}
     }
+}
+
+# ACCRUE_LAUNCHER, a Tcl list, replaces the default prefix (a batch queue or a
+# remote shell, for example). The prefix is given the deck's file name last.
+proc run::prefix {} {
+    variable launcher
+    if {![info exists ::env(ACCRUE_LAUNCHER)] || [string trim $::env(ACCRUE_LAUNCHER)] eq ""} {
+        return $launcher
+    }
+    set prefix $::env(ACCRUE_LAUNCHER)
+    if {![string is list $prefix]} {
+        error "ACCRUE_LAUNCHER is not a Tcl list: $prefix"
+    }
+    return $prefix
 }
 
 proc run::worker_count {} {
@@ -106,7 +121,7 @@ proc run::decks {decks} {
     set state(queue) {}
     set state(failure) {}
     set state(running) 0
-    set state(left) 0
+    set hits {}
     set index 0
     foreach item $decks {
         set key [cache::key [dict get $item text]]
@@ -114,13 +129,24 @@ proc run::decks {decks} {
         set hit [cache::lookup $key $stored]
         if {[dict size $hit]} {
             lset state(results) $index $hit
-            run::progress $item 0 cached
+            lappend hits $item
         } else {
             lappend state(queue) [list $index $key $item]
-            incr state(left)
         }
         incr index
     }
+
+    # cached decks are reported once the count of decks to run is known
+    set state(left) [llength $state(queue)]
+    foreach item $hits {
+        run::progress $item 0 cached
+    }
+    if {$state(left) == 0} {
+        return $state(results)
+    }
+    set state(prefix) [run::prefix]
+    util::need_tool [lindex $state(prefix) 0]
+
     set free {}
     for {set worker 1} {$worker <= [worker_count]} {incr worker} {
         lappend free $worker
@@ -139,7 +165,6 @@ proc run::decks {decks} {
 
 proc run::launch_next {} {
     variable state
-    variable launcher
     while {$state(failure) eq "" && [llength $state(queue)] && [llength $state(free)]} {
         set state(queue) [lassign $state(queue) job]
         set state(free) [lassign $state(free) worker]
@@ -147,38 +172,40 @@ proc run::launch_next {} {
         set folder [worker_folder $worker]
         set deck_path [file join $folder deck.sp]
         util::write_file $deck_path [dict get $item text]
-        file delete -force [file join $folder out.log]
-        set command [list sh -c {cd "$1" && shift && OMP_NUM_THREADS=1 exec "$@" deck.sp > out.log 2>&1} sh $folder {*}$launcher]
+
+        # The log is copied from the pipe rather than redirected in the shell, so
+        # that the pipe closes when ngspice exits and the event loop never waits on it.
+        set log [open [file join $folder out.log] w]
+        fconfigure $log -translation binary -buffering none
+        set command [list sh -c {cd "$1" && shift && OMP_NUM_THREADS=1 exec "$@" deck.sp} sh $folder {*}$state(prefix) 2>@1]
         set channel [open |$command r]
-        fconfigure $channel -blocking 0
+        fconfigure $channel -blocking 0 -translation binary
         set started [clock milliseconds]
-        fileevent $channel readable [list run::finished $channel $worker $index $key $item $folder $started]
+        fileevent $channel readable [list run::finished $channel $log $worker $index $key $item $folder $started]
         incr state(running)
     }
 }
 
-proc run::finished {channel worker index key item folder started} {
+proc run::finished {channel log worker index key item folder started} {
     variable state
-    read $channel
+    puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
     }
+    close $log
     fconfigure $channel -blocking 1
     set deck_path [file join $folder deck.sp]
     set status [catch {close $channel} message options]
     try {
-        set log [file join $folder out.log]
-        set text [expr {[file exists $log] ? [util::read_file $log] : ""}]
+        set log_path [file join $folder out.log]
+        set text [expr {[file exists $log_path] ? [util::read_file $log_path] : ""}]
         if {$status} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] eq "CHILDKILLED"} {
                 error "$deck_path: ngspice was killed ([lindex $code 2])"
             }
             run::error_lines $text $deck_path
-            error "$deck_path: ngspice exited with status [lindex $code 2]"
-        }
-        if {![file exists $log]} {
-            error "$deck_path: ngspice left no log"
+            error "$deck_path: ngspice exited with status [lindex $code 2] ([run::last_line $text])"
         }
         set result [run::parse $text [dict get $item expect] $deck_path]
         run::check_marks $result [dict get $item points] $deck_path
@@ -199,13 +226,23 @@ proc run::finished {channel worker index key item folder started} {
     run::launch_next
 }
 
+# The last line of a log, which often gives the reason for a bad exit status
+proc run::last_line {text} {
+    set lines [split [string trimright $text] \n]
+    if {[string trim [lindex $lines end]] eq ""} {
+        return "empty log"
+    }
+    return "log line [llength $lines]: [string trim [lindex $lines end]]"
+}
+
 proc run::progress {item seconds how} {
     variable quiet
     variable state
+    variable progress_channel
     if {$quiet} {
         return
     }
-    puts [format "%-44s %4d points %7.1f s  %-6s %d left" \
+    puts $progress_channel [format "%-44s %4d points %7.1f s  %-6s %d left" \
         [dict get $item label] [llength [dict get $item points]] $seconds $how $state(left)]
-    flush stdout
+    flush $progress_channel
 }

@@ -204,4 +204,40 @@ test measure-5.7 {a table left out with no pending row stops the library} -body 
     file delete $path
 } -returnCodes error -match glob -result {*no row in*: arc:cell/A-X/rise_transition}
 
+# NETLIST CHECK
+set bit_description [config::cell accrue_bitcap_buf]
+
+test measure-6.1 {a .subckt line continued with + is read whole} -body {
+    string length [measure::check_netlist $bit_description \
+        ".subckt accrue_bitcap_buf A VGND VNB\n+ VPB VPWR Y\nR1 a b 1\n.ends\n" case.spice]
+} -result 65
+
+test measure-6.2 {a subcircuit cut short before .ends fails at its .subckt line} -body {
+    measure::check_netlist $bit_description ".subckt accrue_bitcap_buf A VGND VNB VPB VPWR Y\nR1 a b 1\n" case.spice
+} -returnCodes error -result {case.spice:1: subcircuit accrue_bitcap_buf has no .ends}
+
+test measure-6.3 {a second .subckt before .ends fails at its line} -body {
+    measure::check_netlist $bit_description \
+        ".subckt accrue_bitcap_buf A VGND VNB VPB VPWR Y\nR1 a b 1\n.subckt other a\n.ends\n" case.spice
+} -returnCodes error -result {case.spice:3: a .subckt line inside accrue_bitcap_buf, whose .ends is missing}
+
+test measure-6.4 {a kit cell whose description lists other ports fails at the kit file's line} -body {
+    set description [config::cell sky130_fd_sc_hd__buf_2]
+    dict set description ports {A VGND VNB VPB VPWR Y}
+    measure::check_netlist $description [kit::subckt sky130_fd_sc_hd__buf_2] [kit::cell_spice] \
+        [kit::subckt_line sky130_fd_sc_hd__buf_2]
+} -returnCodes error -match regexp -result {sky130_fd_sc_hd\.spice:[0-9]+: ports 'A VGND VNB VPB VPWR X' differ from the description's 'A VGND VNB VPB VPWR Y'}
+
+test measure-6.5 {the kit cell's line number is the line of its .subckt in the kit file} -body {
+    set line [kit::subckt_line sky130_fd_sc_hd__buf_2]
+    set channel [open [kit::cell_spice]]
+    set text [read $channel]
+    close $channel
+    lindex [split $text \n] $line-1
+} -result {.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X}
+
+test measure-6.6 {a kit cell that the kit lacks fails} -body {
+    kit::subckt_line sky130_fd_sc_hd__nokit_1
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd.spice has no subcircuit sky130_fd_sc_hd__nokit_1}
+
 cleanupTests

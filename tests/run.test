@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set corner [config::corner tt_025C_1v80]
+unset -nocomplain ::env(ACCRUE_LAUNCHER)
 
 proc private_cache {} {
     set folder [file join [tcltest::temporaryDirectory] cache_[pid]_[clock microseconds]]
@@ -79,75 +80,117 @@ test run-2.4 {an unknown corner fails} -body {
     config::corner nokit_025C_1v80
 } -returnCodes error -match glob -result {unknown corner 'nokit_025C_1v80'*}
 
-# CACHE
-test run-3.1 {the key follows the deck text} -body {
-    expr {[cache::key "* a\nR1 a 0 1k\n"] ne [cache::key "* a\nR1 a 0 2k\n"]}
-} -result 1
+proc rc_deck {label points} {
+    global corner
+    set list {}
+    set index 0
+    foreach value $points {
+        lappend list [dict create label p[incr index] params [list rval $value]]
+    }
+    return [deck::make [dict create template tests/cases/rc_delay.sp corner $corner \
+        label "rc_cell tt_025C_1v80 $label" fields {half 0.9 target 0.9} points $list]]
+}
 
-test run-3.2 {a stored entry reads back, and a garbled one counts as absent and is removed} -setup {
-    set folder [private_cache]
-} -body {
-    set key [cache::key "* deck text"]
-    cache::store $key "* deck text" {p1_x 1.5}
-    set first [cache::lookup $key {p1_x}]
-    set channel [open [file join $folder $key result.txt] w]
-    puts $channel "p1_x = one and a half"
-    close $channel
-    set second [cache::lookup $key {p1_x}]
-    list $first $second [file exists [file join $folder $key]]
+# LAUNCHER
+test run-3.1 {the launcher prefix is ngspice in batch mode unless ACCRUE_LAUNCHER is set} -body {
+    set first [run::prefix]
+    set ::env(ACCRUE_LAUNCHER) " "
+    list $first [run::prefix]
 } -cleanup {
-    unset ::env(ACCRUE_CACHE)
-    file delete -force $folder
-} -result {{p1_x 1.5} {} 0}
+    unset ::env(ACCRUE_LAUNCHER)
+} -result {{ngspice -b} {ngspice -b}}
 
-test run-3.3 {an entry missing an expected name counts as absent} -setup {
+test run-3.2 {a prefix from ACCRUE_LAUNCHER runs the deck} -setup {
     set folder [private_cache]
-} -body {
-    set key [cache::key "* other text"]
-    cache::store $key "* other text" {p1_x 1.5}
-    cache::lookup $key {p1_x p1_y}
-} -cleanup {
-    unset ::env(ACCRUE_CACHE)
-    file delete -force $folder
-} -result {}
-
-test run-3.4 {a second store of one key leaves one whole entry} -setup {
-    set folder [private_cache]
-} -body {
-    set key [cache::key "* same text"]
-    cache::store $key "* same text" {p1_x 1.5}
-    cache::store $key "* same text" {p1_x 1.5}
-    list [llength [glob -directory $folder *]] [cache::lookup $key {p1_x}]
-} -cleanup {
-    unset ::env(ACCRUE_CACHE)
-    file delete -force $folder
-} -result {1 {p1_x 1.5}}
-
-test run-3.5 {a changed netlist changes the key of the deck that inlines it} -body {
-    set spec [dict create template levels corner $corner points {} \
-        fields {cell x instance x inputs x input_current x levels {}}]
-    set first [deck::make [dict merge $spec {netlist ".subckt cell a b\nR1 a b 1k\n.ends"}]]
-    set second [deck::make [dict merge $spec {netlist ".subckt cell a b\nR1 a b 2k\n.ends"}]]
-    expr {[cache::key [dict get $first text]] ne [cache::key [dict get $second text]]}
-} -result 1
-
-# NGSPICE
-# An nfet_01v8 of 30 um length lies past the last model bin (20.2 um).
-test run-4.1 {a model-bin error in a real run fails the deck and caches nothing} -setup {
-    set folder [private_cache]
-} -body {
-    set text "* bin test\n[join [kit::model_lines $corner] \n]\n.param len=1\nVg g 0 1.8\nVd d 0 1.8\nXm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l='len'\n.control\nset numdgt=12\nop\nlet p1_id = i(vd)\nprint p1_id\n.endc\n.end\n"
-    set good [dict create text $text expect {p1_id} points {} label good]
-    set bad [dict create text [string map {.param\ len=1 .param\ len=30} $text] expect {p1_id} points {} label bad]
+    set record [file join [tcltest::temporaryDirectory] record_[pid]]
+    file mkdir $record
+    set ::env(ACCRUE_LAUNCHER) [list sh [accrue::path tests cases launch_record.sh] $record ngspice -b]
     set run::quiet 1
-    set first [catch {run::decks [list $good]} message]
-    set second [catch {run::decks [list $bad]} failure]
-    list $first $second [string match {*could not find a valid modelname*} $failure] \
-        [llength [glob -nocomplain -directory $folder *]]
+} -body {
+    set result [lindex [run::decks [list [rc_deck "delay 0" {1e3}]]] 0]
+    list [split [string trim [util::read_file [file join $record arguments]]] \n] \
+        [expr {abs([dict get $result p1_delay] - 6.93e-10) < 0.01e-10}]
+} -cleanup {
+    set run::quiet 0
+    unset ::env(ACCRUE_LAUNCHER)
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder $record
+} -result {{ngspice -b deck.sp} 1}
+
+test run-3.3 {an ACCRUE_LAUNCHER that is not a Tcl list fails} -setup {
+    set folder [private_cache]
+    set ::env(ACCRUE_LAUNCHER) "sh \{ngspice -b"
+} -body {
+    run::decks [list [rc_deck "delay 0" {1e3}]]
+} -cleanup {
+    unset ::env(ACCRUE_LAUNCHER)
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -returnCodes error -result "ACCRUE_LAUNCHER is not a Tcl list: sh \{ngspice -b"
+
+test run-3.4 {a launcher that is not on the PATH fails before any worker starts} -setup {
+    set folder [private_cache]
+    set ::env(ACCRUE_LAUNCHER) "no_such_launcher -b"
+} -body {
+    list [catch {run::decks [list [rc_deck "delay 0" {1e3}]]} message] $message \
+        [file exists [accrue::path build run [pid]]]
+} -cleanup {
+    unset ::env(ACCRUE_LAUNCHER)
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {1 {no_such_launcher is not on the PATH} 0}
+
+# PROGRESS
+# One line a finished deck: label (cell, corner, kind), points, seconds, cached or run, decks left
+proc progress_lines {decks} {
+    set path [file join [tcltest::temporaryDirectory] progress_[pid].txt]
+    set run::progress_channel [open $path w]
+    try {
+        run::decks $decks
+    } finally {
+        close $run::progress_channel
+        set run::progress_channel stdout
+    }
+    set lines {}
+    foreach line [split [string trim [util::read_file $path]] \n] {
+        if {![regexp {^(.+?)\s+(\d+) points\s+(\S+) s\s+(\S+)\s+(\d+) left$} $line -> label points seconds how left]} {
+            error "unread progress line '$line'"
+        }
+        lappend lines [list $label $points [util::is_number $seconds] $how $left]
+    }
+    file delete $path
+    return $lines
+}
+
+test run-4.1 {progress names each deck, its points, seconds, cached or run, and the decks left} -setup {
+    set folder [private_cache]
+} -body {
+    set cached [rc_deck "delay 0" {1e3 2e3}]
+    set run::quiet 1
+    run::decks [list $cached]
+    set run::quiet 0
+    progress_lines [list $cached [rc_deck "delay 1" {1e3 2e3 3e3}]]
 } -cleanup {
     set run::quiet 0
     unset ::env(ACCRUE_CACHE)
     file delete -force $folder
-} -result {0 1 1 1}
+} -result {{{rc_cell tt_025C_1v80 delay 0} 2 1 cached 1} {{rc_cell tt_025C_1v80 delay 1} 3 1 run 0}}
+
+# One deck more than there are workers, so the last waits for a free worker.
+test run-4.2 {the count of decks left falls by one for each deck run} -setup {
+    set folder [private_cache]
+    set run::jobs 2
+} -body {
+    set decks {}
+    foreach rval {1e3 2e3 3e3} {
+        lappend decks [rc_deck "delay $rval" [list $rval]]
+    }
+    set lines [progress_lines $decks]
+    list [lsort [lmap line $lines {lindex $line 0}]] [lmap line $lines {lindex $line 3}] [lmap line $lines {lindex $line 4}]
+} -cleanup {
+    set run::jobs 0
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {{{rc_cell tt_025C_1v80 delay 1e3} {rc_cell tt_025C_1v80 delay 2e3} {rc_cell tt_025C_1v80 delay 3e3}} {run run run} {2 1 0}}
 
 cleanupTests

@@ -1,0 +1,4 @@
+#!/bin/sh
+echo "******"
+echo "** ngspice-99 : Circuit level simulation program"
+echo "******"

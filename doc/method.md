@@ -7,13 +7,15 @@ We characterise each cell from ngspice runs on the kit's combined models (`libs.
 Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 
 - The title line comes first, then the ngspice version, the `.spiceinit` lines of the worker (`ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1`) and one line per kit file that the model section includes, with its SHA-256. The cell's subcircuit is written into the deck, both for kit cells and for our sized macros. The cache key is the SHA-256 of the whole deck text, so a changed kit file, simulator, sized plate or transistor changes the key.
+- The models are the section of `libs.tech/combined/sky130.lib.spice` that signoff loads for the corner: `tt`, `ss` or `ff` for the process corners, whose resistors and capacitors are nominal, and `hh` or `ll` for the two RC corners, whose transistors are tt. `tests/corners.test` runs `signoff sim` on the bit-plate bench at one corner of each kind and checks that its deck includes the same parameter and model files, in the same order, at the same temperature. A corner that the limits file lacks, or that no section serves, stops the run with its name.
 - Every deck carries one options line: `reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15`.
   - `chgtol=1e-17` tightens the truncation-error control on charges of a few fC, which the default of 1e-14 C leaves to large steps across fast edges.
   - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15, the figure in our library. Each leakage figure must hold within 1 % when gmin is cut to 1e-16, or the run fails.
   - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
-- A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the `reset` failed and ngspice ran the previous circuit again.
+- A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the point ran another point's circuit. A deck holds at most 400 points unless its caller sets a lower count, and a longer list is refused before any run. Every parameter that a point sets must be declared on a `.param` line of the deck, because ngspice ignores `alterparam` of an unknown name and would run the default.
 - Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
-- Runs go through a pool of workers (`-j N`, default `nproc`), each in its own folder under `build/run/`, through the launcher prefix `ngspice -b`.
+- A run prints one line per finished deck: its label (cell, corner and kind), its point count, its seconds, `cached` or `run`, and the count of decks still to run.
+- Runs go through a pool of workers (`-j N`, default `nproc`), each in its own folder under `build/run/`, through the launcher prefix `ngspice -b`. The environment variable `ACCRUE_LAUNCHER`, a Tcl list, replaces that prefix, and the deck's file name is added after it.
 
 The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
 
@@ -67,6 +69,33 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 | plate | the sized plate simulated again | 0.1 % |
 
 `reports/energy_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
+
+## Bad input
+
+Every bad input stops the command with an error that names the file at fault, and its line where there is one. On the command line the message follows `accrue: ` on stderr and the exit status is 1. Nothing is cached and no library is written, because a cache entry is stored only after its log has been read whole and its marks checked, and `bin/accrue lib` reads only what a finished `char` wrote. A simulator error names the deck in its worker folder (`build/run/PID/wNN/deck.sp`), which is kept after a failure, and the line of `out.log` beside it. `tests/bad_input.test` holds one test for each case below, except the unknown corner (`tests/corners.test`), the deck writer's two cases (`tests/deck.test`) and the netlist cut short (`tests/measure.test`).
+
+| case | stopped by | message |
+|---|---|---|
+| missing kit file | the include walk of the model section, before any deck is written | `PATH:LINE: missing kit file PATH (section tt)`, naming the include line |
+| unknown corner | the limits file reader | `unknown corner 'NAME': signoff/accrue.limits.toml has no such [[corner]]` |
+| point parameter that the deck does not declare | the deck writer | `TEMPLATE: point p1 sets 'NAME', which no .param line of the deck declares` |
+| sweep over its point limit | the deck writer, before any run | `TEMPLATE: N points, over the limit of M a deck` |
+| unknown cell | the cell description reader | `unknown cell 'NAME': no PATH` |
+| garbled netlist (a line break lost after the `.subckt` line) | the netlist check | `PATH:LINE: ports '...' differ from the description's '...'` |
+| port list that differs from the cell description, for our netlists and the kit's | the netlist check | `PATH:LINE: ports '...' differ from the description's '...'` |
+| netlist cut short before `.ends` | the netlist check | `PATH:LINE: subcircuit NAME has no .ends` |
+| `failed` measure | its log line | `DECK: ngspice: meas ... failed! (log line N)` |
+| non-numeric value | the value reader | `DECK: NAME = -inf is not a number (log line N)` |
+| model-bin error | its log line | `DECK: ngspice: could not find a valid modelname (log line N)` |
+| stale value after a failed `reset` | the bin error line, then the point's missing values, then its mark | `DECK: ngspice printed no value for NAME` or `DECK: point p2 ran the circuit of point 1 (a failed reset)` |
+| ngspice killed part way | the worker's exit | `DECK: ngspice was killed (SIGKILL)` |
+| any other non-zero exit | the worker's exit | `DECK: ngspice exited with status N (log line K: TEXT)` |
+| `ACCRUE_LAUNCHER` that is not a Tcl list | the runner, before any worker starts | `ACCRUE_LAUNCHER is not a Tcl list: VALUE` |
+| ngspice, or the launcher's program, off the PATH | the tool check when a deck is written and before any worker starts | `NAME is not on the PATH` |
+| sta off the PATH | the tool check before OpenSTA runs | `sta is not on the PATH` |
+| yosys off the PATH | the tool check only, because no product code runs Yosys yet | `yosys is not on the PATH` |
+
+In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints nothing and the missing names fail the deck even where the error line is not recognised. The mark is kept for a simulator that runs the previous circuit again, which would otherwise pass the previous point's values as its own.
 
 ## Limits of use
 
