@@ -1,6 +1,6 @@
 # One ngspice session against one process per point
 
-Written by `make bench` (`tclsh bin/accrue bench --corner tt_025C_1v80`) on commit 2b38603 with uncommitted changes.
+Written by `make bench` (`tclsh bin/accrue bench --corner tt_025C_1v80`) on commit 5f041dc.
 
 We run the base grid of accrue_bitcap_buf A to Y at tt_025C_1v80 (seven input transitions by seven loads, 49 points) from `decks/arc.sp` in two ways. The first is one deck that holds every point and loads the models once, as the decks of `bin/accrue char` do. The second is the same points one to a deck, each in its own ngspice process, with the same parameters.
 
@@ -10,32 +10,32 @@ Each process runs alone, through the production launcher (`ngspice -b`), in a wo
 
 ## Loading time
 
-The loading time is ngspice's own count of it in each timed process. Every timed deck is the deck that `measure::arc_deck` writes with one line added at the start of its control section (`rusage netloadtime`), which prints the netlist loading time of the process before its first point. Over the 54 timed processes the count ranged from 3.66 s to 7.24 s, although every process loaded the same models and netlist.
+The loading time is ngspice's own count of it in each timed process. Every timed deck is the deck that `measure::arc_deck` writes with one line added at the start of its control section (`rusage netloadtime`), which prints the netlist loading time of the process before its first point. Over the 54 timed processes the count ranged from 4.10 s to 7.48 s, although every process loaded the same models and netlist.
 
-We also timed the same deck with no points, which reads the models and the netlist and quits. It ran 5 times, before each run of the session, and its wall time ranged from 4.20 s to 6.60 s (mean 5.34 s), of which ngspice counted 5.30 s on average as loading. With that mean as the loading time of every per-point process, a point would take 0.267 s after loading in a process of its own, against 0.145 s from the counts of the processes themselves. The loading of one process differs from that of another by up to 3.58 s, 32 times the 0.110 s that a point takes after loading in the session, so we use the count of each process rather than the wall time of another.
+We also timed the same deck with no points, which reads the models and the netlist and quits. It ran 5 times, before each run of the session, and its wall time ranged from 4.32 s to 6.92 s (mean 5.55 s), of which ngspice counted 5.51 s on average as loading. With that mean as the loading time of every per-point process, a point would take 0.474 s after loading in a process of its own, against 0.158 s from the counts of the processes themselves. The loading of one process differs from that of another by up to 3.38 s, 29 times the 0.118 s that a point takes after loading in the session, so we use the count of each process rather than the wall time of another.
 
 | figure | value |
 |---|---:|
 | points | 49 |
-| one-session wall time, mean of 5 runs | 10.8 s |
-| one-session wall time, range | 8.3 s to 12.9 s |
-| per-point total wall time | 274.7 s |
-| ratio (per-point over one-session) | 25.56 |
-| loading time, one session (mean) | 5.35 s |
-| loading share of the one-session run | 49.8 % |
-| mean loading time, own processes | 5.46 s |
-| mean time per point after loading, one session | 0.110 s |
-| mean time per point after loading, own process | 0.145 s |
-| wall time of the deck with no points, mean of 5 runs | 5.34 s |
+| one-session wall time, mean of 5 runs | 11.2 s |
+| one-session wall time, range | 9.1 s to 13.9 s |
+| per-point total wall time | 295.2 s |
+| ratio (per-point over one-session) | 26.26 |
+| loading time, one session (mean) | 5.48 s |
+| loading share of the one-session run | 48.8 % |
+| mean loading time, own processes | 5.87 s |
+| mean time per point after loading, one session | 0.118 s |
+| mean time per point after loading, own process | 0.158 s |
+| wall time of the deck with no points, mean of 5 runs | 5.55 s |
 | window doublings, one session | 34 |
 | window doublings, own processes | 34 |
 
 ## Ratio
 
-The issue expected a ratio near 20, and we measured 25.56. With N points, a loading time L and a total point time P after loading, the ratio is about (N·L + P)/(L + P). The one-session figures (N = 49, L = 5.35 s, P = 5.4 s) give 24.90. The ratio is 20 where a point takes L·(N − 20)/(19·N) = 0.167 s after loading, and our points took 0.110 s each in the session. Loading is 50 % of the one-session run, and a process per point repeats it for every point, so the ratio rises above 20 towards its limit of N = 49.
+The issue expected a ratio near 20, and we measured 26.26. With N points, a loading time L and a total point time P after loading, the ratio is about (N·L + P)/(L + P). The one-session figures (N = 49, L = 5.48 s, P = 5.8 s) give 24.41. The ratio is 20 where a point takes L·(N − 20)/(19·N) = 0.171 s after loading, and our points took 0.118 s each in the session. Loading is 49 % of the one-session run, and a process per point repeats it for every point, so the ratio rises above 20 towards its limit of N = 49.
 
-The windows doubled 34 times in either way, so a point did the same work in both. The estimate and the measured ratio differ by 2.6 %. The per-point processes loaded in 5.46 s on average against 5.35 s in the session, and a point took 0.145 s after loading in a process of its own against 0.110 s in the session. The time after loading includes the start and exit of a process, which ngspice's count leaves out, so the session pays it once and the per-point way once for every point.
+The windows doubled 34 times in either way, so a point did the same work in both. The estimate and the measured ratio differ by 7.1 %. The per-point processes loaded in 5.87 s on average against 5.48 s in the session, and a point took 0.158 s after loading in a process of its own against 0.118 s in the session. The time after loading includes the start and exit of a process, which ngspice's count leaves out, so the session pays it once and the per-point way once for every point.
 
 ## Machine
 
-The machine has 8 cores. We took the one-minute load average and counted ngspice processes before the bench, before each timed run and after the bench, 61 times in all. The load average was 0.18 before the bench and 1.00 after it. Other ngspice processes were running at 2 of the 61 checks (at most 1 at once), so the wall times were taken while other runs shared the machine.
+The machine has 8 cores. We took the one-minute load average and counted ngspice processes before the bench, before each timed run and after the bench, 61 times in all. The load average was 0.65 before the bench and 1.00 after it. No other ngspice process was seen at any check, though a short run between two checks would not have been.
