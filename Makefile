@@ -7,7 +7,7 @@ ACCRUE = tclsh bin/accrue
 all: lib
 
 caps:
-	$(ACCRUE) caps --corner $(CORNER)
+	$(ACCRUE) caps --corner $(CORNER) -j $(JOBS)
 
 char: caps
 	$(ACCRUE) char --corner $(CORNER) -j $(JOBS)

@@ -1,1 +1,1 @@
-set cells {accrue_bitcap_buf sky130_fd_sc_hd__buf_2}
+set cells {accrue_bitcap_buf sky130_fd_sc_hd__buf_2 accrue_decap_nmos}

@@ -6,7 +6,7 @@
 Vdrive plate 0 dc 0 ac 1
 Xplate plate 0 {device} w='side' l='side'
 .control
-set numdgt=12
+set numdgt=17
 set freq = 1e6
 *> point c re_im
 ac lin 1 $freq $freq

@@ -361,11 +361,12 @@ proc check_energy::run {corner} {
     set rows {}
     set decks {}
     set plans {}
-    foreach cell [liberty::cells $library] {
+    lassign [check_energy::split_cells $library] timed untimed
+    foreach cell $untimed {
+        puts "$cell has no timing arcs and is not checked"
+    }
+    foreach cell $timed {
         set data [liberty::cell $library $cell]
-        if {![llength [dict get $data timing]]} {
-            continue
-        }
         set description [config::cell $cell]
         set input [lindex [dict get $description inputs] 0]
         set output [lindex [dict get $description outputs] 0]
@@ -426,11 +427,25 @@ proc check_energy::run {corner} {
         }
     }
     puts "energies in fJ, times in ps; bound: the worse of 5 % or 2 fJ (2 ps)"
-    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows]
+    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed]
     if {$failures} {
         error "energy check failed: $failures of [llength $rows] comparisons miss their bound"
     }
     return $rows
+}
+
+# The library's cells with timing arcs, and those without (a decap strip), by name.
+proc check_energy::split_cells {library} {
+    set timed {}
+    set untimed {}
+    foreach cell [liberty::cells $library] {
+        if {[llength [dict get [liberty::cell $library $cell] timing]]} {
+            lappend timed $cell
+        } else {
+            lappend untimed $cell
+        }
+    }
+    return [list $timed $untimed]
 }
 
 proc check_energy::arc_tables {data input output} {
@@ -457,7 +472,7 @@ proc check_energy::arc_tables {data input output} {
     return $arc
 }
 
-proc check_energy::report_text {corner_name rows} {
+proc check_energy::report_text {corner_name rows {untimed {}}} {
     set groups {}
     foreach row $rows {
         dict lappend groups [list [dict get $row cell] [dict get $row table]] $row
@@ -482,6 +497,9 @@ proc check_energy::report_text {corner_name rows} {
         lappend lines [format "| %s | %s | %d | %+.3f %s | %.3f %s | %d of %d |" $cell $table [llength $group] \
             [expr {[dict get $worst error] * $unit}] $name [expr {[dict get $worst bound] * $unit}] $name \
             $passed [llength $group]]
+    }
+    if {[llength $untimed]} {
+        lappend lines "" "[join $untimed {, }] [expr {[llength $untimed] > 1 ? "have" : "has"}] no timing arcs and [expr {[llength $untimed] > 1 ? "are" : "is"}] not checked here."
     }
     return [join $lines \n]\n
 }

@@ -1,4 +1,11 @@
-namespace eval config {}
+namespace eval config {
+    variable pending_file {}   ;# tests point this at a list of their own
+}
+
+proc config::pending_path {} {
+    variable pending_file
+    return [expr {$pending_file ne "" ? $pending_file : [accrue::path signoff pending]}]
+}
 
 # A reader for the part of TOML that the limits file uses: tables, arrays of
 # tables, and keys whose values are strings, numbers or booleans.
@@ -107,7 +114,7 @@ proc config::cell {name} {
 # The pending list: one row a line, its key and then its reason.
 proc config::pending_rows {{path {}}} {
     if {$path eq ""} {
-        set path [accrue::path signoff pending]
+        set path [config::pending_path]
     }
     set rows {}
     foreach line [split [util::read_file $path] \n] {
@@ -118,4 +125,26 @@ proc config::pending_rows {{path {}}} {
         }
     }
     return $rows
+}
+
+# Misses of an own check against the pending list. misses: key -> message, keys
+# without the prefix. A miss with a row is listed; one without, and a row under
+# which nothing misses, are failures.
+proc config::judge_misses {prefix misses} {
+    set rows [config::pending_rows]
+    set listed {}
+    set failures {}
+    dict for {key message} $misses {
+        if {[dict exists $rows $prefix$key]} {
+            lappend listed "$message (listed as $prefix$key)"
+        } else {
+            lappend failures $message
+        }
+    }
+    foreach row [dict keys $rows $prefix*] {
+        if {![dict exists $misses [string range $row [string length $prefix] end]]} {
+            lappend failures "[config::pending_path] lists $row, but nothing misses there"
+        }
+    }
+    return [dict create listed $listed failures $failures]
 }

@@ -1130,7 +1130,9 @@ proc liberty::specify_delays {data related pin} {
 }
 
 # Copies the cell's Verilog model, with every specify path's delays taken from the library.
+# A cell with no timing arcs is copied as it is, and its model must have no specify block.
 proc liberty::write_verilog {data source path} {
+    set timing [dict get $data timing]
     set lines {}
     set paths 0
     set line_number 0
@@ -1143,11 +1145,13 @@ proc liberty::write_verilog {data source path} {
             incr paths
         } elseif {[regexp {=>} $line]} {
             error "$source:$line_number: cannot read the specify path '$line'"
+        } elseif {![llength $timing] && [regexp {^\s*specify\M} $line]} {
+            error "$source:$line_number: a specify block for [dict get $data name], which has no timing arcs"
         }
         lappend lines $line
     }
-    if {$paths != [llength [dict get $data timing]]} {
-        error "$source: $paths specify paths for [llength [dict get $data timing]] timing arcs"
+    if {$paths != [llength $timing]} {
+        error "$source: $paths specify paths for [llength $timing] timing arcs"
     }
     util::write_file $path [join $lines \n]
     return $path

@@ -53,12 +53,12 @@ proc run::worker_folder {index} {
 
 # Read the name = value lines that a deck prints. Every error line, a repeated
 # or missing name and a non-numeric value fail the deck with its path and line.
-proc run::parse {text expect path} {
+proc run::parse {text expect path {allowed {}}} {
     set wanted [dict create]
     foreach name $expect {
         dict set wanted $name 1
     }
-    run::error_lines $text $path
+    run::error_lines $text $path $allowed
     set result [dict create]
     set line_number 0
     foreach line [split $text \n] {
@@ -85,14 +85,22 @@ proc run::parse {text expect path} {
     return $result
 }
 
-proc run::error_lines {text path} {
+# allowed: whole-line patterns that a deck declares harmless (its `allowed` key)
+proc run::error_lines {text path {allowed {}}} {
     variable error_patterns
     set lines [split $text \n]
     foreach pattern $error_patterns {
         set line_number 0
         foreach line $lines {
             incr line_number
-            if {[regexp $pattern $line]} {
+            set harmless 0
+            foreach known $allowed {
+                if {[regexp "^(?:$known)\$" [string trimright $line]]} {
+                    set harmless 1
+                    break
+                }
+            }
+            if {!$harmless && [regexp $pattern $line]} {
                 error "$path: ngspice: [string trim $line] (log line $line_number)"
             }
         }
@@ -204,10 +212,10 @@ proc run::finished {channel log worker index key item folder started} {
             if {[lindex $code 0] eq "CHILDKILLED"} {
                 error "$deck_path: ngspice was killed ([lindex $code 2])"
             }
-            run::error_lines $text $deck_path
+            run::error_lines $text $deck_path [run::allowed $item]
             error "$deck_path: ngspice exited with status [lindex $code 2] ([run::last_line $text])"
         }
-        set result [run::parse $text [dict get $item expect] $deck_path]
+        set result [run::parse $text [dict get $item expect] $deck_path [run::allowed $item]]
         run::check_marks $result [dict get $item points] $deck_path
         if {[dict exists $item post]} {
             set result [dict merge $result [{*}[dict get $item post] $folder $result]]
@@ -224,6 +232,10 @@ proc run::finished {channel log worker index key item folder started} {
     lappend state(free) $worker
     incr state(running) -1
     run::launch_next
+}
+
+proc run::allowed {item} {
+    return [expr {[dict exists $item allowed] ? [dict get $item allowed] : {}}]
 }
 
 # The last line of a log, which often gives the reason for a bad exit status

@@ -208,6 +208,28 @@ test liberty-1.4 {a decap strip has pg_pins, area and leakage only} -body {
         [dict get $summary power] [dict get $summary hidden] [dict size [dict get $summary pg_pins]]
 } -result {{} {} {} {} {} 4}
 
+# The kit's decap cells give VPWR and VGND their wells as related_bias_pin, and the wells a
+# physical_connection, with no pin group and no when on the one leakage state.
+test liberty-1.9 {a decap strip's group holds area, one leakage state without when and four pg_pins} -body {
+    set group [liberty::child $library cell tdecap]
+    set pg_pins {}
+    foreach pin [liberty::children $group pg_pin] {
+        lappend pg_pins [dict get $pin name] [dict get $pin attributes]
+    }
+    set states [liberty::children $group leakage_power]
+    list [lsort -unique [lmap child [dict get $group groups] {dict get $child type}]] \
+        [llength $states] [liberty::has [lindex $states 0] when] [liberty::attribute $group area] \
+        [liberty::attribute $group cell_leakage_power] [liberty::attribute [lindex $states 0] value] $pg_pins
+} -result {{leakage_power pg_pin} 1 0 201.2 0.033 0.033 {VPWR {pg_type primary_power voltage_name VPWR related_bias_pin VPB} VGND {pg_type primary_ground voltage_name VGND related_bias_pin VNB} VPB {pg_type nwell voltage_name VPB physical_connection device_layer} VNB {pg_type pwell voltage_name VNB physical_connection device_layer}}}
+
+test liberty-1.10 {a nil leakage is written as 0 and reads back as 0} -body {
+    set path [file join $folder nil.lib]
+    liberty::write $path accrue_nil $corner [list [dict replace $decap name tnil leakage {{power 0.0}}]]
+    set summary [liberty::cell [liberty::read $path] tnil]
+    list [regexp -all {(cell_leakage_power|value) : 0;} [util::read_file $path]] \
+        [dict get $summary cell_leakage_power] [dict get $summary leakage]
+} -result {2 0.0 {{when {} power 0.0}}}
+
 test liberty-1.5 {the file carries time in ns, capacitance in pF and energy in pJ} -body {
     set text [util::read_file $library_path]
     list [regexp {rise_capacitance : 0.00181;} $text] \

@@ -19,14 +19,35 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 
 The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
 
-## Plate sizing
+## Capacitor stage
 
-The bit plate is a square cap_mim_m3_1 sized by `bin/accrue caps`, whose report is `reports/caps_tt_025C_1v80.md`.
+`bin/accrue caps` measures four device classes, fits them, sizes the plates and writes `build/cells`. Its report is `reports/caps.md`, and `bin/accrue check caps` judges the sized plates, the playback and the MIM hold plate.
 
-- Capacitance is measured by the AC-current method: 1 V AC at 1 MHz across the plate, C = |I|/(2πf), with Re(I)/Im(I) printed beside it.
-- The ladder (sides 1, 2, 5, 10, 20 and 30 µm) runs in one session, and C = area·s² + edge·s + const is fitted by least squares. The three-plate solve of "Lab 02: How big is a picofarad?", Part 2, is printed beside it.
-- The plate is sized by inverting the fit (positive root) and simulated again. It must land within 0.1 % of its target, which `bin/accrue check caps` judges.
-- The sized netlist (`build/cells/accrue_bitcap_buf.spice`) is generated from `cells/accrue_bitcap_buf.spice` and says so in its first line.
+| class | device | driven terminal | other terminal | DC bias | ladder (µm) |
+|---|---|---|---|---|---|
+| cap_mim_m3_1 | sky130_fd_pr__cap_mim_m3_1 | top plate | bottom plate | 0 V | 1, 2, 5, 10, 20, 30 |
+| cap_mim_m3_2 | sky130_fd_pr__cap_mim_m3_2 | top plate | bottom plate | 0 V | 1, 2, 5, 10, 20, 30 |
+| nfet_gate | sky130_fd_pr__nfet_01v8 | gate | source, drain and body | 1.8 V | 1, 2, 5, 10, 15, 20 |
+| pfet_gate | sky130_fd_pr__pfet_01v8 | gate | source, drain and n-well | 0.9 V | 1, 2, 5, 10, 15, 20 |
+
+- Capacitance is measured by the AC-current method: 1 V AC at 1 MHz on the DC bias, C = |I|/(2πf), with Re(I)/Im(I) printed beside it. Each class runs in one session.
+- MOS sides are checked against the kit's model bins, read from the corner's model files, before a deck is written. The bins end at a gate length of 20.2 µm, so 20 µm passes and 20.5 µm is refused. A larger MOS plate is an array of separate instances: `mult` on these subcircuits does not multiply the capacitance in ngspice-45 (one 5 µm nfet gate gives 197.78 fF with `mult=8` as without it).
+- Each class is fitted to C = area·s² + edge·s + const by least squares, with every residual. The documents' three-plate solve is printed beside it (1, 10 and 20 µm for MIM as in "Lab 02: How big is a picofarad?", Part 2; 10, 15 and 20 µm for MOS, which share one model bin).
+- A plate is sized by inverting the fit (positive root) and simulated again. It must land within 0.1 % of its target.
+- The width bias is d = (4·cp − edge)/(2·area), with cp the perimeter density of the card that the device loads. A second estimate solves area·d² + edge·d + const = 0 from the fit alone. Where the discriminant lies within three standard deviations of zero, propagated from the fit's covariance, the double root −edge/(2·area) is given, and no root of a negative number is taken. On the combined models the discriminant is zero up to rounding, because their MIM card is 2·(s + 0.15)² fF with no perimeter term.
+- The documents' MIM figures (camimc, cpmimc, m3_dw, the 30 µm plate and the three-term fit) are recomputed on both model trees. They reproduce on `libs.tech/ngspice`, the tree that the documents used, and not on `libs.tech/combined`, which signoff and our Liberty use (1818.045 fF against 1819.782 fF at 30 µm). The report gives each figure side by side.
+- The fitted C(s) of every class is played back in ngspice as an ideal capacitor beside the device at sides that the fit never saw (3, 7.5 and 25 µm for MIM, 3, 7.5 and 17 µm for MOS), within 0.1 %. This is the model that neither OpenSTA nor Yosys reads.
+
+### MOS C–V and hold plates
+
+- The nfet_01v8 and pfet_01v8 gates of 10 × 10 µm are swept from 0 to 1.8 V in 100 mV steps (19 points) by the same AC method. The plateau is reported against Cox·A, with Cox = ε0·εr/toxe and toxe and εr (epsrox, 3.9) read by `showmod` from the model that ngspice bound to the device.
+- The hold-plate rows of "Holdcap: a filter capacitor whose value follows the signal voltage (design exercise)" are measured as −Im(I)/(2πf) at 1 kHz: the value at 0.9 V must be within 3 % of 1.5 pF, and (largest C − smallest C)/C(0.9 V) over 13 levels from 0.3 to 1.5 V must be at most 1 %. The MIM hold plate must meet both. The pfet plate sized to 1.5 pF at 0.9 V meets the first, and its variation (18.4 % at 25 °C) is reported, not judged.
+- The C–V table of each MOS class is played back as an ideal capacitor whose value is the table read by a not-a-knot cubic spline, at biases the table never saw, within 0.1 %. The pfet table misses at 0.05 V and 0.35 V, because the pfet curve bends sharply at 0.30 V, and both points stand on `signoff/pending` with their measured errors.
+- A miss of the playback that has a `miss:caps:` row on `signoff/pending` is printed as listed. Any other miss, and a row under which nothing misses, fails the check.
+
+### Decap strip
+
+accrue_decap_nmos is eight separate nfet_01v8 gates of 5 × 5 µm on VPWR, with source, drain and body on VGND. Its Liberty cell carries only `pg_pin` groups, area and leakage. Its capacitance at 1.8 V is measured by the AC method from VPWR to VGND, and its leakage at a DC operating point. The nfet_01v8 models carry no gate current (`igcmod` and `igbmod` are 0) and every junction sits at 0 V, so the simulated leakage is nil. It is no bound on silicon, where gate tunnelling adds current. The area is 8·(5 + 0.79)² µm², where 0.79 µm is how much the kit's decap_3 to decap_12 cells exceed their gate length in width. Signoff runs `benches/decap.sp` at every corner with VPWR at 1.8 V and holds the capacitance within 1 % of our figure and the leakage under 1 fW.
 
 ## Timing and energy
 
@@ -84,6 +105,7 @@ Every bad input stops the command with an error that names the file at fault, an
 | garbled netlist (a line break lost after the `.subckt` line) | the netlist check | `PATH:LINE: ports '...' differ from the description's '...'` |
 | port list that differs from the cell description, for our netlists and the kit's | the netlist check | `PATH:LINE: ports '...' differ from the description's '...'` |
 | netlist cut short before `.ends` | the netlist check | `PATH:LINE: subcircuit NAME has no .ends` |
+| characterisation file missing, garbled or of another cell | the library writer | `no characterisation PATH: run 'accrue char' first`, `PATH: garbled characterisation (...)` or `PATH: holds the cell 'X', not Y` |
 | `failed` measure | its log line | `DECK: ngspice: meas ... failed! (log line N)` |
 | non-numeric value | the value reader | `DECK: NAME = -inf is not a number (log line N)` |
 | model-bin error | its log line | `DECK: ngspice: could not find a valid modelname (log line N)` |

@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 5c9315c.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 59e8255 with uncommitted changes.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps and integrated in Tcl by the trapezoid rule.
 The leakage of each state comes from the library's own `when` strings, and the library value is interpolated at the point.
 The points lie off the grid in both axes, in the first, a middle and the last interval of each axis.
@@ -20,3 +20,5 @@ The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay an
 | sky130_fd_sc_hd__buf_2 | fall_power | 9 | +0.310 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__buf_2 | cell_fall | 9 | -2.974 ps | 14.484 ps | 9 of 9 |
 | sky130_fd_sc_hd__buf_2 | fall_transition | 9 | -0.472 ps | 2.000 ps | 9 of 9 |
+
+accrue_decap_nmos has no timing arcs and is not checked here.
