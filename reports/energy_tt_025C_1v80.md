@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 59e8255 with uncommitted changes.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 79fe383.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps and integrated in Tcl by the trapezoid rule.
 The leakage of each state comes from the library's own `when` strings, and the library value is interpolated at the point.
 The points lie off the grid in both axes, in the first, a middle and the last interval of each axis.
