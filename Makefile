@@ -19,6 +19,7 @@ check: lib
 	$(ACCRUE) check caps --corner $(CORNER)
 	$(ACCRUE) check energy --corner $(CORNER) -j $(JOBS)
 	$(ACCRUE) check path --corner $(CORNER) -j $(JOBS)
+	$(ACCRUE) check disable --corner $(CORNER) -j $(JOBS)
 
 test: check
 	tclsh tests/all.tcl

@@ -70,8 +70,8 @@ set window = "$&tw"
 let t_start = {ta}
 meas tran delay_in_rise trig v({input}) val={half} rise=1 targ v({output}) val={half} {edge_in_rise}=1
 meas tran delay_in_fall trig v({input}) val={half} fall=1 targ v({output}) val={half} {edge_in_fall}=1
-meas tran slew_in_rise trig v({output}) val={low} {edge_in_rise}=1 targ v({output}) val={high} {edge_in_rise}=1
-meas tran slew_in_fall trig v({output}) val={high} {edge_in_fall}=1 targ v({output}) val={low} {edge_in_fall}=1
+meas tran slew_in_rise trig v({output}) val={slew_rise_from} {edge_in_rise}=1 targ v({output}) val={slew_rise_to} {edge_in_rise}=1
+meas tran slew_in_fall trig v({output}) val={slew_fall_from} {edge_in_fall}=1 targ v({output}) val={slew_fall_to} {edge_in_fall}=1
 meas tran q_vpwr_rise integ i(vpwr) from=$&t_start to=$&t_mid
 meas tran q_vpwr_fall integ i(vpwr) from=$&t_mid to=$&t_end
 meas tran q_vpb_rise integ i(vpb) from=$&t_start to=$&t_mid

@@ -36,12 +36,12 @@ First round
      - MOS gates past the last model bin (20.2 µm) fail, and ngspice reports the previous circuit's values after a failed ``reset``.
      - high
      - Bin-checked ladders, MOS plates as arrays of in-bin squares, and every error line fails the deck. Each point prints a mark that must equal its index.
-     - ``run-1.2`` to ``run-1.6`` (error lines), ``run-1.10`` (a stale mark), ``run-4.1`` (a 30 µm nfet_01v8 in a real run fails and caches nothing). The MOS ladders and the MOS hold-plate fault are not built yet (``todo:caps:classes``, ``todo:fault:mos_hold_plate``).
+     - ``run-1.2`` to ``run-1.6`` (error lines), ``run-1.10`` (a stale mark), ``bad-2.3`` and ``cache-4.1`` (a 30 µm nfet_01v8 in a real run fails and caches nothing), ``bad-2.4`` (in ngspice-45 a failed ``reset`` leaves no circuit, so the point prints nothing; the mark catches a rerun of the previous circuit). ``caps-3.5`` to ``caps-3.14`` read the bins from the kit and refuse 20.5 µm before a deck is written, and ``caps-6.2`` runs the nfet ladder to 20 µm. The plan's arrays "using mult" do not hold as written: ``mult=8`` on the kit's subcircuit leaves one gate's capacitance (``review-4.2``, a listed miss), while ``m=8`` gives eight gates (``review-4.3``), so arrays are drawn with ``m=`` or as separate instances. The MOS hold-plate fault draws four separate 13.6 µm pfet gates and is caught by both hold-plate rows (faults ``mos_hold_plate`` and ``mos_hold_plate_variation``).
    * - 5
      - OpenSTA adds a three-state driver's own 1.5 pF to its net, so the hold plate is counted twice.
      - high
      - Three-state outputs are indexed by total net capacitance from C_Z + 0.5 fF.
-     - Not built yet: the switches and ebufn_2 stand on the pending list (``accrue:liberty:accrue_sample_mim/*/present`` and the rows beside it, ``todo:three_state:capacitance``).
+     - ``tests/three_state.test`` (a first index below C_Z is refused; C_Z of accrue_sample_mim against the plate plus the switch's junctions) and ``tests/three_state_index.test`` (OpenSTA's ``report_net`` and ``report_dcalc`` on hand-written libraries and on the built one: from 0.5 fF of external load to the drive limit every lookup stays on the grid; with no load at all a net sits 0.5 fF under the first index, listed as ``three_state_index-4.2`` and ``-4.4``). signoff 1.6c adds the index to C_Z instead, so its Z items stand on the pending list as 'tool:' rows and ``bin/accrue check energy`` stands in.
    * - 6
      - OpenSTA charges A to Z energy while EN is low, because it takes Z's activity from ``function`` alone.
      - high
@@ -51,17 +51,17 @@ First round
      - The disable arc measured the pull resistor, not the switch.
      - medium
      - An ideal source holds Z, and the delay ends when the switch current falls to 10 %.
-     - Not built yet (``todo:three_state:disable``).
+     - ``tcl/disable.tcl`` measures the switch current, and ``bin/accrue check disable`` compares it at unseen transitions with a pull resistor toward the hold level extrapolated to zero resistance (``reports/disable_tt_025C_1v80.md``, ``tests/disable.test``). A resistor to the opposite rail gave 1.9 to 13.4 ns at 5 to 80 kΩ, the plate's R·C, against 0.1 ns for the switch.
    * - 8
      - The process corners carry nominal capacitors, and the plate rows fail at the RC corners.
      - medium
      - Each corner loads the section that signoff loads, plate value rows hold at the tt corners, and the RC corners get rows bounded by the kit's spread.
-     - ``kit::section`` maps each corner to its section, and ``run-2.3`` checks that a deck loads the tt section and names every included file. The bit-plate row is limited to the tt corners with its reason. The RC corners and their rows are not built yet (``corner:hh_025C_1v80/present``, ``corner:ll_025C_1v80/present``).
+     - ``kit::section`` maps each corner to its section, ``run-2.3`` checks that a deck loads the tt section and names every included file, and ``corners-1.1`` to ``corners-1.5`` compare our model lines with the decks that ``signoff sim`` writes at one corner of each kind. The bit-plate row is limited to the tt corners with its reason. The RC corners and their rows are not built yet (``corner:hh_025C_1v80/present``, ``corner:ll_025C_1v80/present``).
    * - 9
      - The etch bias from the fit alone is ill-conditioned on this kit (a discriminant of exactly zero).
      - high
      - The card-based bias is reported, and the fit-alone estimate never takes the root of a negative number.
-     - Not built yet (``todo:caps:width_bias``).
+     - ``caps-7.1`` to ``caps-7.7`` (the card bias, discriminants of −1e-12 and +1e-12 inside the spread, cases just outside it, a garbled fit). ``bin/accrue caps`` reports the combined card's discriminant as −1.7e-13 inside a spread of 2.9e-12, and gives the double root (``reports/caps.md``).
    * - 10
      - The time step traded accuracy against time and memory.
      - medium
@@ -71,7 +71,7 @@ First round
      - signoff's energy comparison (a factor of 1.35) cannot see the load-charge fault on the switches.
      - medium
      - Our independent energy check catches it in the last load interval.
-     - Fault ``load_charge_left_in`` with ``bin/accrue check energy`` on the bit buffer and buf_2. The switches are not built yet.
+     - Fault ``load_charge_left_in`` with ``bin/accrue check energy``, which now covers the three-state arcs of ebufn_2 and accrue_sample_mim as well.
 
 Second round
 ------------

@@ -52,7 +52,6 @@ namespace eval caps {
 
     # Plates that no cell description asks for yet, sized and simulated again (fF)
     variable design_plates {
-        {cell accrue_sample_mim class cap_mim_m3_1 target 1500 use {hold plate, cell not built yet}}
         {cell cap_mim_m3_2 class cap_mim_m3_2 target 1500 use {sizing check}}
         {cell nfet_gate class nfet_gate target 1500 use {sizing check at 1.8 V}}
         {cell accrue_sample_pmos class pfet_gate target 1500 use {hold plate at 0.9 V, cell not built yet}}

@@ -1,8 +1,13 @@
 namespace eval check_energy {
-    variable step 5e-12            ;# wrdata sample step; 20 ps already misses 2 fJ
+    # wrdata sample step, at most 5 ps and a twentieth of the input ramp: 20 ps already
+    # misses 2 fJ, and 5 ps still moved 1 fJ between the halves of a 25 ps enable ramp
+    # (1 ps left 0.17 fJ)
+    variable step 5e-12
+    variable steps_per_ramp 20
     variable ta 1e-11
     variable fractions {0.37 0.61} ;# where an unseen point sits inside its interval, per axis
     variable settle_fraction 1e-3
+    variable q_settle 0.05e-15
 }
 
 # UNSEEN POINTS
@@ -285,63 +290,318 @@ proc check_energy::library_path {corner_name} {
     return [accrue::path build lib $corner_name accrue_$corner_name.lib]
 }
 
+# ARCS OF A CELL
+# The arcs that the check runs on one cell, each a dict with
+#   kind      data (input to output) or enable (three_state_enable)
+#   class     the arc class that the report groups by
+#   input     the pin that ramps, from start to end (0 or 1); output the pin that is timed
+#   positive  whether the output follows the input
+#   sides     the other inputs and their levels, from the when string of the arc's power group
+#   tables    the timing tables and, on data arcs, rise_power and fall_power
+#   by_level  on enable arcs, the power tables of each data level, chosen by their when strings
+#   c_z       the output's own capacitance on a three-state output, else 0
+proc check_energy::cell_arcs {data description} {
+    set three_state {}
+    dict for {pin attributes} [dict get $data pins] {
+        if {[dict exists $attributes three_state]} {
+            lappend three_state $pin
+        }
+    }
+    if {![llength $three_state]} {
+        set input [lindex [dict get $description inputs] 0]
+        set output [lindex [dict get $description outputs] 0]
+        return [list [dict create kind data class combinational input $input output $output \
+            start 0 end 1 positive [expr {[dict get $description unate] eq "positive"}] sides {} \
+            tables [check_energy::arc_tables $data $input $output] c_z 0.0]]
+    }
+    return [check_energy::three_state_arcs $data]
+}
+
+# A three-state cell: the data arc with the enable set by its power group's when
+# string, and the enable arc, whose when strings set the data pin for each table.
+proc check_energy::three_state_arcs {data} {
+    set cell [dict get $data name]
+    set outputs {}
+    set inputs {}
+    dict for {pin attributes} [dict get $data pins] {
+        if {[dict exists $attributes three_state]} {
+            lappend outputs $pin
+        }
+        if {[dict exists $attributes direction] && [dict get $attributes direction] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "$cell: [llength $outputs] three-state outputs, where the check runs one"
+    }
+    set output [lindex $outputs 0]
+    set attributes [dict get $data pins $output]
+    if {![dict exists $attributes capacitance]} {
+        error "$cell: the three-state output $output has no capacitance"
+    }
+    set c_z [util::number [dict get $attributes capacitance] "$cell $output capacitance"]
+    set string [dict get $attributes three_state]
+    set enable [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $string]]
+    set data_pins [lsearch -all -inline -exact -not $inputs $enable]
+    if {[llength $enable] != 1 || $enable ni $inputs || [llength $data_pins] != 1} {
+        error "$cell: three_state '$string' and the inputs $inputs give no single enable and data pin"
+    }
+    set data_pin [lindex $data_pins 0]
+    set on [check_energy::only_level $string $enable {} 0 "$cell three_state"]
+
+    # data arc
+    set timing [check_energy::timing_of $data $data_pin $output combinational]
+    set groups [check_energy::power_groups $data $data_pin $output]
+    if {[llength $groups] != 1} {
+        error "$cell: [llength $groups] internal_power groups from $data_pin to $output, where one is written"
+    }
+    set group [lindex $groups 0]
+    set side [check_energy::only_level [dict get $group when] $enable [list $data_pin] 1 "$cell $data_pin-$output when"]
+    set tables [check_energy::timing_tables $timing $cell $data_pin $output]
+    foreach kind {rise_power fall_power} {
+        if {[dict exists $group $kind]} {
+            dict set tables $kind [dict get $group $kind]
+        }
+    }
+    set arcs [list [dict create kind data class "combinational, three-state output" input $data_pin output $output \
+        start 0 end 1 positive [expr {[dict get $timing sense] ne "negative_unate"}] \
+        sides [list $enable $side] tables $tables c_z $c_z]]
+
+    # enable arc
+    set timing [check_energy::timing_of $data $enable $output three_state_enable]
+    set by_level {}
+    foreach group [check_energy::power_groups $data $enable $output] {
+        set level [check_energy::only_level [dict get $group when] $data_pin [list $enable] 1 "$cell $enable-$output when"]
+        if {[dict exists $by_level $level]} {
+            error "$cell: two internal_power groups from $enable to $output hold for $data_pin at $level"
+        }
+        dict set by_level $level [dict filter $group key rise_power fall_power]
+    }
+    foreach level {0 1} {
+        if {![dict exists $by_level $level]} {
+            error "$cell: no internal_power group from $enable to $output holds for $data_pin at $level"
+        }
+    }
+    lappend arcs [dict create kind enable class three_state_enable input $enable output $output \
+        start [expr {1 - $on}] end $on data_pin $data_pin sides {} \
+        tables [check_energy::timing_tables $timing $cell $enable $output] by_level $by_level c_z $c_z]
+    return $arcs
+}
+
+# The one level of pin at which the expression holds (or, with want 0, fails), for
+# every level of the other pins named.
+proc check_energy::only_level {expression pin others want context} {
+    set found {}
+    foreach level {0 1} {
+        set holds 1
+        foreach combination [check_energy::combinations $others] {
+            if {[check_energy::when_true $expression [dict merge $combination [list $pin $level]]] != $want} {
+                set holds 0
+            }
+        }
+        if {$holds} {
+            lappend found $level
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$context '$expression' does not set one level of $pin"
+    }
+    return [lindex $found 0]
+}
+
+proc check_energy::combinations {pins} {
+    set result [list {}]
+    foreach pin $pins {
+        set wider {}
+        foreach partial $result {
+            lappend wider [dict merge $partial [list $pin 0]] [dict merge $partial [list $pin 1]]
+        }
+        set result $wider
+    }
+    return $result
+}
+
+proc check_energy::timing_of {data related pin type} {
+    set found {}
+    foreach timing [dict get $data timing] {
+        if {[dict get $timing pin] eq $pin && [dict get $timing related] eq $related && [dict get $timing type] eq $type} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[dict get $data name]: [llength $found] $type timing groups from $related to $pin"
+    }
+    return [lindex $found 0]
+}
+
+# The timing tables that the library writes; a table left out is absent.
+proc check_energy::timing_tables {timing cell related pin} {
+    set tables {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        if {[dict exists $timing $kind]} {
+            dict set tables $kind [dict get $timing $kind]
+        }
+    }
+    if {![dict size $tables]} {
+        error "$cell: no timing table from $related to $pin"
+    }
+    return $tables
+}
+
+proc check_energy::power_groups {data related pin} {
+    set found {}
+    foreach power [dict get $data power] {
+        if {[dict get $power pin] eq $pin && [dict get $power related] eq $related} {
+            lappend found $power
+        }
+    }
+    return $found
+}
+
+# DECKS
 # Integrates each point's waveform in the worker folder; the result is cached, the waveform is not.
-proc check_energy::post {vdd labels windows positive folder result} {
+proc check_energy::post {vdd kind labels windows directions folder result} {
     set values {}
-    foreach label $labels tw $windows {
+    foreach label $labels tw $windows direction $directions {
         set rows [check_energy::read_waveform [file join $folder $label.dat]]
-        set measured [check_energy::measure_waveform $rows $vdd $tw $positive]
-        foreach edge {in_rise in_fall} {
-            foreach quantity {delay slew supplied load t_cross start stop out_end} {
-                dict set values ${label}_${edge}_$quantity [dict get $measured $edge $quantity]
+        if {$kind eq "data"} {
+            set measured [check_energy::measure_waveform $rows $vdd $tw $direction]
+        } else {
+            set measured [check_energy::measure_enable $rows $vdd $tw {*}$direction]
+        }
+        dict for {half quantities} $measured {
+            dict for {quantity value} $quantities {
+                dict set values ${label}_${half}_$quantity $value
             }
         }
     }
     return $values
 }
 
+# The enable half runs from ta to ta+tw and the disable half to ta+2*tw. edge is the
+# enable pin's edge that turns the output on, and rising says whether the output rises.
+proc check_energy::measure_enable {rows vdd tw edge rising} {
+    variable ta
+    set half [expr {$vdd / 2.0}]
+    set t_mid [expr {$ta + $tw}]
+    set t_end [expr {$ta + 2.0 * $tw}]
+    set out_edge [expr {$rising ? "rise" : "fall"}]
+    set t_in [check_energy::crossing $rows 1 $half $edge $ta]
+    set t_out [check_energy::crossing $rows 2 $half $out_edge $ta]
+    set low [check_energy::crossing $rows 2 [expr {0.2 * $vdd}] $out_edge $ta]
+    set high [check_energy::crossing $rows 2 [expr {0.8 * $vdd}] $out_edge $ta]
+    set result [dict create on [dict create delay [expr {$t_out - $t_in}] \
+        slew [expr {$rising ? $high - $low : $low - $high}] \
+        supplied [check_energy::supplied $rows $ta $t_mid] \
+        load [check_energy::integrate $rows 7 $ta $t_mid] t_cross $t_in start $ta stop $t_mid \
+        out_end [check_energy::value_at $rows 2 [expr {$t_mid - 1e-15}]] \
+        tail [check_energy::supplied $rows [expr {$t_mid - 0.1 * $tw}] $t_mid]]]
+    set t_off [check_energy::crossing $rows 1 $half [expr {$edge eq "rise" ? "fall" : "rise"}] $t_mid]
+    dict set result off [dict create supplied [check_energy::supplied $rows $t_mid $t_end] \
+        load [check_energy::integrate $rows 7 $t_mid $t_end] t_cross $t_off start $t_mid stop $t_end \
+        out_end [check_energy::value_at $rows 2 [expr {$t_end - 1e-15}]] \
+        tail [check_energy::supplied $rows [expr {$t_end - 0.1 * $tw}] $t_end]]
+    return $result
+}
+
+# Charge that VPWR and VPB deliver between two times.
+proc check_energy::supplied {rows t_from t_to} {
+    return [expr {-([check_energy::integrate $rows 3 $t_from $t_to] + [check_energy::integrate $rows 4 $t_from $t_to])}]
+}
+
+# A whole fraction of 5 ps, so that the ramp start and the window ends fall on samples.
+proc check_energy::sample_step {slew} {
+    variable step
+    variable steps_per_ramp
+    return [expr {$step / ceil($step * $steps_per_ramp / ($slew / 0.6))}]
+}
+
+# Window of a point: long enough for the slowest edge to settle to 0.1 %, in whole sample steps.
+proc check_energy::window {tables slew load} {
+    set step [check_energy::sample_step $slew]
+    set ramp [expr {$slew / 0.6}]
+    set slowest {}
+    foreach kind {cell_rise cell_fall} transition {rise_transition fall_transition} {
+        if {![dict exists $tables $kind] || ![dict exists $tables $transition]} {
+            continue
+        }
+        set delay [check_energy::lookup $tables $kind $slew $load]
+        set slope [check_energy::lookup $tables $transition $slew $load]
+        set slowest [expr {max([expr {$slowest eq "" ? 0.0 : $slowest}], $delay + 6.0 * $slope)}]
+    }
+    if {$slowest eq ""} {
+        error "no delay and transition tables of one edge to size the window"
+    }
+    return [expr {ceil((1.5 * ($ramp + $slowest) + 2e-10) / $step) * $step}]
+}
+
+# One deck per arc. A point's load is the table index less the output's own capacitance.
+# An enable arc runs each point twice, once for each data level, from Z at the other rail.
 proc check_energy::deck {cell corner arc points} {
     variable ta
-    variable step
     set description [config::cell $cell]
-    set input [lindex [dict get $description inputs] 0]
-    set output [lindex [dict get $description outputs] 0]
-    set positive [expr {[dict get $description unate] eq "positive"}]
     set vdd [dict get $corner vdd]
+    set kind [dict get $arc kind]
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set sides {}
+    dict for {pin level} [dict get $arc sides] {
+        lappend sides "Vside_$pin $pin 0 [util::fmt [expr {$level * $vdd}]]"
+    }
+    set initial ""
+    if {$kind eq "enable"} {
+        lappend sides "Vside_[dict get $arc data_pin] [dict get $arc data_pin] 0 'side'"
+        set initial ".ic v($output)='z_start' v(load)='z_start'"
+    }
     set deck_points {}
+    set plan {}
     set labels {}
     set windows {}
+    set directions {}
     set stored {}
     set index 0
     foreach point $points {
         lassign $point slew load
-        set label p[incr index]
-        set ramp [expr {$slew / 0.6}]
-        set slowest 0.0
-        foreach kind {cell_rise cell_fall} transition {rise_transition fall_transition} {
-            set delay [check_energy::lookup $arc $kind $slew $load]
-            set slope [check_energy::lookup $arc $transition $slew $load]
-            set slowest [expr {max($slowest, $delay + 6.0 * $slope)}]
+        set external [expr {$load - [dict get $arc c_z]}]
+        if {$external < 0} {
+            error "$cell: the point at [util::fmt $load] F lies below the output's own [util::fmt [dict get $arc c_z]] F"
         }
-        # long enough to settle to 0.1 %, rounded up to whole sample steps
-        set tw [expr {ceil((1.5 * ($ramp + $slowest) + 2e-10) / $step) * $step}]
-        set tend [expr {$ta + 2.0 * $tw}]
-        lappend deck_points [dict create label $label params [list slew $slew cload $load tw $tw] vars [list tend $tend]]
-        lappend labels $label
-        lappend windows $tw
-        foreach edge {in_rise in_fall} {
-            foreach quantity {delay slew supplied load t_cross start stop out_end} {
-                lappend stored ${label}_${edge}_$quantity
+        set tw [check_energy::window [dict get $arc tables] $slew $load]
+        set levels [expr {$kind eq "enable" ? {1 0} : {{}}}]
+        foreach level $levels {
+            set label p[incr index]
+            set params [list slew $slew cload $external tw $tw]
+            if {$kind eq "enable"} {
+                lappend params side [expr {$level * $vdd}] z_start [expr {(1 - $level) * $vdd}]
+                lappend directions [list [expr {[dict get $arc end] ? "rise" : "fall"}] $level]
+                set halves {on {delay slew supplied load t_cross start stop out_end tail} off {supplied load t_cross start stop out_end tail}}
+            } else {
+                lappend directions [dict get $arc positive]
+                set halves {in_rise {delay slew supplied load t_cross start stop out_end} in_fall {delay slew supplied load t_cross start stop out_end}}
+            }
+            lappend deck_points [dict create label $label params $params \
+                vars [list tend [expr {$ta + 2.0 * $tw}] sample_step [check_energy::sample_step $slew]]]
+            lappend plan [list $label $slew $load $external $level]
+            lappend labels $label
+            lappend windows $tw
+            dict for {half quantities} $halves {
+                foreach quantity $quantities {
+                    lappend stored ${label}_${half}_$quantity
+                }
             }
         }
     }
+    set start [expr {[dict get $arc start] ? "'vdd'" : 0}]
+    set end [expr {[dict get $arc end] ? "'vdd'" : 0}]
     set deck [deck::make [dict create template energy_ref corner $corner \
-        label "$cell [dict get $corner name] energy reference" \
+        label "$cell [dict get $corner name] $input-$output energy reference" \
         netlist [measure::netlist $cell] points $deck_points \
-        fields [dict create cell $cell input $input output $output \
-            instance [measure::instance $description] ta [util::fmt $ta] step [util::fmt $step]]]]
-    dict set deck post [list check_energy::post $vdd $labels $windows $positive]
+        fields [dict create cell $cell input $input output $output start $start end $end \
+            side_inputs [join $sides \n] initial $initial \
+            instance [measure::instance $description] ta [util::fmt $ta]]]]
+    dict set deck post [list check_energy::post $vdd $kind $labels $windows $directions]
     dict set deck stored [concat [dict get $deck expect] $stored]
+    dict set deck plan $plan
     return $deck
 }
 
@@ -350,84 +610,258 @@ proc check_energy::lookup {arc kind slew load} {
     return [table::interpolate [dict get $table index_1] [dict get $table index_2] [dict get $table values] $slew $load]
 }
 
+# LEAKAGE
+# Leakage energy over segments of {levels seconds}, from the library's when strings.
+# A state that no when string covers (the enable off, with the output held) adds its
+# time to omitted, because the library gives no leakage for it.
+proc check_energy::leakage_energy {states segments} {
+    set energy 0.0
+    set omitted 0.0
+    foreach segment $segments {
+        lassign $segment levels seconds
+        set found {}
+        foreach state $states {
+            if {[check_energy::when_true [dict get $state when] $levels]} {
+                lappend found [dict get $state power]
+            }
+        }
+        switch [llength $found] {
+            0 { set omitted [expr {$omitted + $seconds}] }
+            1 { set energy [expr {$energy + [lindex $found 0] * $seconds}] }
+            default { error "[llength $found] leakage states match the levels $levels" }
+        }
+    }
+    return [dict create energy $energy omitted $omitted]
+}
+
+# The omitted time at the cell's largest leakage must stay under this share of the energy bound.
+namespace eval check_energy {
+    variable omitted_share 0.01
+}
+
+proc check_energy::reference_energy {supplied net_charge vdd leakage states context} {
+    variable omitted_share
+    set largest 0.0
+    foreach state $states {
+        set largest [expr {max($largest, abs([dict get $state power]))}]
+    }
+    set reference [measure::internal_energy $supplied $net_charge $vdd [dict get $leakage energy]]
+    set share [expr {$largest * [dict get $leakage omitted]}]
+    if {$share > $omitted_share * [check_energy::bound energy $reference]} {
+        error "$context: the library gives no leakage for [util::fmt [dict get $leakage omitted]] s of the window, which could reach [util::fmt $share] J"
+    }
+    return $reference
+}
+
+# JUDGED ROWS
+proc check_energy::values_of {result label half quantities} {
+    set value {}
+    foreach quantity $quantities {
+        dict set value $quantity [dict get $result ${label}_${half}_$quantity]
+    }
+    return $value
+}
+
+proc check_energy::settled {value final vdd context} {
+    variable settle_fraction
+    if {abs([dict get $value out_end] - $final) > $settle_fraction * $vdd} {
+        error "$context: the reference window ended before the output settled"
+    }
+}
+
+# The supplies must be quiet over the last tenth of a half, as the characterisation's
+# windows are over their last half.
+proc check_energy::quiet {value context} {
+    variable q_settle
+    if {abs([dict get $value tail]) > $q_settle} {
+        error "$context: the supplies still deliver [util::fmt [dict get $value tail]] C at the end of the reference window, past [util::fmt $q_settle] C"
+    }
+}
+
+# Rows of a data arc: both edges of each point, with the sides at their when levels.
+proc check_energy::data_rows {cell data arc plan result vdd} {
+    set rows {}
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set c_z [dict get $arc c_z]
+    set positive [dict get $arc positive]
+    foreach item $plan {
+        lassign $item label slew load external
+        foreach edge {in_rise in_fall} before {0 1} {
+            set after [expr {1 - $before}]
+            set out_edge [expr {($edge eq "in_rise") == $positive ? "rise" : "fall"}]
+            set value [check_energy::values_of $result $label $edge {delay slew supplied load t_cross start stop out_end}]
+            set context "$cell $label $edge"
+            check_energy::settled $value [expr {$out_edge eq "rise" ? $vdd : 0.0}] $vdd $context
+            set out_before [expr {$out_edge eq "rise" ? 0 : 1}]
+            set leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+                [list [dict merge [dict get $arc sides] [list $input $before $output $out_before]] \
+                    [expr {[dict get $value t_cross] - [dict get $value start]}]] \
+                [list [dict merge [dict get $arc sides] [list $input $after $output [expr {1 - $out_before}]]] \
+                    [expr {[dict get $value stop] - [dict get $value t_cross]}]]]]
+            # a rising output leaves its whole net's charge to OpenSTA's switching power
+            set net [expr {max([dict get $value load], 0.0) + ($out_edge eq "rise" ? $c_z * $vdd : 0.0)}]
+            set reference [check_energy::reference_energy [dict get $value supplied] $net $vdd $leakage \
+                [dict get $data leakage] $context]
+            foreach {kind table measured} [list energy ${out_edge}_power $reference \
+                    time cell_$out_edge [dict get $value delay] time ${out_edge}_transition [dict get $value slew]] {
+                if {![dict exists $arc tables $table]} {
+                    continue
+                }
+                lappend rows [check_energy::row $cell $arc $edge $slew $load $kind $table \
+                    [check_energy::lookup [dict get $arc tables] $table $slew $load] $measured]
+            }
+        }
+    }
+    return $rows
+}
+
+# Rows of an enable arc. With the data pin high the enable raises the output and its
+# group's rise_power holds that event and fall_power the disable event; with it low,
+# fall_power holds the enable event and rise_power the disable event.
+proc check_energy::enable_rows {cell data arc plan result vdd} {
+    set rows {}
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set data_pin [dict get $arc data_pin]
+    set on [dict get $arc end]
+    set off [dict get $arc start]
+    foreach item $plan {
+        lassign $item label slew load external level
+        set on_value [check_energy::values_of $result $label on {delay slew supplied load t_cross start stop out_end tail}]
+        set off_value [check_energy::values_of $result $label off {supplied load t_cross start stop out_end tail}]
+        set context "$cell $label ($data_pin at $level)"
+        check_energy::settled $on_value [expr {$level * $vdd}] $vdd "$context enable"
+        # the output floats once disabled and keeps whatever the enable edge couples onto it
+        check_energy::quiet $on_value "$context enable"
+        check_energy::quiet $off_value "$context disable"
+        set held [list $data_pin $level $output $level]
+        set enable_leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+            [list [list $data_pin $level $input $off $output [expr {1 - $level}]] \
+                [expr {[dict get $on_value t_cross] - [dict get $on_value start]}]] \
+            [list [dict merge $held [list $input $on]] [expr {[dict get $on_value stop] - [dict get $on_value t_cross]}]]]]
+        set disable_leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+            [list [dict merge $held [list $input $on]] [expr {[dict get $off_value t_cross] - [dict get $off_value start]}]] \
+            [list [dict merge $held [list $input $off]] [expr {[dict get $off_value stop] - [dict get $off_value t_cross]}]]]]
+        set net [expr {max([dict get $on_value load], 0.0) + ($level ? [dict get $arc c_z] * $vdd : 0.0)}]
+        set enable_energy [check_energy::reference_energy [dict get $on_value supplied] $net $vdd \
+            $enable_leakage [dict get $data leakage] "$context enable"]
+        # Z does not switch on a disable event, so the charge that the enable edge couples
+        # onto the floating net stays in the internal energy
+        set disable_energy [check_energy::reference_energy [dict get $off_value supplied] 0.0 $vdd \
+            $disable_leakage [dict get $data leakage] "$context disable"]
+        set out_edge [expr {$level ? "rise" : "fall"}]
+        set other [expr {$level ? "fall" : "rise"}]
+        set power [dict get $arc by_level $level]
+        foreach {event kind table tables measured} [list \
+                enable energy ${out_edge}_power $power $enable_energy \
+                disable energy ${other}_power $power $disable_energy \
+                enable time cell_$out_edge [dict get $arc tables] [dict get $on_value delay] \
+                enable time ${out_edge}_transition [dict get $arc tables] [dict get $on_value slew]] {
+            if {![dict exists $tables $table]} {
+                continue
+            }
+            set name [expr {$kind eq "energy" ? "$table ($data_pin at $level)" : $table}]
+            lappend rows [check_energy::row $cell $arc $event $slew $load $kind $name \
+                [check_energy::lookup $tables $table $slew $load] $measured]
+        }
+    }
+    return $rows
+}
+
+# Tables of an arc that the library leaves out, as CELL/RELATED-PIN/TABLE.
+proc check_energy::absent {cell arc} {
+    set names {}
+    set prefix "$cell/[dict get $arc input]-[dict get $arc output]"
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $arc tables $kind]} {
+            lappend names $prefix/$kind
+        }
+    }
+    if {[dict get $arc kind] eq "data"} {
+        foreach kind {rise_power fall_power} {
+            if {![dict exists $arc tables $kind]} {
+                lappend names $prefix/$kind
+            }
+        }
+    } else {
+        dict for {level tables} [dict get $arc by_level] {
+            foreach kind {rise_power fall_power} {
+                if {![dict exists $tables $kind]} {
+                    lappend names "$prefix/$kind ([dict get $arc data_pin] at $level)"
+                }
+            }
+        }
+    }
+    return $names
+}
+
+proc check_energy::row {cell arc edge slew load kind table library measured} {
+    set judgement [check_energy::judge $kind $library $measured]
+    return [dict merge $judgement [dict create cell $cell class [dict get $arc class] \
+        arc "[dict get $arc input]-[dict get $arc output]" edge $edge slew $slew load $load kind $kind \
+        table $table library $library reference $measured]]
+}
+
 # Compares every unseen point of every arc with the library, and raises an error
 # naming the misses. Returns the judged rows.
-proc check_energy::run {corner} {
-    variable settle_fraction
+proc check_energy::run {corner {path {}}} {
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
-    set path [check_energy::library_path $corner_name]
+    if {$path eq ""} {
+        set path [check_energy::library_path $corner_name]
+    }
     set library [liberty::read $path]
-    set rows {}
     set decks {}
     set plans {}
+    set absent {}
     lassign [check_energy::split_cells $library] timed untimed
     foreach cell $untimed {
         puts "$cell has no timing arcs and is not checked"
     }
     foreach cell $timed {
         set data [liberty::cell $library $cell]
-        set description [config::cell $cell]
-        set input [lindex [dict get $description inputs] 0]
-        set output [lindex [dict get $description outputs] 0]
-        set arc [check_energy::arc_tables $data $input $output]
-        set points [check_energy::unseen_points [dict get $arc rise_power index_1] [dict get $arc rise_power index_2]]
-        lappend decks [check_energy::deck $cell $corner $arc $points]
-        lappend plans [list $cell $data $arc $points [expr {[dict get $description unate] eq "positive"}] $input]
+        foreach arc [check_energy::cell_arcs $data [config::cell $cell]] {
+            lappend absent {*}[check_energy::absent $cell $arc]
+            set reference [lindex [dict values [dict get $arc tables]] 0]
+            set points [check_energy::unseen_points [dict get $reference index_1] [dict get $reference index_2]]
+            set deck [check_energy::deck $cell $corner $arc $points]
+            lappend decks $deck
+            lappend plans [list $cell $data $arc [dict get $deck plan]]
+        }
     }
     if {![llength $decks]} {
         error "$path: no cell with timing to check"
     }
-    set failures 0
-    puts [format "%-24s %-6s %9s %9s %-9s %11s %11s %9s %9s  %s" cell edge "slew ns" "load pF" quantity library reference error bound result]
+    set rows {}
     foreach plan $plans result [run::decks $decks] {
-        lassign $plan cell data arc points positive input
-        set index 0
-        foreach point $points {
-            lassign $point slew load
-            incr index
-            foreach edge {in_rise in_fall} before {0 1} {
-                set after [expr {1 - $before}]
-                set out_edge [expr {($edge eq "in_rise") == $positive ? "rise" : "fall"}]
-                set value [dict create]
-                foreach quantity {delay slew supplied load t_cross start stop out_end} {
-                    dict set value $quantity [dict get $result p${index}_${edge}_$quantity]
-                }
-                set final [expr {$out_edge eq "rise" ? $vdd : 0.0}]
-                if {abs([dict get $value out_end] - $final) > $settle_fraction * $vdd} {
-                    error "$cell p$index $edge: the reference window ended before the output settled"
-                }
-                set power_before [check_energy::leakage_for [dict get $data leakage] [list $input $before]]
-                set power_after [check_energy::leakage_for [dict get $data leakage] [list $input $after]]
-                set leakage [expr {$power_before * ([dict get $value t_cross] - [dict get $value start]) \
-                    + $power_after * ([dict get $value stop] - [dict get $value t_cross])}]
-                set reference [measure::internal_energy [dict get $value supplied] \
-                    [expr {max([dict get $value load], 0.0)}] $vdd $leakage]
-                set checks [list \
-                    energy ${out_edge}_power $reference \
-                    time cell_$out_edge [dict get $value delay] \
-                    time ${out_edge}_transition [dict get $value slew]]
-                foreach {kind table measured} $checks {
-                    set library_value [check_energy::lookup $arc $table $slew $load]
-                    set judgement [check_energy::judge $kind $library_value $measured]
-                    set unit [expr {$kind eq "energy" ? 1e15 : 1e12}]
-                    set row [dict merge $judgement [dict create cell $cell edge $edge slew $slew load $load \
-                        table $table library $library_value reference $measured]]
-                    lappend rows $row
-                    if {![dict get $judgement pass]} {
-                        incr failures
-                    }
-                    puts [format "%-24s %-6s %9.5f %9.6f %-16s %9.3f %9.3f %+8.3f %7.3f  %s" \
-                        $cell $edge [expr {$slew * 1e9}] [expr {$load * 1e12}] $table \
-                        [expr {$library_value * $unit}] [expr {$measured * $unit}] \
-                        [expr {[dict get $judgement error] * $unit}] [expr {[dict get $judgement bound] * $unit}] \
-                        [expr {[dict get $judgement pass] ? "pass" : "MISS"}]]
-                }
-            }
+        lassign $plan cell data arc points
+        if {[dict get $arc kind] eq "data"} {
+            lappend rows {*}[check_energy::data_rows $cell $data $arc $points $result $vdd]
+        } else {
+            lappend rows {*}[check_energy::enable_rows $cell $data $arc $points $result $vdd]
         }
     }
+
+    set failures 0
+    puts [format "%-24s %-7s %-6s %9s %9s %-26s %9s %9s %9s %7s  %s" cell arc edge "slew ns" "load pF" table library reference error bound result]
+    foreach row $rows {
+        if {![dict get $row pass]} {
+            incr failures
+        }
+        set unit [expr {[dict get $row kind] eq "energy" ? 1e15 : 1e12}]
+        puts [format "%-24s %-7s %-6s %9.5f %9.6f %-26s %9.3f %9.3f %+9.3f %7.3f  %s" \
+            [dict get $row cell] [dict get $row arc] [dict get $row edge] [expr {[dict get $row slew] * 1e9}] \
+            [expr {[dict get $row load] * 1e12}] [dict get $row table] \
+            [expr {[dict get $row library] * $unit}] [expr {[dict get $row reference] * $unit}] \
+            [expr {[dict get $row error] * $unit}] [expr {[dict get $row bound] * $unit}] \
+            [expr {[dict get $row pass] ? "pass" : "MISS"}]]
+    }
     puts "energies in fJ, times in ps; bound: the worse of 5 % or 2 fJ (2 ps)"
-    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed]
+    foreach name $absent {
+        puts "$name is left out of the library and not checked"
+    }
+    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent]
     if {$failures} {
         error "energy check failed: $failures of [llength $rows] comparisons miss their bound"
     }
@@ -448,60 +882,96 @@ proc check_energy::split_cells {library} {
     return [list $timed $untimed]
 }
 
+# The tables of a two-state cell's arc. A table that the library leaves out, which
+# stands on signoff/pending, is absent and not checked; a missing group fails.
 proc check_energy::arc_tables {data input output} {
     set arc {}
+    set timings 0
+    set powers 0
     foreach timing [dict get $data timing] {
         if {[dict get $timing pin] eq $output && [dict get $timing related] eq $input} {
+            incr timings
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                dict set arc $kind [dict get $timing $kind]
+                if {[dict exists $timing $kind]} {
+                    dict set arc $kind [dict get $timing $kind]
+                }
             }
         }
     }
     foreach power [dict get $data power] {
         if {[dict get $power pin] eq $output && [dict get $power related] eq $input && [dict get $power when] eq ""} {
+            incr powers
             foreach kind {rise_power fall_power} {
-                dict set arc $kind [dict get $power $kind]
+                if {[dict exists $power $kind]} {
+                    dict set arc $kind [dict get $power $kind]
+                }
             }
         }
     }
-    foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        if {![dict exists $arc $kind]} {
-            error "[dict get $data name]: no $kind table from $input to $output"
-        }
+    if {$timings != 1 || $powers != 1} {
+        error "[dict get $data name]: $timings timing and $powers internal_power groups from $input to $output, where one of each is written"
     }
     return $arc
 }
 
-proc check_energy::report_text {corner_name rows {untimed {}}} {
-    set groups {}
-    foreach row $rows {
-        dict lappend groups [list [dict get $row cell] [dict get $row table]] $row
-    }
+proc check_energy::report_text {corner_name rows {untimed {}} {absent {}}} {
     set lines [list "# Independent energy run at $corner_name" "" \
         "Written by `bin/accrue check energy --corner $corner_name` on [util::commit]." \
-        "Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps and integrated in Tcl by the trapezoid rule." \
-        "The leakage of each state comes from the library's own `when` strings, and the library value is interpolated at the point." \
+        "Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule." \
+        "The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point." \
+        "A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out." \
         "The points lie off the grid in both axes, in the first, a middle and the last interval of each axis." \
         "The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew." "" \
-        "| cell | table | points | worst error | its bound | within bound |" \
-        "|---|---|---:|---:|---:|---:|"]
+        "| arc class | quantity | points | worst error | its bound | cell and table | within bound |" \
+        "|---|---|---:|---:|---:|---|---:|"]
+    set classes {}
+    foreach row $rows {
+        set quantity [expr {[dict get $row kind] eq "energy" ? "energy" : ([string match *transition [dict get $row table]] ? "slew" : "delay")}]
+        dict lappend classes [list [dict get $row class] $quantity] $row
+    }
+    dict for {key group} $classes {
+        lassign $key class quantity
+        lappend lines [check_energy::worst_line $group "$class | $quantity"]
+    }
+    lappend lines "" "| cell | arc | table | points | worst error | its bound | within bound |" \
+        "|---|---|---|---:|---:|---:|---:|"
+    set groups {}
+    foreach row $rows {
+        dict lappend groups [list [dict get $row cell] [dict get $row arc] [dict get $row table]] $row
+    }
     dict for {key group} $groups {
-        lassign $key cell table
+        lassign $key cell arc table
         set worst [check_energy::worst $group]
-        set unit [expr {[string match *power $table] ? 1e15 : 1e12}]
+        set unit [expr {[dict get $worst kind] eq "energy" ? 1e15 : 1e12}]
         set name [expr {$unit == 1e15 ? "fJ" : "ps"}]
         set passed 0
         foreach row $group {
             incr passed [dict get $row pass]
         }
-        lappend lines [format "| %s | %s | %d | %+.3f %s | %.3f %s | %d of %d |" $cell $table [llength $group] \
+        lappend lines [format "| %s | %s | %s | %d | %+.3f %s | %.3f %s | %d of %d |" $cell $arc $table [llength $group] \
             [expr {[dict get $worst error] * $unit}] $name [expr {[dict get $worst bound] * $unit}] $name \
             $passed [llength $group]]
+    }
+    if {[llength $absent]} {
+        lappend lines "" "Left out of the library and not checked here: [join $absent {, }]."
     }
     if {[llength $untimed]} {
         lappend lines "" "[join $untimed {, }] [expr {[llength $untimed] > 1 ? "have" : "has"}] no timing arcs and [expr {[llength $untimed] > 1 ? "are" : "is"}] not checked here."
     }
     return [join $lines \n]\n
+}
+
+proc check_energy::worst_line {group label} {
+    set worst [check_energy::worst $group]
+    set unit [expr {[dict get $worst kind] eq "energy" ? 1e15 : 1e12}]
+    set name [expr {$unit == 1e15 ? "fJ" : "ps"}]
+    set passed 0
+    foreach row $group {
+        incr passed [dict get $row pass]
+    }
+    return [format "| %s | %d | %+.3f %s | %.3f %s | %s %s | %d of %d |" $label [llength $group] \
+        [expr {[dict get $worst error] * $unit}] $name [expr {[dict get $worst bound] * $unit}] $name \
+        [dict get $worst cell] [dict get $worst table] $passed [llength $group]]
 }
 
 proc check_energy::top_plate_report {corner} {

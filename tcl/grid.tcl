@@ -24,6 +24,22 @@ proc grid::loads {limit {first 0.5e-15} {count 7}} {
     return $loads
 }
 
+# A three-state output's tables are indexed by total net capacitance: its own
+# capacitance c_z plus the seven external loads, so that OpenSTA, which adds the
+# driver's own pin capacitance to its net, looks them up on the grid.
+proc grid::net_loads {c_z limit {first 0.5e-15} {count 7}} {
+    if {![string is double -strict $c_z] || $c_z <= 0} {
+        error "output capacitance '$c_z' is not a positive number of farads"
+    }
+    set loads [lmap load [grid::loads $limit $first $count] {
+        expr {double([format %.6e [expr {$c_z + $load}]])}
+    }]
+    if {[lindex $loads 0] < $c_z} {
+        error "the first load index [util::fmt [lindex $loads 0]] F is below the output's own [util::fmt $c_z] F"
+    }
+    return $loads
+}
+
 proc grid::key {slew load} {
     return [format %.6e,%.6e $slew $load]
 }
@@ -58,10 +74,13 @@ proc grid::insert_sorted {values extra} {
 # Refine a table until every interval midpoint in both axes lies within half the
 # bound of bilinear interpolation, or an axis reaches its point limit.
 # simulate is a command prefix called with a list of {slew load} pairs; it returns
-# a dict of grid::key -> point dict.
-proc grid::refine {simulate slews loads} {
+# a dict of grid::key -> point dict. Where an axis has room for fewer splits than
+# miss, the intervals that miss by the most against their allowance are split first.
+proc grid::refine {simulate slews loads {quantities {}}} {
     variable axis_limit
-    variable quantities
+    if {![llength $quantities]} {
+        set quantities $grid::quantities
+    }
     set points [{*}$simulate [grid::pairs $slews $loads]]
     set misses {}
     set round 0
@@ -91,7 +110,8 @@ proc grid::refine {simulate slews loads} {
                         [dict get $points [grid::key $high $load] $quantity] \
                         [dict get $points [grid::key $middle $load] $quantity]]
                     if {$miss > 0} {
-                        lappend split_slews $middle
+                        set split_slews [grid::worse $split_slews $middle \
+                            [expr {$miss / [grid::allowed $quantity [dict get $points [grid::key $middle $load] $quantity]]}]]
                         lappend misses [list $quantity $middle $load $miss]
                     }
                 }
@@ -105,7 +125,8 @@ proc grid::refine {simulate slews loads} {
                         [dict get $points [grid::key $slew $high] $quantity] \
                         [dict get $points [grid::key $slew $middle] $quantity]]
                     if {$miss > 0} {
-                        lappend split_loads $middle
+                        set split_loads [grid::worse $split_loads $middle \
+                            [expr {$miss / [grid::allowed $quantity [dict get $points [grid::key $slew $middle] $quantity]]}]]
                         lappend misses [list $quantity $slew $middle $miss]
                     }
                 }
@@ -114,9 +135,9 @@ proc grid::refine {simulate slews loads} {
         if {[llength $misses] == 0} {
             break
         }
-        set new_slews [grid::insert_sorted $slews $split_slews]
-        set new_loads [grid::insert_sorted $loads $split_loads]
-        if {[llength $new_slews] > $axis_limit || [llength $new_loads] > $axis_limit} {
+        set new_slews [grid::insert_sorted $slews [grid::first_splits $split_slews [expr {$axis_limit - [llength $slews]}]]]
+        set new_loads [grid::insert_sorted $loads [grid::first_splits $split_loads [expr {$axis_limit - [llength $loads]}]]]
+        if {[llength $new_slews] == [llength $slews] && [llength $new_loads] == [llength $loads]} {
             break
         }
         set slews $new_slews
@@ -124,6 +145,23 @@ proc grid::refine {simulate slews loads} {
         set points [dict merge $points [{*}$simulate [grid::missing $points [grid::pairs $slews $loads]]]]
     }
     return [dict create index_1 $slews index_2 $loads points $points misses $misses rounds $round]
+}
+
+# Keep the largest score of each midpoint.
+proc grid::worse {scores middle score} {
+    if {![dict exists $scores $middle] || $score > [dict get $scores $middle]} {
+        dict set scores $middle $score
+    }
+    return $scores
+}
+
+# The midpoints to split, at most room of them, the worst first.
+proc grid::first_splits {scores room} {
+    if {$room <= 0} {
+        return {}
+    }
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $scores]
+    return [lrange [dict keys $ranked] 0 $room-1]
 }
 
 proc grid::pairs {slews loads} {

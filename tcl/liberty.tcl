@@ -952,7 +952,11 @@ proc liberty::cell_text {cell sizes_name} {
                 continue
             }
             try {
-                table::check [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind]
+                if {[dict get $arc index_2] eq ""} {
+                    table::check_1d [dict get $arc index_1] [dict get $arc $kind]
+                } else {
+                    table::check [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind]
+                }
             } on error message {
                 error "$arc_name $kind: $message"
             }
@@ -1029,10 +1033,15 @@ proc liberty::cell_text {cell sizes_name} {
     dict for {pin attributes} $outputs {
         set pin_context "$context pin $pin"
         liberty::need $attributes {function max_capacitance} $pin_context
-        lappend lines "        pin (\"$pin\") \{" "            direction : \"output\";" \
+        lappend lines "        pin (\"$pin\") \{"
+        if {[dict exists $attributes note]} {
+            lappend lines "            /* [dict get $attributes note] */"
+        }
+        lappend lines "            direction : \"output\";" \
             "            function : \"[dict get $attributes function]\";"
         if {[dict exists $attributes three_state] && [dict get $attributes three_state] ne ""} {
             lappend lines "            three_state : \"[dict get $attributes three_state]\";"
+            liberty::check_net_index $attributes [expr {[dict exists $arcs_by_pin $pin] ? [dict get $arcs_by_pin $pin] : {}}] $pin_context
         }
         lappend lines {*}[liberty::pin_common $attributes $by_type $pin_context]
         lappend lines "            max_capacitance : [util::fmt [expr {[liberty::number_of $attributes max_capacitance $pin_context] / $capacitance_unit}]];"
@@ -1041,8 +1050,13 @@ proc liberty::cell_text {cell sizes_name} {
             continue
         }
         foreach arc [dict get $arcs_by_pin $pin] {
-            set size "[llength [dict get $arc index_1]]_[llength [dict get $arc index_2]]"
-            set counts [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
+            if {[dict get $arc index_2] eq ""} {
+                set size [llength [dict get $arc index_1]]
+                set counts [list $size ""]
+            } else {
+                set size "[llength [dict get $arc index_1]]_[llength [dict get $arc index_2]]"
+                set counts [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
+            }
             set timing_lines {}
             foreach kind $timing_kinds {
                 if {[dict exists $arc $kind]} {
@@ -1082,13 +1096,43 @@ proc liberty::cell_text {cell sizes_name} {
     return $lines
 }
 
+# A three-state output carries its own capacitance, and OpenSTA adds it to the net,
+# so its tables must be indexed by total net capacitance and start above it.
+proc liberty::check_net_index {attributes arcs context} {
+    variable capacitance_unit
+    if {[dict exists $attributes capacitance]} {
+        set own [liberty::number_of $attributes capacitance $context]
+    } elseif {[dict exists $attributes rise_capacitance] && [dict exists $attributes fall_capacitance]} {
+        set own [expr {([liberty::number_of $attributes rise_capacitance $context]
+                        + [liberty::number_of $attributes fall_capacitance $context]) / 2.0}]
+    } else {
+        error "$context is a three-state output with no capacitance"
+    }
+    foreach arc $arcs {
+        if {[dict get $arc index_2] eq ""} {
+            continue
+        }
+        set first [lindex [dict get $arc index_2] 0]
+        if {$first < $own} {
+            error [format "%s arc %s to %s (%s): index_2 starts at %s pF, below the output's own %s pF; a three-state output's tables are indexed by total net capacitance" \
+                $context [dict get $arc related] [dict get $arc pin] [dict get $arc type] \
+                [util::fmt [expr {$first / $capacitance_unit}]] [util::fmt [expr {$own / $capacitance_unit}]]]
+        }
+    }
+}
+
 # Supply pins, capacitance and max_transition, shared by inputs and outputs.
 proc liberty::pin_common {attributes by_type context} {
     variable capacitance_unit
     variable time_unit
     set lines [list "            related_power_pin : \"[dict get $by_type primary_power]\";" \
         "            related_ground_pin : \"[dict get $by_type primary_ground]\";"]
-    if {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
+    if {[dict exists $attributes capacitance]} {
+        if {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
+            error "$context gives capacitance with rise_capacitance or fall_capacitance"
+        }
+        lappend lines "            capacitance : [util::fmt [expr {[liberty::number_of $attributes capacitance $context] / $capacitance_unit}]];"
+    } elseif {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
         liberty::need $attributes {rise_capacitance fall_capacitance} $context
         set rise [liberty::number_of $attributes rise_capacitance $context]
         set fall [liberty::number_of $attributes fall_capacitance $context]
@@ -1104,45 +1148,90 @@ proc liberty::pin_common {attributes by_type context} {
 
 # VERILOG MODELS
 # Each specify delay is one table entry: the third input transition and the fourth
-# load of the arc's cell_rise and cell_fall, where a typical net of a few fF sits.
+# load of the arc's cell_rise and cell_fall, where a typical net of a few fF sits, and
+# the third input transition of a table indexed by input transition alone.
 namespace eval liberty {
     variable specify_point {2 3}
 }
 
-proc liberty::specify_delays {data related pin} {
+proc liberty::timing_group {data related pin type} {
+    foreach timing [dict get $data timing] {
+        if {[dict get $timing pin] eq $pin && [dict get $timing related] eq $related && [dict get $timing type] eq $type} {
+            return $timing
+        }
+    }
+    error "[dict get $data name]: no $type timing arc from $related to $pin"
+}
+
+# The entry of one table of a timing group, or "" where the table is left out of the library.
+proc liberty::specify_entry {data timing kind} {
     variable specify_point
     lassign $specify_point row column
-    foreach timing [dict get $data timing] {
-        if {[dict get $timing pin] ne $pin || [dict get $timing related] ne $related} {
-            continue
-        }
-        set delays {}
-        foreach kind {cell_rise cell_fall} {
-            set values [dict get $timing $kind values]
-            if {$row >= [llength $values] || $column >= [llength [lindex $values $row]]} {
-                error "[dict get $data name]: the $kind table from $related to $pin is smaller than [expr {$row + 1}] by [expr {$column + 1}]"
-            }
-            lappend delays [lindex $values $row $column]
-        }
-        return $delays
+    if {![dict exists $timing $kind]} {
+        return ""
     }
-    error "[dict get $data name]: no timing arc from $related to $pin"
+    set table [dict get $timing $kind]
+    set values [dict get $table values]
+    set size [expr {[dict exists $table index_2] ? "[expr {$row + 1}] by [expr {$column + 1}]" : $row + 1}]
+    if {$row >= [llength $values] || ([dict exists $table index_2] && $column >= [llength [lindex $values $row]])} {
+        error "[dict get $data name]: the $kind table from [dict get $timing related] to [dict get $timing pin] is smaller than $size"
+    }
+    if {[dict exists $table index_2]} {
+        return [lindex $values $row $column]
+    }
+    return [lindex $values $row]
+}
+
+# Delays of one specify path with count values: (rise, fall) from the combinational
+# arc, or the six-delay form of a three-state output (01, 10, 0z, z1, 1z, z0) from its
+# enable and disable arcs. Returns the delays and the tables that are left out.
+proc liberty::specify_delays {data related pin {count 2}} {
+    switch -- $count {
+        2 {
+            set timing [liberty::timing_group $data $related $pin combinational]
+            set plan [list $timing cell_rise $timing cell_fall]
+        }
+        6 {
+            set enable [liberty::timing_group $data $related $pin three_state_enable]
+            set disable [liberty::timing_group $data $related $pin three_state_disable]
+            set plan [list $enable cell_rise $enable cell_fall $disable cell_rise \
+                           $enable cell_rise $disable cell_fall $enable cell_fall]
+        }
+        default {
+            error "[dict get $data name]: a specify path from $related to $pin with $count delays, where 2 or 6 are written"
+        }
+    }
+    set delays {}
+    set missing {}
+    foreach {timing kind} $plan {
+        set value [liberty::specify_entry $data $timing $kind]
+        if {$value eq ""} {
+            lappend missing "[dict get $timing type] $kind"
+        }
+        lappend delays $value
+    }
+    return [dict create delays $delays missing [lsort -unique $missing]]
 }
 
 # Copies the cell's Verilog model, with every specify path's delays taken from the library.
-# A cell with no timing arcs is copied as it is, and its model must have no specify block.
+# A path one of whose tables is left out of the library keeps no delay. A cell with no
+# timing arcs is copied as it is, and its model must have no specify block.
 proc liberty::write_verilog {data source path} {
     set timing [dict get $data timing]
     set lines {}
-    set paths 0
+    set paths {}
     set line_number 0
     foreach line [split [util::read_file $source] \n] {
         incr line_number
-        if {[regexp {^(\s*)\((\w+)\s*=>\s*(\w+)\)\s*=\s*\([^)]*\)\s*;(.*)$} $line -> indent related pin rest]} {
-            lassign [liberty::specify_delays $data $related $pin] rise fall
-            set line [format "%s(%s => %s) = (%.4f, %.4f);%s" $indent $related $pin \
-                [expr {$rise * 1e9}] [expr {$fall * 1e9}] $rest]
-            incr paths
+        if {[regexp {^(\s*)\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^)]*)\)\s*;(.*)$} $line -> indent related pin values rest]} {
+            set delays [liberty::specify_delays $data $related $pin [llength [split $values ,]]]
+            if {[llength [dict get $delays missing]]} {
+                set line "${indent}// ($related => $pin) has no delay, because [join [dict get $delays missing] { and }] is left out of the library"
+            } else {
+                set numbers [lmap delay [dict get $delays delays] {format %.4f [expr {$delay * 1e9}]}]
+                set line "${indent}($related => $pin) = ([join $numbers {, }]);$rest"
+            }
+            lappend paths [list $related $pin]
         } elseif {[regexp {=>} $line]} {
             error "$source:$line_number: cannot read the specify path '$line'"
         } elseif {![llength $timing] && [regexp {^\s*specify\M} $line]} {
@@ -1150,8 +1239,9 @@ proc liberty::write_verilog {data source path} {
         }
         lappend lines $line
     }
-    if {$paths != [llength $timing]} {
-        error "$source: $paths specify paths for [llength $timing] timing arcs"
+    set arcs [lsort -unique [lmap group $timing {list [dict get $group related] [dict get $group pin]}]]
+    if {[lsort -unique $paths] ne $arcs || [llength $paths] != [llength $arcs]} {
+        error "$source: specify paths [join [lmap item $paths {join $item { => }}] {, }] for the timing arcs [join [lmap item $arcs {join $item { => }}] {, }]"
     }
     util::write_file $path [join $lines \n]
     return $path

@@ -8,8 +8,21 @@ namespace eval measure {
     variable max_step 1e-10
     variable probe_tolerance 1e-3
     variable gmin_tolerance 0.01
+    variable leakage_gmin 1e-16
+    variable check_gmin 1e-17
     # The kit's decap cells (decap_3 to decap_12) are 0.79 um wider than their gate length.
     variable gate_margin 0.79
+}
+
+# The probe check resolves 0.1 % of the smallest load's charge (0.9 aC at 0.5 fF),
+# which the deck's chgtol of 1e-17 C leaves to the step control, so transients of
+# timing and energy tighten it to 1e-19 C.
+proc measure::options {} {
+    set options [regsub {\mchgtol=\S+} $deck::options chgtol=1e-19]
+    if {$options eq $deck::options} {
+        error "the deck options '$deck::options' set no chgtol to tighten"
+    }
+    return $options
 }
 
 # NETLISTS
@@ -91,39 +104,67 @@ proc measure::node_names {description} {
 }
 
 # LEVELS AND LEAKAGE
-# One operating point per input state, at the deck's gmin and tenfold below it.
-# Returns a dict by state label (s0: input low, s1: input high).
-proc measure::levels_deck {cell corner} {
+# One operating point per input state, with the leakage read at leakage_gmin and
+# again at check_gmin. A state is a label and the level (0 or 1) of each pin that
+# it drives, where a three-state output may be held by a source of its own.
+proc measure::states_deck {cell corner states {kind levels}} {
+    variable leakage_gmin
+    variable check_gmin
     set description [config::cell $cell]
-    set input [lindex [dict get $description inputs] 0]
-    set nodes [measure::node_names $description]
+    set vdd [dict get $corner vdd]
+    set pins [dict keys [lindex $states 1]]
+    set params {}
+    set sources {}
+    foreach pin $pins {
+        set name v_[string tolower $pin]
+        lappend params $name=0
+        lappend sources "V[string tolower $pin] $pin 0 '$name'"
+    }
     set lines {}
     set names {}
     set index 0
-    foreach node $nodes {
+    foreach node [measure::node_names $description] {
         incr index
         lappend lines "let {p}_level_$index = v($node)" "print {p}_level_$index"
         lappend names level_$index
     }
-    set vdd [dict get $corner vdd]
-    return [deck::make [dict create template levels corner $corner \
-        label "$cell [dict get $corner name] levels" \
+    set points {}
+    foreach {label levels} $states {
+        if {[dict keys $levels] ne $pins} {
+            error "$cell: state $label sets [dict keys $levels], where the deck drives $pins"
+        }
+        set params_of_state {}
+        dict for {pin level} $levels {
+            dict set params_of_state v_[string tolower $pin] [expr {$level * $vdd}]
+        }
+        lappend points [dict create label $label params $params_of_state]
+    }
+    return [deck::make [dict create template states corner $corner \
+        label "$cell [dict get $corner name] $kind" \
         netlist [measure::netlist $cell] \
         fields [dict create cell $cell instance [measure::instance $description] \
-            inputs "Vin $input 0 'vin'" input_current i(vin) levels [join $lines \n]] \
-        point_names $names \
-        points [list [dict create label s0 params {vin 0}] \
-                     [dict create label s1 params [list vin $vdd]]]]]
+            state_params [join $params] inputs [join $sources \n] \
+            input_current "i(v[string tolower [lindex $pins 0]])" levels [join $lines \n] \
+            leakage_gmin [util::fmt $leakage_gmin] check_gmin [util::fmt $check_gmin]] \
+        point_names $names points $points]]
 }
 
-proc measure::levels {result corner description} {
+# The two states of a cell with one input (s0: input low, s1: input high).
+proc measure::levels_deck {cell corner} {
+    set input [lindex [dict get [config::cell $cell] inputs] 0]
+    return [measure::states_deck $cell $corner [list s0 [list $input 0] s1 [list $input 1]]]
+}
+
+# Returns a dict by state label of the supply current, its power, the input
+# current and the node levels in the order of measure::node_names.
+proc measure::levels {result corner description {labels {s0 s1}}} {
     set vdd [dict get $corner vdd]
     set states [dict create]
-    set count [llength [measure::node_names $description]]
-    foreach state {s0 s1} {
+    set nodes [measure::node_names $description]
+    foreach state $labels {
         set supply [measure::supply_current $result $state "[dict get $description name] state $state"]
         set levels {}
-        for {set index 1} {$index <= $count} {incr index} {
+        for {set index 1} {$index <= [llength $nodes]} {incr index} {
             lappend levels [dict get $result ${state}_level_$index]
         }
         dict set states $state [dict create i_supply $supply power [expr {$vdd * $supply}] \
@@ -145,6 +186,45 @@ proc measure::supply_current {result label context} {
         error "$context: leakage moves from [util::fmt $supply] A to [util::fmt $lower] A with gmin cut tenfold"
     }
     return [expr {$supply == 0 ? 0.0 : $supply}]
+}
+
+# THREE-STATE DESCRIPTIONS
+proc measure::three_state {description} {
+    return [dict exists $description three_state]
+}
+
+# The enable pin of a three-state cell: its name, the level that turns the output
+# on, the when strings of either setting and the senses of its enable and disable arcs.
+proc measure::enable_of {description} {
+    set cell [dict get $description name]
+    foreach key {enable enable_level three_state held_nodes window window_per_farad} {
+        if {![dict exists $description $key]} {
+            error "cells/$cell.tcl: a three-state cell sets no '$key'"
+        }
+    }
+    set pin [dict get $description enable]
+    set level [dict get $description enable_level]
+    if {$level ni {0 1}} {
+        error "cells/$cell.tcl: enable_level is '$level', not 0 or 1"
+    }
+    set inputs [dict get $description inputs]
+    if {[llength $inputs] != 2 || $pin ni $inputs} {
+        error "cells/$cell.tcl: the enable $pin must be one of exactly two inputs ($inputs)"
+    }
+    set on [expr {$level ? $pin : "!$pin"}]
+    set off [expr {$level ? "!$pin" : $pin}]
+    set output [lindex [dict get $description outputs] 0]
+    set three_state [dict get $description three_state]
+    if {[llength [dict get $description outputs]] != 1 || [catch {dict get $three_state $output} string]} {
+        error "cells/$cell.tcl: three_state '$three_state' gives no string for the one output $output"
+    }
+    if {$string ne $off} {
+        error "cells/$cell.tcl: three_state of $output is '$string', where enable $pin at $level gives '$off'"
+    }
+    return [dict create pin $pin level $level on $on off $off \
+        input [lindex [lsearch -all -inline -exact -not $inputs $pin] 0] \
+        enable_sense [expr {$level ? "positive_unate" : "negative_unate"}] \
+        disable_sense [expr {$level ? "negative_unate" : "positive_unate"}]]
 }
 
 # SUPPLY-ONLY CELLS
@@ -218,10 +298,19 @@ proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
     set vdd [dict get $corner vdd]
     set nodes [measure::node_names $description]
     set positive [expr {[dict get $description unate] eq "positive"}]
-    set fields [dict create cell $cell input $input output $output \
-        instance [measure::instance $description] side_inputs "" \
+    set low [util::fmt [expr {0.2 * $vdd}]]
+    set high [util::fmt [expr {0.8 * $vdd}]]
+    set side_inputs ""
+    if {[measure::three_state $description]} {
+        set enable [measure::enable_of $description]
+        set side_inputs "Ven [dict get $enable pin] 0 [util::fmt [expr {[dict get $enable level] * $vdd}]]"
+    }
+    set fields [dict create cell $cell input $input output $output options [measure::options] \
+        instance [measure::instance $description] side_inputs $side_inputs \
         ta [util::fmt $ta] \
-        half [util::fmt [expr {0.5 * $vdd}]] low [util::fmt [expr {0.2 * $vdd}]] high [util::fmt [expr {0.8 * $vdd}]] \
+        half [util::fmt [expr {0.5 * $vdd}]] \
+        slew_rise_from [expr {$positive ? $low : $high}] slew_rise_to [expr {$positive ? $high : $low}] \
+        slew_fall_from [expr {$positive ? $high : $low}] slew_fall_to [expr {$positive ? $low : $high}] \
         edge_in_rise [expr {$positive ? "rise" : "fall"}] edge_in_fall [expr {$positive ? "fall" : "rise"}] \
         i_leak_high [util::fmt [dict get $states s1 i_supply]] \
         i_leak_low [util::fmt [dict get $states s0 i_supply]] \
@@ -235,7 +324,9 @@ proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
 
 # From the printed charges of one point to delays, slews and energies.
 # Charges are ngspice branch integrals: positive into the source's + terminal.
-proc measure::arc_point {result label corner states slew cload {positive 1}} {
+# net_charge is the output's own charge at VDD (C_Z*VDD for a three-state output),
+# which the charging edge leaves to OpenSTA's switching power with the load's.
+proc measure::arc_point {result label corner states slew cload {positive 1} {net_charge 0.0}} {
     variable ta
     variable probe_tolerance
     set vdd [dict get $corner vdd]
@@ -262,6 +353,9 @@ proc measure::arc_point {result label corner states slew cload {positive 1}} {
             error "point $label (slew [util::fmt $slew] s, load [util::fmt $cload] F): load charge [util::fmt $load($half)] C on the input $half, where [util::fmt $wanted] C (C_load*VDD or none) is due within 0.1 %"
         }
     }
+
+    # the charging edge leaves the output's own charge to switching power with the load's
+    set load($charging) [expr {$load($charging) + $net_charge}]
 
     # energy per half, less the leakage of the state before and after the input crosses 50 %
     set leak_low [dict get $states s0 i_supply]
@@ -308,7 +402,8 @@ proc measure::point_order {pairs} {
 }
 
 # The points of one deck. Labels count from p1, and the first point of a deck starts its own window.
-proc measure::arc_points {description pairs} {
+# A pair's load is its table index, and the bench's external load is the index less c_z.
+proc measure::arc_points {description pairs {c_z 0.0}} {
     set window [dict get $description window]
     set per_farad [dict get $description window_per_farad]
     set points {}
@@ -321,25 +416,33 @@ proc measure::arc_points {description pairs} {
         set carry [expr {$slew == $previous_slew}]
         set previous_slew $slew
         lappend points [dict create label p[incr index] \
-            params [list slew $slew cload $load tw $shortest] \
+            params [list slew $slew cload [measure::external_load $load $c_z] tw $shortest] \
             vars [list tw_min $shortest tw_start $estimate carry $carry]]
     }
     return $points
 }
 
-proc measure::simulate_points {cell corner states label pairs} {
+proc measure::external_load {index c_z} {
+    if {$index < $c_z} {
+        error "load index [util::fmt $index] F is below the output's own [util::fmt $c_z] F: a three-state output's tables are indexed by total net capacitance"
+    }
+    return [expr {$index - $c_z}]
+}
+
+proc measure::simulate_points {cell corner states label c_z pairs} {
     if {[llength $pairs] == 0} {
         return {}
     }
     set pairs [measure::point_order $pairs]
     set description [config::cell $cell]
     set positive [expr {[dict get $description unate] eq "positive"}]
+    set net_charge [expr {$c_z * [dict get $corner vdd]}]
     set decks {}
     set chunks {}
     for {set start 0} {$start < [llength $pairs]} {incr start $grid::chunk} {
         set chunk [lrange $pairs $start [expr {$start + $grid::chunk - 1}]]
         lappend chunks $chunk
-        lappend decks [measure::arc_deck $cell $corner $states [measure::arc_points $description $chunk] "$label [llength $decks]"]
+        lappend decks [measure::arc_deck $cell $corner $states [measure::arc_points $description $chunk $c_z] "$label [llength $decks]"]
     }
     set measured {}
     foreach chunk $chunks deck $decks result [run::decks $decks] {
@@ -347,18 +450,23 @@ proc measure::simulate_points {cell corner states label pairs} {
         foreach pair $chunk {
             lassign $pair slew load
             incr index
-            dict set measured [grid::key $slew $load] \
-                [measure::arc_point $result p$index $corner $states $slew $load $positive]
+            dict set measured [grid::key $slew $load] [measure::arc_point $result p$index $corner $states \
+                $slew [measure::external_load $load $c_z] $positive $net_charge]
         }
     }
     return $measured
 }
 
 proc measure::characterise {cell corner} {
-    variable round_label
     set description [config::cell $cell]
     if {![llength [dict get $description inputs]]} {
         return [measure::characterise_supply_only $cell $corner $description]
+    }
+    if {[measure::three_state $description]} {
+        return [measure::characterise_three_state $cell $corner $description]
+    }
+    if {[llength [dict get $description inputs]] != 1} {
+        error "cells/$cell.tcl: [llength [dict get $description inputs]] inputs and no 'three_state': only buffers, inverters and three-state cells are characterised"
     }
     set corner_name [dict get $corner name]
     set levels_result [lindex [run::decks [list [measure::levels_deck $cell $corner]]] 0]
@@ -366,20 +474,45 @@ proc measure::characterise {cell corner} {
 
     set slews [grid::slews]
     set loads [grid::loads [dict get $description max_capacitance]]
-    set table [grid::refine [list measure::simulate_points $cell $corner $states grid] $slews $loads]
+    set table [grid::refine [list measure::simulate_points $cell $corner $states grid 0.0] $slews $loads]
+    set input [lindex [dict get $description inputs] 0]
+    set output [lindex [dict get $description outputs] 0]
+    set arc [measure::data_arc $cell $description $input $output $table ""]
+    lassign [measure::base_grid_means $table $slews $loads cin] rise fall
+    return [dict create {*}[measure::note_of $description] name $cell corner $corner_name area [measure::area $description] \
+        pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
+        inputs [dict create $input [dict create rise_capacitance $rise fall_capacitance $fall \
+            max_transition [lindex [dict get $table index_1] end]]] \
+        outputs [dict create $output [dict create function [dict get $description function $output] \
+            max_capacitance [lindex [dict get $table index_2] end] three_state ""]] \
+        leakage [list [dict create when "!$input" power [dict get $states s0 power]] \
+                      [dict create when $input power [dict get $states s1 power]]] \
+        arcs [list $arc] hidden {} states $states]
+}
 
-    # pin capacitance: charge over swing, the mean over the base grid
+proc measure::note_of {description} {
+    if {[dict exists $description note]} {
+        return [list note [dict get $description note]]
+    }
+    return {}
+}
+
+# Charge over swing, the mean over the base grid of a table's points.
+proc measure::base_grid_means {table slews loads prefix} {
     set rise {}
     set fall {}
     foreach slew $slews {
         foreach load $loads {
             set point [dict get $table points [grid::key $slew $load]]
-            lappend rise [dict get $point cin_rise]
-            lappend fall [dict get $point cin_fall]
+            lappend rise [dict get $point ${prefix}_rise]
+            lappend fall [dict get $point ${prefix}_fall]
         }
     }
-    set input [lindex [dict get $description inputs] 0]
-    set output [lindex [dict get $description outputs] 0]
+    return [list [util::mean $rise] [util::mean $fall]]
+}
+
+# The input-to-output arc of a refined table, with its tables that still miss left out.
+proc measure::data_arc {cell description input output table when} {
     set positive [expr {[dict get $description unate] eq "positive"}]
     set out_rise [expr {$positive ? "in_rise" : "in_fall"}]
     set out_fall [expr {$positive ? "in_fall" : "in_rise"}]
@@ -390,24 +523,322 @@ proc measure::characterise {cell corner} {
         rise_transition [grid::table $table slew_$out_rise] fall_transition [grid::table $table slew_$out_fall] \
         rise_power [grid::table $table energy_$out_rise] fall_power [grid::table $table energy_$out_fall] \
         misses [dict get $table misses] rounds [dict get $table rounds]]
-    set arc [measure::leave_out $cell $arc [dict create \
+    if {$when ne ""} {
+        dict set arc when $when
+    }
+    return [measure::leave_out $cell $arc [dict create \
         delay_$out_rise {cell_rise rise_transition} slew_$out_rise {cell_rise rise_transition} \
         delay_$out_fall {cell_fall fall_transition} slew_$out_fall {cell_fall fall_transition} \
         energy_$out_rise rise_power energy_$out_fall fall_power]]
-    set max_slew [lindex [dict get $table index_1] end]
-    set extra {}
-    if {[dict exists $description note]} {
-        dict set extra note [dict get $description note]
+}
+
+# THREE-STATE CELLS
+namespace eval measure {
+    variable enable_quantities {delay_rise delay_fall slew_rise slew_fall
+                                energy_on_rise energy_on_fall energy_off_high energy_off_low}
+    # output capacitance bench: a 0.1 ns ramp each way, each held for 4 ns
+    variable z_ramp 1e-10
+    variable z_window 4e-9
+}
+
+proc measure::characterise_three_state {cell corner description} {
+    set enable [measure::enable_of $description]
+    set pin [dict get $enable pin]
+    set input [dict get $enable input]
+    set output [lindex [dict get $description outputs] 0]
+    set corner_name [dict get $corner name]
+    set on [dict get $enable level]
+    set off [expr {1 - $on}]
+
+    # states, held states and the output's own capacitance, in one pool. A held state
+    # pins Z with a source, so its leakage serves the enable events' subtraction and
+    # settling only, and the library leaves it out.
+    set driven [list s0 [list $input 0 $pin $on] s1 [list $input 1 $pin $on]]
+    set held {}
+    foreach level {0 1} {
+        foreach z {0 1} {
+            lappend held off$level$z [list $input $level $pin $off $output $z]
+        }
     }
-    return [dict create {*}$extra name $cell corner $corner_name area [measure::area $description] \
+    lassign [run::decks [list [measure::states_deck $cell $corner $driven] \
+        [measure::states_deck $cell $corner $held "held states"] [measure::z_cap_deck $cell $corner]]] \
+        driven_result held_result cap_result
+    set states [dict merge [measure::levels $driven_result $corner $description] \
+        [measure::levels $held_result $corner $description [dict keys $held]]]
+    set capacitance [measure::z_capacitance $cap_result $corner $cell]
+    set c_z [dict get $capacitance mean]
+    puts [format "%s %s: %s has %.6g fF with %s off (%.6g fF rising, %.6g fF falling)" $cell $corner_name $output \
+        [expr {$c_z * 1e15}] $pin [expr {[dict get $capacitance rise] * 1e15}] [expr {[dict get $capacitance fall] * 1e15}]]
+
+    # tables by input transition and total net capacitance
+    set slews [grid::slews]
+    set loads [grid::net_loads $c_z [dict get $description max_capacitance]]
+    set data_table [grid::refine [list measure::simulate_points $cell $corner $states grid $c_z] $slews $loads]
+    set enable_table [grid::refine [list measure::simulate_enable $cell $corner $states $c_z] \
+        $slews $loads $measure::enable_quantities]
+
+    set arcs [list [measure::data_arc $cell $description $input $output $data_table [dict get $enable on]]]
+    lappend arcs {*}[measure::enable_arcs $cell $enable $output $enable_table]
+    lappend arcs {*}[measure::disable_arcs $cell $corner $states $enable $output $slews]
+    lassign [measure::base_grid_means $data_table $slews $loads cin] input_rise input_fall
+    lassign [measure::base_grid_means $enable_table $slews $loads cen] enable_rise enable_fall
+    set max_slew [lindex $slews end]
+    set limit [lindex [dict get $data_table index_2] end]
+    return [dict create {*}[measure::note_of $description] name $cell corner $corner_name area [measure::area $description] \
         pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
-        inputs [dict create $input [dict create rise_capacitance [util::mean $rise] \
-            fall_capacitance [util::mean $fall] max_transition $max_slew]] \
+        inputs [dict create \
+            $input [dict create rise_capacitance $input_rise fall_capacitance $input_fall max_transition $max_slew] \
+            $pin [dict create rise_capacitance $enable_rise fall_capacitance $enable_fall max_transition $max_slew]] \
         outputs [dict create $output [dict create function [dict get $description function $output] \
-            max_capacitance [lindex [dict get $table index_2] end] three_state ""]] \
-        leakage [list [dict create when "!$input" power [dict get $states s0 power]] \
-                      [dict create when $input power [dict get $states s1 power]]] \
-        arcs [list $arc] hidden {} states $states]
+            three_state [dict get $enable off] capacitance $c_z max_capacitance $limit \
+            note [format "Tables and max_capacitance are indexed by total net capacitance, %s's own %.6g pF included." \
+                $output [expr {$c_z * 1e12}]]]] \
+        leakage [list [dict create when "!$input&[dict get $enable on]" power [dict get $states s0 power]] \
+                      [dict create when "$input&[dict get $enable on]" power [dict get $states s1 power]]] \
+        arcs $arcs hidden {} states $states output_capacitance $capacitance]
+}
+
+# Z carries only the mean of its rising and falling charge over swing, the figure that
+# its tables are indexed on, because OpenSTA would add rise_capacitance to the net on a
+# rising edge and fall_capacitance on a falling one and look up off the grid.
+
+# The enable arc's timing group, and one internal_power group for each level of
+# the data input. With the input high the enable event raises the output, and the
+# disable event of the same pair fills the other edge's table.
+proc measure::enable_arcs {cell enable output table} {
+    set common [dict create related [dict get $enable pin] pin $output type three_state_enable \
+        sense [dict get $enable enable_sense] index_1 [dict get $table index_1] index_2 [dict get $table index_2] \
+        misses [dict get $table misses] rounds [dict get $table rounds]]
+    set input [dict get $enable input]
+    set timing [dict merge $common [dict create \
+        cell_rise [grid::table $table delay_rise] rise_transition [grid::table $table slew_rise] \
+        cell_fall [grid::table $table delay_fall] fall_transition [grid::table $table slew_fall]]]
+    set high [dict merge $common [dict create when $input \
+        rise_power [grid::table $table energy_on_rise] fall_power [grid::table $table energy_off_high]]]
+    set low [dict merge $common [dict create when "!$input" \
+        fall_power [grid::table $table energy_on_fall] rise_power [grid::table $table energy_off_low]]]
+    return [list \
+        [measure::leave_out $cell $timing [dict create delay_rise {cell_rise rise_transition} \
+            slew_rise {cell_rise rise_transition} delay_fall {cell_fall fall_transition} slew_fall {cell_fall fall_transition}]] \
+        [measure::leave_out $cell $high [dict create energy_on_rise rise_power energy_off_high fall_power]] \
+        [measure::leave_out $cell $low [dict create energy_on_fall fall_power energy_off_low rise_power]]]
+}
+
+# The disable arc comes from disable::table (tcl/disable.tcl), by input transition
+# only, because the switch current that it times does not depend on the load.
+proc measure::disable_arcs {cell corner states enable output slews} {
+    set arc [disable::table $cell $corner $states $slews]
+    foreach {key expected} [list related [dict get $enable pin] pin $output type three_state_disable \
+                                 sense [dict get $enable disable_sense]] {
+        if {![dict exists $arc $key] || [dict get $arc $key] ne $expected} {
+            error "$cell: disable::table gave an arc whose $key is not $expected"
+        }
+    }
+    dict set arc index_2 {}
+    return [list $arc]
+}
+
+# OUTPUT CAPACITANCE
+# The output is driven by an ideal ramp from 0 to VDD and back with the enable off,
+# once with the data input low and once high.
+proc measure::z_cap_deck {cell corner} {
+    variable ta
+    variable max_step
+    variable z_ramp
+    variable z_window
+    set description [config::cell $cell]
+    set enable [measure::enable_of $description]
+    set vdd [dict get $corner vdd]
+    set off [expr {(1 - [dict get $enable level]) * $vdd}]
+    set t_mid [expr {$ta + $z_window}]
+    set t_end [expr {$ta + 2 * $z_window}]
+    return [deck::make [dict create template z_cap corner $corner \
+        label "$cell [dict get $corner name] [lindex [dict get $description outputs] 0] capacitance" \
+        netlist [measure::netlist $cell] \
+        fields [dict create cell $cell input [dict get $enable input] enable [dict get $enable pin] \
+            output [lindex [dict get $description outputs] 0] off [util::fmt $off] options [measure::options] \
+            instance [measure::instance $description] ta [util::fmt $ta] ramp [util::fmt $z_ramp] \
+            tw [util::fmt $z_window] max_step [util::fmt $max_step] \
+            t_mid [util::fmt $t_mid] t_end [util::fmt $t_end] \
+            t_check_rise [util::fmt [expr {$t_mid - $z_window / 2.0}]] \
+            t_check_fall [util::fmt [expr {$t_end - $z_window / 2.0}]]] \
+        points [list [dict create label a0 params {v_in 0}] [dict create label a1 params [list v_in $vdd]]]]]
+}
+
+# Charge of the ramp source over the swing, rising and falling, the mean over both
+# data input levels. The source must be quiet over the second half of each hold.
+proc measure::z_capacitance {result corner cell} {
+    variable q_settle
+    set vdd [dict get $corner vdd]
+    set rise {}
+    set fall {}
+    foreach label {a0 a1} {
+        foreach half {rise fall} {
+            set tail [dict get $result ${label}_q_tail_$half]
+            if {abs($tail) > $q_settle} {
+                error "$cell output capacitance ($label, $half): [util::fmt $tail] C still flows in the second half of the hold, past [util::fmt $q_settle] C"
+            }
+        }
+        lappend rise [expr {-[dict get $result ${label}_q_rise] / $vdd}]
+        lappend fall [expr {[dict get $result ${label}_q_fall] / $vdd}]
+    }
+    set rise [util::mean $rise]
+    set fall [util::mean $fall]
+    foreach value [list $rise $fall] {
+        if {$value <= 0} {
+            error "$cell output capacitance: charge over swing gives [util::fmt $value] F"
+        }
+    }
+    return [dict create rise $rise fall $fall mean [expr {($rise + $fall) / 2.0}]]
+}
+
+# ENABLE EVENTS
+# One deck holds the events of one data input level. The enable turns on at ta with
+# the output at the opposite rail (.ic) and turns off one window later.
+proc measure::enable_deck {cell corner states c_z high points label} {
+    variable ta
+    variable q_settle
+    variable doubling_limit
+    variable max_step
+    set description [config::cell $cell]
+    set enable [measure::enable_of $description]
+    set output [lindex [dict get $description outputs] 0]
+    set vdd [dict get $corner vdd]
+    set level [dict get $enable level]
+    set driven [expr {$high ? "s1" : "s0"}]
+    set held [expr {$high ? "off11" : "off00"}]
+    set nodes [measure::node_names $description]
+    set held_names [lmap node [dict get $description held_nodes] {string cat xdut. [string tolower $node]}]
+    set held_levels {}
+    foreach node $held_names {
+        set position [lsearch -exact $nodes $node]
+        if {$position < 0} {
+            error "cells/$cell.tcl: held node [string range $node 5 end] is not among the nodes ([dict get $description nodes])"
+        }
+        lappend held_levels [lindex [dict get $states $held levels] $position]
+    }
+    set fields [dict create cell $cell input [dict get $enable input] enable [dict get $enable pin] output $output \
+        options [measure::options] \
+        input_level [util::fmt [expr {$high * $vdd}]] z_start [util::fmt [expr {(1 - $high) * $vdd}]] \
+        on [util::fmt [expr {$level * $vdd}]] off [util::fmt [expr {(1 - $level) * $vdd}]] \
+        instance [measure::instance $description] ta [util::fmt $ta] half [util::fmt [expr {0.5 * $vdd}]] \
+        enable_edge [expr {$level ? "rise" : "fall"}] output_edge [expr {$high ? "rise" : "fall"}] \
+        slew_from [util::fmt [expr {($high ? 0.2 : 0.8) * $vdd}]] slew_to [util::fmt [expr {($high ? 0.8 : 0.2) * $vdd}]] \
+        i_leak_on [util::fmt [dict get $states $driven i_supply]] i_leak_off [util::fmt [dict get $states $held i_supply]] \
+        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $max_step] \
+        settle_on [measure::settle_lines $nodes [dict get $states $driven levels] $vdd rise] \
+        settle_off [measure::settle_lines $held_names $held_levels $vdd fall]]
+    return [deck::make [dict create template enable corner $corner fields $fields \
+        label "$cell [dict get $corner name] [dict get $enable pin]-$output [expr {$high ? "high" : "low"}] $label" \
+        netlist [measure::netlist $cell] points $points]]
+}
+
+# From the printed charges of one enable and disable pair to delay, slew and energies.
+# A rising output leaves its whole net's charge (C_Z*VDD and the external load's) to
+# OpenSTA's switching power.
+proc measure::enable_point {result label corner states c_z high enable slew cload} {
+    variable ta
+    variable probe_tolerance
+    variable settle_fraction
+    set vdd [dict get $corner vdd]
+    foreach name {delay slew tw settled z_begin q_vpwr_on q_vpwr_off q_vpb_on q_vpb_off q_vgnd_on q_vgnd_off
+                  q_vnb_on q_vnb_off q_in_on q_in_off q_en_on q_en_off q_load_on q_load_off} {
+        set value($name) [dict get $result ${label}_$name]
+    }
+    set where "enable point $label (input [expr {$high ? "high" : "low"}], slew [util::fmt $slew] s, load [util::fmt $cload] F)"
+    if {$value(settled) != 1} {
+        error "$where did not settle within $::measure::doubling_limit doublings"
+    }
+    set rail [expr {$high ? 0.0 : $vdd}]
+    if {abs($value(z_begin) - $rail) > $settle_fraction * $vdd} {
+        error "$where: the output starts at [util::fmt $value(z_begin)] V, not at the opposite rail ([util::fmt $rail] V) of its driven level"
+    }
+    set tw $value(tw)
+    set ramp [expr {$slew / 0.6}]
+
+    # load charge on the enable edge
+    set load [expr {max($value(q_load_on), 0.0)}]
+    set expected [expr {$high ? $cload * $vdd : 0.0}]
+    if {abs($load - $expected) > $probe_tolerance * $cload * $vdd} {
+        error "$where: load charge [util::fmt $load] C on the enable edge, where [util::fmt $expected] C (C_load*VDD or none) is due within 0.1 %"
+    }
+
+    # energies, less the leakage of the state before and after the enable crosses 50 %
+    set driven [expr {$high ? "s1" : "s0"}]
+    set start [expr {$high ? "off10" : "off01"}]
+    set held [expr {$high ? "off11" : "off00"}]
+    set before [dict get $states $start i_supply]
+    set during [dict get $states $driven i_supply]
+    set after [dict get $states $held i_supply]
+    set net [expr {$high ? $c_z * $vdd + $load : $load}]
+    set supplied_on [expr {-($value(q_vpwr_on) + $value(q_vpb_on))}]
+    set supplied_off [expr {-($value(q_vpwr_off) + $value(q_vpb_off))}]
+    set energy_on [measure::internal_energy $supplied_on $net $vdd \
+        [expr {$vdd * ($before * $ramp / 2.0 + $during * ($tw - $ramp / 2.0))}]]
+    set energy_off [measure::internal_energy $supplied_off 0.0 $vdd \
+        [expr {$vdd * ($during * $ramp / 2.0 + $after * ($tw - $ramp / 2.0))}]]
+
+    # charge balance over the pair
+    set balance 0.0
+    foreach source {vpwr vpb vgnd vnb in en load} {
+        set balance [expr {$balance + $value(q_${source}_on) + $value(q_${source}_off)}]
+    }
+    set bound [measure::balance_bound $energy_on $energy_off $vdd]
+    if {abs($balance) > $bound} {
+        error "$where: charges over the enable and disable pair close to [util::fmt $balance] C, past [util::fmt $bound] C"
+    }
+
+    # enable pin charge by its own edge
+    set rising_on [dict get $enable level]
+    set on_charge [expr {$rising_on ? -$value(q_en_on) : $value(q_en_on)}]
+    set off_charge [expr {$rising_on ? $value(q_en_off) : -$value(q_en_off)}]
+    set edge [expr {$high ? "rise" : "fall"}]
+    set state [expr {$high ? "high" : "low"}]
+    return [dict create delay_$edge $value(delay) slew_$edge $value(slew) \
+        energy_on_$edge $energy_on energy_off_$state $energy_off \
+        cen_[expr {$rising_on ? "rise" : "fall"}] [expr {$on_charge / $vdd}] \
+        cen_[expr {$rising_on ? "fall" : "rise"}] [expr {$off_charge / $vdd}] \
+        balance_$state $balance tw_$state $tw]
+}
+
+# Both data input levels of each pair; the enable pin's capacitance is the mean of the two.
+proc measure::simulate_enable {cell corner states c_z pairs} {
+    if {[llength $pairs] == 0} {
+        return {}
+    }
+    set pairs [measure::point_order $pairs]
+    set description [config::cell $cell]
+    set enable [measure::enable_of $description]
+    set decks {}
+    set jobs {}
+    foreach high {1 0} {
+        for {set start 0} {$start < [llength $pairs]} {incr start $grid::chunk} {
+            set chunk [lrange $pairs $start [expr {$start + $grid::chunk - 1}]]
+            lappend jobs [list $high $chunk]
+            lappend decks [measure::enable_deck $cell $corner $states $c_z $high \
+                [measure::arc_points $description $chunk $c_z] "grid [expr {$start / $grid::chunk}]"]
+        }
+    }
+    set halves {}
+    foreach job $jobs result [run::decks $decks] {
+        lassign $job high chunk
+        set index 0
+        foreach pair $chunk {
+            lassign $pair slew load
+            incr index
+            dict set halves [grid::key $slew $load] $high [measure::enable_point $result p$index $corner $states \
+                $c_z $high $enable $slew [measure::external_load $load $c_z]]
+        }
+    }
+    set measured {}
+    dict for {key both} $halves {
+        set point [dict merge [dict get $both 1] [dict get $both 0]]
+        foreach edge {rise fall} {
+            dict set point cen_$edge [expr {([dict get $both 1 cen_$edge] + [dict get $both 0 cen_$edge]) / 2.0}]
+        }
+        dict set measured $key $point
+    }
+    return $measured
 }
 
 # Kit cells take the LEF area. A macro takes the larger of its driver's LEF area
@@ -440,13 +871,16 @@ proc measure::gate_area {gates} {
     return [expr {$count * ($width + $gate_margin) * ($length + $gate_margin)}]
 }
 
+# The plate's line is found first, because a non-greedy quantifier ahead of the
+# number would make the whole Tcl expression non-greedy and keep one digit of it.
 proc measure::plate_side {cell} {
     set path [accrue::path build cells $cell.spice]
     set text [util::read_file $path]
-    if {![regexp -nocase {sky130_fd_pr__cap_mim_m3_1\s.*?\mw\s*=\s*([0-9.eE+-]+)} $text -> side]} {
+    if {![regexp -nocase -line {^\S+\s.*\msky130_fd_pr__cap_mim_m3_1\s.*$} $text line]
+        || ![regexp -nocase {\mw\s*=\s*([0-9.eE+-]+)} $line -> side]} {
         error "$path: no cap_mim_m3_1 plate width"
     }
-    return $side
+    return [util::number $side "$path: cap_mim_m3_1 plate width"]
 }
 
 # Windows carry three significant digits, so that six doublings print exactly.
@@ -491,11 +925,15 @@ proc measure::step_report {corner} {
 
 # A table whose midpoints still miss when an axis is full is left out of the
 # library, with the worst miss kept for its pending row. A delay goes with its
-# transition, because OpenSTA wants both of an edge.
+# transition, because OpenSTA wants both of an edge. Misses of quantities that
+# feed none of the arc's tables are not this arc's.
 proc measure::leave_out {cell arc tables_of} {
     set left_out {}
     foreach miss [dict get $arc misses] {
         lassign $miss quantity slew load error
+        if {![dict exists $tables_of $quantity]} {
+            continue
+        }
         foreach table [dict get $tables_of $quantity] {
             if {![dict exists $left_out $table] || $error > [lindex [dict get $left_out $table] 2]} {
                 dict set left_out $table [list $slew $load $error $quantity]
@@ -504,12 +942,27 @@ proc measure::leave_out {cell arc tables_of} {
     }
     dict for {table worst} $left_out {
         lassign $worst slew load error quantity
-        puts [format "%s %s-%s: %s left out, %s misses its midpoint by %.3g at %.4g ns, %.4g pF" $cell \
-            [dict get $arc related] [dict get $arc pin] $table $quantity $error [expr {$slew * 1e9}] [expr {$load * 1e12}]]
+        puts [format "%s: left out, %s misses its midpoint by %.3g at %.4g ns, %.4g pF" \
+            [measure::table_key $cell $arc $table] $quantity $error [expr {$slew * 1e9}] [expr {$load * 1e12}]]
         dict unset arc $table
     }
     dict set arc left_out $left_out
     return $arc
+}
+
+# The pending key of a table: arc:CELL/RELATED-PIN/TABLE for a combinational arc,
+# with the timing type ahead of the table for any other, and the power group's
+# when after it (rise_power:!A).
+proc measure::table_key {cell arc table} {
+    set key "arc:$cell/[dict get $arc related]-[dict get $arc pin]"
+    if {[dict exists $arc type] && [dict get $arc type] ne "combinational"} {
+        append key /[dict get $arc type]
+    }
+    append key /$table
+    if {[string match *_power $table] && [dict exists $arc when] && [dict get $arc when] ne ""} {
+        append key :[dict get $arc when]
+    }
+    return $key
 }
 
 # A characterisation file as bin/accrue char wrote it.
@@ -532,13 +985,13 @@ proc measure::read_result {path cell} {
     return $data
 }
 
-# Every table left out must stand on signoff/pending as arc:CELL/RELATED-PIN/TABLE.
+# Every table left out must stand on signoff/pending under its measure::table_key.
 proc measure::check_left_out {data pending_path} {
     set rows [config::pending_rows $pending_path]
     set missing {}
     foreach arc [dict get $data arcs] {
         dict for {table worst} [dict get $arc left_out] {
-            set key "arc:[dict get $data name]/[dict get $arc related]-[dict get $arc pin]/$table"
+            set key [measure::table_key [dict get $data name] $arc $table]
             if {![dict exists $rows $key]} {
                 lappend missing $key
             }

@@ -84,7 +84,7 @@ test cache-1.1 {the key follows the deck text, and equal text gives an equal key
 } -result {1 1 {{alterparam rval = 2000}}}
 
 test cache-1.2 {a changed netlist changes the key of the deck that inlines it} -body {
-    set spec [dict create template levels corner $corner points {} \
+    set spec [dict create template tests/cases/levels.sp corner $corner points {} \
         fields {cell x instance x inputs x input_current x levels {}}]
     set first [deck::make [dict merge $spec {netlist ".subckt cell a b\nR1 a b 1k\n.ends"}]]
     set second [deck::make [dict merge $spec {netlist ".subckt cell a b\nR1 a b 2k\n.ends"}]]

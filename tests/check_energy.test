@@ -116,4 +116,151 @@ test check_energy-4.3 {exactly one leakage state must match} -body {
          [catch {check_energy::leakage_for [list [dict create when "A" power 1]] {A 0}}]
 } -result {5e-12 3e-12 1 1}
 
+# THREE-STATE ARCS
+set three_state_path [accrue::path tests cases energy_three_state.lib]
+set three_state_lib [liberty::read $three_state_path]
+set ebufn [liberty::cell $three_state_lib sky130_fd_sc_hd__ebufn_2]
+
+proc edited {old new} {
+    set text [string map [list $old $new] [util::read_file $::three_state_path]]
+    if {$text eq [util::read_file $::three_state_path]} {
+        error "the edit '$old' matches nothing"
+    }
+    set path [file join [tcltest::temporaryDirectory] edited.lib]
+    util::write_file $path $text
+    try {
+        return [liberty::cell [liberty::read $path] sky130_fd_sc_hd__ebufn_2]
+    } finally {
+        file delete $path
+    }
+}
+
+test check_energy-5.1 {a three-state cell gives its data arc with the enable set by when, and its enable arc} -body {
+    lassign [check_energy::three_state_arcs $ebufn] data enable
+    list [dict get $data kind] [dict get $data input] [dict get $data sides] [dict get $data positive] \
+         [format %.4g [dict get $data c_z]] [dict get $enable kind] [dict get $enable input] \
+         [dict get $enable start] [dict get $enable end] [dict get $enable data_pin] \
+         [lsort [dict keys [dict get $enable by_level]]] \
+         [lindex [dict get $enable by_level 1 rise_power values] 0 0] [lindex [dict get $enable by_level 0 fall_power values] 0 0]
+} -result {data A {TE_B 0} 1 3e-15 enable TE_B 1 0 A {0 1} 4e-15 3.5e-15}
+
+test check_energy-5.2 {the data arc's enable level follows its when string, inverted or not} -body {
+    set inverted [edited {when : "!TE_B";} {when : "TE_B";}]
+    dict get [lindex [check_energy::three_state_arcs $inverted] 0] sides
+} -result {TE_B 1}
+
+test check_energy-5.3 {a when string that sets no level, a repeated or missing data level, or no output capacitance fails} -body {
+    list [catch {check_energy::three_state_arcs [edited {when : "!TE_B";} {when : "A";}]} one] $one \
+         [catch {check_energy::three_state_arcs [edited {when : "!A";} {when : "A";}]} two] $two \
+         [catch {check_energy::three_state_arcs [edited {capacitance : 0.003;} {}]} three] $three
+} -result {1 {sky130_fd_sc_hd__ebufn_2 A-Z when 'A' does not set one level of TE_B} 1 {sky130_fd_sc_hd__ebufn_2: two internal_power groups from TE_B to Z hold for A at 1} 1 {sky130_fd_sc_hd__ebufn_2: the three-state output Z has no capacitance}}
+
+test check_energy-5.4 {a table left out of the library is listed and skipped, a missing group fails} -body {
+    set arcs [check_energy::three_state_arcs [edited {timing_type : "three_state_enable";
+                cell_rise} {timing_type : "three_state_enable";
+                cell_rise_gone}]]
+    list [check_energy::absent sky130_fd_sc_hd__ebufn_2 [lindex $arcs 1]] \
+         [catch {check_energy::three_state_arcs [edited {timing_type : "three_state_enable";} {timing_type : "three_state_enable_rise";}]} message] $message
+} -result {sky130_fd_sc_hd__ebufn_2/TE_B-Z/cell_rise 1 {sky130_fd_sc_hd__ebufn_2: 0 three_state_enable timing groups from TE_B to Z}}
+
+# LEAKAGE AND REFERENCE ENERGY
+test check_energy-6.1 {leakage over segments: known states by their when strings, the rest omitted} -body {
+    set states [dict get $ebufn leakage]
+    set leakage [check_energy::leakage_energy $states [list \
+        [list {A 1 TE_B 1 Z 0} 2e-9] [list {A 1 TE_B 0 Z 1} 3e-9] [list {A 0 TE_B 0 Z 0} 1e-9]]]
+    list [format %.4g [dict get $leakage energy]] [format %.4g [dict get $leakage omitted]] \
+         [catch {check_energy::leakage_energy [list {when A power 1} {when TE_B power 2}] {{{A 1 TE_B 1} 1e-9}}}]
+} -result {4.4e-20 2e-09 1}
+
+test check_energy-6.2 {omitted leakage up to 1 % of the bound passes, just past fails} -body {
+    # the largest state is 12 pW; 2 fJ of bound allows 20 aJ, which 12 pW spends in 1.6667 us
+    set states [dict get $ebufn leakage]
+    list [catch {check_energy::reference_energy 1e-14 0.0 1.8 {energy 0.0 omitted 1.66e-6} $states case}] \
+         [catch {check_energy::reference_energy 1e-14 0.0 1.8 {energy 0.0 omitted 1.67e-6} $states case} message] \
+         [string range $message 0 46]
+} -result {0 1 {case: the library gives no leakage for 1.67e-06}}
+
+# A rising three-state output: 1.5 pF of its own and 0.5 pF of load take 3.6 pC from
+# VPWR, and 10 fC more is the cell's own, so the reference is 18 fJ less leakage.
+test check_energy-6.3 {the reference on a rising three-state output leaves the whole net's charge out} -body {
+    set arc [dict create kind enable class three_state_enable input TE_B output Z start 1 end 0 data_pin A sides {} \
+        c_z 1.5e-12 tables [dict get [lindex [check_energy::three_state_arcs $ebufn] 1] tables] \
+        by_level [dict get [lindex [check_energy::three_state_arcs $ebufn] 1] by_level]]
+    set result {}
+    foreach {half values} {
+        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.8 tail 0.0}
+        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.8 tail 0.0}} {
+        dict for {quantity value} $values {
+            dict set result p1_${half}_$quantity $value
+        }
+    }
+    set rows [check_energy::enable_rows sky130_fd_sc_hd__ebufn_2 $ebufn $arc {{p1 0.05e-9 0.01e-12 0.5e-12 1}} $result 1.8]
+    lmap row $rows {list [dict get $row edge] [dict get $row table] [format %.4f [expr {[dict get $row reference] * 1e15}]]}
+} -result {{enable {rise_power (A at 1)} 17.9999} {disable {fall_power (A at 1)} 3.6000} {enable cell_rise 100000.0000} {enable rise_transition 200000.0000}}
+
+test check_energy-6.4 {an output that has not settled, or supplies still busy, fail} -body {
+    set arc [lindex [check_energy::three_state_arcs $ebufn] 1]
+    set result {}
+    foreach {half values} {
+        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.797 tail 0.0}
+        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.9 tail 0.06e-15}} {
+        dict for {quantity value} $values {
+            dict set result p1_${half}_$quantity $value
+        }
+    }
+    set unsettled [catch {check_energy::enable_rows cell $ebufn $arc {{p1 0.05e-9 0.01e-12 0.007e-12 1}} $result 1.8} one]
+    dict set result p1_on_out_end 1.7983
+    set busy [catch {check_energy::enable_rows cell $ebufn $arc {{p1 0.05e-9 0.01e-12 0.007e-12 1}} $result 1.8} two]
+    dict set result p1_off_tail 0.04e-15
+    list $unsettled $one $busy $two [catch {check_energy::enable_rows cell $ebufn $arc {{p1 0.05e-9 0.01e-12 0.007e-12 1}} $result 1.8}]
+} -result {1 {cell p1 (A at 1) enable: the reference window ended before the output settled} 1 {cell p1 (A at 1) disable: the supplies still deliver 6e-17 C at the end of the reference window, past 5e-17 C} 0}
+
+# An enable pin turning the output on (falling, as TE_B does) at 10 ps with a 0.1 ns
+# ramp, the output rising 0.2 ns later in 0.1 ns, VPWR giving 10 uA meanwhile; the
+# enable turns off at 1.01 ns and VPWR gives 2 uA for 0.1 ns.
+test check_energy-6.5 {delay, slew and charges of a synthetic enable and disable pair} -body {
+    set rows {}
+    for {set step 0} {$step <= 402} {incr step} {
+        set time [expr {$step * 5e-12}]
+        set enable [expr {(1.0 - min(max(($time - 1e-11) / 1e-10, 0.0), 1.0) + min(max(($time - 1.01e-9) / 1e-10, 0.0), 1.0)) * 1.8}]
+        set out [expr {min(max(($time - 2.1e-10) / 1e-10, 0.0), 1.0) * 1.8}]
+        set supply [expr {$time > 2.1e-10 && $time < 3.1e-10 ? -1e-5 : ($time > 1.01e-9 && $time < 1.11e-9 ? -2e-6 : 0.0)}]
+        lappend rows [list $time $enable $out $supply 0 0 0 [expr {$time > 2.1e-10 && $time < 3.1e-10 ? 5e-6 : 0.0}]]
+    }
+    set measured [check_energy::measure_enable $rows 1.8 1e-9 fall 1]
+    list [format %.1f [expr {[dict get $measured on delay] * 1e12}]] [format %.1f [expr {[dict get $measured on slew] * 1e12}]] \
+         [format %.2f [expr {[dict get $measured on supplied] * 1e15}]] [format %.2f [expr {[dict get $measured on load] * 1e15}]] \
+         [format %.2f [expr {[dict get $measured off supplied] * 1e15}]] [format %.1f [expr {[dict get $measured off t_cross] * 1e12}]]
+} -result {200.0 60.0 1.00 0.50 0.20 1060.0}
+
+# DECKS
+test check_energy-7.0 {samples every 5 ps, or a whole fraction of it within a twentieth of the ramp} -body {
+    lmap slew {0.6e-9 0.06e-9 1.4828722e-11 1e-11} {format %.4g [expr {[check_energy::sample_step $slew] * 1e12}]}
+} -result {5 5 1 0.8333}
+
+test check_energy-7.1 {an enable deck runs each point at both data levels from the other rail, loaded by index less C_Z} -body {
+    set corner [config::corner tt_025C_1v80]
+    set arc [lindex [check_energy::three_state_arcs $ebufn] 1]
+    set deck [check_energy::deck sky130_fd_sc_hd__ebufn_2 $corner $arc {{0.05e-9 0.01e-12}}]
+    set text [dict get $deck text]
+    list [lmap item [dict get $deck plan] {list [lindex $item 0] [format %.3g [lindex $item 3]] [lindex $item 4]}] \
+         [regexp -line {^\.ic v\(Z\)='z_start' v\(load\)='z_start'$} $text] \
+         [regexp -line {^Vin TE_B 0 pwl\(0 'vdd' 'ta' 'vdd' 'ta\+ramp' 0 } $text] \
+         [regexp -line {^alterparam side = 1.8$} $text] [regexp -line {^alterparam z_start = 1.8$} $text]
+} -result {{{p1 7e-15 1} {p2 7e-15 0}} 1 1 1 1}
+
+test check_energy-7.2 {a point below the output's own capacitance fails} -body {
+    set corner [config::corner tt_025C_1v80]
+    check_energy::deck sky130_fd_sc_hd__ebufn_2 $corner [lindex [check_energy::three_state_arcs $ebufn] 0] {{0.05e-9 0.002e-12}}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_2: the point at 2e-15 F lies below the output's own 3e-15 F}
+
+# REPORT
+test check_energy-8.1 {the report's worst line of an arc class is the largest share of its bound, in either order} -body {
+    set small [dict merge [check_energy::judge energy 101e-15 100e-15] {cell a class three_state_enable kind energy table t1 arc EN-Z}]
+    set large [dict merge [check_energy::judge energy 10e-15 11.5e-15] {cell b class three_state_enable kind energy table t2 arc EN-Z}]
+    set pattern {\| three_state_enable \| energy \| 2 \| -1\.500 fJ \| 2\.000 fJ \| b t2 \| 2 of 2 \|}
+    list [regexp $pattern [check_energy::report_text tt [list $small $large]]] \
+         [regexp $pattern [check_energy::report_text tt [list $large $small]]]
+} -result {1 1}
+
 cleanupTests

@@ -30,7 +30,7 @@ proc signoff_header {corner_name} {
 
 proc our_header {corner_name} {
     set corner [config::corner $corner_name]
-    set deck [deck::make [dict create template levels corner $corner points {} \
+    set deck [deck::make [dict create template tests/cases/levels.sp corner $corner points {} \
         fields {cell x instance x inputs x input_current x levels {}}]]
     set text [dict get $deck text]
     if {![regexp -line {^\.lib\s+(\S+)\s+(\S+)$} $text -> lib section]

@@ -40,7 +40,8 @@ set switch [dict create name tsw area 61.3 pg_pins $supplies \
     inputs {A {rise_capacitance 1.9e-15 fall_capacitance 1.7e-15 max_transition 1.5e-9}
             EN {rise_capacitance 4.4e-15 fall_capacitance 3.8e-15 max_transition 1.5e-9}} \
     outputs {Z {function "A" max_capacitance 5e-13 three_state "!EN"
-                rise_capacitance 1.5004e-12 fall_capacitance 1.4996e-12}} \
+                rise_capacitance 1.5004e-12 fall_capacitance 1.4996e-12
+                note "Tables are indexed by total net capacitance."}} \
     leakage {{when "!A&EN" power 2.4e-12} {when "A&EN" power 4.0e-12}
              {when "!A&!EN&!Z" power 1.1e-12} {when "A&!EN&Z" power 1.3e-12}} \
     arcs [list \
@@ -61,9 +62,8 @@ set switch [dict create name tsw area 61.3 pg_pins $supplies \
             rise_power [surface $slews_3 $loads_2 4.1e-14 1e-5 0.01 1e-3] \
             fall_power [surface $slews_3 $loads_2 3.7e-14 2e-5 0.02 -1e-3]] \
         [dict create related EN pin Z sense negative_unate type three_state_disable \
-            index_1 $slews_3 index_2 $loads_2 \
-            cell_rise [surface $slews_3 $loads_2 9.5e-11 0.1 0.0 0.0] \
-            cell_fall [surface $slews_3 $loads_2 9.7e-11 0.1 0.0 0.0] \
+            index_1 $slews_3 index_2 "" \
+            cell_rise {3.2e-11 4.7e-11 6.1e-11} cell_fall {6.9e-11 7.4e-11 8.8e-11} \
             rise_transition 0.0 fall_transition 0.0]] \
     hidden [list \
         [dict create pin A when "!EN" index_1 $slews_3 \
@@ -132,6 +132,9 @@ proc differences {cell summary} {
                 apply $check "$pin three_state" 0 [dict exists $pins $pin three_state]
                 continue
             }
+            if {$key eq "note"} {
+                continue
+            }
             apply $check "$pin $key" $value [dict get $pins $pin $key]
         }
         if {[dict exists $attributes rise_capacitance]} {
@@ -155,7 +158,11 @@ proc differences {cell summary} {
                 continue
             }
             apply $check "$label $kind index_1" [dict get $arc index_1] [dict get $table index_1]
-            apply $check "$label $kind index_2" [dict get $arc index_2] [dict get $table index_2]
+            if {[dict get $arc index_2] eq ""} {
+                apply $check "$label $kind has index_2" 0 [dict exists $table index_2]
+            } else {
+                apply $check "$label $kind index_2" [dict get $arc index_2] [dict get $table index_2]
+            }
             apply $check "$label $kind values" [dict get $arc $kind] [dict get $table values]
         }
         if {![dict exists $arc rise_power]} {
@@ -249,7 +256,7 @@ test liberty-1.6 {a 0.1 % change survives the number format} -body {
 } -result {1 0}
 
 test liberty-1.7 {liberty::table picks one table by pin, related pin, type and when} -body {
-    list [same $loads_2 [dict get [liberty::table $library tsw Z cell_rise -related EN -type three_state_disable] index_2]] \
+    list [same $slews_3 [dict get [liberty::table $library tsw Z cell_rise -related EN -type three_state_disable] index_1]] \
         [llength [dict get [liberty::table $library tsw Z rise_power -related EN -when A] values]] \
         [same {1.1e-15 1.25e-15 2.4e-15} [dict get [liberty::table $library tsw A fall_power -when !EN] values]]
 } -result {1 3 1}
@@ -289,13 +296,25 @@ proc template_summary {library} {
 
 test liberty-3.1 {one template per grid size, named by size} -body {
     template_summary $library
-} -result {del_1_2_3 {input_net_transition total_output_net_capacitance} del_1_3_2 {input_net_transition total_output_net_capacitance} pwr_1_2_3 {input_transition_time total_output_net_capacitance} pwr_1_3 input_transition_time pwr_1_3_2 {input_transition_time total_output_net_capacitance}}
+} -result {del_1_2_3 {input_net_transition total_output_net_capacitance} del_1_3 input_net_transition del_1_3_2 {input_net_transition total_output_net_capacitance} pwr_1_2_3 {input_transition_time total_output_net_capacitance} pwr_1_3 input_transition_time pwr_1_3_2 {input_transition_time total_output_net_capacitance}}
 
 test liberty-3.2 {a table cites the template of its own size} -body {
     set text [util::read_file $library_path]
     list [regexp -all {cell_rise \("del_1_2_3"\)} $text] [regexp -all {cell_rise \("del_1_3_2"\)} $text] \
+        [regexp -all {cell_rise \("del_1_3"\)} $text] \
         [regexp -all {rise_power \("pwr_1_3"\)} $text] [regexp -all {rise_transition \("scalar"\)} $text]
-} -result {1 3 2 1}
+} -result {1 2 1 2 1}
+
+test liberty-3.3 {a table by input transition alone has no index_2} -body {
+    set text [util::read_file $library_path]
+    regexp {timing_type : "three_state_disable";\s+cell_rise \("del_1_3"\) \{\s+index_1 \("([^"]*)"\);\s+values \("([^"]*)"\);\s+\}} $text -> index values
+    list $index $values
+} -result {{0.01, 0.15, 1.5} {0.032, 0.047, 0.061}}
+
+test liberty-3.4 {an output's note is a comment inside its pin group} -body {
+    regexp -all {pin \("Z"\) \{\n            /\* Tables are indexed by total net capacitance. \*/\n            direction : "output";} \
+        [util::read_file $library_path]
+} -result 1
 
 # HEADER CHECKS
 test liberty-4.1 {the kit header for tt_025C_1v80 parses} -body {
@@ -498,6 +517,84 @@ test liberty-8.3 {OpenSTA interpolates as table::interpolate does} -body {
     }
     set misses
 } -result {}
+
+# VERILOG MODELS
+proc model_source {name paths} {
+    set path [file join $::folder $name.v]
+    util::write_file $path [join [list "// Test model." "module tsw (A, EN, Z);" "  bufif1 (Z, A, EN);" "  specify" \
+        {*}[lmap line $paths {string cat "    " $line}] "  endspecify" "endmodule"] \n]\n
+    return $path
+}
+
+proc specify_lines {path} {
+    lsearch -all -inline -regexp [split [util::read_file $path] \n] {=>}
+}
+
+# The test tables have three input transitions and two loads, so the entry is the
+# third transition and the second load.
+test liberty-9.1 {the six-delay form of an enable path takes 01, 10, 0z, z1, 1z and z0 from the enable and disable tables} -setup {
+    set saved $liberty::specify_point
+    set liberty::specify_point {2 1}
+} -body {
+    set source [model_source six {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
+    set path [liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder six_out.v]]
+    set slew 1.5e-9
+    set load 1.8e-12
+    set a_rise [expr {9e-11 + 0.2 * $slew + 310.0 * $load + 1e8 * $slew * $load}]
+    set a_fall [expr {8e-11 + 0.3 * $slew + 280.0 * $load + 2e8 * $slew * $load}]
+    set en_rise [expr {1.2e-10 + 0.2 * $slew + 330.0 * $load + 1e8 * $slew * $load}]
+    set en_fall [expr {1.3e-10 + 0.3 * $slew + 290.0 * $load + 2e8 * $slew * $load}]
+    set expected [list [format "(A => Z) = (%.4f, %.4f);" [expr {$a_rise * 1e9}] [expr {$a_fall * 1e9}]] \
+        [format "(EN => Z) = (%.4f, %.4f, 0.0610, %.4f, 0.0880, %.4f);" [expr {$en_rise * 1e9}] [expr {$en_fall * 1e9}] \
+            [expr {$en_rise * 1e9}] [expr {$en_fall * 1e9}]]]
+    list [expr {[lmap line [specify_lines $path] {string trim $line}] eq $expected}] [lindex $expected 1]
+} -cleanup {
+    set liberty::specify_point $saved
+} -result {1 {(EN => Z) = (1.0143, 1.1025, 0.0610, 1.0143, 0.0880, 1.1025);}}
+
+test liberty-9.2 {a path whose table is left out of the library keeps no delay} -setup {
+    set saved $liberty::specify_point
+    set liberty::specify_point {2 1}
+} -body {
+    set summary [liberty::cell $library tsw]
+    set timing [lmap group [dict get $summary timing] {
+        if {[dict get $group type] eq "three_state_disable"} {
+            dict unset group cell_fall
+        }
+        set group
+    }]
+    dict set summary timing $timing
+    set source [model_source left_out {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
+    set path [liberty::write_verilog $summary $source [file join $folder left_out_out.v]]
+    lsearch -inline [split [util::read_file $path] \n] {*(EN => Z)*}
+} -cleanup {
+    set liberty::specify_point $saved
+} -result {    // (EN => Z) has no delay, because three_state_disable cell_fall is left out of the library}
+
+test liberty-9.3 {a model without the enable path of a three-state cell fails} -setup {
+    set saved $liberty::specify_point
+    set liberty::specify_point {2 1}
+} -body {
+    set source [model_source short {"(A => Z) = (1.0, 1.0);"}]
+    liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder short_out.v]
+} -cleanup {
+    set liberty::specify_point $saved
+} -returnCodes error -match glob -result {*short.v: specify paths A => Z for the timing arcs A => Z, EN => Z}
+
+test liberty-9.4 {an enable path in the two-delay form fails, because the cell has no combinational arc from EN} -setup {
+    set saved $liberty::specify_point
+    set liberty::specify_point {2 1}
+} -body {
+    set source [model_source two {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0);"}]
+    liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder two_out.v]
+} -cleanup {
+    set liberty::specify_point $saved
+} -returnCodes error -result {tsw: no combinational timing arc from EN to Z}
+
+test liberty-9.5 {a specify entry past the table's size fails} -body {
+    set source [model_source big {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
+    liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder big_out.v]
+} -returnCodes error -result {tsw: the cell_rise table from A to Z is smaller than 3 by 4}
 
 file delete -force $folder
 cleanupTests

@@ -204,6 +204,81 @@ test measure-5.7 {a table left out with no pending row stops the library} -body 
     file delete $path
 } -returnCodes error -match glob -result {*no row in*: arc:cell/A-X/rise_transition}
 
+test measure-5.8 {with room for fewer splits than misses, the worst intervals are split first} -body {
+    list [grid::first_splits {1.0 2.5 3.0 1.2 5.0 4.0} 2] [grid::first_splits {5.0 4.0 1.0 2.5 3.0 1.2} 2] \
+        [grid::first_splits {1.0 2.5} 0] [grid::first_splits {1.0 2.5} 5]
+} -result {{5.0 1.0} {5.0 1.0} {} 1.0}
+
+test measure-5.9 {a midpoint keeps the larger of unequal scores in either order} -body {
+    list [grid::worse [grid::worse {} 1.5 2.0] 1.5 3.0] [grid::worse [grid::worse {} 1.5 3.0] 1.5 2.0]
+} -result {{1.5 3.0} {1.5 3.0}}
+
+test measure-5.10 {a full axis takes the worst splits and then stops with the table's misses} -body {
+    # delay bends in every load interval, and most sharply between 4 and 8 fF
+    proc bent_points {pairs} {
+        set points {}
+        foreach pair $pairs {
+            lassign $pair slew load
+            set x [expr {$load * 1e15}]
+            set value [expr {1e-12 * (10.0 * $x * $x + 20.0 * max($x - 4.0, 0.0) ** 2)}]
+            set point {}
+            foreach quantity $grid::quantities {
+                dict set point $quantity [expr {[string match energy* $quantity] ? 1e-15 : $value}]
+            }
+            dict set points [grid::key $slew $load] $point
+        }
+        return $points
+    }
+    set saved $grid::axis_limit
+    set grid::axis_limit 6
+    try {
+        set result [grid::refine bent_points {1e-11 1e-10} {1e-15 2e-15 4e-15 8e-15 16e-15}]
+    } finally {
+        set grid::axis_limit $saved
+    }
+    list [lmap load [dict get $result index_2] {format %.3g [expr {$load * 1e15}]}] [expr {[llength [dict get $result misses]] > 0}]
+} -result {{1 2 4 6 8 16} 1}
+
+test measure-5.11 {pending keys name the timing type of a three-state arc and the when of a power table} -body {
+    list [measure::table_key buf {related A pin X} cell_rise] \
+        [measure::table_key buf {related A pin X type combinational when EN} rise_power] \
+        [measure::table_key sw {related EN pin Z type three_state_enable when !A} fall_power] \
+        [measure::table_key sw {related EN pin Z type three_state_enable when A} cell_rise]
+} -result {arc:buf/A-X/cell_rise arc:buf/A-X/rise_power:EN arc:sw/EN-Z/three_state_enable/fall_power:!A arc:sw/EN-Z/three_state_enable/cell_rise}
+
+test measure-5.12 {misses of a quantity that feeds none of the arc's tables leave it whole} -body {
+    set arc [dict create related EN pin Z rise_power e fall_power g misses {{energy_on_fall 1e-10 1e-12 3e-15}}]
+    set arc [measure::leave_out cell $arc {energy_on_rise rise_power energy_off_high fall_power}]
+    list [lsort [dict keys $arc]] [dict get $arc left_out]
+} -result {{fall_power left_out misses pin related rise_power} {}}
+
+# STATES
+test measure-7.1 {a states deck declares a parameter for every pin that it drives} -body {
+    set deck [measure::states_deck sky130_fd_sc_hd__ebufn_2 [config::corner tt_025C_1v80] {off00 {A 0 TE_B 1 Z 0} off11 {A 1 TE_B 1 Z 1}}]
+    set text [dict get $deck text]
+    list [regexp -line {^\.param vdd=1\.8 v_a=0 v_te_b=0 v_z=0$} $text] \
+        [regexp -all -line {^alterparam v_te_b = 1\.8$} $text] [regexp -all -line {^Vz Z 0 'v_z'$} $text] \
+        [regexp -all -line {^option gmin=1e-16$} $text] [regexp -all -line {^option gmin=1e-17$} $text]
+} -result {1 2 1 2 2}
+
+test measure-7.2 {a state that drives other pins than the first state fails} -body {
+    measure::states_deck sky130_fd_sc_hd__ebufn_2 $corner {off00 {A 0 TE_B 1 Z 0} s0 {A 0 TE_B 0}}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_2: state s0 sets A TE_B, where the deck drives A TE_B Z}
+
+test measure-7.3 {the plate side is read whole from the sized netlist} -setup {
+    set folder [file join [tcltest::temporaryDirectory] plate_root]
+    file mkdir [file join $folder build cells]
+    util::write_file [file join $folder build cells tplate.spice] \
+        ".subckt tplate A VGND VNB VPB VPWR Y\nXn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nXplate Y VGND sky130_fd_pr__cap_mim_m3_1 w=27.23612788 l=27.23612788\n.ends\n"
+    set saved $accrue::root
+    set accrue::root $folder
+} -body {
+    measure::plate_side tplate
+} -cleanup {
+    set accrue::root $saved
+    file delete -force $folder
+} -result 27.23612788
+
 # NETLIST CHECK
 set bit_description [config::cell accrue_bitcap_buf]
 

@@ -27,4 +27,28 @@ test review-8.3 {enable table plus TE_B hidden power against one enable event} -
     format %.1f $excess
 } -match glob -result *
 
+# The plan draws a MOS plate larger than the last bin as an array of in-bin squares
+# "using mult". In ngspice-45 mult= on the kit's subcircuit leaves the capacitance of
+# one gate, and the instance multiplier m= gives the array.
+proc gate_ratio {params} {
+    global corner
+    set deck [deck::make [dict create template tests/cases/mult_gate.sp corner $corner label "multiplier on a gate" \
+        points [list [dict create label one params {copies 1 multiplier 1}] [dict create label eight params $params]]]]
+    set result [lindex [run::decks [list $deck]] 0]
+    set ratio [expr {[dict get $result eight_c] / [dict get $result one_c]}]
+    if {abs($ratio - 8.0) > 0.01} {
+        error [format "%s gives %.2f fF against %.2f fF for one gate, a ratio of %.3f" $params \
+            [expr {[dict get $result eight_c] * 1e15}] [expr {[dict get $result one_c] * 1e15}] $ratio]
+    }
+    format %.3f $ratio
+}
+
+test review-4.2 {mult=8 on one 5 um nfet_01v8 gate gives eight times its capacitance} -body {
+    gate_ratio {copies 8 multiplier 1}
+} -result 8.000
+
+test review-4.3 {m=8 on one 5 um nfet_01v8 gate gives eight times its capacitance} -body {
+    gate_ratio {copies 1 multiplier 8}
+} -result 8.000
+
 cleanupTests

@@ -53,22 +53,22 @@ test run-2.1 {a deck over its point limit is refused before any run} -body {
     for {set index 1} {$index <= 3} {incr index} {
         lappend points [dict create label p$index params {vin 0}]
     }
-    deck::make [dict create template levels corner $corner limit 2 points $points \
+    deck::make [dict create template tests/cases/levels.sp corner $corner limit 2 points $points \
         fields {cell x instance x inputs x input_current x levels {}}]
-} -returnCodes error -result {decks/levels.sp: 3 points, over the limit of 2 a deck}
+} -returnCodes error -result {tests/cases/levels.sp: 3 points, over the limit of 2 a deck}
 
 test run-2.2 {a deck at its point limit is written} -body {
     set points {}
     for {set index 1} {$index <= 2} {incr index} {
         lappend points [dict create label p$index params {vin 0}]
     }
-    set deck [deck::make [dict create template levels corner $corner limit 2 points $points \
+    set deck [deck::make [dict create template tests/cases/levels.sp corner $corner limit 2 points $points \
         fields {cell x instance x inputs x input_current x levels {}}]]
     llength [dict get $deck points]
 } -result 2
 
 test run-2.3 {the deck header names the simulator and every included kit file} -body {
-    set deck [deck::make [dict create template levels corner $corner points {} \
+    set deck [deck::make [dict create template tests/cases/levels.sp corner $corner points {} \
         fields {cell x instance x inputs x input_current x levels {}}]]
     set lines [split [dict get $deck text] \n]
     list [string match {\* ngspice-*} [lindex $lines 1]] \

@@ -1,0 +1,8 @@
+// The kit's three-state buffer alone on an output port, whose load the script sets.
+module ebufn_top (a, te_b, z);
+  input a;
+  input te_b;
+  output z;
+
+  sky130_fd_sc_hd__ebufn_2 u1 (.A(a), .TE_B(te_b), .Z(z));
+endmodule

@@ -1,0 +1,8 @@
+// The MIM sampling switch alone on an output port, whose load the script sets.
+module sample_top (a, en, z);
+  input a;
+  input en;
+  output z;
+
+  accrue_sample_mim u1 (.A(a), .EN(en), .Z(z));
+endmodule

@@ -10,7 +10,8 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 - The models are the section of `libs.tech/combined/sky130.lib.spice` that signoff loads for the corner: `tt`, `ss` or `ff` for the process corners, whose resistors and capacitors are nominal, and `hh` or `ll` for the two RC corners, whose transistors are tt. `tests/corners.test` runs `signoff sim` on the bit-plate bench at one corner of each kind and checks that its deck includes the same parameter and model files, in the same order, at the same temperature. A corner that the limits file lacks, or that no section serves, stops the run with its name.
 - Every deck carries one options line: `reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15`.
   - `chgtol=1e-17` tightens the truncation-error control on charges of a few fC, which the default of 1e-14 C leaves to large steps across fast edges.
-  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15, the figure in our library. Each leakage figure must hold within 1 % when gmin is cut to 1e-16, or the run fails.
+  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15. The leakage states themselves run in `decks/states.sp` at gmin 1e-16, and each must hold within 1 % when gmin is cut to 1e-17, or the run fails. inv_1 with A low draws 0.125 pA, which moved 1.3 % between 1e-15 and 1e-16.
+  - The timing decks tighten `chgtol` to 1e-19, because the 0.1 % probe check at a 0.5 fF load asks for 0.9 aC, which 1e-17 does not resolve.
   - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
 - A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the point ran another point's circuit. A deck holds at most 400 points unless its caller sets a lower count, and a longer list is refused before any run. Every parameter that a point sets must be declared on a `.param` line of the deck, because ngspice ignores `alterparam` of an unknown name and would run the default.
 - Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
@@ -31,7 +32,7 @@ The maximum time step is capped at 0.1 ns in every transient. Without the cap, t
 | pfet_gate | sky130_fd_pr__pfet_01v8 | gate | source, drain and n-well | 0.9 V | 1, 2, 5, 10, 15, 20 |
 
 - Capacitance is measured by the AC-current method: 1 V AC at 1 MHz on the DC bias, C = |I|/(2πf), with Re(I)/Im(I) printed beside it. Each class runs in one session.
-- MOS sides are checked against the kit's model bins, read from the corner's model files, before a deck is written. The bins end at a gate length of 20.2 µm, so 20 µm passes and 20.5 µm is refused. A larger MOS plate is an array of separate instances: `mult` on these subcircuits does not multiply the capacitance in ngspice-45 (one 5 µm nfet gate gives 197.78 fF with `mult=8` as without it).
+- MOS sides are checked against the kit's model bins, read from the corner's model files, before a deck is written. The bins end at a gate length of 20.2 µm, so 20 µm passes and 20.5 µm is refused. A larger MOS plate is an array of in-bin squares, drawn as separate instances or with the instance multiplier `m=`. The parameter `mult=` on these subcircuits does not multiply the capacitance in ngspice-45: one 5 µm nfet gate gives 197.78 fF with `mult=8` as without it, and eight times that with `m=8` (`review-4.2`, `review-4.3`).
 - Each class is fitted to C = area·s² + edge·s + const by least squares, with every residual. The documents' three-plate solve is printed beside it (1, 10 and 20 µm for MIM as in "Lab 02: How big is a picofarad?", Part 2; 10, 15 and 20 µm for MOS, which share one model bin).
 - A plate is sized by inverting the fit (positive root) and simulated again. It must land within 0.1 % of its target.
 - The width bias is d = (4·cp − edge)/(2·area), with cp the perimeter density of the card that the device loads. A second estimate solves area·d² + edge·d + const = 0 from the fit alone. Where the discriminant lies within three standard deviations of zero, propagated from the fit's covariance, the double root −edge/(2·area) is given, and no root of a negative number is taken. On the combined models the discriminant is zero up to rounding, because their MIM card is 2·(s + 0.15)² fF with no perimeter term.
@@ -63,15 +64,29 @@ Each arc runs in `decks/arc.sp`. The input is a straight ramp whose 20–80 % ti
 
 - Q_VPWR and Q_VPB are the charges that the two supplies at VDD deliver over the half window. Q_load⁺ is the positive part of the charge through a 0 V probe that returns the external load to ground. It must equal C_load·VDD within 0.1 % on the edge where the output rises and be nil on the other edge, or the point fails.
 - `rise_power` is the energy of the transition whose output rises, which is supply energy less the load's C·VDD². `fall_power` is the supply energy of the falling output. Their sum is the supply energy of a cycle less the load's C·VDD², which is what OpenSTA adds to its own switching power. The kit's tables split the load's energy between the two edges instead, so single edges differ from the kit's while the sums agree.
-- Leakage is subtracted per state. The state before the edge leaks until the input crosses 50 %, and the state after it leaks for the rest of the window. Both currents come from DC operating points of the same netlist and options in `decks/levels.sp`.
+- Leakage is subtracted per state. The state before the edge leaks until the input crosses 50 %, and the state after it leaks for the rest of the window. Both currents come from DC operating points of the same netlist in `decks/states.sp`.
 - The window starts at the ramp and must end with every output and internal node within 0.1 % of VDD of its DC level in the new state, and with the supply charge over the last half of the window, less the new state's leakage, under 0.05 fC. An unsettled point doubles its window, at most six times, and then fails. The window carries over along a row of rising loads, and elsewhere starts from an estimate that grows with the load.
 - The signed charges of all sources and the probe over the pair must close within a quarter of the energy bound divided by VDD (0.28 fC where the bound is 2 fJ).
 
 A leakage state is written with `when` ("!A" and "A"), and `cell_leakage_power` is the mean of the states.
 
+## Three-state outputs
+
+ebufn_2 and accrue_sample_mim drive Z through a switch that the enable pin opens (TE_B high, EN low). Their tables follow the way OpenSTA reads a three-state driver, which adds the driver's own pin capacitance to its net.
+
+- C_Z is Z's capacitance with the switch off: Z is driven by an ideal ramp from 0 to VDD, and C_Z is the ramp source's charge over the swing. It is written as Z's `capacitance`, a single value, because OpenSTA takes the rise or fall value where they differ and the lookups then leave the grid. accrue_sample_mim has 1501.45 fF (the 1500 fF plate and 1.4 fF of the switch's junctions), ebufn_2 2.85 fF.
+- Z's tables are indexed by total net capacitance. The external loads run by ratio from 0.5 fF to the drive limit, and index 2 is each load plus C_Z, so the first index is C_Z + 0.5 fF. A table whose first index lies below C_Z is refused. `max_capacitance` on Z is the last index.
+- On a rising Z the internal energy subtracts the whole net's charge, C_Z·VDD plus the external probe's positive charge. The hold plate's C·VDD² then appears once, as the switching power that OpenSTA computes for the net from its total capacitance. A user who adds the plate's energy by hand counts it twice.
+- A to Z is timed with the switch on. The enable arc (`three_state_enable`) starts from Z at the opposite rail, set by `.ic`, with A at the level that Z goes to: `cell_rise` with A high and `cell_fall` with A low. Its power groups carry `when` on A.
+- The disable arc (`three_state_disable`) holds Z with an ideal source 10 % of the swing away from its driven level, through a 0 V sense. The delay runs from the enable pin at 50 % to the sense current falling to 10 % of its on value, so it does not depend on the plate or the load (at no load and at the largest load the delays agree within 0.013 ps). The table is indexed by the enable pin's input transition only. `cell_rise` is the 0-to-Z transition and `cell_fall` the 1-to-Z transition, as OpenSTA reads them. Z does not move when the switch opens, so the transitions are written as zero.
+- Leakage is written for the states with the switch on, from DC operating points. The states with the switch off hold Z at its sampled level and are not written yet.
+- Each Verilog model uses the six-delay form for the enable pin, `(EN => Z) = (0-to-1, 1-to-0, 0-to-Z, Z-to-1, 1-to-Z, Z-to-0)`, from the enable and disable tables.
+
+signoff 1.6c places each index-2 value on Z as an external capacitor beside the cell's netlist, which already holds C_Z, so it simulates C_Z plus the index where OpenSTA reads the index as the whole net. Its delays, slews and energies for Z therefore differ from ours (about a factor of two on accrue_sample_mim). The items stand on `signoff/pending` as 'tool:' rows, and our own check at unseen points stands in for them. In the same way, signoff's logic check pulls the floating Z with a fixed charge that cannot move a 1.5 pF plate to a rail.
+
 ## Grids
 
-Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. An axis stops at 12 points, and a table that still misses is left out of the library and listed by name.
+Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 12 points, and a table that still misses is left out of the library and listed by name. inv_1's falling table misses by 30.2 ps against 30.0 ps at 1.5 ns and 0.124 pF, so its `cell_fall` and `fall_transition` are left out, and its Verilog model carries no delay for that path.
 
 ## Liberty and Verilog
 
@@ -84,12 +99,13 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 
 | check | method | bound |
 |---|---|---|
-| independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps and integrated in Tcl; states from the library's `when` strings | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
+| disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 1.5 ps, between 1 and 25 Ω), delay to Z's offset falling to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions | 5 % or 2 ps |
 | timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay | 10 % |
 | plate | the sized plate simulated again | 0.1 % |
 
-`reports/energy_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
+A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
 
 ## Bad input
 
@@ -122,4 +138,4 @@ In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints not
 ## Limits of use
 
 - The bit buffer's energy holds only where the plate's other side sits at a fixed voltage. In a DAC whose top plate floats during conversion, a driver sees its plate in series with the others, drivers that switch together leave their plates uncharged, and drivers that hold a level exchange charge with no event of their own. `reports/top_plate_tt_025C_1v80.md` gives four such cases from one array simulation. In `bin/accrue report top-plate` at commit 5c9315c, one bit rising onto a floating plate shared with three low bits drew 57.2 fJ, against 73.6 fJ with the plate held, and four bits rising together drew 7.9 fJ each. The library carries this caveat in a comment on the cell.
-- Three-state outputs are not built yet. When they are, an enable-to-Z table must not hold the energy that the enable pin's hidden power charges for the same edge, because OpenSTA charges an input's hidden power on every toggle whatever the output does. The enable table is then the enable event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the sum of both tables is checked against one simulated enable event (`tests/review.test`).
+- The enable-to-Z tables hold the whole energy of an enable event, and the enable pin carries no hidden power yet. When hidden power is written, an enable-to-Z table must not hold the energy that the enable pin's hidden power charges for the same edge, because OpenSTA charges an input's hidden power on every toggle whatever the output does. The enable table is then the enable event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the sum of both tables is checked against one simulated enable event (`tests/review.test`, a listed miss until then).

@@ -1,24 +1,71 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 79fe383.
-Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps and integrated in Tcl by the trapezoid rule.
-The leakage of each state comes from the library's own `when` strings, and the library value is interpolated at the point.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 75783b9 with uncommitted changes.
+Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
+The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
+A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
 The points lie off the grid in both axes, in the first, a middle and the last interval of each axis.
 The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew.
 
-| cell | table | points | worst error | its bound | within bound |
-|---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | rise_power | 9 | -0.411 fJ | 3.764 fJ | 9 of 9 |
-| accrue_bitcap_buf | cell_rise | 9 | -5.751 ps | 13.199 ps | 9 of 9 |
-| accrue_bitcap_buf | rise_transition | 9 | +0.495 ps | 6.211 ps | 9 of 9 |
-| accrue_bitcap_buf | fall_power | 9 | +0.291 fJ | 2.000 fJ | 9 of 9 |
-| accrue_bitcap_buf | cell_fall | 9 | -8.427 ps | 22.686 ps | 9 of 9 |
-| accrue_bitcap_buf | fall_transition | 9 | +0.492 ps | 2.915 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | rise_power | 9 | -0.492 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | cell_rise | 9 | -1.473 ps | 6.643 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | rise_transition | 9 | +2.570 ps | 7.910 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | fall_power | 9 | +0.310 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | cell_fall | 9 | -2.974 ps | 14.484 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | fall_transition | 9 | -0.472 ps | 2.000 ps | 9 of 9 |
+| arc class | quantity | points | worst error | its bound | cell and table | within bound |
+|---|---|---:|---:|---:|---|---:|
+| combinational | energy | 54 | -0.143 fJ | 2.000 fJ | sky130_fd_sc_hd__buf_2 rise_power | 54 of 54 |
+| combinational | delay | 45 | -5.750 ps | 13.199 ps | accrue_bitcap_buf cell_rise | 45 of 45 |
+| combinational | slew | 45 | +23.278 ps | 71.832 ps | sky130_fd_sc_hd__inv_1 rise_transition | 45 of 45 |
+| combinational, three-state output | energy | 36 | -0.148 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 36 of 36 |
+| combinational, three-state output | delay | 36 | -1.330 ps | 7.041 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
+| combinational, three-state output | slew | 36 | -0.392 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 36 of 36 |
+| three_state_enable | energy | 72 | -0.216 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) | 72 of 72 |
+| three_state_enable | delay | 36 | -10.212 ps | 26.740 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
+| three_state_enable | slew | 36 | +2.340 ps | 9.213 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 36 of 36 |
+
+| cell | arc | table | points | worst error | its bound | within bound |
+|---|---|---|---:|---:|---:|---:|
+| accrue_bitcap_buf | A-Y | rise_power | 9 | -0.069 fJ | 3.737 fJ | 9 of 9 |
+| accrue_bitcap_buf | A-Y | cell_rise | 9 | -5.750 ps | 13.199 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | rise_transition | 9 | +0.418 ps | 6.211 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | fall_power | 9 | +0.056 fJ | 2.000 fJ | 9 of 9 |
+| accrue_bitcap_buf | A-Y | cell_fall | 9 | -8.423 ps | 22.686 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | fall_transition | 9 | +0.472 ps | 2.915 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | rise_power | 9 | -0.143 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | cell_rise | 9 | -1.469 ps | 6.643 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | rise_transition | 9 | +2.488 ps | 7.910 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | fall_power | 9 | +0.059 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | cell_fall | 9 | -2.969 ps | 14.484 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | fall_transition | 9 | -0.485 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | fall_power | 9 | -0.057 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | rise_power | 9 | +0.105 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | cell_rise | 9 | -2.325 ps | 11.255 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | rise_transition | 9 | +23.278 ps | 71.832 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_rise | 9 | -1.330 ps | 7.041 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | rise_transition | 9 | -0.442 ps | 2.494 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power | 9 | -0.059 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_fall | 9 | -2.455 ps | 14.150 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_transition | 9 | -0.392 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) | 9 | +0.172 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) | 9 | -0.153 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_rise | 9 | -10.212 ps | 26.740 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_transition | 9 | +2.340 ps | 9.213 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 0) | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) | 9 | -0.216 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_fall | 9 | -2.280 ps | 6.246 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_transition | 9 | -0.457 ps | 2.000 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | rise_power | 9 | -0.075 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | A-Z | cell_rise | 9 | -5.720 ps | 320.727 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | rise_transition | 9 | +0.074 ps | 541.852 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | fall_power | 9 | +0.057 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | A-Z | cell_fall | 9 | -8.338 ps | 167.456 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | fall_transition | 9 | +0.456 ps | 204.976 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_power (A at 1) | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_power (A at 1) | 9 | +0.119 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | cell_rise | 9 | +0.459 ps | 312.613 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_transition | 9 | +0.081 ps | 541.852 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_power (A at 0) | 9 | -0.096 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_power (A at 0) | 9 | +0.138 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | cell_fall | 9 | +1.862 ps | 151.575 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_transition | 9 | +0.507 ps | 209.809 ps | 9 of 9 |
+
+Left out of the library and not checked here: sky130_fd_sc_hd__inv_1/A-Y/cell_fall, sky130_fd_sc_hd__inv_1/A-Y/fall_transition.
 
 accrue_decap_nmos has no timing arcs and is not checked here.
