@@ -20,6 +20,8 @@ check: lib
 	$(ACCRUE) check energy --corner $(CORNER) -j $(JOBS)
 	$(ACCRUE) check path --corner $(CORNER) -j $(JOBS)
 	$(ACCRUE) check disable --corner $(CORNER) -j $(JOBS)
+	$(ACCRUE) check power --corner $(CORNER)
+	$(ACCRUE) check map --corner $(CORNER)
 
 test: check
 	tclsh tests/all.tcl

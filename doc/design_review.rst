@@ -46,7 +46,7 @@ First round
      - OpenSTA charges A to Z energy while EN is low, because it takes Z's activity from ``function`` alone.
      - high
      - ``power_top`` annotates Z's activity, and the hand sum uses per-arc event counts.
-     - Not built yet (``todo:check:report_power``).
+     - ``bin/accrue check power`` annotates Z's activity from the stimulus and compares ``report_power`` with a hand sum of every edge (``reports/power_tt_025C_1v80.md``, ``tests/check_power.test``). With the enable held every instance is within 0.001 %. With TE_B toggling at duty 0.5, OpenSTA shares Z's activity among ebufn_2's groups by ``when`` probability and comes out 6.3 % under the events' sum, listed as ``miss:power:toggling/u2``. The README gives the annotation rule.
    * - 7
      - The disable arc measured the pull resistor, not the switch.
      - medium
@@ -94,8 +94,8 @@ Second round
      - ``bin/accrue report top-plate`` simulates four drivers on one plate (``reports/top_plate_tt_025C_1v80.md``). ``figures-4.1`` checks the floating cases against the series-capacitance hand sum. ``doc/method.md`` and a comment on the cell in the library state that the figures hold for a plate at a fixed voltage.
    * - 3
      - An enable edge that moves Z is charged twice, once in the enable-to-Z table and once as the enable pin's hidden power.
-     - held for the plan, not built yet
-     - ``review-8.3`` simulates ebufn_2 with A high and 3 fF. In ``tclsh tests/all.tcl review.test`` at commit 5c9315c, the planned tables charged 38.4 fJ for one enable event of 22.6 fJ. The rule for the enable tables is in ``doc/method.md``, and the case stands on the pending list as ``miss:test:review-8.3``.
+     - held, fixed
+     - ``review-8.3`` simulates ebufn_2 with A high and 3 fF. At commit 5c9315c the planned tables charged 38.4 fJ for one enable event of 22.6 fJ. Each enable table is now the event less the enable pin's hidden energy for the same edge, and the written tables sum to 11.453 fJ against 11.448 fJ for the event. ``bin/accrue check energy`` checks every enable event against its table plus the hidden table at unseen points.
    * - 4
      - The cache key did not cover netlists that a deck includes, so a changed transistor could return old results.
      - held for the plan, fixed

@@ -9,7 +9,7 @@ proc accrue::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {util config table deck cache run caps cv measure disable grid liberty check_energy check_path bench} {
+foreach part {util config table deck cache run caps cv measure held disable grid liberty check_energy histogram check_path bench check_power check_map} {
     source [file join $accrue::root tcl $part.tcl]
 }
 source [file join $accrue::root kits sky130.tcl]

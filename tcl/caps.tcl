@@ -587,8 +587,13 @@ proc caps::requested_plates {cells} {
     variable design_plates
     set plates {}
     foreach description $cells {
-        lappend plates [dict create cell [dict get $description name] class [dict get $description plate class] \
-            target [expr {[dict get $description plate target] * 1e15}] use {sized netlist} description $description]
+        set class [dict get $description plate class]
+        set use {sized netlist}
+        if {[caps::binned $class]} {
+            append use " at [util::fmt [dict get [caps::class $class] bias]] V"
+        }
+        lappend plates [dict create cell [dict get $description name] class $class \
+            target [expr {[dict get $description plate target] * 1e15}] use $use description $description]
     }
     return [concat $plates $design_plates]
 }

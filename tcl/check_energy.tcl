@@ -384,7 +384,8 @@ proc check_energy::three_state_arcs {data} {
     }
     lappend arcs [dict create kind enable class three_state_enable input $enable output $output \
         start [expr {1 - $on}] end $on data_pin $data_pin sides {} \
-        tables [check_energy::timing_tables $timing $cell $enable $output] by_level $by_level c_z $c_z]
+        tables [check_energy::timing_tables $timing $cell $enable $output] by_level $by_level c_z $c_z \
+        hidden [check_energy::enable_hidden $data $enable $data_pin]]
     return $arcs
 }
 
@@ -458,6 +459,198 @@ proc check_energy::power_groups {data related pin} {
     return $found
 }
 
+# HIDDEN POWER
+# The hidden-power groups of a cell, each set up from its when string: the other inputs
+# at the levels that it selects, and the output held at the level that the state gives
+# it (both levels where the state turns the output off). A state that drives the output
+# from the toggling pin has no hidden power, and a pin whose groups select the same
+# state twice would be charged twice.
+proc check_energy::hidden_arcs {data} {
+    set cell [dict get $data name]
+    set inputs {}
+    set outputs {}
+    dict for {pin attributes} [dict get $data pins] {
+        if {![dict exists $attributes direction]} {
+            continue
+        }
+        switch -- [dict get $attributes direction] {
+            input { lappend inputs $pin }
+            output { lappend outputs $pin }
+        }
+    }
+    set arcs {}
+    set seen {}
+    foreach entry [dict get $data hidden] {
+        set pin [dict get $entry pin]
+        set when [dict get $entry when]
+        set context "$cell hidden power on $pin when \"$when\""
+        if {$when eq ""} {
+            error "$cell: hidden power on $pin has no when string, so the check has no state to set"
+        }
+        if {[llength $outputs] != 1} {
+            error "$cell: [llength $outputs] outputs, where the hidden-power check holds one"
+        }
+        set output [lindex $outputs 0]
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        set sides {}
+        foreach other $others {
+            set rest [lsearch -all -inline -exact -not $others $other]
+            set level [check_energy::only_level $when $other [concat $rest [list $pin]] 1 $context]
+            if {[check_energy::only_level $when $other [concat $rest [list $pin]] 0 $context] != 1 - $level} {
+                error "$context '$when' does not set one level of $other"
+            }
+            dict set sides $other $level
+        }
+        if {[dict exists $seen [list $pin $sides]]} {
+            error "$context: a second hidden-power group on $pin for the state $sides"
+        }
+        dict set seen [list $pin $sides] 1
+
+        # the output's level at each level of the toggling pin where the state drives it
+        set attributes [dict get $data pins $output]
+        set driven {}
+        foreach level {0 1} {
+            set levels [dict merge $sides [list $pin $level]]
+            if {[dict exists $attributes three_state] && [check_energy::when_true [dict get $attributes three_state] $levels]} {
+                continue
+            }
+            lappend driven [check_energy::when_true [dict get $attributes function] $levels]
+        }
+        set driven [lsort -unique $driven]
+        if {[llength $driven] > 1} {
+            error "$context: the state drives $output from $pin, so $output moves on every edge and it is no hidden-power state"
+        }
+        set z_levels [expr {[llength $driven] ? $driven : {0 1}}]
+        set tables [dict filter $entry key rise_power fall_power]
+        if {![dict size $tables]} {
+            error "$context has no power table"
+        }
+        lappend arcs [dict create kind hidden class hidden input $pin output $output when $when \
+            sides $sides z_levels $z_levels tables $tables c_z 0.0]
+    }
+    return $arcs
+}
+
+# Hidden-power tables by the data level that their when strings set, for the enable pin.
+proc check_energy::enable_hidden {data enable data_pin} {
+    set by_level {}
+    foreach entry [dict get $data hidden] {
+        if {[dict get $entry pin] ne $enable} {
+            continue
+        }
+        set level [check_energy::only_level [dict get $entry when] $data_pin [list $enable] 1 \
+            "[dict get $data name] hidden power on $enable when"]
+        dict set by_level $level [dict filter $entry key rise_power fall_power]
+    }
+    return $by_level
+}
+
+# Unseen input transitions of a 1-D table: inside the first, a middle and the last interval.
+proc check_energy::unseen_slews {index} {
+    variable fractions
+    return [lmap interval [check_energy::intervals $index] {
+        check_energy::inside $index $interval [lindex $fractions 0]
+    }]
+}
+
+proc check_energy::lookup_1d {tables kind slew} {
+    set table [dict get $tables $kind]
+    return [table::interpolate_1d [dict get $table index_1] [dict get $table values] $slew]
+}
+
+# The pin rises over the first half and falls over the second, with the output held
+# by a source on the probe's far side.
+proc check_energy::measure_hidden {rows vdd tw} {
+    variable ta
+    set half [expr {$vdd / 2.0}]
+    set t_mid [expr {$ta + $tw}]
+    set t_end [expr {$ta + 2.0 * $tw}]
+    set result {}
+    foreach name {first second} edge {rise fall} start [list $ta $t_mid] stop [list $t_mid $t_end] {
+        dict set result $name [dict create supplied [check_energy::supplied $rows $start $stop] \
+            load [check_energy::integrate $rows 7 $start $stop] \
+            t_cross [check_energy::crossing $rows 1 $half $edge $start] start $start stop $stop \
+            tail [check_energy::supplied $rows [expr {$stop - 0.1 * $tw}] $stop]]
+    }
+    return $result
+}
+
+proc check_energy::hidden_deck {cell corner arc} {
+    variable ta
+    set description [config::cell $cell]
+    set vdd [dict get $corner vdd]
+    set input [dict get $arc input]
+    set sides {}
+    dict for {pin level} [dict get $arc sides] {
+        lappend sides "Vside_$pin $pin 0 [util::fmt [expr {$level * $vdd}]]"
+    }
+    lappend sides "Vhold load 0 'z_start'"
+    set slews [check_energy::unseen_slews [dict get [lindex [dict values [dict get $arc tables]] 0] index_1]]
+    set deck_points {}
+    set plan {}
+    set labels {}
+    set windows {}
+    set stored {}
+    set index 0
+    foreach slew $slews {
+        set step [check_energy::sample_step $slew]
+        set tw [expr {ceil((1.5 * $slew / 0.6 + 1e-9) / $step) * $step}]
+        foreach z [dict get $arc z_levels] {
+            set label p[incr index]
+            lappend deck_points [dict create label $label params [list slew $slew tw $tw z_start [expr {$z * $vdd}]] \
+                vars [list tend [expr {$ta + 2.0 * $tw}] sample_step $step]]
+            lappend plan [list $label $slew $z]
+            lappend labels $label
+            lappend windows $tw
+            foreach half {first second} {
+                foreach quantity {supplied load t_cross start stop tail} {
+                    lappend stored ${label}_${half}_$quantity
+                }
+            }
+        }
+    }
+    set deck [deck::make [dict create template energy_ref corner $corner \
+        label "$cell [dict get $corner name] $input hidden power when [dict get $arc when]" \
+        netlist [measure::netlist $cell] points $deck_points \
+        fields [dict create cell $cell input $input output [dict get $arc output] start 0 end 'vdd' \
+            side_inputs [join $sides \n] initial "" \
+            instance [measure::instance $description] ta [util::fmt $ta]]]]
+    dict set deck post [list check_energy::post $vdd hidden $labels $windows [lrepeat [llength $labels] {}]]
+    dict set deck stored [concat [dict get $deck expect] $stored]
+    dict set deck plan $plan
+    return $deck
+}
+
+# Rows of a hidden-power group: both edges of the pin at each unseen transition and
+# output level, against the library's table at that transition.
+proc check_energy::hidden_rows {cell data arc plan result vdd} {
+    set rows {}
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    foreach item $plan {
+        lassign $item label slew z
+        foreach half {first second} edge {rise fall} before {0 1} {
+            set value [check_energy::values_of $result $label $half {supplied load t_cross start stop tail}]
+            set context "$cell $label $input $edge when \"[dict get $arc when]\""
+            check_energy::quiet $value $context
+            set held [dict merge [dict get $arc sides] [list $output $z]]
+            set leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+                [list [dict merge $held [list $input $before]] [expr {[dict get $value t_cross] - [dict get $value start]}]] \
+                [list [dict merge $held [list $input [expr {1 - $before}]]] [expr {[dict get $value stop] - [dict get $value t_cross]}]]]]
+            set reference [check_energy::reference_energy [dict get $value supplied] 0.0 $vdd $leakage \
+                [dict get $data leakage] $context]
+            set table ${edge}_power
+            if {![dict exists $arc tables $table]} {
+                continue
+            }
+            lappend rows [check_energy::row $cell $arc $edge $slew 0.0 energy \
+                "$table when [dict get $arc when], $output at $z" \
+                [check_energy::lookup_1d [dict get $arc tables] $table $slew] $reference]
+        }
+    }
+    return $rows
+}
+
 # DECKS
 # Integrates each point's waveform in the worker folder; the result is cached, the waveform is not.
 proc check_energy::post {vdd kind labels windows directions folder result} {
@@ -466,6 +659,8 @@ proc check_energy::post {vdd kind labels windows directions folder result} {
         set rows [check_energy::read_waveform [file join $folder $label.dat]]
         if {$kind eq "data"} {
             set measured [check_energy::measure_waveform $rows $vdd $tw $direction]
+        } elseif {$kind eq "hidden"} {
+            set measured [check_energy::measure_hidden $rows $vdd $tw]
         } else {
             set measured [check_energy::measure_enable $rows $vdd $tw {*}$direction]
         }
@@ -753,6 +948,13 @@ proc check_energy::enable_rows {cell data arc plan result vdd} {
         set out_edge [expr {$level ? "rise" : "fall"}]
         set other [expr {$level ? "fall" : "rise"}]
         set power [dict get $arc by_level $level]
+        # OpenSTA charges the enable pin's hidden power on the same edge, so the two add
+        set hidden {}
+        if {[dict exists $arc hidden $level]} {
+            set hidden [dict get $arc hidden $level]
+        }
+        set pin_edge(enable) [expr {$on ? "rise" : "fall"}]
+        set pin_edge(disable) [expr {$on ? "fall" : "rise"}]
         foreach {event kind table tables measured} [list \
                 enable energy ${out_edge}_power $power $enable_energy \
                 disable energy ${other}_power $power $disable_energy \
@@ -762,8 +964,12 @@ proc check_energy::enable_rows {cell data arc plan result vdd} {
                 continue
             }
             set name [expr {$kind eq "energy" ? "$table ($data_pin at $level)" : $table}]
-            lappend rows [check_energy::row $cell $arc $event $slew $load $kind $name \
-                [check_energy::lookup $tables $table $slew $load] $measured]
+            set library [check_energy::lookup $tables $table $slew $load]
+            if {$kind eq "energy" && [dict exists $hidden $pin_edge($event)_power]} {
+                set library [expr {$library + [check_energy::lookup_1d $hidden $pin_edge($event)_power $slew]}]
+                append name " + $input hidden"
+            }
+            lappend rows [check_energy::row $cell $arc $event $slew $load $kind $name $library $measured]
         }
     }
     return $rows
@@ -829,6 +1035,11 @@ proc check_energy::run {corner {path {}}} {
             lappend decks $deck
             lappend plans [list $cell $data $arc [dict get $deck plan]]
         }
+        foreach arc [check_energy::hidden_arcs $data] {
+            set deck [check_energy::hidden_deck $cell $corner $arc]
+            lappend decks $deck
+            lappend plans [list $cell $data $arc [dict get $deck plan]]
+        }
     }
     if {![llength $decks]} {
         error "$path: no cell with timing to check"
@@ -838,10 +1049,14 @@ proc check_energy::run {corner {path {}}} {
         lassign $plan cell data arc points
         if {[dict get $arc kind] eq "data"} {
             lappend rows {*}[check_energy::data_rows $cell $data $arc $points $result $vdd]
+        } elseif {[dict get $arc kind] eq "hidden"} {
+            lappend rows {*}[check_energy::hidden_rows $cell $data $arc $points $result $vdd]
         } else {
             lappend rows {*}[check_energy::enable_rows $cell $data $arc $points $result $vdd]
         }
     }
+
+    set leakage [check_energy::leakage_rows $corner $library $timed]
 
     set failures 0
     puts [format "%-24s %-7s %-6s %9s %9s %-26s %9s %9s %9s %7s  %s" cell arc edge "slew ns" "load pF" table library reference error bound result]
@@ -862,6 +1077,7 @@ proc check_energy::run {corner {path {}}} {
         puts "$name is left out of the library and not checked"
     }
     util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent]
+    check_energy::write_histograms $corner_name $rows $leakage
     if {$failures} {
         error "energy check failed: $failures of [llength $rows] comparisons miss their bound"
     }
@@ -920,6 +1136,7 @@ proc check_energy::report_text {corner_name rows {untimed {}} {absent {}}} {
         "Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule." \
         "The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point." \
         "A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out." \
+        "Hidden power is checked at unseen input transitions with the other inputs at the levels of its when string and the output held by a source at the level of the state, at both levels where the state turns the output off. An enable event is compared with the enable table plus the enable pin's hidden power of the same edge, because OpenSTA charges both." \
         "The points lie off the grid in both axes, in the first, a middle and the last interval of each axis." \
         "The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew." "" \
         "| arc class | quantity | points | worst error | its bound | cell and table | within bound |" \
@@ -1007,4 +1224,147 @@ proc check_energy::top_plate_report {corner} {
     set path [accrue::path reports top_plate_$corner_name.md]
     util::write_file $path [join $lines \n]\n
     return $path
+}
+
+# LEAKAGE PER STATE
+namespace eval check_energy {
+    variable leakage_window 40e-9
+    variable leakage_step 2e-10
+    variable leakage_floor 0.05e-12   ;# W
+}
+
+proc check_energy::leakage_bound {reference} {
+    variable leakage_floor
+    return [expr {max(0.05 * abs($reference), $leakage_floor)}]
+}
+
+# The input levels that a leakage state's when string selects, which must be exactly one
+# setting of the cell's inputs.
+proc check_energy::state_levels {data when} {
+    set inputs {}
+    dict for {pin attributes} [dict get $data pins] {
+        if {[dict exists $attributes direction] && [dict get $attributes direction] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    set found [lmap levels [check_energy::combinations $inputs] {
+        if {[check_energy::when_true $when $levels]} {set levels} else continue
+    }]
+    if {[llength $found] != 1} {
+        error "[dict get $data name]: the leakage state '$when' selects [llength $found] settings of $inputs"
+    }
+    return [lindex $found 0]
+}
+
+# Points of one cell: one per driven state, and one for each held output level where the
+# state's levels turn a three-state output off. Every output starts at its level by .ic.
+proc check_energy::leakage_points {data} {
+    set output {}
+    dict for {pin attributes} [dict get $data pins] {
+        if {[dict exists $attributes three_state]} {
+            set output $pin
+        }
+    }
+    set points {}
+    foreach state [dict get $data leakage] {
+        set levels [check_energy::state_levels $data [dict get $state when]]
+        set z_levels {{}}
+        if {$output ne ""} {
+            set attributes [dict get $data pins $output]
+            set off [check_energy::when_true [dict get $attributes three_state] $levels]
+            set z_levels [expr {$off ? {0 1} : [check_energy::when_true [dict get $attributes function] $levels]}]
+        }
+        foreach z $z_levels {
+            lappend points [dict create when [dict get $state when] levels $levels z $z \
+                held [expr {$output ne "" && [llength $z_levels] == 2}]]
+        }
+    }
+    return [list $output $points]
+}
+
+proc check_energy::leakage_deck {cell corner data} {
+    variable leakage_window
+    variable leakage_step
+    set vdd [dict get $corner vdd]
+    lassign [check_energy::leakage_points $data] output points
+    set pins [dict keys [dict get [lindex $points 0] levels]]
+    set params [lmap pin $pins {string cat v_[string tolower $pin]=0}]
+    set sources [lmap pin $pins {string cat "V[string tolower $pin] $pin 0 'v_[string tolower $pin]'"}]
+    set deck_points {}
+    set index 0
+    foreach point $points {
+        set values {}
+        dict for {pin level} [dict get $point levels] {
+            dict set values v_[string tolower $pin] [expr {$level * $vdd}]
+        }
+        if {$output ne ""} {
+            dict set values z_start [expr {[dict get $point z] * $vdd}]
+        }
+        lappend deck_points [dict create label l[incr index] params $values vars [list max_step $leakage_step \
+            tend $leakage_window t_half [expr {$leakage_window / 2.0}] t_quarter [expr {0.75 * $leakage_window}]]]
+    }
+    set description [config::cell $cell]
+    set deck [deck::make [dict create template leakage_ref corner $corner \
+        label "$cell [dict get $corner name] leakage reference" netlist [measure::netlist $cell] \
+        fields [dict create cell $cell pin_params [join $params] inputs [join $sources \n] \
+            instance [measure::instance $description] \
+            initial [expr {$output eq "" ? "" : ".ic v([string tolower $output])='z_start'"}]] \
+        points $deck_points]]
+    dict set deck plan $points
+    return $deck
+}
+
+# Each written state against a floating transient of the check's own (40 ns, every output
+# from .ic, the last half averaged by ngspice). A held state is the mean of its output
+# low and high, the rule of held::state_power.
+proc check_energy::leakage_rows {corner library cells} {
+    set vdd [dict get $corner vdd]
+    set decks [lmap cell $cells {check_energy::leakage_deck $cell $corner [liberty::cell $library $cell]}]
+    set rows {}
+    foreach cell $cells deck $decks result [run::decks $decks] {
+        set data [liberty::cell $library $cell]
+        set measured {}
+        set index 0
+        foreach point [dict get $deck plan] {
+            set label l[incr index]
+            set half [util::number [dict get $result ${label}_half] "$cell $label leakage"]
+            set quarter [util::number [dict get $result ${label}_quarter] "$cell $label leakage"]
+            # the third quarter from the half and the last quarter
+            if {![held::settled [expr {2.0 * $half - $quarter}] $quarter]} {
+                error "$cell leakage reference '[dict get $point when]' (Z at [dict get $point z]): the supply current has not settled in [util::fmt $check_energy::leakage_window] s ([util::fmt [expr {2.0 * $half - $quarter}]] A, then [util::fmt $quarter] A)"
+            }
+            dict lappend measured [dict get $point when] [expr {$vdd * $half}]
+        }
+        foreach state [dict get $data leakage] {
+            set when [dict get $state when]
+            set reference [util::mean [dict get $measured $when]]
+            set library_power [dict get $state power]
+            set bound [check_energy::leakage_bound $reference]
+            set error [expr {$library_power - $reference}]
+            lappend rows [dict create cell $cell class leakage arc - edge [expr {[llength [dict get $measured $when]] == 2 ? "held" : "driven"}] \
+                slew 0.0 load 0.0 kind leakage table "leakage_power $when" library $library_power reference $reference \
+                error $error bound $bound pass [expr {abs($error) <= $bound}]]
+        }
+    }
+    puts [format "%-24s %-22s %-7s %10s %10s %10s %9s  %s" cell state output "library" reference error bound result]
+    foreach row $rows {
+        puts [format "%-24s %-22s %-7s %10.4f %10.4f %+10.4f %9.4f  %s" [dict get $row cell] \
+            [lindex [dict get $row table] 1] [dict get $row edge] [expr {[dict get $row library] * 1e12}] \
+            [expr {[dict get $row reference] * 1e12}] [expr {[dict get $row error] * 1e12}] \
+            [expr {[dict get $row bound] * 1e12}] [expr {[dict get $row pass] ? "pass" : "MISS"}]]
+    }
+    puts "leakage in pW; bound: the worse of 5 % or 0.05 pW"
+    return $rows
+}
+
+# Plots of error over bound per class, appended to the report; a leakage state past its
+# bound then fails the check.
+proc check_energy::write_histograms {corner_name rows leakage} {
+    set path [accrue::path reports energy_$corner_name.md]
+    set lines [histogram::write $corner_name [concat $rows $leakage]]
+    util::write_file $path "[string trimright [util::read_file $path] \n]\n[join $lines \n]\n"
+    set misses [lmap row $leakage {if {[dict get $row pass]} continue; string cat "[dict get $row cell] [dict get $row table]"}]
+    if {[llength $misses]} {
+        error "energy check failed: leakage misses its bound in [join $misses {, }]"
+    }
 }

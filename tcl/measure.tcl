@@ -577,8 +577,11 @@ proc measure::characterise_three_state {cell corner description} {
     set enable_table [grid::refine [list measure::simulate_enable $cell $corner $states $c_z] \
         $slews $loads $measure::enable_quantities]
 
+    lassign [measure::hidden_power $cell $corner $states $enable \
+        [dict get $data_table index_1] [dict get $enable_table index_1]] hidden enable_hidden
+
     set arcs [list [measure::data_arc $cell $description $input $output $data_table [dict get $enable on]]]
-    lappend arcs {*}[measure::enable_arcs $cell $enable $output $enable_table]
+    lappend arcs {*}[measure::enable_arcs $cell $enable $output $enable_table $enable_hidden]
     lappend arcs {*}[measure::disable_arcs $cell $corner $states $enable $output $slews]
     lassign [measure::base_grid_means $data_table $slews $loads cin] input_rise input_fall
     lassign [measure::base_grid_means $enable_table $slews $loads cen] enable_rise enable_fall
@@ -594,8 +597,9 @@ proc measure::characterise_three_state {cell corner description} {
             note [format "Tables and max_capacitance are indexed by total net capacitance, %s's own %.6g pF included." \
                 $output [expr {$c_z * 1e12}]]]] \
         leakage [list [dict create when "!$input&[dict get $enable on]" power [dict get $states s0 power]] \
-                      [dict create when "$input&[dict get $enable on]" power [dict get $states s1 power]]] \
-        arcs $arcs hidden {} states $states output_capacitance $capacitance]
+                      [dict create when "$input&[dict get $enable on]" power [dict get $states s1 power]] \
+                      {*}[held::leakage $cell $corner $description $states]] \
+        arcs $arcs hidden $hidden states $states output_capacitance $capacitance]
 }
 
 # Z carries only the mean of its rising and falling charge over swing, the figure that
@@ -604,8 +608,10 @@ proc measure::characterise_three_state {cell corner description} {
 
 # The enable arc's timing group, and one internal_power group for each level of
 # the data input. With the input high the enable event raises the output, and the
-# disable event of the same pair fills the other edge's table.
-proc measure::enable_arcs {cell enable output table} {
+# disable event of the same pair fills the other edge's table. Each table is the
+# event's energy less the enable pin's hidden energy of the same edge (hidden holds
+# rise and fall lists by data level, on the table's index_1).
+proc measure::enable_arcs {cell enable output table hidden} {
     set common [dict create related [dict get $enable pin] pin $output type three_state_enable \
         sense [dict get $enable enable_sense] index_1 [dict get $table index_1] index_2 [dict get $table index_2] \
         misses [dict get $table misses] rounds [dict get $table rounds]]
@@ -613,10 +619,19 @@ proc measure::enable_arcs {cell enable output table} {
     set timing [dict merge $common [dict create \
         cell_rise [grid::table $table delay_rise] rise_transition [grid::table $table slew_rise] \
         cell_fall [grid::table $table delay_fall] fall_transition [grid::table $table slew_fall]]]
+    set on_edge [expr {[dict get $enable level] ? "rise" : "fall"}]
+    set off_edge [expr {[dict get $enable level] ? "fall" : "rise"}]
+    foreach level {0 1} {
+        if {[llength [dict get $hidden $level $on_edge]] != [llength [dict get $table index_1]]} {
+            error "$cell: the enable pin's hidden power has [llength [dict get $hidden $level $on_edge]] slews, where the enable table has [llength [dict get $table index_1]]"
+        }
+    }
     set high [dict merge $common [dict create when $input \
-        rise_power [grid::table $table energy_on_rise] fall_power [grid::table $table energy_off_high]]]
+        rise_power [measure::less_hidden [grid::table $table energy_on_rise] [dict get $hidden 1 $on_edge]] \
+        fall_power [measure::less_hidden [grid::table $table energy_off_high] [dict get $hidden 1 $off_edge]]]]
     set low [dict merge $common [dict create when "!$input" \
-        fall_power [grid::table $table energy_on_fall] rise_power [grid::table $table energy_off_low]]]
+        fall_power [measure::less_hidden [grid::table $table energy_on_fall] [dict get $hidden 0 $on_edge]] \
+        rise_power [measure::less_hidden [grid::table $table energy_off_low] [dict get $hidden 0 $off_edge]]]]
     return [list \
         [measure::leave_out $cell $timing [dict create delay_rise {cell_rise rise_transition} \
             slew_rise {cell_rise rise_transition} delay_fall {cell_fall fall_transition} slew_fall {cell_fall fall_transition}]] \
@@ -839,6 +854,187 @@ proc measure::simulate_enable {cell corner states c_z pairs} {
         dict set measured $key $point
     }
     return $measured
+}
+
+# HIDDEN POWER
+# Energy of an input edge that leaves the output where it is: the enable pin with the
+# output already at the data input's level, and the data input with the switch off.
+# It is supply energy only, less the leakage of the states before and after the edge.
+# The input source's own charge is left out, because the pin's C*VDD^2 is switching
+# power of the input net. The output is held at its level by a source, as by the
+# rest of its net, because ebufn_2's own 2.85 fF floats 0.37 V below ground when A
+# rises in 0.01 ns with the switch off.
+
+# The nodes that a state drives, with their levels: every node with the switch on,
+# the held nodes with it off.
+proc measure::driven_levels {description states state} {
+    set nodes [measure::node_names $description]
+    set levels [dict get $states $state levels]
+    if {![string match off* $state]} {
+        return [list $nodes $levels]
+    }
+    set names {}
+    set values {}
+    foreach node [dict get $description held_nodes] {
+        set name xdut.[string tolower $node]
+        set position [lsearch -exact $nodes $name]
+        if {$position < 0} {
+            error "cells/[dict get $description name].tcl: held node $node is not among the nodes ([dict get $description nodes])"
+        }
+        lappend names $name
+        lappend values [lindex $levels $position]
+    }
+    return [list $names $values]
+}
+
+# A case is a dict of pin (the toggling input), from (its level before the first edge),
+# side_pin and side (the other input's level), z (the output's level), and first and
+# second, the states after the first and the second edge.
+proc measure::hidden_deck {cell corner states case slews} {
+    variable ta
+    variable q_settle
+    variable doubling_limit
+    variable max_step
+    set description [config::cell $cell]
+    set vdd [dict get $corner vdd]
+    set output [lindex [dict get $description outputs] 0]
+    set from [dict get $case from]
+    set first [dict get $case first]
+    set second [dict get $case second]
+    lassign [measure::driven_levels $description $states $first] first_nodes first_levels
+    lassign [measure::driven_levels $description $states $second] second_nodes second_levels
+    set points {}
+    set index 0
+    foreach slew $slews {
+        set shortest [measure::round_up [expr {2.0 * $slew / 0.6}]]
+        set start [expr {max($shortest, [measure::round_up [dict get $description window]])}]
+        lappend points [dict create label p[incr index] params [list slew $slew tw $start] \
+            vars [list tw_start $start]]
+    }
+    set fields [dict create cell $cell pin [dict get $case pin] side_pin [dict get $case side_pin] output $output \
+        options [measure::options] instance [measure::instance $description] ta [util::fmt $ta] \
+        start [util::fmt [expr {$from * $vdd}]] end [util::fmt [expr {(1 - $from) * $vdd}]] \
+        side_level [util::fmt [expr {[dict get $case side] * $vdd}]] \
+        z_level [util::fmt [expr {[dict get $case z] * $vdd}]] \
+        i_leak_first [util::fmt [dict get $states $first i_supply]] \
+        i_leak_second [util::fmt [dict get $states $second i_supply]] \
+        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $max_step] \
+        settle_first [measure::settle_lines $first_nodes $first_levels $vdd rise] \
+        settle_second [measure::settle_lines $second_nodes $second_levels $vdd fall]]
+    return [deck::make [dict create template hidden corner $corner fields $fields \
+        label "$cell [dict get $corner name] [dict get $case pin] hidden [dict get $case side_pin]=[dict get $case side] $output=[dict get $case z]" \
+        netlist [measure::netlist $cell] points $points]]
+}
+
+# Energies of both edges of one point, by the toggling pin's edge.
+proc measure::hidden_point {result label corner states case slew} {
+    set vdd [dict get $corner vdd]
+    foreach name {q_vpwr_first q_vpwr_second q_vpb_first q_vpb_second q_vgnd_first q_vgnd_second
+                  q_vnb_first q_vnb_second q_in_first q_in_second q_side_first q_side_second
+                  q_z_first q_z_second tw settled} {
+        set value($name) [dict get $result ${label}_$name]
+    }
+    set where "hidden point $label ([dict get $case pin] from [dict get $case from], [dict get $case side_pin] at [dict get $case side], slew [util::fmt $slew] s)"
+    if {$value(settled) != 1} {
+        error "$where did not settle within $::measure::doubling_limit doublings"
+    }
+    set tw $value(tw)
+    set ramp [expr {$slew / 0.6}]
+    set before [dict get $states [dict get $case second] i_supply]
+    set after [dict get $states [dict get $case first] i_supply]
+    set energy(first) [measure::internal_energy [expr {-($value(q_vpwr_first) + $value(q_vpb_first))}] 0.0 $vdd \
+        [expr {$vdd * ($before * $ramp / 2.0 + $after * ($tw - $ramp / 2.0))}]]
+    set energy(second) [measure::internal_energy [expr {-($value(q_vpwr_second) + $value(q_vpb_second))}] 0.0 $vdd \
+        [expr {$vdd * ($after * $ramp / 2.0 + $before * ($tw - $ramp / 2.0))}]]
+
+    set balance 0.0
+    foreach source {vpwr vpb vgnd vnb in side z} {
+        set balance [expr {$balance + $value(q_${source}_first) + $value(q_${source}_second)}]
+    }
+    set bound [measure::balance_bound $energy(first) $energy(second) $vdd]
+    if {abs($balance) > $bound} {
+        error "$where: charges over the pair close to [util::fmt $balance] C, past [util::fmt $bound] C"
+    }
+    set rising [expr {[dict get $case from] == 0}]
+    return [dict create \
+        energy_rise [expr {$rising ? $energy(first) : $energy(second)}] \
+        energy_fall [expr {$rising ? $energy(second) : $energy(first)}] \
+        q_z_rise [expr {$rising ? $value(q_z_first) : $value(q_z_second)}] \
+        q_z_fall [expr {$rising ? $value(q_z_second) : $value(q_z_first)}] balance $balance tw $tw]
+}
+
+# Runs every case at its own slews in one pool. Returns, per case in order, the
+# points of hidden_point in the order of the slews.
+proc measure::simulate_hidden {cell corner states cases} {
+    set decks {}
+    foreach {case slews} $cases {
+        lappend decks [measure::hidden_deck $cell $corner $states $case $slews]
+    }
+    set measured {}
+    foreach {case slews} $cases result [run::decks $decks] {
+        set points {}
+        set index 0
+        foreach slew $slews {
+            lappend points [measure::hidden_point $result p[incr index] $corner $states $case $slew]
+        }
+        lappend measured $points
+    }
+    return $measured
+}
+
+# Hidden power of a three-state cell. The data input with the switch off is run with
+# the output held low and high, and its table is the mean of the two. The enable pin
+# runs with the output at each data level, once for each when string.
+proc measure::hidden_power {cell corner states enable data_slews enable_slews} {
+    set input [dict get $enable input]
+    set pin [dict get $enable pin]
+    set on [dict get $enable level]
+    set off [expr {1 - $on}]
+    set cases {}
+    foreach z {0 1} {
+        lappend cases [dict create pin $input from 0 side_pin $pin side $off z $z \
+            first off1$z second off0$z] $data_slews
+    }
+    foreach level {0 1} {
+        lappend cases [dict create pin $pin from $off side_pin $input side $level z $level \
+            first s$level second off$level$level] $enable_slews
+    }
+    lassign [measure::simulate_hidden $cell $corner $states $cases] held_low held_high enable_low enable_high
+
+    set rise {}
+    set fall {}
+    set spread 0.0
+    foreach low $held_low high $held_high {
+        foreach edge {rise fall} {
+            set a [dict get $low energy_$edge]
+            set b [dict get $high energy_$edge]
+            lappend $edge [expr {($a + $b) / 2.0}]
+            set spread [expr {max($spread, abs($a - $b))}]
+        }
+    }
+    puts [format "%s %s: %s hidden power when %s, the output's two levels %.3g fJ apart at most" \
+        $cell [dict get $corner name] $input [dict get $enable off] [expr {$spread * 1e15}]]
+    set entries [list [dict create pin $input when [dict get $enable off] index_1 $data_slews \
+        rise_power $rise fall_power $fall]]
+    set by_level {}
+    foreach level {0 1} points [list $enable_low $enable_high] {
+        set when [expr {$level ? $input : "!$input"}]
+        set rise [lmap point $points {dict get $point energy_rise}]
+        set fall [lmap point $points {dict get $point energy_fall}]
+        lappend entries [dict create pin $pin when $when index_1 $enable_slews rise_power $rise fall_power $fall]
+        dict set by_level $level [dict create rise $rise fall $fall]
+    }
+    return [list $entries $by_level]
+}
+
+# The enable pin's hidden power is charged on every toggle of the pin, so each enable
+# and disable table gives up the hidden energy of its own edge, transition and data level.
+proc measure::less_hidden {values hidden} {
+    set rows {}
+    foreach row $values energy $hidden {
+        lappend rows [lmap value $row {expr {$value - $energy}}]
+    }
+    return $rows
 }
 
 # Kit cells take the LEF area. A macro takes the larger of its driver's LEF area

@@ -313,7 +313,7 @@ test bad-3.2 {sta off the PATH stops the timed-path check} -setup {
     file delete -force $folder
 } -result {{sta is not on the PATH} accrue_end {}}
 
-# No product code runs yosys yet, so only the check itself is shown.
+# bin/accrue check map calls this check before it runs Yosys.
 test bad-3.3 {yosys off the PATH fails the tool check} -setup {
     set folder [private_cache]
 } -body {

@@ -2,29 +2,44 @@ source [file join [file dirname [info script]] common.tcl]
 
 set corner [config::corner tt_025C_1v80]
 
-# Case 3 of the second plan review, on ebufn_2 with A high and 3 fF on Z. The plan
-# takes the enable-to-Z table from the whole supply charge of an enable event, and
-# charges TE_B's hidden power (measured with Z already at A's level) on every TE_B
-# edge. The sum of both tables must match one simulated enable event within 2 fJ.
-# Until the three-state arcs subtract the hidden energy, this case stands as a listed miss.
+# Case 3 of the second plan review, on ebufn_2 with A high and 3 fF on Z. OpenSTA
+# charges TE_B's hidden power on every TE_B edge, and the enable table on the edge
+# that turns Z on, so the written library's two tables, read at the event's input
+# transition and net capacitance, must add up to one simulated enable event within
+# 2 fJ. The event is counted as the library counts it, with the whole net's charge
+# left to switching power. The run starts from an operating point, because starting
+# every inner node at 0 V (uic) adds their charging to both events. Leakage over the
+# 5 ns run is under 0.1 aJ and is not taken off.
 test review-8.3 {enable table plus TE_B hidden power against one enable event} -body {
-    set deck [deck::make [dict create template enable_event corner $corner label "ebufn_2 enable event" \
-        netlist [kit::subckt sky130_fd_sc_hd__ebufn_2] \
-        fields [dict create cell sky130_fd_sc_hd__ebufn_2 cload 3e-15 ramp 1e-10 ta 1e-11 t_end 5e-9] \
+    set cell sky130_fd_sc_hd__ebufn_2
+    set library [liberty::read [check_energy::library_path [dict get $corner name]]]
+    set c_z [dict get [liberty::cell $library $cell] pins Z capacitance]
+    set cload 3e-15
+    set ramp 1e-10
+    set slew [expr {0.6 * $ramp}]
+    set deck [deck::make [dict create template tests/cases/enable_event_op.sp corner $corner label "ebufn_2 enable event" \
+        netlist [kit::subckt $cell] \
+        fields [dict create cell $cell cload $cload ramp $ramp ta 1e-11 t_end 5e-9] \
         points [list [dict create label moves params {z_start 0}] [dict create label hidden params {z_start 1.8}]]]]
     set result [lindex [run::decks [list $deck]] 0]
-    foreach label {moves hidden} {
-        set energy($label) [measure::internal_energy [dict get $result ${label}_supplied] \
-            [expr {max([dict get $result ${label}_load], 0.0)}] 1.8 0.0]
-    }
-    set event $energy(moves)
-    set charged [expr {$energy(moves) + $energy(hidden)}]
+    set load [expr {$c_z * 1.8 + max([dict get $result moves_load], 0.0)}]
+    set event [measure::internal_energy [dict get $result moves_supplied] $load 1.8 0.0]
+    set hidden [measure::internal_energy [dict get $result hidden_supplied] 0.0 1.8 0.0]
+
+    set enable_table [liberty::table $library $cell Z rise_power -related TE_B -when A]
+    set hidden_table [liberty::table $library $cell TE_B fall_power -when A]
+    set enable_energy [table::interpolate [dict get $enable_table index_1] [dict get $enable_table index_2] \
+        [dict get $enable_table values] $slew [expr {$c_z + $cload}]]
+    set hidden_energy [table::interpolate_1d [dict get $hidden_table index_1] [dict get $hidden_table values] $slew]
+    set charged [expr {$enable_energy + $hidden_energy}]
     set excess [expr {($charged - $event) * 1e15}]
-    if {abs($excess) > 2.0} {
-        error [format "tables charge %.1f fJ for an event of %.1f fJ (%+.1f fJ, bound 2 fJ)" \
-            [expr {$charged * 1e15}] [expr {$event * 1e15}] $excess]
+    set hidden_error [expr {($hidden_energy - $hidden) * 1e15}]
+    if {abs($excess) > 2.0 || abs($hidden_error) > 2.0} {
+        error [format "tables charge %.2f fJ for an event of %.2f fJ (%+.2f fJ), and TE_B's hidden power %.2f fJ for %.2f fJ (%+.2f fJ), bound 2 fJ" \
+            [expr {$charged * 1e15}] [expr {$event * 1e15}] $excess \
+            [expr {$hidden_energy * 1e15}] [expr {$hidden * 1e15}] $hidden_error]
     }
-    format %.1f $excess
+    format "%+.2f %+.2f" $excess $hidden_error
 } -match glob -result *
 
 # The plan draws a MOS plate larger than the last bin as an array of in-bin squares

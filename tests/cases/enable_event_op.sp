@@ -1,4 +1,4 @@
-* accrue enable event of {cell} {corner}
+* accrue enable event of {cell} {corner}, from an operating point
 {models}
 {options}
 .temp {temp}
@@ -17,7 +17,7 @@ Cload load 0 'cload'
 .control
 set numdgt=12
 *> point supplied load
-tran 1e-12 {t_end} 0 1e-11 uic
+tran 1e-12 {t_end} 0 1e-11
 meas tran q_vpwr integ i(vpwr) from=0 to={t_end}
 meas tran q_vpb integ i(vpb) from=0 to={t_end}
 meas tran q_load integ i(vprobe) from=0 to={t_end}

@@ -11,13 +11,17 @@ Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
 | command | what it does |
 |---|---|
 | `make lib` | sizes the plates, characterises the tt corner and writes `build/lib/tt_025C_1v80/accrue_tt_025C_1v80.lib` with the Verilog models in `build/verilog` |
-| `make test` | builds the library if needed, runs our own checks on it (plate re-simulation, independent energy run, timed path) and the tcltest suite; the last line reads `N passed, N failed` |
+| `make test` | builds the library if needed, runs our own checks on it (capacitor playback and plates, independent energy and leakage run, disable delay, timed path, report_power against a hand sum, Yosys mapping) and the tcltest suite; the last line reads `N passed, N failed` |
 
 `make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`).
 
 ## Tools
 
 The project needs ngspice (45), OpenSTA (`sta`), Yosys, tclsh 8.6 with tcllib, and `signoff`, the sign-off command of this workplace. `signoff run signoff/accrue.toml` judges the library against fresh ngspice runs and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists every cell, corner, check and fault not built yet.
+
+## Power of three-state outputs
+
+OpenSTA takes the activity of an output from its `function` alone and ignores `three_state`, so a switched or three-state output toggles in `report_power` as often as its data pin, even while the switch is off. The activity of every three-state output (Z of accrue_sample_mim and ebufn_2) must be annotated with `set_power_activity -pins` or from a VCD or SAIF file of the same stimulus. OpenSTA also shares the output's activity among the data and enable arcs by the input activities and `when` probabilities, not by the events that happened, so with the enable toggling the internal power of a three-state cell differs from the sum of its events. `reports/power_tt_025C_1v80.md` gives the figures.
 
 ## Layout
 

@@ -79,7 +79,9 @@ ebufn_2 and accrue_sample_mim drive Z through a switch that the enable pin opens
 - On a rising Z the internal energy subtracts the whole net's charge, C_Z·VDD plus the external probe's positive charge. The hold plate's C·VDD² then appears once, as the switching power that OpenSTA computes for the net from its total capacitance. A user who adds the plate's energy by hand counts it twice.
 - A to Z is timed with the switch on. The enable arc (`three_state_enable`) starts from Z at the opposite rail, set by `.ic`, with A at the level that Z goes to: `cell_rise` with A high and `cell_fall` with A low. Its power groups carry `when` on A.
 - The disable arc (`three_state_disable`) holds Z with an ideal source 10 % of the swing away from its driven level, through a 0 V sense. The delay runs from the enable pin at 50 % to the sense current falling to 10 % of its on value, so it does not depend on the plate or the load (at no load and at the largest load the delays agree within 0.013 ps). The table is indexed by the enable pin's input transition only. `cell_rise` is the 0-to-Z transition and `cell_fall` the 1-to-Z transition, as OpenSTA reads them. Z does not move when the switch opens, so the transitions are written as zero.
-- Leakage is written for the states with the switch on, from DC operating points. The states with the switch off hold Z at its sampled level and are not written yet.
+- Leakage with the switch on comes from DC operating points. With the switch off, Z holds its sampled level, which a DC operating point cannot keep on a floating node. Each such state runs as a transient from `.ic` values (Z and every internal node at their held levels), and its leakage is VDD·(I_VPWR + I_VPB) averaged over the last half of the window. The window starts at 10 ns and doubles, at most six times, until the averages of the third and last quarters agree within 1 % (or 1 fA), and Z must move less than 0.1 % of VDD over it. A `when` string can name only pins, so each switch-off state is written once per A level, as the mean of its Z-low and Z-high runs, as the kit's ebufn_2 writes four states over A and TE_B. `cell_leakage_power` is the mean of the written states. accrue_sample_mim with A high and Z low draws 859 pW, of which 477 pA flows through the open switch into the plate, so a held sample moves about 0.3 V in a millisecond.
+- Hidden power is written on input pins whose edges leave Z where it is: A with the switch off (`!EN` on accrue_sample_mim, `TE_B` on ebufn_2) and the enable pin with Z already at A's level (`A` and `!A`), one table per pin and condition, indexed by the input's transition. It runs in `decks/hidden.sp` with Z held at its level by a source, because a floating Z on ebufn_2's own 2.85 fF is pulled past the rail by the edge. The energy is supply energy less the leakage of the states before and after, and the input source's charge is not counted, because the pin's own C·V² is switching power on the input net. A's table is the mean of Z held low and held high (0.06 fJ apart on accrue_sample_mim, 2.59 fJ on ebufn_2). The kit writes no hidden power on buf_2 or inv_1, and neither do we.
+- OpenSTA charges an input's hidden power on every toggle, whatever the output does. Each enable and disable table is therefore the event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the disable tables come out close to zero. On ebufn_2 with A high and 3 fF, the two tables sum to 11.453 fJ against 11.448 fJ for one simulated enable event (`review-8.3`).
 - Each Verilog model uses the six-delay form for the enable pin, `(EN => Z) = (0-to-1, 1-to-0, 0-to-Z, Z-to-1, 1-to-Z, Z-to-0)`, from the enable and disable tables.
 
 signoff 1.6c places each index-2 value on Z as an external capacitor beside the cell's netlist, which already holds C_Z, so it simulates C_Z plus the index where OpenSTA reads the index as the whole net. Its delays, slews and energies for Z therefore differ from ours (about a factor of two on accrue_sample_mim). The items stand on `signoff/pending` as 'tool:' rows, and our own check at unseen points stands in for them. In the same way, signoff's logic check pulls the floating Z with a fixed charge that cannot move a 1.5 pF plate to a rail.
@@ -99,9 +101,12 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 
 | check | method | bound |
 |---|---|---|
-| independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas` | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
 | disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 1.5 ps, between 1 and 25 Ω), delay to Z's offset falling to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions | 5 % or 2 ps |
+| report_power | OpenSTA's `report_power` on `tests/cases/power_top.v` against a Tcl hand sum: each edge of the stimulus with its own table, interpolated at its input transition and total net capacitance, plus hidden power, leakage per state and 0.5·C·VDD² per net edge; Z's activity annotated; one case with the enable toggling at duty 0.5 | 0.5 % per instance and in total |
+| mapping | Yosys maps `tests/cases/cdac_slice.v` with the kit's Liberty for logic and our library read with `-lib`; `techmap` places accrue_sample_mim and `insbuf` accrue_bitcap_buf | no error or library warning, our cells present, no internal cell left |
 | timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay | 10 % |
 | plate | the sized plate simulated again | 0.1 % |
 
@@ -131,11 +136,13 @@ Every bad input stops the command with an error that names the file at fault, an
 | `ACCRUE_LAUNCHER` that is not a Tcl list | the runner, before any worker starts | `ACCRUE_LAUNCHER is not a Tcl list: VALUE` |
 | ngspice, or the launcher's program, off the PATH | the tool check when a deck is written and before any worker starts | `NAME is not on the PATH` |
 | sta off the PATH | the tool check before OpenSTA runs | `sta is not on the PATH` |
-| yosys off the PATH | the tool check only, because no product code runs Yosys yet | `yosys is not on the PATH` |
+| yosys off the PATH | the tool check before `bin/accrue check map` runs Yosys | `yosys is not on the PATH` |
 
 In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints nothing and the missing names fail the deck even where the error line is not recognised. The mark is kept for a simulator that runs the previous circuit again, which would otherwise pass the previous point's values as its own.
 
 ## Limits of use
 
+- OpenSTA's `report_power` takes each output power group's energy as the mean of its rise and fall tables times the output's activity, and shares that activity among the groups by the related pin's activity and the probability of the group's `when`. Where the enable toggles, it therefore weights A to Z against EN to Z by probabilities and not by the events that happened. In `bin/accrue check power` with TE_B toggling at duty 0.5, ebufn_2 came out 6.3 % under the hand sum of its events, and the case stands on `signoff/pending`. Z's activity must be annotated in any case, because OpenSTA propagates it from `function` alone (README).
+
 - The bit buffer's energy holds only where the plate's other side sits at a fixed voltage. In a DAC whose top plate floats during conversion, a driver sees its plate in series with the others, drivers that switch together leave their plates uncharged, and drivers that hold a level exchange charge with no event of their own. `reports/top_plate_tt_025C_1v80.md` gives four such cases from one array simulation. In `bin/accrue report top-plate` at commit 5c9315c, one bit rising onto a floating plate shared with three low bits drew 57.2 fJ, against 73.6 fJ with the plate held, and four bits rising together drew 7.9 fJ each. The library carries this caveat in a comment on the cell.
-- The enable-to-Z tables hold the whole energy of an enable event, and the enable pin carries no hidden power yet. When hidden power is written, an enable-to-Z table must not hold the energy that the enable pin's hidden power charges for the same edge, because OpenSTA charges an input's hidden power on every toggle whatever the output does. The enable table is then the enable event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the sum of both tables is checked against one simulated enable event (`tests/review.test`, a listed miss until then).
+- The enable pin's hidden power is measured with Z held by a source. On a small floating net, a TE_B edge with Z already at A's level can draw up to 1.8 fJ more than its table (ebufn_2 at 5.85 fF on Z).

@@ -1,9 +1,10 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 81959c1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 9c4f7a0 with uncommitted changes.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
+Hidden power is checked at unseen input transitions with the other inputs at the levels of its when string and the output held by a source at the level of the state, at both levels where the state turns the output off. An enable event is compared with the enable table plus the enable pin's hidden power of the same edge, because OpenSTA charges both.
 The points lie off the grid in both axes, in the first, a middle and the last interval of each axis.
 The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew.
 
@@ -15,9 +16,10 @@ The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay an
 | combinational, three-state output | energy | 36 | -0.148 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 36 of 36 |
 | combinational, three-state output | delay | 36 | -1.330 ps | 7.041 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
 | combinational, three-state output | slew | 36 | -0.392 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 36 of 36 |
-| three_state_enable | energy | 72 | -0.216 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) | 72 of 72 |
+| three_state_enable | energy | 72 | -0.216 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 72 of 72 |
 | three_state_enable | delay | 36 | -10.212 ps | 26.740 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
 | three_state_enable | slew | 36 | +2.340 ps | 9.213 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 36 of 36 |
+| hidden | energy | 48 | -1.369 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 0 | 48 of 48 |
 
 | cell | arc | table | points | worst error | its bound | within bound |
 |---|---|---|---:|---:|---:|---:|
@@ -43,29 +45,57 @@ The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay an
 | sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power | 9 | -0.059 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | cell_fall | 9 | -2.455 ps | 14.150 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | fall_transition | 9 | -0.392 ps | 2.000 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) | 9 | +0.172 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) | 9 | -0.153 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) + TE_B hidden | 9 | +0.172 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) + TE_B hidden | 9 | -0.153 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_rise | 9 | -10.212 ps | 26.740 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_transition | 9 | +2.340 ps | 9.213 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 0) | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) | 9 | -0.216 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 0) + TE_B hidden | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) + TE_B hidden | 9 | -0.216 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_fall | 9 | -2.280 ps | 6.246 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_transition | 9 | -0.457 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power when TE_B, Z at 0 | 3 | -1.369 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power when TE_B, Z at 0 | 3 | +1.082 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power when TE_B, Z at 1 | 3 | +1.293 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power when TE_B, Z at 1 | 3 | -0.988 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power when !A, Z at 0 | 3 | -0.202 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power when !A, Z at 0 | 3 | +0.323 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power when A, Z at 1 | 3 | -0.125 fJ | 2.000 fJ | 3 of 3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power when A, Z at 1 | 3 | +0.437 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | A-Z | rise_power | 9 | -0.075 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_mim | A-Z | cell_rise | 9 | -5.720 ps | 320.727 ps | 9 of 9 |
 | accrue_sample_mim | A-Z | rise_transition | 9 | +0.074 ps | 541.852 ps | 9 of 9 |
 | accrue_sample_mim | A-Z | fall_power | 9 | +0.057 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_mim | A-Z | cell_fall | 9 | -8.338 ps | 167.456 ps | 9 of 9 |
 | accrue_sample_mim | A-Z | fall_transition | 9 | +0.456 ps | 204.976 ps | 9 of 9 |
-| accrue_sample_mim | EN-Z | rise_power (A at 1) | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | fall_power (A at 1) | 9 | +0.119 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_mim | EN-Z | cell_rise | 9 | +0.459 ps | 312.613 ps | 9 of 9 |
 | accrue_sample_mim | EN-Z | rise_transition | 9 | +0.081 ps | 541.852 ps | 9 of 9 |
-| accrue_sample_mim | EN-Z | fall_power (A at 0) | 9 | -0.096 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | rise_power (A at 0) | 9 | +0.138 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_power (A at 0) + EN hidden | 9 | -0.096 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.139 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_mim | EN-Z | cell_fall | 9 | +1.862 ps | 151.575 ps | 9 of 9 |
 | accrue_sample_mim | EN-Z | fall_transition | 9 | +0.507 ps | 209.809 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | rise_power when !EN, Z at 0 | 3 | +0.050 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | A-Z | fall_power when !EN, Z at 0 | 3 | +0.031 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | A-Z | rise_power when !EN, Z at 1 | 3 | -0.053 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | A-Z | fall_power when !EN, Z at 1 | 3 | +0.093 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | EN-Z | rise_power when !A, Z at 0 | 3 | -0.101 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | EN-Z | fall_power when !A, Z at 0 | 3 | +0.138 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | EN-Z | rise_power when A, Z at 1 | 3 | -0.084 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_mim | EN-Z | fall_power when A, Z at 1 | 3 | +0.120 fJ | 2.000 fJ | 3 of 3 |
 
 Left out of the library and not checked here: sky130_fd_sc_hd__inv_1/A-Y/cell_fall, sky130_fd_sc_hd__inv_1/A-Y/fall_transition.
 
 accrue_decap_nmos has no timing arcs and is not checked here.
+
+## Error histograms
+
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 9c4f7a0 with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+
+| class | points | worst error | its bound | past the bound | plot |
+|---|---:|---:|---:|---:|---|
+| output rise | 45 | -0.148 fJ | 2.000 fJ | 0 | energy_hist_output_rise_tt_025C_1v80.svg |
+| output fall | 45 | -0.059 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
+| enable | 72 | -0.216 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
+| hidden | 48 | -1.369 fJ | 2.000 fJ | 0 | energy_hist_hidden_tt_025C_1v80.svg |
+| leakage | 14 | -0.012 pW | 0.156 pW | 0 | energy_hist_leakage_tt_025C_1v80.svg |
