@@ -467,7 +467,7 @@ proc caps::card {class corner models} {
         }]]
 }
 
-# C of a square plate by hand from a card
+# C of a square plate from the card's own formula
 proc caps::card_value {card side} {
     set width [expr {$side + [dict get $card shift]}]
     return [expr {[dict get $card area] * $width * $width + 4.0 * [dict get $card perimeter] * $width}]
@@ -480,7 +480,7 @@ proc caps::printed {value} {
 }
 
 # DOCUMENTS' FIGURES
-# Card values on both trees, the 30 um plate by hand and by simulation, the
+# Card values on both trees, the 30 um plate from the card's formula and by simulation, the
 # three-plate fit at the documents' printed precision and the width bias.
 proc caps::documents {corner decks} {
     set section [kit::section $corner]
@@ -891,7 +891,7 @@ proc caps::document_lines {result} {
         "|---|---:|[join [lmap models $models_list {set - ---:}] |]|"
     set rows {}
     lappend rows [list "30 \u00d7 30 ${micro}m plate by the documents' arithmetic from camimc, cpmimc and m3_dw (fF)" [format %.3f [dict get $documents ladder 30]] {} %.3f]
-    lappend rows [list "30 \u00d7 30 ${micro}m plate by hand from the card (fF)" [format %.3f [dict get $documents ladder 30]] hand_30 %.3f]
+    lappend rows [list "30 \u00d7 30 ${micro}m plate from the card's formula (fF)" [format %.3f [dict get $documents ladder 30]] hand_30 %.3f]
     lappend rows [list "30 \u00d7 30 ${micro}m plate simulated (fF)" [format %.3f [dict get $documents ladder 30]] simulated_30 %.3f]
     foreach term {area edge const} {
         lappend rows [list "three-term fit, $term (1, 10 and 20 ${micro}m at 7 digits)" [format %.6f [dict get $documents fit $term]] [list printed_fit $term] %.6f]

@@ -333,7 +333,7 @@ test caps-8.4 {the MIM cards name their area, perimeter and bias terms} -body {
         [dict remove [kit::mim_card tt sky130_fd_pr__cap_mim_m3_2 ngspice] file line]
 } -result {{area sw_cap_mim_ca perimeter {} bias sw_cap_mim_dw} {area camimc perimeter cpmimc bias {m4_dw tol_m4}}}
 
-test caps-8.5 {the 30 um plate by hand is 1819.78225 fF on the documents' card and 1818.045 fF on the combined one} -body {
+test caps-8.5 {the 30 um plate from the card formula is 1819.78225 fF on the documents' card and 1818.045 fF on the combined one} -body {
     list [format %.5f [caps::card_value {area 2.00 perimeter 0.19 shift -0.025} 30]] \
         [format %.3f [caps::card_value {area 2.0 perimeter 0.0 shift 0.15} 30]]
 } -result {1819.78225 1818.045}

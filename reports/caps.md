@@ -1,6 +1,6 @@
 # Capacitor stage at tt_025C_1v80
 
-This report was written by `bin/accrue caps` on commit d61f95e.
+This report was written by `bin/accrue caps` on commit de4d4d4 with uncommitted changes.
 Every value comes from our own ngspice-45 runs. The ladders, fits, sized plates and playback use the combined sky130 models (`libs.tech/combined/sky130.lib.spice`), which signoff and our Liberty use, and the MIM ladders are run again on `libs.tech/ngspice/sky130.lib.spice` for the documents' figures.
 Each device is a square of side s on a 1 V AC source at 1 MHz above its DC bias, and C = |I|/(2πf).
 Re(I)/Im(I) is printed beside each value because |I| equals 2πfC only while the device has no loss.
@@ -174,7 +174,7 @@ The documents' ladder is block A of "Lab 02: How big is a picofarad?", Part 1 (1
 | figure | documents | combined, cap_mim_m3_1 | ngspice, cap_mim_m3_1 |
 |---|---:|---:|---:|
 | 30 × 30 µm plate by the documents' arithmetic from camimc, cpmimc and m3_dw (fF) | 1819.782 | 1819.782 | 1819.782 |
-| 30 × 30 µm plate by hand from the card (fF) | 1819.782 | 1818.045 | 1819.782 |
+| 30 × 30 µm plate from the card's formula (fF) | 1819.782 | 1818.045 | 1819.782 |
 | 30 × 30 µm plate simulated (fF) | 1819.782 | 1818.045 | 1819.782 |
 | three-term fit, area (1, 10 and 20 µm at 7 digits) | 2.000000 | 2.000000 | 2.000000 |
 | three-term fit, edge (1, 10 and 20 µm at 7 digits) | 0.659991 | 0.600000 | 0.659991 |
@@ -210,7 +210,7 @@ The largest miss is pfet_gate at 3 µm, +0.6537 %.
 
 ## MOS C-V
 
-These figures were made by `tclsh bin/accrue caps --corner tt_025C_1v80 -j 8` on commit d61f95e, with ngspice-45 on the combined sky130 models at tt_025C_1v80 (25 °C).
+These figures were made by `tclsh bin/accrue caps -j 8` on commit de4d4d4 with uncommitted changes, with ngspice-45 on the combined sky130 models at tt_025C_1v80 (25 °C).
 Each gate is a 10 × 10 µm square with the gate on the driven node and source, drain and body (or well) on ground.
 C = |I|/(2πf) with 1 V AC at 1 MHz on top of the gate bias, and Re(I)/Im(I) is printed beside it.
 Each class runs in one session, and the model's toxe and epsrox are read back by `showmod` on the instance in that session.
