@@ -146,7 +146,7 @@ proc check_map::run {corner {report ""} {command ""}} {
     if {$command eq ""} {
         set command "tclsh bin/accrue check map --corner $name"
     }
-    set ours [accrue::path build lib $name accrue_$name.lib]
+    set ours [check_energy::library_path $name]
     if {![file readable $ours]} {
         error "no Liberty at build/lib/$name/accrue_$name.lib: run 'accrue char' and 'accrue lib' first"
     }

@@ -345,7 +345,7 @@ proc check_path::run {corner {report ""} {command ""}} {
     if {$command eq ""} {
         set command "tclsh bin/accrue check path --corner $name"
     }
-    set liberty [accrue::path build lib $name accrue_$name.lib]
+    set liberty [check_energy::library_path $name]
     if {![file readable $liberty]} {
         error "no Liberty at build/lib/$name/accrue_$name.lib: run 'accrue char' and 'accrue lib' first"
     }
