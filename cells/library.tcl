@@ -1,1 +1,1 @@
-set cells {accrue_bitcap_buf sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_2 accrue_sample_mim accrue_decap_nmos}
+set cells {accrue_bitcap_buf sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_2 accrue_sample_mim accrue_sample_pmos accrue_decap_nmos}

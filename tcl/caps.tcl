@@ -54,7 +54,6 @@ namespace eval caps {
     variable design_plates {
         {cell cap_mim_m3_2 class cap_mim_m3_2 target 1500 use {sizing check}}
         {cell nfet_gate class nfet_gate target 1500 use {sizing check at 1.8 V}}
-        {cell accrue_sample_pmos class pfet_gate target 1500 use {hold plate at 0.9 V, cell not built yet}}
     }
 
     # The documents' printed MIM figures, which our runs are compared against

@@ -730,6 +730,34 @@ proc check_energy::window {tables slew load} {
     return [expr {ceil((1.5 * ($ramp + $slowest) + 2e-10) / $step) * $step}]
 }
 
+# Options of a reference deck. A cell that the characteriser integrates by Gear is
+# checked by Gear as well, because the trapezoidal rule rings on its MOS plate.
+# abstol is raised to 1e-14 A for it, to the arithmetic floor of its Z node: at the
+# reference's fixed 1 ps step the plate and load give a companion conductance C/h of
+# 1.4 to 1.8 S, so Z's current scatters by about 1e-15 A between samples once the
+# switch opens (accrue_sample_pmos, EN to Z at 0.367 pF), and at abstol 1e-15 A
+# Newton's test fails there, by either method, until the step falls to 1e-24 s.
+# On the two EN-to-Z points that run at both settings, the supplied charge is the
+# same to seven digits at each (2.563090 and 2.627005 pC).
+proc check_energy::options {description} {
+    if {[measure::method $description] ne "gear"} {
+        return $deck::options
+    }
+    set options [regsub {\mabstol=1e-15\M} $deck::options abstol=1e-14]
+    if {$options eq $deck::options} {
+        error "the deck options '$deck::options' set no abstol of 1e-15 to raise to the arithmetic floor"
+    }
+    return "$options method=gear"
+}
+
+proc check_energy::options_of {cells} {
+    set result {}
+    foreach cell $cells {
+        dict set result $cell [check_energy::options [config::cell $cell]]
+    }
+    return $result
+}
+
 # One deck per arc. A point's load is the table index less the output's own capacitance.
 # An enable arc runs each point twice, once for each data level, from Z at the other rail.
 proc check_energy::deck {cell corner arc points} {
@@ -788,12 +816,13 @@ proc check_energy::deck {cell corner arc points} {
     }
     set start [expr {[dict get $arc start] ? "'vdd'" : 0}]
     set end [expr {[dict get $arc end] ? "'vdd'" : 0}]
+    set fields [dict create cell $cell input $input output $output start $start end $end \
+        side_inputs [join $sides \n] initial $initial \
+        instance [measure::instance $description] ta [util::fmt $ta]]
+    dict set fields options [check_energy::options $description]
     set deck [deck::make [dict create template energy_ref corner $corner \
         label "$cell [dict get $corner name] $input-$output energy reference" \
-        netlist [measure::netlist $cell] points $deck_points \
-        fields [dict create cell $cell input $input output $output start $start end $end \
-            side_inputs [join $sides \n] initial $initial \
-            instance [measure::instance $description] ta [util::fmt $ta]]]]
+        netlist [measure::netlist $cell] points $deck_points fields $fields]]
     dict set deck post [list check_energy::post $vdd $kind $labels $windows $directions]
     dict set deck stored [concat [dict get $deck expect] $stored]
     dict set deck plan $plan
@@ -1076,7 +1105,8 @@ proc check_energy::run {corner {path {}}} {
     foreach name $absent {
         puts "$name is left out of the library and not checked"
     }
-    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent]
+    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent \
+        [check_energy::options_of [lsort -unique [lmap row $rows {dict get $row cell}]]]]
     check_energy::write_histograms $corner_name $rows $leakage
     if {$failures} {
         error "energy check failed: $failures of [llength $rows] comparisons miss their bound"
@@ -1130,7 +1160,9 @@ proc check_energy::arc_tables {data input output} {
     return $arc
 }
 
-proc check_energy::report_text {corner_name rows {untimed {}} {absent {}}} {
+# options_of gives the options line of each cell whose transients do not run under
+# the deck's own line.
+proc check_energy::report_text {corner_name rows {untimed {}} {absent {}} {options_of {}}} {
     set lines [list "# Independent energy run at $corner_name" "" \
         "Written by `bin/accrue check energy --corner $corner_name` on [util::commit]." \
         "Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule." \
@@ -1138,9 +1170,14 @@ proc check_energy::report_text {corner_name rows {untimed {}} {absent {}}} {
         "A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out." \
         "Hidden power is checked at unseen input transitions with the other inputs at the levels of its when string and the output held by a source at the level of the state, at both levels where the state turns the output off. An enable event is compared with the enable table plus the enable pin's hidden power of the same edge, because OpenSTA charges both." \
         "The points lie off the grid in both axes, in the first, a middle and the last interval of each axis." \
-        "The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew." "" \
-        "| arc class | quantity | points | worst error | its bound | cell and table | within bound |" \
-        "|---|---|---:|---:|---:|---|---:|"]
+        "The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew."]
+    dict for {cell options} $options_of {
+        if {$options ne $deck::options} {
+            lappend lines "The transients of $cell run under `$options`, by Gear's method as its characterisation does (doc/method.md)."
+        }
+    }
+    lappend lines "" "| arc class | quantity | points | worst error | its bound | cell and table | within bound |" \
+        "|---|---|---:|---:|---:|---|---:|"
     set classes {}
     foreach row $rows {
         set quantity [expr {[dict get $row kind] eq "energy" ? "energy" : ([string match *transition [dict get $row table]] ? "slew" : "delay")}]

@@ -282,6 +282,21 @@ proc disable::resistors {capacitance} {
     return [lmap step $ladder {expr {$step * $unit}}]
 }
 
+# Measures of one pulled copy. ngspice's meas keeps its result and the level that
+# it is asked to cross to seven significant digits, which on Z near 1.62 V is 1 uV,
+# while the offset is R*I_on, from 50 uV to a few mV at one unit. The offset is therefore
+# measured on Z less the hold level, so that its own seven digits are kept.
+proc disable::pull_measures {name node hold t_on} {
+    variable off_fraction
+    return [list "let offset_wave_$name = v($node) - $hold" \
+        "meas tran offset_$name find offset_wave_$name at=$t_on" \
+        "let target_$name = [util::fmt $off_fraction]*offset_$name" \
+        "meas tran t_$name when offset_wave_$name=target_$name cross=last" \
+        "let {p}_pull_$name = t_$name - t_half" \
+        "let {p}_offset_$name = offset_$name" \
+        "print {p}_pull_$name {p}_offset_$name"]
+}
+
 # capacitance is Z's own, to which each point's load is added for its resistors.
 proc disable::pull_deck {description netlist corner slews loads capacitance} {
     variable ladder
@@ -312,13 +327,7 @@ proc disable::pull_deck {description netlist corner slews loads capacitance} {
             set node z_${level}_$index
             lappend instances [disable::instance $description $pins X${level}_$index $node data_$level] \
                 "Rpull_${level}_$index $node hold_$level 'r_$index'" "Cload_${level}_$index $node 0 'cload'"
-            lappend measures "meas tran v_on_${level}_$index find v($node) at=[dict get $fields t_on]" \
-                "let offset_${level}_$index = v_on_${level}_$index - $hold" \
-                "let target_${level}_$index = $hold + [util::fmt $off_fraction]*offset_${level}_$index" \
-                "meas tran t_${level}_$index when v($node)=target_${level}_$index cross=last" \
-                "let {p}_pull_${level}_$index = t_${level}_$index - t_half" \
-                "let {p}_offset_${level}_$index = offset_${level}_$index" \
-                "print {p}_pull_${level}_$index {p}_offset_${level}_$index"
+            lappend measures {*}[disable::pull_measures ${level}_$index $node $hold [dict get $fields t_on]]
             lappend names pull_${level}_$index offset_${level}_$index
         }
     }

@@ -17,12 +17,38 @@ namespace eval measure {
 # The probe check resolves 0.1 % of the smallest load's charge (0.9 aC at 0.5 fF),
 # which the deck's chgtol of 1e-17 C leaves to the step control, so transients of
 # timing and energy tighten it to 1e-19 C.
-proc measure::options {} {
+proc measure::options {{description {}}} {
     set options [regsub {\mchgtol=\S+} $deck::options chgtol=1e-19]
     if {$options eq $deck::options} {
         error "the deck options '$deck::options' set no chgtol to tighten"
     }
+    if {[measure::method $description] eq "gear"} {
+        append options " method=gear"
+    }
     return $options
+}
+
+# A cell may ask for Gear integration (key method), and every other cell keeps the
+# trapezoidal rule, so that its decks and cached results stay as they are.
+proc measure::method {description} {
+    if {![dict exists $description method]} {
+        return trap
+    }
+    set method [dict get $description method]
+    if {$method ni {trap gear}} {
+        error "cells/[dict get $description name].tcl: method '$method' is neither trap nor gear"
+    }
+    return $method
+}
+
+# Gear's second-order error constant is 2/9 against the trapezoidal rule's 1/12, so
+# its step cap is halved to keep the timing and energy error of the common cap.
+proc measure::step_cap {description} {
+    variable max_step
+    if {[measure::method $description] eq "gear"} {
+        return [expr {$max_step / 2.0}]
+    }
+    return $max_step
 }
 
 # NETLISTS
@@ -289,10 +315,10 @@ proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
     variable ta
     variable q_settle
     variable doubling_limit
-    if {$max_step eq ""} {
-        set max_step $::measure::max_step
-    }
     set description [config::cell $cell]
+    if {$max_step eq ""} {
+        set max_step [measure::step_cap $description]
+    }
     set input [lindex [dict get $description inputs] 0]
     set output [lindex [dict get $description outputs] 0]
     set vdd [dict get $corner vdd]
@@ -305,7 +331,7 @@ proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
         set enable [measure::enable_of $description]
         set side_inputs "Ven [dict get $enable pin] 0 [util::fmt [expr {[dict get $enable level] * $vdd}]]"
     }
-    set fields [dict create cell $cell input $input output $output options [measure::options] \
+    set fields [dict create cell $cell input $input output $output options [measure::options $description] \
         instance [measure::instance $description] side_inputs $side_inputs \
         ta [util::fmt $ta] \
         half [util::fmt [expr {0.5 * $vdd}]] \
@@ -658,7 +684,6 @@ proc measure::disable_arcs {cell corner states enable output slews} {
 # once with the data input low and once high.
 proc measure::z_cap_deck {cell corner} {
     variable ta
-    variable max_step
     variable z_ramp
     variable z_window
     set description [config::cell $cell]
@@ -671,9 +696,9 @@ proc measure::z_cap_deck {cell corner} {
         label "$cell [dict get $corner name] [lindex [dict get $description outputs] 0] capacitance" \
         netlist [measure::netlist $cell] \
         fields [dict create cell $cell input [dict get $enable input] enable [dict get $enable pin] \
-            output [lindex [dict get $description outputs] 0] off [util::fmt $off] options [measure::options] \
+            output [lindex [dict get $description outputs] 0] off [util::fmt $off] options [measure::options $description] \
             instance [measure::instance $description] ta [util::fmt $ta] ramp [util::fmt $z_ramp] \
-            tw [util::fmt $z_window] max_step [util::fmt $max_step] \
+            tw [util::fmt $z_window] max_step [util::fmt [measure::step_cap $description]] \
             t_mid [util::fmt $t_mid] t_end [util::fmt $t_end] \
             t_check_rise [util::fmt [expr {$t_mid - $z_window / 2.0}]] \
             t_check_fall [util::fmt [expr {$t_end - $z_window / 2.0}]]] \
@@ -714,7 +739,6 @@ proc measure::enable_deck {cell corner states c_z high points label} {
     variable ta
     variable q_settle
     variable doubling_limit
-    variable max_step
     set description [config::cell $cell]
     set enable [measure::enable_of $description]
     set output [lindex [dict get $description outputs] 0]
@@ -733,14 +757,14 @@ proc measure::enable_deck {cell corner states c_z high points label} {
         lappend held_levels [lindex [dict get $states $held levels] $position]
     }
     set fields [dict create cell $cell input [dict get $enable input] enable [dict get $enable pin] output $output \
-        options [measure::options] \
+        options [measure::options $description] \
         input_level [util::fmt [expr {$high * $vdd}]] z_start [util::fmt [expr {(1 - $high) * $vdd}]] \
         on [util::fmt [expr {$level * $vdd}]] off [util::fmt [expr {(1 - $level) * $vdd}]] \
         instance [measure::instance $description] ta [util::fmt $ta] half [util::fmt [expr {0.5 * $vdd}]] \
         enable_edge [expr {$level ? "rise" : "fall"}] output_edge [expr {$high ? "rise" : "fall"}] \
         slew_from [util::fmt [expr {($high ? 0.2 : 0.8) * $vdd}]] slew_to [util::fmt [expr {($high ? 0.8 : 0.2) * $vdd}]] \
         i_leak_on [util::fmt [dict get $states $driven i_supply]] i_leak_off [util::fmt [dict get $states $held i_supply]] \
-        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $max_step] \
+        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt [measure::step_cap $description]] \
         settle_on [measure::settle_lines $nodes [dict get $states $driven levels] $vdd rise] \
         settle_off [measure::settle_lines $held_names $held_levels $vdd fall]]
     return [deck::make [dict create template enable corner $corner fields $fields \
@@ -894,7 +918,6 @@ proc measure::hidden_deck {cell corner states case slews} {
     variable ta
     variable q_settle
     variable doubling_limit
-    variable max_step
     set description [config::cell $cell]
     set vdd [dict get $corner vdd]
     set output [lindex [dict get $description outputs] 0]
@@ -912,13 +935,13 @@ proc measure::hidden_deck {cell corner states case slews} {
             vars [list tw_start $start]]
     }
     set fields [dict create cell $cell pin [dict get $case pin] side_pin [dict get $case side_pin] output $output \
-        options [measure::options] instance [measure::instance $description] ta [util::fmt $ta] \
+        options [measure::options $description] instance [measure::instance $description] ta [util::fmt $ta] \
         start [util::fmt [expr {$from * $vdd}]] end [util::fmt [expr {(1 - $from) * $vdd}]] \
         side_level [util::fmt [expr {[dict get $case side] * $vdd}]] \
         z_level [util::fmt [expr {[dict get $case z] * $vdd}]] \
         i_leak_first [util::fmt [dict get $states $first i_supply]] \
         i_leak_second [util::fmt [dict get $states $second i_supply]] \
-        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $max_step] \
+        q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt [measure::step_cap $description]] \
         settle_first [measure::settle_lines $first_nodes $first_levels $vdd rise] \
         settle_second [measure::settle_lines $second_nodes $second_levels $vdd fall]]
     return [deck::make [dict create template hidden corner $corner fields $fields \
@@ -1037,11 +1060,12 @@ proc measure::less_hidden {values hidden} {
     return $rows
 }
 
-# Kit cells take the LEF area. A macro takes the larger of its driver's LEF area
-# and the MIM bottom plate's footprint (side plus 0.14 um of met3 enclosure each way),
-# because the plate is placed over the driver. A strip of MOS gates takes each gate
-# grown by the gate margin in width and length.
+# Kit cells take the LEF area. A MIM plate is placed over the driver, so the macro
+# takes the larger of the driver's LEF area and the bottom plate's footprint (side
+# plus 0.14 um of met3 enclosure each way). A MOS plate is placed beside the driver
+# and adds its gate grown by the gate margin, as does each gate of a strip of MOS gates.
 proc measure::area {description} {
+    variable gate_margin
     if {[dict get $description source] eq "kit"} {
         return [kit::cell_area [dict get $description name]]
     }
@@ -1050,8 +1074,13 @@ proc measure::area {description} {
     }
     set area [kit::cell_area [dict get $description driver]]
     if {[dict exists $description plate]} {
-        set side [measure::plate_side [dict get $description name]]
-        set area [expr {max($area, ($side + 0.28) ** 2)}]
+        set class [dict get $description plate class]
+        set side [measure::plate_side [dict get $description name] $class]
+        if {[dict get [caps::class $class] template] eq "cap_mos"} {
+            set area [expr {$area + ($side + $gate_margin) ** 2}]
+        } else {
+            set area [expr {max($area, ($side + 0.28) ** 2)}]
+        }
     }
     return $area
 }
@@ -1067,16 +1096,25 @@ proc measure::gate_area {gates} {
     return [expr {$count * ($width + $gate_margin) * ($length + $gate_margin)}]
 }
 
-# The plate's line is found first, because a non-greedy quantifier ahead of the
-# number would make the whole Tcl expression non-greedy and keep one digit of it.
-proc measure::plate_side {cell} {
+# The plate is the one square gate of the class's device, because a MOS plate's
+# device is also that of the pass transistors. Each line is matched first and its
+# width after, because a non-greedy quantifier ahead of the number would make the
+# whole Tcl expression non-greedy and keep one digit of it.
+proc measure::plate_side {cell {class cap_mim_m3_1}} {
+    set device [dict get [caps::class $class] device]
     set path [accrue::path build cells $cell.spice]
     set text [util::read_file $path]
-    if {![regexp -nocase -line {^\S+\s.*\msky130_fd_pr__cap_mim_m3_1\s.*$} $text line]
-        || ![regexp -nocase {\mw\s*=\s*([0-9.eE+-]+)} $line -> side]} {
-        error "$path: no cap_mim_m3_1 plate width"
+    set sides {}
+    foreach line [regexp -all -inline -nocase -line "^\\S+\\s.*\\m$device\\s.*\$" $text] {
+        if {[regexp -nocase {\mw\s*=\s*([0-9.eE+-]+)} $line -> width]
+            && [regexp -nocase {\ml\s*=\s*([0-9.eE+-]+)} $line -> length] && $width eq $length} {
+            lappend sides $width
+        }
     }
-    return [util::number $side "$path: cap_mim_m3_1 plate width"]
+    if {[llength $sides] != 1} {
+        error "$path: [llength $sides] square $device gates where one $class plate is expected"
+    }
+    return [util::number [lindex $sides 0] "$path: $class plate width"]
 }
 
 # Windows carry three significant digits, so that six doublings print exactly.
@@ -1105,18 +1143,67 @@ proc measure::step_report {corner} {
     lassign $results ours fine
     set lines [list "# Time step at $corner_name" "" \
         "Written by `bin/accrue report step --corner $corner_name` on [util::commit]." \
-        "One point of $cell (0.01 ns input transition, 0.5 fF) runs twice in decks/arc.sp: with the deck's step cap of [util::fmt [expr {$::measure::max_step * 1e9}]] ns and with a 0.1 ps cap, both under the common options line `$::deck::options`." "" \
+        "One point of $cell (0.01 ns input transition, 0.5 fF) runs twice in decks/arc.sp: with the deck's step cap of [util::fmt [expr {$::measure::max_step * 1e9}]] ns and with a 0.1 ps cap, both under the timing options line `[measure::options $description]`." "" \
         "| quantity | step cap [util::fmt [expr {$::measure::max_step * 1e9}]] ns | step cap 0.1 ps | difference |" "|---|---:|---:|---:|"]
-    foreach {name unit label} {delay_in_rise 1e12 {delay, output rising (ps)} delay_in_fall 1e12 {delay, output falling (ps)}
-                                 slew_in_rise 1e12 {slew, output rising (ps)} slew_in_fall 1e12 {slew, output falling (ps)}
-                                 energy_in_rise 1e15 {energy, output rising (fJ)} energy_in_fall 1e15 {energy, output falling (fJ)}} {
-        set a [expr {[dict get $ours $name] * $unit}]
-        set b [expr {[dict get $fine $name] * $unit}]
-        lappend lines [format "| %s | %.4f | %.4f | %+.4f |" $label $a $b [expr {$a - $b}]]
-    }
+    lappend lines {*}[measure::comparison_rows $ours $fine]
+    lappend lines "" {*}[measure::gear_lines $corner]
     set path [accrue::path reports step_$corner_name.md]
     util::write_file $path [join $lines \n]\n
     return $path
+}
+
+# Table rows of two runs of one arc point, and their difference.
+proc measure::comparison_rows {first second} {
+    set rows {}
+    foreach {name unit label} {delay_in_rise 1e12 {delay, output rising (ps)} delay_in_fall 1e12 {delay, output falling (ps)}
+                                 slew_in_rise 1e12 {slew, output rising (ps)} slew_in_fall 1e12 {slew, output falling (ps)}
+                                 energy_in_rise 1e15 {energy, output rising (fJ)} energy_in_fall 1e15 {energy, output falling (fJ)}} {
+        set a [expr {[dict get $first $name] * $unit}]
+        set b [expr {[dict get $second $name] * $unit}]
+        lappend rows [format "| %s | %.4f | %.4f | %+.4f |" $label $a $b [expr {$a - $b}]]
+    }
+    return $rows
+}
+
+# A cell that asks for Gear (accrue_sample_pmos) cannot run by the trapezoidal rule,
+# so the two rules are compared on one point of accrue_sample_mim, the same switch on
+# a MIM plate: the trapezoidal rule at the common step cap, and Gear at the step cap
+# that measure::step_cap gives a Gear cell.
+proc measure::gear_lines {corner} {
+    set cell accrue_sample_mim
+    set vdd [dict get $corner vdd]
+    set description [config::cell $cell]
+    set enable [measure::enable_of $description]
+    set input [dict get $enable input]
+    set pin [dict get $enable pin]
+    set on [dict get $enable level]
+    lassign [run::decks [list [measure::states_deck $cell $corner [list s0 [list $input 0 $pin $on] s1 [list $input 1 $pin $on]]] \
+        [measure::z_cap_deck $cell $corner]]] levels_result cap_result
+    set states [measure::levels $levels_result $corner $description]
+    set c_z [dict get [measure::z_capacitance $cap_result $corner $cell] mean]
+    set slew 0.01e-9
+    set load 0.5e-15
+    set gear_step [measure::step_cap [dict replace $description method gear]]
+    set points [measure::arc_points $description [list [list $slew [expr {$c_z + $load}]]] $c_z]
+    set trap_deck [measure::arc_deck $cell $corner $states $points "trapezoidal" $::measure::max_step]
+    set gear_deck [measure::arc_deck $cell $corner $states $points "gear" $gear_step]
+    set options [measure::options $description]
+    set text [dict get $gear_deck text]
+    if {[string first $options $text] < 0} {
+        error "$cell: the arc deck holds no options line '$options' to add Gear to"
+    }
+    dict set gear_deck text [string map [list $options "$options method=gear"] $text]
+    set results {}
+    foreach deck [list $trap_deck $gear_deck] result [run::decks [list $trap_deck $gear_deck]] {
+        lappend results [measure::arc_point $result p1 $corner $states $slew $load 1 [expr {$c_z * $vdd}]]
+    }
+    lassign $results trap gear
+    set trap_cap [util::fmt [expr {$::measure::max_step * 1e9}]]
+    set gear_cap [util::fmt [expr {$gear_step * 1e9}]]
+    set lines [list "## Gear's method" "" \
+        "accrue_sample_pmos is integrated by Gear's method at a step cap of $gear_cap ns. One point of $cell (0.01 ns input transition, 0.5 fF outside its own [format %.2f [expr {$c_z * 1e15}]] fF) runs twice in decks/arc.sp under the timing options line `$options`: by the trapezoidal rule with the step cap of $trap_cap ns, and by Gear with the step cap of $gear_cap ns." "" \
+        "| quantity | trapezoidal, $trap_cap ns | Gear, $gear_cap ns | difference |" "|---|---:|---:|---:|"]
+    return [concat $lines [measure::comparison_rows $trap $gear]]
 }
 
 # A table whose midpoints still miss when an axis is full is left out of the

@@ -263,4 +263,12 @@ test check_energy-8.1 {the report's worst line of an arc class is the largest sh
          [regexp $pattern [check_energy::report_text tt [list $large $small]]]
 } -result {1 1}
 
+test check_energy-8.2 {the report names the options of a cell whose transients run under another line, and no other cell} -body {
+    set row [dict merge [check_energy::judge energy 10e-15 10e-15] {cell a class hidden kind energy table t1 arc A-Z}]
+    set text [check_energy::report_text tt [list $row] {} {} \
+        [dict create a "$deck::options method=gear" b $deck::options]]
+    list [regexp -line "^The transients of a run under `\\$deck::options method=gear`" $text] \
+        [regexp {The transients of b } $text]
+} -result {1 0}
+
 cleanupTests

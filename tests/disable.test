@@ -316,6 +316,21 @@ test disable-9.3 {the pull delays at zero resistance meet the switch current wit
         lappend found [expr {abs([dict get $fit d0] - [dict get $result p1_held_$level]) < 2e-12}] [dict get $fit kind]
     }
     set found
-} -result {1 quadratic 1 quadratic}
+} -result {1 quadratic 1 line}
+
+# A line from the offset at 150 ps to the hold level at 250 ps crosses 10 % of the
+# offset at 240 ps, 130 ps after the enable pin's 50 % at 110 ps. Measured on Z
+# itself, the offset reads 54 uV and the crossing 0.69 ps late.
+test disable-9.4 {offsets of tens of microvolts keep their digits, at both hold levels} -body {
+    set measures [concat [disable::pull_measures high_1 z_high 1.62 9e-11] [disable::pull_measures low_1 z_low 0.18 9e-11]]
+    set deck [deck::make [dict create template tests/cases/pull_offset.sp corner $corner label "pull offsets" \
+        fields [dict create half 0.9 measures [join $measures \n]] points [list [dict create label p1 params {} vars {}]] \
+        point_names {pull_high_1 offset_high_1 pull_low_1 offset_low_1}]]
+    set result [lindex [run::decks [list $deck]] 0]
+    list [expr {abs([dict get $result p1_offset_high_1] - 53.6892e-6) < 1e-11}] \
+        [expr {abs([dict get $result p1_offset_low_1] + 157.9713e-6) < 1e-11}] \
+        [expr {abs([dict get $result p1_pull_high_1] - 130e-12) < 0.01e-12}] \
+        [expr {abs([dict get $result p1_pull_low_1] - 130e-12) < 0.01e-12}]
+} -result {1 1 1 1}
 
 cleanupTests

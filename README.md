@@ -21,7 +21,7 @@ The project needs ngspice (45), OpenSTA (`sta`), Yosys, tclsh 8.6 with tcllib, a
 
 ## Power of three-state outputs
 
-OpenSTA takes the activity of an output from its `function` alone and ignores `three_state`, so a switched or three-state output toggles in `report_power` as often as its data pin, even while the switch is off. The activity of every three-state output (Z of accrue_sample_mim and ebufn_2) must be annotated with `set_power_activity -pins` or from a VCD or SAIF file of the same stimulus. OpenSTA also shares the output's activity among the data and enable arcs by the input activities and `when` probabilities, not by the events that happened, so with the enable toggling the internal power of a three-state cell differs from the sum of its events. `reports/power_tt_025C_1v80.md` gives the figures.
+OpenSTA takes the activity of an output from its `function` alone and ignores `three_state`, so a switched or three-state output toggles in `report_power` as often as its data pin, even while the switch is off. The activity of every three-state output (Z of accrue_sample_mim, accrue_sample_pmos and ebufn_2) must be annotated with `set_power_activity -pins` or from a VCD or SAIF file of the same stimulus. OpenSTA also shares the output's activity among the data and enable arcs by the input activities and `when` probabilities, not by the events that happened, so with the enable toggling the internal power of a three-state cell differs from the sum of its events. `reports/power_tt_025C_1v80.md` gives the figures.
 
 ## Layout
 

@@ -20,6 +20,8 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 
 The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
 
+accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell file) with the step cap halved to 0.05 ns, because Gear's second-order error constant (2/9) is larger than the trapezoidal rule's (1/12). By the trapezoidal rule, the current on its MOS plate rings by about ±16 pA over the flat tail, and at chgtol 1e-19 the step after A's falling corner fails. `reports/step_tt_025C_1v80.md` runs one point of accrue_sample_mim, the same switch on a MIM plate, both ways: Gear at 0.05 ns and the trapezoidal rule at 0.1 ns agree within 0.063 ps of delay, 0.33 ps of slew and 0.017 fJ of energy. Every other cell keeps the trapezoidal rule, and `tests/sample_pmos.test` checks the options of both kinds. The independent energy run integrates this cell by Gear as well, at abstol 1e-14 A instead of 1e-15 A. Its fixed 1 ps step gives Z a companion conductance C/h of 1.4 to 1.8 S, so once the switch opens Z's current scatters by about 1e-15 A between samples, and at abstol 1e-15 A Newton's test fails there by either method until the step falls to 1e-24 s. On two EN-to-Z points that run at both settings, the supplied charge is the same to seven digits.
+
 ## Capacitor stage
 
 `bin/accrue caps` measures four device classes, fits them, sizes the plates and writes `build/cells`. Its report is `reports/caps.md`, and `bin/accrue check caps` judges the sized plates, the playback and the MIM hold plate.
@@ -42,7 +44,7 @@ The maximum time step is capped at 0.1 ns in every transient. Without the cap, t
 ### MOS C–V and hold plates
 
 - The nfet_01v8 and pfet_01v8 gates of 10 × 10 µm are swept from 0 to 1.8 V in 100 mV steps (19 points) by the same AC method. The plateau is reported against Cox·A, with Cox = ε0·εr/toxe and toxe and εr (epsrox, 3.9) read by `showmod` from the model that ngspice bound to the device.
-- The hold-plate rows of "Holdcap: a filter capacitor whose value follows the signal voltage (design exercise)" are measured as −Im(I)/(2πf) at 1 kHz: the value at 0.9 V must be within 3 % of 1.5 pF, and (largest C − smallest C)/C(0.9 V) over 13 levels from 0.3 to 1.5 V must be at most 1 %. The MIM hold plate must meet both. The pfet plate sized to 1.5 pF at 0.9 V meets the first, and its variation (18.4 % at 25 °C) is reported, not judged.
+- The hold-plate rows of "Holdcap: a filter capacitor whose value follows the signal voltage (design exercise)" are measured as −Im(I)/(2πf) at 1 kHz: the value at 0.9 V must be within 3 % of 1.5 pF, and (largest C − smallest C)/C(0.9 V) over 13 levels from 0.3 to 1.5 V must be at most 1 %. The MIM hold plate must meet both. The pfet plate of accrue_sample_pmos, sized to 1.5 pF at 0.9 V from the pfet_gate fit (one 13.72 µm square gate, inside the bin of L from 8 to 20.2 µm), meets the first, and its variation (18.4 % at 25 °C) is reported, not judged.
 - The C–V table of each MOS class is played back as an ideal capacitor whose value is the table read by a not-a-knot cubic spline, at biases the table never saw, within 0.1 %. The pfet table misses at 0.05 V and 0.35 V, because the pfet curve bends sharply at 0.30 V, and both points stand on `signoff/pending` with their measured errors.
 - A miss of the playback that has a `miss:caps:` row on `signoff/pending` is printed as listed. Any other miss, and a row under which nothing misses, fails the check.
 
@@ -72,9 +74,9 @@ A leakage state is written with `when` ("!A" and "A"), and `cell_leakage_power` 
 
 ## Three-state outputs
 
-ebufn_2 and accrue_sample_mim drive Z through a switch that the enable pin opens (TE_B high, EN low). Their tables follow the way OpenSTA reads a three-state driver, which adds the driver's own pin capacitance to its net.
+ebufn_2, accrue_sample_mim and accrue_sample_pmos drive Z through a switch that the enable pin opens (TE_B high, EN low). Their tables follow the way OpenSTA reads a three-state driver, which adds the driver's own pin capacitance to its net.
 
-- C_Z is Z's capacitance with the switch off: Z is driven by an ideal ramp from 0 to VDD, and C_Z is the ramp source's charge over the swing. It is written as Z's `capacitance`, a single value, because OpenSTA takes the rise or fall value where they differ and the lookups then leave the grid. accrue_sample_mim has 1501.45 fF (the 1500 fF plate and 1.4 fF of the switch's junctions), ebufn_2 2.85 fF.
+- C_Z is Z's capacitance with the switch off: Z is driven by an ideal ramp from 0 to VDD, and C_Z is the ramp source's charge over the swing. It is written as Z's `capacitance`, a single value, because OpenSTA takes the rise or fall value where they differ and the lookups then leave the grid. accrue_sample_mim has 1501.45 fF (the 1500 fF plate and 1.4 fF of the switch's junctions), ebufn_2 2.85 fF. accrue_sample_pmos has 1418.06 fF: its pfet plate gives 1500 fF at 0.9 V but less near 0 V, and C_Z is the charge over the whole swing. `tests/sample_pmos.test` checks it against Simpson's rule on the plate's own C–V from 0 to 1.8 V in 50 mV steps.
 - Z's tables are indexed by total net capacitance. The external loads run by ratio from 0.5 fF to the drive limit, and index 2 is each load plus C_Z, so the first index is C_Z + 0.5 fF. A table whose first index lies below C_Z is refused. `max_capacitance` on Z is the last index.
 - On a rising Z the internal energy subtracts the whole net's charge, C_Z·VDD plus the external probe's positive charge. The hold plate's C·VDD² then appears once, as the switching power that OpenSTA computes for the net from its total capacitance. A user who adds the plate's energy by hand counts it twice.
 - A to Z is timed with the switch on. The enable arc (`three_state_enable`) starts from Z at the opposite rail, set by `.ic`, with A at the level that Z goes to: `cell_rise` with A high and `cell_fall` with A low. Its power groups carry `when` on A.
@@ -94,7 +96,7 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 
 - The header's units, thresholds, `nom_*` values, operating conditions and `voltage_map` are read from the kit's Liberty of the same corner and must match our thresholds (50 % delay, 20–80 % slew) and the corner's voltage and temperature.
 - Templates are named by their size (`del_1_9_7`, `pwr_1_9_7`), energy is in pJ, capacitance in pF, time in ns and leakage in nW. The file is written to a temporary name and renamed.
-- The area of a kit cell is its LEF area. The area of accrue_bitcap_buf is the larger of its driver's LEF area and the footprint of the plate's met3 bottom plate (side plus 0.14 µm each way), because the plate is placed over the driver.
+- The area of a kit cell is its LEF area. The area of accrue_bitcap_buf and accrue_sample_mim is the larger of the driver's LEF area and the footprint of the plate's met3 bottom plate (side plus 0.14 µm each way), because a MIM plate is placed over the driver. A MOS plate takes the silicon beside the driver, so accrue_sample_pmos takes the driver's LEF area plus its gate grown by 0.79 µm in width and length, the decap strip's margin: 5.0048 + (13.723 + 0.79)² = 215.633 µm².
 - Each Verilog model in `build/verilog` is copied from `cells/` with every specify delay set to one table entry: the third input transition and the fourth load of the arc's `cell_rise` and `cell_fall`.
 
 ## Own checks
@@ -104,7 +106,7 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 | independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
 | leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas` | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
-| disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 1.5 ps, between 1 and 25 Ω), delay to Z's offset falling to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions | 5 % or 2 ps |
+| disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 1.5 ps, between 1 and 25 Ω), delay to Z's offset falling to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
 | report_power | OpenSTA's `report_power` on `tests/cases/power_top.v` against a Tcl hand sum: each edge of the stimulus with its own table, interpolated at its input transition and total net capacitance, plus hidden power, leakage per state and 0.5·C·VDD² per net edge; Z's activity annotated; one case with the enable toggling at duty 0.5 | 0.5 % per instance and in total |
 | mapping | Yosys maps `tests/cases/cdac_slice.v` with the kit's Liberty for logic and our library read with `-lib`; `techmap` places accrue_sample_mim and `insbuf` accrue_bitcap_buf | no error or library warning, our cells present, no internal cell left |
 | timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay | 10 % |

@@ -1,6 +1,6 @@
 # Capacitor stage at tt_025C_1v80
 
-This report was written by `bin/accrue caps` on commit c961065.
+This report was written by `bin/accrue caps` on commit d14a9f7 with uncommitted changes.
 Every value comes from our own ngspice-45 runs. The ladders, fits, sized plates and playback use the combined sky130 models (`libs.tech/combined/sky130.lib.spice`), which signoff and our Liberty use, and the MIM ladders are run again on `libs.tech/ngspice/sky130.lib.spice` for the documents' figures.
 Each device is a square of side s on a 1 V AC source at 1 MHz above its DC bias, and C = |I|/(2πf).
 Re(I)/Im(I) is printed beside each value because |I| equals 2πfC only while the device has no loss.
@@ -116,9 +116,9 @@ Each plate is sized by inverting the least-squares fit of its class (positive ro
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|
 | accrue_bitcap_buf | sized netlist | cap_mim_m3_1 | 20.000000 | 3.01227766 | 20.000000 | 0.00e+00 | -1.06e-08 % | 64.8000 | -6.9e-09 | pass |
 | accrue_sample_mim | sized netlist | cap_mim_m3_1 | 1500.000000 | 27.23612788 | 1500.000001 | 0.00e+00 | +3.46e-08 % | 4860.0000 | +1.68e-06 | pass |
+| accrue_sample_pmos | sized netlist at 0.9 V | pfet_gate | 1500.000000 | 13.72304752 | 1499.942484 | 2.35e-04 | -0.00383 % | 4859.8136 | -0.186 | pass |
 | cap_mim_m3_2 | sizing check | cap_mim_m3_2 | 1500.000000 | 27.23612788 | 1500.000001 | 0.00e+00 | +3.46e-08 % | 4860.0000 | +1.68e-06 | pass |
 | nfet_gate | sizing check at 1.8 V | nfet_gate | 1500.000000 | 13.80669488 | 1499.995683 | 2.16e-05 | -0.000288 % | 4859.9860 | -0.014 | pass |
-| accrue_sample_pmos | hold plate at 0.9 V, cell not built yet | pfet_gate | 1500.000000 | 13.72304752 | 1499.942484 | 2.35e-04 | -0.00383 % | 4859.8136 | -0.186 | pass |
 
 ## Width bias
 
@@ -210,7 +210,7 @@ The largest miss is pfet_gate at 3 µm, +0.6537 %.
 
 ## MOS C-V
 
-These figures were made by `tclsh bin/accrue caps -j 8` on commit c961065, with ngspice-45 on the combined sky130 models at tt_025C_1v80 (25 °C).
+These figures were made by `tclsh bin/accrue caps --corner tt_025C_1v80 -j 8` on commit d14a9f7 with uncommitted changes, with ngspice-45 on the combined sky130 models at tt_025C_1v80 (25 °C).
 Each gate is a 10 × 10 µm square with the gate on the driven node and source, drain and body (or well) on ground.
 C = |I|/(2πf) with 1 V AC at 1 MHz on top of the gate bias, and Re(I)/Im(I) is printed beside it.
 Each class runs in one session, and the model's toxe and epsrox are read back by `showmod` on the instance in that session.

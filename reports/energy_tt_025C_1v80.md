@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit d61f95e.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit d14a9f7 with uncommitted changes.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -13,13 +13,13 @@ The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay an
 | combinational | energy | 54 | -0.143 fJ | 2.000 fJ | sky130_fd_sc_hd__buf_2 rise_power | 54 of 54 |
 | combinational | delay | 45 | -5.750 ps | 13.199 ps | accrue_bitcap_buf cell_rise | 45 of 45 |
 | combinational | slew | 45 | +23.278 ps | 71.832 ps | sky130_fd_sc_hd__inv_1 rise_transition | 45 of 45 |
-| combinational, three-state output | energy | 36 | -0.148 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 36 of 36 |
-| combinational, three-state output | delay | 36 | -1.330 ps | 7.041 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
-| combinational, three-state output | slew | 36 | -0.392 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 36 of 36 |
-| three_state_enable | energy | 72 | -0.216 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 72 of 72 |
-| three_state_enable | delay | 36 | -10.212 ps | 26.740 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
-| three_state_enable | slew | 36 | +2.340 ps | 9.213 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 36 of 36 |
-| hidden | energy | 48 | -1.369 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 0 | 48 of 48 |
+| combinational, three-state output | energy | 54 | -0.148 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 54 of 54 |
+| combinational, three-state output | delay | 54 | -1.330 ps | 7.041 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
+| combinational, three-state output | slew | 54 | -0.392 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 54 of 54 |
+| three_state_enable | energy | 108 | -0.216 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 108 of 108 |
+| three_state_enable | delay | 54 | -10.212 ps | 26.740 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
+| three_state_enable | slew | 54 | +2.340 ps | 9.213 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 54 of 54 |
+| hidden | energy | 72 | -1.369 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 0 | 72 of 72 |
 
 | cell | arc | table | points | worst error | its bound | within bound |
 |---|---|---|---:|---:|---:|---:|
@@ -83,6 +83,28 @@ The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay an
 | accrue_sample_mim | EN-Z | fall_power when !A, Z at 0 | 3 | +0.138 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | EN-Z | rise_power when A, Z at 1 | 3 | -0.084 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | EN-Z | fall_power when A, Z at 1 | 3 | +0.120 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | rise_power | 9 | -0.071 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | A-Z | cell_rise | 9 | -5.761 ps | 279.086 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | rise_transition | 9 | +0.255 ps | 659.207 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | fall_power | 9 | +0.054 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | A-Z | cell_fall | 9 | -8.396 ps | 171.397 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | fall_transition | 9 | +0.322 ps | 252.149 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.199 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.176 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | cell_rise | 9 | +2.756 ps | 271.846 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_transition | 9 | +0.248 ps | 659.207 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_power (A at 0) + EN hidden | 9 | -0.098 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.142 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | cell_fall | 9 | +1.471 ps | 155.604 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_transition | 9 | +0.261 ps | 202.622 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | rise_power when !EN, Z at 0 | 3 | +0.052 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | fall_power when !EN, Z at 0 | 3 | +0.032 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | rise_power when !EN, Z at 1 | 3 | -0.055 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | fall_power when !EN, Z at 1 | 3 | +0.095 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | rise_power when !A, Z at 0 | 3 | -0.103 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | fall_power when !A, Z at 0 | 3 | +0.136 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | rise_power when A, Z at 1 | 3 | -0.087 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | fall_power when A, Z at 1 | 3 | +0.120 fJ | 2.000 fJ | 3 of 3 |
 
 Left out of the library and not checked here: sky130_fd_sc_hd__inv_1/A-Y/cell_fall, sky130_fd_sc_hd__inv_1/A-Y/fall_transition.
 
@@ -90,12 +112,12 @@ accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit d61f95e. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit d14a9f7 with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
-| output rise | 45 | -0.148 fJ | 2.000 fJ | 0 | energy_hist_output_rise_tt_025C_1v80.svg |
-| output fall | 45 | -0.059 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
-| enable | 72 | -0.216 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
-| hidden | 48 | -1.369 fJ | 2.000 fJ | 0 | energy_hist_hidden_tt_025C_1v80.svg |
-| leakage | 14 | -0.012 pW | 0.156 pW | 0 | energy_hist_leakage_tt_025C_1v80.svg |
+| output rise | 54 | -0.148 fJ | 2.000 fJ | 0 | energy_hist_output_rise_tt_025C_1v80.svg |
+| output fall | 54 | -0.059 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
+| enable | 108 | -0.216 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
+| hidden | 72 | -1.369 fJ | 2.000 fJ | 0 | energy_hist_hidden_tt_025C_1v80.svg |
+| leakage | 18 | -0.012 pW | 0.156 pW | 0 | energy_hist_leakage_tt_025C_1v80.svg |
