@@ -1173,7 +1173,7 @@ proc check_energy::report_text {corner_name rows {untimed {}} {absent {}} {optio
         "The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew."]
     dict for {cell options} $options_of {
         if {$options ne $deck::options} {
-            lappend lines "The transients of $cell run under `$options`, by Gear's method as its characterisation does (doc/method.md)."
+            lappend lines "The transients of $cell run under `$options`: Gear's method, as in its characterisation, with abstol raised to the arithmetic floor of its Z node at the 1 ps step (doc/method.md)."
         }
     }
     lappend lines "" "| arc class | quantity | points | worst error | its bound | cell and table | within bound |" \

@@ -33,4 +33,4 @@ These misses stand on `signoff/pending`:
 
 - toggling/u2: report_power 3.743331e-06 W against the hand sum's 3.993555e-06 W (-6.266 %) (listed as miss:power:toggling/u2)
 
-Made by `tclsh bin/accrue check power --corner tt_025C_1v80` from commit d14a9f7 with uncommitted changes.
+Made by `tclsh bin/accrue check power --corner tt_025C_1v80` from commit 1780a70.

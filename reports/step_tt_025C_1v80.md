@@ -1,6 +1,6 @@
 # Time step at tt_025C_1v80
 
-Written by `bin/accrue report step --corner tt_025C_1v80` on commit d14a9f7 with uncommitted changes.
+Written by `bin/accrue report step --corner tt_025C_1v80` on commit 1780a70.
 One point of sky130_fd_sc_hd__buf_2 (0.01 ns input transition, 0.5 fF) runs twice in decks/arc.sp: with the deck's step cap of 0.1 ns and with a 0.1 ps cap, both under the timing options line `.options reltol=1e-4 trtol=1 chgtol=1e-19 gmin=1e-15 abstol=1e-15`.
 
 | quantity | step cap 0.1 ns | step cap 0.1 ps | difference |

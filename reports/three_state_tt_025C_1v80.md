@@ -73,6 +73,10 @@ In `signoff run signoff/accrue.toml` the arcs check simulates the cell's netlist
 
 Every delay and slew of Z misses by 47.8 to 50.0 %, because ngspice drives about (C_Z + index) / index, close to twice the net that the table was made for. The energy keeps the plate's C·VDD² (1.50145 pF × 3.24 V², 4865 fJ), because signoff subtracts only the external capacitor's. ebufn_2 is read the same way (`cload_z = 3.352324e-15`, its 2.852 fF plus 0.5 fF) and misses by 5 to 48 %, most at the small loads where C_Z is a large part of the net.
 
+## accrue_sample_pmos
+
+accrue_sample_pmos is the same switch with a pfet_01v8 gate of 13.72304752 µm square as its hold plate (gate on Z, source, drain and n-well on VGND), sized to 1500 fF at 0.9 V. Its C_Z, the charge over the swing, is 1418.06 fF in the library, because the gate's capacitance falls below its 0.9 V value near 0 V. Signoff reads it as it reads accrue_sample_mim: in `signoff run signoff/accrue.toml` at commit 1780a70, its 16 failing delay and slew items of Z miss by −43.0 to −52.1 %, and A's rise plus fall energy at 10 ps and an index of 1.419 pF is 4517 fJ against the table's 39.52 fJ, where C_Z·VDD² is 1.41806 pF × 3.24 V² = 4594 fJ. Its logic check pulls the floating Z to 0.912 and 0.780 V in 2.25 ns. The items stand on `signoff/pending` as 'tool:' rows.
+
 ## Runs
 
 | figures | command |
@@ -83,4 +87,4 @@ Every delay and slew of Z misses by 47.8 to 50.0 %, because ngspice drives about
 | OpenSTA | `tclsh tests/all.tcl three_state_index.test` |
 | fault catch and signoff's load | `signoff run signoff/accrue.toml`, read from `build/signoff/accrue` |
 
-Every run was made on commit 75783b9 with uncommitted changes.
+Every run was made on commit 75783b9 with uncommitted changes, except the accrue_sample_pmos figures, which come from `signoff run signoff/accrue.toml` at commit 1780a70.
