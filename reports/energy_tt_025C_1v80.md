@@ -1,13 +1,13 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1780a70.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f58bd9e.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
 Hidden power is checked at unseen input transitions with the other inputs at the levels of its when string and the output held by a source at the level of the state, at both levels where the state turns the output off. An enable event is compared with the enable table plus the enable pin's hidden power of the same edge, because OpenSTA charges both.
 The points lie off the grid in both axes, in the first, a middle and the last interval of each axis.
 The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew.
-The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear`, by Gear's method as its characterisation does (doc/method.md).
+The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear`: Gear's method, as in its characterisation, with abstol raised to the arithmetic floor of its Z node at the 1 ps step (doc/method.md).
 
 | arc class | quantity | points | worst error | its bound | cell and table | within bound |
 |---|---|---:|---:|---:|---|---:|
@@ -113,7 +113,7 @@ accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1780a70. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f58bd9e. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
