@@ -15,7 +15,7 @@ set window_per_farad 8.5e4
 set driver sky130_fd_sc_hd__buf_2
 set plate {class pfet_gate target 1.5e-12}   ;# sized at the class bias of 0.9 V
 
-# The trapezoidal rule leaves a ringing current on Z over the long tails of this MOS
-# plate, and the restart after A's falling corner then cannot meet the 1e-19 C charge
-# tolerance at any step, so this cell is integrated by Gear's method.
+# By the trapezoidal rule at chgtol 1e-19, an A-to-Z deck of this cell stops with
+# "timestep too small" on the probe's current at the end of its window, so this cell is
+# integrated by Gear's method (doc/method.md).
 set method gear

@@ -90,7 +90,7 @@ proc bench::run_deck {deck name} {
     set status [catch {exec {*}$command} message options]
     set seconds [expr {([clock microseconds] - $started) / 1e6}]
 
-    set text [expr {[file exists $log] ? [util::read_file $log] : ""}]
+    set text [expr {[file exists $log] ? [run::read_log $log] : ""}]
     if {$status} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
@@ -115,7 +115,7 @@ proc bench::run_deck {deck name} {
 }
 
 proc bench::netlist_load_time {text path} {
-    if {![regexp -line {^Netlist loading time\s*=\s*(\S+)} $text -> value]} {
+    if {![regexp -line {(?:^|\r)Netlist loading time\s*=\s*(\S+)} $text -> value]} {
         error "$path: ngspice printed no netlist loading time"
     }
     return [util::number $value "$path: netlist loading time"]

@@ -737,8 +737,8 @@ proc check_energy::window {tables slew load} {
 # 1.4 to 1.8 S, so Z's current scatters by about 1e-15 A between samples once the
 # switch opens (accrue_sample_pmos, EN to Z at 0.367 pF), and at abstol 1e-15 A
 # Newton's test fails there, by either method, until the step falls to 1e-24 s.
-# On the two EN-to-Z points that run at both settings, the supplied charge is the
-# same to seven digits at each (2.563090 and 2.627005 pC).
+# At 1.16 fF, where the deck runs at both settings, the supplied charge of each half
+# moves by at most 0.1 aC (tests/sample_pmos.test).
 proc check_energy::options {description} {
     if {[measure::method $description] ne "gear"} {
         return $deck::options

@@ -60,9 +60,7 @@ proc run::parse {text expect path {allowed {}}} {
     }
     run::error_lines $text $path $allowed
     set result [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
+    foreach {line_number line} [run::log_lines $text] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
             continue
         }
@@ -85,14 +83,28 @@ proc run::parse {text expect path {allowed {}}} {
     return $result
 }
 
+# The pieces of a log with the number of the line that holds each. ngspice ends its
+# progress lines ("Reference value") with a carriage return and no line feed, so a
+# line is split again at carriage returns, while the number counts line feeds only,
+# as an editor and grep count the lines of out.log.
+proc run::log_lines {text} {
+    set pieces {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        foreach piece [split $line \r] {
+            lappend pieces $line_number $piece
+        }
+    }
+    return $pieces
+}
+
 # allowed: whole-line patterns that a deck declares harmless (its `allowed` key)
 proc run::error_lines {text path {allowed {}}} {
     variable error_patterns
-    set lines [split $text \n]
+    set lines [run::log_lines $text]
     foreach pattern $error_patterns {
-        set line_number 0
-        foreach line $lines {
-            incr line_number
+        foreach {line_number line} $lines {
             set harmless 0
             foreach known $allowed {
                 if {[regexp "^(?:$known)\$" [string trimright $line]]} {
@@ -206,7 +218,7 @@ proc run::finished {channel log worker index key item folder started} {
     set status [catch {close $channel} message options]
     try {
         set log_path [file join $folder out.log]
-        set text [expr {[file exists $log_path] ? [util::read_file $log_path] : ""}]
+        set text [expr {[file exists $log_path] ? [run::read_log $log_path] : ""}]
         if {$status} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] eq "CHILDKILLED"} {
@@ -238,13 +250,26 @@ proc run::allowed {item} {
     return [expr {[dict exists $item allowed] ? [dict get $item allowed] : {}}]
 }
 
+# A log as it lies on disk, carriage returns kept, for run::log_lines to number.
+proc run::read_log {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8 -translation lf
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # The last line of a log, which often gives the reason for a bad exit status
 proc run::last_line {text} {
     set lines [split [string trimright $text] \n]
-    if {[string trim [lindex $lines end]] eq ""} {
+    set last [string trim [lindex [split [string trim [lindex $lines end]] \r] end]]
+    if {$last eq ""} {
         return "empty log"
     }
-    return "log line [llength $lines]: [string trim [lindex $lines end]]"
+    return "log line [llength $lines]: $last"
 }
 
 proc run::progress {item seconds how} {

@@ -48,6 +48,32 @@ test run-1.11 {marks in order pass} -body {
 } -result {}
 
 # DECKS
+# ngspice ends its progress lines with a carriage return alone. The log line of a
+# finding counts line feeds, as grep -n does on out.log, and a finding or a value
+# that follows a carriage return is still read.
+test run-1.12 {an error after progress text on line 3 is reported at log line 3} -body {
+    run::parse "p1_delay = 1\nCircuit: x\n Reference value :  1e-08\r Reference value :  2e-08doAnalyses: TRAN:  Timestep too small; time = 2e-08\nline four\n" {p1_delay} deck.sp
+} -returnCodes error -result {deck.sp: ngspice: Reference value :  2e-08doAnalyses: TRAN:  Timestep too small; time = 2e-08 (log line 3)}
+
+test run-1.13 {a value and an error line that follow a carriage return are read, with their line numbers} -body {
+    set value [run::parse "x\rp1_delay = 2\n" {p1_delay} deck.sp]
+    catch {run::parse "p1_delay = 1\n\nprogress\rError: no circuit\n" {p1_delay} deck.sp} message
+    list $value $message
+} -result {{p1_delay 2} {deck.sp: ngspice: Error: no circuit (log line 3)}}
+
+test run-1.14 {a log is read with its carriage returns, and the last line is its last piece} -setup {
+    set path [file join [tcltest::temporaryDirectory] progress.log]
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel "one\ntwo\rthree\n"
+    close $channel
+} -body {
+    set text [run::read_log $path]
+    list [string length $text] [run::last_line $text] [catch {run::read_log [file join [tcltest::temporaryDirectory] none.log]}]
+} -cleanup {
+    file delete $path
+} -result {14 {log line 2: three} 1}
+
 test run-2.1 {a deck over its point limit is refused before any run} -body {
     set points {}
     for {set index 1} {$index <= 3} {incr index} {

@@ -186,4 +186,36 @@ test sample_pmos-4.4 {deck options with no abstol of 1e-15 to raise fail for thi
     set deck::options $saved
 } -returnCodes error -match glob -result {*set no abstol of 1e-15 to raise*}
 
+# The energy reference's EN-to-Z deck at the unseen slew of 14.8 ps, as bin/accrue check
+# energy writes it. At 0.367 pF of external load the deck stops at abstol 1e-15 A. At
+# 1.16 fF it runs both ways, and the supplied charges of each half agree within 1 aC,
+# 1.8 aJ at 1.8 V, under a thousandth of the check's 2 fJ bound.
+proc enable_reference {external abstol} {
+    global cell corner
+    set library [liberty::read [check_energy::library_path tt_025C_1v80] $cell]
+    set data [liberty::cell $library $cell]
+    set arc [lindex [check_energy::three_state_arcs $data] 1]
+    if {[dict get $arc kind] ne "enable"} {
+        error "the second three-state arc of $cell is no enable arc"
+    }
+    set deck [check_energy::deck $cell $corner $arc [list [list 1.4828722e-11 [expr {[dict get $arc c_z] + $external}]]]]
+    set options [check_energy::options [config::cell $cell]]
+    dict set deck text [string map [list $options [string map [list abstol=1e-14 abstol=$abstol] $options]] [dict get $deck text]]
+    return $deck
+}
+
+test sample_pmos-5.1 {at abstol 1e-15 A the EN-to-Z reference at 0.367 pF stops with a step too small} -body {
+    catch {run::decks [list [enable_reference 0.366664266e-12 1e-15]]} message
+    string match {*Timestep too small*} $message
+} -result 1
+
+test sample_pmos-5.2 {at 1.16 fF the reference runs at both abstol values, and the supplied charges agree within 1 aC} -body {
+    lassign [run::decks [list [enable_reference 1.159216e-15 1e-15] [enable_reference 1.159216e-15 1e-14]]] fine raised
+    set worst 0.0
+    foreach name [dict keys $fine *_supplied] {
+        set worst [expr {max($worst, abs([dict get $fine $name] - [dict get $raised $name]))}]
+    }
+    list [llength [dict keys $fine *_supplied]] [expr {$worst < 1e-18}]
+} -result {4 1}
+
 cleanupTests
