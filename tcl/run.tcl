@@ -252,14 +252,7 @@ proc run::allowed {item} {
 
 # A log as it lies on disk, carriage returns kept, for run::log_lines to number.
 proc run::read_log {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8 -translation lf
-    set text [read $channel]
-    close $channel
-    return $text
+    return [util::read_file $path lf]
 }
 
 # The last line of a log, which often gives the reason for a bad exit status

@@ -1,11 +1,12 @@
 namespace eval util {}
 
-proc util::read_file {path} {
+# translation lf keeps a lone carriage return in the text (run::log_lines).
+proc util::read_file {path {translation auto}} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
-    fconfigure $channel -encoding utf-8
+    fconfigure $channel -encoding utf-8 -translation $translation
     set text [read $channel]
     close $channel
     return $text
