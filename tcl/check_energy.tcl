@@ -290,6 +290,16 @@ proc check_energy::library_path {corner_name} {
     return [accrue::path build lib $corner_name accrue_$corner_name.lib]
 }
 
+# The written library of a corner, which a check that hands it to another tool needs
+# on disk before the tool starts.
+proc check_energy::built_library {corner_name} {
+    set path [check_energy::library_path $corner_name]
+    if {![file readable $path]} {
+        error "no Liberty at build/lib/$corner_name/accrue_$corner_name.lib: run 'accrue char' and 'accrue lib' first"
+    }
+    return $path
+}
+
 # ARCS OF A CELL
 # The arcs that the check runs on one cell, each a dict with
 #   kind      data (input to output) or enable (three_state_enable)
@@ -575,15 +585,21 @@ proc check_energy::measure_hidden {rows vdd tw} {
     return $result
 }
 
+# A DC source on each side input of an arc, at its level.
+proc check_energy::side_sources {arc vdd} {
+    set sources {}
+    dict for {pin level} [dict get $arc sides] {
+        lappend sources "Vside_$pin $pin 0 [util::fmt [expr {$level * $vdd}]]"
+    }
+    return $sources
+}
+
 proc check_energy::hidden_deck {cell corner arc} {
     variable ta
     set description [config::cell $cell]
     set vdd [dict get $corner vdd]
     set input [dict get $arc input]
-    set sides {}
-    dict for {pin level} [dict get $arc sides] {
-        lappend sides "Vside_$pin $pin 0 [util::fmt [expr {$level * $vdd}]]"
-    }
+    set sides [check_energy::side_sources $arc $vdd]
     lappend sides "Vhold load 0 'z_start'"
     set slews [check_energy::unseen_slews [dict get [lindex [dict values [dict get $arc tables]] 0] index_1]]
     set deck_points {}
@@ -767,10 +783,7 @@ proc check_energy::deck {cell corner arc points} {
     set kind [dict get $arc kind]
     set input [dict get $arc input]
     set output [dict get $arc output]
-    set sides {}
-    dict for {pin level} [dict get $arc sides] {
-        lappend sides "Vside_$pin $pin 0 [util::fmt [expr {$level * $vdd}]]"
-    }
+    set sides [check_energy::side_sources $arc $vdd]
     set initial ""
     if {$kind eq "enable"} {
         lappend sides "Vside_[dict get $arc data_pin] [dict get $arc data_pin] 0 'side'"

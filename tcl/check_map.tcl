@@ -146,10 +146,7 @@ proc check_map::run {corner {report ""} {command ""}} {
     if {$command eq ""} {
         set command "tclsh bin/accrue check map --corner $name"
     }
-    set ours [check_energy::library_path $name]
-    if {![file readable $ours]} {
-        error "no Liberty at build/lib/$name/accrue_$name.lib: run 'accrue char' and 'accrue lib' first"
-    }
+    set ours [check_energy::built_library $name]
     set kit [kit::liberty $name]
     foreach path [list $kit [accrue::path $verilog] [accrue::path $techmap]] {
         if {![file readable $path]} {

@@ -345,10 +345,7 @@ proc check_path::run {corner {report ""} {command ""}} {
     if {$command eq ""} {
         set command "tclsh bin/accrue check path --corner $name"
     }
-    set liberty [check_energy::library_path $name]
-    if {![file readable $liberty]} {
-        error "no Liberty at build/lib/$name/accrue_$name.lib: run 'accrue char' and 'accrue lib' first"
-    }
+    set liberty [check_energy::built_library $name]
     set library [liberty::read $liberty]
     check_path::check_conditions $library $conditions
 

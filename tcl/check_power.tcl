@@ -698,10 +698,7 @@ proc check_power::run {corner {report ""} {command ""}} {
     if {$command eq ""} {
         set command "tclsh bin/accrue check power --corner $name"
     }
-    set liberty [check_energy::library_path $name]
-    if {![file readable $liberty]} {
-        error "no Liberty at build/lib/$name/accrue_$name.lib: run 'accrue char' and 'accrue lib' first"
-    }
+    set liberty [check_energy::built_library $name]
     set library [liberty::read $liberty]
     set netlist [check_power::read_netlist [accrue::path $verilog] $top]
     set cells [dict create]

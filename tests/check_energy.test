@@ -271,4 +271,8 @@ test check_energy-8.2 {the report names the options of a cell whose transients r
         [regexp {The transients of b } $text]
 } -result {1 0}
 
+test check_energy-9.1 {a check that hands the library to another tool fails before it when the corner has no written library} -body {
+    check_energy::built_library nokit_025C_1v80
+} -returnCodes error -result {no Liberty at build/lib/nokit_025C_1v80/accrue_nokit_025C_1v80.lib: run 'accrue char' and 'accrue lib' first}
+
 cleanupTests

@@ -20,7 +20,7 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 
 The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
 
-accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell file) with the step cap halved to 0.05 ns, because Gear's second-order error constant (2/9) is larger than the trapezoidal rule's (1/12). By the trapezoidal rule at chgtol 1e-19, an A-to-Z deck of its grid stops with "timestep too small" on the probe's current at the last time point of its window (246.01 ns), and again at the end of each doubled window (`tclsh bin/accrue char -j 2 accrue_sample_pmos` with the cell's method line taken out, in a copy of commit 5177c50). `reports/step_tt_025C_1v80.md` runs one point of accrue_sample_mim, the same switch on a MIM plate, both ways: Gear at 0.05 ns and the trapezoidal rule at 0.1 ns agree within 0.063 ps of delay, 0.33 ps of slew and 0.017 fJ of energy. Every other cell keeps the trapezoidal rule, and `tests/sample_pmos.test` checks the options of both kinds. The independent energy run integrates this cell by Gear as well, at abstol 1e-14 A instead of 1e-15 A. Its fixed 1 ps step gives Z a companion conductance C/h of 1.4 to 1.8 S, so once the switch opens Z's current scatters by about 1e-15 A between samples, and at abstol 1e-15 A Newton's test fails there by either method until the step falls to 1e-24 s. `tests/sample_pmos.test` runs that deck at 0.367 pF, where it stops at 1e-15 A, and at 1.16 fF, where it runs at both settings and the supplied charge of each half moves by at most 0.1 aC (0.2 aJ at 1.8 V).
+accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell file) with the step cap halved to 0.05 ns, because Gear's second-order error constant (2/9) is larger than the trapezoidal rule's (1/12). By the trapezoidal rule at chgtol 1e-19, an A-to-Z deck of its grid stops with "timestep too small" on the probe's current at the last time point of its window (246.01 ns), and again at the end of each doubled window (`tclsh bin/accrue char -j 2 accrue_sample_pmos` with the cell's method line taken out, in a copy of commit 5177c50). `reports/step_tt_025C_1v80.md` runs one point of accrue_sample_mim, the same switch on a MIM plate, both ways: Gear at 0.05 ns and the trapezoidal rule at 0.1 ns agree within 0.063 ps of delay, 0.33 ps of slew and 0.017 fJ of energy. Every other cell keeps the trapezoidal rule, and `tests/sample_pmos.test` checks the options of both kinds. The independent energy run integrates this cell by Gear as well, at abstol 1e-14 A instead of 1e-15 A. Its fixed 1 ps step gives Z a companion conductance C/h of 1.4 to 1.8 S, so once the switch opens Z's current scatters by about 1e-15 A between samples, and at abstol 1e-15 A Newton's test fails there by either method until the step falls to 1e-24 s (the EN-to-Z point at 14.8 ps and 0.367 pF run alone with `ngspice -b`, by Gear and by the trapezoidal rule, on commit d14a9f7 with this cell's files not yet committed). `tests/sample_pmos.test` runs that deck at 0.367 pF, where it stops at 1e-15 A, and at 1.16 fF, where it runs at both settings and the supplied charge of each half moves by at most 0.1 aC (0.2 aJ at 1.8 V).
 
 ## Capacitor stage
 
