@@ -12,8 +12,7 @@ Vnb VNB 0 0
 Vin {input} 0 pwl(0 0 'ta' 0 'ta+ramp' 'vdd' 'ta+tw' 'vdd' 'ta+tw+ramp' 0)
 {side_inputs}
 {instance}
-Vprobe {output} load 0
-Cload load 0 'cload'
+{load}
 .control
 set numdgt=12
 set window = 0
@@ -82,8 +81,7 @@ meas tran q_vnb_rise integ i(vnb) from=$&t_start to=$&t_mid
 meas tran q_vnb_fall integ i(vnb) from=$&t_mid to=$&t_end
 meas tran q_in_rise integ i(vin) from=$&t_start to=$&t_mid
 meas tran q_in_fall integ i(vin) from=$&t_mid to=$&t_end
-meas tran q_load_rise integ i(vprobe) from=$&t_start to=$&t_mid
-meas tran q_load_fall integ i(vprobe) from=$&t_mid to=$&t_end
+{load_measures}
 let settled = ok
 foreach name delay_in_rise delay_in_fall slew_in_rise slew_in_fall q_vpwr_rise q_vpwr_fall q_vpb_rise q_vpb_fall q_vgnd_rise q_vgnd_fall q_vnb_rise q_vnb_fall q_in_rise q_in_fall q_load_rise q_load_fall tw doublings settled
   let {p}_$name = $name

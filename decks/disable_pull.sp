@@ -15,8 +15,10 @@ Vdata_high data_high 0 'vdd'
 Vdata_low data_low 0 0
 Vhold_high hold_high 0 {hold_high}
 Vhold_low hold_low 0 {hold_low}
+Vrail_high rail_high 0 'vdd'
 
-* copy 0 of each level is held through a 0 V sense, the others through their pull resistor
+* Copy 0 of each level is held through a 0 V sense, the others through their pull
+* resistor. Each has a rail copy, held or pulled toward the driven level instead.
 {instances}
 .control
 set numdgt=12

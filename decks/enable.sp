@@ -12,8 +12,7 @@ Vnb VNB 0 0
 Vin {input} 0 {input_level}
 Ven {enable} 0 pwl(0 {off} 'ta' {off} 'ta+ramp' {on} 'ta+tw' {on} 'ta+tw+ramp' {off})
 {instance}
-Vprobe {output} load 0
-Cload load 0 'cload'
+{load}
 .ic v({output})={z_start}
 .control
 set numdgt=12
@@ -84,8 +83,7 @@ meas tran q_in_on integ i(vin) from=$&t_start to=$&t_mid
 meas tran q_in_off integ i(vin) from=$&t_mid to=$&t_end
 meas tran q_en_on integ i(ven) from=$&t_start to=$&t_mid
 meas tran q_en_off integ i(ven) from=$&t_mid to=$&t_end
-meas tran q_load_on integ i(vprobe) from=$&t_start to=$&t_mid
-meas tran q_load_off integ i(vprobe) from=$&t_mid to=$&t_end
+{load_measures}
 let settled = ok
 foreach name delay slew q_vpwr_on q_vpwr_off q_vpb_on q_vpb_off q_vgnd_on q_vgnd_off q_vnb_on q_vnb_off q_in_on q_in_off q_en_on q_en_off q_load_on q_load_off z_begin tw doublings settled
   let {p}_$name = $name

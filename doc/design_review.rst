@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. A later review of the sections that the plan added for the next release (corners, engine, SG13G2, distributed runs and budgets) gave findings 12 to 19. Findings 12 to 16 came from reading the plan, and 17 to 19 from the review's own runs: a clean-clone CI with an empty environment, decks, and the kit files read. The figures in their failing cases are the review's. These tables keep each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Tests are named by their tcltest name (``tests/*.test``). Faults are the ``[[fault]]`` entries of ``signoff/accrue.toml``.
 
@@ -40,8 +40,8 @@ First round
    * - 5
      - OpenSTA adds a three-state driver's own 1.5 pF to its net, so the hold plate is counted twice.
      - high
-     - Three-state outputs are indexed by total net capacitance from C_Z + 0.5 fF.
-     - ``tests/three_state.test`` (a first index below C_Z is refused; C_Z of accrue_sample_mim against the plate plus the switch's junctions) and ``tests/three_state_index.test`` (OpenSTA's ``report_net`` and ``report_dcalc`` on hand-written libraries and on the built one: from 0.5 fF of external load to the drive limit every lookup stays on the grid; with no load at all a net sits 0.5 fF under the first index, listed as ``three_state_index-4.2`` and ``-4.4``). signoff 1.6c adds the index to C_Z instead, so its Z items stand on the pending list as 'tool:' rows and ``bin/accrue check energy`` stands in.
+     - Three-state outputs are indexed by total net capacitance. The first index was C_Z + 0.5 fF, and is C_Z itself since finding 18.
+     - ``tests/three_state.test`` (a first index below C_Z is refused; C_Z of accrue_sample_mim against the plate plus the switch's junctions) and ``tests/three_state_index.test`` (OpenSTA's ``report_net`` and ``report_dcalc`` on hand-written libraries and on the built one: from no external load to the drive limit every lookup of the three switches stays on the grid, ``three_state_index-4.1`` to ``-4.6``). signoff 1.6c adds the index to C_Z instead, so its Z items stand on the pending list as 'tool:' rows and ``bin/accrue check energy`` stands in.
    * - 6
      - OpenSTA charges A to Z energy while EN is low, because it takes Z's activity from ``function`` alone.
      - high
@@ -50,8 +50,8 @@ First round
    * - 7
      - The disable arc measured the pull resistor, not the switch.
      - medium
-     - An ideal source holds Z, and the delay ends when the switch current falls to 10 %.
-     - ``tcl/disable.tcl`` measures the switch current, and ``bin/accrue check disable`` compares it at unseen transitions with a pull resistor toward the hold level extrapolated to zero resistance (``reports/disable_tt_025C_1v80.md``, ``tests/disable.test``). A resistor to the opposite rail gave 1.9 to 13.4 ns at 5 to 80 kΩ, the plate's R·C, against 0.1 ns for the switch.
+     - An ideal source holds Z, and the delay ends when the switch current falls to 10 %. The switch current is Z's sense current less that of a copy held at the driven level, which carries only the enable edge's coupling.
+     - ``tcl/disable.tcl`` measures the switch current, and ``bin/accrue check disable`` compares it at unseen transitions with a pull resistor toward the hold level extrapolated to zero resistance, each pulled copy less a rail copy through the same resistor (``reports/disable_tt_025C_1v80.md``, ``tests/disable.test``; ``disable-9.5`` on a known coupling pulse). A resistor to the opposite rail gave 1.9 to 13.4 ns at 5 to 80 kΩ, the plate's R·C, against 0.1 ns for the switch.
    * - 8
      - The process corners carry nominal capacitors, and the plate rows fail at the RC corners.
      - medium
@@ -100,3 +100,56 @@ Second round
      - The cache key did not cover netlists that a deck includes, so a changed transistor could return old results.
      - held for the plan, fixed
      - Every deck inlines the cell's subcircuit, the kit's and our sized macros' alike, so the key covers it (``run-3.5``).
+
+Corners, engine, SG13G2, budgets and the built flow
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 39
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - The SG13G2 Liberty header cannot be read as planned. None of the six sg13g2_stdcell Liberty files has a ``voltage_map`` or a ``pg_pin``, all use a leakage unit of 1pW, and the kit ships no Liberty for the cap corners, so the header reader stops on the missing ``voltage_map (VDD)``.
+     - high
+     - The header rule sits in the kit adapter: units and thresholds from the kit file, leakage in its unit, ``voltage_map`` from the corner where the kit has none, and the typ_1p20V_25C header under the cap corners' own names. A test reads a real SG13G2 header.
+     - Not built yet: the SG13G2 flow (``todo:flow:sg13g2``).
+   * - 13
+     - CI cannot hold the next release within 60 minutes. A clean-clone CI of the tt library alone took 46 min 44 s wall and 93 core-minutes on 8 cores, with the cores about a third busy during characterisation and 14 minutes in signoff's faults.
+     - high
+     - CI's budget is a measured sum per step: one worker pool over cells and corners, fewer and longer decks, the energy reference spread over the pool, fault builds that reuse the cache, and fixed lists of unseen points outside tt. The Slurm cluster runs in a make target with a committed report.
+     - Not built yet: ``bin/accrue char`` still runs the cells one after another, and each fault rebuilds from an empty cache. The corners outside tt wait on it (``corner:*/present`` rows).
+   * - 14
+     - The energy-reference budget is smaller than its work: the two switches need 54 transients of about 30 s each at a fixed 1 ps step, 1,620 deck-seconds before any model loading.
+     - medium
+     - The budget comes from the measured cost per transient, and a cheaper reference is accepted only with its measured difference from the 1 ps run at one point.
+     - Not built yet, with finding 13: the reference still runs as it did.
+   * - 15
+     - The SG13G2 cap corners scale only the area term. cornerCAP.lib sets ``CJ`` to 0.9 and 1.1 times typical while the perimeter term ``CJSW`` stays fixed, so a 20 fF plate reads 18.057 and 21.942 fF, and a check that every term scales by 0.9 and 1.1 fails on a correct flow.
+     - medium
+     - The expected ratio of each term comes from the card (area 0.9 and 1.1, edge 1.0, constant 0), and the report prints the measured ratios beside them, with the card's temperature terms.
+     - Not built yet: the SG13G2 flow (``todo:flow:sg13g2``).
+   * - 16
+     - The Slurm equality check can pass with no deck run through Slurm, because after the local build every cache key is found and ``srun`` is never called.
+     - medium
+     - The Slurm pass runs against an empty cache and counts its ``srun`` launches, which must equal the cell's deck count, and a failing launcher prefix fails the run.
+     - Not built yet: ``todo:flow:slurm``. ``ACCRUE_LAUNCHER`` replaces the launcher prefix today, and ``run-3.2`` to ``run-3.4`` cover a prefix that runs the deck, a garbled prefix and a launcher off the PATH.
+   * - 17
+     - The plate rows at the RC corners used a rounded spread: the drawn 3.0123 µm bit plate reads 16.7466 fF at ll, under the planned 16.8 fF.
+     - medium
+     - At hh and ll each plate is held within 1 % of the value that the corner's card gives for the drawn side, and the nominal rows hold at the six process and temperature corners.
+     - Not built yet: the RC corners (``corner:hh_025C_1v80/present``, ``corner:ll_025C_1v80/present``).
+   * - 18
+     - The three-state grids started above the net that a bare output presents. With nothing on Z, OpenSTA looked up 1.50145 pF against a first index of 1.50195 pF and extrapolated, in all 8 lookups of accrue_sample_mim and of ebufn_2. The kit's ebufn tables start at 0.5 fF of external load, below their own Z capacitance, so the plan's claim that they start at C_Z + 0.5 fF was wrong.
+     - low
+     - Three-state tables start at C_Z, the net of a Z with no external load, whose bench has no external capacitor. C_Z is rounded to seven digits before the index is built, so that the written capacitance and the first index are one number.
+     - ``three_state-1.1`` and ``-1.3`` (the index and an unrounded C_Z), ``three_state_index-3.6`` (a hand-written library with no external load: on the grid from C_Z, 0.0005 pF under it from C_Z + 0.5 fF), ``three_state_index-4.1`` to ``-4.6`` (the built library from no load to the drive limit for all three switches), ``three_state-1.7`` and ``-1.8`` (the points with no external load run in decks of their own, with no capacitor and no probe, because a 0 F capacitor behind the probe stops accrue_sample_pmos's A-to-Z deck).
+   * - 19
+     - The tool depended on the locale. With LANG unset, tclsh read our sources as ISO 8859-1 while reports were written as UTF-8, so ``cv-8.1`` found no "27 °C" line and a clean-clone CI under ``env -i`` ended 562 passed, 1 failed.
+     - low
+     - ``tcl/accrue.tcl`` sets the system encoding and the console to UTF-8 and sources every file as UTF-8, and ``tests/all.tcl`` runs each test file with ``-encoding utf-8``.
+     - ``locale-1.1`` (a report written in a child process under LANG=C equals the one under C.UTF-8, byte for byte), ``locale-1.2`` (a literal degree sign in a test file), and ``.ci/run`` on a clean clone under ``env -i``.

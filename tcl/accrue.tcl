@@ -1,5 +1,13 @@
 package require Tcl 8.6
 
+# ENCODING
+# tclsh takes its system encoding from the locale, ISO 8859-1 where LANG is unset,
+# so sources, files, tool output and the console are set to UTF-8 here.
+encoding system utf-8
+foreach channel {stdout stderr} {
+    fconfigure $channel -encoding utf-8
+}
+
 namespace eval accrue {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }

@@ -763,7 +763,7 @@ proc check_energy::options {description} {
     if {$options eq $deck::options} {
         error "the deck options '$deck::options' set no abstol of 1e-15 to raise to the arithmetic floor"
     }
-    return "$options method=gear"
+    return [measure::with_method $options $description]
 }
 
 proc check_energy::options_of {cells} {

@@ -6,14 +6,14 @@ namespace eval disable {
     variable level_tolerance 0.01     ;# driven level of Z against its rail, share of VDD
     variable tail 5e-10
     variable step_cap 2e-12
-    variable axis_limit 12
     # Pull resistors of the check: a ladder of units, where one unit sets R*C on Z to
-    # 1.5 ps (1 ohm with the 1.5 pF plate), so the lag bends the points only slightly.
-    # The unit stays within 1 and 25 ohms. Below 1 ohm the offset R*I_on falls to tens
-    # of microvolts, which ngspice does not resolve (0.5 ohm strayed by 8 ps), and four
+    # 0.5 ps. A longer lag blurs ebufn_2's turn-off into the charge that drains from its
+    # inner node through Z some 10 ps later, and the pull delays then jump with R. The
+    # unit stays within 1 and 25 ohms. Below 1 ohm the offset R*I_on falls to tens of
+    # microvolts, which ngspice does not resolve (0.5 ohm strayed by 8 ps), and four
     # units of 25 ohms already offset ebufn_2's Z by 12 mV of the 180 mV across its switch.
     variable ladder {1 2 3 4}
-    variable unit_lag 1.5e-12
+    variable unit_lag 0.5e-12
     variable unit_limits {1.0 25.0}
     variable bend_limit 0.05e-12      ;# a line whose worst residual is larger gives way to a quadratic
     variable fit_limit 0.5e-12        ;# worst residual allowed of the quadratic
@@ -100,6 +100,7 @@ proc disable::fields {description pins corner} {
     set vdd [dict get $corner vdd]
     set rise [expr {[dict get $pins edge] eq "rise"}]
     return [dict create cell [dict get $description name] ta [util::fmt $ta] \
+        options [measure::with_method $deck::options $description] \
         enable [dict get $pins enable] edge [dict get $pins edge] \
         enabled [expr {$rise ? 0 : "'vdd'"}] disabled [expr {$rise ? "'vdd'" : 0}] \
         half [util::fmt [expr {0.5 * $vdd}]] t_on [util::fmt [expr {0.9 * $ta}]] \
@@ -117,17 +118,19 @@ proc disable::point {label slew cload} {
         vars [list tstop [expr {$ta + 2.0 * $ramp + $tail}] tmax [expr {min($step_cap, $ramp / 10.0)}]]]
 }
 
-proc disable::deck {description netlist corner slews {cload 0.0}} {
+proc disable::deck {description netlist corner slews {cload 0.0} {template disable}} {
     set pins [disable::pins $description]
     set fields [disable::fields $description $pins $corner]
     dict set fields instance_high [disable::instance $description $pins Xhigh z_high data_high]
     dict set fields instance_low [disable::instance $description $pins Xlow z_low data_low]
+    dict set fields instance_high_rail [disable::instance $description $pins Xhigh_rail z_high_rail data_high]
+    dict set fields instance_low_rail [disable::instance $description $pins Xlow_rail z_low_rail data_low]
     set points {}
     set index 0
     foreach slew $slews {
         lappend points [disable::point p[incr index] $slew $cload]
     }
-    return [deck::make [dict create template disable corner $corner fields $fields netlist $netlist \
+    return [deck::make [dict create template $template corner $corner fields $fields netlist $netlist \
         label "[dict get $description name] [dict get $corner name] disable" points $points]]
 }
 
@@ -155,12 +158,12 @@ proc disable::key {slew} {
 }
 
 # Runs the switch-current method at every slew in one session. Returns key -> delays.
-proc disable::measure {description netlist corner slews} {
+proc disable::measure {description netlist corner slews {template disable}} {
     if {![llength $slews]} {
         return {}
     }
     set slews [lsort -real $slews]
-    set deck [disable::deck $description $netlist $corner $slews]
+    set deck [disable::deck $description $netlist $corner $slews 0.0 $template]
     set result [lindex [run::decks [list $deck]] 0]
     set measured {}
     set index 0
@@ -173,26 +176,26 @@ proc disable::measure {description netlist corner slews} {
 }
 
 # TABLE
-# One-dimensional refinement by the grid's rule: every midpoint against the line
-# between its ends, within 2.5 % or 1 ps. The base slews and their midpoints run
-# in one session, so a table that needs no split costs one deck.
+# One-dimensional refinement by the grid's rule and point limit: every midpoint against
+# the line between its ends, within 2.5 % or 1 ps, and the worst splits first where the
+# axis has no room for all. The base slews and their midpoints run in one session, so a
+# table that needs no split costs one deck.
 proc disable::refine {measure slews} {
-    variable axis_limit
     set slews [lsort -real -unique $slews]
     set values [{*}$measure [concat $slews [grid::midpoints $slews]]]
     set round 0
     while 1 {
         incr round
-        set splits {}
+        set scores {}
         set misses {}
         foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] middle [grid::midpoints $slews] {
             foreach quantity {zero_to_z one_to_z} {
+                set value [dict get $values [disable::key $middle] $quantity]
                 set miss [grid::miss delay \
                     [dict get $values [disable::key $low] $quantity] \
-                    [dict get $values [disable::key $high] $quantity] \
-                    [dict get $values [disable::key $middle] $quantity]]
+                    [dict get $values [disable::key $high] $quantity] $value]
                 if {$miss > 0} {
-                    lappend splits $middle
+                    set scores [grid::worse $scores $middle [expr {$miss / [grid::allowed delay $value]}]]
                     lappend misses [list $quantity $middle $miss]
                 }
             }
@@ -200,8 +203,8 @@ proc disable::refine {measure slews} {
         if {![llength $misses]} {
             break
         }
-        set wider [grid::insert_sorted $slews $splits]
-        if {[llength $wider] > $axis_limit} {
+        set wider [grid::insert_sorted $slews [grid::first_splits $scores [expr {$grid::axis_limit - [llength $slews]}]]]
+        if {[llength $wider] == [llength $slews]} {
             break
         }
         set slews $wider
@@ -282,16 +285,24 @@ proc disable::resistors {capacitance} {
     return [lmap step $ladder {expr {$step * $unit}}]
 }
 
-# Measures of one pulled copy. ngspice's meas keeps its result and the level that
-# it is asked to cross to seven significant digits, which on Z near 1.62 V is 1 uV,
-# while the offset is R*I_on, from 50 uV to a few mV at one unit. The offset is therefore
-# measured on Z less the hold level, so that its own seven digits are kept.
-proc disable::pull_measures {name node hold t_on} {
+# The switch current falls through its level on Z driven high and rises through it
+# on Z driven low.
+proc disable::crossing {level} {
+    return [dict get {high fall low rise} $level]
+}
+
+# Measures of one pulled copy, less its copy pulled toward the driven level through the
+# same resistor, which carries only what the enable edge couples into Z. ngspice's meas
+# keeps its result and the level that it is asked to cross to seven significant digits,
+# which on Z near 1.62 V is 1 uV, while the offset is R*I_on, from 50 uV to a few mV at
+# one unit. The offset is therefore measured on Z less the hold level, so that its own
+# seven digits are kept.
+proc disable::pull_measures {name level node hold rail_node rail t_on} {
     variable off_fraction
-    return [list "let offset_wave_$name = v($node) - $hold" \
+    return [list "let offset_wave_$name = v($node) - $hold - (v($rail_node) - $rail)" \
         "meas tran offset_$name find offset_wave_$name at=$t_on" \
         "let target_$name = [util::fmt $off_fraction]*offset_$name" \
-        "meas tran t_$name when offset_wave_$name=target_$name cross=last" \
+        "meas tran t_$name when offset_wave_$name=target_$name [disable::crossing $level]=1" \
         "let {p}_pull_$name = t_$name - t_half" \
         "let {p}_offset_$name = offset_$name" \
         "print {p}_pull_$name {p}_offset_$name"]
@@ -303,6 +314,11 @@ proc disable::pull_deck {description netlist corner slews loads capacitance} {
     variable off_fraction
     set pins [disable::pins $description]
     set fields [disable::fields $description $pins $corner]
+    # A rail copy of accrue_sample_pmos pulled to VDD through 1 ohm stops at its first
+    # step at abstol 1e-15 A, so the check takes the energy reference's options, which
+    # run the Gear cells at abstol 1e-14 A for the same kind of fault.
+    dict set fields options [check_energy::options $description]
+    set rails [dict create high [util::fmt [dict get $corner vdd]] low 0]
     set instances {}
     set measures {}
     set names {}
@@ -313,11 +329,17 @@ proc disable::pull_deck {description netlist corner slews loads capacitance} {
     }
     foreach level {high low} {
         set hold [dict get $fields hold_$level]
+        set rail [dict get $rails $level]
+        set rail_node [expr {$level eq "high" ? "rail_high" : 0}]
+        set crossing [disable::crossing $level]
         lappend instances [disable::instance $description $pins X${level}_0 z_${level}_0 data_$level] \
-            "Vsense_$level z_${level}_0 hold_$level 0" "Cload_${level}_0 z_${level}_0 0 'cload'"
-        lappend measures "meas tran i_on_$level find i(vsense_$level) at=[dict get $fields t_on]" \
+            "Vsense_$level z_${level}_0 hold_$level 0" "Cload_${level}_0 z_${level}_0 0 'cload'" \
+            [disable::instance $description $pins X${level}_rail_0 z_${level}_rail_0 data_$level] \
+            "Vsense_${level}_rail z_${level}_rail_0 $rail_node 0" "Cload_${level}_rail_0 z_${level}_rail_0 0 'cload'"
+        lappend measures "let switch_$level = i(vsense_$level) - i(vsense_${level}_rail)" \
+            "meas tran i_on_$level find switch_$level at=[dict get $fields t_on]" \
             "let level_$level = [util::fmt $off_fraction]*i_on_$level" \
-            "meas tran t_off_$level when i(vsense_$level)=level_$level cross=last" \
+            "meas tran t_off_$level when switch_$level=level_$level $crossing=1" \
             "let {p}_held_$level = t_off_$level - t_half" "let {p}_i_on_$level = i_on_$level" \
             "print {p}_held_$level {p}_i_on_$level"
         lappend names held_$level i_on_$level
@@ -325,9 +347,13 @@ proc disable::pull_deck {description netlist corner slews loads capacitance} {
         foreach step $ladder {
             incr index
             set node z_${level}_$index
+            set rail_copy z_${level}_rail_$index
             lappend instances [disable::instance $description $pins X${level}_$index $node data_$level] \
-                "Rpull_${level}_$index $node hold_$level 'r_$index'" "Cload_${level}_$index $node 0 'cload'"
-            lappend measures {*}[disable::pull_measures ${level}_$index $node $hold [dict get $fields t_on]]
+                "Rpull_${level}_$index $node hold_$level 'r_$index'" "Cload_${level}_$index $node 0 'cload'" \
+                [disable::instance $description $pins X${level}_rail_$index $rail_copy data_$level] \
+                "Rpull_${level}_rail_$index $rail_copy $rail_node 'r_$index'" "Cload_${level}_rail_$index $rail_copy 0 'cload'"
+            lappend measures {*}[disable::pull_measures ${level}_$index $level $node $hold $rail_copy $rail \
+                [dict get $fields t_on]]
             lappend names pull_${level}_$index offset_${level}_$index
         }
     }
@@ -604,8 +630,8 @@ proc disable::report_text {corner_name path rows {entries {}}} {
     variable unit_limits
     set lines [list "# Three-state disable delays at $corner_name" "" \
         "Written by `bin/accrue check disable --corner $corner_name` on [util::commit], from [file tail $path]." \
-        "The library's three_state_disable tables come from the switch-current method: Z is held 10 % of the swing from its driven level through a 0 V sense, and the delay runs from the enable pin at 50 % to the sense current falling to 10 % of its on value." \
-        "The check runs a second method at slews that no table point or midpoint reaches (0.37 of the first, a middle and the last interval): Z is pulled toward the same hold level through [join $ladder {, }] units of resistance, the delay runs to Z's offset from that level falling to 10 %, and the delays are extrapolated to zero resistance." \
+        "The library's three_state_disable tables come from the switch-current method: Z is held 10 % of the swing from its driven level through a 0 V sense, beside a rail copy of the cell held at the driven level, whose sense carries only what the enable edge couples into Z. The delay runs from the enable pin at 50 % to the first time the switch current (the first sense current less the rail copy's) falls to 10 % of its on value." \
+        "The check runs a second method at slews that no table point or midpoint reaches (0.37 of the first, a middle and the last interval): Z is pulled toward the same hold level through [join $ladder {, }] units of resistance, each beside a rail copy pulled toward the driven level through the same resistor, the delay runs to the first time Z's offset from the hold level less the rail copy's offset falls to 10 %, and the delays are extrapolated to zero resistance." \
         "One unit sets R·C on Z (its capacitance in the library plus the load) to [util::fmt [expr {$unit_lag * 1e12}]] ps, within [lindex $unit_limits 0] and [lindex $unit_limits 1] Ω." \
         "A line serves where every point lies within 0.05 ps of it, and a quadratic where the plate's lag bends the points." \
         "Each slew runs with no external load and with the largest (max_capacitance less Z's own capacitance), and the held copy at the same slew is listed beside the table value." \

@@ -1,5 +1,6 @@
 namespace eval grid {
-    variable axis_limit 12
+    # Points per axis after refinement. inv_1's falling table needs 15 loads at tt.
+    variable axis_limit 16
     variable chunk 25
     # kit input transitions, ns
     variable kit_slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
@@ -8,7 +9,7 @@ namespace eval grid {
 
 proc grid::slews {} {
     variable kit_slews
-    return [lmap value $kit_slews {expr {double([format %.6e [expr {$value * 1e-9}]])}}]
+    return [lmap value $kit_slews {grid::round [expr {$value * 1e-9}]}]
 }
 
 # Seven loads spaced by ratio from 0.5 fF to the drive limit.
@@ -19,25 +20,30 @@ proc grid::loads {limit {first 0.5e-15} {count 7}} {
     set ratio [expr {pow($limit / $first, 1.0 / ($count - 1))}]
     set loads {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend loads [expr {double([format %.6e [expr {$index == $count - 1 ? $limit : $first * pow($ratio, $index)}]])}]
+        lappend loads [grid::round [expr {$index == $count - 1 ? $limit : $first * pow($ratio, $index)}]]
     }
     return $loads
 }
 
-# A three-state output's tables are indexed by total net capacitance: its own
-# capacitance c_z plus the seven external loads, so that OpenSTA, which adds the
-# driver's own pin capacitance to its net, looks them up on the grid.
+# Seven significant digits, as the tables and the written library hold a figure.
+proc grid::round {value} {
+    return [expr {double([format %.6e $value])}]
+}
+
+# A three-state output's tables are indexed by total net capacitance, so that OpenSTA,
+# which adds the driver's own pin capacitance to its net, looks them up on the grid.
+# The first index is c_z itself, a Z with nothing on it, and the other six add the
+# external loads from the second of the seven on. c_z must already be rounded by
+# grid::round, because the library writes it as the output's capacitance.
 proc grid::net_loads {c_z limit {first 0.5e-15} {count 7}} {
     if {![string is double -strict $c_z] || $c_z <= 0} {
         error "output capacitance '$c_z' is not a positive number of farads"
     }
-    set loads [lmap load [grid::loads $limit $first $count] {
-        expr {double([format %.6e [expr {$c_z + $load}]])}
-    }]
-    if {[lindex $loads 0] < $c_z} {
-        error "the first load index [util::fmt [lindex $loads 0]] F is below the output's own [util::fmt $c_z] F"
+    if {[grid::round $c_z] != $c_z} {
+        error "output capacitance [util::fmt $c_z] F is not rounded to seven digits"
     }
-    return $loads
+    set external [lreplace [grid::loads $limit $first $count] 0 0 0.0]
+    return [lmap load $external {grid::round [expr {$c_z + $load}]}]
 }
 
 proc grid::key {slew load} {

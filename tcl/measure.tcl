@@ -22,8 +22,12 @@ proc measure::options {{description {}}} {
     if {$options eq $deck::options} {
         error "the deck options '$deck::options' set no chgtol to tighten"
     }
+    return [measure::with_method $options $description]
+}
+
+proc measure::with_method {options description} {
     if {[measure::method $description] eq "gear"} {
-        append options " method=gear"
+        return "$options method=gear"
     }
     return $options
 }
@@ -311,6 +315,30 @@ proc measure::settle_lines {nodes levels vdd half} {
     return [join $lines \n]
 }
 
+# The external load and its probe, and the measures of the probe's charge. A deck of
+# points with no external load has neither, and its load charges are nil, because with
+# 0 F or 1 aF behind the probe accrue_sample_pmos stops with "timestep too small" at the
+# input's corner, where 0.1 fF runs.
+proc measure::load_fields {output points halves} {
+    set bare {}
+    foreach point $points {
+        set cload [dict get [dict get $point params] cload]
+        lappend bare [expr {$cload == 0}]
+    }
+    set bare [lsort -unique $bare]
+    if {[llength $bare] > 1} {
+        error "a deck of $output mixes points with and without an external load"
+    }
+    if {$bare eq "1"} {
+        return [dict create load "* no external load" \
+            load_measures [join [lmap half $halves {string cat "let q_load_$half = 0"}] \n]]
+    }
+    lassign $halves first second
+    return [dict create load "Vprobe $output load 0\nCload load 0 'cload'" load_measures [join [list \
+        "meas tran q_load_$first integ i(vprobe) from=\$&t_start to=\$&t_mid" \
+        "meas tran q_load_$second integ i(vprobe) from=\$&t_mid to=\$&t_end"] \n]]
+}
+
 proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
     variable ta
     variable q_settle
@@ -343,6 +371,7 @@ proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
         q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt $max_step] \
         settle_rise [measure::settle_lines $nodes [dict get $states s1 levels] $vdd rise] \
         settle_fall [measure::settle_lines $nodes [dict get $states s0 levels] $vdd fall]]
+    set fields [dict merge $fields [measure::load_fields $output $points {rise fall}]]
     return [deck::make [dict create template arc corner $corner fields $fields \
         label "$cell [dict get $corner name] $input-$output $label" \
         netlist [measure::netlist $cell] points $points]]
@@ -455,19 +484,38 @@ proc measure::external_load {index c_z} {
     return [expr {$index - $c_z}]
 }
 
+# Pairs in deck order, cut into decks of at most grid::chunk points. The points with no
+# external load (a three-state output's first index) go to decks of their own, which
+# have no load and no probe (measure::load_fields).
+proc measure::chunks {pairs c_z} {
+    set bare {}
+    set loaded {}
+    foreach pair [measure::point_order $pairs] {
+        if {[measure::external_load [lindex $pair 1] $c_z] == 0} {
+            lappend bare $pair
+        } else {
+            lappend loaded $pair
+        }
+    }
+    set chunks {}
+    foreach group [list $bare $loaded] {
+        for {set start 0} {$start < [llength $group]} {incr start $grid::chunk} {
+            lappend chunks [lrange $group $start [expr {$start + $grid::chunk - 1}]]
+        }
+    }
+    return $chunks
+}
+
 proc measure::simulate_points {cell corner states label c_z pairs} {
     if {[llength $pairs] == 0} {
         return {}
     }
-    set pairs [measure::point_order $pairs]
     set description [config::cell $cell]
     set positive [expr {[dict get $description unate] eq "positive"}]
     set net_charge [expr {$c_z * [dict get $corner vdd]}]
     set decks {}
-    set chunks {}
-    for {set start 0} {$start < [llength $pairs]} {incr start $grid::chunk} {
-        set chunk [lrange $pairs $start [expr {$start + $grid::chunk - 1}]]
-        lappend chunks $chunk
+    set chunks [measure::chunks $pairs $c_z]
+    foreach chunk $chunks {
         lappend decks [measure::arc_deck $cell $corner $states [measure::arc_points $description $chunk $c_z] "$label [llength $decks]"]
     }
     set measured {}
@@ -592,7 +640,7 @@ proc measure::characterise_three_state {cell corner description} {
     set states [dict merge [measure::levels $driven_result $corner $description] \
         [measure::levels $held_result $corner $description [dict keys $held]]]
     set capacitance [measure::z_capacitance $cap_result $corner $cell]
-    set c_z [dict get $capacitance mean]
+    set c_z [grid::round [dict get $capacitance mean]]
     puts [format "%s %s: %s has %.6g fF with %s off (%.6g fF rising, %.6g fF falling)" $cell $corner_name $output \
         [expr {$c_z * 1e15}] $pin [expr {[dict get $capacitance rise] * 1e15}] [expr {[dict get $capacitance fall] * 1e15}]]
 
@@ -767,6 +815,7 @@ proc measure::enable_deck {cell corner states c_z high points label} {
         q_settle [util::fmt $q_settle] doubling_limit $doubling_limit max_step [util::fmt [measure::step_cap $description]] \
         settle_on [measure::settle_lines $nodes [dict get $states $driven levels] $vdd rise] \
         settle_off [measure::settle_lines $held_names $held_levels $vdd fall]]
+    set fields [dict merge $fields [measure::load_fields $output $points {on off}]]
     return [deck::make [dict create template enable corner $corner fields $fields \
         label "$cell [dict get $corner name] [dict get $enable pin]-$output [expr {$high ? "high" : "low"}] $label" \
         netlist [measure::netlist $cell] points $points]]
@@ -845,17 +894,17 @@ proc measure::simulate_enable {cell corner states c_z pairs} {
     if {[llength $pairs] == 0} {
         return {}
     }
-    set pairs [measure::point_order $pairs]
     set description [config::cell $cell]
     set enable [measure::enable_of $description]
     set decks {}
     set jobs {}
     foreach high {1 0} {
-        for {set start 0} {$start < [llength $pairs]} {incr start $grid::chunk} {
-            set chunk [lrange $pairs $start [expr {$start + $grid::chunk - 1}]]
+        set number 0
+        foreach chunk [measure::chunks $pairs $c_z] {
             lappend jobs [list $high $chunk]
             lappend decks [measure::enable_deck $cell $corner $states $c_z $high \
-                [measure::arc_points $description $chunk $c_z] "grid [expr {$start / $grid::chunk}]"]
+                [measure::arc_points $description $chunk $c_z] "grid $number"]
+            incr number
         }
     }
     set halves {}

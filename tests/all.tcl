@@ -1,5 +1,8 @@
 # Runs every tests/*.test in its own tclsh. A failure whose test name stands as a
 # miss: row in signoff/pending is reported as a listed miss and does not fail the run.
+# Test files, their output and this summary are UTF-8 whatever the locale.
+encoding system utf-8
+fconfigure stdout -encoding utf-8
 set folder [file dirname [file normalize [info script]]]
 set root [file dirname $folder]
 
@@ -23,7 +26,7 @@ if {[llength $argv]} {
     set files [lmap name $argv {file join $folder $name}]
 }
 foreach path $files {
-    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
+    set status [catch {exec [info nameofexecutable] -encoding utf-8 $path 2>@1} output]
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         puts "[file tail $path]: no tcltest summary (it stopped early)"

@@ -1,7 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 configure -verbose e
-source [file join [file dirname [file dirname [file normalize [info script]]]] tcl accrue.tcl]
+source -encoding utf-8 [file join [file dirname [file dirname [file normalize [info script]]]] tcl accrue.tcl]
 source [file join [file dirname [info script]] common.tcl]
 
 set run::jobs 2

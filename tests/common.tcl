@@ -4,4 +4,4 @@ configure -verbose e
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] accrue-tests-[pid]]
 file mkdir $scratch
 configure -tmpdir $scratch
-source [file join [file dirname [file dirname [file normalize [info script]]]] tcl accrue.tcl]
+source -encoding utf-8 [file join [file dirname [file dirname [file normalize [info script]]]] tcl accrue.tcl]

@@ -122,9 +122,13 @@ test disable-4.2 {a midpoint just past 1 ps splits its interval, just inside doe
 } -result {{1e-11 3e-11} {1e-11 2e-11 3e-11}}
 
 test disable-4.3 {a table that still misses when the axis is full is left out with its transition} -body {
-    set disable::axis_limit 3
-    set refined [disable::refine {synthetic 1e-6} {1e-11 1e-10 1e-9}]
-    set disable::axis_limit 12
+    set saved $grid::axis_limit
+    set grid::axis_limit 3
+    try {
+        set refined [disable::refine {synthetic 1e-6} {1e-11 1e-10 1e-9}]
+    } finally {
+        set grid::axis_limit $saved
+    }
     set arc [dict create related EN pin Z cell_rise {1 2 3} cell_fall {1 2 3} rise_transition 0.0 \
         fall_transition 0.0 misses [dict get $refined misses]]
     set arc [disable::leave_out cell $arc]
@@ -165,10 +169,10 @@ test disable-5.4 {garbled, short, uneven or repeated input fails} -body {
 } -result {1 {pull delay: 'x' is not a number} 1 {an extrapolation needs three points or more, not 2} 1 1 {the pull resistances 1 2 2 3 repeat} 1 {the points bend by}}
 
 # RESISTORS
-test disable-6.1 {one unit sets R*C to 1.5 ps within 1 and 25 ohms} -body {
+test disable-6.1 {one unit sets R*C to 0.5 ps within 1 and 25 ohms} -body {
     list [disable::resistors 1.5e-12] [disable::resistors 0.128e-12] [disable::resistors 3e-15] \
-         [disable::resistors 3e-12] [catch {disable::resistors 0.0}]
-} -match near -result {{1 2 3 4} {11.71875 23.4375 35.15625 46.875} {25 50 75 100} {1 2 3 4} 1}
+         [disable::resistors 0.49e-12] [disable::resistors 0.021e-12] [catch {disable::resistors 0.0}]
+} -match near -result {{1 2 3 4} {3.90625 7.8125 11.71875 15.625} {25 50 75 100} {1.0204081632653061 2.0408163265306123 3.061224489795918 4.081632653061225} {23.80952380952381 47.61904761904762 71.42857142857143 95.23809523809524} 1}
 
 # LIBRARY
 set library [liberty::read [file join $cases disable_library.lib]]
@@ -267,11 +271,10 @@ test disable-8.5 {a pull delay that is not a number fails with its point} -body 
 # (1 to Z), and enable_b, from the inv_1 transistors, turns it off. A bare inv_1
 # drives a capacitor equal to the pfet's gate charge over the swing, and the
 # prediction is the time its output takes from EN at 50 % to the gate level at which
-# the pfet alone carries 10 % of the switch's on current. The prediction leaves out
-# the current that the pfet's gate overlap couples into Z while enable_b still
-# rises, which holds the switch current above its level for longer, so it runs
-# 10 to 40 % early. Within 25 % at 0.65 ns it still fails a factor of 2 or the
-# 0 to Z delay.
+# the pfet alone carries 10 % of the switch's on current. Like the switch current
+# less its rail copy's, the prediction leaves out what the pfet's gate overlap
+# couples into Z, and at 0.65 ns the two agree within 0.5 % (229.6 against 230.7 ps).
+# Within 5 % it still fails a factor of 2 or the 0 to Z delay.
 test disable-9.1 {1 to Z of accrue_sample_mim against a bare inv_1 at the pass pfet's gate load} -body {
     set slew 0.650743e-9
     set measured [dict get [disable::measure $switch [switch_netlist] $corner [list $slew]] [disable::key $slew]]
@@ -289,8 +292,8 @@ test disable-9.1 {1 to Z of accrue_sample_mim against a bare inv_1 at the pass p
     puts [format "1 to Z %.1f ps, 0 to Z %.1f ps, predicted %.1f ps (gate load %.2f fF, level %.3f V)" \
         [expr {$one * 1e12}] [expr {$zero * 1e12}] [expr {$predicted * 1e12}] \
         [expr {[dict get $gate_result p1_gate_c] * 1e15}] [dict get $gate_result p1_gate_off]]
-    list [expr {abs($one / $predicted - 1.0) <= 0.25}] [expr {abs($zero / $predicted - 1.0) <= 0.25}] \
-         [expr {abs(2.0 * $one / $predicted - 1.0) <= 0.25}] [expr {abs(0.5 * $one / $predicted - 1.0) <= 0.25}]
+    list [expr {abs($one / $predicted - 1.0) <= 0.05}] [expr {abs($zero / $predicted - 1.0) <= 0.05}] \
+         [expr {abs(2.0 * $one / $predicted - 1.0) <= 0.05}] [expr {abs(0.5 * $one / $predicted - 1.0) <= 0.05}]
 } -result {1 0 0 0}
 
 test disable-9.2 {the held delay does not move with the load on Z} -body {
@@ -305,6 +308,7 @@ test disable-9.2 {the held delay does not move with the load on Z} -body {
 } -result {1 1}
 
 # The second method on the switch at one slew, both levels, with the 1.5 pF plate.
+# Less their rail copies, the pull delays of both levels lie on a line in R.
 test disable-9.3 {the pull delays at zero resistance meet the switch current within 2 ps} -body {
     set slew 0.2e-9
     set deck [disable::pull_deck $switch [switch_netlist] $corner [list $slew] {0.0} 1.5e-12]
@@ -316,13 +320,14 @@ test disable-9.3 {the pull delays at zero resistance meet the switch current wit
         lappend found [expr {abs([dict get $fit d0] - [dict get $result p1_held_$level]) < 2e-12}] [dict get $fit kind]
     }
     set found
-} -result {1 quadratic 1 line}
+} -result {1 line 1 line}
 
 # A line from the offset at 150 ps to the hold level at 250 ps crosses 10 % of the
 # offset at 240 ps, 130 ps after the enable pin's 50 % at 110 ps. Measured on Z
 # itself, the offset reads 54 uV and the crossing 0.69 ps late.
 test disable-9.4 {offsets of tens of microvolts keep their digits, at both hold levels} -body {
-    set measures [concat [disable::pull_measures high_1 z_high 1.62 9e-11] [disable::pull_measures low_1 z_low 0.18 9e-11]]
+    set measures [concat [disable::pull_measures high_1 high z_high 1.62 z_high_rail 1.8 9e-11] \
+        [disable::pull_measures low_1 low z_low 0.18 z_low_rail 0 9e-11]]
     set deck [deck::make [dict create template tests/cases/pull_offset.sp corner $corner label "pull offsets" \
         fields [dict create half 0.9 measures [join $measures \n]] points [list [dict create label p1 params {} vars {}]] \
         point_names {pull_high_1 offset_high_1 pull_low_1 offset_low_1}]]
@@ -332,5 +337,34 @@ test disable-9.4 {offsets of tens of microvolts keep their digits, at both hold 
         [expr {abs([dict get $result p1_pull_high_1] - 130e-12) < 0.01e-12}] \
         [expr {abs([dict get $result p1_pull_low_1] - 130e-12) < 0.01e-12}]
 } -result {1 1 1 1}
+
+# A switch with a known turn-off and 1 fF of coupling from EN to Z. EN falls from VDD
+# to 0 over slew/0.6, so it passes 0.66 V, where the switch carries 10 % of its on
+# current, 0.2222*slew after its 50 % point. While EN falls, the coupling draws
+# 10.8 uA from Z at 0.1 ns and 21.6 uA at 0.05 ns, against an on current of 100 uA.
+# The sense current alone crosses early on Z driven high and at the end of the ramp
+# on Z driven low, while the switch current less the rail copy's keeps the known time.
+set coupled [dict create name coupled_switch ports {A EN VGND VNB VPB VPWR Z} inputs {A EN} \
+    outputs {Z} function {Z A} three_state {Z !EN}]
+
+test disable-9.5 {a coupling pulse moves the sense current's crossing past the bound, and not the switch current's} -body {
+    set slews {0.05e-9 0.1e-9}
+    set netlist [util::read_file $cases/coupled_switch.spice]
+    set found {}
+    foreach template [list disable tests/cases/disable_sense.sp] {
+        set measured [disable::measure $coupled $netlist $corner $slews $template]
+        foreach slew $slews {
+            set known [expr {0.4 / 1.8 * $slew}]
+            foreach quantity {one_to_z zero_to_z} {
+                set delay [dict get $measured [disable::key $slew] $quantity]
+                set judgement [check_energy::judge time $delay $known]
+                puts [format "%s %s at %.2f ns: %.3f ps, known %.3f ps" $template $quantity \
+                    [expr {$slew * 1e9}] [expr {$delay * 1e12}] [expr {$known * 1e12}]]
+                lappend found [expr {abs($delay - $known) < 0.05e-12}] [dict get $judgement pass]
+            }
+        }
+    }
+    set found
+} -output {*} -match glob -result {1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0}
 
 cleanupTests

@@ -239,6 +239,35 @@ test measure-5.10 {a full axis takes the worst splits and then stops with the ta
     list [lmap load [dict get $result index_2] {format %.3g [expr {$load * 1e15}]}] [expr {[llength [dict get $result misses]] > 0}]
 } -result {{1 2 4 6 8 16} 1}
 
+# In each 1 fF load interval the delay is an arch of height bend/4 ps, zero at both
+# ends, so a piece h fF wide misses its chord by bend*h*h/4 ps against the 1 ps floor.
+# An interval gains no point up to a bend of 4, one up to 16 and three up to 64.
+proc arched_points {bends pairs} {
+    set points {}
+    foreach pair $pairs {
+        lassign $pair slew load
+        set x [expr {$load * 1e15}]
+        set interval [expr {min(int(floor($x)) - 1, [llength $bends] - 1)}]
+        set left [expr {$interval + 1.0}]
+        set value [expr {1e-12 * (5.0 + [lindex $bends $interval] * ($x - $left) * ($left + 1.0 - $x))}]
+        set point {}
+        foreach quantity $grid::quantities {
+            dict set point $quantity [expr {[string match energy* $quantity] ? 1e-15 : $value}]
+        }
+        dict set points [grid::key $slew $load] $point
+    }
+    return $points
+}
+
+test measure-5.13 {a table that needs exactly the point limit meets it, and one more point is past it} -body {
+    set loads {1e-15 2e-15 3e-15 4e-15 5e-15 6e-15 7e-15}
+    set fits [grid::refine {arched_points {40 40 40 2 2 2}} {1e-11 1e-10} $loads]
+    set past [grid::refine {arched_points {40 40 40 10 2 2}} {1e-11 1e-10} $loads]
+    list $grid::axis_limit [llength [dict get $fits index_2]] [llength [dict get $fits misses]] \
+        [llength [dict get $past index_2]] [lsort -unique [lmap miss [dict get $past misses] {lindex $miss 0}]] \
+        [llength [dict get $fits index_1]]
+} -result {16 16 0 16 {delay_in_fall delay_in_rise slew_in_fall slew_in_rise} 2}
+
 test measure-5.11 {pending keys name the timing type of a three-state arc and the when of a power table} -body {
     list [measure::table_key buf {related A pin X} cell_rise] \
         [measure::table_key buf {related A pin X type combinational when EN} rise_power] \

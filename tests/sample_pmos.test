@@ -115,11 +115,11 @@ test sample_pmos-2.2 {C_Z of the written library against the plate's C-V integra
     list [expr {abs($c_z - $swing) < abs($at_half - $swing) / 4}] [expr {abs($at_half / 1.5e-12 - 1) < 1e-3}]
 } -result {1 1}
 
-test sample_pmos-2.3 {Z's rising and falling charge agree within 0.1 %, and C_Z is their mean} -body {
+test sample_pmos-2.3 {Z's rising and falling charge agree within 0.1 %, and C_Z is their mean to seven digits} -body {
     set char [measure::read_result [accrue::path build char tt_025C_1v80 $cell.dict] $cell]
     set capacitance [dict get $char output_capacitance]
     list [expr {abs([dict get $capacitance rise] / [dict get $capacitance fall] - 1) < 1e-3}] \
-        [expr {[dict get $char outputs Z capacitance] == ([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
+        [expr {[dict get $char outputs Z capacitance] == [grid::round [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]]}]
 } -result {1 1}
 
 # AREA
@@ -217,5 +217,31 @@ test sample_pmos-5.2 {at 1.16 fF the reference runs at both abstol values, and t
     }
     list [llength [dict keys $fine *_supplied]] [expr {$worst < 1e-18}]
 } -result {4 1}
+
+# DISABLE DECKS
+test sample_pmos-6.1 {the disable table runs this cell by Gear, and the check at the energy reference's options} -body {
+    set pins [disable::pins $description]
+    list [dict get [disable::fields $description $pins $corner] options] \
+        [dict get [disable::fields [config::cell accrue_sample_mim] [disable::pins [config::cell accrue_sample_mim]] $corner] options] \
+        [regexp -line {^\.options .* abstol=1e-14 method=gear$} [dict get [disable::pull_deck $description \
+            [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12] text]]
+} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15} 1}
+
+# A rail copy pulled to VDD through 1 ohm stops at its first step at abstol 1e-15 A,
+# so the check's measures fail, and at 1e-14 A the deck runs.
+test sample_pmos-6.2 {the pull check's deck stops at abstol 1e-15 A and runs at 1e-14 A} -body {
+    set found {}
+    foreach abstol {1e-15 1e-14} {
+        set deck [disable::pull_deck $description [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12]
+        dict set deck text [string map [list abstol=1e-14 abstol=$abstol] [dict get $deck text]]
+        set code [catch {run::decks [list $deck]} message]
+        set stopped 0
+        if {$code && [regexp {^(\S+/deck\.sp):} $message -> path]} {
+            set stopped [string match {*Timestep too small; initial timepoint*} [util::read_file [file join [file dirname $path] out.log]]]
+        }
+        lappend found $code $stopped
+    }
+    set found
+} -result {1 1 0 0}
 
 cleanupTests

@@ -5,13 +5,13 @@ set switch [config::cell accrue_sample_mim]
 set ebufn [config::cell sky130_fd_sc_hd__ebufn_2]
 
 # INDEXING BY TOTAL NET CAPACITANCE
-test three_state-1.1 {the Z index runs from C_Z + 0.5 fF to C_Z + the drive limit, external loads by ratio} -body {
+test three_state-1.1 {the Z index runs from C_Z to C_Z + the drive limit, the external loads past the first by ratio} -body {
     set loads [grid::net_loads 1.5e-12 0.5e-12]
     set external [lmap load $loads {expr {$load - 1.5e-12}}]
-    list [llength $loads] [lindex $loads 0] [lindex $loads end] \
-        [format %.4f [expr {[lindex $external 1] / [lindex $external 0]}]] \
+    list [llength $loads] [lindex $loads 0] [lindex $loads 1] [lindex $loads end] \
+        [format %.4f [expr {[lindex $external 2] / [lindex $external 1]}]] \
         [format %.4f [expr {[lindex $external end] / [lindex $external end-1]}]]
-} -result {7 1.5005e-12 2e-12 3.1620 3.1623}
+} -result {7 1.5e-12 1.501581e-12 2e-12 3.1626 3.1623}
 
 test three_state-1.2 {the bench's external load is the index less C_Z, and an index below C_Z is refused} -body {
     list [format %.4g [measure::external_load 1.5005e-12 1.5e-12]] \
@@ -19,9 +19,27 @@ test three_state-1.2 {the bench's external load is the index less C_Z, and an in
         [catch {measure::external_load 1.4999e-12 1.5e-12} message] $message
 } -result {5e-16 0.0 1 {load index 1.4999e-12 F is below the output's own 1.5e-12 F: a three-state output's tables are indexed by total net capacitance}}
 
-test three_state-1.3 {a C_Z that is not a positive number fails} -body {
-    list [catch {grid::net_loads 0 0.5e-12}] [catch {grid::net_loads nan 0.5e-12}] [catch {grid::net_loads 1e-15 0.5e-12}]
-} -result {1 1 0}
+test three_state-1.3 {a C_Z that is not a positive number, or not rounded to seven digits, fails} -body {
+    list [catch {grid::net_loads 0 0.5e-12}] [catch {grid::net_loads nan 0.5e-12}] [catch {grid::net_loads 1e-15 0.5e-12}] \
+        [catch {grid::net_loads 1.5014512e-12 0.5e-12} message] $message [lindex [grid::net_loads 1.501451e-12 0.5e-12] 0]
+} -result {1 1 0 1 {output capacitance 1.5014512e-12 F is not rounded to seven digits} 1.501451e-12}
+
+test three_state-1.7 {the first index's points run in decks of their own, with no load and no probe} -body {
+    set pairs [list {2e-11 1.5e-12} {1e-11 1.6e-12} {1e-11 1.5e-12} {2e-11 1.6e-12}]
+    set chunks [measure::chunks $pairs 1.5e-12]
+    set description [config::cell accrue_sample_mim]
+    set bare [measure::load_fields Z [measure::arc_points $description [lindex $chunks 0] 1.5e-12] {rise fall}]
+    set loaded [measure::load_fields Z [measure::arc_points $description [lindex $chunks 1] 1.5e-12] {on off}]
+    list $chunks [dict get $bare load] [dict get $bare load_measures] [dict get $loaded load] \
+        [llength [split [dict get $loaded load_measures] \n]] [regexp {integ i\(vprobe\)} [dict get $loaded load_measures]]
+} -result {{{{1e-11 1.5e-12} {2e-11 1.5e-12}} {{1e-11 1.6e-12} {2e-11 1.6e-12}}} {* no external load} {let q_load_rise = 0
+let q_load_fall = 0} {Vprobe Z load 0
+Cload load 0 'cload'} 2 1}
+
+test three_state-1.8 {a deck that mixes points with and without an external load is refused} -body {
+    set description [config::cell accrue_sample_mim]
+    measure::load_fields Z [measure::arc_points $description {{1e-11 1.5e-12} {1e-11 1.6e-12}} 1.5e-12] {rise fall}
+} -returnCodes error -result {a deck of Z mixes points with and without an external load}
 
 # A three-state cell for the Liberty writer, on any grid.
 proc sample_cell {first {rise 1.5004e-12} {fall 1.4996e-12}} {

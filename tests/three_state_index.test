@@ -437,11 +437,32 @@ test three_state_index-3.5 {the total-capacitance tables give OpenSTA's value by
     table_disagreements $library [dcalc_lookups [sta_output total $cases/three_state_total.lib $cases/three_state_top.v three_state_top $commands]]
 } -result {}
 
+# hold_switch alone on an output port with no load: its net is Z's own 1.5 pF.
+set bare_commands {
+    {set_input_transition 0.1 [get_ports {a en}]}
+    {set_load -pin_load 0 [get_ports z]}
+    {report_net -digits 6 z}
+    {report_dcalc -from u1/A -to u1/Z -digits 6}
+}
+
+test three_state_index-3.6 {with no external load a table from C_Z is looked up on its grid, and one from C_Z + 0.5 fF is not} -body {
+    set found {}
+    foreach name {three_state_bare three_state_total} {
+        set library [liberty::read $cases/$name.lib]
+        set text [sta_output $name $cases/$name.lib $cases/three_state_bare_top.v three_state_bare_top $bare_commands]
+        set lookups [dcalc_lookups $text]
+        lappend found [dict get [net_report $text] total] [llength $lookups] \
+            [lmap miss [off_grid $lookups] {format %+.6f [lindex $miss 2]}] [table_disagreements $library $lookups]
+    }
+    set found
+} -result {{1.5 1.5} 4 {} {} {1.5 1.5} 4 {-0.000500 -0.000500 -0.000500 -0.000500} {}}
+
 # BUILT LIBRARY
 # A three-state output on an output port, from no external load to the cell's drive
 # limit. Each group of reports follows a line "external LOAD" (pF).
 set three_state_cells {
     accrue_sample_mim {top sample_top enable EN}
+    accrue_sample_pmos {top sample_pmos_top enable EN}
     sky130_fd_sc_hd__ebufn_2 {top ebufn_top enable TE_B}
 }
 
@@ -533,6 +554,14 @@ test three_state_index-4.3 {OpenSTA's net holds ebufn_2's own Z capacitance and 
 
 test three_state_index-4.4 {every lookup of ebufn_2's Z tables stays within index_2 from no load to the drive limit} -body {
     sweep_misses $built sky130_fd_sc_hd__ebufn_2
+} -result {{} {}}
+
+test three_state_index-4.5 {OpenSTA's net holds accrue_sample_pmos's own Z capacitance and the external load} -body {
+    net_totals $built accrue_sample_pmos
+} -result {}
+
+test three_state_index-4.6 {every lookup of accrue_sample_pmos's Z tables stays within index_2 from no load to the drive limit} -body {
+    sweep_misses $built accrue_sample_pmos
 } -result {{} {}}
 
 cleanupTests

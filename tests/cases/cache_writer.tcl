@@ -1,5 +1,5 @@
 lassign $argv root start keys rounds
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl accrue.tcl]
+source -encoding utf-8 [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl accrue.tcl]
 set ::env(ACCRUE_CACHE) $root
 
 # Both writers poll for the start file so that they begin together. A writer

@@ -77,10 +77,12 @@ A leakage state is written with `when` ("!A" and "A"), and `cell_leakage_power` 
 ebufn_2, accrue_sample_mim and accrue_sample_pmos drive Z through a switch that the enable pin opens (TE_B high, EN low). Their tables follow the way OpenSTA reads a three-state driver, which adds the driver's own pin capacitance to its net.
 
 - C_Z is Z's capacitance with the switch off: Z is driven by an ideal ramp from 0 to VDD, and C_Z is the ramp source's charge over the swing. It is written as Z's `capacitance`, a single value, because OpenSTA takes the rise or fall value where they differ and the lookups then leave the grid. accrue_sample_mim has 1501.45 fF (the 1500 fF plate and 1.4 fF of the switch's junctions), ebufn_2 2.85 fF. accrue_sample_pmos has 1418.06 fF: its pfet plate gives 1500 fF at 0.9 V but less near 0 V, and C_Z is the charge over the whole swing. `tests/sample_pmos.test` checks it against Simpson's rule on the plate's own C–V from 0 to 1.8 V in 50 mV steps.
-- Z's tables are indexed by total net capacitance. The external loads run by ratio from 0.5 fF to the drive limit, and index 2 is each load plus C_Z, so the first index is C_Z + 0.5 fF. A table whose first index lies below C_Z is refused. `max_capacitance` on Z is the last index.
+- Z's tables are indexed by total net capacitance. Index 2 is C_Z plus an external load, with no load at the first index and, after it, the loads of the ordinary grid from its second point (spaced by ratio from 0.5 fF) to the drive limit. The first index is therefore C_Z itself, the net of a Z with nothing on it. The points of that column run in decks of their own with neither an external capacitor nor a probe, because a 0 F capacitor behind the 0 V probe stops Gear's step at the input's corners on accrue_sample_pmos. C_Z is rounded to seven digits before the index is built, so that the written capacitance and the first index are the same number. A table whose first index lies below C_Z is refused. `max_capacitance` on Z is the last index.
 - On a rising Z the internal energy subtracts the whole net's charge, C_Z·VDD plus the external probe's positive charge. The hold plate's C·VDD² then appears once, as the switching power that OpenSTA computes for the net from its total capacitance. A user who adds the plate's energy by hand counts it twice.
 - A to Z is timed with the switch on. The enable arc (`three_state_enable`) starts from Z at the opposite rail, set by `.ic`, with A at the level that Z goes to: `cell_rise` with A high and `cell_fall` with A low. Its power groups carry `when` on A.
-- The disable arc (`three_state_disable`) holds Z with an ideal source 10 % of the swing away from its driven level, through a 0 V sense. The delay runs from the enable pin at 50 % to the sense current falling to 10 % of its on value, so it does not depend on the plate or the load (at no load and at the largest load the delays agree within 0.013 ps). The table is indexed by the enable pin's input transition only. `cell_rise` is the 0-to-Z transition and `cell_fall` the 1-to-Z transition, as OpenSTA reads them. Z does not move when the switch opens, so the transitions are written as zero.
+- The disable arc (`three_state_disable`) holds Z with an ideal source 10 % of the swing away from its driven level, through a 0 V sense. A second copy of the cell has Z held at its driven level, where the switch carries no current, so its sense takes only what the enable edge couples into Z through gate overlap and the switch's inner nodes. The switch current is the first sense current less the second. The delay runs from the enable pin at 50 % to the first time the switch current falls to 10 % of its on value, so it depends neither on the plate and the load nor on the coupling (at no load and at 0.5 pF the delays agree within 0.05 ps, `disable-9.2`). The first crossing is taken because charge left on a node inside the switch, such as ebufn_2's node between its two pull-up pfets, drains through Z after the switch has opened and can lift the current back over the level for a few picoseconds. The table is indexed by the enable pin's input transition only. `cell_rise` is the 0-to-Z transition and `cell_fall` the 1-to-Z transition, as OpenSTA reads them. Z does not move when the switch opens, so the transitions are written as zero.
+- Without the rail copy the coupling moves the delay by more than the bound. On ebufn_2 the sense current alone crossed 10 % of its on current near the end of TE_B's ramp at some input transitions and well inside it at others, so its crossing jumped between input transitions of 0.045 and 0.088 ns, and the 1-to-Z table missed its midpoint at 0.0705 ns by 21.4 ps (`bin/accrue char` at commit 0aaa400). `disable-9.5` runs a switch of known turn-off with 1 fF from its enable pin to Z: the sense current alone misses the known delay by 6 to 61 ps, and the switch current less the rail copy's meets it within 0.05 ps.
+- ebufn_2's 1-to-Z delay is negative from about 0.1 ns of input transition on (the table in `lib/accrue_tt_025C_1v80.lib`), because its switch current falls to 10 % of its on value before TE_B reaches 50 %.
 - Leakage with the switch on comes from DC operating points. With the switch off, Z holds its sampled level, which a DC operating point cannot keep on a floating node. Each such state runs as a transient from `.ic` values (Z and every internal node at their held levels), and its leakage is VDD·(I_VPWR + I_VPB) averaged over the last half of the window. The window starts at 10 ns and doubles, at most six times, until the averages of the third and last quarters agree within 1 % (or 1 fA), and Z must move less than 0.1 % of VDD over it. A `when` string can name only pins, so each switch-off state is written once per A level, as the mean of its Z-low and Z-high runs, as the kit's ebufn_2 writes four states over A and TE_B. `cell_leakage_power` is the mean of the written states. accrue_sample_mim with A high and Z low draws 859 pW, of which 477 pA flows through the open switch into the plate, so a held sample moves about 0.3 V in a millisecond.
 - Hidden power is written on input pins whose edges leave Z where it is: A with the switch off (`!EN` on accrue_sample_mim, `TE_B` on ebufn_2) and the enable pin with Z already at A's level (`A` and `!A`), one table per pin and condition, indexed by the input's transition. It runs in `decks/hidden.sp` with Z held at its level by a source, because a floating Z on ebufn_2's own 2.85 fF is pulled past the rail by the edge. The energy is supply energy less the leakage of the states before and after, and the input source's charge is not counted, because the pin's own C·V² is switching power on the input net. A's table is the mean of Z held low and held high (0.06 fJ apart on accrue_sample_mim, 2.59 fJ on ebufn_2). The kit writes no hidden power on buf_2 or inv_1, and neither do we.
 - OpenSTA charges an input's hidden power on every toggle, whatever the output does. Each enable and disable table is therefore the event's energy less the enable pin's hidden energy at the same edge, transition and A level, and the disable tables come out close to zero. On ebufn_2 with A high and 3 fF, the two tables sum to 11.453 fJ against 11.448 fJ for one simulated enable event (`review-8.3`).
@@ -90,7 +92,7 @@ signoff 1.6c places each index-2 value on Z as an external capacitor beside the 
 
 ## Grids
 
-Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 12 points, and a table that still misses is left out of the library and listed by name. inv_1's falling table misses by 30.2 ps against 30.0 ps at 1.5 ns and 0.124 pF, so its `cell_fall` and `fall_transition` are left out, and its Verilog model carries no delay for that path.
+Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 16 points, and a table that still misses is left out of the library and listed by name. The limit is sized for the largest table at tt. inv_1's falling delay bends with load at slow inputs, and with 12 loads its midpoint at 1.5 ns and 0.124 pF lay 30.2 ps off its line against an allowance of 30.0 ps (`bin/accrue char` at commit 0aaa400). Its table now has 11 input transitions and 15 loads. The disable tables follow the same rule and limit on their one axis.
 
 ## Liberty and Verilog
 
@@ -106,13 +108,13 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 | independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
 | leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas` | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
-| disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 1.5 ps, between 1 and 25 Ω), delay to Z's offset falling to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
+| disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 0.5 ps, between 1 and 25 Ω), each beside a rail copy pulled toward the driven level through the same resistor; delay to the first time Z's offset less the rail copy's falls to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
 | report_power | OpenSTA's `report_power` on `tests/cases/power_top.v` against a Tcl hand sum: each edge of the stimulus with its own table, interpolated at its input transition and total net capacitance, plus hidden power, leakage per state and 0.5·C·VDD² per net edge; Z's activity annotated; one case with the enable toggling at duty 0.5 | 0.5 % per instance and in total |
 | mapping | Yosys maps `tests/cases/cdac_slice.v` with the kit's Liberty for logic and our library read with `-lib`; `techmap` places accrue_sample_mim and `insbuf` accrue_bitcap_buf | no error or library warning, our cells present, no internal cell left |
 | timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay | 10 % |
 | plate | the sized plate simulated again | 0.1 % |
 
-A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
+A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. The unit's lag is kept at 0.5 ps because a longer one blurs ebufn_2's turn-off into the charge that drains from its inner node through Z about 10 ps later, and its pull delays then jump with R. A rail copy of accrue_sample_pmos pulled to VDD through 1 Ω stops at its first step at abstol 1e-15 A (`sample_pmos-6.2`), so the check runs that cell, like the energy reference, by Gear at abstol 1e-14 A. Its disable tables run by Gear at the deck's own abstol, as its other decks do. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
 
 ## Bad input
 

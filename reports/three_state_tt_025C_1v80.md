@@ -1,6 +1,6 @@
 # Three-state outputs at tt_025C_1v80
 
-accrue_sample_mim drives Z through a transmission gate (nfet_01v8 of 2 µm, pfet_01v8 of 3 µm) onto a square cap_mim_m3_1 hold plate of 27.23612788 µm from Z to VGND. With the switch off, Z holds the plate and the drains of the two pass transistors. OpenSTA counts that capacitance as Z's own pin capacitance, so the Liberty tables of Z are indexed by total net capacitance from C_Z + 0.5 fF.
+accrue_sample_mim drives Z through a transmission gate (nfet_01v8 of 2 µm, pfet_01v8 of 3 µm) onto a square cap_mim_m3_1 hold plate of 27.23612788 µm from Z to VGND. With the switch off, Z holds the plate and the drains of the two pass transistors. OpenSTA counts that capacitance as Z's own pin capacitance, so the Liberty tables of Z are indexed by total net capacitance, from C_Z itself.
 
 ## Hold plate
 
@@ -38,28 +38,26 @@ The switching energy is 0.5·C_Z·VDD² per transition of Z (C_Z·VDD² per cycl
 
 ## OpenSTA's reading of a three-state net
 
-`tests/three_state_index.test` runs OpenSTA 3.1.0 (`report_net`, `report_dcalc`) on hand-written libraries in `tests/cases/`, where hold_switch's Z has a pin capacitance of 1.5 pF and drives the 5 fF input of small_load. OpenSTA gives the net 1.505000 pF, the sum of the driver's own 1.500000 pF and the load's 0.005000 pF, with no wire capacitance.
+`tests/three_state_index.test` runs OpenSTA 3.1.0 (`report_net`, `report_dcalc`) on hand-written libraries in `tests/cases/`, where hold_switch's Z has a pin capacitance of 1.5 pF. In `three_state_top.v` it drives the 5 fF input of small_load, and OpenSTA gives the net 1.505000 pF, the sum of the driver's own 1.500000 pF and the load's 0.005000 pF, with no wire capacitance. In `three_state_bare_top.v` it drives an output port with no load, and the net is 1.500000 pF.
 
-| tables indexed by | index_2 (pF) | lookup (pF) | interval used (pF) | A rising to Z, delay (ns) |
-|---|---|---:|---|---:|
-| external load alone | 0.0005, 0.05, 0.5 | 1.505 | 0.05 to 0.5, extrapolated 1.005 pF past the grid | 1.057470, against 0.462 at most in the table |
-| total net capacitance from C_Z + 0.5 fF | 1.5005, 1.55, 2.0 | 1.505 | 1.5005 to 1.55 | 1.079688 |
+| tables indexed by | index_2 (pF) | load on Z | lookup (pF) | interval used (pF) | A rising to Z, delay (ns) |
+|---|---|---|---:|---|---:|
+| external load alone | 0.0005, 0.05, 0.5 | small_load | 1.505 | 0.05 to 0.5, extrapolated 1.005 pF past the grid | 1.057470, against 0.462 at most in the table |
+| total net capacitance from C_Z + 0.5 fF | 1.5005, 1.55, 2.0 | small_load | 1.505 | 1.5005 to 1.55 | 1.079688 |
+| total net capacitance from C_Z + 0.5 fF | 1.5005, 1.55, 2.0 | none | 1.5 | 1.5005 to 1.55, extrapolated 0.0005 pF below the grid | |
+| total net capacitance from C_Z | 1.5, 1.55, 2.0 | none | 1.5 | 1.5 to 1.55 | 1.076859 |
 
-All four lookups (delay and slew, both edges) land as shown. OpenSTA's value equals our own bilinear interpolation of the table at the same point within 1e-6 ns in both libraries.
+All four lookups of each case (delay and slew, both edges) land as shown. OpenSTA's value equals our own bilinear interpolation of the table at the same point within 1e-6 ns in every library.
 
-On the built library, accrue_sample_mim's Z drives an output port whose load runs from 0 to the 0.5 pF drive limit. OpenSTA takes rise_capacitance for a rising Z and fall_capacitance for a falling one, so the net is 1.501478 or 1.501423 pF plus the external load, as the test checks at every load. Index_2 runs from 1.50195 to 2.00145 pF, built from `capacitance` (1.501450 pF).
+On the built library each switch's Z drives an output port whose load runs from none to the drive limit. Z carries one `capacitance`, which is also the first index of its tables, because C_Z is rounded to seven digits before the index is built.
 
-| external load (pF) | lookups off the grid | worst |
-|---:|---:|---|
-| 0 | 8 of 8 | 0.527 fF below the first index (falling Z) |
-| 0.0005 | 4 of 8 | 0.027 fF below the first index (falling Z) |
-| 0.005, 0.05, 0.25 | 0 of 8 | |
-| 0.5 | 4 of 8 | 0.027 fF past the last index (rising Z) |
+| cell | Z capacitance (pF) | index_2 (pF) |
+|---|---:|---|
+| accrue_sample_mim | 1.50145 | 1.50145 to 2.00145 |
+| accrue_sample_pmos | 1.418058 | 1.418058 to 1.918058 |
+| sky130_fd_sc_hd__ebufn_2 | 0.002852324 | 0.002852324 to 0.1282893 |
 
-sky130_fd_sc_hd__ebufn_2 shows the same pattern (0.547 fF below at no load, 0.047 fF below at 0.5 fF, 0.047 fF past at its 0.125437 pF limit). Every lookup that lands off the grid is extrapolated by OpenSTA from the end interval, and tests 4.2 and 4.4 fail on it. Two causes are at work:
-
-- A net with no external load holds C_Z alone, 0.5 fF short of the first index.
-- The index is built from `capacitance`, while OpenSTA looks up with the rise or fall value, which differ from it by 0.027 fF (0.047 fF for ebufn_2).
+At every load of the sweep (none, 0.0005, 0.005 and 0.05 pF, half the limit and the limit) OpenSTA's net is C_Z plus the load, and every lookup from A and from the enable pin lands between two neighbouring points of index_2 (tests 4.1 to 4.6). With the first index at C_Z + 0.5 fF, as this library had before, each of the 8 lookups with no load fell 0.5 fF below the grid and was extrapolated.
 
 ## Load that signoff applies
 
@@ -84,7 +82,7 @@ accrue_sample_pmos is the same switch with a pfet_01v8 gate of 13.72304752 µm s
 | hold plate, both corners | `signoff sim signoff/accrue.toml hold_plate` |
 | MOS plate | the same, in a copy of the tree, after `patch -p1 < tests/faults/mos_hold_plate.patch` and `tclsh bin/accrue caps -j 3` |
 | plate alone and switch alone | the same bench on two scratch netlists, one with only Xplate and one without it, which are not kept |
-| OpenSTA | `tclsh tests/all.tcl three_state_index.test` |
+| OpenSTA | `tclsh tests/all.tcl three_state_index.test` (the sections on OpenSTA's reading at the commit of the first index at C_Z) |
 | fault catch and signoff's load | `signoff run signoff/accrue.toml`, read from `build/signoff/accrue` |
 
 Every run was made on commit 75783b9 with uncommitted changes, except the accrue_sample_pmos figures, which come from `signoff run signoff/accrue.toml` at commit 1780a70.
