@@ -152,4 +152,4 @@ Corners, engine, SG13G2, budgets and the built flow
      - The tool depended on the locale. With LANG unset, tclsh read our sources as ISO 8859-1 while reports were written as UTF-8, so ``cv-8.1`` found no "27 °C" line and a clean-clone CI under ``env -i`` ended 562 passed, 1 failed.
      - low
      - ``tcl/accrue.tcl`` sets the system encoding and the console to UTF-8 and sources every file as UTF-8, and ``tests/all.tcl`` runs each test file with ``-encoding utf-8``.
-     - ``locale-1.1`` (a report written in a child process under LANG=C equals the one under C.UTF-8, byte for byte), ``locale-1.2`` (a literal degree sign in a test file), and ``.ci/run`` on a clean clone under ``env -i``.
+     - ``locale-1.1`` (a report written in a child process under LANG=C equals the one under C.UTF-8, byte for byte), ``locale-1.2`` (a literal degree sign in a test file), and ``.ci/run`` on a clean clone of commit 1b7946c under ``env -i PATH=$PATH HOME=$(mktemp -d)``, which ended 576 passed, 0 failed.

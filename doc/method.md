@@ -81,7 +81,7 @@ ebufn_2, accrue_sample_mim and accrue_sample_pmos drive Z through a switch that 
 - On a rising Z the internal energy subtracts the whole net's charge, C_Z·VDD plus the external probe's positive charge. The hold plate's C·VDD² then appears once, as the switching power that OpenSTA computes for the net from its total capacitance. A user who adds the plate's energy by hand counts it twice.
 - A to Z is timed with the switch on. The enable arc (`three_state_enable`) starts from Z at the opposite rail, set by `.ic`, with A at the level that Z goes to: `cell_rise` with A high and `cell_fall` with A low. Its power groups carry `when` on A.
 - The disable arc (`three_state_disable`) holds Z with an ideal source 10 % of the swing away from its driven level, through a 0 V sense. A second copy of the cell has Z held at its driven level, where the switch carries no current, so its sense takes only what the enable edge couples into Z through gate overlap and the switch's inner nodes. The switch current is the first sense current less the second. The delay runs from the enable pin at 50 % to the first time the switch current falls to 10 % of its on value, so it depends neither on the plate and the load nor on the coupling (at no load and at 0.5 pF the delays agree within 0.05 ps, `disable-9.2`). The first crossing is taken because charge left on a node inside the switch, such as ebufn_2's node between its two pull-up pfets, drains through Z after the switch has opened and can lift the current back over the level for a few picoseconds. The table is indexed by the enable pin's input transition only. `cell_rise` is the 0-to-Z transition and `cell_fall` the 1-to-Z transition, as OpenSTA reads them. Z does not move when the switch opens, so the transitions are written as zero.
-- Without the rail copy the coupling moves the delay by more than the bound. On ebufn_2 the sense current alone crossed 10 % of its on current near the end of TE_B's ramp at some input transitions and well inside it at others, so its crossing jumped between input transitions of 0.045 and 0.088 ns, and the 1-to-Z table missed its midpoint at 0.0705 ns by 21.4 ps (`bin/accrue char` at commit 0aaa400). `disable-9.5` runs a switch of known turn-off with 1 fF from its enable pin to Z: the sense current alone misses the known delay by 6 to 61 ps, and the switch current less the rail copy's meets it within 0.05 ps.
+- Without the rail copy the coupling moves the delay by more than the bound. On ebufn_2 the sense current alone crossed 10 % of its on current near the end of TE_B's ramp at some input transitions and well inside it at others, so its crossing jumped between input transitions of 0.045 and 0.088 ns, and the 1-to-Z table missed its midpoint at 0.0705 ns by 21.4 ps (`bin/accrue char` at commit 0aaa400). `disable-9.5` runs a switch of known turn-off with 1 fF from its enable pin to Z: the sense current alone misses the known delay by 6 to 61 ps, and the switch current less the rail copy's meets it within 0.05 ps (`tclsh tests/all.tcl disable.test` at commit 1b7946c).
 - ebufn_2's 1-to-Z delay is negative from about 0.1 ns of input transition on (the table in `lib/accrue_tt_025C_1v80.lib`), because its switch current falls to 10 % of its on value before TE_B reaches 50 %.
 - Leakage with the switch on comes from DC operating points. With the switch off, Z holds its sampled level, which a DC operating point cannot keep on a floating node. Each such state runs as a transient from `.ic` values (Z and every internal node at their held levels), and its leakage is VDD·(I_VPWR + I_VPB) averaged over the last half of the window. The window starts at 10 ns and doubles, at most six times, until the averages of the third and last quarters agree within 1 % (or 1 fA), and Z must move less than 0.1 % of VDD over it. A `when` string can name only pins, so each switch-off state is written once per A level, as the mean of its Z-low and Z-high runs, as the kit's ebufn_2 writes four states over A and TE_B. `cell_leakage_power` is the mean of the written states. accrue_sample_mim with A high and Z low draws 859 pW, of which 477 pA flows through the open switch into the plate, so a held sample moves about 0.3 V in a millisecond.
 - Hidden power is written on input pins whose edges leave Z where it is: A with the switch off (`!EN` on accrue_sample_mim, `TE_B` on ebufn_2) and the enable pin with Z already at A's level (`A` and `!A`), one table per pin and condition, indexed by the input's transition. It runs in `decks/hidden.sp` with Z held at its level by a source, because a floating Z on ebufn_2's own 2.85 fF is pulled past the rail by the edge. The energy is supply energy less the leakage of the states before and after, and the input source's charge is not counted, because the pin's own C·V² is switching power on the input net. A's table is the mean of Z held low and held high (0.06 fJ apart on accrue_sample_mim, 2.59 fJ on ebufn_2). The kit writes no hidden power on buf_2 or inv_1, and neither do we.
@@ -92,7 +92,7 @@ signoff 1.6c places each index-2 value on Z as an external capacitor beside the 
 
 ## Grids
 
-Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 16 points, and a table that still misses is left out of the library and listed by name. The limit is sized for the largest table at tt. inv_1's falling delay bends with load at slow inputs, and with 12 loads its midpoint at 1.5 ns and 0.124 pF lay 30.2 ps off its line against an allowance of 30.0 ps (`bin/accrue char` at commit 0aaa400). Its table now has 11 input transitions and 15 loads. The disable tables follow the same rule and limit on their one axis.
+Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 16 points, and a table that still misses is left out of the library and listed by name. The limit is sized for the largest table at tt. inv_1's falling delay bends with load at slow inputs, and with 12 loads its midpoint at 1.5 ns and 0.124 pF lay 30.2 ps off its line against an allowance of 30.0 ps (`bin/accrue char` at commit 0aaa400). Its table now has 11 input transitions and 15 loads (`bin/accrue char` at commit 1b7946c). The disable tables follow the same rule and limit on their one axis.
 
 ## Liberty and Verilog
 

@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f58bd9e.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1b7946c.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -12,14 +12,14 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | arc class | quantity | points | worst error | its bound | cell and table | within bound |
 |---|---|---:|---:|---:|---|---:|
 | combinational | energy | 54 | -0.143 fJ | 2.000 fJ | sky130_fd_sc_hd__buf_2 rise_power | 54 of 54 |
-| combinational | delay | 45 | -5.750 ps | 13.199 ps | accrue_bitcap_buf cell_rise | 45 of 45 |
-| combinational | slew | 45 | +23.278 ps | 71.832 ps | sky130_fd_sc_hd__inv_1 rise_transition | 45 of 45 |
+| combinational | delay | 54 | -5.750 ps | 13.199 ps | accrue_bitcap_buf cell_rise | 54 of 54 |
+| combinational | slew | 54 | +2.488 ps | 7.910 ps | sky130_fd_sc_hd__buf_2 rise_transition | 54 of 54 |
 | combinational, three-state output | energy | 54 | -0.148 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 54 of 54 |
-| combinational, three-state output | delay | 54 | -1.330 ps | 7.041 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
-| combinational, three-state output | slew | 54 | -0.392 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 54 of 54 |
-| three_state_enable | energy | 108 | -0.216 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 108 of 108 |
+| combinational, three-state output | delay | 54 | -1.731 ps | 6.943 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
+| combinational, three-state output | slew | 54 | -0.834 ps | 2.395 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 54 of 54 |
+| three_state_enable | energy | 108 | -0.212 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 108 of 108 |
 | three_state_enable | delay | 54 | -10.212 ps | 26.740 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
-| three_state_enable | slew | 54 | +2.340 ps | 9.213 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 54 of 54 |
+| three_state_enable | slew | 54 | -0.624 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 54 of 54 |
 | hidden | energy | 72 | -1.369 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 0 | 72 of 72 |
 
 | cell | arc | table | points | worst error | its bound | within bound |
@@ -37,23 +37,25 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | sky130_fd_sc_hd__buf_2 | A-X | cell_fall | 9 | -2.969 ps | 14.484 ps | 9 of 9 |
 | sky130_fd_sc_hd__buf_2 | A-X | fall_transition | 9 | -0.485 ps | 2.000 ps | 9 of 9 |
 | sky130_fd_sc_hd__inv_1 | A-Y | fall_power | 9 | -0.057 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | cell_fall | 9 | -0.847 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | fall_transition | 9 | +6.914 ps | 38.334 ps | 9 of 9 |
 | sky130_fd_sc_hd__inv_1 | A-Y | rise_power | 9 | +0.105 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__inv_1 | A-Y | cell_rise | 9 | -2.325 ps | 11.255 ps | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | rise_transition | 9 | +23.278 ps | 71.832 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | rise_transition | 9 | -0.747 ps | 3.011 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_rise | 9 | -1.330 ps | 7.041 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | rise_transition | 9 | -0.442 ps | 2.494 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power | 9 | -0.059 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_fall | 9 | -2.455 ps | 14.150 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_transition | 9 | -0.392 ps | 2.000 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) + TE_B hidden | 9 | +0.172 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) + TE_B hidden | 9 | -0.153 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_rise | 9 | -1.731 ps | 6.943 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | rise_transition | 9 | -0.834 ps | 2.395 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power | 9 | -0.060 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_fall | 9 | -2.080 ps | 11.283 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_transition | 9 | -0.533 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) + TE_B hidden | 9 | +0.173 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) + TE_B hidden | 9 | -0.151 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_rise | 9 | -10.212 ps | 26.740 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_transition | 9 | +2.340 ps | 9.213 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_transition | 9 | +13.084 ps | 53.517 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 0) + TE_B hidden | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) + TE_B hidden | 9 | -0.216 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_fall | 9 | -2.280 ps | 6.246 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_transition | 9 | -0.457 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) + TE_B hidden | 9 | -0.212 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_fall | 9 | -1.496 ps | 8.524 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_transition | 9 | -0.624 ps | 2.000 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power when TE_B, Z at 0 | 3 | -1.369 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power when TE_B, Z at 0 | 3 | +1.082 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power when TE_B, Z at 1 | 3 | +1.293 fJ | 2.000 fJ | 3 of 3 |
@@ -62,20 +64,20 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power when !A, Z at 0 | 3 | +0.323 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power when A, Z at 1 | 3 | -0.125 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power when A, Z at 1 | 3 | +0.437 fJ | 2.000 fJ | 3 of 3 |
-| accrue_sample_mim | A-Z | rise_power | 9 | -0.075 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | A-Z | cell_rise | 9 | -5.720 ps | 320.727 ps | 9 of 9 |
-| accrue_sample_mim | A-Z | rise_transition | 9 | +0.074 ps | 541.852 ps | 9 of 9 |
-| accrue_sample_mim | A-Z | fall_power | 9 | +0.057 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | A-Z | cell_fall | 9 | -8.338 ps | 167.456 ps | 9 of 9 |
-| accrue_sample_mim | A-Z | fall_transition | 9 | +0.456 ps | 204.976 ps | 9 of 9 |
-| accrue_sample_mim | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | cell_rise | 9 | +0.459 ps | 312.613 ps | 9 of 9 |
-| accrue_sample_mim | EN-Z | rise_transition | 9 | +0.081 ps | 541.852 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | rise_power | 9 | -0.076 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | A-Z | cell_rise | 9 | -5.729 ps | 320.687 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | rise_transition | 9 | +0.057 ps | 541.852 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | fall_power | 9 | +0.058 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | A-Z | cell_fall | 9 | -8.337 ps | 167.437 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | fall_transition | 9 | +0.493 ps | 204.949 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.150 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.174 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | cell_rise | 9 | +0.471 ps | 312.573 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_transition | 9 | +0.091 ps | 529.317 ps | 9 of 9 |
 | accrue_sample_mim | EN-Z | fall_power (A at 0) + EN hidden | 9 | -0.096 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.139 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | cell_fall | 9 | +1.862 ps | 151.575 ps | 9 of 9 |
-| accrue_sample_mim | EN-Z | fall_transition | 9 | +0.507 ps | 209.809 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.138 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_mim | EN-Z | cell_fall | 9 | +1.880 ps | 151.556 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | fall_transition | 9 | +0.506 ps | 209.809 ps | 9 of 9 |
 | accrue_sample_mim | A-Z | rise_power when !EN, Z at 0 | 3 | +0.050 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | A-Z | fall_power when !EN, Z at 0 | 3 | +0.031 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | A-Z | rise_power when !EN, Z at 1 | 3 | -0.053 fJ | 2.000 fJ | 3 of 3 |
@@ -84,20 +86,20 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | accrue_sample_mim | EN-Z | fall_power when !A, Z at 0 | 3 | +0.138 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | EN-Z | rise_power when A, Z at 1 | 3 | -0.084 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | EN-Z | fall_power when A, Z at 1 | 3 | +0.120 fJ | 2.000 fJ | 3 of 3 |
-| accrue_sample_pmos | A-Z | rise_power | 9 | -0.071 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_pmos | A-Z | cell_rise | 9 | -5.761 ps | 279.086 ps | 9 of 9 |
-| accrue_sample_pmos | A-Z | rise_transition | 9 | +0.255 ps | 659.207 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | rise_power | 9 | -0.070 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | A-Z | cell_rise | 9 | -5.745 ps | 279.046 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | rise_transition | 9 | +0.243 ps | 659.207 ps | 9 of 9 |
 | accrue_sample_pmos | A-Z | fall_power | 9 | +0.054 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_pmos | A-Z | cell_fall | 9 | -8.396 ps | 171.397 ps | 9 of 9 |
-| accrue_sample_pmos | A-Z | fall_transition | 9 | +0.322 ps | 252.149 ps | 9 of 9 |
-| accrue_sample_pmos | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.199 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | A-Z | cell_fall | 9 | -8.396 ps | 171.378 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | fall_transition | 9 | +0.323 ps | 252.149 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.200 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_pmos | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.176 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_pmos | EN-Z | cell_rise | 9 | +2.756 ps | 271.846 ps | 9 of 9 |
-| accrue_sample_pmos | EN-Z | rise_transition | 9 | +0.248 ps | 659.207 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | cell_rise | 9 | +2.762 ps | 271.806 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_transition | 9 | +0.242 ps | 659.207 ps | 9 of 9 |
 | accrue_sample_pmos | EN-Z | fall_power (A at 0) + EN hidden | 9 | -0.098 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_pmos | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.142 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_pmos | EN-Z | cell_fall | 9 | +1.471 ps | 155.604 ps | 9 of 9 |
-| accrue_sample_pmos | EN-Z | fall_transition | 9 | +0.261 ps | 202.622 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | cell_fall | 9 | +1.473 ps | 155.585 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_transition | 9 | +0.342 ps | 252.149 ps | 9 of 9 |
 | accrue_sample_pmos | A-Z | rise_power when !EN, Z at 0 | 3 | +0.052 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_pmos | A-Z | fall_power when !EN, Z at 0 | 3 | +0.032 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_pmos | A-Z | rise_power when !EN, Z at 1 | 3 | -0.055 fJ | 2.000 fJ | 3 of 3 |
@@ -107,18 +109,16 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | accrue_sample_pmos | EN-Z | rise_power when A, Z at 1 | 3 | -0.087 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_pmos | EN-Z | fall_power when A, Z at 1 | 3 | +0.120 fJ | 2.000 fJ | 3 of 3 |
 
-Left out of the library and not checked here: sky130_fd_sc_hd__inv_1/A-Y/cell_fall, sky130_fd_sc_hd__inv_1/A-Y/fall_transition.
-
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f58bd9e. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1b7946c. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
 | output rise | 54 | -0.148 fJ | 2.000 fJ | 0 | energy_hist_output_rise_tt_025C_1v80.svg |
-| output fall | 54 | -0.059 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
-| enable | 108 | -0.216 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
+| output fall | 54 | -0.060 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
+| enable | 108 | -0.212 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
 | hidden | 72 | -1.369 fJ | 2.000 fJ | 0 | energy_hist_hidden_tt_025C_1v80.svg |
 | leakage | 18 | -0.012 pW | 0.156 pW | 0 | energy_hist_leakage_tt_025C_1v80.svg |

@@ -39,3 +39,7 @@ The windows doubled 34 times in either way, so a point did the same work in both
 ## Machine
 
 The machine has 8 cores. We took the one-minute load average and counted ngspice processes before the bench, before each timed run and after the bench, 61 times in all. The load average was 0.65 before the bench and 1.00 after it. No other ngspice process was seen at any check, though a short run between two checks would not have been.
+
+## CI
+
+`env -i PATH=$PATH HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 1b7946c took 2243 s (37 min 23 s) wall on this machine's 8 cores, against CI's 60 minutes. In that run signoff's faults took 639 s by its own count, and the cells' characterisation 610 s by the sum of `bin/accrue char`'s per-cell lines. The other steps were not timed one by one.

@@ -61,19 +61,19 @@ At every load of the sweep (none, 0.0005, 0.005 and 0.05 pF, half the limit and 
 
 ## Load that signoff applies
 
-In `signoff run signoff/accrue.toml` the arcs check simulates the cell's netlist, which already holds the hold plate, and puts each index_2 value as an external capacitor on Z (`alter cload_z = 1.50195e-12` in `build/signoff/accrue/models/accrue_sample_mim/tt_025C_1v80/arcs1-0.sp`). Its runs therefore see C_Z + index, about 3.0 pF where OpenSTA reads the net as 1.502 pF. This differs from OpenSTA's reading.
+In `signoff run signoff/accrue.toml` the arcs check simulates the cell's netlist, which already holds the hold plate, and puts each index_2 value as an external capacitor on Z (`alter cload_z = 1.50145e-12` at the first index in `build/signoff/accrue/models/accrue_sample_mim/tt_025C_1v80/arcs1-0.sp`). Its runs therefore see C_Z + index, about 3.0 pF where OpenSTA reads the net as 1.50145 pF. This differs from OpenSTA's reading.
 
 | item | table | signoff's ngspice |
 |---|---:|---:|
-| delay, A rising to Z, 122.5 ps, index 1.502 pF | 6319 ps | 12520 ps (−49.5 %) |
-| delay, A falling to Z, 23.05 ps, index 1.551 pF | 3117 ps | 6017 ps (−48.2 %) |
-| rise plus fall energy from A, 10 ps, index 1.502 pF | 39.68 fJ | 4882 fJ |
+| delay, A rising to Z, 122.5 ps, index 1.501 pF | 6317 ps | 12510 ps (−49.5 %) |
+| delay, A falling to Z, 23.05 ps, index 1.551 pF | 3117 ps | 6009 ps (−48.1 %) |
+| rise plus fall energy from A, 10 ps, index 1.501 pF | 39.68 fJ | 4800 fJ |
 
-Every delay and slew of Z misses by 47.8 to 50.0 %, because ngspice drives about (C_Z + index) / index, close to twice the net that the table was made for. The energy keeps the plate's C·VDD² (1.50145 pF × 3.24 V², 4865 fJ), because signoff subtracts only the external capacitor's. ebufn_2 is read the same way (`cload_z = 3.352324e-15`, its 2.852 fF plus 0.5 fF) and misses by 5 to 48 %, most at the small loads where C_Z is a large part of the net.
+Every delay and slew of Z misses by 47.8 to 50.0 %, because ngspice drives about (C_Z + index) / index, close to twice the net that the table was made for. The energy keeps the plate's C·VDD² (1.50145 pF × 3.24 V², 4865 fJ), because signoff subtracts only the external capacitor's. ebufn_2 is read the same way (`cload_z = 2.852324e-15` at its first index, its own 2.852 fF) and misses by 5.4 to 51.9 %, most at the small loads where C_Z is a large part of the net, and A's rise plus fall energy comes out 22.02 fJ against the table's 11.29 fJ.
 
 ## accrue_sample_pmos
 
-accrue_sample_pmos is the same switch with a pfet_01v8 gate of 13.72304752 µm square as its hold plate (gate on Z, source, drain and n-well on VGND), sized to 1500 fF at 0.9 V. Its C_Z, the charge over the swing, is 1418.06 fF in the library, because the gate's capacitance falls below its 0.9 V value near 0 V. Signoff reads it as it reads accrue_sample_mim: in `signoff run signoff/accrue.toml` at commit 1780a70, its 16 failing delay and slew items of Z miss by −43.0 to −52.1 %, and A's rise plus fall energy at 10 ps and an index of 1.419 pF is 4517 fJ against the table's 39.52 fJ, where C_Z·VDD² is 1.41806 pF × 3.24 V² = 4594 fJ. Its logic check pulls the floating Z to 0.912 and 0.780 V in 2.25 ns. The items stand on `signoff/pending` as 'tool:' rows.
+accrue_sample_pmos is the same switch with a pfet_01v8 gate of 13.72304752 µm square as its hold plate (gate on Z, source, drain and n-well on VGND), sized to 1500 fF at 0.9 V. Its C_Z, the charge over the swing, is 1418.06 fF in the library, because the gate's capacitance falls below its 0.9 V value near 0 V. Signoff reads it as it reads accrue_sample_mim: in `signoff run signoff/accrue.toml` at commit 1b7946c, its 16 failing delay and slew items of Z miss by −43.0 to −52.1 %, and A's rise plus fall energy at 10 ps and an index of 1.418 pF is 4516 fJ against the table's 39.52 fJ, where C_Z·VDD² is 1.41806 pF × 3.24 V² = 4594 fJ. Its logic check pulls the floating Z to 0.911 and 0.780 V in 2.33 ns. The items stand on `signoff/pending` as 'tool:' rows.
 
 ## Runs
 
@@ -82,7 +82,7 @@ accrue_sample_pmos is the same switch with a pfet_01v8 gate of 13.72304752 µm s
 | hold plate, both corners | `signoff sim signoff/accrue.toml hold_plate` |
 | MOS plate | the same, in a copy of the tree, after `patch -p1 < tests/faults/mos_hold_plate.patch` and `tclsh bin/accrue caps -j 3` |
 | plate alone and switch alone | the same bench on two scratch netlists, one with only Xplate and one without it, which are not kept |
-| OpenSTA | `tclsh tests/all.tcl three_state_index.test` (the sections on OpenSTA's reading at the commit of the first index at C_Z) |
+| OpenSTA | `tclsh tests/all.tcl three_state_index.test`, and `sta` with the commands of `three_state_index-3.6` for the delay from C_Z with no load |
 | fault catch and signoff's load | `signoff run signoff/accrue.toml`, read from `build/signoff/accrue` |
 
-Every run was made on commit 75783b9 with uncommitted changes, except the accrue_sample_pmos figures, which come from `signoff run signoff/accrue.toml` at commit 1780a70.
+The hold-plate and MOS-plate runs were made on commit 75783b9 with uncommitted changes. The OpenSTA figures and signoff's load come from the runs at commit 1b7946c, with `build/signoff/accrue` read after `signoff run signoff/accrue.toml`.
