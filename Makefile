@@ -1,36 +1,33 @@
 CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 ACCRUE = tclsh bin/accrue
+# each step's wall and CPU time go to $(ACCRUE_STEPS) where it is set (.ci/run sets it)
+STEP = bin/step
 
 .PHONY: all caps char lib check test signoff bench clean
 
 all: lib
 
 caps:
-	$(ACCRUE) caps --corner $(CORNER) -j $(JOBS)
+	$(STEP) caps $(ACCRUE) caps --corner $(CORNER) -j $(JOBS)
 
 char: caps
-	$(ACCRUE) char --corner $(CORNER) -j $(JOBS)
+	$(STEP) char $(ACCRUE) char --corner $(CORNER) -j $(JOBS)
 
 lib: char
-	$(ACCRUE) lib --corner $(CORNER)
+	$(STEP) lib $(ACCRUE) lib --corner $(CORNER)
 
 check: lib
-	$(ACCRUE) check caps --corner $(CORNER)
-	$(ACCRUE) check energy --corner $(CORNER) -j $(JOBS)
-	$(ACCRUE) check path --corner $(CORNER) -j $(JOBS)
-	$(ACCRUE) check disable --corner $(CORNER) -j $(JOBS)
-	$(ACCRUE) check power --corner $(CORNER)
-	$(ACCRUE) check map --corner $(CORNER)
+	$(STEP) checks $(ACCRUE) check caps energy path disable power map --corner $(CORNER) -j $(JOBS)
 
 test: check
-	tclsh tests/all.tcl
+	$(STEP) tcltest tclsh tests/all.tcl -j $(JOBS)
 
 signoff: lib
 	signoff run signoff/accrue.toml
 
-bench:
-	$(ACCRUE) bench --corner $(CORNER)
+bench: caps
+	$(ACCRUE) bench --corner $(CORNER) -j $(JOBS)
 
 clean:
 	rm -rf build

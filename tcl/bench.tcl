@@ -236,6 +236,8 @@ proc bench::time_runs {corner} {
     }
     lappend samples [bench::machine]
     file delete -force [accrue::path build run [pid]]
+    set pool [bench::pool_run $corner]
+    lappend samples [bench::machine]
 
     set session_seconds [lmap run $sessions {dict get $run seconds}]
     set session_loads [lmap run $sessions {dict get $run netlist}]
@@ -247,7 +249,30 @@ proc bench::time_runs {corner} {
         session_runs $session_seconds timed_loads [concat $session_loads $single_loads] \
         load_runs [lmap run $loads {dict get $run seconds}] load_counts [lmap run $loads {dict get $run netlist}] \
         doublings_session [bench::doublings [dict get $first result] $points] \
-        doublings_single $doublings samples $samples cores [util::cores] commit [util::commit]]]
+        doublings_single $doublings samples $samples cores [util::cores] commit [util::commit] pool $pool]]
+}
+
+# Every cell of the library in one pool from an empty cache of its own, for the busy share.
+proc bench::pool_run {corner} {
+    set saved [expr {[info exists ::env(ACCRUE_CACHE)] ? $::env(ACCRUE_CACHE) : ""}]
+    set cache [accrue::path build bench-cache-[pid]]
+    file delete -force $cache
+    set ::env(ACCRUE_CACHE) $cache
+    set cells [config::library_cells]
+    try {
+        set started [clock milliseconds]
+        set before [run::counts]
+        run::together [lmap cell $cells {list measure::characterise $cell $corner}]
+        set figures [run::busy $before $started]
+    } finally {
+        if {$saved eq ""} {
+            unset ::env(ACCRUE_CACHE)
+        } else {
+            set ::env(ACCRUE_CACHE) $saved
+        }
+        file delete -force $cache
+    }
+    return [dict merge $figures [dict create cells [llength $cells]]]
 }
 
 proc bench::load_run {deck index} {
@@ -315,7 +340,8 @@ proc bench::report_text {data} {
     set session_runs [dict get $data session_runs]
     set timed_loads [dict get $data timed_loads]
     set load_range [expr {[tcl::mathfunc::max {*}$timed_loads] - [tcl::mathfunc::min {*}$timed_loads]}]
-    set lines [list "# One ngspice session against one process per point" "" \
+    set pool [dict get $data pool]
+    set lines [list "## One ngspice session against one process per point" "" \
         "Written by `make bench` (`tclsh bin/accrue bench --corner $corner`) on [dict get $data commit]." "" \
         "We run the base grid of [dict get $data cell] [dict get $data input] to [dict get $data output] at $corner\
 (seven input transitions by seven loads, $points points) from `decks/arc.sp` in two ways.\
@@ -328,7 +354,7 @@ Each such point therefore starts its own deck from the window that the session h
 The cache is neither read nor written. Every log is judged as in production (error lines, printed names and point marks), so a failed run stops the bench and is never timed.\
 The levels deck of the cell runs first and untimed, so that the kit files are in the page cache for every timed run.\
 The one-session deck ran [llength $session_runs] times, once before the per-point runs and once after every $load_every of them, and each per-point deck ran once." "" \
-        "## Loading time" "" \
+        "### Loading time" "" \
         "The loading time is ngspice's own count of it in each timed process.\
 Every timed deck is the deck that `measure::arc_deck` writes with one line added at the start of its control section (`rusage netloadtime`),\
 which prints the netlist loading time of the process before its first point.\
@@ -356,7 +382,9 @@ so we use the count of each process rather than the wall time of another." \
         [format "| wall time of the deck with no points, mean of %d runs | %.2f s |" [llength $load_runs] $load_wall] \
         "| window doublings, one session | [dict get $data doublings_session] |" \
         "| window doublings, own processes | [dict get $data doublings_single] |" \
-        "" "## Ratio" ""]
+        [format "| cores' busy share, %d cells in one pool from an empty cache | %.1f %% |" \
+            [dict get $pool cells] [expr {100 * [dict get $pool busy]}]] \
+        "" "### Ratio" ""]
 
     set text [format "The issue expected a ratio near %d, and we measured %.2f." $expected_ratio $ratio]
     append text [format " With N points, a loading time L and a total point time P after loading,\
@@ -396,7 +424,13 @@ and a point took %.3f s after loading in a process of its own against %.3f s in 
 The time after loading includes the start and exit of a process, which ngspice's count leaves out,\
 so the session pays it once and the per-point way once for every point." \
         [expr {100 * abs([dict get $data estimate] / $ratio - 1.0)}] $single_load $load $single_mean $session_mean]
-    lappend lines $text "" "## Machine" "" [bench::machine_text [dict get $data samples] [dict get $data cores]]
+    lappend lines $text "" "### Busy share" "" \
+        [format "After the per-point runs, every cell of the library was characterised in one pool from an empty cache of its own,\
+as `bin/accrue char` does: %d decks, %.0f deck-seconds in %.0f s of wall time on %d workers.\
+The cores were %.1f %% busy (deck seconds over wall time times workers)." \
+            [dict get $pool decks] [dict get $pool deck_seconds] [dict get $pool wall] [dict get $pool workers] \
+            [expr {100 * [dict get $pool busy]}]] \
+        "" "### Machine" "" [bench::machine_text [dict get $data samples] [dict get $data cores]]
     return [join $lines \n]\n
 }
 
@@ -409,5 +443,133 @@ proc bench::seconds_or_less {value} {
 
 proc bench::write_report {data} {
     variable report
-    return [util::write_file [accrue::path $report] [bench::report_text $data]]
+    return [util::write_section [accrue::path $report] "# Run time" {ci bench} bench "make bench" [bench::report_text $data]]
+}
+
+# CI STEPS
+# The steps that bin/step recorded in a CI run's tree (build/ci/steps.tsv), with the
+# characterisation's pool figures (build/char/pool.txt) and signoff's own time of its
+# faults (report.json), as the CI section of the performance report.
+namespace eval bench {
+    variable ci_budget 3600.0
+    variable ci_steps {
+        caps {capacitor stage} {bin/accrue caps}
+        char {characterisation} {bin/accrue char}
+        lib {Liberty and Verilog} {bin/accrue lib}
+        checks {our own checks} {bin/accrue check caps energy path disable power map}
+        tcltest {tcltest} {tclsh tests/all.tcl}
+        signoff {signoff} {signoff run signoff/accrue.toml}
+    }
+}
+
+proc bench::read_steps {path} {
+    set steps [dict create]
+    set line_number 0
+    foreach line [split [util::read_file $path] \n] {
+        incr line_number
+        if {$line eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 4 || ![util::is_number [lindex $fields 1]] || ![util::is_number [lindex $fields 2]]
+            || ![string is integer -strict [lindex $fields 3]]} {
+            error "$path:$line_number: garbled step line '$line'"
+        }
+        lassign $fields name wall cpu status
+        if {[dict exists $steps $name]} {
+            error "$path:$line_number: step $name is recorded twice"
+        }
+        dict set steps $name [dict create wall $wall cpu $cpu status $status]
+    }
+    return $steps
+}
+
+proc bench::read_pool {path} {
+    set pool [dict create]
+    foreach line [split [string trim [util::read_file $path]] \n] {
+        if {![regexp {^(\S+) (\S+)$} $line -> key value]} {
+            error "$path: garbled line '$line'"
+        }
+        dict set pool $key $value
+    }
+    foreach key {decks deck_seconds wall workers busy} {
+        if {![dict exists $pool $key] || ![util::is_number [dict get $pool $key]]} {
+            error "$path: no number for $key"
+        }
+    }
+    return $pool
+}
+
+proc bench::signoff_faults {path} {
+    package require json
+    set report [json::json2dict [util::read_file $path]]
+    if {![dict exists $report checks faults seconds]} {
+        error "$path: no seconds of the faults check"
+    }
+    return [dict get $report checks faults seconds]
+}
+
+proc bench::minutes {seconds} {
+    set whole [expr {int(round($seconds))}]
+    return [format "%d min %02d s" [expr {$whole / 60}] [expr {$whole % 60}]]
+}
+
+proc bench::ci_text {steps pool faults commit cores} {
+    variable ci_steps
+    variable ci_budget
+    set lines [list "## CI" "" \
+        "We ran `bash .ci/run` on a clean clone of $commit, on this machine's $cores cores, with an empty HOME and no other variable but PATH.\
+bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for." "" \
+        "| step | command | wall | core-minutes |" "|---|---|---:|---:|"]
+    set wall_sum 0.0
+    set cpu_sum 0.0
+    foreach {name label command} $ci_steps {
+        if {![dict exists $steps $name]} {
+            error "the CI run recorded no step $name"
+        }
+        set step [dict get $steps $name]
+        if {[dict get $step status] != 0} {
+            error "step $name ended with status [dict get $step status]"
+        }
+        set wall [dict get $step wall]
+        set cpu [dict get $step cpu]
+        set wall_sum [expr {$wall_sum + $wall}]
+        set cpu_sum [expr {$cpu_sum + $cpu}]
+        lappend lines [format "| %s | `%s` | %s | %.1f |" $label $command [bench::minutes $wall] [expr {$cpu / 60.0}]]
+        if {$name eq "signoff"} {
+            if {$faults > $wall} {
+                error "signoff's faults took $faults s of a $wall s run"
+            }
+            lappend lines [format "| signoff, checks before the faults | | %s | |" [bench::minutes [expr {$wall - $faults}]]] \
+                [format "| signoff, faults | | %s | |" [bench::minutes $faults]]
+        }
+    }
+    lappend lines [format "| sum | | %s | %.1f |" [bench::minutes $wall_sum] [expr {$cpu_sum / 60.0}]] ""
+    lappend lines [format "The steps sum to %s against CI's %s, %.0f %% of it.\
+signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run." \
+        [bench::minutes $wall_sum] [bench::minutes $ci_budget] [expr {100 * $wall_sum / $ci_budget}]] ""
+    lappend lines [format "In that run `bin/accrue char` ran %d decks, %.0f deck-seconds in %.0f s of wall time on %d workers,\
+so the cores were %.1f %% busy (deck seconds over wall time times workers)." \
+        [dict get $pool decks] [dict get $pool deck_seconds] [dict get $pool wall] [dict get $pool workers] \
+        [expr {100 * [dict get $pool busy]}]]
+    return [join $lines \n]\n
+}
+
+# The CI section of the report, from the tree of a finished CI run.
+proc bench::ci_report {tree} {
+    variable report
+    set steps [bench::read_steps [file join $tree build ci steps.tsv]]
+    set pool [bench::read_pool [file join $tree build char pool.txt]]
+    set faults [bench::signoff_faults [file join $tree build signoff accrue report.json]]
+    if {[catch {exec git -C $tree rev-parse --short HEAD} hash]} {
+        error "$tree is not a git tree: $hash"
+    }
+    # a CI run writes reports of its own, so only the sources must equal the commit
+    if {[catch {exec git -C $tree status --porcelain -- tcl decks cells kits bin benches signoff tests Makefile .ci} changes]
+        || [string trim $changes] ne ""} {
+        error "$tree has sources that differ from its commit, so the run is no clean clone"
+    }
+    set text [bench::ci_text $steps $pool $faults "commit [string trim $hash]" [dict get $pool workers]]
+    return [util::write_section [accrue::path $report] "# Run time" {ci bench} ci \
+        "tclsh bin/accrue report ci CLONE" $text]
 }

@@ -48,7 +48,13 @@ proc cache::read_result {path expect} {
 
 # Written to a temporary folder and renamed, so a reader never sees half an entry.
 # Where two workers store the same key, the first rename wins and the other copy is dropped.
-proc cache::store {key text result} {
+# seconds, the run's wall time, is kept beside the result for reports of cost.
+proc cache::store {key text result {seconds {}}} {
+    dict for {name value} $result {
+        if {![util::is_number $value]} {
+            error "result $name = '$value' is not a number, and the cache would read it back as garbled"
+        }
+    }
     set folder [file join [root] $key]
     set temporary [file join [root] .tmp.$key.[pid].[clock microseconds]]
     file mkdir $temporary
@@ -58,9 +64,25 @@ proc cache::store {key text result} {
         lappend lines "$name = $value"
     }
     util::write_file [file join $temporary result.txt] [join $lines \n]\n
+    if {$seconds ne ""} {
+        util::write_file [file join $temporary seconds.txt] [format %.2f $seconds]\n
+    }
     # mv -T is one rename(2), which fails on an existing non-empty folder.
     if {[catch {exec mv -T $temporary $folder}]} {
         file delete -force $temporary
     }
     return $folder
+}
+
+# The wall time of the run that stored an entry, or nothing where none was kept.
+proc cache::seconds {key} {
+    set path [file join [root] $key seconds.txt]
+    if {![file exists $path]} {
+        return {}
+    }
+    set value [string trim [util::read_file $path]]
+    if {![util::is_number $value]} {
+        error "$path: garbled run time '$value'"
+    }
+    return $value
 }

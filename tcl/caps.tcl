@@ -600,7 +600,7 @@ proc caps::requested_plates {cells} {
 # Ladders of every class on the combined models and of the MIM classes on the
 # documents' deck, fits, sizing and the playback of each fit. A plate that misses
 # its target is recorded, not raised, so that 'accrue check caps' reports it.
-proc caps::build {corner {extra {}}} {
+proc caps::build {corner} {
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
     set cells [caps::plated_cells]
@@ -694,7 +694,6 @@ proc caps::build {corner {extra {}}} {
     set result [dict create corner $corner_name vdd $vdd classes $classes plates $plates \
         netlists $netlists documents $documents]
     util::write_file [caps::results_path $corner_name] $result\n
-    dict set result report [caps::write_report $result $extra]
     return $result
 }
 

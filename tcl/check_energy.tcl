@@ -8,6 +8,7 @@ namespace eval check_energy {
     variable fractions {0.37 0.61} ;# where an unseen point sits inside its interval, per axis
     variable settle_fraction 1e-3
     variable q_settle 0.05e-15
+    variable transients_per_deck 2
 }
 
 # UNSEEN POINTS
@@ -153,7 +154,7 @@ proc check_energy::measure_waveform {rows vdd tw positive} {
         dict set result in_$edge [dict create delay [expr {$t_out - $t_in}] slew $slew \
             supplied $supplied load [check_energy::integrate $rows 7 $start $stop] \
             t_cross $t_in start $start stop $stop \
-            out_end [check_energy::value_at $rows 2 [expr {$stop - 1e-15}]] out_edge $out_edge]
+            out_end [check_energy::value_at $rows 2 [expr {$stop - 1e-15}]]]
     }
     return $result
 }
@@ -776,7 +777,20 @@ proc check_energy::options_of {cells} {
 
 # One deck per arc. A point's load is the table index less the output's own capacitance.
 # An enable arc runs each point twice, once for each data level, from Z at the other rail.
-proc check_energy::deck {cell corner arc points} {
+# Unseen points in decks of at most transients_per_deck transients, an enable point
+# counting two (one for each data level), so that the pool spreads the reference.
+proc check_energy::chunks {points kind} {
+    variable transients_per_deck
+    set each [expr {$kind eq "enable" ? 2 : 1}]
+    set size [expr {max(1, $transients_per_deck / $each)}]
+    set chunks {}
+    for {set start 0} {$start < [llength $points]} {incr start $size} {
+        lappend chunks [lrange $points $start [expr {$start + $size - 1}]]
+    }
+    return $chunks
+}
+
+proc check_energy::deck {cell corner arc points {part 1}} {
     variable ta
     set description [config::cell $cell]
     set vdd [dict get $corner vdd]
@@ -834,7 +848,7 @@ proc check_energy::deck {cell corner arc points} {
         instance [measure::instance $description] ta [util::fmt $ta]]
     dict set fields options [check_energy::options $description]
     set deck [deck::make [dict create template energy_ref corner $corner \
-        label "$cell [dict get $corner name] $input-$output energy reference" \
+        label "$cell [dict get $corner name] $input-$output energy reference $part" \
         netlist [measure::netlist $cell] points $deck_points fields $fields]]
     dict set deck post [list check_energy::post $vdd $kind $labels $windows $directions]
     dict set deck stored [concat [dict get $deck expect] $stored]
@@ -1073,9 +1087,12 @@ proc check_energy::run {corner {path {}}} {
             lappend absent {*}[check_energy::absent $cell $arc]
             set reference [lindex [dict values [dict get $arc tables]] 0]
             set points [check_energy::unseen_points [dict get $reference index_1] [dict get $reference index_2]]
-            set deck [check_energy::deck $cell $corner $arc $points]
-            lappend decks $deck
-            lappend plans [list $cell $data $arc [dict get $deck plan]]
+            set part 0
+            foreach chunk [check_energy::chunks $points [dict get $arc kind]] {
+                set deck [check_energy::deck $cell $corner $arc $chunk [incr part]]
+                lappend decks $deck
+                lappend plans [list $cell $data $arc [dict get $deck plan]]
+            }
         }
         foreach arc [check_energy::hidden_arcs $data] {
             set deck [check_energy::hidden_deck $cell $corner $arc]
@@ -1086,8 +1103,16 @@ proc check_energy::run {corner {path {}}} {
     if {![llength $decks]} {
         error "$path: no cell with timing to check"
     }
+    # The decks with the most samples go to the pool first, so that the longest do not
+    # start last and run on alone.
+    set order [lsort -integer -decreasing -indices [lmap deck $decks {check_energy::samples $deck}]]
+    set results [lrepeat [llength $decks] {}]
+    foreach index $order result [run::decks [lmap index $order {lindex $decks $index}]] {
+        lset results $index $result
+    }
     set rows {}
-    foreach plan $plans result [run::decks $decks] {
+    set costs [check_energy::costs $plans $decks]
+    foreach plan $plans result $results {
         lassign $plan cell data arc points
         if {[dict get $arc kind] eq "data"} {
             lappend rows {*}[check_energy::data_rows $cell $data $arc $points $result $vdd]
@@ -1119,12 +1144,77 @@ proc check_energy::run {corner {path {}}} {
         puts "$name is left out of the library and not checked"
     }
     util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent \
-        [check_energy::options_of [lsort -unique [lmap row $rows {dict get $row cell}]]]]
+        [check_energy::options_of [lsort -unique [lmap row $rows {dict get $row cell}]]] $costs]
     check_energy::write_histograms $corner_name $rows $leakage
     if {$failures} {
         error "energy check failed: $failures of [llength $rows] comparisons miss their bound"
     }
     return $rows
+}
+
+# The samples that a deck's transients write, the measure of its work.
+proc check_energy::samples {deck} {
+    set count 0
+    foreach point [dict get $deck points] {
+        set vars [dict get $point vars]
+        incr count [expr {round([dict get $vars tend] / [dict get $vars sample_step])}]
+    }
+    return $count
+}
+
+# COST
+# The transients, decks and deck seconds of each arc's reference, the seconds being those
+# of the runs that stored the results, model loading included.
+proc check_energy::costs {plans decks} {
+    set costs [dict create]
+    foreach plan $plans deck $decks {
+        lassign $plan cell data arc
+        set name "[dict get $arc input]-[dict get $arc output]"
+        if {[dict get $arc kind] eq "hidden"} {
+            set name "[dict get $arc input] hidden when [dict get $arc when]"
+        }
+        set seconds [cache::seconds [cache::key [dict get $deck text]]]
+        set key [list $cell $name]
+        if {![dict exists $costs $key]} {
+            dict set costs $key [dict create transients 0 decks 0 seconds 0.0 timed 1]
+        }
+        dict set costs $key transients [expr {[dict get $costs $key transients] + [llength [dict get $deck points]]}]
+        dict set costs $key decks [expr {[dict get $costs $key decks] + 1}]
+        if {$seconds eq ""} {
+            dict set costs $key timed 0
+        } else {
+            dict set costs $key seconds [expr {[dict get $costs $key seconds] + $seconds}]
+        }
+    }
+    return $costs
+}
+
+proc check_energy::cost_lines {costs} {
+    variable transients_per_deck
+    set lines [list "" "## Cost" "" \
+        "The reference runs in decks of at most $transients_per_deck transients, spread over the pool with the other decks.\
+A deck's seconds are the wall time of the run that stored its result in the cache, model loading included, on a machine shared with the rest of the pool." "" \
+        "| cell | reference | transients | decks | deck seconds | seconds a transient |" "|---|---|---:|---:|---:|---:|"]
+    set total 0.0
+    set count 0
+    set untimed 0
+    dict for {key cost} $costs {
+        lassign $key cell name
+        if {![dict get $cost timed]} {
+            incr untimed
+            lappend lines [format "| %s | %s | %d | %d | not kept | |" $cell $name [dict get $cost transients] [dict get $cost decks]]
+            continue
+        }
+        set total [expr {$total + [dict get $cost seconds]}]
+        incr count [dict get $cost transients]
+        lappend lines [format "| %s | %s | %d | %d | %.1f | %.1f |" $cell $name [dict get $cost transients] \
+            [dict get $cost decks] [dict get $cost seconds] [expr {[dict get $cost seconds] / [dict get $cost transients]}]]
+    }
+    lappend lines [format "| all | | %d | | %.1f | %.1f |" $count $total [expr {$count ? $total / $count : 0.0}]]
+    if {$untimed} {
+        lappend lines "" "$untimed references were stored without their run time, and the total leaves them out."
+    }
+    return $lines
 }
 
 # The library's cells with timing arcs, and those without (a decap strip), by name.
@@ -1175,7 +1265,7 @@ proc check_energy::arc_tables {data input output} {
 
 # options_of gives the options line of each cell whose transients do not run under
 # the deck's own line.
-proc check_energy::report_text {corner_name rows {untimed {}} {absent {}} {options_of {}}} {
+proc check_energy::report_text {corner_name rows {untimed {}} {absent {}} {options_of {}} {costs {}}} {
     set lines [list "# Independent energy run at $corner_name" "" \
         "Written by `bin/accrue check energy --corner $corner_name` on [util::commit]." \
         "Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule." \
@@ -1221,6 +1311,9 @@ proc check_energy::report_text {corner_name rows {untimed {}} {absent {}} {optio
     }
     if {[llength $absent]} {
         lappend lines "" "Left out of the library and not checked here: [join $absent {, }]."
+    }
+    if {[dict size $costs]} {
+        lappend lines {*}[check_energy::cost_lines $costs]
     }
     if {[llength $untimed]} {
         lappend lines "" "[join $untimed {, }] [expr {[llength $untimed] > 1 ? "have" : "has"}] no timing arcs and [expr {[llength $untimed] > 1 ? "are" : "is"}] not checked here."

@@ -83,6 +83,14 @@ proc config::corner_names {} {
 }
 
 # CELL DESCRIPTIONS
+proc config::library_cells {} {
+    set interpreter [interp create -safe]
+    interp eval $interpreter [util::read_file [accrue::path cells library.tcl]]
+    set cells [interp eval $interpreter {set cells}]
+    interp delete $interpreter
+    return $cells
+}
+
 proc config::cell {name} {
     set path [accrue::path cells $name.tcl]
     if {![file exists $path]} {

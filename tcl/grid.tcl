@@ -1,7 +1,9 @@
 namespace eval grid {
     # Points per axis after refinement. inv_1's falling table needs 15 loads at tt.
     variable axis_limit 16
-    variable chunk 25
+    # A deck holds a whole 7 x 7 table, because loading the models takes 8 to 10 s of
+    # each deck while a point takes 0.15 to 1.2 s, and the pool keeps the cores busy.
+    variable chunk 49
     # kit input transitions, ns
     variable kit_slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     variable quantities {delay_in_rise delay_in_fall slew_in_rise slew_in_fall energy_in_rise energy_in_fall}

@@ -564,6 +564,53 @@ proc measure::characterise {cell corner} {
         arcs [list $arc] hidden {} states $states]
 }
 
+# POOL OF CELLS
+proc measure::char_path {corner_name cell} {
+    return [accrue::path build char $corner_name $cell.dict]
+}
+
+# Characterises {cell corner ...} pairs in one pool, writing each result as its cell ends.
+# The corners' libraries and the pairs' earlier results are removed first, so a run
+# that fails leaves no library to be taken for its own. characterise is the command
+# prefix that measures one cell (measure::characterise, or a stand-in in the tests).
+proc measure::characterise_all {jobs {characterise measure::characterise}} {
+    set corner_names {}
+    foreach {cell corner} $jobs {
+        set corner_name [dict get $corner name]
+        file delete [measure::char_path $corner_name $cell]
+        if {$corner_name ni $corner_names} {
+            lappend corner_names $corner_name
+            file delete [check_energy::library_path $corner_name]
+        }
+    }
+    set started [clock milliseconds]
+    set before [run::counts]
+    set commands {}
+    foreach {cell corner} $jobs {
+        lappend commands [list measure::characterise_one $characterise $cell $corner $started]
+    }
+    run::together $commands
+    set figures [run::busy $before $started]
+    run::note [format "pool: %d decks run, %.1f deck-seconds in %.1f s on %d workers, %.1f %% busy" \
+        [dict get $figures decks] [dict get $figures deck_seconds] [dict get $figures wall] \
+        [dict get $figures workers] [expr {100 * [dict get $figures busy]}]]
+    set lines [list "cells [expr {[llength $jobs] / 2}]" "corners [join $corner_names ,]"]
+    dict for {key value} $figures {
+        lappend lines "$key $value"
+    }
+    util::write_file [accrue::path build char pool.txt] [join $lines \n]\n
+    return $figures
+}
+
+proc measure::characterise_one {characterise cell corner started} {
+    set corner_name [dict get $corner name]
+    set result [{*}$characterise $cell $corner]
+    util::write_file [measure::char_path $corner_name $cell] $result\n
+    run::note [format "%s %s characterised at %.1f s, %d decks left in the pool" $cell $corner_name \
+        [expr {([clock milliseconds] - $started) / 1000.0}] [run::left]]
+    return $result
+}
+
 proc measure::note_of {description} {
     if {[dict exists $description note]} {
         return [list note [dict get $description note]]
@@ -644,19 +691,23 @@ proc measure::characterise_three_state {cell corner description} {
     puts [format "%s %s: %s has %.6g fF with %s off (%.6g fF rising, %.6g fF falling)" $cell $corner_name $output \
         [expr {$c_z * 1e15}] $pin [expr {[dict get $capacitance rise] * 1e15}] [expr {[dict get $capacitance fall] * 1e15}]]
 
-    # tables by input transition and total net capacitance
+    # tables by input transition and total net capacitance, the disable arc and the
+    # held leakage, side by side in the pool
     set slews [grid::slews]
     set loads [grid::net_loads $c_z [dict get $description max_capacitance]]
-    set data_table [grid::refine [list measure::simulate_points $cell $corner $states grid $c_z] $slews $loads]
-    set enable_table [grid::refine [list measure::simulate_enable $cell $corner $states $c_z] \
-        $slews $loads $measure::enable_quantities]
+    lassign [run::together [list \
+        [list grid::refine [list measure::simulate_points $cell $corner $states grid $c_z] $slews $loads] \
+        [list grid::refine [list measure::simulate_enable $cell $corner $states $c_z] \
+            $slews $loads $measure::enable_quantities] \
+        [list measure::disable_arcs $cell $corner $states $enable $output $slews] \
+        [list held::leakage $cell $corner $description $states]]] data_table enable_table disable_arcs held_leakage
 
     lassign [measure::hidden_power $cell $corner $states $enable \
         [dict get $data_table index_1] [dict get $enable_table index_1]] hidden enable_hidden
 
     set arcs [list [measure::data_arc $cell $description $input $output $data_table [dict get $enable on]]]
     lappend arcs {*}[measure::enable_arcs $cell $enable $output $enable_table $enable_hidden]
-    lappend arcs {*}[measure::disable_arcs $cell $corner $states $enable $output $slews]
+    lappend arcs {*}$disable_arcs
     lassign [measure::base_grid_means $data_table $slews $loads cin] input_rise input_fall
     lassign [measure::base_grid_means $enable_table $slews $loads cen] enable_rise enable_fall
     set max_slew [lindex $slews end]
@@ -672,7 +723,7 @@ proc measure::characterise_three_state {cell corner description} {
                 $output [expr {$c_z * 1e12}]]]] \
         leakage [list [dict create when "!$input&[dict get $enable on]" power [dict get $states s0 power]] \
                       [dict create when "$input&[dict get $enable on]" power [dict get $states s1 power]] \
-                      {*}[held::leakage $cell $corner $description $states]] \
+                      {*}$held_leakage] \
         arcs $arcs hidden $hidden states $states output_capacitance $capacitance]
 }
 

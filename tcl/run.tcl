@@ -132,63 +132,267 @@ proc run::check_marks {result points path} {
     }
 }
 
-# Run decks made by deck::make, through the cache, on a pool of workers.
-# Returns their results in order. Any failure stops the pool and raises its message.
+# POOL
+# One pool of workers serves every caller in the process. A caller inside a coroutine
+# (run::together) queues its decks and yields until they are done, so the decks of
+# several cells and stages share the workers; any other caller waits in the event loop.
+namespace eval run {
+    variable pool
+    array set pool {queue {} free {} workers 0 running 0 left 0 failure {} prefix {}
+                    deck_seconds 0.0 decks_run 0 requests 0 groups 0}
+    variable requests
+    array set requests {}
+    variable groups
+    array set groups {}
+    variable slots
+    array set slots {}
+    variable post_output
+    array set post_output {}
+    variable signal 0
+}
+
+# Run decks made by deck::make, through the cache. Returns their results in order.
+# Any failure stops the pool and raises its message.
 proc run::decks {decks} {
-    variable state
-    array unset state
-    set state(results) [lrepeat [llength $decks] {}]
-    set state(queue) {}
-    set state(failure) {}
-    set state(running) 0
+    set outer [expr {[info coroutine] eq ""}]
+    if {$outer} {
+        run::reset
+    }
+    set id [run::submit $decks]
+    run::await [list run::request_done $id]
+    set results [run::take $id]
+    if {$outer} {
+        run::finish
+    }
+    return $results
+}
+
+# Run command prefixes side by side, each in a coroutine of its own, so that every
+# deck they ask for shares the pool. Returns their results in order. The first error
+# stops the pool, and is raised once every command has ended.
+proc run::together {commands} {
+    variable groups
+    variable pool
+    set outer [expr {[info coroutine] eq ""}]
+    if {$outer} {
+        run::reset
+    }
+    set group [incr pool(groups)]
+    set groups($group,left) [llength $commands]
+    set groups($group,results) [lrepeat [llength $commands] {}]
+    set groups($group,error) {}
+    set groups($group,waiter) {}
+    set index 0
+    foreach command $commands {
+        coroutine ::run::co_${group}_$index run::child $group $index $command
+        incr index
+    }
+    run::await [list run::group_done $group]
+    set results $groups($group,results)
+    set failure $groups($group,error)
+    array unset groups $group,*
+    if {$outer} {
+        run::finish
+    }
+    if {$failure ne ""} {
+        return -options [lindex $failure 1] [lindex $failure 0]
+    }
+    return $results
+}
+
+proc run::child {group index command} {
+    variable groups
+    variable pool
+    if {[catch {uplevel #0 $command} result options]} {
+        if {$groups($group,error) eq ""} {
+            set groups($group,error) [list $result [dict remove $options -level]]
+        }
+        run::stop $result
+    } else {
+        lset groups($group,results) $index $result
+    }
+    incr groups($group,left) -1
+    if {$groups($group,left) == 0} {
+        run::wake $groups($group,waiter)
+    }
+}
+
+proc run::group_done {group} {
+    variable groups
+    return [expr {$groups($group,left) == 0}]
+}
+
+proc run::request_done {id} {
+    variable requests
+    return [expr {$requests($id,outstanding) == 0}]
+}
+
+# A coroutine yields until done holds; the outermost caller waits in the event loop.
+proc run::await {done} {
+    variable groups
+    variable requests
+    set coroutine [info coroutine]
+    while {![{*}$done]} {
+        if {$coroutine eq ""} {
+            vwait run::signal
+            continue
+        }
+        lassign $done test id
+        if {$test eq "run::group_done"} {
+            set groups($id,waiter) $coroutine
+        } else {
+            set requests($id,waiter) $coroutine
+        }
+        yield
+    }
+}
+
+proc run::wake {waiter} {
+    variable signal
+    incr signal
+    if {$waiter ne ""} {
+        after 0 [list run::resume $waiter]
+    }
+}
+
+proc run::resume {coroutine} {
+    if {[llength [info commands $coroutine]]} {
+        $coroutine
+    }
+}
+
+# A fresh pool for an outermost caller: no failure, the workers counted again.
+proc run::reset {} {
+    variable pool
+    if {$pool(running) > 0} {
+        error "the pool is still running decks"
+    }
+    set pool(queue) {}
+    set pool(failure) {}
+    set pool(left) 0
+    set pool(prefix) {}
+    set pool(workers) [worker_count]
+    set pool(free) {}
+    for {set worker 1} {$worker <= $pool(workers)} {incr worker} {
+        lappend pool(free) $worker
+    }
+}
+
+proc run::finish {} {
+    variable pool
+    if {$pool(failure) eq ""} {
+        file delete -force [accrue::path build run [pid]]
+    }
+}
+
+# Stops the pool: no queued deck starts, and the running ones end and are stored.
+proc run::stop {message} {
+    variable pool
+    if {$pool(failure) eq ""} {
+        set pool(failure) $message
+    }
+    foreach job $pool(queue) {
+        run::release [lindex $job 0] {}
+        incr pool(left) -1
+    }
+    set pool(queue) {}
+}
+
+# Hands a deck's result to every request that waits for it; an empty result leaves them without.
+proc run::release {share result} {
+    variable requests
+    variable slots
+    foreach slot $slots($share) {
+        lassign $slot id index
+        if {[dict size $result]} {
+            lset requests($id,results) $index $result
+            lset requests($id,complete) $index 1
+        }
+        incr requests($id,outstanding) -1
+        if {$requests($id,outstanding) == 0} {
+            run::wake $requests($id,waiter)
+        }
+    }
+    unset slots($share)
+}
+
+# Queues the decks that the cache lacks and returns the request's number. A deck that
+# is already queued or running for another request is run once for both.
+proc run::submit {decks} {
+    variable pool
+    variable requests
+    variable slots
+    if {$pool(failure) ne ""} {
+        error $pool(failure)
+    }
+    set id [expr {$pool(requests) + 1}]
+    set results {}
+    set complete {}
     set hits {}
+    set misses {}
     set index 0
     foreach item $decks {
         set key [cache::key [dict get $item text]]
         set stored [expr {[dict exists $item stored] ? [dict get $item stored] : [dict get $item expect]}]
         set hit [cache::lookup $key $stored]
+        lappend results $hit
+        lappend complete [expr {[dict size $hit] > 0}]
         if {[dict size $hit]} {
-            lset state(results) $index $hit
             lappend hits $item
         } else {
-            lappend state(queue) [list $index $key $item]
+            lappend misses [list $index $key $item]
         }
         incr index
     }
+    if {[llength $misses] && $pool(prefix) eq ""} {
+        set prefix [run::prefix]
+        util::need_tool [lindex $prefix 0]
+        set pool(prefix) $prefix
+    }
+    set pool(requests) $id
+    set requests($id,results) $results
+    set requests($id,complete) $complete
+    set requests($id,waiter) {}
+    set requests($id,outstanding) [llength $misses]
+    foreach miss $misses {
+        lassign $miss index key item
+        set share [list $key [expr {[dict exists $item post] ? [dict get $item post] : {}}]]
+        if {[info exists slots($share)]} {
+            lappend slots($share) [list $id $index]
+            continue
+        }
+        set slots($share) [list [list $id $index]]
+        lappend pool(queue) [list $share $key $item]
+        incr pool(left)
+    }
 
     # cached decks are reported once the count of decks to run is known
-    set state(left) [llength $state(queue)]
     foreach item $hits {
         run::progress $item 0 cached
     }
-    if {$state(left) == 0} {
-        return $state(results)
-    }
-    set state(prefix) [run::prefix]
-    util::need_tool [lindex $state(prefix) 0]
-
-    set free {}
-    for {set worker 1} {$worker <= [worker_count]} {incr worker} {
-        lappend free $worker
-    }
-    set state(free) $free
     run::launch_next
-    while {$state(running) > 0} {
-        vwait run::state(running)
+    return $id
+}
+
+# The results of a finished request, or the pool's failure where one is missing.
+proc run::take {id} {
+    variable pool
+    variable requests
+    set results $requests($id,results)
+    set complete [expr {0 ni $requests($id,complete)}]
+    array unset requests $id,*
+    if {!$complete} {
+        error [expr {$pool(failure) ne "" ? $pool(failure) : "decks of request $id did not run"}]
     }
-    if {$state(failure) ne ""} {
-        error $state(failure)
-    }
-    file delete -force [accrue::path build run [pid]]
-    return $state(results)
+    return $results
 }
 
 proc run::launch_next {} {
-    variable state
-    while {$state(failure) eq "" && [llength $state(queue)] && [llength $state(free)]} {
-        set state(queue) [lassign $state(queue) job]
-        set state(free) [lassign $state(free) worker]
-        lassign $job index key item
+    variable pool
+    while {$pool(failure) eq "" && [llength $pool(queue)] && [llength $pool(free)]} {
+        set pool(queue) [lassign $pool(queue) job]
+        set pool(free) [lassign $pool(free) worker]
+        lassign $job share key item
         set folder [worker_folder $worker]
         set deck_path [file join $folder deck.sp]
         util::write_file $deck_path [dict get $item text]
@@ -197,17 +401,16 @@ proc run::launch_next {} {
         # that the pipe closes when ngspice exits and the event loop never waits on it.
         set log [open [file join $folder out.log] w]
         fconfigure $log -translation binary -buffering none
-        set command [list sh -c {cd "$1" && shift && OMP_NUM_THREADS=1 exec "$@" deck.sp} sh $folder {*}$state(prefix) 2>@1]
+        set command [list sh -c {cd "$1" && shift && OMP_NUM_THREADS=1 exec "$@" deck.sp} sh $folder {*}$pool(prefix) 2>@1]
         set channel [open |$command r]
         fconfigure $channel -blocking 0 -translation binary
         set started [clock milliseconds]
-        fileevent $channel readable [list run::finished $channel $log $worker $index $key $item $folder $started]
-        incr state(running)
+        fileevent $channel readable [list run::finished $channel $log $worker $share $key $item $folder $started]
+        incr pool(running)
     }
 }
 
-proc run::finished {channel log worker index key item folder started} {
-    variable state
+proc run::finished {channel log worker share key item folder started} {
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
@@ -230,20 +433,114 @@ proc run::finished {channel log worker index key item folder started} {
         set result [run::parse $text [dict get $item expect] $deck_path [run::allowed $item]]
         run::check_marks $result [dict get $item points] $deck_path
         if {[dict exists $item post]} {
-            set result [dict merge $result [{*}[dict get $item post] $folder $result]]
+            run::post $worker $share $key $item $folder $started $result
+            return
         }
-        cache::store $key [dict get $item text] $result
-        lset state(results) $index $result
-        incr state(left) -1
-        run::progress $item [expr {([clock milliseconds] - $started) / 1000.0}] run
+        run::done $worker $share $key $item $started $result
     } on error failure {
-        if {$state(failure) eq ""} {
-            set state(failure) $failure
+        run::done $worker $share $key $item $started {} $failure
+    }
+}
+
+# POST-PROCESSING
+# A deck's post command (the integration of its waveforms, say) runs in a tclsh of its
+# own in the worker's folder, which the worker keeps meanwhile. Run in the pool's own
+# event loop, it would hold back the launch of every other deck.
+proc run::post {worker share key item folder started result} {
+    set script [join [list \
+        [list source -encoding utf-8 [accrue::path tcl accrue.tcl]] \
+        [list set command [dict get $item post]] \
+        [list set folder $folder] \
+        [list set result $result] \
+        {dict for {name value} [{*}$command $folder $result] {puts "$name = $value"}}] \n]
+    util::write_file [file join $folder post.tcl] $script\n
+    set channel [open |[list [info nameofexecutable] -encoding utf-8 [file join $folder post.tcl] 2>@1] r]
+    fconfigure $channel -blocking 0 -encoding utf-8
+    set run::post_output($channel) ""
+    fileevent $channel readable [list run::post_finished $channel $worker $share $key $item $folder $started $result]
+}
+
+proc run::post_finished {channel worker share key item folder started result} {
+    variable post_output
+    append post_output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    set text $post_output($channel)
+    unset post_output($channel)
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    util::write_file [file join $folder post.log] $text
+    set script [file join $folder post.tcl]
+    try {
+        if {$status} {
+            error "$script: [lindex [split [string trim $text] \n] 0]"
+        }
+        set values [dict create]
+        set line_number 0
+        foreach line [split $text \n] {
+            incr line_number
+            if {$line eq ""} {
+                continue
+            }
+            if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![util::is_number $value]} {
+                error "$script: post.log line $line_number is no 'name = number': $line"
+            }
+            dict set values $name $value
+        }
+        run::done $worker $share $key $item $started [dict merge $result $values]
+    } on error failure {
+        run::done $worker $share $key $item $started {} $failure
+    }
+}
+
+# The end of a deck: stored and handed on, or the pool stopped by its failure.
+proc run::done {worker share key item started result {failure {}}} {
+    variable pool
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set pool(deck_seconds) [expr {$pool(deck_seconds) + $seconds}]
+    incr pool(decks_run)
+    incr pool(running) -1
+    incr pool(left) -1
+    if {$failure eq ""} {
+        try {
+            cache::store $key [dict get $item text] $result $seconds
+            run::progress $item $seconds run
+        } on error message {
+            set failure $message
         }
     }
-    lappend state(free) $worker
-    incr state(running) -1
+    if {$failure ne ""} {
+        set result {}
+        run::stop $failure
+    }
+    lappend pool(free) $worker
+    run::release $share $result
     run::launch_next
+}
+
+# Decks queued or running across the whole pool
+proc run::left {} {
+    variable pool
+    return $pool(left)
+}
+
+# The decks run and deck seconds since the counts before and the wall time since started
+# (clock milliseconds), with the busy share: deck seconds over wall time times workers.
+proc run::busy {before started} {
+    set after [run::counts]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set seconds [expr {[dict get $after deck_seconds] - [dict get $before deck_seconds]}]
+    set workers [dict get $after workers]
+    return [dict create decks [expr {[dict get $after decks_run] - [dict get $before decks_run]}] \
+        deck_seconds [format %.1f $seconds] wall [format %.1f $wall] workers $workers \
+        busy [format %.4f [expr {$wall > 0 ? $seconds / ($wall * $workers) : 0.0}]]]
+}
+
+# Deck seconds and decks run since the process began, for a caller's busy share.
+proc run::counts {} {
+    variable pool
+    return [dict create deck_seconds $pool(deck_seconds) decks_run $pool(decks_run) workers [worker_count]]
 }
 
 proc run::allowed {item} {
@@ -265,14 +562,25 @@ proc run::last_line {text} {
     return "log line [llength $lines]: $last"
 }
 
+# A line of progress other than a deck's
+proc run::note {line} {
+    variable quiet
+    variable progress_channel
+    if {$quiet} {
+        return
+    }
+    puts $progress_channel $line
+    flush $progress_channel
+}
+
 proc run::progress {item seconds how} {
     variable quiet
-    variable state
+    variable pool
     variable progress_channel
     if {$quiet} {
         return
     }
     puts $progress_channel [format "%-44s %4d points %7.1f s  %-6s %d left" \
-        [dict get $item label] [llength [dict get $item points]] $seconds $how $state(left)]
+        [dict get $item label] [llength [dict get $item points]] $seconds $how $pool(left)]
     flush $progress_channel
 }

@@ -24,9 +24,20 @@ proc util::write_file {path text} {
     return $path
 }
 
+# Of the UTF-8 bytes of a text. tcllib's sha256 in plain Tcl takes about 0.14 s for a
+# 25 kB deck, and sha256sum about 0.01 s, so the text goes to sha256sum through a pipe.
 proc util::sha256_text {text} {
-    package require sha256
-    return [sha2::sha256 -hex [encoding convertto utf-8 $text]]
+    set channel [open |[list sha256sum] r+]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [encoding convertto utf-8 $text]
+    close $channel write
+    set line [read $channel]
+    close $channel
+    set digest [lindex $line 0]
+    if {![regexp {^[0-9a-f]{64}$} $digest]} {
+        error "sha256sum printed '$line' where a digest was expected"
+    }
+    return $digest
 }
 
 # The kit's model files run to megabytes, so hash them with sha256sum rather than in Tcl.
@@ -89,4 +100,34 @@ proc util::commit {} {
         return "commit [string trim $hash] with uncommitted changes"
     }
     return "commit [string trim $hash]"
+}
+
+# A report whose sections different commands write. Each section starts with a marker
+# line that names it and its command, and writing one keeps the others in their order.
+proc util::write_section {path title order name command text} {
+    if {$name ni $order} {
+        error "$path has no section $name"
+    }
+    set sections [dict create]
+    if {[file exists $path]} {
+        set current ""
+        foreach line [split [util::read_file $path] \n] {
+            if {[regexp {^<!-- section ([a-z_]+)} $line -> current]} {
+                if {$current ni $order} {
+                    error "$path: unknown section '$current'"
+                }
+            }
+            if {$current ne ""} {
+                dict append sections $current $line\n
+            }
+        }
+    }
+    dict set sections $name "<!-- section $name, written by $command -->\n[string trimright $text \n]\n\n"
+    set text "$title\n\n"
+    foreach section $order {
+        if {[dict exists $sections $section]} {
+            append text [dict get $sections $section]
+        }
+    }
+    return [util::write_file $path "[string trimright $text \n]\n"]
 }

@@ -220,7 +220,8 @@ test bench-3.5 {a passing run gives its values and a time, in a production worke
 set data [dict merge [bench::figures $times] [dict create cell accrue_bitcap_buf corner tt_025C_1v80 \
     input A output Y session_runs {58.0 60.0 62.0} timed_loads {5.0 6.0 7.0} \
     load_runs {5.5 6.0 6.5} load_counts {5.4 5.9 6.4} doublings_session 12 doublings_single 12 cores 8 \
-    commit {commit 2b38603 with uncommitted changes}]]
+    commit {commit 2b38603 with uncommitted changes} \
+    pool {decks 100 deck_seconds 2000.0 wall 300.0 workers 8 busy 0.8333 cells 7}]]
 
 test bench-4.1 {the report names the command, the commit and the figures} -body {
     set text [bench::report_text [dict merge $data [dict create samples {{load 0.5 ngspice 0} {load 0.7 ngspice 0}}]]]
@@ -253,5 +254,73 @@ test bench-4.4 {a no-point loading time above the per-point mean is shown as suc
     list [string match {*a point would take less than nothing (-1.000 s) after loading in a process of its own, against 2.000 s*} $text] \
         [string match {*a point would take 2.000 s after loading in a process of its own*} [bench::report_text [dict merge $data [dict create samples {{load 0.5 ngspice 0}}]]]]
 } -result {1 1}
+
+test bench-4.5 {the busy share of the cold pool stands beside the ratio} -body {
+    set text [bench::report_text [dict merge $data [dict create samples {{load 0.5 ngspice 0}}]]]
+    list [string match {*| ratio (per-point over one-session) | 6.53 |*| cores' busy share, 7 cells in one pool from an empty cache | 83.3 % |*} $text] \
+        [string match {*100 decks, 2000 deck-seconds in 300 s of wall time on 8 workers.*83.3 % busy*} $text]
+} -result {1 1}
+
+# CI STEPS
+proc steps_file {lines} {
+    set path [file join [tcltest::temporaryDirectory] steps_[pid].tsv]
+    util::write_file $path [join $lines \n]\n
+    return $path
+}
+
+set ci_steps [list "caps\t60.0\t300.0\t0" "char\t300.2\t2400.0\t0" "lib\t1.0\t1.0\t0" \
+    "checks\t200.0\t1500.0\t0" "tcltest\t120.0\t600.0\t0" "signoff\t500.0\t1200.0\t0"]
+set ci_pool {decks 150 deck_seconds 2000.0 wall 300.5 workers 8 busy 0.8319}
+
+test bench-5.1 {the CI table gives each step's wall time and core-minutes, signoff's faults apart, and the sum against 60 minutes} -body {
+    set text [bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pool 180.0 "commit abc1234" 8]
+    list [string match "*clean clone of commit abc1234, on this machine's 8 cores*" $text] \
+        [string match {*| characterisation | `bin/accrue char` | 5 min 00 s | 40.0 |*} $text] \
+        [string match {*| signoff | `signoff run signoff/accrue.toml` | 8 min 20 s | 20.0 |
+| signoff, checks before the faults | | 5 min 20 s | |
+| signoff, faults | | 3 min 00 s | |*} $text] \
+        [string match {*| sum | | 19 min 41 s | 100.0 |*} $text] \
+        [string match {*19 min 41 s against CI's 60 min 00 s, 33 % of it.*} $text] \
+        [string match {*150 decks, 2000 deck-seconds in 300 s of wall time on 8 workers, so the cores were 83.2 % busy*} $text]
+} -result {1 1 1 1 1 1}
+
+test bench-5.2 {a missing step, a failed step, a garbled line or faults longer than signoff fail} -body {
+    set missing [catch {bench::ci_text [bench::read_steps [steps_file [lrange $ci_steps 0 end-1]]] $ci_pool 180.0 c 8} one]
+    set failed [catch {bench::ci_text [bench::read_steps [steps_file [lreplace $ci_steps 1 1 "char\t300.5\t2400.0\t2"]]] $ci_pool 180.0 c 8} two]
+    set garbled [catch {bench::read_steps [steps_file [lreplace $ci_steps 1 1 "char\tlong\t2400.0\t0"]]} three]
+    set twice [catch {bench::read_steps [steps_file [concat $ci_steps [list "lib\t1.0\t1.0\t0"]]]} four]
+    set longer [catch {bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pool 500.1 c 8} five]
+    list $missing $one $failed $two $garbled [string match {*:2: garbled step line*} $three] \
+        $twice [string match {*:7: step lib is recorded twice} $four] $longer $five
+} -result {1 {the CI run recorded no step signoff} 1 {step char ended with status 2} 1 1 1 1 1 {signoff's faults took 500.1 s of a 500.0 s run}}
+
+test bench-5.3 {a pool file or a signoff report without its figures fails} -body {
+    set pool [file join [tcltest::temporaryDirectory] pool_[pid].txt]
+    util::write_file $pool "decks 150\ndeck_seconds 2000.0\nwall 300.5\nworkers 8\n"
+    set report [file join [tcltest::temporaryDirectory] report_[pid].json]
+    util::write_file $report {{"checks": {"arcs": {"seconds": 12.5}}}}
+    list [catch {bench::read_pool $pool} one] $one [catch {bench::signoff_faults $report} two] [string match {*no seconds of the faults check} $two]
+} -result {1 {/tmp/accrue-tests-*} 1 1} -match glob
+
+test bench-5.4 {a section is written in its place and keeps the others} -body {
+    set path [file join [tcltest::temporaryDirectory] sections_[pid].md]
+    file delete $path
+    util::write_section $path "# Title" {ci bench} bench "make bench" "## Bench\n\nfirst\n"
+    util::write_section $path "# Title" {ci bench} ci "bin/accrue report ci" "## CI\n\nsteps\n"
+    util::write_section $path "# Title" {ci bench} bench "make bench" "## Bench\n\nsecond\n"
+    set text [util::read_file $path]
+    list $text [catch {util::write_section $path "# Title" {ci bench} other x y} message] $message
+} -result {{# Title
+
+<!-- section ci, written by bin/accrue report ci -->
+## CI
+
+steps
+
+<!-- section bench, written by make bench -->
+## Bench
+
+second
+} 1 {/tmp/accrue-tests-*/sections_*.md has no section other}} -match glob
 
 cleanupTests

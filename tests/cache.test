@@ -157,6 +157,13 @@ test cache-1.5 {the key follows the content of every included kit file} -setup {
     file delete -force $root
 } -result {1 1 1}
 
+test cache-1.6 {the key is the SHA-256 of the deck's UTF-8 bytes, as tcllib's sha256 gives it} -body {
+    package require sha256
+    set text "* deck at 25 °C, 2 µm\n[string repeat {Xdut A Y VPWR VGND VPB VNB cell } 800]"
+    list [util::sha256_text abc] [util::sha256_text ""] \
+        [expr {[util::sha256_text $text] eq [sha2::sha256 -hex [encoding convertto utf-8 $text]]}]
+} -result {ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855 1}
+
 # STORED ENTRIES
 test cache-2.1 {a stored entry reads back, and a garbled one counts as absent and is removed} -setup {
     set folder [private_cache]
@@ -196,6 +203,34 @@ test cache-2.3 {an entry without its result file counts as absent and is removed
     unset ::env(ACCRUE_CACHE)
     file delete -force $folder
 } -result {{} {}}
+
+# A word among the values, such as the edge that the energy reference once carried in
+# its post-processed figures, would read back as garbled and send the deck to run again.
+test cache-2.7 {a result with a value that is not a number is refused, and nothing is stored} -setup {
+    set folder [private_cache]
+} -body {
+    set key [cache::key "* fourth text"]
+    list [catch {cache::store $key "* fourth text" {p1_x 1.5 p1_in_rise_out_edge rise}} message] $message \
+        [cache_entries $folder]
+} -cleanup {
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {1 {result p1_in_rise_out_edge = 'rise' is not a number, and the cache would read it back as garbled} {}}
+
+test cache-2.8 {an entry keeps the run time it was stored with, and a garbled one fails} -setup {
+    set folder [private_cache]
+} -body {
+    set timed [cache::key "* timed text"]
+    cache::store $timed "* timed text" {p1_x 1.5} 12.345
+    set bare [cache::key "* bare text"]
+    cache::store $bare "* bare text" {p1_x 1.5}
+    set first [list [cache::seconds $timed] [cache::seconds $bare]]
+    util::write_file [file join $folder $timed seconds.txt] "soon\n"
+    list $first [catch {cache::seconds $timed} message] [string match {*seconds.txt: garbled run time 'soon'} $message]
+} -cleanup {
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {{12.35 {}} 1 1}
 
 test cache-2.4 {a second store of one key leaves one whole entry} -setup {
     set folder [private_cache]

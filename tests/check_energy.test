@@ -254,6 +254,53 @@ test check_energy-7.2 {a point below the output's own capacitance fails} -body {
     check_energy::deck sky130_fd_sc_hd__ebufn_2 $corner [lindex [check_energy::three_state_arcs $ebufn] 0] {{0.05e-9 0.002e-12}}
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_2: the point at 2e-15 F lies below the output's own 3e-15 F}
 
+test check_energy-7.3 {points go to decks of at most two transients, an enable point counting two} -body {
+    set points {{1 1} {2 2} {3 3}}
+    list [check_energy::chunks $points data] [check_energy::chunks $points enable] [check_energy::chunks {} data]
+} -result {{{{1 1} {2 2}} {{3 3}}} {{{1 1}} {{2 2}} {{3 3}}} {}}
+
+# Two points of ebufn_2's A-Z arc, once in one deck and once split over two. Every
+# integrated figure, and the energy and times judged from them, agree to the last digit,
+# and each deck's result reads back from the cache.
+test check_energy-7.4 {the split reference gives the same figures as one deck} -setup {
+    set folder [file join [tcltest::temporaryDirectory] split_[pid]]
+    file mkdir $folder
+    set ::env(ACCRUE_CACHE) $folder
+    set run::quiet 1
+} -body {
+    set corner [config::corner tt_025C_1v80]
+    set arc [lindex [check_energy::three_state_arcs $ebufn] 0]
+    set points {{0.05e-9 0.01e-12} {0.2e-9 0.02e-12}}
+    set whole [check_energy::deck sky130_fd_sc_hd__ebufn_2 $corner $arc $points]
+    set first [check_energy::deck sky130_fd_sc_hd__ebufn_2 $corner $arc [lrange $points 0 0] 1]
+    set second [check_energy::deck sky130_fd_sc_hd__ebufn_2 $corner $arc [lrange $points 1 1] 2]
+    lassign [run::decks [list $whole $first $second]] together one two
+    set figures {}
+    foreach half {in_rise in_fall} {
+        foreach quantity {delay slew supplied load t_cross out_end} {
+            lappend figures [expr {[dict get $together p1_${half}_$quantity] eq [dict get $one p1_${half}_$quantity]}] \
+                [expr {[dict get $together p2_${half}_$quantity] eq [dict get $two p1_${half}_$quantity]}]
+        }
+    }
+    set rows_whole [check_energy::data_rows cell $ebufn $arc [dict get $whole plan] $together 1.8]
+    set rows_split [concat [check_energy::data_rows cell $ebufn $arc [dict get $first plan] $one 1.8] \
+        [check_energy::data_rows cell $ebufn $arc [dict get $second plan] $two 1.8]]
+    set stored [lmap deck [list $whole $first $second] {
+        dict size [cache::lookup [cache::key [dict get $deck text]] [dict get $deck stored]]}]
+    list [lsort -unique $figures] [llength $rows_whole] \
+        [expr {[lmap row $rows_whole {dict get $row reference}] eq [lmap row $rows_split {dict get $row reference}]}] \
+        [expr {0 ni $stored}]
+} -cleanup {
+    set run::quiet 0
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {1 12 1 1}
+
+test check_energy-7.5 {a deck's work is the samples its transients write} -body {
+    check_energy::samples [dict create points [list \
+        [dict create vars {tend 1e-9 sample_step 1e-12}] [dict create vars {tend 2.01e-8 sample_step 5e-12}]]]
+} -result 5020
+
 # REPORT
 test check_energy-8.1 {the report's worst line of an arc class is the largest share of its bound, in either order} -body {
     set small [dict merge [check_energy::judge energy 101e-15 100e-15] {cell a class three_state_enable kind energy table t1 arc EN-Z}]
@@ -270,6 +317,29 @@ test check_energy-8.2 {the report names the options of a cell whose transients r
     list [regexp -line "^The transients of a run under `\\$deck::options method=gear`" $text] \
         [regexp {The transients of b } $text]
 } -result {1 0}
+
+test check_energy-8.3 {the cost of each reference is its decks' stored seconds over its transients} -setup {
+    set folder [file join [tcltest::temporaryDirectory] cost_[pid]]
+    file mkdir $folder
+    set ::env(ACCRUE_CACHE) $folder
+} -body {
+    set arc {input A output Z kind data when {}}
+    set hidden {input A output Z kind hidden when !EN}
+    set decks {}
+    set plans {}
+    foreach {text points seconds plan_arc} [list "* one" {p1 p2} 10.0 $arc "* two" {p1} 20.0 $arc "* three" {p1} {} $hidden] {
+        cache::store [cache::key $text] $text {p1_x 1} $seconds
+        lappend decks [dict create text $text points $points]
+        lappend plans [list cell {} $plan_arc {}]
+    }
+    set costs [check_energy::costs $plans $decks]
+    set lines [check_energy::cost_lines $costs]
+    list [dict get $costs {cell A-Z}] [lsearch -inline $lines {| cell | A-Z |*}] \
+        [lsearch -inline $lines {| cell | A hidden when !EN |*}] [lsearch -inline $lines {| all |*}]
+} -cleanup {
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {{transients 3 decks 2 seconds 30.0 timed 1} {| cell | A-Z | 3 | 2 | 30.0 | 10.0 |} {| cell | A hidden when !EN | 1 | 1 | not kept | |} {| all | | 3 | | 30.0 | 10.0 |}}
 
 test check_energy-9.1 {a check that hands the library to another tool fails before it when the corner has no written library} -body {
     check_energy::built_library nokit_025C_1v80

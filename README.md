@@ -13,7 +13,11 @@ Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
 | `make lib` | sizes the plates, characterises the tt corner and writes `build/lib/tt_025C_1v80/accrue_tt_025C_1v80.lib` with the Verilog models in `build/verilog` |
 | `make test` | builds the library if needed, runs our own checks on it (capacitor playback and plates, independent energy and leakage run, disable delay, timed path, report_power against a hand sum, Yosys mapping) and the tcltest suite; the last line reads `N passed, N failed` |
 
-`make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`).
+`make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`), and `make test` runs that many test files at a time. `bin/accrue char` and `bin/accrue check` put every cell, stage and check they are given into one pool of workers.
+
+## Run time
+
+`make bench` times one ngspice session against one process per point and characterises every cell in one pool from an empty cache, for the cores' busy share. `.ci/run` records each step's wall and CPU time in `build/ci/steps.tsv` through `bin/step`, and `tclsh bin/accrue report ci CLONE` writes the steps of a finished run in the clone CLONE into `reports/performance.md`.
 
 ## Tools
 

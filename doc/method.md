@@ -15,8 +15,20 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
   - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
 - A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the point ran another point's circuit. A deck holds at most 400 points unless its caller sets a lower count, and a longer list is refused before any run. Every parameter that a point sets must be declared on a `.param` line of the deck, because ngspice ignores `alterparam` of an unknown name and would run the default.
 - Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
-- A run prints one line per finished deck: its label (cell, corner and kind), its point count, its seconds, `cached` or `run`, and the count of decks still to run.
+- A run prints one line per finished deck: its label (cell, corner and kind), its point count, its seconds, `cached` or `run`, and the count of decks queued or running across the whole pool.
 - Runs go through a pool of workers (`-j N`, default `nproc`), each in its own folder under `build/run/`, through the launcher prefix `ngspice -b`. The environment variable `ACCRUE_LAUNCHER`, a Tcl list, replaces that prefix, and the deck's file name is added after it.
+- The cache key is computed by `sha256sum` through a pipe, because tcllib's SHA-256 in plain Tcl takes about 0.14 s for a 25 kB deck. Every value of a stored result must be a number, and a result with any other value is refused, since the cache would read it back as garbled and run the deck again. Each entry keeps the wall time of the run that stored it.
+
+### One pool
+
+`bin/accrue char` takes any number of cells, and any number of corners (`--corner` given more than once), into one pool. Each cell is measured in a coroutine of its own. Whenever it asks for decks, they join the pool's queue, and the cell waits for its own decks alone, so its next stage (a refinement round, or the enable tables after the levels) is queued as soon as its previous stage ends. A three-state cell runs its data table, its enable table, its disable table and its held leakage side by side, and its hidden power after the two tables. A long switch table therefore overlaps the short tables of the other cells, and the decks of every cell fill the workers together.
+
+- A deck holds up to 49 points, a whole 7 × 7 table. Loading the models takes 8 to 10 s of every deck, while a point takes 0.15 to 1.2 s after it, so fewer and longer decks cut the work, and the pool keeps the cores busy with the other cells meanwhile. Windows carry along a row of rising loads inside a deck, so the cut into decks is fixed by the point order and never by the state of the pool, and a deck's text, key and result do not depend on what else runs.
+- A deck that a second caller asks for while it is queued or running runs once, and both get its result (the MIM ladder that the C-V stage and the capacitor stage both size from).
+- A deck that fails stops the pool: no queued deck starts, the running decks end and are stored, and the command fails with the first failure. `bin/accrue char` removes the corners' written libraries and the cells' earlier results before it starts, so a failed run leaves no library behind, while every deck that ended stays in the cache for the next run.
+- `bin/accrue char` prints a line per cell when the cell is done, with the decks left across the pool, and at the end the decks run, their deck seconds, the wall time, the workers and the busy share (deck seconds over wall time times workers). It writes the same figures to `build/char/pool.txt`.
+- `bin/accrue caps` runs the C-V stage and the capacitor stage in one pool, and `bin/accrue check` runs the checks it is given in one pool, each printing its items before any failure is raised.
+- signoff plants each fault in a copy of the project with its build, so a fault build or command reads the main build's cache and runs only the decks whose text the patch changes (`faults-1.1` and `faults-1.2`).
 
 The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
 
@@ -105,7 +117,7 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 s
 
 | check | method | bound |
 |---|---|---|
-| independent energy run | `decks/energy_ref.sp`, one transient per unseen point, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
 | leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas` | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
 | disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 0.5 ps, between 1 and 25 Ω), each beside a rail copy pulled toward the driven level through the same resistor; delay to the first time Z's offset less the rail copy's falls to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
