@@ -122,12 +122,12 @@ Corners, engine, SG13G2, budgets and the built flow
      - CI cannot hold the next release within 60 minutes. A clean-clone CI of the tt library alone took 46 min 44 s wall and 93 core-minutes on 8 cores, with the cores about a third busy during characterisation and 14 minutes in signoff's faults.
      - high
      - CI's budget is a measured sum per step: one worker pool over cells and corners, fewer and longer decks, the energy reference spread over the pool, fault builds that reuse the cache, and fixed lists of unseen points outside tt. The Slurm cluster runs in a make target with a committed report.
-     - Not built yet: ``bin/accrue char`` still runs the cells one after another, and each fault rebuilds from an empty cache. The corners outside tt wait on it (``corner:*/present`` rows).
+     - ``bin/accrue char`` puts every cell, and any number of corners, into one pool, each cell a coroutine that waits for its own decks alone (``pool-1.1`` to ``pool-1.4`` on stub decks: two cells interleave, a stage waits only for its own previous stage, a deck asked for twice runs once; ``pool-2.1``: a failing deck of one cell fails the run and leaves no library, and the other cell's stored decks serve its next run). A deck holds a whole 7 × 7 table. Post-processing runs in a process of its own (``pool-4.1``, ``pool-4.2``). Cache results must be numbers (``cache-2.7``): the energy reference's data decks carried a word among their values, so every lookup found them garbled, deleted them and ran them again, which was most of the faults' 14 minutes. A fault build on a copy with the cache runs only the decks that its patch changes (``faults-1.1``, six decks for area-only sizing; ``faults-1.2``, none for the load-charge fault). ``.ci/run`` on a clean clone of commit 1a80c7e took 13 min 28 s and 81.7 core-minutes, characterisation 4 min 41 s with the cores 96.8 % busy and signoff's faults 52 s (``reports/performance.md``). The fixed lists of unseen points outside tt wait on the corners (``corner:*/present`` rows).
    * - 14
      - The energy-reference budget is smaller than its work: the two switches need 54 transients of about 30 s each at a fixed 1 ps step, 1,620 deck-seconds before any model loading.
      - medium
      - The budget comes from the measured cost per transient, and a cheaper reference is accepted only with its measured difference from the 1 ps run at one point.
-     - Not built yet, with finding 13: the reference still runs as it did.
+     - The reference runs in decks of at most two transients, the decks with the most samples first, spread over the pool with the other checks (``check_energy-7.3``, ``check_energy-7.5``). At two points of ebufn_2 the split reference gives the same figures as one deck, to the last digit (``check_energy-7.4``). ``reports/energy_tt_025C_1v80.md`` gives each reference's deck seconds and seconds a transient, from the run times kept in the cache (``check_energy-8.3``): 22 to 28 s a transient on the switches. No cheaper setting is used, so every transient keeps its step of 5 ps or less.
    * - 15
      - The SG13G2 cap corners scale only the area term. cornerCAP.lib sets ``CJ`` to 0.9 and 1.1 times typical while the perimeter term ``CJSW`` stays fixed, so a 20 fF plate reads 18.057 and 21.942 fF, and a check that every term scales by 0.9 and 1.1 fails on a correct flow.
      - medium

@@ -518,7 +518,7 @@ proc bench::ci_text {steps pool faults commit cores} {
     variable ci_steps
     variable ci_budget
     set lines [list "## CI" "" \
-        "We ran `bash .ci/run` on a clean clone of $commit, on this machine's $cores cores, with an empty HOME and no other variable but PATH.\
+        "We ran `bash .ci/run` on a clean clone of $commit, on this machine's $cores cores, with PATH and an empty HOME as its only environment.\
 bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for." "" \
         "| step | command | wall | core-minutes |" "|---|---|---:|---:|"]
     set wall_sum 0.0

@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1b7946c.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1a80c7e.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -109,11 +109,37 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | accrue_sample_pmos | EN-Z | rise_power when A, Z at 1 | 3 | -0.087 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_pmos | EN-Z | fall_power when A, Z at 1 | 3 | +0.120 fJ | 2.000 fJ | 3 of 3 |
 
+## Cost
+
+The reference runs in decks of at most 2 transients, spread over the pool with the other decks. A deck's seconds are the wall time of the run that stored its result in the cache, model loading included, on a machine shared with the rest of the pool.
+
+| cell | reference | transients | decks | deck seconds | seconds a transient |
+|---|---|---:|---:|---:|---:|
+| accrue_bitcap_buf | A-Y | 9 | 5 | 46.4 | 5.2 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 45.4 | 5.0 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 45.1 | 5.0 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 48.8 | 5.4 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 88.3 | 4.9 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 8.7 | 1.4 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 7.4 | 2.5 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.1 | 2.7 |
+| accrue_sample_mim | A-Z | 9 | 5 | 169.8 | 18.9 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 383.4 | 21.3 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.1 | 1.5 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 9.0 | 3.0 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 7.7 | 2.6 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 177.4 | 19.7 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 395.6 | 22.0 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 9.8 | 1.6 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 8.2 | 2.7 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 8.1 | 2.7 |
+| all | | 144 | | 1476.2 | 10.3 |
+
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1b7946c. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1a80c7e. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
