@@ -20,3 +20,51 @@ We ran `bash .ci/run` on a clean clone of commit 1a80c7e, on this machine's 8 co
 The steps sum to 13 min 28 s against CI's 60 min 00 s, 22 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
 
 In that run `bin/accrue char` ran 112 decks, 2173 deck-seconds in 280 s of wall time on 8 workers, so the cores were 96.8 % busy (deck seconds over wall time times workers).
+
+<!-- section bench, written by make bench -->
+## One ngspice session against one process per point
+
+Written by `make bench` (`tclsh bin/accrue bench --corner tt_025C_1v80`) on commit ab9ad15.
+
+We run the base grid of accrue_bitcap_buf A to Y at tt_025C_1v80 (seven input transitions by seven loads, 49 points) from `decks/arc.sp` in two ways. The first is one deck that holds every point and loads the models once, as the decks of `bin/accrue char` do. The second is the same points one to a deck, each in its own ngspice process, with the same parameters.
+
+A point whose input transition matches the previous point's starts from the window that the previous point settled on. Run alone with that setting, such a point would start from its shortest window, and the 0.01 ns, 0.3 pF point is then still unsettled after six doublings, so its run fails. Each such point therefore starts its own deck from the window that the session handed it, so both ways run the same transients.
+
+Each process runs alone, through the production launcher (`ngspice -b`), in a worker folder with the production `.spiceinit`. The cache is neither read nor written. Every log is judged as in production (error lines, printed names and point marks), so a failed run stops the bench and is never timed. The levels deck of the cell runs first and untimed, so that the kit files are in the page cache for every timed run. The one-session deck ran 5 times, once before the per-point runs and once after every 12 of them, and each per-point deck ran once.
+
+### Loading time
+
+The loading time is ngspice's own count of it in each timed process. Every timed deck is the deck that `measure::arc_deck` writes with one line added at the start of its control section (`rusage netloadtime`), which prints the netlist loading time of the process before its first point. Over the 54 timed processes the count ranged from 6.27 s to 13.80 s, although every process loaded the same models and netlist.
+
+We also timed the same deck with no points, which reads the models and the netlist and quits. It ran 5 times, before each run of the session, and its wall time ranged from 6.20 s to 9.81 s (mean 8.20 s), of which ngspice counted 8.13 s on average as loading. With that mean as the loading time of every per-point process, a point would take 0.568 s after loading in a process of its own, against 0.246 s from the counts of the processes themselves. The loading of one process differs from that of another by up to 7.53 s, 37 times the 0.203 s that a point takes after loading in the session, so we use the count of each process rather than the wall time of another.
+
+| figure | value |
+|---|---:|
+| points | 49 |
+| one-session wall time, mean of 5 runs | 19.0 s |
+| one-session wall time, range | 15.0 s to 21.2 s |
+| per-point total wall time | 429.6 s |
+| ratio (per-point over one-session) | 22.58 |
+| loading time, one session (mean) | 9.10 s |
+| loading share of the one-session run | 47.8 % |
+| mean loading time, own processes | 8.52 s |
+| mean time per point after loading, one session | 0.203 s |
+| mean time per point after loading, own process | 0.246 s |
+| wall time of the deck with no points, mean of 5 runs | 8.20 s |
+| window doublings, one session | 34 |
+| window doublings, own processes | 34 |
+| cores' busy share, 7 cells in one pool from an empty cache | 96.4 % |
+
+### Ratio
+
+The issue expected a ratio near 20, and we measured 22.58. With N points, a loading time L and a total point time P after loading, the ratio is about (N·L + P)/(L + P). The one-session figures (N = 49, L = 9.10 s, P = 9.9 s) give 23.95. The ratio is 20 where a point takes L·(N − 20)/(19·N) = 0.283 s after loading, and our points took 0.203 s each in the session. Loading is 48 % of the one-session run, and a process per point repeats it for every point, so the measured ratio is near the expected one, a little above it because our points take less than that.
+
+The windows doubled 34 times in either way, so a point did the same work in both. The estimate and the measured ratio differ by 6.1 %. The per-point processes loaded in 8.52 s on average against 9.10 s in the session, and a point took 0.246 s after loading in a process of its own against 0.203 s in the session. The time after loading includes the start and exit of a process, which ngspice's count leaves out, so the session pays it once and the per-point way once for every point.
+
+### Busy share
+
+After the per-point runs, every cell of the library was characterised in one pool from an empty cache of its own, as `bin/accrue char` does: 112 decks, 2146 deck-seconds in 278 s of wall time on 8 workers. The cores were 96.4 % busy (deck seconds over wall time times workers).
+
+### Machine
+
+The machine has 8 cores. We took the one-minute load average and counted ngspice processes before the bench, before each timed run and after the bench, 62 times in all. The load average was 2.99 before the bench and 6.89 after it. No other ngspice process was seen at any check, though a short run between two checks would not have been.
