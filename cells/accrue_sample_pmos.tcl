@@ -19,3 +19,7 @@ set plate {class pfet_gate target 1.5e-12}   ;# sized at the class bias of 0.9 V
 # "timestep too small" on the probe's current at the end of its window, so this cell is
 # integrated by Gear's method (doc/method.md).
 set method gear
+
+# With 0 F or 1 aF behind the probe, an A-to-Z deck stops with "timestep too small" at
+# A's falling corner, so the bare column runs in decks of its own without load or probe.
+set bare_alone 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. A later review of the sections that the plan added for the next release (corners, engine, SG13G2, distributed runs and budgets) gave findings 12 to 19. Findings 12 to 16 came from reading the plan, and 17 to 19 from the review's own runs: a clean-clone CI with an empty environment, decks, and the kit files read. The figures in their failing cases are the review's. These tables keep each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. A later review of the sections that the plan added for the next release (corners, engine, SG13G2, distributed runs and budgets) gave findings 12 to 19. Findings 12 to 16 came from reading the plan, and 17 to 19 from the review's own runs: a clean-clone CI with an empty environment, decks, and the kit files read. The figures in their failing cases are the review's. A third review worked the bare output as the first load index through the design and gave findings 20 to 24, from a random point of the draw that lay below the first index and from short ngspice-45, OpenSTA and Yosys cases. These tables keep each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Tests are named by their tcltest name (``tests/*.test``). Faults are the ``[[fault]]`` entries of ``signoff/accrue.toml``.
 
@@ -153,3 +153,41 @@ Corners, engine, SG13G2, budgets and the built flow
      - low
      - ``tcl/accrue.tcl`` sets the system encoding and the console to UTF-8 and sources every file as UTF-8, and ``tests/all.tcl`` runs each test file with ``-encoding utf-8``.
      - ``locale-1.1`` (a report written in a child process under LANG=C equals the one under C.UTF-8, byte for byte), ``locale-1.2`` (a literal degree sign in a test file), and ``.ci/run`` on a clean clone of commit 1b7946c under ``env -i PATH=$PATH HOME=$(mktemp -d)``, which ended 576 passed, 0 failed.
+
+The bare output as the first load
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 39
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - Loads below the first index are extrapolated. inv_1 at 0.284 ns and 0.1 fF, a point of the random draw with seed 20261221, came out of the library 5.25 % slow in rise slew and 2.00 ps slow in fall delay against a direct run, because the first index was 0.5 fF and OpenSTA extrapolates below it without a warning.
+     - medium
+     - Index 2 starts at the bare output, 0 pF for a two-state output and C_Z for a three-state one, in place of the first ratio load.
+     - ``measure-5.1`` (the grid), ``drawn-3.1`` (every load index of the built library starts at 0 pF or at C_Z), ``drawn-1.1`` to ``drawn-1.4`` (the drawn point through OpenSTA's ``report_dcalc`` on the built library against our own direct run of the kit's netlist, ``tests/cases/drawn_inv_1.sp``). The lists of unseen points already hold a point inside the first interval of each axis (``check_energy::unseen_points``, ``check_energy-1.1``), now between the bare output and the next index, for energy, delay and slew.
+   * - 21
+     - The settling rule as written stops every slow point at a leaky corner: buf_2 leaks 0.52 nA at ff_100C_1v95, which adds 0.05 fC in 0.1 ns.
+     - high
+     - The rule subtracts the end state's DC leakage over the doubling before the 0.05 fC test, as ``decks/arc.sp`` does.
+     - At tt the deck subtracts it (``measure-1.1``, ``measure-3.3``). Not built yet: the test at the leakiest corner, ff_100C_1v95, which comes with that corner (``corner:ff_100C_1v95/present``).
+   * - 22
+     - The bare column in decks of its own costs a model load per table, and CI already ran past its budget.
+     - medium
+     - The bare point runs at 0 F in its row of the loaded deck, and only a cell whose transients stop there sets ``bare_alone`` (accrue_sample_pmos, whose A-to-Z deck stops with "timestep too small" at 0 F). A bare point's probe is held to the decks' chgtol of 1e-19 C, because its integral of a zero current is a few 1e-30 C. CI writes the library on the committed grids with one round of midpoints and fails where a midpoint would need a split.
+     - ``three_state-1.7``, ``-1.8`` and ``-1.9`` (bare points in their rows, and in decks of their own only with ``bare_alone``), ``measure-2.6`` (the probe floor, just inside and just past it, on either edge), ``measure-5.14`` to ``measure-5.18`` (one round on a committed grid, a planted grid with one interval too wide fails with its table and interval on either axis, grids read from a committed library), ``make test`` with ``GRIDS`` set to the committed library.
+   * - 23
+     - One Verilog file cannot hold a switch's delay inside every corner's tables: a switch rises in 8.76 to 11.99 ns at ss_100C_1v60 and 5.48 to 7.31 ns at ff_n40C_1v95.
+     - medium
+     - Each ``specify`` delay is a min:typ:max triplet from the fastest corner, tt and the slowest corner.
+     - Not built yet: the triplets come with the corners outside tt (``corner:*/present`` rows); until then each delay is tt's alone, inside tt's tables.
+   * - 24
+     - The three-state index was ambiguous, and finding 18 misread the kit: the kit's ebufn_2 timing tables start at C_Z + 0.5 fF, and only its internal_power tables at 0.5 fF.
+     - medium
+     - A three-state index is C_Z plus the external ladder from 0, and the switches' max_capacitance is C_Z + 0.5 pF.
+     - ``three_state-1.1`` (the index from C_Z, the ladder past it by ratio), ``three_state_index-4.1`` to ``-4.6`` (the built library from no load to the drive limit for all three switches), ``drawn-3.1``.

@@ -386,7 +386,7 @@ so we use the count of each process rather than the wall time of another." \
             [dict get $pool cells] [expr {100 * [dict get $pool busy]}]] \
         "" "### Ratio" ""]
 
-    set text [format "The issue expected a ratio near %d, and we measured %.2f." $expected_ratio $ratio]
+    set text [format "A ratio near %d was expected, and we measured %.2f." $expected_ratio $ratio]
     append text [format " With N points, a loading time L and a total point time P after loading,\
 the ratio is about (N·L + P)/(L + P). The one-session figures (N = %d, L = %.2f s, P = %.1f s) give %.2f." \
         $points $load [expr {$points * $session_mean}] [dict get $data estimate]]
@@ -558,6 +558,7 @@ so the cores were %.1f %% busy (deck seconds over wall time times workers)." \
 # The CI section of the report, from the tree of a finished CI run.
 proc bench::ci_report {tree} {
     variable report
+    variable history
     set steps [bench::read_steps [file join $tree build ci steps.tsv]]
     set pool [bench::read_pool [file join $tree build char pool.txt]]
     set faults [bench::signoff_faults [file join $tree build signoff accrue report.json]]
@@ -569,7 +570,86 @@ proc bench::ci_report {tree} {
         || [string trim $changes] ne ""} {
         error "$tree has sources that differ from its commit, so the run is no clean clone"
     }
-    set text [bench::ci_text $steps $pool $faults "commit [string trim $hash]" [dict get $pool workers]]
+    set commit [string trim $hash]
+    set text [bench::ci_text $steps $pool $faults "commit $commit" [dict get $pool workers]]
+    set runs [bench::record_run [accrue::path $history] $commit $steps $pool]
+    append text \n[bench::history_text $runs]
     return [util::write_section [accrue::path $report] "# Run time" {ci bench} ci \
         "tclsh bin/accrue report ci CLONE" $text]
+}
+
+# RECORDED RUNS
+# Every CI run that report ci has read, one line each in reports/ci_runs.tsv, so that
+# the report compares a run with those before it. A second run of one commit replaces
+# its line.
+namespace eval bench {
+    variable history reports/ci_runs.tsv
+    variable history_columns {commit wall core_minutes char_wall char_deck_seconds char_decks busy}
+}
+
+proc bench::read_history {path} {
+    variable history_columns
+    set runs {}
+    if {![file exists $path]} {
+        return $runs
+    }
+    set line_number 0
+    foreach line [split [util::read_file $path] \n] {
+        incr line_number
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$fields eq $history_columns} {
+            continue
+        }
+        if {[llength $fields] != [llength $history_columns]} {
+            error "$path:$line_number: [llength $fields] fields where [llength $history_columns] were expected"
+        }
+        set run [dict create]
+        foreach column $history_columns value $fields {
+            if {$column ne "commit" && ![util::is_number $value]} {
+                error "$path:$line_number: $column '$value' is not a number"
+            }
+            dict set run $column $value
+        }
+        lappend runs $run
+    }
+    return $runs
+}
+
+proc bench::record_run {path commit steps pool} {
+    variable history_columns
+    set wall 0.0
+    set cpu 0.0
+    dict for {name step} $steps {
+        set wall [expr {$wall + [dict get $step wall]}]
+        set cpu [expr {$cpu + [dict get $step cpu]}]
+    }
+    set run [dict create commit $commit wall [format %.1f $wall] core_minutes [format %.1f [expr {$cpu / 60.0}]] \
+        char_wall [dict get $pool wall] char_deck_seconds [dict get $pool deck_seconds] \
+        char_decks [dict get $pool decks] busy [dict get $pool busy]]
+    set runs [lmap old [bench::read_history $path] {
+        if {[dict get $old commit] eq $commit} continue
+        set old
+    }]
+    lappend runs $run
+    set lines [list "# written by tclsh bin/accrue report ci CLONE, one line a clean-clone CI run" [join $history_columns \t]]
+    foreach entry $runs {
+        lappend lines [join [lmap column $history_columns {dict get $entry $column}] \t]
+    }
+    util::write_file $path [join $lines \n]\n
+    return $runs
+}
+
+proc bench::history_text {runs} {
+    set lines [list "Every clean-clone run that `tclsh bin/accrue report ci` has read ([string map {reports/ {}} $bench::history], in `reports/`), in order:" "" \
+        "| commit | CI wall | core-minutes | characterisation wall | its deck-seconds | its decks | busy |" \
+        "|---|---:|---:|---:|---:|---:|---:|"]
+    foreach run $runs {
+        lappend lines [format "| %s | %s | %.1f | %.0f s | %.0f | %d | %.1f %% |" [dict get $run commit] \
+            [bench::minutes [dict get $run wall]] [dict get $run core_minutes] [dict get $run char_wall] \
+            [dict get $run char_deck_seconds] [dict get $run char_decks] [expr {100 * [dict get $run busy]}]]
+    }
+    return [join $lines \n]\n
 }

@@ -180,7 +180,7 @@ proc disable::measure {description netlist corner slews {template disable}} {
 # the line between its ends, within 2.5 % or 1 ps, and the worst splits first where the
 # axis has no room for all. The base slews and their midpoints run in one session, so a
 # table that needs no split costs one deck.
-proc disable::refine {measure slews} {
+proc disable::refine {measure slews {label table}} {
     set slews [lsort -real -unique $slews]
     set values [{*}$measure [concat $slews [grid::midpoints $slews]]]
     set round 0
@@ -196,7 +196,7 @@ proc disable::refine {measure slews} {
                     [dict get $values [disable::key $high] $quantity] $value]
                 if {$miss > 0} {
                     set scores [grid::worse $scores $middle [expr {$miss / [grid::allowed delay $value]}]]
-                    lappend misses [list $quantity $middle $miss]
+                    lappend misses [list $quantity $middle $miss $low $high]
                 }
             }
         }
@@ -206,6 +206,11 @@ proc disable::refine {measure slews} {
         set wider [grid::insert_sorted $slews [grid::first_splits $scores [expr {$grid::axis_limit - [llength $slews]}]]]
         if {[llength $wider] == [llength $slews]} {
             break
+        }
+        if {$grid::committed ne ""} {
+            lassign [lindex [lsort -real -decreasing -index 2 $misses] 0] quantity middle miss low high
+            error [format "%s: the committed grid needs a split (%d midpoints miss): %s misses its midpoint between the input transitions %.7g and %.7g ns by %.3g ps, past half the bound; 'make lib' grows the grid" \
+                $label [llength $misses] $quantity [expr {$low * 1e9}] [expr {$high * 1e9}] [expr {$miss * 1e12}]]
         }
         set slews $wider
         set wanted {}
@@ -225,7 +230,10 @@ proc disable::refine {measure slews} {
 # its level, so the arc carries no edge of its own and its transitions are scalar zeros.
 proc disable::arc {description netlist corner slews} {
     set pins [disable::pins $description]
-    set refined [disable::refine [list disable::measure $description $netlist $corner] $slews]
+    lassign [grid::start [dict get $description name] [dict get $pins enable] [dict get $pins output] \
+        three_state_disable $slews] slews
+    set refined [disable::refine [list disable::measure $description $netlist $corner] $slews \
+        "[dict get $description name] [dict get $corner name] [dict get $pins enable]-[dict get $pins output] three_state_disable"]
     set index [dict get $refined index_1]
     set values [dict get $refined values]
     set arc [dict create related [dict get $pins enable] pin [dict get $pins output] \

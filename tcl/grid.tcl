@@ -7,6 +7,11 @@ namespace eval grid {
     # kit input transitions, ns
     variable kit_slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     variable quantities {delay_in_rise delay_in_fall slew_in_rise slew_in_fall energy_in_rise energy_in_fall}
+    # A committed library whose grids the characterisation keeps (bin/accrue char --grids).
+    # Each table then runs its grid and one round of midpoints, and a midpoint that would
+    # need a split fails the run, so CI grows no grid and runs no refinement rounds.
+    variable committed {}
+    variable committed_library {}
 }
 
 proc grid::slews {} {
@@ -14,14 +19,17 @@ proc grid::slews {} {
     return [lmap value $kit_slews {grid::round [expr {$value * 1e-9}]}]
 }
 
-# Seven loads spaced by ratio from 0.5 fF to the drive limit.
+# Seven external loads: the bare output (0 F), then loads spaced by ratio from 0.5 fF to
+# the drive limit, from the second of seven on. The bare point takes the place of the
+# first ratio load, because OpenSTA extrapolates below a table's first index without
+# a word, and an unconnected output presents no more than its own pin.
 proc grid::loads {limit {first 0.5e-15} {count 7}} {
     if {$limit <= $first} {
         error "drive limit [util::fmt $limit] F is not above the first load [util::fmt $first] F"
     }
     set ratio [expr {pow($limit / $first, 1.0 / ($count - 1))}]
-    set loads {}
-    for {set index 0} {$index < $count} {incr index} {
+    set loads {0.0}
+    for {set index 1} {$index < $count} {incr index} {
         lappend loads [grid::round [expr {$index == $count - 1 ? $limit : $first * pow($ratio, $index)}]]
     }
     return $loads
@@ -35,8 +43,8 @@ proc grid::round {value} {
 # A three-state output's tables are indexed by total net capacitance, so that OpenSTA,
 # which adds the driver's own pin capacitance to its net, looks them up on the grid.
 # The first index is c_z itself, a Z with nothing on it, and the other six add the
-# external loads from the second of the seven on. c_z must already be rounded by
-# grid::round, because the library writes it as the output's capacitance.
+# external loads. c_z must already be rounded by grid::round, because the library
+# writes it as the output's capacitance.
 proc grid::net_loads {c_z limit {first 0.5e-15} {count 7}} {
     if {![string is double -strict $c_z] || $c_z <= 0} {
         error "output capacitance '$c_z' is not a positive number of farads"
@@ -44,8 +52,7 @@ proc grid::net_loads {c_z limit {first 0.5e-15} {count 7}} {
     if {[grid::round $c_z] != $c_z} {
         error "output capacitance [util::fmt $c_z] F is not rounded to seven digits"
     }
-    set external [lreplace [grid::loads $limit $first $count] 0 0 0.0]
-    return [lmap load $external {grid::round [expr {$c_z + $load}]}]
+    return [lmap load [grid::loads $limit $first $count] {grid::round [expr {$c_z + $load}]}]
 }
 
 proc grid::key {slew load} {
@@ -84,8 +91,9 @@ proc grid::insert_sorted {values extra} {
 # simulate is a command prefix called with a list of {slew load} pairs; it returns
 # a dict of grid::key -> point dict. Where an axis has room for fewer splits than
 # miss, the intervals that miss by the most against their allowance are split first.
-proc grid::refine {simulate slews loads {quantities {}}} {
+proc grid::refine {simulate slews loads {quantities {}} {label table}} {
     variable axis_limit
+    variable committed
     if {![llength $quantities]} {
         set quantities $grid::quantities
     }
@@ -120,7 +128,7 @@ proc grid::refine {simulate slews loads {quantities {}}} {
                     if {$miss > 0} {
                         set split_slews [grid::worse $split_slews $middle \
                             [expr {$miss / [grid::allowed $quantity [dict get $points [grid::key $middle $load] $quantity]]}]]
-                        lappend misses [list $quantity $middle $load $miss]
+                        lappend misses [list $quantity $middle $load $miss slew $low $high]
                     }
                 }
             }
@@ -135,7 +143,7 @@ proc grid::refine {simulate slews loads {quantities {}}} {
                     if {$miss > 0} {
                         set split_loads [grid::worse $split_loads $middle \
                             [expr {$miss / [grid::allowed $quantity [dict get $points [grid::key $slew $middle] $quantity]]}]]
-                        lappend misses [list $quantity $slew $middle $miss]
+                        lappend misses [list $quantity $slew $middle $miss load $low $high]
                     }
                 }
             }
@@ -148,11 +156,75 @@ proc grid::refine {simulate slews loads {quantities {}}} {
         if {[llength $new_slews] == [llength $slews] && [llength $new_loads] == [llength $loads]} {
             break
         }
+        if {$committed ne ""} {
+            error [grid::split_needed $label $misses]
+        }
         set slews $new_slews
         set loads $new_loads
         set points [dict merge $points [{*}$simulate [grid::missing $points [grid::pairs $slews $loads]]]]
     }
     return [dict create index_1 $slews index_2 $loads points $points misses $misses rounds $round]
+}
+
+# The error of a committed grid that a midpoint would split: the worst miss against its
+# allowance, with its table and interval.
+proc grid::split_needed {label misses} {
+    set worst {}
+    set worst_score -1.0
+    foreach miss $misses {
+        lassign $miss quantity slew load error axis low high
+        set score [expr {$error / [grid::allowed $quantity [expr {$axis eq "slew" ? $slew : $load}]]}]
+        if {$score > $worst_score} {
+            set worst $miss
+            set worst_score $score
+        }
+    }
+    lassign $worst quantity slew load error axis low high
+    set unit [expr {[string match energy* $quantity] ? "fJ" : "ps"}]
+    set scale [expr {$unit eq "fJ" ? 1e15 : 1e12}]
+    if {$axis eq "slew"} {
+        set where [format "between the input transitions %.7g and %.7g ns at %.7g pF" \
+            [expr {$low * 1e9}] [expr {$high * 1e9}] [expr {$load * 1e12}]]
+    } else {
+        set where [format "between the loads %.7g and %.7g pF at %.7g ns" \
+            [expr {$low * 1e12}] [expr {$high * 1e12}] [expr {$slew * 1e9}]]
+    }
+    return [format "%s: the committed grid needs a split (%d midpoints miss): %s misses its midpoint %s by %.3g %s, past half the bound; 'make lib' grows the grid" \
+        $label [llength $misses] $quantity $where [expr {$error * $scale}] $unit]
+}
+
+# The committed library's grid of one arc: index_1 and index_2 of the first table of its
+# timing group, in the order cell_rise, cell_fall, rise_transition, fall_transition.
+# Without a committed library the given grid stands.
+proc grid::start {cell related pin type slews {loads {}}} {
+    variable committed
+    variable committed_library
+    if {$committed eq ""} {
+        return [list $slews $loads]
+    }
+    if {$committed_library eq "" || [dict get $committed_library path] ne $committed} {
+        set committed_library [liberty::read $committed]
+    }
+    set found {}
+    foreach arc [dict get [liberty::cell $committed_library $cell] timing] {
+        if {[dict get $arc related] ne $related || [dict get $arc pin] ne $pin || [dict get $arc type] ne $type} {
+            continue
+        }
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            if {[dict exists $arc $table index_1]} {
+                set found [dict get $arc $table]
+                break
+            }
+        }
+    }
+    if {![dict size $found]} {
+        error "$committed: $cell has no $type table from $related to $pin to take its grid from"
+    }
+    # The library writes an index with ten digits (util::fmt), and a split's midpoint can
+    # need nine, so the values are kept at ten digits rather than grid::round's seven.
+    set index_1 [lmap value [dict get $found index_1] {expr {double([util::fmt $value])}}]
+    set index_2 [expr {[dict exists $found index_2] ? [lmap value [dict get $found index_2] {expr {double([util::fmt $value])}}] : {}}]
+    return [list $index_1 $index_2]
 }
 
 # Keep the largest score of each midpoint.

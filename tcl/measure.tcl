@@ -7,6 +7,9 @@ namespace eval measure {
     # currents over long flat tails (0.5 ns already leaves 0.06 fC of noise in a doubling).
     variable max_step 1e-10
     variable probe_tolerance 1e-3
+    # chgtol of the timing decks, and the floor of the probe check: a bare point's probe
+    # (0 F) integrates to a few 1e-30 C of arithmetic noise
+    variable chgtol 1e-19
     variable gmin_tolerance 0.01
     variable leakage_gmin 1e-16
     variable check_gmin 1e-17
@@ -18,7 +21,8 @@ namespace eval measure {
 # which the deck's chgtol of 1e-17 C leaves to the step control, so transients of
 # timing and energy tighten it to 1e-19 C.
 proc measure::options {{description {}}} {
-    set options [regsub {\mchgtol=\S+} $deck::options chgtol=1e-19]
+    variable chgtol
+    set options [regsub {\mchgtol=\S+} $deck::options chgtol=[util::fmt $chgtol]]
     if {$options eq $deck::options} {
         error "the deck options '$deck::options' set no chgtol to tighten"
     }
@@ -315,21 +319,17 @@ proc measure::settle_lines {nodes levels vdd half} {
     return [join $lines \n]
 }
 
-# The external load and its probe, and the measures of the probe's charge. A deck of
-# points with no external load has neither, and its load charges are nil, because with
-# 0 F or 1 aF behind the probe accrue_sample_pmos stops with "timestep too small" at the
-# input's corner, where 0.1 fF runs.
+# The external load and its probe, and the measures of the probe's charge. A bare point
+# (no external load) runs at 0 F in a loaded deck, and a deck of bare points alone (a
+# cell with bare_alone) has neither load nor probe, and nil load charges.
 proc measure::load_fields {output points halves} {
-    set bare {}
+    set bare 1
     foreach point $points {
-        set cload [dict get [dict get $point params] cload]
-        lappend bare [expr {$cload == 0}]
+        if {[dict get [dict get $point params] cload] != 0} {
+            set bare 0
+        }
     }
-    set bare [lsort -unique $bare]
-    if {[llength $bare] > 1} {
-        error "a deck of $output mixes points with and without an external load"
-    }
-    if {$bare eq "1"} {
+    if {$bare && [llength $points]} {
         return [dict create load "* no external load" \
             load_measures [join [lmap half $halves {string cat "let q_load_$half = 0"}] \n]]
     }
@@ -383,7 +383,6 @@ proc measure::arc_deck {cell corner states points {label base} {max_step {}}} {
 # which the charging edge leaves to OpenSTA's switching power with the load's.
 proc measure::arc_point {result label corner states slew cload {positive 1} {net_charge 0.0}} {
     variable ta
-    variable probe_tolerance
     set vdd [dict get $corner vdd]
     foreach name {delay_in_rise delay_in_fall slew_in_rise slew_in_fall tw settled
                   q_vpwr_rise q_vpwr_fall q_vpb_rise q_vpb_fall q_vgnd_rise q_vgnd_fall
@@ -404,7 +403,7 @@ proc measure::arc_point {result label corner states slew cload {positive 1} {net
     set charging [expr {$positive ? "rise" : "fall"}]
     foreach half {rise fall} {
         set wanted [expr {$half eq $charging ? $expected : 0.0}]
-        if {abs($load($half) - $wanted) > $probe_tolerance * $expected} {
+        if {abs($load($half) - $wanted) > [measure::probe_allowance $expected]} {
             error "point $label (slew [util::fmt $slew] s, load [util::fmt $cload] F): load charge [util::fmt $load($half)] C on the input $half, where [util::fmt $wanted] C (C_load*VDD or none) is due within 0.1 %"
         }
     }
@@ -436,6 +435,13 @@ proc measure::arc_point {result label corner states slew cload {positive 1} {net
         energy_in_rise $energy(rise) energy_in_fall $energy(fall) \
         cin_rise [expr {-$value(q_in_rise) / $vdd}] cin_fall [expr {$value(q_in_fall) / $vdd}] \
         balance $balance tw $tw]
+}
+
+# The probe's charge must equal C_load*VDD within 0.1 %, and a bare point's within the floor.
+proc measure::probe_allowance {charge} {
+    variable probe_tolerance
+    variable chgtol
+    return [expr {max($probe_tolerance * $charge, $chgtol)}]
 }
 
 proc measure::internal_energy {supplied load_charge vdd leakage} {
@@ -477,6 +483,18 @@ proc measure::arc_points {description pairs {c_z 0.0}} {
     return $points
 }
 
+# A cell whose transients stop at 0 F behind the probe sets bare_alone to 1.
+proc measure::bare_alone {description} {
+    if {![dict exists $description bare_alone]} {
+        return 0
+    }
+    set alone [dict get $description bare_alone]
+    if {$alone ni {0 1}} {
+        error "cells/[dict get $description name].tcl: bare_alone is '$alone', not 0 or 1"
+    }
+    return $alone
+}
+
 proc measure::external_load {index c_z} {
     if {$index < $c_z} {
         error "load index [util::fmt $index] F is below the output's own [util::fmt $c_z] F: a three-state output's tables are indexed by total net capacitance"
@@ -484,14 +502,14 @@ proc measure::external_load {index c_z} {
     return [expr {$index - $c_z}]
 }
 
-# Pairs in deck order, cut into decks of at most grid::chunk points. The points with no
-# external load (a three-state output's first index) go to decks of their own, which
-# have no load and no probe (measure::load_fields).
-proc measure::chunks {pairs c_z} {
+# Pairs in deck order, cut into decks of at most grid::chunk points. A bare point runs
+# at 0 F in its row, unless the cell sets bare_alone: its points with no external load
+# then go to decks of their own, which have no load and no probe (measure::load_fields).
+proc measure::chunks {pairs c_z {alone 0}} {
     set bare {}
     set loaded {}
     foreach pair [measure::point_order $pairs] {
-        if {[measure::external_load [lindex $pair 1] $c_z] == 0} {
+        if {$alone && [measure::external_load [lindex $pair 1] $c_z] == 0} {
             lappend bare $pair
         } else {
             lappend loaded $pair
@@ -514,7 +532,7 @@ proc measure::simulate_points {cell corner states label c_z pairs} {
     set positive [expr {[dict get $description unate] eq "positive"}]
     set net_charge [expr {$c_z * [dict get $corner vdd]}]
     set decks {}
-    set chunks [measure::chunks $pairs $c_z]
+    set chunks [measure::chunks $pairs $c_z [measure::bare_alone $description]]
     foreach chunk $chunks {
         lappend decks [measure::arc_deck $cell $corner $states [measure::arc_points $description $chunk $c_z] "$label [llength $decks]"]
     }
@@ -546,11 +564,12 @@ proc measure::characterise {cell corner} {
     set levels_result [lindex [run::decks [list [measure::levels_deck $cell $corner]]] 0]
     set states [measure::levels $levels_result $corner $description]
 
-    set slews [grid::slews]
-    set loads [grid::loads [dict get $description max_capacitance]]
-    set table [grid::refine [list measure::simulate_points $cell $corner $states grid 0.0] $slews $loads]
     set input [lindex [dict get $description inputs] 0]
     set output [lindex [dict get $description outputs] 0]
+    lassign [grid::start $cell $input $output combinational [grid::slews] \
+        [grid::loads [dict get $description max_capacitance]]] slews loads
+    set table [grid::refine [list measure::simulate_points $cell $corner $states grid 0.0] $slews $loads {} \
+        "$cell [dict get $corner name] $input-$output"]
     set arc [measure::data_arc $cell $description $input $output $table ""]
     lassign [measure::base_grid_means $table $slews $loads cin] rise fall
     return [dict create {*}[measure::note_of $description] name $cell corner $corner_name area [measure::area $description] \
@@ -695,10 +714,19 @@ proc measure::characterise_three_state {cell corner description} {
     # held leakage, side by side in the pool
     set slews [grid::slews]
     set loads [grid::net_loads $c_z [dict get $description max_capacitance]]
+    lassign [grid::start $cell $input $output combinational $slews $loads] data_slews data_loads
+    lassign [grid::start $cell $pin $output three_state_enable $slews $loads] enable_slews enable_loads
+    foreach first [list [lindex $data_loads 0] [lindex $enable_loads 0]] {
+        if {[util::fmt $first] ne [util::fmt $c_z]} {
+            error "$cell [dict get $corner name]: the committed grid of $output starts at [util::fmt $first] F, where $output's own capacitance is now [util::fmt $c_z] F"
+        }
+    }
+    set label "$cell [dict get $corner name]"
     lassign [run::together [list \
-        [list grid::refine [list measure::simulate_points $cell $corner $states grid $c_z] $slews $loads] \
+        [list grid::refine [list measure::simulate_points $cell $corner $states grid $c_z] $data_slews $data_loads {} \
+            "$label $input-$output"] \
         [list grid::refine [list measure::simulate_enable $cell $corner $states $c_z] \
-            $slews $loads $measure::enable_quantities] \
+            $enable_slews $enable_loads $measure::enable_quantities "$label $pin-$output"] \
         [list measure::disable_arcs $cell $corner $states $enable $output $slews] \
         [list held::leakage $cell $corner $description $states]]] data_table enable_table disable_arcs held_leakage
 
@@ -877,7 +905,6 @@ proc measure::enable_deck {cell corner states c_z high points label} {
 # OpenSTA's switching power.
 proc measure::enable_point {result label corner states c_z high enable slew cload} {
     variable ta
-    variable probe_tolerance
     variable settle_fraction
     set vdd [dict get $corner vdd]
     foreach name {delay slew tw settled z_begin q_vpwr_on q_vpwr_off q_vpb_on q_vpb_off q_vgnd_on q_vgnd_off
@@ -898,7 +925,7 @@ proc measure::enable_point {result label corner states c_z high enable slew cloa
     # load charge on the enable edge
     set load [expr {max($value(q_load_on), 0.0)}]
     set expected [expr {$high ? $cload * $vdd : 0.0}]
-    if {abs($load - $expected) > $probe_tolerance * $cload * $vdd} {
+    if {abs($load - $expected) > [measure::probe_allowance [expr {$cload * $vdd}]]} {
         error "$where: load charge [util::fmt $load] C on the enable edge, where [util::fmt $expected] C (C_load*VDD or none) is due within 0.1 %"
     }
 
@@ -951,7 +978,7 @@ proc measure::simulate_enable {cell corner states c_z pairs} {
     set jobs {}
     foreach high {1 0} {
         set number 0
-        foreach chunk [measure::chunks $pairs $c_z] {
+        foreach chunk [measure::chunks $pairs $c_z [measure::bare_alone $description]] {
             lappend jobs [list $high $chunk]
             lappend decks [measure::enable_deck $cell $corner $states $c_z $high \
                 [measure::arc_points $description $chunk $c_z] "grid $number"]

@@ -137,10 +137,10 @@ test bench-2.4 {a point that carries its row's window starts alone from the wind
             [expr {[dict get [lindex [dict get $deck points] 0] vars tw_min] == [dict get $point vars tw_min]}]]
     }
     set rows
-} -result {{0 {{set tw_min = 3.34e-11} {set tw_start = 4.4e-10} {set carry = 0}} 1}\
+} -result {{0 {{set tw_min = 3.34e-11} {set tw_start = 4e-10} {set carry = 0}} 1}\
  {1 {{set tw_min = 3.34e-11} {set tw_start = 1e-09} {set carry = 0}} 1}\
  {1 {{set tw_min = 3.34e-11} {set tw_start = 6e-09} {set carry = 0}} 1}\
- {0 {{set tw_min = 7.69e-11} {set tw_start = 4.4e-10} {set carry = 0}} 1}\
+ {0 {{set tw_min = 7.69e-11} {set tw_start = 4e-10} {set carry = 0}} 1}\
  {1 {{set tw_min = 5e-09} {set tw_start = 4.8e-08} {set carry = 0}} 1}}
 
 test bench-2.5 {a carried window that the session did not print fails} -body {
@@ -302,6 +302,20 @@ test bench-5.3 {a pool file or a signoff report without its figures fails} -body
     list [catch {bench::read_pool $pool} one] $one [catch {bench::signoff_faults $report} two] [string match {*no seconds of the faults check} $two]
 } -result {1 {/tmp/accrue-tests-*} 1 1} -match glob
 
+test bench-5.5 {each run read is kept in the history, a second run of one commit replacing its line} -body {
+    set path [file join [tcltest::temporaryDirectory] runs_[pid].tsv]
+    file delete $path
+    set steps [bench::read_steps [steps_file $ci_steps]]
+    bench::record_run $path aaa1111 $steps $ci_pool
+    bench::record_run $path bbb2222 $steps $ci_pool
+    set runs [bench::record_run $path aaa1111 $steps [dict replace $ci_pool wall 200.0]]
+    set text [bench::history_text $runs]
+    util::write_file $path "[util::read_file $path]ccc3333\t1.0\t2.0\n"
+    list [lmap run $runs {dict get $run commit}] [dict get [lindex $runs 0] wall] [dict get [lindex $runs 0] core_minutes] \
+        [string match {*| aaa1111 | 19 min 41 s | 100.0 | 200 s | 2000 | 150 | 83.2 % |*} $text] \
+        [catch {bench::read_history $path} message] [string match {*:5: 3 fields where 7 were expected} $message]
+} -result {{bbb2222 aaa1111} 1181.2 100.0 1 1 1}
+
 test bench-5.4 {a section is written in its place and keeps the others} -body {
     set path [file join [tcltest::temporaryDirectory] sections_[pid].md]
     file delete $path
@@ -322,5 +336,9 @@ steps
 
 second
 } 1 {/tmp/accrue-tests-*/sections_*.md has no section other}} -match glob
+
+foreach path [glob -nocomplain -directory [tcltest::temporaryDirectory] *_[pid].*] {
+    file delete $path
+}
 
 cleanupTests

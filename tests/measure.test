@@ -57,6 +57,19 @@ test measure-2.4 {a load charge 0.11 % short fails and 0.09 % short passes} -bod
          [catch {measure::arc_point [point_result 59.28 7.5 $close -$close] p1 $corner [quiet_states] 1e-10 10e-15}]
 } -result {1 0}
 
+# A bare point (0 F) has its probe held to the decks' chgtol of 1e-19 C: its integral of
+# a zero current came out at 3.1e-30 C in a run of inv_1 at 0.01 ns.
+test measure-2.6 {a bare point's probe passes with 0.9e-19 C and fails with 1.1e-19 C, on either edge} -body {
+    set results {}
+    foreach charge {3.1e-15 0.9e-4 1.1e-4} {
+        foreach edge {rise fall} {
+            set loads [expr {$edge eq "rise" ? [list $charge 0.0] : [list 0.0 $charge]}]
+            lappend results [catch {measure::arc_point [point_result 9.0 1.0 {*}$loads] p1 $corner [quiet_states] 1e-10 0.0}]
+        }
+    }
+    set results
+} -result {0 0 0 0 1 1}
+
 test measure-2.5 {a negative unate cell charges its load on the input fall} -body {
     set point [measure::arc_point [point_result 7.5 59.28 -18.0 18.0] p1 $corner [quiet_states] 1e-10 10e-15 0]
     format %.1f [expr {[dict get $point energy_in_fall] * 1e15}]
@@ -140,12 +153,12 @@ test measure-4.2 {leakage power is VDD times the current from VPWR and VPB} -bod
 } -result 5.4e-12
 
 # GRID
-test measure-5.1 {loads run by ratio from 0.5 fF to the drive limit} -body {
+test measure-5.1 {the first load is the bare output, and the others run by ratio from the second of seven to the drive limit} -body {
     set loads [grid::loads 0.32e-12]
-    list [llength $loads] [lindex $loads 0] [lindex $loads end] \
-         [format %.4f [expr {[lindex $loads 1] / [lindex $loads 0]}]] \
+    list [llength $loads] [lindex $loads 0] [format %.5g [lindex $loads 1]] [lindex $loads end] \
+         [format %.4f [expr {[lindex $loads 2] / [lindex $loads 1]}]] \
          [format %.4f [expr {[lindex $loads end] / [lindex $loads end-1]}]]
-} -result {7 5e-16 3.2e-13 2.9356 2.9356}
+} -result {7 0.0 1.4678e-15 3.2e-13 2.9356 2.9356}
 
 test measure-5.2 {a drive limit below the first load fails} -body {
     grid::loads 0.4e-15
@@ -267,6 +280,43 @@ test measure-5.13 {a table that needs exactly the point limit meets it, and one 
         [llength [dict get $past index_2]] [lsort -unique [lmap miss [dict get $past misses] {lindex $miss 0}]] \
         [llength [dict get $fits index_1]]
 } -result {16 16 0 16 {delay_in_fall delay_in_rise slew_in_fall slew_in_rise} 2}
+
+# COMMITTED GRIDS
+# CI writes the library on the grids of the committed one, with one round of midpoints.
+proc committed {script} {
+    set saved $grid::committed
+    set grid::committed tests/cases/committed.lib
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set grid::committed $saved
+    }
+}
+
+test measure-5.14 {on a committed grid that needs no split, one round of midpoints runs and the grid stands} -body {
+    set result [committed {grid::refine fake_points {0.05e-9 0.1e-9 0.15e-9 0.2e-9 0.3e-9} {1e-15 10e-15} {} "cell A-X"}]
+    list [llength [dict get $result index_1]] [dict get $result rounds] [dict get $result misses]
+} -result {5 1 {}}
+
+# The planted grid lacks the split at 0.15 ns that the bend between 0.1 and 0.2 ns needs:
+# the midpoint lies 100 ps off the chord at every load, and 1 fF, whose delay is the
+# smallest (102 ps, so 2.55 ps allowed), is the worst against its allowance.
+test measure-5.15 {a committed grid with one interval too wide fails, naming the table and the interval} -body {
+    committed {grid::refine fake_points {0.05e-9 0.1e-9 0.2e-9 0.3e-9} {1e-15 10e-15} {} "cell A-X"}
+} -returnCodes error -result {cell A-X: the committed grid needs a split (8 midpoints miss): delay_in_rise misses its midpoint between the input transitions 0.1 and 0.2 ns at 0.001 pF by 100 ps, past half the bound; 'make lib' grows the grid}
+
+test measure-5.16 {a committed grid along the load axis fails with the loads of its interval} -body {
+    committed {grid::refine bent_points {1e-11 1e-10} {1e-15 2e-15 4e-15 16e-15} {} "cell A-X"}
+} -returnCodes error -match glob -result {cell A-X: the committed grid needs a split (* midpoints miss): delay_in_* misses its midpoint between the loads 0.004 and 0.016 pF at * ns by * ps, past half the bound; 'make lib' grows the grid}
+
+test measure-5.17 {the grid of an arc is read from the committed library, at ten digits} -body {
+    committed {list [grid::start buf A X combinational {1 2} {3 4}] [grid::start sw EN Z three_state_disable {1 2}]}
+} -result {{{1e-11 8.6305725e-10 1.5e-9} {0.0 1.88941125e-15 1.8e-13}} {{1e-11 1.5e-9} {}}}
+
+test measure-5.18 {without a committed library the grid given stands, and an arc the library lacks fails} -body {
+    list [grid::start buf A X combinational {1 2} {3 4}] \
+        [catch {committed {grid::start buf A X three_state_enable {1 2} {3 4}}} message] $message
+} -result {{{1 2} {3 4}} 1 {tests/cases/committed.lib: buf has no three_state_enable table from A to X to take its grid from}}
 
 test measure-5.11 {pending keys name the timing type of a three-state arc and the when of a power table} -body {
     list [measure::table_key buf {related A pin X} cell_rise] \

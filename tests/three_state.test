@@ -24,22 +24,30 @@ test three_state-1.3 {a C_Z that is not a positive number, or not rounded to sev
         [catch {grid::net_loads 1.5014512e-12 0.5e-12} message] $message [lindex [grid::net_loads 1.501451e-12 0.5e-12] 0]
 } -result {1 1 0 1 {output capacitance 1.5014512e-12 F is not rounded to seven digits} 1.501451e-12}
 
-test three_state-1.7 {the first index's points run in decks of their own, with no load and no probe} -body {
+test three_state-1.7 {a bare point runs at 0 F in its row, and in decks of its own only where the cell sets bare_alone} -body {
     set pairs [list {2e-11 1.5e-12} {1e-11 1.6e-12} {1e-11 1.5e-12} {2e-11 1.6e-12}]
-    set chunks [measure::chunks $pairs 1.5e-12]
+    set together [measure::chunks $pairs 1.5e-12]
+    set chunks [measure::chunks $pairs 1.5e-12 1]
     set description [config::cell accrue_sample_mim]
     set bare [measure::load_fields Z [measure::arc_points $description [lindex $chunks 0] 1.5e-12] {rise fall}]
     set loaded [measure::load_fields Z [measure::arc_points $description [lindex $chunks 1] 1.5e-12] {on off}]
-    list $chunks [dict get $bare load] [dict get $bare load_measures] [dict get $loaded load] \
+    list $together $chunks [dict get $bare load] [dict get $bare load_measures] [dict get $loaded load] \
         [llength [split [dict get $loaded load_measures] \n]] [regexp {integ i\(vprobe\)} [dict get $loaded load_measures]]
-} -result {{{{1e-11 1.5e-12} {2e-11 1.5e-12}} {{1e-11 1.6e-12} {2e-11 1.6e-12}}} {* no external load} {let q_load_rise = 0
+} -result {{{{1e-11 1.5e-12} {1e-11 1.6e-12} {2e-11 1.5e-12} {2e-11 1.6e-12}}} {{{1e-11 1.5e-12} {2e-11 1.5e-12}} {{1e-11 1.6e-12} {2e-11 1.6e-12}}} {* no external load} {let q_load_rise = 0
 let q_load_fall = 0} {Vprobe Z load 0
 Cload load 0 'cload'} 2 1}
 
-test three_state-1.8 {a deck that mixes points with and without an external load is refused} -body {
+test three_state-1.8 {a deck that mixes points with and without an external load has the load and probe, at 0 F for the bare point} -body {
     set description [config::cell accrue_sample_mim]
-    measure::load_fields Z [measure::arc_points $description {{1e-11 1.5e-12} {1e-11 1.6e-12}} 1.5e-12] {rise fall}
-} -returnCodes error -result {a deck of Z mixes points with and without an external load}
+    set points [measure::arc_points $description {{1e-11 1.5e-12} {1e-11 1.6e-12}} 1.5e-12]
+    list [dict get [measure::load_fields Z $points {rise fall}] load] [dict get [lindex $points 0] params cload]
+} -result {{Vprobe Z load 0
+Cload load 0 'cload'} 0.0}
+
+test three_state-1.9 {bare_alone is 0 or 1} -body {
+    list [measure::bare_alone {name a}] [measure::bare_alone {name a bare_alone 1}] \
+        [catch {measure::bare_alone {name a bare_alone yes}} message] $message
+} -result {0 1 1 {cells/a.tcl: bare_alone is 'yes', not 0 or 1}}
 
 # A three-state cell for the Liberty writer, on any grid.
 proc sample_cell {first {rise 1.5004e-12} {fall 1.4996e-12}} {

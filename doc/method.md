@@ -104,7 +104,9 @@ signoff 1.6c places each index-2 value on Z as an external capacitor beside the 
 
 ## Grids
 
-Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 starts from seven loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest). After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 16 points, and a table that still misses is left out of the library and listed by name. The limit is sized for the largest table at tt. inv_1's falling delay bends with load at slow inputs, and with 12 loads its midpoint at 1.5 ns and 0.124 pF lay 30.2 ps off its line against an allowance of 30.0 ps (`bin/accrue char` at commit 0aaa400). Its table now has 11 input transitions and 15 loads (`bin/accrue char` at commit 1b7946c). The disable tables follow the same rule and limit on their one axis.
+Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 is the net that OpenSTA sees, and its first value is the bare output: 0 pF for a two-state output, whose pin adds nothing to its net, and C_Z for a three-state output. The other six are loads spaced by ratio from 0.5 fF to the cell's drive limit (0.32 pF for buf_2, 0.30 pF for accrue_bitcap_buf, whose own 20 fF plate takes the rest), from the second of seven on, so the bare output takes the place of the first and the grid gains no column. OpenSTA extrapolates below a table's first index without a word: from a first index of 0.5 fF, inv_1's rise slew at 0.284 ns and 0.1 fF came out 5.25 % above a direct run. The bare point runs at 0 F in its row of the loaded deck, and only a cell whose transients stop there (`bare_alone`) runs its bare column in decks of its own, with no load capacitor and no probe. After the base grid, the midpoint of every interval in both axes is simulated. Where a straight line between the ends misses the midpoint by more than 2.5 % or 1 ps (1 fJ for energy), the interval is split, and the check repeats on the new intervals. When an axis has no room for every split, the intervals that miss worst are split first. An axis stops at 16 points, and a table that still misses is left out of the library and listed by name. The limit is sized for the largest table at tt. inv_1's falling delay bends with load at slow inputs, and with 12 loads its midpoint at 1.5 ns and 0.124 pF lay 30.2 ps off its line against an allowance of 30.0 ps (`bin/accrue char` at commit 0aaa400). Its table now has 11 input transitions and 15 loads (`bin/accrue char` at commit 1b7946c). The disable tables follow the same rule and limit on their one axis.
+
+`make lib` grows the grids by this rule, and the committed `lib/accrue_tt_025C_1v80.lib` carries them. `make test`, and so CI, writes the library afresh on the committed grids (`bin/accrue char --grids LIB`): each table runs the committed index values and one round of midpoints, and a midpoint that would need a split fails the run with the table and its interval. CI thus runs no refinement rounds, and a change that moves a table past its grid must be followed by `make lib` and a new committed library.
 
 ## Liberty and Verilog
 

@@ -21,6 +21,12 @@ The steps sum to 13 min 28 s against CI's 60 min 00 s, 22 % of it. signoff's spl
 
 In that run `bin/accrue char` ran 112 decks, 2173 deck-seconds in 280 s of wall time on 8 workers, so the cores were 96.8 % busy (deck seconds over wall time times workers).
 
+Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, in `reports/`), in order:
+
+| commit | CI wall | core-minutes | characterisation wall | its deck-seconds | its decks | busy |
+|---|---:|---:|---:|---:|---:|---:|
+| 1a80c7e | 13 min 28 s | 81.7 | 280 s | 2173 | 112 | 96.8 % |
+
 <!-- section bench, written by make bench -->
 ## One ngspice session against one process per point
 
