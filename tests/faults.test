@@ -66,7 +66,7 @@ test faults-1.2 {the load-charge fault runs no deck on a copy that shares the ca
     }
 } -body {
     exec patch -d $copy -p1 --batch --forward -i [accrue::path tests faults load_charge_left_in.patch]
-    lassign [accrue_in $copy char] char_code char_run
+    lassign [accrue_in $copy char --grids lib/accrue_tt_025C_1v80.lib] char_code char_run
     lassign [accrue_in $copy lib] lib_code
     lassign [accrue_in $copy check energy] code run cached output
     list $char_code $char_run $lib_code $code $run [expr {$cached > 0}] [string match "*energy check failed*" $output]

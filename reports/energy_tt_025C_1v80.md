@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1a80c7e.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f99c951.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -12,50 +12,50 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | arc class | quantity | points | worst error | its bound | cell and table | within bound |
 |---|---|---:|---:|---:|---|---:|
 | combinational | energy | 54 | -0.143 fJ | 2.000 fJ | sky130_fd_sc_hd__buf_2 rise_power | 54 of 54 |
-| combinational | delay | 54 | -5.750 ps | 13.199 ps | accrue_bitcap_buf cell_rise | 54 of 54 |
-| combinational | slew | 54 | +2.488 ps | 7.910 ps | sky130_fd_sc_hd__buf_2 rise_transition | 54 of 54 |
+| combinational | delay | 54 | -5.755 ps | 13.163 ps | accrue_bitcap_buf cell_rise | 54 of 54 |
+| combinational | slew | 54 | -0.793 ps | 2.081 ps | sky130_fd_sc_hd__buf_2 rise_transition | 54 of 54 |
 | combinational, three-state output | energy | 54 | -0.148 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 54 of 54 |
 | combinational, three-state output | delay | 54 | -1.731 ps | 6.943 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
 | combinational, three-state output | slew | 54 | -0.834 ps | 2.395 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 54 of 54 |
-| three_state_enable | energy | 108 | -0.212 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 108 of 108 |
+| three_state_enable | energy | 108 | -0.219 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power (A at 0) + TE_B hidden | 108 of 108 |
 | three_state_enable | delay | 54 | -10.212 ps | 26.740 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
-| three_state_enable | slew | 54 | -0.624 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 54 of 54 |
+| three_state_enable | slew | 54 | -0.620 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 54 of 54 |
 | hidden | energy | 72 | -1.369 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 0 | 72 of 72 |
 
 | cell | arc | table | points | worst error | its bound | within bound |
 |---|---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | rise_power | 9 | -0.069 fJ | 3.737 fJ | 9 of 9 |
-| accrue_bitcap_buf | A-Y | cell_rise | 9 | -5.750 ps | 13.199 ps | 9 of 9 |
-| accrue_bitcap_buf | A-Y | rise_transition | 9 | +0.418 ps | 6.211 ps | 9 of 9 |
-| accrue_bitcap_buf | A-Y | fall_power | 9 | +0.056 fJ | 2.000 fJ | 9 of 9 |
-| accrue_bitcap_buf | A-Y | cell_fall | 9 | -8.423 ps | 22.686 ps | 9 of 9 |
-| accrue_bitcap_buf | A-Y | fall_transition | 9 | +0.472 ps | 2.915 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | rise_power | 9 | -0.070 fJ | 3.737 fJ | 9 of 9 |
+| accrue_bitcap_buf | A-Y | cell_rise | 9 | -5.755 ps | 13.163 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | rise_transition | 9 | +0.448 ps | 6.163 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | fall_power | 9 | +0.073 fJ | 2.000 fJ | 9 of 9 |
+| accrue_bitcap_buf | A-Y | cell_fall | 9 | -8.445 ps | 22.664 ps | 9 of 9 |
+| accrue_bitcap_buf | A-Y | fall_transition | 9 | +0.457 ps | 2.897 ps | 9 of 9 |
 | sky130_fd_sc_hd__buf_2 | A-X | rise_power | 9 | -0.143 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | A-X | cell_rise | 9 | -1.469 ps | 6.643 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | A-X | rise_transition | 9 | +2.488 ps | 7.910 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | A-X | fall_power | 9 | +0.059 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | cell_rise | 9 | -1.909 ps | 6.573 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | rise_transition | 9 | -0.793 ps | 2.081 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | fall_power | 9 | +0.062 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__buf_2 | A-X | cell_fall | 9 | -2.969 ps | 14.484 ps | 9 of 9 |
-| sky130_fd_sc_hd__buf_2 | A-X | fall_transition | 9 | -0.485 ps | 2.000 ps | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | fall_power | 9 | -0.057 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | cell_fall | 9 | -0.847 ps | 2.000 ps | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | fall_transition | 9 | +6.914 ps | 38.334 ps | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | rise_power | 9 | +0.105 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | cell_rise | 9 | -2.325 ps | 11.255 ps | 9 of 9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | rise_transition | 9 | -0.747 ps | 3.011 ps | 9 of 9 |
+| sky130_fd_sc_hd__buf_2 | A-X | fall_transition | 9 | -0.550 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | fall_power | 9 | -0.055 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | cell_fall | 9 | -0.715 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | fall_transition | 9 | -0.505 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | rise_power | 9 | +0.104 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | cell_rise | 9 | -0.791 ps | 4.279 ps | 9 of 9 |
+| sky130_fd_sc_hd__inv_1 | A-Y | rise_transition | 9 | -0.717 ps | 2.364 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power | 9 | -0.148 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | cell_rise | 9 | -1.731 ps | 6.943 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_transition | 9 | -0.834 ps | 2.395 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power | 9 | -0.060 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_fall | 9 | -2.080 ps | 11.283 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_transition | 9 | -0.533 ps | 2.000 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) + TE_B hidden | 9 | +0.173 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) + TE_B hidden | 9 | -0.151 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | cell_fall | 9 | -2.078 ps | 11.283 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | fall_transition | 9 | -0.532 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 1) + TE_B hidden | 9 | +0.172 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 1) + TE_B hidden | 9 | -0.153 fJ | 2.000 fJ | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_rise | 9 | -10.212 ps | 26.740 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_transition | 9 | +13.084 ps | 53.517 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power (A at 0) + TE_B hidden | 9 | +0.175 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) + TE_B hidden | 9 | -0.212 fJ | 2.000 fJ | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_fall | 9 | -1.496 ps | 8.524 ps | 9 of 9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_transition | 9 | -0.624 ps | 2.000 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power (A at 0) + TE_B hidden | 9 | -0.219 fJ | 2.000 fJ | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | cell_fall | 9 | -1.497 ps | 8.524 ps | 9 of 9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_transition | 9 | -0.620 ps | 2.000 ps | 9 of 9 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power when TE_B, Z at 0 | 3 | -1.369 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | fall_power when TE_B, Z at 0 | 3 | +1.082 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | rise_power when TE_B, Z at 1 | 3 | +1.293 fJ | 2.000 fJ | 3 of 3 |
@@ -65,18 +65,18 @@ The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chg
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | rise_power when A, Z at 1 | 3 | -0.125 fJ | 2.000 fJ | 3 of 3 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B-Z | fall_power when A, Z at 1 | 3 | +0.437 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | A-Z | rise_power | 9 | -0.076 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | A-Z | cell_rise | 9 | -5.729 ps | 320.687 ps | 9 of 9 |
-| accrue_sample_mim | A-Z | rise_transition | 9 | +0.057 ps | 541.852 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | cell_rise | 9 | -5.728 ps | 320.687 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | rise_transition | 9 | +0.094 ps | 529.317 ps | 9 of 9 |
 | accrue_sample_mim | A-Z | fall_power | 9 | +0.058 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | A-Z | cell_fall | 9 | -8.337 ps | 167.437 ps | 9 of 9 |
-| accrue_sample_mim | A-Z | fall_transition | 9 | +0.493 ps | 204.949 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | cell_fall | 9 | -8.338 ps | 167.437 ps | 9 of 9 |
+| accrue_sample_mim | A-Z | fall_transition | 9 | +0.478 ps | 204.949 ps | 9 of 9 |
 | accrue_sample_mim | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.150 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_mim | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.174 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | cell_rise | 9 | +0.471 ps | 312.573 ps | 9 of 9 |
-| accrue_sample_mim | EN-Z | rise_transition | 9 | +0.091 ps | 529.317 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | cell_rise | 9 | +0.467 ps | 312.573 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | rise_transition | 9 | +0.085 ps | 529.317 ps | 9 of 9 |
 | accrue_sample_mim | EN-Z | fall_power (A at 0) + EN hidden | 9 | -0.096 fJ | 2.000 fJ | 9 of 9 |
 | accrue_sample_mim | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.138 fJ | 2.000 fJ | 9 of 9 |
-| accrue_sample_mim | EN-Z | cell_fall | 9 | +1.880 ps | 151.556 ps | 9 of 9 |
+| accrue_sample_mim | EN-Z | cell_fall | 9 | +1.878 ps | 151.556 ps | 9 of 9 |
 | accrue_sample_mim | EN-Z | fall_transition | 9 | +0.506 ps | 209.809 ps | 9 of 9 |
 | accrue_sample_mim | A-Z | rise_power when !EN, Z at 0 | 3 | +0.050 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | A-Z | fall_power when !EN, Z at 0 | 3 | +0.031 fJ | 2.000 fJ | 3 of 3 |
@@ -115,36 +115,36 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 46.4 | 5.2 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 45.4 | 5.0 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 45.1 | 5.0 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 48.8 | 5.4 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 88.3 | 4.9 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 8.7 | 1.4 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 7.4 | 2.5 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.1 | 2.7 |
-| accrue_sample_mim | A-Z | 9 | 5 | 169.8 | 18.9 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 383.4 | 21.3 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.1 | 1.5 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 9.0 | 3.0 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 7.7 | 2.6 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 177.4 | 19.7 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 395.6 | 22.0 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 9.8 | 1.6 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 8.2 | 2.7 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 8.1 | 2.7 |
-| all | | 144 | | 1476.2 | 10.3 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 64.0 | 7.1 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 60.1 | 6.7 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 51.7 | 5.7 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 56.1 | 6.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 122.7 | 6.8 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 11.5 | 1.9 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 12.9 | 4.3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.7 | 2.9 |
+| accrue_sample_mim | A-Z | 9 | 5 | 241.2 | 26.8 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 731.8 | 40.7 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 86.8 | 14.5 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 49.4 | 16.5 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 21.6 | 7.2 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 225.9 | 25.1 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 502.0 | 27.9 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 12.1 | 2.0 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 12.0 | 4.0 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 10.5 | 3.5 |
+| all | | 144 | | 2280.9 | 15.8 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1a80c7e. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f99c951. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
 | output rise | 54 | -0.148 fJ | 2.000 fJ | 0 | energy_hist_output_rise_tt_025C_1v80.svg |
-| output fall | 54 | -0.060 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
-| enable | 108 | -0.212 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
+| output fall | 54 | +0.073 fJ | 2.000 fJ | 0 | energy_hist_output_fall_tt_025C_1v80.svg |
+| enable | 108 | -0.219 fJ | 2.000 fJ | 0 | energy_hist_enable_tt_025C_1v80.svg |
 | hidden | 72 | -1.369 fJ | 2.000 fJ | 0 | energy_hist_hidden_tt_025C_1v80.svg |
 | leakage | 18 | -0.012 pW | 0.156 pW | 0 | energy_hist_leakage_tt_025C_1v80.svg |
