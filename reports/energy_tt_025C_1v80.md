@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f99c951.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1f8427b.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -115,31 +115,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 64.0 | 7.1 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 60.1 | 6.7 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 51.7 | 5.7 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 56.1 | 6.2 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 122.7 | 6.8 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 11.5 | 1.9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 12.9 | 4.3 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.7 | 2.9 |
-| accrue_sample_mim | A-Z | 9 | 5 | 241.2 | 26.8 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 731.8 | 40.7 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 86.8 | 14.5 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 49.4 | 16.5 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 21.6 | 7.2 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 225.9 | 25.1 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 502.0 | 27.9 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 12.1 | 2.0 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 12.0 | 4.0 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 10.5 | 3.5 |
-| all | | 144 | | 2280.9 | 15.8 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 46.6 | 5.2 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 48.0 | 5.3 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 48.6 | 5.4 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 53.7 | 6.0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 87.9 | 4.9 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 8.9 | 1.5 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 11.4 | 3.8 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.9 | 3.0 |
+| accrue_sample_mim | A-Z | 9 | 5 | 194.8 | 21.6 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 425.4 | 23.6 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 10.7 | 1.8 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 11.9 | 4.0 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 9.0 | 3.0 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 197.6 | 22.0 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 438.5 | 24.4 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 9.6 | 1.6 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 10.1 | 3.4 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 8.0 | 2.7 |
+| all | | 144 | | 1629.7 | 11.3 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit f99c951. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 1f8427b. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
