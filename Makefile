@@ -1,4 +1,6 @@
 CORNER ?= tt_025C_1v80
+# the corners whose libraries are committed and judged whole
+CORNERS = tt_100C_1v80 ss_100C_1v60 ss_n40C_1v60 ff_100C_1v95 ff_n40C_1v95 hh_025C_1v80 ll_025C_1v80
 JOBS ?= $(shell nproc)
 ACCRUE = tclsh bin/accrue
 # each step's wall and CPU time go to $(ACCRUE_STEPS) where it is set (.ci/run sets it)
@@ -7,7 +9,7 @@ STEP = bin/step
 GRIDS ?=
 test signoff: GRIDS = lib/accrue_$(CORNER).lib
 
-.PHONY: all caps char lib sample check test signoff bench clean
+.PHONY: all caps char lib sample corners check check-corners test signoff bench clean
 
 all: lib
 
@@ -29,10 +31,29 @@ sample:
 	$(MAKE) lib GRIDS=lib/accrue_$(CORNER).lib
 	cp build/lib/$(CORNER)/accrue_$(CORNER).lib lib/accrue_$(CORNER).lib
 
+# The committed libraries outside tt: the drawn plates measured and every cell
+# characterised at every corner in one pool, each library written and copied to lib/,
+# the Verilog models written over every corner, the full lists of unseen points checked,
+# and reports/corners.md with the timed paths of every corner in one OpenSTA session.
+corners: caps
+	$(ACCRUE) caps $(CORNERS:%=--corner %) -j $(JOBS)
+	$(ACCRUE) char $(CORNERS:%=--corner %) -j $(JOBS)
+	for corner in $(CORNERS); do \
+	    $(ACCRUE) lib --corner $$corner && cp build/lib/$$corner/accrue_$$corner.lib lib/ || exit 1; \
+	done
+	$(ACCRUE) verilog
+	$(ACCRUE) check energy path disable map $(CORNERS:%=--corner %) -j $(JOBS)
+	$(ACCRUE) report corners
+	$(ACCRUE) check corners -j $(JOBS)
+
 check: lib
 	$(STEP) checks $(ACCRUE) check caps energy path disable power map --corner $(CORNER) -j $(JOBS)
 
-test: check
+# the committed libraries outside tt, each on its fixed list of unseen points
+check-corners: lib
+	$(STEP) corners $(ACCRUE) check energy path disable map $(CORNERS:%=--corner %) --committed --fixed -j $(JOBS)
+
+test: check check-corners
 	$(STEP) tcltest tclsh tests/all.tcl -j $(JOBS)
 
 signoff: lib

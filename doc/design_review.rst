@@ -142,7 +142,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The plate rows at the RC corners used a rounded spread: the drawn 3.0123 µm bit plate reads 16.7466 fF at ll, under the planned 16.8 fF.
      - medium
      - At hh and ll each plate is held within 1 % of the value that the corner's card gives for the drawn side, and the nominal rows hold at the six process and temperature corners.
-     - Not built yet: the RC corners (``corner:hh_025C_1v80/present``, ``corner:ll_025C_1v80/present``).
+     - The rows ``bit_plate_hh``, ``bit_plate_ll``, ``hold_plate_value_hh`` and ``hold_plate_value_ll`` of ``signoff/accrue.toml`` hold the drawn plates within 1 % of 23.6600, 16.7466, 1684.124 and 1325.754 fF, the cards' values for the drawn sides computed in Tcl, and ``corners-6.1`` to ``-6.4`` compute each bound from the card again and simulate the plate at its corner between them. The nominal rows name the six process and temperature corners.
    * - 18
      - The three-state grids started above the net that a bare output presents. With nothing on Z, OpenSTA looked up 1.50145 pF against a first index of 1.50195 pF and extrapolated, in all 8 lookups of accrue_sample_mim and of ebufn_2. The kit's ebufn tables start at 0.5 fF of external load, below their own Z capacitance, so the plan's claim that they start at C_Z + 0.5 fF was wrong.
      - low
@@ -175,7 +175,7 @@ The bare output as the first load
      - The settling rule as written stops every slow point at a leaky corner: buf_2 leaks 0.52 nA at ff_100C_1v95, which adds 0.05 fC in 0.1 ns.
      - high
      - The rule subtracts the end state's DC leakage over the doubling before the 0.05 fC test, as ``decks/arc.sp`` does.
-     - At tt the deck subtracts it (``measure-1.1``, ``measure-3.3``). Not built yet: the test at the leakiest corner, ff_100C_1v95, which comes with that corner (``corner:ff_100C_1v95/present``).
+     - ``measure-1.5`` runs buf_2 at ff_100C_1v95, where it leaks 0.405 nA with A low and 0.196 nA with A high: a 1.5 ns point at the 0.32 pF limit settles in a 26 ns window without a doubling, with the end state's leakage in its charge test. At 0.405 nA the leakage adds 0.05 fC in 0.12 µs, not in 0.1 ns, so the failing case's figure is a thousand times too large and the rule holds at this corner either way. Leakage is kept out of every other tail as well. The three-state output capacitance takes each held level's leakage off its charge (``three_state-1.10``), whose tail ebufn_2 had failed at ss_100C_1v60 with 55 aC of leakage. The independent energy run judges its tail by the change between the window's last two tenths, so that a steady leakage of any size passes (``check_energy-6.6``): a switch's held states leak far apart with Z low and high at the hot corners, and the library writes their mean, which left 0.12 fC beyond it in the tail of an accrue_sample_mim disable event under `make corners`.
    * - 22
      - The bare column in decks of its own costs a model load per table, and CI already ran past its budget.
      - medium
@@ -185,7 +185,7 @@ The bare output as the first load
      - One Verilog file cannot hold a switch's delay inside every corner's tables: a switch rises in 8.76 to 11.99 ns at ss_100C_1v60 and 5.48 to 7.31 ns at ff_n40C_1v95.
      - medium
      - Each ``specify`` delay is a min:typ:max triplet from the fastest corner, tt and the slowest corner.
-     - Not built yet: the triplets come with the corners outside tt (``corner:*/present`` rows); until then each delay is tt's alone, inside tt's tables.
+     - ``bin/accrue verilog`` writes each delay as min:typ:max over every corner's library (``liberty-9.6``: in either order of the other corners, ``liberty-9.7``: a corner that leaves a table out gives no value). signoff holds a delay to the range of every corner's tables together, so no 'tool:' row is needed.
    * - 24
      - The three-state index was ambiguous, and finding 18 misread the kit: the kit's ebufn_2 timing tables start at C_Z + 0.5 fF, and only its internal_power tables at 0.5 fF.
      - medium

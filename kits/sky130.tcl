@@ -193,6 +193,20 @@ proc kit::liberty {corner_name} {
     return $path
 }
 
+# The kit corner whose Liberty gives a corner's header and kit cells. The kit ships no
+# Liberty for the RC corners, whose transistors are tt at 25 C and 1.80 V, so they take
+# tt_025C_1v80's.
+proc kit::liberty_corner {corner} {
+    set name [dict get $corner name]
+    if {[dict get $corner res] eq "nominal" && [dict get $corner cap] eq "nominal"} {
+        return $name
+    }
+    if {[dict get $corner process] ne "tt" || [dict get $corner vdd] != 1.8 || [dict get $corner temp] != 25} {
+        error "corner $name: the kit ships no Liberty for it, and only an RC corner at tt, 25 C and 1.80 V takes tt_025C_1v80's"
+    }
+    return tt_025C_1v80
+}
+
 proc kit::lef {} {
     variable cell_library
     set path [file join [root] libs.ref $cell_library lef $cell_library.lef]

@@ -17,7 +17,17 @@ proc accrue::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {util config table deck cache run caps cv measure held disable grid liberty check_energy histogram check_path bench check_power check_map} {
+# Reports of the checks go to reports/, or where reports is set (a fixed-list run).
+namespace eval accrue {
+    variable reports reports
+}
+
+proc accrue::report {name} {
+    variable reports
+    return [accrue::path $reports $name]
+}
+
+foreach part {util config table deck cache run caps cv measure held disable grid liberty check_energy histogram check_path bench check_power check_map corners} {
     source [file join $accrue::root tcl $part.tcl]
 }
 source [file join $accrue::root kits sky130.tcl]

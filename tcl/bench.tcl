@@ -457,6 +457,7 @@ namespace eval bench {
         char {characterisation} {bin/accrue char}
         lib {Liberty and Verilog} {bin/accrue lib}
         checks {our own checks} {bin/accrue check caps energy path disable power map}
+        corners {our own checks outside tt, fixed lists} {bin/accrue check energy path disable map --committed --fixed}
         tcltest {tcltest} {tclsh tests/all.tcl}
         signoff {signoff} {signoff run signoff/accrue.toml}
     }

@@ -9,6 +9,9 @@ namespace eval check_energy {
     variable settle_fraction 1e-3
     variable q_settle 0.05e-15
     variable transients_per_deck 2
+    # the checks read the committed libraries, and run the fixed lists of unseen points
+    variable committed 0
+    variable fixed 0
 }
 
 # UNSEEN POINTS
@@ -34,6 +37,36 @@ proc check_energy::intervals {index} {
         error "an index needs two values or more, not '$index'"
     }
     return [lsort -integer -unique [list 0 [expr {$count / 2}] [expr {$count - 1}]]]
+}
+
+# THE FIXED LIST
+# At the corners whose committed libraries CI judges, each table is checked in its last
+# interval of both axes and, at the last interval of input transition, inside its first
+# load interval (between the bare output and the next index). A table of transition
+# alone is checked in its last interval.
+proc check_energy::fixed_points {index_1 index_2} {
+    variable fractions
+    lassign $fractions fraction_1 fraction_2
+    set last_1 [expr {[llength $index_1] - 2}]
+    set last_2 [expr {[llength $index_2] - 2}]
+    if {$last_1 < 0 || $last_2 < 0} {
+        error "an index needs two values or more, not '$index_1' and '$index_2'"
+    }
+    set slew [check_energy::inside $index_1 $last_1 $fraction_1]
+    set points {}
+    foreach interval [lsort -integer -unique [list 0 $last_2]] {
+        lappend points [list $slew [check_energy::inside $index_2 $interval $fraction_2]]
+    }
+    return $points
+}
+
+proc check_energy::fixed_slews {index} {
+    variable fractions
+    set last [expr {[llength $index] - 2}]
+    if {$last < 0} {
+        error "an index needs two values or more, not '$index'"
+    }
+    return [list [check_energy::inside $index $last [lindex $fractions 0]]]
 }
 
 proc check_energy::inside {index interval fraction} {
@@ -293,7 +326,17 @@ proc check_energy::library_path {corner_name} {
 
 # The written library of a corner, which a check that hands it to another tool needs
 # on disk before the tool starts.
+# With committed set (bin/accrue check --committed), the checks read the committed
+# library of the corner, lib/accrue_CORNER.lib, in place of the one just built.
 proc check_energy::built_library {corner_name} {
+    variable committed
+    if {$committed} {
+        set path [accrue::path lib accrue_$corner_name.lib]
+        if {![file readable $path]} {
+            error "no committed Liberty lib/accrue_$corner_name.lib: run 'make corners'"
+        }
+        return $path
+    }
     set path [check_energy::library_path $corner_name]
     if {![file readable $path]} {
         error "no Liberty at build/lib/$corner_name/accrue_$corner_name.lib: run 'accrue char' and 'accrue lib' first"
@@ -559,6 +602,10 @@ proc check_energy::enable_hidden {data enable data_pin} {
 # Unseen input transitions of a 1-D table: inside the first, a middle and the last interval.
 proc check_energy::unseen_slews {index} {
     variable fractions
+    variable fixed
+    if {$fixed} {
+        return [check_energy::fixed_slews $index]
+    }
     return [lmap interval [check_energy::intervals $index] {
         check_energy::inside $index $interval [lindex $fractions 0]
     }]
@@ -581,7 +628,8 @@ proc check_energy::measure_hidden {rows vdd tw} {
         dict set result $name [dict create supplied [check_energy::supplied $rows $start $stop] \
             load [check_energy::integrate $rows 7 $start $stop] \
             t_cross [check_energy::crossing $rows 1 $half $edge $start] start $start stop $stop \
-            tail [check_energy::supplied $rows [expr {$stop - 0.1 * $tw}] $stop]]
+            tail [check_energy::supplied $rows [expr {$stop - 0.1 * $tw}] $stop] \
+            tail_early [check_energy::supplied $rows [expr {$stop - 0.2 * $tw}] [expr {$stop - 0.1 * $tw}]]]
     }
     return $result
 }
@@ -620,7 +668,7 @@ proc check_energy::hidden_deck {cell corner arc} {
             lappend labels $label
             lappend windows $tw
             foreach half {first second} {
-                foreach quantity {supplied load t_cross start stop tail} {
+                foreach quantity {supplied load t_cross start stop tail tail_early} {
                     lappend stored ${label}_${half}_$quantity
                 }
             }
@@ -630,7 +678,7 @@ proc check_energy::hidden_deck {cell corner arc} {
         label "$cell [dict get $corner name] $input hidden power when [dict get $arc when]" \
         netlist [measure::netlist $cell] points $deck_points \
         fields [dict create cell $cell input $input output [dict get $arc output] start 0 end 'vdd' \
-            side_inputs [join $sides \n] initial "" \
+            side_inputs [join $sides \n] initial "" options [check_energy::options $description] \
             instance [measure::instance $description] ta [util::fmt $ta]]]]
     dict set deck post [list check_energy::post $vdd hidden $labels $windows [lrepeat [llength $labels] {}]]
     dict set deck stored [concat [dict get $deck expect] $stored]
@@ -640,18 +688,18 @@ proc check_energy::hidden_deck {cell corner arc} {
 
 # Rows of a hidden-power group: both edges of the pin at each unseen transition and
 # output level, against the library's table at that transition.
-proc check_energy::hidden_rows {cell data arc plan result vdd} {
+proc check_energy::hidden_rows {cell data arc plan result vdd {held_levels {}}} {
     set rows {}
     set input [dict get $arc input]
     set output [dict get $arc output]
     foreach item $plan {
         lassign $item label slew z
         foreach half {first second} edge {rise fall} before {0 1} {
-            set value [check_energy::values_of $result $label $half {supplied load t_cross start stop tail}]
+            set value [check_energy::values_of $result $label $half {supplied load t_cross start stop tail tail_early}]
             set context "$cell $label $input $edge when \"[dict get $arc when]\""
-            check_energy::quiet $value $context
             set held [dict merge [dict get $arc sides] [list $output $z]]
-            set leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+            check_energy::quiet $value $context
+            set leakage [check_energy::leakage_energy [check_energy::states_at $data $held_levels $z] [list \
                 [list [dict merge $held [list $input $before]] [expr {[dict get $value t_cross] - [dict get $value start]}]] \
                 [list [dict merge $held [list $input [expr {1 - $before}]]] [expr {[dict get $value stop] - [dict get $value t_cross]}]]]]
             set reference [check_energy::reference_energy [dict get $value supplied] 0.0 $vdd $leakage \
@@ -707,12 +755,14 @@ proc check_energy::measure_enable {rows vdd tw edge rising} {
         supplied [check_energy::supplied $rows $ta $t_mid] \
         load [check_energy::integrate $rows 7 $ta $t_mid] t_cross $t_in start $ta stop $t_mid \
         out_end [check_energy::value_at $rows 2 [expr {$t_mid - 1e-15}]] \
-        tail [check_energy::supplied $rows [expr {$t_mid - 0.1 * $tw}] $t_mid]]]
+        tail [check_energy::supplied $rows [expr {$t_mid - 0.1 * $tw}] $t_mid] \
+        tail_early [check_energy::supplied $rows [expr {$t_mid - 0.2 * $tw}] [expr {$t_mid - 0.1 * $tw}]]]]
     set t_off [check_energy::crossing $rows 1 $half [expr {$edge eq "rise" ? "fall" : "rise"}] $t_mid]
     dict set result off [dict create supplied [check_energy::supplied $rows $t_mid $t_end] \
         load [check_energy::integrate $rows 7 $t_mid $t_end] t_cross $t_off start $t_mid stop $t_end \
         out_end [check_energy::value_at $rows 2 [expr {$t_end - 1e-15}]] \
-        tail [check_energy::supplied $rows [expr {$t_end - 0.1 * $tw}] $t_end]]
+        tail [check_energy::supplied $rows [expr {$t_end - 0.1 * $tw}] $t_end] \
+        tail_early [check_energy::supplied $rows [expr {$t_end - 0.2 * $tw}] [expr {$t_end - 0.1 * $tw}]]]
     return $result
 }
 
@@ -749,15 +799,17 @@ proc check_energy::window {tables slew load} {
 
 # Options of a reference deck. A cell that the characteriser integrates by Gear is
 # checked by Gear as well, because the trapezoidal rule rings on its MOS plate.
-# abstol is raised to 1e-14 A for it, to the arithmetic floor of its Z node: at the
-# reference's fixed 1 ps step the plate and load give a companion conductance C/h of
-# 1.4 to 1.8 S, so Z's current scatters by about 1e-15 A between samples once the
-# switch opens (accrue_sample_pmos, EN to Z at 0.367 pF), and at abstol 1e-15 A
-# Newton's test fails there, by either method, until the step falls to 1e-24 s.
-# At 1.16 fF, where the deck runs at both settings, the supplied charge of each half
-# moves by at most 0.1 aC (tests/sample_pmos.test).
+# A cell with a hold plate on its three-state output has abstol raised to 1e-14 A,
+# to the arithmetic floor of its Z node: at the reference's fixed 1 ps step the plate
+# and load give a companion conductance C/h of 1.4 to 1.9 S, so Z's current scatters
+# by about 1e-15 A between samples once the switch opens, and at abstol 1e-15 A
+# Newton's test fails there, by either method, until the step falls to 1e-24 s
+# (accrue_sample_pmos, EN to Z at 0.367 pF at tt_025C_1v80; accrue_sample_mim, EN to
+# Z at 0.367 pF at ss_n40C_1v60, at 477 ns). At 1.16 fF, where the pfet switch's deck
+# runs at both settings, the supplied charge of each half moves by at most 0.1 aC
+# (tests/sample_pmos.test).
 proc check_energy::options {description} {
-    if {[measure::method $description] ne "gear"} {
+    if {[measure::method $description] ne "gear" && !([measure::three_state $description] && [dict exists $description plate])} {
         return $deck::options
     }
     set options [regsub {\mabstol=1e-15\M} $deck::options abstol=1e-14]
@@ -824,7 +876,7 @@ proc check_energy::deck {cell corner arc points {part 1}} {
             if {$kind eq "enable"} {
                 lappend params side [expr {$level * $vdd}] z_start [expr {(1 - $level) * $vdd}]
                 lappend directions [list [expr {[dict get $arc end] ? "rise" : "fall"}] $level]
-                set halves {on {delay slew supplied load t_cross start stop out_end tail} off {supplied load t_cross start stop out_end tail}}
+                set halves {on {delay slew supplied load t_cross start stop out_end tail tail_early} off {supplied load t_cross start stop out_end tail tail_early}}
             } else {
                 lappend directions [dict get $arc positive]
                 set halves {in_rise {delay slew supplied load t_cross start stop out_end} in_fall {delay slew supplied load t_cross start stop out_end}}
@@ -862,6 +914,28 @@ proc check_energy::lookup {arc kind slew load} {
 }
 
 # LEAKAGE
+# The library's leakage states with each held state's power replaced by the check's own
+# leakage run at the output level z. held_levels: {when {z power ...} ...} from
+# check_energy::leakage_rows. Liberty's when cannot name the held level, so the library
+# writes the mean of Z low and high; at the hot corners the two lie far apart (the MIM
+# switch with A high leaks 21.3 nW as that mean at tt_100C_1v80), and a reference that
+# took the mean off a disable event's window of 100 ns missed the table by 2.2 fJ,
+# where the characterisation takes off the leakage of the level that Z holds.
+proc check_energy::states_at {data held_levels z} {
+    set states {}
+    foreach state [dict get $data leakage] {
+        set when [dict get $state when]
+        if {[dict exists $held_levels $when]} {
+            if {![dict exists $held_levels $when $z]} {
+                error "[dict get $data name]: no leakage run of the held state '$when' with the output at $z"
+            }
+            dict set state power [dict get $held_levels $when $z]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
 # Leakage energy over segments of {levels seconds}, from the library's when strings.
 # A state that no when string covers (the enable off, with the output held) adds its
 # time to omitted, because the library gives no leakage for it.
@@ -922,10 +996,16 @@ proc check_energy::settled {value final vdd context} {
 
 # The supplies must be quiet over the last tenth of a half, as the characterisation's
 # windows are over their last half.
+# The supplies are quiet when the charge of the window's last tenth differs from that of
+# the tenth before it by no more than 0.05 fC: a steady leakage, whatever its size, adds
+# the same to both, while a supply still settling adds less to the later one. The held
+# states of a switch leak far apart with Z low and high at the hot corners, and the
+# library writes their mean, so the library's leakage cannot be taken off instead.
 proc check_energy::quiet {value context} {
     variable q_settle
-    if {abs([dict get $value tail]) > $q_settle} {
-        error "$context: the supplies still deliver [util::fmt [dict get $value tail]] C at the end of the reference window, past [util::fmt $q_settle] C"
+    set change [expr {[dict get $value tail] - [dict get $value tail_early]}]
+    if {abs($change) > $q_settle} {
+        error "$context: the supplies' charge over the window's last tenth differs from the tenth before by [util::fmt $change] C, past [util::fmt $q_settle] C"
     }
 }
 
@@ -970,7 +1050,7 @@ proc check_energy::data_rows {cell data arc plan result vdd} {
 # Rows of an enable arc. With the data pin high the enable raises the output and its
 # group's rise_power holds that event and fall_power the disable event; with it low,
 # fall_power holds the enable event and rise_power the disable event.
-proc check_energy::enable_rows {cell data arc plan result vdd} {
+proc check_energy::enable_rows {cell data arc plan result vdd {held_levels {}}} {
     set rows {}
     set input [dict get $arc input]
     set output [dict get $arc output]
@@ -979,19 +1059,19 @@ proc check_energy::enable_rows {cell data arc plan result vdd} {
     set off [dict get $arc start]
     foreach item $plan {
         lassign $item label slew load external level
-        set on_value [check_energy::values_of $result $label on {delay slew supplied load t_cross start stop out_end tail}]
-        set off_value [check_energy::values_of $result $label off {supplied load t_cross start stop out_end tail}]
+        set on_value [check_energy::values_of $result $label on {delay slew supplied load t_cross start stop out_end tail tail_early}]
+        set off_value [check_energy::values_of $result $label off {supplied load t_cross start stop out_end tail tail_early}]
         set context "$cell $label ($data_pin at $level)"
         check_energy::settled $on_value [expr {$level * $vdd}] $vdd "$context enable"
+        set held [list $data_pin $level $output $level]
         # the output floats once disabled and keeps whatever the enable edge couples onto it
         check_energy::quiet $on_value "$context enable"
         check_energy::quiet $off_value "$context disable"
-        set held [list $data_pin $level $output $level]
-        set enable_leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+        set enable_leakage [check_energy::leakage_energy [check_energy::states_at $data $held_levels [expr {1 - $level}]] [list \
             [list [list $data_pin $level $input $off $output [expr {1 - $level}]] \
                 [expr {[dict get $on_value t_cross] - [dict get $on_value start]}]] \
             [list [dict merge $held [list $input $on]] [expr {[dict get $on_value stop] - [dict get $on_value t_cross]}]]]]
-        set disable_leakage [check_energy::leakage_energy [dict get $data leakage] [list \
+        set disable_leakage [check_energy::leakage_energy [check_energy::states_at $data $held_levels $level] [list \
             [list [dict merge $held [list $input $on]] [expr {[dict get $off_value t_cross] - [dict get $off_value start]}]] \
             [list [dict merge $held [list $input $off]] [expr {[dict get $off_value stop] - [dict get $off_value t_cross]}]]]]
         set net [expr {max([dict get $on_value load], 0.0) + ($level ? [dict get $arc c_z] * $vdd : 0.0)}]
@@ -1071,7 +1151,7 @@ proc check_energy::run {corner {path {}}} {
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
     if {$path eq ""} {
-        set path [check_energy::library_path $corner_name]
+        set path [check_energy::built_library $corner_name]
     }
     set library [liberty::read $path]
     set decks {}
@@ -1086,7 +1166,11 @@ proc check_energy::run {corner {path {}}} {
         foreach arc [check_energy::cell_arcs $data [config::cell $cell]] {
             lappend absent {*}[check_energy::absent $cell $arc]
             set reference [lindex [dict values [dict get $arc tables]] 0]
-            set points [check_energy::unseen_points [dict get $reference index_1] [dict get $reference index_2]]
+            if {$check_energy::fixed} {
+                set points [check_energy::fixed_points [dict get $reference index_1] [dict get $reference index_2]]
+            } else {
+                set points [check_energy::unseen_points [dict get $reference index_1] [dict get $reference index_2]]
+            }
             set part 0
             foreach chunk [check_energy::chunks $points [dict get $arc kind]] {
                 set deck [check_energy::deck $cell $corner $arc $chunk [incr part]]
@@ -1110,20 +1194,20 @@ proc check_energy::run {corner {path {}}} {
     foreach index $order result [run::decks [lmap index $order {lindex $decks $index}]] {
         lset results $index $result
     }
+    lassign [check_energy::leakage_rows $corner $library $timed] leakage held_levels
     set rows {}
     set costs [check_energy::costs $plans $decks]
     foreach plan $plans result $results {
         lassign $plan cell data arc points
+        set levels [expr {[dict exists $held_levels $cell] ? [dict get $held_levels $cell] : {}}]
         if {[dict get $arc kind] eq "data"} {
             lappend rows {*}[check_energy::data_rows $cell $data $arc $points $result $vdd]
         } elseif {[dict get $arc kind] eq "hidden"} {
-            lappend rows {*}[check_energy::hidden_rows $cell $data $arc $points $result $vdd]
+            lappend rows {*}[check_energy::hidden_rows $cell $data $arc $points $result $vdd $levels]
         } else {
-            lappend rows {*}[check_energy::enable_rows $cell $data $arc $points $result $vdd]
+            lappend rows {*}[check_energy::enable_rows $cell $data $arc $points $result $vdd $levels]
         }
     }
-
-    set leakage [check_energy::leakage_rows $corner $library $timed]
 
     set failures 0
     puts [format "%-24s %-7s %-6s %9s %9s %-26s %9s %9s %9s %7s  %s" cell arc edge "slew ns" "load pF" table library reference error bound result]
@@ -1143,7 +1227,7 @@ proc check_energy::run {corner {path {}}} {
     foreach name $absent {
         puts "$name is left out of the library and not checked"
     }
-    util::write_file [accrue::path reports energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent \
+    util::write_file [accrue::report energy_$corner_name.md] [check_energy::report_text $corner_name $rows $untimed $absent \
         [check_energy::options_of [lsort -unique [lmap row $rows {dict get $row cell}]]] $costs]
     check_energy::write_histograms $corner_name $rows $leakage
     if {$failures} {
@@ -1425,17 +1509,24 @@ proc check_energy::leakage_points {data} {
     return [list $output $points]
 }
 
-proc check_energy::leakage_deck {cell corner data} {
+proc check_energy::leakage_deck {cell corner data {windows {}}} {
     variable leakage_window
     variable leakage_step
     set vdd [dict get $corner vdd]
     lassign [check_energy::leakage_points $data] output points
+    if {[llength $windows]} {
+        if {[llength $windows] != [llength $points]} {
+            error "$cell: [llength $windows] leakage windows for [llength $points] points"
+        }
+    } else {
+        set windows [lrepeat [llength $points] $leakage_window]
+    }
     set pins [dict keys [dict get [lindex $points 0] levels]]
     set params [lmap pin $pins {string cat v_[string tolower $pin]=0}]
     set sources [lmap pin $pins {string cat "V[string tolower $pin] $pin 0 'v_[string tolower $pin]'"}]
     set deck_points {}
     set index 0
-    foreach point $points {
+    foreach point $points window $windows {
         set values {}
         dict for {pin level} [dict get $point levels] {
             dict set values v_[string tolower $pin] [expr {$level * $vdd}]
@@ -1444,7 +1535,7 @@ proc check_energy::leakage_deck {cell corner data} {
             dict set values z_start [expr {[dict get $point z] * $vdd}]
         }
         lappend deck_points [dict create label l[incr index] params $values vars [list max_step $leakage_step \
-            tend $leakage_window t_half [expr {$leakage_window / 2.0}] t_quarter [expr {0.75 * $leakage_window}]]]
+            tend $window t_half [expr {$window / 2.0}] t_quarter [expr {0.75 * $window}]]]
     }
     set description [config::cell $cell]
     set deck [deck::make [dict create template leakage_ref corner $corner \
@@ -1459,24 +1550,72 @@ proc check_energy::leakage_deck {cell corner data} {
 
 # Each written state against a floating transient of the check's own (40 ns, every output
 # from .ic, the last half averaged by ngspice). A held state is the mean of its output
-# low and high, the rule of held::state_power.
+# low and high, the rule of held::state_power. A point whose current has not settled
+# runs again: a driven state on a window twice as long, because its nodes still settle,
+# and a held state on a window half as long, because its floating output drifts on its
+# own leakage (the MIM switch's Z at 1 with A low moved its current by 1.1 % in 40 ns at
+# a hot corner), each at most leakage_rounds times.
+# Returns the judged rows and the measured held levels, {cell {when {z power ...}}}.
+namespace eval check_energy {
+    variable leakage_rounds 3
+}
+
 proc check_energy::leakage_rows {corner library cells} {
+    variable leakage_window
+    variable leakage_rounds
     set vdd [dict get $corner vdd]
-    set decks [lmap cell $cells {check_energy::leakage_deck $cell $corner [liberty::cell $library $cell]}]
+    set pending [dict create]
+    set counts [dict create]
+    foreach cell $cells {
+        set data [liberty::cell $library $cell]
+        set points [lindex [check_energy::leakage_points $data] 1]
+        dict set pending $cell [lrepeat [llength $points] $leakage_window]
+        dict set counts $cell [lrepeat [llength $points] 0]
+    }
+    set currents [dict create]
+    while {[dict size $pending]} {
+        set names [dict keys $pending]
+        set decks [lmap cell $names {check_energy::leakage_deck $cell $corner [liberty::cell $library $cell] [dict get $pending $cell]}]
+        foreach cell $names deck $decks result [run::decks $decks] {
+            set windows [dict get $pending $cell]
+            set again 0
+            set index 0
+            foreach point [dict get $deck plan] window $windows {
+                set label l[incr index]
+                set half [util::number [dict get $result ${label}_half] "$cell $label leakage"]
+                set quarter [util::number [dict get $result ${label}_quarter] "$cell $label leakage"]
+                # the third quarter from the half and the last quarter
+                if {[held::settled [expr {2.0 * $half - $quarter}] $quarter]} {
+                    dict set currents $cell $label $half
+                    continue
+                }
+                set count [lindex [dict get $counts $cell] $index-1]
+                if {$count >= $leakage_rounds} {
+                    error "$cell leakage reference '[dict get $point when]' (Z at [dict get $point z]): the supply current has not settled in [util::fmt $window] s after $count new windows ([util::fmt [expr {2.0 * $half - $quarter}]] A, then [util::fmt $quarter] A)"
+                }
+                dict set counts $cell [lreplace [dict get $counts $cell] $index-1 $index-1 [incr count]]
+                set windows [lreplace $windows $index-1 $index-1 [expr {[dict get $point held] ? $window / 2.0 : 2.0 * $window}]]
+                set again 1
+            }
+            if {$again} {
+                dict set pending $cell $windows
+            } else {
+                dict unset pending $cell
+            }
+        }
+    }
     set rows {}
-    foreach cell $cells deck $decks result [run::decks $decks] {
+    set held_levels [dict create]
+    foreach cell $cells {
         set data [liberty::cell $library $cell]
         set measured {}
         set index 0
-        foreach point [dict get $deck plan] {
-            set label l[incr index]
-            set half [util::number [dict get $result ${label}_half] "$cell $label leakage"]
-            set quarter [util::number [dict get $result ${label}_quarter] "$cell $label leakage"]
-            # the third quarter from the half and the last quarter
-            if {![held::settled [expr {2.0 * $half - $quarter}] $quarter]} {
-                error "$cell leakage reference '[dict get $point when]' (Z at [dict get $point z]): the supply current has not settled in [util::fmt $check_energy::leakage_window] s ([util::fmt [expr {2.0 * $half - $quarter}]] A, then [util::fmt $quarter] A)"
+        foreach point [lindex [check_energy::leakage_points $data] 1] {
+            set power [expr {$vdd * [dict get $currents $cell l[incr index]]}]
+            dict lappend measured [dict get $point when] $power
+            if {[dict get $point held]} {
+                dict set held_levels $cell [dict get $point when] [dict get $point z] $power
             }
-            dict lappend measured [dict get $point when] [expr {$vdd * $half}]
         }
         foreach state [dict get $data leakage] {
             set when [dict get $state when]
@@ -1497,13 +1636,13 @@ proc check_energy::leakage_rows {corner library cells} {
             [expr {[dict get $row bound] * 1e12}] [expr {[dict get $row pass] ? "pass" : "MISS"}]]
     }
     puts "leakage in pW; bound: the worse of 5 % or 0.05 pW"
-    return $rows
+    return [list $rows $held_levels]
 }
 
 # Plots of error over bound per class, appended to the report; a leakage state past its
 # bound then fails the check.
 proc check_energy::write_histograms {corner_name rows leakage} {
-    set path [accrue::path reports energy_$corner_name.md]
+    set path [accrue::report energy_$corner_name.md]
     set lines [histogram::write $corner_name [concat $rows $leakage]]
     util::write_file $path "[string trimright [util::read_file $path] \n]\n[join $lines \n]\n"
     set misses [lmap row $leakage {if {[dict get $row pass]} continue; string cat "[dict get $row cell] [dict get $row table]"}]

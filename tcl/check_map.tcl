@@ -141,13 +141,13 @@ proc check_map::run {corner {report ""} {command ""}} {
     variable expected
     set name [dict get $corner name]
     if {$report eq ""} {
-        set report [accrue::path reports map_$name.md]
+        set report [accrue::report map_$name.md]
     }
     if {$command eq ""} {
         set command "tclsh bin/accrue check map --corner $name"
     }
     set ours [check_energy::built_library $name]
-    set kit [kit::liberty $name]
+    set kit [kit::liberty [kit::liberty_corner $corner]]
     foreach path [list $kit [accrue::path $verilog] [accrue::path $techmap]] {
         if {![file readable $path]} {
             error "cannot read $path"

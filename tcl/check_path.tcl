@@ -10,7 +10,9 @@ namespace eval check_path {
         {c2 0.07e-9 150e-15}
         {c3 0.9e-9 150e-15}
     }
-    variable settle 4e-9          ;# window after the ramp before the next edge
+    # window after the ramp before the next edge: at ss_n40C_1v60, 4 ns left Y of the
+    # 150 fF path at 1.596306 of 1.6 V before the falling edge
+    variable settle 1e-8
     variable settle_fraction 1e-3
     variable grid_tolerance 1e-3  ;# closer than this to a grid point counts as on it
     variable edges {rise fall}
@@ -340,7 +342,7 @@ proc check_path::run {corner {report ""} {command ""}} {
     util::need_tool sta
     set name [dict get $corner name]
     if {$report eq ""} {
-        set report [accrue::path reports path_$name.md]
+        set report [accrue::report path_$name.md]
     }
     if {$command eq ""} {
         set command "tclsh bin/accrue check path --corner $name"
@@ -378,4 +380,85 @@ proc check_path::run {corner {report ""} {command ""}} {
             [dict get $judged worst_label] [expr {100 * [dict get $judged worst_error]}]]
     }
     return $judged
+}
+
+# EVERY CORNER IN ONE SESSION
+# libraries: {corner path ...}. One OpenSTA session defines a corner for each library and
+# times every condition and edge at each, with lines as sta_script prints them, the
+# corner's name ahead of the label.
+proc check_path::corners_script {libraries verilog top conditions} {
+    variable edges
+    set lines [list "define_corners [dict keys $libraries]"]
+    dict for {name path} $libraries {
+        lappend lines [list read_liberty -corner $name $path]
+    }
+    lappend lines [list read_verilog $verilog] [list link_design $top]
+    foreach condition $conditions {
+        lassign $condition label transition load
+        lappend lines \
+            "set_input_transition [util::fmt [expr {$transition * 1e9}]] \[get_ports A\]" \
+            "set_load [util::fmt [expr {$load * 1e12}]] \[get_ports Y\]"
+        foreach name [dict keys $libraries] {
+            foreach edge $edges {
+                lappend lines \
+                    "foreach end \[find_timing_paths -unconstrained -${edge}_from \[get_ports A\] -${edge}_to \[get_ports Y\] -scenes $name\] \{" \
+                    "  set path \[\$end path\]" \
+                    "  set start \[\$path start_path\]" \
+                    "  puts \"accrue_path ${name}/${label}_$edge \[get_full_name \[\$start pin\]\] \[\$start edge\] \[get_full_name \[\$end pin\]\] \[\$end end_transition\] \[format %.9e \[\$end data_arrival_time\]\] \[format %.9e \[\$start arrival\]\]\"" \
+                    "\}"
+            }
+        }
+    }
+    lappend lines "puts accrue_end"
+    return [join $lines \n]\n
+}
+
+# OpenSTA's delay of every corner, condition and edge, keyed CORNER/LABEL_EDGE.
+proc check_path::corners_delays {libraries verilog top conditions folder} {
+    variable edges
+    dict for {name path} $libraries {
+        if {![file readable $path]} {
+            error "no Liberty $path for corner $name"
+        }
+    }
+    file mkdir $folder
+    set script [file join $folder corners.tcl]
+    util::write_file $script [check_path::corners_script $libraries $verilog $top $conditions]
+    set output [check_path::run_sta $script]
+    util::write_file [file join $folder corners.log] $output
+    set expect [dict create]
+    foreach name [dict keys $libraries] {
+        foreach condition $conditions {
+            foreach edge $edges {
+                dict set expect $name/[lindex $condition 0]_$edge $edge
+            }
+        }
+    }
+    return [check_path::parse_sta $output $expect [file join $folder corners.log]]
+}
+
+# Every corner's library in one OpenSTA session against ngspice at that corner, each
+# path within the limit. Returns the judged rows by corner.
+proc check_path::corners {libraries} {
+    variable conditions
+    variable edges
+    variable limit
+    variable verilog
+    variable top
+    util::need_tool sta
+    set timed [check_path::corners_delays $libraries [accrue::path $verilog] $top $conditions \
+        [accrue::path build path corners]]
+    set simulated [run::together [lmap name [dict keys $libraries] {
+        list check_path::simulate [config::corner $name] $conditions}]]
+    set rows {}
+    foreach name [dict keys $libraries] delays $simulated {
+        foreach condition $conditions {
+            lassign $condition label transition load
+            foreach edge $edges {
+                lappend rows [dict create label $name/${label}_$edge corner $name edge $edge transition $transition load $load \
+                    simulated [dict get $delays ${label}_$edge] timed [dict get $timed $name/${label}_$edge]]
+            }
+        }
+    }
+    return [check_path::judge $rows $limit]
 }

@@ -36,6 +36,10 @@ proc config::read_toml {path} {
         }
         if {[regexp {^"([^"]*)"$} $value -> text]} {
             set value $text
+        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+            set value [config::toml_array $items "$path:$line_number: $key"]
+        } elseif {[regexp {^\{(.*)\}$} $value -> items]} {
+            set value [config::toml_table $items "$path:$line_number: $key"]
         } elseif {$value in {true false}} {
         } elseif {![string is double -strict $value]} {
             error "$path:$line_number: cannot read the value of $key"
@@ -43,6 +47,46 @@ proc config::read_toml {path} {
         set result [config::assign $result $target $key $value]
     }
     return $result
+}
+
+# A one-line array of quoted strings or numbers, as a Tcl list.
+proc config::toml_array {items context} {
+    set values {}
+    set rest [string trim $items]
+    while {$rest ne ""} {
+        set at $rest
+        if {[regexp {^"([^"]*)"\s*(,\s*|$)(.*)$} $rest -> text comma rest]} {
+            lappend values $text
+        } elseif {[regexp {^([^",\s]+)\s*(,\s*|$)(.*)$} $rest -> text comma rest] && [string is double -strict $text]} {
+            lappend values $text
+        } else {
+            error "$context: cannot read the array item at '$at'"
+        }
+        if {$comma eq "" && $rest ne ""} {
+            error "$context: cannot read the array item at '$at'"
+        }
+    }
+    return $values
+}
+
+# A one-line inline table of keys set to quoted strings or numbers, as a dict.
+proc config::toml_table {items context} {
+    set values [dict create]
+    set rest [string trim $items]
+    while {$rest ne ""} {
+        set at $rest
+        if {[regexp {^([A-Za-z0-9_]+)\s*=\s*"([^"]*)"\s*(,\s*|$)(.*)$} $rest -> name text comma rest]} {
+            dict set values $name $text
+        } elseif {[regexp {^([A-Za-z0-9_]+)\s*=\s*([^",\s]+)\s*(,\s*|$)(.*)$} $rest -> name text comma rest] && [string is double -strict $text]} {
+            dict set values $name $text
+        } else {
+            error "$context: cannot read the table item at '$at'"
+        }
+        if {$comma eq "" && $rest ne ""} {
+            error "$context: cannot read the table item at '$at'"
+        }
+    }
+    return $values
 }
 
 proc config::assign {result target key value} {
@@ -120,6 +164,18 @@ proc config::cell {name} {
 }
 
 # The pending list: one row a line, its key and then its reason.
+# The cells that signoff/pending leaves out of a corner's library, by their rows
+# accrue:liberty:CELL/CORNER/present.
+proc config::left_out_cells {corner_name {path {}}} {
+    set cells {}
+    dict for {key reason} [config::pending_rows $path] {
+        if {[regexp {^accrue:liberty:([^/*]+)/([^/*]+)/present$} $key -> cell corner] && $corner eq $corner_name} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
 proc config::pending_rows {{path {}}} {
     if {$path eq ""} {
         set path [config::pending_path]

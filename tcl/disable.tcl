@@ -100,7 +100,7 @@ proc disable::fields {description pins corner} {
     set vdd [dict get $corner vdd]
     set rise [expr {[dict get $pins edge] eq "rise"}]
     return [dict create cell [dict get $description name] ta [util::fmt $ta] \
-        options [measure::with_method $deck::options $description] \
+        options [measure::cell_options $deck::options $description] \
         enable [dict get $pins enable] edge [dict get $pins edge] \
         enabled [expr {$rise ? 0 : "'vdd'"}] disabled [expr {$rise ? "'vdd'" : 0}] \
         half [util::fmt [expr {0.5 * $vdd}]] t_on [util::fmt [expr {0.9 * $ta}]] \
@@ -317,6 +317,22 @@ proc disable::pull_measures {name level node hold rail_node rail t_on} {
 }
 
 # capacitance is Z's own, to which each point's load is added for its resistors.
+# The energy reference's options, with the cell's own abstol where that is larger.
+proc disable::pull_options {description} {
+    set options [check_energy::options $description]
+    if {![dict exists $description abstol]} {
+        return $options
+    }
+    set own [dict get $description abstol]
+    if {![regexp {\mabstol=(\S+)} $options -> reference]} {
+        error "the reference options '$options' set no abstol"
+    }
+    if {$own > $reference} {
+        set options [regsub {\mabstol=\S+} $options abstol=[util::fmt $own]]
+    }
+    return $options
+}
+
 proc disable::pull_deck {description netlist corner slews loads capacitance} {
     variable ladder
     variable off_fraction
@@ -324,8 +340,11 @@ proc disable::pull_deck {description netlist corner slews loads capacitance} {
     set fields [disable::fields $description $pins $corner]
     # A rail copy of accrue_sample_pmos pulled to VDD through 1 ohm stops at its first
     # step at abstol 1e-15 A, so the check takes the energy reference's options, which
-    # run the Gear cells at abstol 1e-14 A for the same kind of fault.
-    dict set fields options [check_energy::options $description]
+    # run the cells with a hold plate at abstol 1e-14 A for the same kind of fault. A
+    # cell that converges on larger currents in its own decks keeps its own abstol: at
+    # ff_n40C_1v95 the rail copy of accrue_sample_pmos stopped at 20 fs on its enable_b
+    # by Gear at 1e-14 A, and runs at its own 1e-13 A.
+    dict set fields options [disable::pull_options $description]
     set rails [dict create high [util::fmt [dict get $corner vdd]] low 0]
     set instances {}
     set measures {}
@@ -537,6 +556,13 @@ proc disable::lookup {timing kind slew} {
 
 proc disable::unseen_slews {index} {
     variable fraction
+    if {$check_energy::fixed} {
+        set last [expr {[llength $index] - 2}]
+        if {$last < 0} {
+            error "an index needs two values or more, not '$index'"
+        }
+        return [list [check_energy::inside $index $last $fraction]]
+    }
     return [lmap interval [check_energy::intervals $index] {check_energy::inside $index $interval $fraction}]
 }
 
@@ -579,7 +605,7 @@ proc disable::judge_cell {entry plan result} {
 proc disable::check {corner {path {}} {cells disable::cell_source}} {
     set corner_name [dict get $corner name]
     if {$path eq ""} {
-        set path [check_energy::library_path $corner_name]
+        set path [check_energy::built_library $corner_name]
     }
     set library [liberty::read $path]
     set decks {}
@@ -621,7 +647,7 @@ proc disable::check {corner {path {}} {cells disable::cell_source}} {
             [expr {[dict get $row error] * 1e12}] [expr {[dict get $row bound] * 1e12}] \
             [expr {[dict get $row pass] ? "pass" : "MISS"}]]
     }
-    util::write_file [accrue::path reports disable_$corner_name.md] [disable::report_text $corner_name $path $rows $entries]
+    util::write_file [accrue::report disable_$corner_name.md] [disable::report_text $corner_name $path $rows $entries]
     if {$failures} {
         error "disable check failed: $failures of [llength $rows] delays miss their bound"
     }

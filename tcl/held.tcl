@@ -7,6 +7,10 @@ namespace eval held {
     variable tolerance 0.01
     variable floor 1e-15
     variable drift_limit 1e-3        ;# of VDD, the output's drift over the window
+    # A Z of a few fF drifts on its own leakage at the hot corners (ebufn_2 by 2.4 mV in
+    # 10 ns at ff_100C_1v95, its current settled within 0.1 %), so a window whose current
+    # has settled is halved while the output drifts past the limit, at most this often.
+    variable halving_limit 3
 }
 
 # DECKS
@@ -90,10 +94,15 @@ proc held::settled {first second} {
 
 # A floating output that leaks toward the other rail moves over the window. The state
 # stands for the sampled level only while that drift stays under drift_limit of VDD.
+proc held::drifts {measured vdd} {
+    variable drift_limit
+    return [expr {abs([dict get $measured z_end] - [dict get $measured z_start]) > $drift_limit * $vdd}]
+}
+
 proc held::check_drift {measured vdd context} {
     variable drift_limit
     set drift [expr {[dict get $measured z_end] - [dict get $measured z_start]}]
-    if {abs($drift) > $drift_limit * $vdd} {
+    if {[held::drifts $measured $vdd]} {
         error "$context: the output drifts [util::fmt $drift] V over the window, past [util::fmt [expr {$drift_limit * $vdd}]] V"
     }
     return $drift
@@ -116,6 +125,7 @@ proc held::state_power {low high} {
 proc held::leakage {cell corner description states} {
     variable window
     variable doubling_limit
+    variable halving_limit
     set enable [measure::enable_of $description]
     set input [dict get $enable input]
     set vdd [dict get $corner vdd]
@@ -124,10 +134,10 @@ proc held::leakage {cell corner description states} {
         if {![dict exists $states $label]} {
             error "$cell: no held state $label to start the held leakage from"
         }
-        dict set pending $label [dict create window $window doublings 0]
+        dict set pending $label [dict create window $window doublings 0 halvings 0]
     }
 
-    # rounds of doubled windows
+    # rounds of doubled or halved windows
     set figures {}
     while {[dict size $pending]} {
         set labels [dict keys $pending]
@@ -141,12 +151,16 @@ proc held::leakage {cell corner description states} {
             set plan [dict get $pending $label]
             set context "$cell held state $label ([util::fmt [expr {[dict get $plan window] * 1e9}]] ns)"
             if {[held::settled [dict get $measured first] [dict get $measured second]]} {
+                if {[held::drifts $measured $vdd] && [dict get $plan doublings] == 0
+                    && [dict get $plan halvings] < $halving_limit} {
+                    dict set pending $label [held::halved $plan]
+                    continue
+                }
                 dict set measured drift [held::check_drift $measured $vdd $context]
                 dict set figures $label [dict merge $measured $plan]
                 dict unset pending $label
             } elseif {[dict get $plan doublings] < $doubling_limit} {
-                dict set pending $label window [expr {2 * [dict get $plan window]}]
-                dict incr pending $label doublings
+                dict set pending $label [held::doubled $plan]
             } else {
                 error "$context: the supply current is [util::fmt [dict get $measured first]] A over the third quarter and [util::fmt [dict get $measured second]] A over the last, apart by more than [expr {100 * $held::tolerance}] %"
             }
@@ -154,6 +168,15 @@ proc held::leakage {cell corner description states} {
     }
 
     return [held::written $cell $corner $description $figures]
+}
+
+# A held state's next round: its window doubled or halved, and counted
+proc held::doubled {plan} {
+    return [dict replace $plan window [expr {2 * [dict get $plan window]}] doublings [expr {[dict get $plan doublings] + 1}]]
+}
+
+proc held::halved {plan} {
+    return [dict replace $plan window [expr {[dict get $plan window] / 2.0}] halvings [expr {[dict get $plan halvings] + 1}]]
 }
 
 # The written states from the four held figures, by held::state_power.

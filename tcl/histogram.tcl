@@ -138,7 +138,7 @@ proc histogram::write {corner_name rows} {
         }
         set name energy_hist_[string map {" " _} $class]_$corner_name.svg
         set counts [histogram::counts [histogram::ratios $group]]
-        util::write_file [accrue::path reports $name] \
+        util::write_file [accrue::report $name] \
             [histogram::svg "$class at $corner_name, [llength $group] points" $counts $command $commit]
         set worst [check_energy::worst $group]
         lassign [expr {$class eq "leakage" ? {1e12 pW} : {1e15 fJ}}] unit symbol

@@ -566,8 +566,19 @@ proc liberty::table {library cell pin kind args} {
 }
 
 # KIT HEADER
+# The header of a corner whose Liberty the kit does not ship is another corner's, under
+# the corner's own operating-condition name.
 proc liberty::kit_header {corner_name} {
-    return [liberty::header_of [kit::liberty $corner_name]]
+    set source [kit::liberty_corner [config::corner $corner_name]]
+    set header [liberty::header_of [kit::liberty $source]]
+    if {$source ne $corner_name} {
+        set conditions [dict get $header operating_conditions]
+        set default [dict get $header default_operating_conditions]
+        dict set header operating_conditions [dict create $corner_name [dict get $conditions $default]]
+        dict set header default_operating_conditions $corner_name
+        dict set header library $corner_name
+    }
+    return $header
 }
 
 # The library attributes that the writer takes from a kit file, read from the
@@ -1216,7 +1227,13 @@ proc liberty::specify_delays {data related pin {count 2}} {
 # Copies the cell's Verilog model, with every specify path's delays taken from the library.
 # A path one of whose tables is left out of the library keeps no delay. A cell with no
 # timing arcs is copied as it is, and its model must have no specify block.
-proc liberty::write_verilog {data source path} {
+# A Verilog model from the cell's data at one corner, or at several: the first is the
+# typical corner, and each delay is then written min:typ:max, the least and greatest
+# over the corners that give it and the first corner's. Each value of a triplet is a
+# table entry of its own corner, so it lies inside that corner's range. A path whose
+# typical delay is left out carries no delay.
+proc liberty::write_verilog {datas source path} {
+    set data [lindex $datas 0]
     set timing [dict get $data timing]
     set lines {}
     set paths {}
@@ -1224,11 +1241,34 @@ proc liberty::write_verilog {data source path} {
     foreach line [split [util::read_file $source] \n] {
         incr line_number
         if {[regexp {^(\s*)\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^)]*)\)\s*;(.*)$} $line -> indent related pin values rest]} {
-            set delays [liberty::specify_delays $data $related $pin [llength [split $values ,]]]
+            set count [llength [split $values ,]]
+            set delays [liberty::specify_delays $data $related $pin $count]
             if {[llength [dict get $delays missing]]} {
                 set line "${indent}// ($related => $pin) has no delay, because [join [dict get $delays missing] { and }] is left out of the library"
             } else {
-                set numbers [lmap delay [dict get $delays delays] {format %.4f [expr {$delay * 1e9}]}]
+                set others {}
+                foreach other [lrange $datas 1 end] {
+                    if {![catch {liberty::specify_delays $other $related $pin $count} found]} {
+                        lappend others [dict get $found delays]
+                    }
+                }
+                set numbers {}
+                set index 0
+                foreach typical [dict get $delays delays] {
+                    set text [format %.4f [expr {$typical * 1e9}]]
+                    if {[llength $datas] > 1} {
+                        set values [list $typical]
+                        foreach other $others {
+                            if {[lindex $other $index] ne ""} {
+                                lappend values [lindex $other $index]
+                            }
+                        }
+                        set text [format "%.4f:%s:%.4f" [expr {[tcl::mathfunc::min {*}$values] * 1e9}] $text \
+                            [expr {[tcl::mathfunc::max {*}$values] * 1e9}]]
+                    }
+                    lappend numbers $text
+                    incr index
+                }
                 set line "${indent}($related => $pin) = ([join $numbers {, }]);$rest"
             }
             lappend paths [list $related $pin]

@@ -9,22 +9,49 @@ namespace eval measure {
     variable probe_tolerance 1e-3
     # chgtol of the timing decks, and the floor of the probe check: a bare point's probe
     # (0 F) integrates to a few 1e-30 C of arithmetic noise
-    variable chgtol 1e-19
+    variable chgtol 1e-20
+    # A shunt from every node to ground: at chgtol 1e-20 an ebufn_2 enable point at
+    # ss_100C_1v60 stopped with "timestep too small" on the probe, which 1e15 ohms lets
+    # run. It draws 1.8 fA a node at 1.8 V, a few zC over the longest window.
+    variable rshunt 1e15
     variable gmin_tolerance 0.01
-    variable leakage_gmin 1e-16
-    variable check_gmin 1e-17
+    # inv_1 with A low leaks 10 fA at ss_n40C_1v60, which moved 1.5 % from gmin 1e-16 to
+    # 1e-17, and 0.14 % from 1e-17 to 1e-18
+    variable leakage_gmin 1e-17
+    variable check_gmin 1e-18
     # The kit's decap cells (decap_3 to decap_12) are 0.79 um wider than their gate length.
     variable gate_margin 0.79
 }
 
-# The probe check resolves 0.1 % of the smallest load's charge (0.9 aC at 0.5 fF),
-# which the deck's chgtol of 1e-17 C leaves to the step control, so transients of
-# timing and energy tighten it to 1e-19 C.
+# The probe check resolves 0.1 % of a load's charge, which the deck's chgtol of 1e-17 C
+# leaves to the step control, so transients of timing and energy tighten it to 1e-20 C.
+# A split of the first load interval can reach 0.157 fF, whose 0.1 % is 0.28 aC: there
+# ebufn_2's probe came out 0.47 % short at 1e-19 C and 0.006 % long at 1e-20 C.
 proc measure::options {{description {}}} {
     variable chgtol
-    set options [regsub {\mchgtol=\S+} $deck::options chgtol=[util::fmt $chgtol]]
+    variable rshunt
+    set tolerance $chgtol
+    if {[dict exists $description chgtol]} {
+        set tolerance [dict get $description chgtol]
+        if {![util::is_number $tolerance] || $tolerance <= 0} {
+            error "cells/[dict get $description name].tcl: chgtol '$tolerance' is not a positive number of coulombs"
+        }
+    }
+    set options [regsub {\mchgtol=\S+} $deck::options chgtol=[util::fmt $tolerance]]
     if {$options eq $deck::options} {
         error "the deck options '$deck::options' set no chgtol to tighten"
+    }
+    return [measure::cell_options "$options rshunt=[util::fmt $rshunt]" $description]
+}
+
+# A cell may set its own abstol (key abstol) and integration method (key method).
+proc measure::cell_options {options description} {
+    if {[dict exists $description abstol]} {
+        set abstol [dict get $description abstol]
+        if {![util::is_number $abstol] || $abstol <= 0} {
+            error "cells/[dict get $description name].tcl: abstol '$abstol' is not a positive number of amperes"
+        }
+        set options [regsub {\mabstol=\S+} $options abstol=[util::fmt $abstol]]
     }
     return [measure::with_method $options $description]
 }
@@ -570,7 +597,7 @@ proc measure::characterise {cell corner} {
         [grid::loads [dict get $description max_capacitance]]] slews loads
     set table [grid::refine [list measure::simulate_points $cell $corner $states grid 0.0] $slews $loads {} \
         "$cell [dict get $corner name] $input-$output"]
-    set arc [measure::data_arc $cell $description $input $output $table ""]
+    set arc [measure::data_arc $cell $corner_name $description $input $output $table ""]
     lassign [measure::base_grid_means $table $slews $loads cin] rise fall
     return [dict create {*}[measure::note_of $description] name $cell corner $corner_name area [measure::area $description] \
         pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
@@ -652,7 +679,7 @@ proc measure::base_grid_means {table slews loads prefix} {
 }
 
 # The input-to-output arc of a refined table, with its tables that still miss left out.
-proc measure::data_arc {cell description input output table when} {
+proc measure::data_arc {cell corner_name description input output table when} {
     set positive [expr {[dict get $description unate] eq "positive"}]
     set out_rise [expr {$positive ? "in_rise" : "in_fall"}]
     set out_fall [expr {$positive ? "in_fall" : "in_rise"}]
@@ -666,7 +693,7 @@ proc measure::data_arc {cell description input output table when} {
     if {$when ne ""} {
         dict set arc when $when
     }
-    return [measure::leave_out $cell $arc [dict create \
+    return [measure::leave_out $cell $corner_name $arc [dict create \
         delay_$out_rise {cell_rise rise_transition} slew_$out_rise {cell_rise rise_transition} \
         delay_$out_fall {cell_fall fall_transition} slew_$out_fall {cell_fall fall_transition} \
         energy_$out_rise rise_power energy_$out_fall fall_power]]
@@ -733,8 +760,8 @@ proc measure::characterise_three_state {cell corner description} {
     lassign [measure::hidden_power $cell $corner $states $enable \
         [dict get $data_table index_1] [dict get $enable_table index_1]] hidden enable_hidden
 
-    set arcs [list [measure::data_arc $cell $description $input $output $data_table [dict get $enable on]]]
-    lappend arcs {*}[measure::enable_arcs $cell $enable $output $enable_table $enable_hidden]
+    set arcs [list [measure::data_arc $cell $corner_name $description $input $output $data_table [dict get $enable on]]]
+    lappend arcs {*}[measure::enable_arcs $cell $corner_name $enable $output $enable_table $enable_hidden]
     lappend arcs {*}$disable_arcs
     lassign [measure::base_grid_means $data_table $slews $loads cin] input_rise input_fall
     lassign [measure::base_grid_means $enable_table $slews $loads cen] enable_rise enable_fall
@@ -764,7 +791,7 @@ proc measure::characterise_three_state {cell corner description} {
 # disable event of the same pair fills the other edge's table. Each table is the
 # event's energy less the enable pin's hidden energy of the same edge (hidden holds
 # rise and fall lists by data level, on the table's index_1).
-proc measure::enable_arcs {cell enable output table hidden} {
+proc measure::enable_arcs {cell corner_name enable output table hidden} {
     set common [dict create related [dict get $enable pin] pin $output type three_state_enable \
         sense [dict get $enable enable_sense] index_1 [dict get $table index_1] index_2 [dict get $table index_2] \
         misses [dict get $table misses] rounds [dict get $table rounds]]
@@ -786,10 +813,10 @@ proc measure::enable_arcs {cell enable output table hidden} {
         fall_power [measure::less_hidden [grid::table $table energy_on_fall] [dict get $hidden 0 $on_edge]] \
         rise_power [measure::less_hidden [grid::table $table energy_off_low] [dict get $hidden 0 $off_edge]]]]
     return [list \
-        [measure::leave_out $cell $timing [dict create delay_rise {cell_rise rise_transition} \
+        [measure::leave_out $cell $corner_name $timing [dict create delay_rise {cell_rise rise_transition} \
             slew_rise {cell_rise rise_transition} delay_fall {cell_fall fall_transition} slew_fall {cell_fall fall_transition}]] \
-        [measure::leave_out $cell $high [dict create energy_on_rise rise_power energy_off_high fall_power]] \
-        [measure::leave_out $cell $low [dict create energy_on_fall fall_power energy_off_low rise_power]]]
+        [measure::leave_out $cell $corner_name $high [dict create energy_on_rise rise_power energy_off_high fall_power]] \
+        [measure::leave_out $cell $corner_name $low [dict create energy_on_fall fall_power energy_off_low rise_power]]]
 }
 
 # The disable arc comes from disable::table (tcl/disable.tcl), by input transition
@@ -826,7 +853,7 @@ proc measure::z_cap_deck {cell corner} {
             output [lindex [dict get $description outputs] 0] off [util::fmt $off] options [measure::options $description] \
             instance [measure::instance $description] ta [util::fmt $ta] ramp [util::fmt $z_ramp] \
             tw [util::fmt $z_window] max_step [util::fmt [measure::step_cap $description]] \
-            t_mid [util::fmt $t_mid] t_end [util::fmt $t_end] \
+            t_mid [util::fmt $t_mid] t_end [util::fmt $t_end] t_low [util::fmt [expr {$ta / 2.0}]] \
             t_check_rise [util::fmt [expr {$t_mid - $z_window / 2.0}]] \
             t_check_fall [util::fmt [expr {$t_end - $z_window / 2.0}]]] \
         points [list [dict create label a0 params {v_in 0}] [dict create label a1 params [list v_in $vdd]]]]]
@@ -834,20 +861,34 @@ proc measure::z_cap_deck {cell corner} {
 
 # Charge of the ramp source over the swing, rising and falling, the mean over both
 # data input levels. The source must be quiet over the second half of each hold.
+# The source also carries what the cell leaks at each held level (about 30 pA at
+# 100 C on ebufn_2, 0.1 fC over a hold), so that leakage is taken off each half as the
+# arcs take it off: the level before the ramp's midpoint, then the level after it.
 proc measure::z_capacitance {result corner cell} {
     variable q_settle
+    variable ta
+    variable z_ramp
+    variable z_window
     set vdd [dict get $corner vdd]
+    set t_mid [expr {$ta + $z_window}]
+    set t_end [expr {$ta + 2 * $z_window}]
+    set crossing [expr {$z_ramp / 2.0}]
     set rise {}
     set fall {}
     foreach label {a0 a1} {
-        foreach half {rise fall} {
-            set tail [dict get $result ${label}_q_tail_$half]
-            if {abs($tail) > $q_settle} {
-                error "$cell output capacitance ($label, $half): [util::fmt $tail] C still flows in the second half of the hold, past [util::fmt $q_settle] C"
+        foreach name {q_rise q_fall q_tail_rise q_tail_fall i_low i_high i_low_end} {
+            set $name [util::number [dict get $result ${label}_$name] "$cell output capacitance ($label) $name"]
+        }
+        set leak_rise [expr {$i_low * ($ta + $crossing) + $i_high * ($t_mid - $ta - $crossing)}]
+        set leak_fall [expr {$i_high * $crossing + $i_low_end * ($t_end - $t_mid - $crossing)}]
+        foreach half {rise fall} tail [list $q_tail_rise $q_tail_fall] level [list $i_high $i_low_end] {
+            set left [expr {$tail - $level * $z_window / 2.0}]
+            if {abs($left) > $q_settle} {
+                error "$cell output capacitance ($label, $half): [util::fmt $left] C still flows in the second half of the hold beyond the held level's leakage, past [util::fmt $q_settle] C"
             }
         }
-        lappend rise [expr {-[dict get $result ${label}_q_rise] / $vdd}]
-        lappend fall [expr {[dict get $result ${label}_q_fall] / $vdd}]
+        lappend rise [expr {-($q_rise - $leak_rise) / $vdd}]
+        lappend fall [expr {($q_fall - $leak_fall) / $vdd}]
     }
     set rise [util::mean $rise]
     set fall [util::mean $fall]
@@ -1337,7 +1378,7 @@ proc measure::gear_lines {corner} {
 # library, with the worst miss kept for its pending row. A delay goes with its
 # transition, because OpenSTA wants both of an edge. Misses of quantities that
 # feed none of the arc's tables are not this arc's.
-proc measure::leave_out {cell arc tables_of} {
+proc measure::leave_out {cell corner_name arc tables_of} {
     set left_out {}
     foreach miss [dict get $arc misses] {
         lassign $miss quantity slew load error
@@ -1353,18 +1394,18 @@ proc measure::leave_out {cell arc tables_of} {
     dict for {table worst} $left_out {
         lassign $worst slew load error quantity
         puts [format "%s: left out, %s misses its midpoint by %.3g at %.4g ns, %.4g pF" \
-            [measure::table_key $cell $arc $table] $quantity $error [expr {$slew * 1e9}] [expr {$load * 1e12}]]
+            [measure::table_key $cell $corner_name $arc $table] $quantity $error [expr {$slew * 1e9}] [expr {$load * 1e12}]]
         dict unset arc $table
     }
     dict set arc left_out $left_out
     return $arc
 }
 
-# The pending key of a table: arc:CELL/RELATED-PIN/TABLE for a combinational arc,
-# with the timing type ahead of the table for any other, and the power group's
+# The pending key of a table: arc:CELL/CORNER/RELATED-PIN/TABLE for a combinational
+# arc, with the timing type ahead of the table for any other, and the power group's
 # when after it (rise_power:!A).
-proc measure::table_key {cell arc table} {
-    set key "arc:$cell/[dict get $arc related]-[dict get $arc pin]"
+proc measure::table_key {cell corner_name arc table} {
+    set key "arc:$cell/$corner_name/[dict get $arc related]-[dict get $arc pin]"
     if {[dict exists $arc type] && [dict get $arc type] ne "combinational"} {
         append key /[dict get $arc type]
     }
@@ -1401,7 +1442,7 @@ proc measure::check_left_out {data pending_path} {
     set missing {}
     foreach arc [dict get $data arcs] {
         dict for {table worst} [dict get $arc left_out] {
-            set key [measure::table_key [dict get $data name] $arc $table]
+            set key [measure::table_key [dict get $data name] [dict get $data corner] $arc $table]
             if {![dict exists $rows $key]} {
                 lappend missing $key
             }

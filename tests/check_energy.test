@@ -15,6 +15,16 @@ test check_energy-1.1 {unseen points lie off the grid in both axes, in the first
     list [llength $points] $off [lindex $points end] [lindex $points 0]
 } -result {6 1 {10.96 32.2} {1.37 16.1}}
 
+test check_energy-1.3 {the fixed list holds the last interval of both axes and the first load interval at the last transition} -body {
+    set index_1 {1 2 4 8 16}
+    set index_2 {0 20 40}
+    list [check_energy::fixed_points $index_1 $index_2] [check_energy::fixed_points {1 2} {0 10}] [check_energy::fixed_slews $index_1]
+} -result {{{10.96 12.2} {10.96 32.2}} {{1.37 6.1}} 10.96}
+
+test check_energy-1.4 {the fixed list of an index of one value fails} -body {
+    list [catch {check_energy::fixed_points {1} {1 2}} one] [catch {check_energy::fixed_slews {1}} two] $two
+} -result {1 1 {an index needs two values or more, not '1'}}
+
 test check_energy-1.2 {an index of one value has no interval} -body {
     check_energy::unseen_points {1} {1 2}
 } -returnCodes error -match glob -result {an index needs two values*}
@@ -188,8 +198,8 @@ test check_energy-6.3 {the reference on a rising three-state output leaves the w
         by_level [dict get [lindex [check_energy::three_state_arcs $ebufn] 1] by_level]]
     set result {}
     foreach {half values} {
-        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.8 tail 0.0}
-        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.8 tail 0.0}} {
+        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.8 tail 0.0 tail_early 0.0}
+        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.8 tail 0.0 tail_early 0.0}} {
         dict for {quantity value} $values {
             dict set result p1_${half}_$quantity $value
         }
@@ -198,12 +208,108 @@ test check_energy-6.3 {the reference on a rising three-state output leaves the w
     lmap row $rows {list [dict get $row edge] [dict get $row table] [format %.4f [expr {[dict get $row reference] * 1e15}]]}
 } -result {{enable {rise_power (A at 1)} 17.9999} {disable {fall_power (A at 1)} 3.6000} {enable cell_rise 100000.0000} {enable rise_transition 200000.0000}}
 
+# The enable events of 6.3 with a held state A&TE_B of 0.05 nW in the library (the mean
+# of Z low and high) and the check's own leakage runs of 1 uW with Z low and 0.1 uW with
+# Z high. The disable event floats Z at 1 for 9.91 ns after TE_B crosses 50 %, so it
+# takes off 0.1 uW * 9.91 ns = 0.991 fJ; the enable event starts from Z at 0 for 90 ps,
+# 1 uW * 90 ps = 0.09 fJ. Levels swapped, the disable takes off 9.91 fJ and the enable
+# 0.009 fJ.
+test check_energy-6.8 {a window where Z floats takes off the check's own leakage at the level that Z holds, not the library's mean} -body {
+    set held_data [edited {cell_leakage_power : 0.01;} {cell_leakage_power : 0.01;
+        leakage_power () { when : "A&TE_B"; value : 0.05; }}]
+    set arc [dict create kind enable class three_state_enable input TE_B output Z start 1 end 0 data_pin A sides {} \
+        c_z 1.5e-12 tables [dict get [lindex [check_energy::three_state_arcs $held_data] 1] tables] \
+        by_level [dict get [lindex [check_energy::three_state_arcs $held_data] 1] by_level]]
+    set result {}
+    foreach {half values} {
+        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.8 tail 0.0 tail_early 0.0}
+        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.8 tail 0.0 tail_early 0.0}} {
+        dict for {quantity value} $values {
+            dict set result p1_${half}_$quantity $value
+        }
+    }
+    set found {}
+    foreach levels [list {} {A&TE_B {0 1e-6 1 1e-7}} {A&TE_B {0 1e-7 1 1e-6}}] {
+        set rows [check_energy::enable_rows sky130_fd_sc_hd__ebufn_2 $held_data $arc {{p1 0.05e-9 0.01e-12 0.5e-12 1}} $result 1.8 $levels]
+        lappend found [lmap row [lrange $rows 0 1] {format %.4f [expr {[dict get $row reference] * 1e15}]}]
+    }
+    lappend found [catch {check_energy::enable_rows sky130_fd_sc_hd__ebufn_2 $held_data $arc {{p1 0.05e-9 0.01e-12 0.5e-12 1}} $result 1.8 {A&TE_B {0 1e-6}}} message] $message
+} -result {{17.9999 3.5995} {17.9099 2.6090} {17.9909 -6.3100} 1 {sky130_fd_sc_hd__ebufn_2: no leakage run of the held state 'A&TE_B' with the output at 1}}
+
+# LEAKAGE WINDOWS
+# The leakage runs stubbed: a held point (TE_B high, Z floating) settles only on a window
+# under 30 ns and a driven one only on a window over 50 ns, each current 1e-12 A times
+# its Z level plus one. The library holds the held state A&TE_B at 0.05 nW.
+proc with_leakage_runs {body} {
+    set text [string map [list {cell_leakage_power : 0.01;} {cell_leakage_power : 0.01;
+        leakage_power () { when : "A&TE_B"; value : 0.05; }}] [util::read_file $::three_state_path]]
+    set path [file join [tcltest::temporaryDirectory] held_leakage.lib]
+    util::write_file $path $text
+    set library [liberty::read $path]
+    rename check_energy::leakage_deck saved_leakage_deck
+    rename run::decks saved_decks
+    proc check_energy::leakage_deck {cell corner data windows} {
+        lappend ::leakage_windows $windows
+        return [dict create plan [lindex [check_energy::leakage_points $data] 1] windows $windows]
+    }
+    proc run::decks {decks} {
+        lmap deck $decks {
+            set result {}
+            set index 0
+            foreach point [dict get $deck plan] window [dict get $deck windows] {
+                set current [expr {1e-12 * (1 + [expr {[dict get $point z] eq "" ? 0 : [dict get $point z]}])}]
+                set settled [expr {[dict get $point held] ? $window < 30e-9 : $window > 50e-9}]
+                set label l[incr index]
+                dict set result ${label}_half $current
+                dict set result ${label}_quarter [expr {$settled ? $current : 1.1 * $current}]
+            }
+            set result
+        }
+    }
+    try {
+        uplevel 1 [list set library $library]
+        uplevel 1 [list set corner [config::corner tt_025C_1v80]]
+        uplevel 1 $body
+    } finally {
+        file delete $path
+        rename check_energy::leakage_deck {}
+        rename run::decks {}
+        rename saved_leakage_deck check_energy::leakage_deck
+        rename saved_decks run::decks
+    }
+}
+
+test check_energy-6.9 {an unsettled leakage point runs again, a held one on half the window and a driven one on twice, and the held levels come back by Z} -body {
+    set ::leakage_windows {}
+    with_leakage_runs {
+        lassign [check_energy::leakage_rows $corner $library sky130_fd_sc_hd__ebufn_2] rows levels
+    }
+    list [lmap windows $::leakage_windows {lmap window $windows {util::fmt $window}}] $levels \
+        [lmap row $rows {list [lindex [dict get $row table] 1] [dict get $row edge] [util::fmt [dict get $row reference]]}]
+} -result {{{4e-08 4e-08 4e-08 4e-08} {2e-08 2e-08 8e-08 8e-08}} {sky130_fd_sc_hd__ebufn_2 {A&TE_B {0 1.8e-12 1 3.6e-12}}} {{A&TE_B held 2.7e-12} {!A&!TE_B driven 1.8e-12} {A&!TE_B driven 3.6e-12}}}
+
+test check_energy-6.10 {the stubbed points settle with one new window each, and fail with none} -body {
+    set saved $check_energy::leakage_rounds
+    set found {}
+    try {
+        foreach rounds {1 0} {
+            set check_energy::leakage_rounds $rounds
+            with_leakage_runs {
+                lappend found [catch {check_energy::leakage_rows $corner $library sky130_fd_sc_hd__ebufn_2} message]
+            }
+        }
+    } finally {
+        set check_energy::leakage_rounds $saved
+    }
+    list {*}$found $message
+} -result {0 1 {sky130_fd_sc_hd__ebufn_2 leakage reference 'A&TE_B' (Z at 0): the supply current has not settled in 4e-08 s after 0 new windows (9e-13 A, then 1.1e-12 A)}}
+
 test check_energy-6.4 {an output that has not settled, or supplies still busy, fail} -body {
     set arc [lindex [check_energy::three_state_arcs $ebufn] 1]
     set result {}
     foreach {half values} {
-        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.797 tail 0.0}
-        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.9 tail 0.06e-15}} {
+        on {delay 1e-10 slew 2e-10 supplied 3.61e-12 load 0.9e-12 t_cross 1e-10 start 1e-11 stop 1.001e-8 out_end 1.797 tail 0.0 tail_early 0.0}
+        off {supplied 2e-15 load 0.0 t_cross 1.01e-8 start 1.001e-8 stop 2.001e-8 out_end 1.9 tail 0.06e-15 tail_early 0.0}} {
         dict for {quantity value} $values {
             dict set result p1_${half}_$quantity $value
         }
@@ -213,7 +319,21 @@ test check_energy-6.4 {an output that has not settled, or supplies still busy, f
     set busy [catch {check_energy::enable_rows cell $ebufn $arc {{p1 0.05e-9 0.01e-12 0.007e-12 1}} $result 1.8} two]
     dict set result p1_off_tail 0.04e-15
     list $unsettled $one $busy $two [catch {check_energy::enable_rows cell $ebufn $arc {{p1 0.05e-9 0.01e-12 0.007e-12 1}} $result 1.8}]
-} -result {1 {cell p1 (A at 1) enable: the reference window ended before the output settled} 1 {cell p1 (A at 1) disable: the supplies still deliver 6e-17 C at the end of the reference window, past 5e-17 C} 0}
+} -result {1 {cell p1 (A at 1) enable: the reference window ended before the output settled} 1 {cell p1 (A at 1) disable: the supplies' charge over the window's last tenth differs from the tenth before by 6e-17 C, past 5e-17 C} 0}
+
+# A steady leakage of 0.1 uW delivers 0.111 fC in each tenth of a 20 ns window at 1.8 V,
+# more than the 0.05 fC allowed, and adds the same to both tenths, so it passes; a
+# supply that still delivers 0.04 fC more in the earlier tenth passes and 0.06 fC fails,
+# in either direction.
+test check_energy-6.6 {the supplies are quiet when the last two tenths of the window differ by 0.05 fC or less} -body {
+    set leaked [expr {0.1e-6 * 2e-9 / 1.8}]
+    set results {}
+    foreach extra {0.0 0.04e-15 0.06e-15 -0.06e-15} {
+        set value [dict create tail $leaked tail_early [expr {$leaked + $extra}] start 0.0 stop 20e-9]
+        lappend results [catch {check_energy::quiet $value cell}]
+    }
+    set results
+} -result {0 0 1 1}
 
 # An enable pin turning the output on (falling, as TE_B does) at 10 ps with a 0.1 ns
 # ramp, the output rising 0.2 ns later in 0.1 ns, VPWR giving 10 uA meanwhile; the

@@ -227,4 +227,32 @@ test check_path-5.2 {OpenSTA's path delay is the sum of the two table lookups} -
     set misses
 } -result {}
 
+# EVERY CORNER IN ONE SESSION
+# The kit's own libraries of a fast and a slow corner, named in either order.
+test check_path-9.1 {one OpenSTA session over two corners reports the slow corner's paths as the slower ones} -body {
+    set fast [kit::liberty ff_n40C_1v95]
+    set slow [kit::liberty ss_100C_1v60]
+    set verilog [accrue::path tests cases corners_top.v]
+    set results {}
+    foreach libraries [list [dict create fast $fast slow $slow] [dict create slow $slow fast $fast]] {
+        set delays [check_path::corners_delays $libraries $verilog corners_top $check_path::conditions \
+            [file join [tcltest::temporaryDirectory] corners_sta]]
+        set slower {}
+        foreach condition $check_path::conditions {
+            foreach edge {rise fall} {
+                set label [lindex $condition 0]_$edge
+                lappend slower [expr {[dict get $delays slow/$label] > 1.5 * [dict get $delays fast/$label]}]
+            }
+        }
+        lappend results [lsort -unique $slower] [dict size $delays]
+    }
+    file delete -force [file join [tcltest::temporaryDirectory] corners_sta]
+    set results
+} -result {1 12 1 12}
+
+test check_path-9.2 {a corner whose library is missing fails before OpenSTA runs} -body {
+    check_path::corners_delays [dict create fast [kit::liberty ff_n40C_1v95] slow /nonexistent/slow.lib] \
+        [accrue::path tests cases corners_top.v] corners_top $check_path::conditions [tcltest::temporaryDirectory]
+} -returnCodes error -result {no Liberty /nonexistent/slow.lib for corner slow}
+
 cleanupTests

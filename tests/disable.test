@@ -194,6 +194,17 @@ test disable-7.2 {lookups off the grid, in the first and the last interval, on a
          [format %.3f [expr {[disable::lookup $timing cell_rise 1.2e-9] * 1e12}]]
 } -result {{0.04330 0.24800 0.87000} {79.80 153.47 304.08} 107.500}
 
+test disable-7.3 {the fixed list checks the last interval alone} -body {
+    set entry [lindex [disable::library_arcs $library] 0]
+    set check_energy::fixed 1
+    try {
+        set slews [disable::unseen_slews [dict get $entry timing cell_fall index_1]]
+    } finally {
+        set check_energy::fixed 0
+    }
+    lmap slew $slews {format %.5f [expr {$slew * 1e9}]}
+} -result 0.87000
+
 proc library_with {old new} {
     set text [string map [list $old $new] [util::read_file [file join $::cases disable_library.lib]]]
     set path [file join [tcltest::temporaryDirectory] disable_case.lib]

@@ -64,6 +64,15 @@ test held-2.4 {a garbled waveform fails with its line} -setup {
 } -returnCodes error -match glob -result {*off10.dat:3: 3 values where 4 were expected}
 
 # DRIFT
+test held-1.4 {an unsettled held state runs again on a doubled window, counted} -body {
+    list [held::doubled {window 2e-8 doublings 0}] [held::doubled [held::doubled {window 1e-8 doublings 0}]]
+} -result {{window 4e-8 doublings 1} {window 4e-8 doublings 2}}
+
+test held-1.5 {a settled state whose output drifts runs again on a halved window, counted} -body {
+    list [held::halved {window 1e-8 doublings 0 halvings 0}] [held::drifts {z_start 0.0 z_end 0.00196} 1.95] \
+        [held::drifts {z_start 0.0 z_end -0.00194} 1.95]
+} -result {{window 5e-9 doublings 0 halvings 1} 1 0}
+
 test held-3.1 {a drift just under 0.1 % of VDD passes and just over fails} -body {
     set under [held::check_drift {z_start 0.0 z_end 1.79e-3} 1.8 under]
     list [format %.2e $under] [catch {held::check_drift {z_start 1.8 z_end 1.7981} 1.8 over} message] $message

@@ -139,7 +139,7 @@ test hidden-3.5 {each enable and disable table gives up the hidden energy of its
     set results {}
     foreach level {1 0} pin {EN TE_B} {
         set enable [dict create pin $pin level $level input A enable_sense x disable_sense y]
-        lassign [measure::enable_arcs cell $enable Z [enable_table] $hidden] timing high low
+        lassign [measure::enable_arcs cell tt_025C_1v80 $enable Z [enable_table] $hidden] timing high low
         lappend results [list $pin \
             [lmap row [dict get $high rise_power] {lmap value $row {format %.1f $value}}] \
             [lmap row [dict get $high fall_power] {lmap value $row {format %.1f $value}}] \
@@ -151,7 +151,7 @@ test hidden-3.5 {each enable and disable table gives up the hidden energy of its
 
 test hidden-3.6 {hidden energy on another count of slews than the enable table fails} -body {
     set enable [dict create pin EN level 1 input A enable_sense x disable_sense y]
-    measure::enable_arcs cell $enable Z [enable_table] {0 {rise {0.1} fall {0.3}} 1 {rise {0.5} fall {0.7}}}
+    measure::enable_arcs cell tt_025C_1v80 $enable Z [enable_table] {0 {rise {0.1} fall {0.3}} 1 {rise {0.5} fall {0.7}}}
 } -returnCodes error -result {cell: the enable pin's hidden power has 1 slews, where the enable table has 2}
 
 # THE WRITTEN LIBRARY

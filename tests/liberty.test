@@ -537,7 +537,7 @@ test liberty-9.1 {the six-delay form of an enable path takes 01, 10, 0z, z1, 1z 
     set liberty::specify_point {2 1}
 } -body {
     set source [model_source six {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
-    set path [liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder six_out.v]]
+    set path [liberty::write_verilog [list [liberty::cell $library tsw]] $source [file join $folder six_out.v]]
     set slew 1.5e-9
     set load 1.8e-12
     set a_rise [expr {9e-11 + 0.2 * $slew + 310.0 * $load + 1e8 * $slew * $load}]
@@ -565,7 +565,7 @@ test liberty-9.2 {a path whose table is left out of the library keeps no delay} 
     }]
     dict set summary timing $timing
     set source [model_source left_out {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
-    set path [liberty::write_verilog $summary $source [file join $folder left_out_out.v]]
+    set path [liberty::write_verilog [list $summary] $source [file join $folder left_out_out.v]]
     lsearch -inline [split [util::read_file $path] \n] {*(EN => Z)*}
 } -cleanup {
     set liberty::specify_point $saved
@@ -576,7 +576,7 @@ test liberty-9.3 {a model without the enable path of a three-state cell fails} -
     set liberty::specify_point {2 1}
 } -body {
     set source [model_source short {"(A => Z) = (1.0, 1.0);"}]
-    liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder short_out.v]
+    liberty::write_verilog [list [liberty::cell $library tsw]] $source [file join $folder short_out.v]
 } -cleanup {
     set liberty::specify_point $saved
 } -returnCodes error -match glob -result {*short.v: specify paths A => Z for the timing arcs A => Z, EN => Z}
@@ -586,15 +586,72 @@ test liberty-9.4 {an enable path in the two-delay form fails, because the cell h
     set liberty::specify_point {2 1}
 } -body {
     set source [model_source two {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0);"}]
-    liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder two_out.v]
+    liberty::write_verilog [list [liberty::cell $library tsw]] $source [file join $folder two_out.v]
 } -cleanup {
     set liberty::specify_point $saved
 } -returnCodes error -result {tsw: no combinational timing arc from EN to Z}
 
 test liberty-9.5 {a specify entry past the table's size fails} -body {
     set source [model_source big {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
-    liberty::write_verilog [liberty::cell $library tsw] $source [file join $folder big_out.v]
+    liberty::write_verilog [list [liberty::cell $library tsw]] $source [file join $folder big_out.v]
 } -returnCodes error -result {tsw: the cell_rise table from A to Z is smaller than 3 by 4}
+
+# A cell's data at another corner: every timing table scaled by factor.
+proc scaled_cell {data factor} {
+    set timing {}
+    foreach group [dict get $data timing] {
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            if {[dict exists $group $kind values]} {
+                set values [dict get $group $kind values]
+                if {[dict exists $group $kind index_2]} {
+                    set values [lmap row $values {lmap value $row {expr {$value * $factor}}}]
+                } else {
+                    set values [lmap value $values {expr {$value * $factor}}]
+                }
+                dict set group $kind values $values
+            }
+        }
+        lappend timing $group
+    }
+    return [dict replace $data timing $timing]
+}
+
+# The typical A to Z entries are those of liberty-9.1: 0.9483 ns rising, 1.0345 ns falling.
+test liberty-9.6 {over several corners each delay is min:typ:max, typ from the first corner, whatever the others' order} -setup {
+    set saved $liberty::specify_point
+    set liberty::specify_point {2 1}
+} -body {
+    set typical [liberty::cell $library tsw]
+    set source [model_source triplet {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
+    set lines {}
+    foreach others [list [list [scaled_cell $typical 0.5] [scaled_cell $typical 2.0]] \
+                         [list [scaled_cell $typical 2.0] [scaled_cell $typical 0.5]]] {
+        set path [liberty::write_verilog [concat [list $typical] $others] $source [file join $folder triplet_out.v]]
+        lappend lines [string trim [lindex [specify_lines $path] 0]]
+    }
+    list [lindex $lines 0] [expr {[lindex $lines 0] eq [lindex $lines 1]}]
+} -cleanup {
+    set liberty::specify_point $saved
+} -result {{(A => Z) = (0.4741:0.9483:1.8965, 0.5173:1.0345:2.0691);} 1}
+
+test liberty-9.7 {a corner that leaves a table out gives no value to that delay's triplet} -setup {
+    set saved $liberty::specify_point
+    set liberty::specify_point {2 1}
+} -body {
+    set typical [liberty::cell $library tsw]
+    set slow [scaled_cell $typical 2.0]
+    dict set slow timing [lmap group [dict get $slow timing] {
+        if {[dict get $group type] eq "combinational"} {
+            dict unset group cell_fall
+        }
+        set group
+    }]
+    set source [model_source partial {"(A => Z) = (1.0, 1.0);" "(EN => Z) = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0);"}]
+    set path [liberty::write_verilog [list $typical $slow [scaled_cell $typical 0.5]] $source [file join $folder partial_out.v]]
+    string trim [lindex [specify_lines $path] 0]
+} -cleanup {
+    set liberty::specify_point $saved
+} -result {(A => Z) = (0.4741:0.9483:1.8965, 0.5173:1.0345:1.0345);}
 
 file delete -force $folder
 cleanupTests

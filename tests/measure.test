@@ -57,11 +57,11 @@ test measure-2.4 {a load charge 0.11 % short fails and 0.09 % short passes} -bod
          [catch {measure::arc_point [point_result 59.28 7.5 $close -$close] p1 $corner [quiet_states] 1e-10 10e-15}]
 } -result {1 0}
 
-# A bare point (0 F) has its probe held to the decks' chgtol of 1e-19 C: its integral of
+# A bare point (0 F) has its probe held to the decks' chgtol of 1e-20 C: its integral of
 # a zero current came out at 3.1e-30 C in a run of inv_1 at 0.01 ns.
-test measure-2.6 {a bare point's probe passes with 0.9e-19 C and fails with 1.1e-19 C, on either edge} -body {
+test measure-2.6 {a bare point's probe passes with 0.9e-20 C and fails with 1.1e-20 C, on either edge} -body {
     set results {}
-    foreach charge {3.1e-15 0.9e-4 1.1e-4} {
+    foreach charge {3.1e-15 0.9e-5 1.1e-5} {
         foreach edge {rise fall} {
             set loads [expr {$edge eq "rise" ? [list $charge 0.0] : [list 0.0 $charge]}]
             lappend results [catch {measure::arc_point [point_result 9.0 1.0 {*}$loads] p1 $corner [quiet_states] 1e-10 0.0}]
@@ -152,6 +152,35 @@ test measure-4.2 {leakage power is VDD times the current from VPWR and VPB} -bod
     format %.4g [dict get $states s0 power]
 } -result 5.4e-12
 
+# FINDING 21: SETTLING AT THE LEAKIEST CORNER
+# buf_2 leaks most at ff_100C_1v95 (0.40 nA with A low in our levels deck). The charge
+# test of the window takes the end state's leakage off the supply charge of the last
+# half, so a slow point at the drive limit settles on its charge and not on its leakage.
+test measure-1.5 {at ff_100C_1v95 a slow point of buf_2 at the drive limit settles, with the end state's leakage in its charge test} -setup {
+    set folder [file join [tcltest::temporaryDirectory] leaky_[pid]]
+    file mkdir $folder
+    set ::env(ACCRUE_CACHE) $folder
+    set run::quiet 1
+} -body {
+    set hot [config::corner ff_100C_1v95]
+    set cell sky130_fd_sc_hd__buf_2
+    set description [config::cell $cell]
+    set states [measure::levels [lindex [run::decks [list [measure::levels_deck $cell $hot]]] 0] $hot $description]
+    set points [measure::arc_points $description {{1.5e-9 0.32e-12}}]
+    set deck [measure::arc_deck $cell $hot $states $points leaky]
+    set result [lindex [run::decks [list $deck]] 0]
+    set point [measure::arc_point $result p1 $hot $states 1.5e-9 0.32e-12]
+    set leak [dict get $states s0 i_supply]
+    puts [format "buf_2 at ff_100C_1v95: %.4g A with A low, %.4g A with A high; window %.3g s after %d doublings" \
+        $leak [dict get $states s1 i_supply] [dict get $result p1_tw] [expr {round([dict get $result p1_doublings])}]]
+    list [expr {$leak > 1e-10}] [expr {[dict get $result p1_settled] == 1}] \
+        [regexp -- "- [util::fmt $leak]\\*tw/2" [dict get $deck text]] [dict exists $point energy_in_rise]
+} -cleanup {
+    set run::quiet 0
+    unset ::env(ACCRUE_CACHE)
+    file delete -force $folder
+} -result {1 1 1 1}
+
 # GRID
 test measure-5.1 {the first load is the bare output, and the others run by ratio from the second of seven to the drive limit} -body {
     set loads [grid::loads 0.32e-12]
@@ -201,21 +230,21 @@ test measure-5.5 {refinement splits only the interval that misses} -body {
 test measure-5.6 {a table that still misses is left out, with its edge's partner} -body {
     set arc [dict create related A pin X cell_rise r rise_transition t cell_fall f fall_transition u \
         rise_power e fall_power g misses {{slew_in_rise 1e-10 1e-14 2e-12} {slew_in_rise 2e-10 1e-14 3e-12}}]
-    set arc [measure::leave_out cell $arc {slew_in_rise {cell_rise rise_transition} delay_in_fall {cell_fall fall_transition}}]
+    set arc [measure::leave_out cell tt_025C_1v80 $arc {slew_in_rise {cell_rise rise_transition} delay_in_fall {cell_fall fall_transition}}]
     list [lsort [dict keys $arc]] [lindex [dict get $arc left_out cell_rise] 2]
 } -result {{cell_fall fall_power fall_transition left_out misses pin related rise_power} 3e-12}
 
 test measure-5.7 {a table left out with no pending row stops the library} -body {
     set path [file join [tcltest::temporaryDirectory] pending]
     set channel [open $path w]
-    puts $channel "arc:cell/A-X/cell_rise  misses by 3 ps"
+    puts $channel "arc:cell/tt_025C_1v80/A-X/cell_rise  misses by 3 ps"
     close $channel
-    set data [dict create name cell arcs [list [dict create related A pin X \
+    set data [dict create name cell corner tt_025C_1v80 arcs [list [dict create related A pin X \
         left_out {cell_rise {1e-10 1e-14 3e-12 slew_in_rise} rise_transition {1e-10 1e-14 3e-12 slew_in_rise}}]]]
     measure::check_left_out $data $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {*no row in*: arc:cell/A-X/rise_transition}
+} -returnCodes error -match glob -result {*no row in*: arc:cell/tt_025C_1v80/A-X/rise_transition}
 
 test measure-5.8 {with room for fewer splits than misses, the worst intervals are split first} -body {
     list [grid::first_splits {1.0 2.5 3.0 1.2 5.0 4.0} 2] [grid::first_splits {5.0 4.0 1.0 2.5 3.0 1.2} 2] \
@@ -318,16 +347,16 @@ test measure-5.18 {without a committed library the grid given stands, and an arc
         [catch {committed {grid::start buf A X three_state_enable {1 2} {3 4}}} message] $message
 } -result {{{1 2} {3 4}} 1 {tests/cases/committed.lib: buf has no three_state_enable table from A to X to take its grid from}}
 
-test measure-5.11 {pending keys name the timing type of a three-state arc and the when of a power table} -body {
-    list [measure::table_key buf {related A pin X} cell_rise] \
-        [measure::table_key buf {related A pin X type combinational when EN} rise_power] \
-        [measure::table_key sw {related EN pin Z type three_state_enable when !A} fall_power] \
-        [measure::table_key sw {related EN pin Z type three_state_enable when A} cell_rise]
-} -result {arc:buf/A-X/cell_rise arc:buf/A-X/rise_power:EN arc:sw/EN-Z/three_state_enable/fall_power:!A arc:sw/EN-Z/three_state_enable/cell_rise}
+test measure-5.11 {pending keys name the corner, the timing type of a three-state arc and the when of a power table} -body {
+    list [measure::table_key buf tt_025C_1v80 {related A pin X} cell_rise] \
+        [measure::table_key buf ss_100C_1v60 {related A pin X type combinational when EN} rise_power] \
+        [measure::table_key sw tt_025C_1v80 {related EN pin Z type three_state_enable when !A} fall_power] \
+        [measure::table_key sw tt_025C_1v80 {related EN pin Z type three_state_enable when A} cell_rise]
+} -result {arc:buf/tt_025C_1v80/A-X/cell_rise arc:buf/ss_100C_1v60/A-X/rise_power:EN arc:sw/tt_025C_1v80/EN-Z/three_state_enable/fall_power:!A arc:sw/tt_025C_1v80/EN-Z/three_state_enable/cell_rise}
 
 test measure-5.12 {misses of a quantity that feeds none of the arc's tables leave it whole} -body {
     set arc [dict create related EN pin Z rise_power e fall_power g misses {{energy_on_fall 1e-10 1e-12 3e-15}}]
-    set arc [measure::leave_out cell $arc {energy_on_rise rise_power energy_off_high fall_power}]
+    set arc [measure::leave_out cell tt_025C_1v80 $arc {energy_on_rise rise_power energy_off_high fall_power}]
     list [lsort [dict keys $arc]] [dict get $arc left_out]
 } -result {{fall_power left_out misses pin related rise_power} {}}
 
@@ -337,7 +366,7 @@ test measure-7.1 {a states deck declares a parameter for every pin that it drive
     set text [dict get $deck text]
     list [regexp -line {^\.param vdd=1\.8 v_a=0 v_te_b=0 v_z=0$} $text] \
         [regexp -all -line {^alterparam v_te_b = 1\.8$} $text] [regexp -all -line {^Vz Z 0 'v_z'$} $text] \
-        [regexp -all -line {^option gmin=1e-16$} $text] [regexp -all -line {^option gmin=1e-17$} $text]
+        [regexp -all -line {^option gmin=1e-17$} $text] [regexp -all -line {^option gmin=1e-18$} $text]
 } -result {1 2 1 2 2}
 
 test measure-7.2 {a state that drives other pins than the first state fails} -body {

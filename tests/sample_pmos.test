@@ -164,18 +164,38 @@ test sample_pmos-3.4 {a netlist with no square gate of the class's device, or wi
 } -match glob -result {1 {*0 square sky130_fd_pr__pfet_01v8 gates where one pfet_gate plate is expected} 1 1}
 
 # INTEGRATION
-test sample_pmos-4.1 {Gear with half the step cap here, and the trapezoidal options of every other cell unchanged} -body {
+test sample_pmos-4.1 {Gear with half the step cap, abstol 1e-13 A and chgtol 1e-19 C here, the MIM switch by the trapezoidal rule at its own abstol, and a cell with no settings of its own at the deck's} -body {
     list [measure::options $description] [measure::step_cap $description] \
-        [measure::options [config::cell accrue_sample_mim]] [measure::step_cap [config::cell accrue_sample_mim]]
-} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-19 gmin=1e-15 abstol=1e-15 method=gear} 5e-11 {.options reltol=1e-4 trtol=1 chgtol=1e-19 gmin=1e-15 abstol=1e-15} 1e-10}
+        [measure::options [config::cell accrue_sample_mim]] [measure::step_cap [config::cell accrue_sample_mim]] \
+        [measure::options [config::cell sky130_fd_sc_hd__ebufn_2]]
+} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-19 gmin=1e-15 abstol=1e-13 rshunt=1e+15 method=gear} 5e-11 {.options reltol=1e-4 trtol=1 chgtol=1e-20 gmin=1e-15 abstol=1e-13 rshunt=1e+15} 1e-10 {.options reltol=1e-4 trtol=1 chgtol=1e-20 gmin=1e-15 abstol=1e-15 rshunt=1e+15}}
+
+test sample_pmos-4.5 {an abstol or a chgtol that is not a positive number fails} -body {
+    list [catch {measure::options [dict replace $description abstol tiny]} one] $one \
+        [catch {measure::options [dict replace $description abstol 0]}] \
+        [catch {measure::options [dict replace $description chgtol -1e-19]} two] $two
+} -result {1 {cells/accrue_sample_pmos.tcl: abstol 'tiny' is not a positive number of amperes} 1 1 {cells/accrue_sample_pmos.tcl: chgtol '-1e-19' is not a positive number of coulombs}}
 
 test sample_pmos-4.2 {an unknown method is refused} -body {
     measure::options [dict replace $description method euler]
 } -returnCodes error -result "cells/$cell.tcl: method 'euler' is neither trap nor gear"
 
-test sample_pmos-4.3 {the energy reference runs this cell by Gear at abstol 1e-14 A, and every other cell at the deck's own options} -body {
-    list [check_energy::options $description] [expr {[check_energy::options [config::cell accrue_sample_mim]] eq $deck::options}]
-} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear} 1}
+test sample_pmos-4.3 {the energy reference runs this cell by Gear at abstol 1e-14 A, the MIM switch by the trapezoidal rule at 1e-14 A, and a cell with no hold plate at the deck's own options} -body {
+    list [check_energy::options $description] [check_energy::options [config::cell accrue_sample_mim]] \
+        [expr {[check_energy::options [config::cell sky130_fd_sc_hd__ebufn_2]] eq $deck::options}]
+} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14} 1}
+
+# The hidden-power decks of the reference once took the deck's own options, and at
+# ss_100C_1v60 the EN deck of this cell stopped by the trapezoidal rule on enable_b.
+test sample_pmos-4.6 {the reference's hidden-power decks run this cell by Gear at abstol 1e-14 A, and accrue_sample_mim by the trapezoidal rule at 1e-14 A} -body {
+    set lines {}
+    foreach name [list $cell accrue_sample_mim] {
+        set data [liberty::cell [liberty::read [check_energy::library_path tt_025C_1v80] $name] $name]
+        set deck [check_energy::hidden_deck $name $corner [lindex [check_energy::hidden_arcs $data] 0]]
+        lappend lines [lsearch -inline -regexp [split [dict get $deck text] \n] {^\.options}]
+    }
+    set lines
+} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14}}
 
 test sample_pmos-4.4 {deck options with no abstol of 1e-15 to raise fail for this cell} -setup {
     set saved $deck::options
@@ -219,13 +239,24 @@ test sample_pmos-5.2 {at 1.16 fF the reference runs at both abstol values, and t
 } -result {4 1}
 
 # DISABLE DECKS
-test sample_pmos-6.1 {the disable table runs this cell by Gear, and the check at the energy reference's options} -body {
+test sample_pmos-6.1 {the disable table runs this cell by Gear at its own abstol, and the check at the energy reference's options with the cell's own larger abstol} -body {
     set pins [disable::pins $description]
     list [dict get [disable::fields $description $pins $corner] options] \
         [dict get [disable::fields [config::cell accrue_sample_mim] [disable::pins [config::cell accrue_sample_mim]] $corner] options] \
-        [regexp -line {^\.options .* abstol=1e-14 method=gear$} [dict get [disable::pull_deck $description \
-            [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12] text]]
-} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15} 1}
+        [regexp -line {^\.options .* abstol=1e-13 method=gear$} [dict get [disable::pull_deck $description \
+            [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12] text]] \
+        [disable::pull_options [dict remove $description abstol]] \
+        [disable::pull_options [dict replace $description abstol 1e-16]]
+} -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-13 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-13} 1 {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear}}
+
+test sample_pmos-6.3 {the pull check's options with no abstol in the reference fail} -setup {
+    set saved $deck::options
+    set deck::options ".options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15"
+} -body {
+    disable::pull_options [config::cell accrue_sample_mim]
+} -cleanup {
+    set deck::options $saved
+} -returnCodes error -match glob -result {*set no abstol*}
 
 # A rail copy pulled to VDD through 1 ohm stops at its first step at abstol 1e-15 A,
 # so the check's measures fail, and at 1e-14 A the deck runs.
@@ -233,7 +264,7 @@ test sample_pmos-6.2 {the pull check's deck stops at abstol 1e-15 A and runs at 
     set found {}
     foreach abstol {1e-15 1e-14} {
         set deck [disable::pull_deck $description [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12]
-        dict set deck text [string map [list abstol=1e-14 abstol=$abstol] [dict get $deck text]]
+        dict set deck text [regsub -line {(^\.options .*)\mabstol=\S+} [dict get $deck text] "\\1abstol=$abstol"]
         set code [catch {run::decks [list $deck]} message]
         set stopped 0
         if {$code && [regexp {^(\S+/deck\.sp):} $message -> path]} {

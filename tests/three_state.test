@@ -49,6 +49,41 @@ test three_state-1.9 {bare_alone is 0 or 1} -body {
         [catch {measure::bare_alone {name a bare_alone yes}} message] $message
 } -result {0 1 1 {cells/a.tcl: bare_alone is 'yes', not 0 or 1}}
 
+# Z at 3 fF and 1.6 V, the cell leaking -20 pA with Z low and -30 pA with Z high through
+# the ramp source: the charge of each half is C*VDD plus that leakage, the low level up
+# to the ramp's midpoint and the high level after it (hand sums below).
+proc z_result {{extra 0.0}} {
+    set ta $measure::ta
+    set ramp $measure::z_ramp
+    set window $measure::z_window
+    set c 3e-15
+    set vdd 1.6
+    set low -2e-11
+    set high -3e-11
+    set leak_rise [expr {$low * ($ta + $ramp / 2) + $high * ($window - $ramp / 2)}]
+    set leak_fall [expr {$high * $ramp / 2 + $low * ($window - $ramp / 2)}]
+    set result {}
+    foreach label {a0 a1} {
+        dict set result ${label}_q_rise [expr {-$c * $vdd + $leak_rise}]
+        dict set result ${label}_q_fall [expr {$c * $vdd + $leak_fall}]
+        dict set result ${label}_q_tail_rise [expr {$high * $window / 2 + $extra}]
+        dict set result ${label}_q_tail_fall [expr {$low * $window / 2}]
+        dict set result ${label}_i_low $low
+        dict set result ${label}_i_high $high
+        dict set result ${label}_i_low_end $low
+    }
+    return $result
+}
+
+test three_state-1.10 {the output capacitance leaves the held levels' leakage out, and a tail past that leakage by more than 0.05 fC fails} -body {
+    set hot {name ss_100C_1v60 vdd 1.6 temp 100}
+    set steady [measure::z_capacitance [z_result] $hot cell]
+    set close [catch {measure::z_capacitance [z_result 0.04e-15] $hot cell}]
+    set past [catch {measure::z_capacitance [z_result 0.06e-15] $hot cell} message]
+    list [format %.6f [expr {[dict get $steady rise] * 1e15}]] [format %.6f [expr {[dict get $steady fall] * 1e15}]] \
+        $close $past [string match {cell output capacitance (a0, rise): 6e-17 C still flows*} $message]
+} -result {3.000000 3.000000 0 1 1}
+
 # A three-state cell for the Liberty writer, on any grid.
 proc sample_cell {first {rise 1.5004e-12} {fall 1.4996e-12}} {
     set slews {1e-11 1.5e-9}

@@ -10,8 +10,8 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 - The models are the section of `libs.tech/combined/sky130.lib.spice` that signoff loads for the corner: `tt`, `ss` or `ff` for the process corners, whose resistors and capacitors are nominal, and `hh` or `ll` for the two RC corners, whose transistors are tt. `tests/corners.test` runs `signoff sim` on the bit-plate bench at one corner of each kind and checks that its deck includes the same parameter and model files, in the same order, at the same temperature. A corner that the limits file lacks, or that no section serves, stops the run with its name.
 - Every deck carries one options line: `reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15`.
   - `chgtol=1e-17` tightens the truncation-error control on charges of a few fC, which the default of 1e-14 C leaves to large steps across fast edges.
-  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15. The leakage states themselves run in `decks/states.sp` at gmin 1e-16, and each must hold within 1 % when gmin is cut to 1e-17, or the run fails. inv_1 with A low draws 0.125 pA, which moved 1.3 % between 1e-15 and 1e-16.
-  - The timing decks tighten `chgtol` to 1e-19, because the 0.1 % probe check at a 0.5 fF load asks for 0.9 aC, which 1e-17 does not resolve.
+  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15. The leakage states themselves run in `decks/states.sp` at gmin 1e-17, and each must hold within 1 % when gmin is cut to 1e-18, or the run fails. inv_1 with A low draws 0.125 pA at tt, which moved 1.3 % between 1e-15 and 1e-16, and 10.2 fA at ss_n40C_1v60, which moved 1.5 % between 1e-16 and 1e-17 and 0.14 % between 1e-17 and 1e-18 (its levels deck run at both settings on commit 0c7f3b5 with the corner work not yet committed).
+  - The timing decks tighten `chgtol` to 1e-20, because the 0.1 % probe check asks for 0.9 aC at a 0.5 fF load, which 1e-17 does not resolve, and for 0.28 aC at 0.157 fF, a split of the first load interval of ebufn_2 at tt_100C_1v80, where its probe came out 0.47 % short at 1e-19 and 0.006 % long at 1e-20 (the enable deck of `bin/accrue char` run with `ngspice -b` at both settings, on commit 0c7f3b5 with the corner work not yet committed). A full deck ran as fast at either setting.
   - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
 - A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the point ran another point's circuit. A deck holds at most 400 points unless its caller sets a lower count, and a longer list is refused before any run. Every parameter that a point sets must be declared on a `.param` line of the deck, because ngspice ignores `alterparam` of an unknown name and would run the default.
 - Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
@@ -113,22 +113,36 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 i
 - The header's units, thresholds, `nom_*` values, operating conditions and `voltage_map` are read from the kit's Liberty of the same corner and must match our thresholds (50 % delay, 20–80 % slew) and the corner's voltage and temperature.
 - Templates are named by their size (`del_1_9_7`, `pwr_1_9_7`), energy is in pJ, capacitance in pF, time in ns and leakage in nW. The file is written to a temporary name and renamed.
 - The area of a kit cell is its LEF area. The area of accrue_bitcap_buf and accrue_sample_mim is the larger of the driver's LEF area and the footprint of the plate's met3 bottom plate (side plus 0.14 µm each way), because a MIM plate is placed over the driver. A MOS plate takes the silicon beside the driver, so accrue_sample_pmos takes the driver's LEF area plus its gate grown by 0.79 µm in width and length, the decap strip's margin: 5.0048 + (13.723 + 0.79)² = 215.633 µm².
-- Each Verilog model in `build/verilog` is copied from `cells/` with every specify delay set to one table entry: the third input transition and the fourth load of the arc's `cell_rise` and `cell_fall`.
+- Each Verilog model in `build/verilog` is copied from `cells/` with every specify delay set to one table entry: the third input transition and the fourth load of the arc's `cell_rise` and `cell_fall`. Over several corners each delay is a min:typ:max triplet: the least and greatest of that entry over every corner's library and tt_025C_1v80's, so each value lies inside the range of its own corner's table. signoff holds a delay to the range of the tables of every corner together, so a single tt value would pass it too, but a simulator that picks the min or the max then runs a corner's own delay. `bin/accrue verilog` writes the models from every corner's library, the one built where there is one and else the committed one.
+
+## Corners
+
+Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_100C_1v95, ff_n40C_1v95 and the two RC corners hh_025C_1v80 and ll_025C_1v80 are committed as `lib/accrue_CORNER.lib`. `make corners` writes them: the drawn plates measured at every corner, every cell characterised at every corner in one pool, each library written from the kit's Liberty header of the same corner, the Verilog models over every corner, the full lists of unseen points checked (`reports/energy_CORNER.md`, `reports/disable_CORNER.md`, `reports/path_CORNER.md`, `reports/map_CORNER.md`) and `reports/corners.md`.
+
+- The plates are sized and drawn at tt_025C_1v80 alone, and `cells/sized/` holds that geometry for every corner, as a layout would. At another corner `bin/accrue caps` only measures: each class's ladder and fit, the C–V of the MOS gates, the bit plate and the hold plates as drawn. The combined models' ss and ff sections carry nominal capacitors and the MIM card has no temperature term, so the MIM plates keep 20 and 1500 fF at every process and temperature corner, while the pfet hold plate moves (`reports/corners.md`).
+- The RC corners load the sections hh and ll, tt transistors at 25 °C and 1.80 V with resistors and capacitors high or low. The kit ships no Liberty for them, so they take tt_025C_1v80's header under their own library and operating-condition names, and signoff compares their kit cells with the kit's tt tables. Only the MIM plates move there: the bit plate reads 23.66 and 16.75 fF and the MIM hold plate 1684.1 and 1325.8 fF, and their rows hold each within 1 % of the card's value for the drawn side. The kit cells and the MOS plate hold no R or C device, so their transients at hh and ll give tt's figures to every digit (`corners-7.1`, `corners-7.2`).
+- Each deck sets the corner's temperature with `.temp` and its supply with the `vdd` parameter, and `tests/corners.test` runs a session of two points, the second after `alterparam` and `reset`, whose currents must both follow the corner's temperature and supply.
+- A table that misses at one corner is left out of that corner's library and listed as `arc:CELL/CORNER/RELATED-PIN/TABLE`, and a cell left out at a corner as `accrue:liberty:CELL/CORNER/present`.
+- CI writes tt afresh and judges the committed libraries of the other corners as they are: signoff simulates them again, and `bin/accrue check energy path disable map --committed --fixed` runs our own checks on a fixed list of unseen points in each, the last interval of every table in both axes and, at the last input transition, a point inside the first load interval. Its reports go to `build/reports/`, so the committed reports keep the full lists.
+- On a three-state output the capacitance measurement takes off the current that the cell leaks at each held level, the level before the ramp's midpoint and the level after it, as the arcs take off their states' leakage. At 100 °C ebufn_2 leaks about 30 pA into its Z, 0.1 fC over a 4 ns hold, which had stopped the run at ss_100C_1v60.
+- The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). At chgtol 1e-20 an enable point of ebufn_2 at ss_100C_1v60 stopped with "timestep too small" on the probe, and ran with the shunt. It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
+- accrue_sample_pmos's transients converge on currents to 1e-13 A and keep chgtol at 1e-19 C (its cell file sets `abstol` and `chgtol`): by Gear at 1e-20 C a hidden-power deck of it stopped with "timestep too small" at ss_100C_1v60, where 1e-19 C runs. At ss_100C_1v60 its A-to-Z point at 1.5 ns and 0.5 pF stopped with "timestep too small" on the probe at A's falling corner, at abstol 1e-15 and 1e-14 A by Gear, and at tt_100C_1v80 a point at 0.01 ns did so at 1e-13 A without the shunt; the step it asked for there, 6e-23 s, is the resolution of a double at 234 ns. At ss_n40C_1v60 a disable deck stopped in its first femtoseconds on the sense of the copy held at 0 V, which 1e-13 A lets run and the shunt alone does not. Run at each setting, the ss_100C_1v60 deck's other 41 points moved by at most 0.08 ps and 2 aC, and the disable deck's delays not at all (the decks of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed).
+- accrue_sample_mim's transients converge on currents to 1e-13 A as well (its cell file sets `abstol`): at hh_025C_1v80 its first EN-to-Z point (0.2 ns, 50 fF, Z held at 1.8 V) stopped with "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A and at chgtol 1e-19 C. At 1e-13 A it runs, and its delay, slew and supplied charge agree with a run by Gear within 0.01 % (the deck of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed). Its energy reference and disable check run at abstol 1e-14 A by the trapezoidal rule: at ss_n40C_1v60 its EN-to-Z reference at 14.8 ps and 0.367 pF stopped at 477 ns on the probe at 1e-15 A, the same arithmetic floor of a large Z node that the pfet switch meets.
 
 ## Own checks
 
 | check | method | bound |
 |---|---|---|
-| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
-| leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas` | worse of 5 % or 0.05 pW |
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power; the leakage taken off a window where Z floats is the check's own leakage run at the level that Z holds, because the library's held state is the mean of Z low and high, which at tt_100C_1v80 took 2.2 fJ too much off the MIM switch's disable events | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas`; a point whose last two quarters differ by more than 1 % runs again, a driven state on twice the window and a held state on half, at most three times | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
 | disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 0.5 ps, between 1 and 25 Ω), each beside a rail copy pulled toward the driven level through the same resistor; delay to the first time Z's offset less the rail copy's falls to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
 | report_power | OpenSTA's `report_power` on `tests/cases/power_top.v` against a Tcl hand sum: each edge of the stimulus with its own table, interpolated at its input transition and total net capacitance, plus hidden power, leakage per state and 0.5·C·VDD² per net edge; Z's activity annotated; one case with the enable toggling at duty 0.5 | 0.5 % per instance and in total |
 | mapping | Yosys maps `tests/cases/cdac_slice.v` with the kit's Liberty for logic and our library read with `-lib`; `techmap` places accrue_sample_mim and `insbuf` accrue_bitcap_buf | no error or library warning, our cells present, no internal cell left |
-| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay | 10 % |
+| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay; each edge has the ramp plus 10 ns to settle within 0.1 % of VDD before the next (4 ns left Y of the 150 fF path at 1.596306 of 1.6 V at ss_n40C_1v60), and a path that has not settled fails | 10 % |
 | plate | the sized plate simulated again | 0.1 % |
 
-A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. The unit's lag is kept at 0.5 ps because a longer one blurs ebufn_2's turn-off into the charge that drains from its inner node through Z about 10 ps later, and its pull delays then jump with R. A rail copy of accrue_sample_pmos pulled to VDD through 1 Ω stops at its first step at abstol 1e-15 A (`sample_pmos-6.2`), so the check runs that cell, like the energy reference, by Gear at abstol 1e-14 A. Its disable tables run by Gear at the deck's own abstol, as its other decks do. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
+A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. The unit's lag is kept at 0.5 ps because a longer one blurs ebufn_2's turn-off into the charge that drains from its inner node through Z about 10 ps later, and its pull delays then jump with R. A rail copy of accrue_sample_pmos pulled to VDD through 1 Ω stops at its first step at abstol 1e-15 A (`sample_pmos-6.2`), so the check runs that cell, like the energy reference, by Gear at abstol 1e-14 A, and accrue_sample_mim by the trapezoidal rule at 1e-14 A. Its disable tables run by Gear at its own abstol of 1e-13 A, as its other decks do. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
 
 ## Bad input
 

@@ -1,6 +1,6 @@
 # Three-state disable delays at tt_025C_1v80
 
-Written by `bin/accrue check disable --corner tt_025C_1v80` on commit 1f8427b, from accrue_tt_025C_1v80.lib.
+Written by `bin/accrue check disable --corner tt_025C_1v80` on commit 0c7f3b5 with uncommitted changes, from accrue_tt_025C_1v80.lib.
 The library's three_state_disable tables come from the switch-current method: Z is held 10 % of the swing from its driven level through a 0 V sense, beside a rail copy of the cell held at the driven level, whose sense carries only what the enable edge couples into Z. The delay runs from the enable pin at 50 % to the first time the switch current (the first sense current less the rail copy's) falls to 10 % of its on value.
 The check runs a second method at slews that no table point or midpoint reaches (0.37 of the first, a middle and the last interval): Z is pulled toward the same hold level through 1, 2, 3, 4 units of resistance, each beside a rail copy pulled toward the driven level through the same resistor, the delay runs to the first time Z's offset from the hold level less the rail copy's offset falls to 10 %, and the delays are extrapolated to zero resistance.
 One unit sets R·C on Z (its capacitance in the library plus the load) to 0.5 ps, within 1.0 and 25.0 Ω.
@@ -16,13 +16,13 @@ cell_rise is the 0 to Z delay and cell_fall the 1 to Z delay. The bound is the w
 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 0.01483 | 0.12544 | 23.076 | 23.061 | 22.994 | line | +0.082 | 2.000 | yes |
 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 0.23196 | 0.00000 | -7.792 | -7.815 | -7.811 | line | +0.019 | 2.000 | yes |
 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 0.23196 | 0.00000 | 60.823 | 61.120 | 61.099 | line | -0.276 | 3.055 | yes |
-| sky130_fd_sc_hd__ebufn_2 | cell_fall | 0.23196 | 0.12544 | -7.792 | -7.816 | -7.821 | line | +0.030 | 2.000 | yes |
+| sky130_fd_sc_hd__ebufn_2 | cell_fall | 0.23196 | 0.12544 | -7.792 | -7.816 | -7.822 | line | +0.030 | 2.000 | yes |
 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 0.23196 | 0.12544 | 60.823 | 61.136 | 61.062 | line | -0.239 | 3.053 | yes |
 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 1.23248 | 0.00000 | -45.862 | -45.873 | -45.867 | line | +0.006 | 2.293 | yes |
 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 1.23248 | 0.00000 | 63.481 | 64.144 | 64.131 | line | -0.650 | 3.207 | yes |
-| sky130_fd_sc_hd__ebufn_2 | cell_fall | 1.23248 | 0.12544 | -45.862 | -45.873 | -45.876 | line | +0.014 | 2.294 | yes |
+| sky130_fd_sc_hd__ebufn_2 | cell_fall | 1.23248 | 0.12544 | -45.862 | -45.873 | -45.875 | line | +0.014 | 2.294 | yes |
 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 1.23248 | 0.12544 | 63.481 | 64.143 | 64.122 | line | -0.642 | 3.206 | yes |
-| accrue_sample_mim | cell_fall | 0.01483 | 0.00000 | 37.576 | 37.496 | 37.755 | line | -0.179 | 2.000 | yes |
+| accrue_sample_mim | cell_fall | 0.01483 | 0.00000 | 37.576 | 37.496 | 37.761 | line | -0.185 | 2.000 | yes |
 | accrue_sample_mim | cell_rise | 0.01483 | 0.00000 | -0.969 | -1.026 | -0.008 | quadratic | -0.961 | 2.000 | yes |
 | accrue_sample_mim | cell_fall | 0.01483 | 0.50000 | 37.576 | 37.499 | 37.658 | quadratic | -0.082 | 2.000 | yes |
 | accrue_sample_mim | cell_rise | 0.01483 | 0.50000 | -0.969 | -1.033 | -0.006 | quadratic | -0.962 | 2.000 | yes |

@@ -7,13 +7,13 @@ Every path must be within 10 % of ngspice.
 
 | path | input edge | input transition (ns) | load (fF) | ngspice (ns) | OpenSTA (ns) | error |
 |---|---|---|---|---|---|---|
-| c1_rise | rise | 0.07 | 7 | 0.2364 | 0.2337 | -1.13 % |
+| c1_rise | rise | 0.07 | 7 | 0.2364 | 0.2337 | -1.15 % |
 | c1_fall | fall | 0.07 | 7 | 0.2534 | 0.2535 | +0.02 % |
-| c2_rise | rise | 0.07 | 150 | 0.7640 | 0.7610 | -0.40 % |
-| c2_fall | fall | 0.07 | 150 | 0.4857 | 0.4857 | -0.00 % |
-| c3_rise | rise | 0.9 | 150 | 0.8638 | 0.8616 | -0.26 % |
+| c2_rise | rise | 0.07 | 150 | 0.7640 | 0.7614 | -0.34 % |
+| c2_fall | fall | 0.07 | 150 | 0.4858 | 0.4857 | -0.01 % |
+| c3_rise | rise | 0.9 | 150 | 0.8638 | 0.8618 | -0.23 % |
 | c3_fall | fall | 0.9 | 150 | 0.7537 | 0.7525 | -0.16 % |
 
-The worst error is -1.13 % (c1_rise). No path misses the bound.
+The worst error is -1.15 % (c1_rise). No path misses the bound.
 
-Made by `tclsh bin/accrue check path --corner tt_025C_1v80` from commit 1f8427b.
+Made by `tclsh bin/accrue check path --corner tt_025C_1v80` from commit 0c7f3b5 with uncommitted changes.

@@ -1,0 +1,19 @@
+# Timed paths at ff_n40C_1v95
+
+The chain is an input ramp into sky130_fd_sc_hd__buf_2 (u1), whose X drives A of accrue_bitcap_buf (u2), whose Y drives an external load.
+We simulate the chain whole in ngspice (`decks/path.sp`) and time `tests/cases/path_top.v` with OpenSTA on the written Liberty, without wire load.
+The input transition is the 20-80 % time of a straight ramp, and delays run from A at 50 % to Y at 50 %.
+Every path must be within 10 % of ngspice.
+
+| path | input edge | input transition (ns) | load (fF) | ngspice (ns) | OpenSTA (ns) | error |
+|---|---|---|---|---|---|---|
+| c1_rise | rise | 0.07 | 7 | 0.1893 | 0.1872 | -1.10 % |
+| c1_fall | fall | 0.07 | 7 | 0.1898 | 0.1901 | +0.15 % |
+| c2_rise | rise | 0.07 | 150 | 0.6628 | 0.6606 | -0.33 % |
+| c2_fall | fall | 0.07 | 150 | 0.3548 | 0.3551 | +0.08 % |
+| c3_rise | rise | 0.9 | 150 | 0.6799 | 0.6786 | -0.20 % |
+| c3_fall | fall | 0.9 | 150 | 0.5691 | 0.5685 | -0.10 % |
+
+The worst error is -1.10 % (c1_rise). No path misses the bound.
+
+Made by `tclsh bin/accrue check path --corner ff_n40C_1v95` from commit 0c7f3b5 with uncommitted changes.
