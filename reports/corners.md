@@ -3,7 +3,7 @@
 <!-- section plates, written by tclsh bin/accrue report corners -->
 ## Plates and output capacitance
 
-Written by `tclsh bin/accrue report corners` on commit 0c7f3b5 with uncommitted changes, from `bin/accrue caps` and `bin/accrue char` at each corner.
+Written by `tclsh bin/accrue report corners` on commit aa50bfe, from `bin/accrue caps` and `bin/accrue char` at each corner.
 The plates are sized and drawn at tt_025C_1v80 alone, as a layout is, and every corner measures them as drawn (`cells/sized/`).
 In the combined models the ss and ff sections carry nominal resistors and capacitors, and the MIM card has no temperature term, so the MIM plates keep their value at every process and temperature corner.
 The pfet hold plate is a gate capacitor, so it moves with process and temperature.
@@ -60,7 +60,7 @@ The pfet hold plate is a gate capacitor, so it moves with process and temperatur
 <!-- section paths, written by tclsh bin/accrue check corners -->
 ## Timed paths at every corner
 
-Written by `tclsh bin/accrue check corners` on commit 0c7f3b5 with uncommitted changes.
+Written by `tclsh bin/accrue check corners` on commit aa50bfe.
 One OpenSTA session (`define_corners`, a library a corner, each built where there is one and else committed) times the paths of `tests/cases/path_top.v` at every corner, and ngspice simulates the chain whole at each corner, as `bin/accrue check path` does at one. Every path must be within 10 % of ngspice. Each cell gives OpenSTA's delay, ngspice's delay and the error, in ns.
 
 | path | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_100C_1v95 | ff_n40C_1v95 | hh_025C_1v80 | ll_025C_1v80 |

@@ -1,6 +1,6 @@
 # Independent energy run at hh_025C_1v80
 
-Written by `bin/accrue check energy --corner hh_025C_1v80` on commit 0c7f3b5 with uncommitted changes.
+Written by `bin/accrue check energy --corner hh_025C_1v80` on commit aa50bfe.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -120,27 +120,27 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 | sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 61.1 | 6.8 |
 | sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 61.5 | 6.8 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 59.1 | 6.6 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 117.9 | 6.5 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 114.7 | 6.4 |
 | sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 12.8 | 2.1 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 13.2 | 4.4 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 11.8 | 3.9 |
 | accrue_sample_mim | A-Z | 9 | 5 | 221.0 | 24.6 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 555.4 | 30.9 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 557.1 | 30.9 |
 | accrue_sample_mim | A hidden when !EN | 6 | 1 | 13.3 | 2.2 |
 | accrue_sample_mim | EN hidden when !A | 3 | 1 | 12.5 | 4.2 |
 | accrue_sample_mim | EN hidden when A | 3 | 1 | 11.7 | 3.9 |
 | accrue_sample_pmos | A-Z | 9 | 5 | 239.1 | 26.6 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 537.3 | 29.9 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 535.2 | 29.7 |
 | accrue_sample_pmos | A hidden when !EN | 6 | 1 | 12.6 | 2.1 |
 | accrue_sample_pmos | EN hidden when !A | 3 | 1 | 12.0 | 4.0 |
 | accrue_sample_pmos | EN hidden when A | 3 | 1 | 11.2 | 3.7 |
-| all | | 144 | | 2026.4 | 14.1 |
+| all | | 144 | | 2022.7 | 14.0 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner hh_025C_1v80` on commit 0c7f3b5 with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner hh_025C_1v80` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

@@ -1,6 +1,6 @@
 # Independent energy run at ss_100C_1v60
 
-Written by `bin/accrue check energy --corner ss_100C_1v60` on commit 0c7f3b5 with uncommitted changes.
+Written by `bin/accrue check energy --corner ss_100C_1v60` on commit aa50bfe.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -120,27 +120,27 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 | sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 35.2 | 3.9 |
 | sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 34.6 | 3.8 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 36.9 | 4.1 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 96.5 | 5.4 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 105.9 | 5.9 |
 | sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 10.4 | 1.7 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 9.1 | 3.0 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.4 | 2.8 |
 | accrue_sample_mim | A-Z | 9 | 5 | 216.4 | 24.0 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 566.6 | 31.5 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 567.7 | 31.5 |
 | accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.4 | 1.6 |
 | accrue_sample_mim | EN hidden when !A | 3 | 1 | 8.1 | 2.7 |
 | accrue_sample_mim | EN hidden when A | 3 | 1 | 7.4 | 2.5 |
 | accrue_sample_pmos | A-Z | 9 | 5 | 194.3 | 21.6 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 531.6 | 29.5 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 544.7 | 30.3 |
 | accrue_sample_pmos | A hidden when !EN | 6 | 1 | 9.1 | 1.5 |
 | accrue_sample_pmos | EN hidden when !A | 3 | 1 | 7.3 | 2.4 |
 | accrue_sample_pmos | EN hidden when A | 3 | 1 | 7.4 | 2.5 |
-| all | | 144 | | 1825.2 | 12.7 |
+| all | | 144 | | 1848.8 | 12.8 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ss_100C_1v60` on commit 0c7f3b5 with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ss_100C_1v60` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

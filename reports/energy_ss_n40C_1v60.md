@@ -1,6 +1,6 @@
 # Independent energy run at ss_n40C_1v60
 
-Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 0c7f3b5 with uncommitted changes.
+Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit aa50bfe.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -97,22 +97,22 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 | sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 58.7 | 6.5 |
 | sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 60.5 | 6.7 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 61.3 | 6.8 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 120.0 | 6.7 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 122.6 | 6.8 |
 | sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 10.7 | 1.8 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 10.6 | 3.5 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 10.9 | 3.6 |
 | accrue_sample_mim | A-Z | 9 | 5 | 291.0 | 32.3 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 744.5 | 41.4 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 760.5 | 42.3 |
 | accrue_sample_mim | A hidden when !EN | 6 | 1 | 12.6 | 2.1 |
 | accrue_sample_mim | EN hidden when !A | 3 | 1 | 11.9 | 4.0 |
 | accrue_sample_mim | EN hidden when A | 3 | 1 | 10.6 | 3.5 |
-| all | | 105 | | 1460.2 | 13.9 |
+| all | | 105 | | 1478.8 | 14.1 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 0c7f3b5 with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
