@@ -1,6 +1,8 @@
 CORNER ?= tt_025C_1v80
 # the corners whose libraries are committed and judged whole
 CORNERS = tt_100C_1v80 ss_100C_1v60 ss_n40C_1v60 ff_100C_1v95 ff_n40C_1v95 hh_025C_1v80 ll_025C_1v80
+# the corners of signoff/accrue_sg13g2.limits.toml whose capacitor stage runs (its sizing corner first)
+KIT_CAP_CORNERS = typ_1p20V_25C capbcs_1p20V_25C capwcs_1p20V_25C
 JOBS ?= $(shell nproc)
 ACCRUE = tclsh bin/accrue
 # each step's wall and CPU time go to $(ACCRUE_STEPS) where it is set (.ci/run sets it)
@@ -9,7 +11,7 @@ STEP = bin/step
 GRIDS ?=
 test signoff: GRIDS = lib/accrue_$(CORNER).lib
 
-.PHONY: all caps char lib sample corners check check-corners test signoff bench clean
+.PHONY: all caps kit-caps char lib sample corners check check-corners test signoff bench clean
 
 all: lib
 
@@ -53,7 +55,11 @@ check: lib
 check-corners: lib
 	$(STEP) corners $(ACCRUE) check energy path disable map $(CORNERS:%=--corner %) --committed --fixed -j $(JOBS)
 
-test: check check-corners
+# the capacitor stage of the other kit: ladders, fits, ratios, plates and playback
+kit-caps:
+	$(STEP) kit_caps $(ACCRUE) caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS)
+
+test: check check-corners kit-caps
 	$(STEP) tcltest tclsh tests/all.tcl -j $(JOBS)
 
 signoff: lib

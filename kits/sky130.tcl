@@ -10,6 +10,7 @@ namespace eval kit {
         ngspice {libs.tech ngspice sky130.lib.spice}
     }
 }
+dict set config::adapters sky130hd kit
 
 proc kit::root {} {
     variable name

@@ -458,6 +458,7 @@ namespace eval bench {
         lib {Liberty and Verilog} {bin/accrue lib}
         checks {our own checks} {bin/accrue check caps energy path disable power map}
         corners {our own checks outside tt, fixed lists} {bin/accrue check energy path disable map --committed --fixed}
+        kit_caps {capacitor stage of the second kit} {bin/accrue caps (its cap corners)}
         tcltest {tcltest} {tclsh tests/all.tcl}
         signoff {signoff} {signoff run signoff/accrue.toml}
     }

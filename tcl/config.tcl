@@ -109,17 +109,50 @@ proc config::limits {} {
 }
 
 proc config::corner {name} {
-    foreach entry [dict get [limits] corner] {
+    set limits [limits]
+    foreach entry [dict get $limits corner] {
         if {[dict get $entry name] eq $name} {
             foreach {key default} {res nominal cap nominal} {
                 if {![dict exists $entry $key]} {
                     dict set entry $key $default
                 }
             }
-            return $entry
+            return [dict replace $entry kit [dict get $limits kit]]
+        }
+    }
+    # the corners of another kit, each from its own limits file, carry that file's kit
+    foreach path [lsort [glob -nocomplain -directory [accrue::path signoff] *.limits.toml]] {
+        if {[file tail $path] eq "accrue.limits.toml"} {
+            continue
+        }
+        set other [read_toml $path]
+        if {![dict exists $other corner]} {
+            continue
+        }
+        foreach entry [dict get $other corner] {
+            if {[dict get $entry name] eq $name} {
+                return [dict replace $entry kit [dict get $other kit]]
+            }
         }
     }
     error "unknown corner '$name': signoff/accrue.limits.toml has no such \[\[corner\]\]"
+}
+
+# The adapter namespace of a corner's kit; a corner that names no kit is sky130's.
+namespace eval config {
+    variable adapters {}   ;# limits-file kit name to adapter namespace, filled by each kits/*.tcl
+}
+
+proc config::adapter {corner} {
+    variable adapters
+    if {![dict exists $corner kit]} {
+        return kit
+    }
+    set name [dict get $corner kit]
+    if {![dict exists $adapters $name]} {
+        error "corner [dict get $corner name]: no adapter in kits/ serves the kit '$name'"
+    }
+    return [dict get $adapters $name]
 }
 
 proc config::corner_names {} {

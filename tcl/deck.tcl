@@ -17,6 +17,17 @@ proc deck::ngspice_version {} {
     return $version
 }
 
+# The start-up lines of a corner's sessions: the adapter's where it gives its own
+# (a kit whose models load through OSDI), and else these.
+proc deck::spiceinit_of {corner} {
+    variable spiceinit
+    set adapter [config::adapter $corner]
+    if {[info commands ::${adapter}::spiceinit] ne ""} {
+        return [${adapter}::spiceinit]
+    }
+    return $spiceinit
+}
+
 # A bare name is a template in decks/, and a name with a folder is a path from the project's root.
 proc deck::template {name} {
     set path [accrue::path {*}[deck::source $name]]
@@ -86,17 +97,18 @@ proc deck::make {spec} {
         temp [util::fmt [dict get $corner temp]] \
         corner [dict get $corner name] \
         options $options \
-        models [join [kit::model_lines $corner] \n] \
+        models [join [[config::adapter $corner]::model_lines $corner] \n] \
         netlist [expr {[dict exists $spec netlist] ? [string trim [dict get $spec netlist]] : ""}]]
     if {[dict exists $spec fields]} {
         set fields [dict merge $fields [dict get $spec fields]]
     }
+    set init [deck::spiceinit_of $corner]
     set lines [split [deck::fill [deck::template $name] $fields $source] \n]
     set title [lindex $lines 0]
     if {![string match {\**} $title]} {
         error "$source:1: a deck template starts with its title line"
     }
-    set header [list $title "* [ngspice_version]" "* spiceinit [join $spiceinit {; }]"]
+    set header [list $title "* [ngspice_version]" "* spiceinit [join $init {; }]"]
 
     # point block
     set before {}
@@ -119,7 +131,10 @@ proc deck::make {spec} {
             lappend session {*}$declared
         }
         if {[regexp {^\.control} $line] && $state eq "before"} {
-            lappend before ".param accrue_mark=0" "Vaccrue_mark accrue_mark 0 accrue_mark"
+            # ngspice takes a bare parameter as a source's value only in its hsa mode;
+            # elsewhere the name goes in braces
+            set mark [expr {"set ngbehavior=hsa" in $init ? "accrue_mark" : "{accrue_mark}"}]
+            lappend before ".param accrue_mark=0" "Vaccrue_mark accrue_mark 0 $mark"
         }
         lappend $state $line
     }
@@ -171,6 +186,6 @@ proc deck::make {spec} {
     if {[llength [lsort -unique $expect]] != [llength $expect]} {
         error "$source: a printed name repeats"
     }
-    return [dict create text $text expect $expect points $points \
+    return [dict create text $text expect $expect points $points spiceinit $init \
         label [expr {[dict exists $spec label] ? [dict get $spec label] : $name}]]
 }

@@ -569,7 +569,12 @@ proc liberty::table {library cell pin kind args} {
 # The header of a corner whose Liberty the kit does not ship is another corner's, under
 # the corner's own operating-condition name.
 proc liberty::kit_header {corner_name} {
-    set source [kit::liberty_corner [config::corner $corner_name]]
+    set corner [config::corner $corner_name]
+    set adapter [config::adapter $corner]
+    if {[info commands ::${adapter}::header] ne ""} {
+        return [${adapter}::header $corner]
+    }
+    set source [kit::liberty_corner $corner]
     set header [liberty::header_of [kit::liberty $source]]
     if {$source ne $corner_name} {
         set conditions [dict get $header operating_conditions]
@@ -583,7 +588,9 @@ proc liberty::kit_header {corner_name} {
 
 # The library attributes that the writer takes from a kit file, read from the
 # text ahead of the first cell group.
-proc liberty::header_of {path} {
+# supplies: the rails whose voltage_map the header must hold (sky130's by default); a
+# kit whose Liberty has none passes an empty list and writes the map from its corner.
+proc liberty::header_of {path {supplies default}} {
     variable header_strings
     variable thresholds
     variable nominal
@@ -634,7 +641,10 @@ proc liberty::header_of {path} {
         lassign [lindex $entry 1] supply voltage
         dict set voltages $supply [util::number $voltage "$path:[lindex $entry 2]: voltage_map $supply"]
     }
-    foreach supply $kit::supplies {
+    if {$supplies eq "default"} {
+        set supplies $kit::supplies
+    }
+    foreach supply $supplies {
         if {![dict exists $voltages $supply]} {
             lappend missing "voltage_map ($supply)"
         }

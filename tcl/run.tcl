@@ -14,6 +14,7 @@ namespace eval run {
         {(?i)timestep too small}
         {(?i)unknown subckt}
         {(?i)unable to find definition}
+        {(?i)unknown model type}
         {(?i)fatal}
         {(?i)aborted}
         {(?i)^\s*error}
@@ -44,10 +45,15 @@ proc run::worker_count {} {
 }
 
 # Folders are kept per process, so that two runs in one tree never share a worker folder.
-proc run::worker_folder {index} {
+# Each launch writes the start-up lines of its deck (a kit may give its own), or else
+# the project's.
+proc run::worker_folder {index {spiceinit {}}} {
     set folder [accrue::path build run [pid] [format w%02d $index]]
     file mkdir $folder
-    util::write_file [file join $folder .spiceinit] [join $deck::spiceinit \n]\n
+    if {![llength $spiceinit]} {
+        set spiceinit $deck::spiceinit
+    }
+    util::write_file [file join $folder .spiceinit] [join $spiceinit \n]\n
     return $folder
 }
 
@@ -393,7 +399,7 @@ proc run::launch_next {} {
         set pool(queue) [lassign $pool(queue) job]
         set pool(free) [lassign $pool(free) worker]
         lassign $job share key item
-        set folder [worker_folder $worker]
+        set folder [worker_folder $worker [expr {[dict exists $item spiceinit] ? [dict get $item spiceinit] : {}}]]
         set deck_path [file join $folder deck.sp]
         util::write_file $deck_path [dict get $item text]
 

@@ -1,0 +1,211 @@
+# The IHP SG13G2 adapter: the kit's folder, model lines, simulator start-up, supplies,
+# cell netlists, Liberty header source and the cap_cmim card. No SG13G2 name stands
+# outside this file. The MOS cards are PSP 103 through OSDI, so every session loads the
+# kit's compiled models from its start-up file, as signoff's decks for this kit do.
+namespace eval sg13g2 {
+    variable name ihp-sg13g2
+    variable limits_kit ihp-sg13g2
+    variable supplies {VDD VSS}
+    variable models {libs.tech ngspice models}
+    variable osdi_folder {libs.tech ngspice osdi}
+    # psp103 carries the cells' MOS cards, psp103_nqs the kit's RF twins of them, which
+    # ngspice otherwise drops with "Unknown model type pspnqs103va - ignored"
+    variable osdi_files {mosvar.osdi psp103.osdi psp103_nqs.osdi r3_cmc.osdi}
+    variable cell_spice {libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice}
+    variable liberty_folder {libs.ref sg13g2_stdcell lib}
+    # The kit ships Liberty at typical, slow and fast; the cap corners take typical's header.
+    variable header_corner typ_1p20V_25C
+    variable cap_sections {typ bcs wcs}
+
+    # THE CAPACITOR STAGE (tcl/kit_caps.tcl)
+    # The plates are sized at the typical corner. cap_cmim takes w and l in metres and
+    # the kit's DRC deck allows sides from 1.14 um and areas up to 5625 um2, so the
+    # ladder runs from 2 to 75 um; the unseen sides lie between its rungs.
+    variable sizing_corner typ_1p20V_25C
+    variable plate_class cap_cmim
+    variable ladder {2 5 10 20 30 50 75}
+    variable unseen {3 7.5 25 60}
+    variable plates {bit 20 hold 1500}
+    variable temperatures {-40 125}
+    variable report caps_sg13g2.md
+}
+dict set config::adapters $sg13g2::limits_kit sg13g2
+
+proc sg13g2::root {} {
+    variable name
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $name]
+    if {![file isdirectory $path]} {
+        error "missing kit folder $path"
+    }
+    return $path
+}
+
+proc sg13g2::kit_file {parts} {
+    set path [file join [sg13g2::root] {*}$parts]
+    if {![file readable $path]} {
+        error "missing kit file $path"
+    }
+    return $path
+}
+
+# Every compiled model that the session loads, each of which must be there.
+proc sg13g2::osdi_paths {} {
+    variable osdi_folder
+    variable osdi_files
+    return [lmap file $osdi_files {sg13g2::kit_file [concat $osdi_folder [list $file]]}]
+}
+
+# The start-up lines of every session on this kit: one thread, no model check, and the
+# compiled models. ngbehavior=hsa is left out, as signoff leaves it out for this kit.
+proc sg13g2::spiceinit {} {
+    return [concat {{set num_threads=1} {set ng_nomodcheck}} [lmap path [sg13g2::osdi_paths] {string cat "osdi $path"}]]
+}
+
+# The section of each corner library, from the corner's process and its res, cap and hbt
+# settings (typ, bcs or wcs; typ where the corner gives none).
+proc sg13g2::sections {corner} {
+    variable cap_sections
+    set process [dict get $corner process]
+    if {$process ni {tt ss ff sf fs}} {
+        error "corner [dict get $corner name]: no section of cornerMOSlv.lib serves process '$process'"
+    }
+    set sections [dict create MOSlv mos_$process MOShv mos_$process]
+    foreach part {RES CAP HBT} {
+        set key [string tolower $part]
+        set setting [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"}]
+        if {$setting ni $cap_sections} {
+            error "corner [dict get $corner name]: $key '$setting' is none of [join $cap_sections {, }]"
+        }
+        dict set sections $part ${key}_$setting
+    }
+    dict set sections DIO [expr {$process in {ss ff} ? "dio_$process" : "dio_tt"}]
+    return $sections
+}
+
+# The model lines of a deck: each corner library of the kit at its section and the
+# bondpad file, the lines that signoff's decks for this kit carry.
+proc sg13g2::model_lines {corner} {
+    variable models
+    set lines {}
+    dict for {file section} [sg13g2::sections $corner] {
+        lappend lines ".lib [sg13g2::kit_file [concat $models [list corner$file.lib]]] $section"
+    }
+    lappend lines ".include [sg13g2::kit_file [concat $models [list sg13g2_bondpad.lib]]]"
+    return $lines
+}
+
+proc sg13g2::cell_spice {} {
+    variable cell_spice
+    return [sg13g2::kit_file $cell_spice]
+}
+
+# The kit Liberty whose header a corner takes: its own where the kit ships one, and
+# typical's for the cap corners, which the kit does not ship.
+proc sg13g2::liberty {corner} {
+    variable liberty_folder
+    variable header_corner
+    set source [dict get $corner name]
+    if {[dict exists $corner cap] && [dict get $corner cap] ne "typ"} {
+        set source $header_corner
+    }
+    return [sg13g2::kit_file [concat $liberty_folder [list sg13g2_stdcell_$source.lib]]]
+}
+
+# THE CAP_CMIM CARD
+# cornerCAP.lib sets cap_carea in each section and includes capacitors_mod.lib, whose
+# cmim_core card takes CJ from it and keeps CJSW, TC1, TC2 and TNOM of its own. Returns
+# {area fF/um2 perimeter fF/um edge fF/um-of-side tc1 tc2 tnom}.
+proc sg13g2::cmim_card {cap} {
+    variable models
+    variable cap_sections
+    if {$cap ni $cap_sections} {
+        error "cap '$cap' is none of [join $cap_sections {, }]"
+    }
+    set corner_text [util::read_file [sg13g2::kit_file [concat $models [list cornerCAP.lib]]]]
+    if {![regexp -nocase -lineanchor "^\\.lib\\s+cap_$cap\\s*\$(.*?)^\\.endl" $corner_text -> body]} {
+        error "cornerCAP.lib has no section cap_$cap"
+    }
+    if {![regexp -line {^\.param\s+cap_carea\s*=\s*(\S+)\s*$} $body -> expression]} {
+        error "cornerCAP.lib section cap_$cap sets no cap_carea"
+    }
+    set area [sg13g2::product $expression "cornerCAP.lib cap_$cap cap_carea"]
+    set card_text [util::read_file [sg13g2::kit_file [concat $models [list capacitors_mod.lib]]]]
+    if {![regexp -nocase -line {^\.model\s+cmim_core\s+C\s*\((.*)\)\s*$} $card_text -> fields]} {
+        error "capacitors_mod.lib has no one-line cmim_core card"
+    }
+    set card [dict create]
+    foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $fields] {
+        dict set card [string toupper $key] $value
+    }
+    foreach key {CJ CJSW TC1 TC2 TNOM} {
+        if {![dict exists $card $key]} {
+            error "capacitors_mod.lib: cmim_core sets no $key"
+        }
+    }
+    if {[dict get $card CJ] ne "cap_carea"} {
+        error "capacitors_mod.lib: cmim_core takes CJ from '[dict get $card CJ]', not cap_carea"
+    }
+    # w and l reach the card in um (l/sf with sf = 1e-6, scale 1), so CJ is in F per um2
+    # and CJSW in F per um of perimeter; the fit's edge term is per um of side, 4*CJSW.
+    set perimeter [expr {[sg13g2::product [dict get $card CJSW] "cmim_core CJSW"] * 1e15}]
+    return [dict create area [expr {$area * 1e15}] perimeter $perimeter edge [expr {4.0 * $perimeter}] \
+        tc1 [sg13g2::product [dict get $card TC1] "cmim_core TC1"] \
+        tc2 [sg13g2::product [dict get $card TC2] "cmim_core TC2"] \
+        tnom [sg13g2::product [dict get $card TNOM] "cmim_core TNOM"]]
+}
+
+# A number or a product of numbers as the card writes them (0.9*1.5E-15)
+proc sg13g2::product {text context} {
+    set value 1.0
+    foreach factor [split $text *] {
+        if {![string is double -strict $factor]} {
+            error "$context: cannot read '$text' as a number"
+        }
+        set value [expr {$value * $factor}]
+    }
+    return $value
+}
+
+# A square plate of side s um at a temperature, in fF, from the card: (CJ*s^2 + CJSW*4*s)
+# times 1 + TC1*dT + TC2*dT^2, with dT from TNOM. The card has no constant term.
+proc sg13g2::card_value {card side temp} {
+    set delta [expr {$temp - [dict get $card tnom]}]
+    set scale [expr {1.0 + [dict get $card tc1] * $delta + [dict get $card tc2] * $delta * $delta}]
+    return [expr {([dict get $card area] * $side * $side + [dict get $card edge] * $side) * $scale}]
+}
+
+# The plate of side 'side' um from node plate to ground, as a deck line
+proc sg13g2::plate_instance {} {
+    return "Xplate plate 0 cap_cmim w='side*1e-6' l='side*1e-6'"
+}
+
+# The card's terms of a corner: the cap section that the corner loads
+proc sg13g2::card_of {corner} {
+    return [sg13g2::cmim_card [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
+}
+
+# THE LIBERTY HEADER
+# Units, thresholds, nom_* values and operating conditions from the kit's Liberty of the
+# corner (typical's for a cap corner, under the corner's own names). The kit's files
+# carry no voltage_map and no pg_pin, so the map is written from the corner: VDD at its
+# supply and VSS at 0 (design review, finding 12).
+proc sg13g2::header {corner} {
+    variable supplies
+    set name [dict get $corner name]
+    set header [liberty::header_of [sg13g2::liberty $corner] {}]
+    if {[dict size [dict get $header voltage_map]]} {
+        error "[sg13g2::liberty $corner]: a voltage_map, which this kit's Liberty was read as lacking"
+    }
+    dict set header voltage_map [dict create [lindex $supplies 0] [dict get $corner vdd] [lindex $supplies 1] 0.0]
+    set default [dict get $header default_operating_conditions]
+    if {$default ne $name} {
+        set conditions [dict get $header operating_conditions $default]
+        dict set header operating_conditions [dict create $name $conditions]
+        dict set header default_operating_conditions $name
+    }
+    dict set header library $name
+    return $header
+}

@@ -1,0 +1,166 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# THE SG13G2 ADAPTER AND THE CAPACITOR STAGE ON cap_cmim
+set typ [config::corner typ_1p20V_25C]
+set wcs [config::corner capwcs_1p20V_25C]
+set fixture [accrue::path tests fixtures signoff_sg13g2]
+
+test kit_caps-1.1 {an SG13G2 corner carries its limits file's kit, and a sky130 corner its own} -body {
+    list [dict get $typ kit] [config::adapter $typ] [dict get [config::corner tt_025C_1v80] kit] \
+        [config::adapter [config::corner tt_025C_1v80]] [config::adapter {name hand_made vdd 1.8 temp 25}]
+} -result {ihp-sg13g2 sg13g2 sky130hd kit kit}
+
+test kit_caps-1.2 {a corner of the made-up kit nokit stops with a clear error} -body {
+    config::adapter {name nokit_025C_1v80 kit nokit vdd 1.8 temp 25}
+} -returnCodes error -result {corner nokit_025C_1v80: no adapter in kits/ serves the kit 'nokit'}
+
+# The model lines and start-up lines of a deck that signoff 1.6c wrote at
+# capwcs_1p20V_25C (tests/fixtures/signoff_sg13g2/README.md)
+test kit_caps-1.3 {our model lines and compiled models at capwcs_1p20V_25C are those of signoff's deck for this kit} -body {
+    set theirs [lsearch -all -inline -regexp [split [util::read_file [file join $fixture run.sp]] \n] {^\.(lib|include) /}]
+    set their_osdi [lsearch -all -inline -regexp [split [util::read_file [file join $fixture spiceinit]] \n] {^osdi }]
+    set ours [sg13g2::model_lines $wcs]
+    set our_osdi [lsearch -all -inline -regexp [sg13g2::spiceinit] {^osdi }]
+    list [expr {$ours eq $theirs}] [expr {$our_osdi eq $their_osdi}] [llength $ours] [llength $our_osdi] \
+        [expr {"set ngbehavior=hsa" in [sg13g2::spiceinit]}]
+} -result {1 1 7 4 0}
+
+test kit_caps-1.4 {each cap corner loads its own cornerCAP.lib section once, and a cap setting outside typ, bcs and wcs fails} -body {
+    set found {}
+    foreach name {typ_1p20V_25C capbcs_1p20V_25C capwcs_1p20V_25C} {
+        set lines [sg13g2::model_lines [config::corner $name]]
+        lappend found [lindex [lsearch -all -inline $lines *cornerCAP.lib*] 0 end] [llength [lsearch -all $lines *cornerMOSlv.lib*]]
+    }
+    lappend found [catch {sg13g2::model_lines [dict replace $typ cap high]} message] $message
+} -result {cap_typ 1 cap_bcs 1 cap_wcs 1 1 {corner typ_1p20V_25C: cap 'high' is none of typ, bcs, wcs}}
+
+# A kit of symbolic links to the real one, less one compiled model
+proc kit_without {file body} {
+    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set root [file join [tcltest::temporaryDirectory] kit_without]
+    file mkdir [file join $root ihp-sg13g2 libs.tech ngspice osdi]
+    foreach item [glob -directory $real *] {
+        if {[file tail $item] ne "libs.tech"} {
+            file link -symbolic [file join $root ihp-sg13g2 [file tail $item]] $item
+        }
+    }
+    foreach item [glob -directory [file join $real libs.tech ngspice] *] {
+        if {[file tail $item] ne "osdi"} {
+            file link -symbolic [file join $root ihp-sg13g2 libs.tech ngspice [file tail $item]] $item
+        }
+    }
+    foreach item [glob -directory [file join $real libs.tech ngspice osdi] *] {
+        if {[file tail $item] ne $file} {
+            file link -symbolic [file join $root ihp-sg13g2 libs.tech ngspice osdi [file tail $item]] $item
+        }
+    }
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    try {
+        uplevel 1 $body
+    } finally {
+        set ::env(PDK_ROOT) $saved
+        file delete -force $root
+    }
+}
+
+test kit_caps-1.5 {a missing compiled model stops the adapter, naming the file} -body {
+    kit_without psp103_nqs.osdi {
+        catch {sg13g2::spiceinit} message
+    }
+    string map [list [tcltest::temporaryDirectory] TMP] $message
+} -result {missing kit file TMP/kit_without/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi}
+
+# The kit inverter's deck with psp103_nqs.osdi left out of the start-up lines: ngspice
+# drops the RF twins of the MOS cards with "Unknown model type pspnqs103va - ignored"
+# and would run on, so the deck fails on that line; with every file it runs.
+test kit_caps-1.6 {a session that drops a model card for want of its compiled model fails, and runs with every one} -body {
+    set deck [deck::make [dict create template tests/cases/kit_inverter.sp corner $typ label "kit inverter" \
+        fields [dict create netlist [string trim [util::read_file [sg13g2::cell_spice]]]] points [list [dict create label p1 params {}]]]]
+    set run::quiet 1
+    set whole [catch {run::decks [list $deck]} result]
+    dict set deck spiceinit [lsearch -all -inline -not [dict get $deck spiceinit] *psp103_nqs*]
+    dict set deck text [string map {"* kit inverter" "* kit inverter without the NQS models"} [dict get $deck text]]
+    set short [catch {run::decks [list $deck]} message]
+    set run::quiet 0
+    list $whole [format %.4g [dict get [lindex $result 0] p1_iv]] $short [regexp {ngspice: Unknown model type pspnqs103va - ignored} $message]
+} -result {0 3.388e-11 1 1}
+
+test kit_caps-1.7 {bin/accrue refuses a stage other than caps on an SG13G2 corner, and caps on corners of two kits} -body {
+    set found {}
+    foreach words {{char --corner typ_1p20V_25C} {caps --corner typ_1p20V_25C --corner tt_025C_1v80}} {
+        catch {exec tclsh [accrue::path bin accrue] {*}$words 2>@1} message
+        lappend found [lsearch -inline [split $message \n] {accrue: *}]
+    }
+    set found
+} -result {{accrue: char: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only the capacitor stage (caps) is built} {accrue: caps takes the corners of one kit at a time}}
+
+# THE RATIO CHECK
+# Fits of the sizing corner and a cap corner, and the card's terms at each.
+proc ratio_case {area edge const} {
+    set fits [dict create typ {area 1.5 edge 0.16 const 0.0} wcs [dict create area $area edge $edge const $const]]
+    set cards [dict create typ {area 1.5 edge 0.16} wcs {area 1.65 edge 0.16}]
+    set rows [kit_caps::ratio_rows $fits $cards typ]
+    return [lmap row $rows {if {[dict get $row corner] ne "wcs"} continue; list [dict get $row term] [dict get $row pass]}]
+}
+
+test kit_caps-2.1 {each ratio passes just inside its tolerance and fails just past it, above and below} -body {
+    set inside [expr {1.65 * 1.0049}]
+    set past [expr {1.65 * 1.0051}]
+    list [ratio_case $inside 0.16 0.0] [ratio_case $past 0.16 0.0] [ratio_case [expr {1.65 * 0.9949}] 0.16 0.0] \
+        [ratio_case 1.65 [expr {0.16 * 1.0051}] 0.0] [ratio_case 1.65 [expr {0.16 * 0.9949}] 0.0] \
+        [ratio_case 1.65 0.16 0.0099] [ratio_case 1.65 0.16 -0.0101]
+} -result {{{area 1} {edge 1} {const 1}} {{area 0} {edge 1} {const 1}} {{area 0} {edge 1} {const 1}} {{area 1} {edge 0} {const 1}} {{area 1} {edge 0} {const 1}} {{area 1} {edge 1} {const 1}} {{area 1} {edge 1} {const 0}}}
+
+test kit_caps-2.2 {the ratio check without a fit or a card at the sizing corner fails} -body {
+    list [catch {kit_caps::ratio_rows {wcs {area 1 edge 1 const 0}} {wcs {area 1 edge 1}} typ} one] $one \
+        [catch {kit_caps::ratio_rows {typ {area 1 edge 1 const 0} wcs {area 1 edge 1 const 0}} {typ {area 1 edge 1}} typ} two] $two
+} -result {1 {no fit or card at the sizing corner typ} 1 {no card at wcs}}
+
+# THE CARD
+test kit_caps-3.1 {the card's terms at each cap section: only the area density moves} -body {
+    lmap cap {typ bcs wcs} {
+        set card [sg13g2::cmim_card $cap]
+        format "%s %.4g %.4g %.4g %g %g %g" $cap [dict get $card area] [dict get $card perimeter] [dict get $card edge] \
+            [dict get $card tc1] [dict get $card tc2] [dict get $card tnom]
+    }
+} -result {{typ 1.5 0.04 0.16 3.6e-06 2e-09 27} {bcs 1.35 0.04 0.16 3.6e-06 2e-09 27} {wcs 1.65 0.04 0.16 3.6e-06 2e-09 27}}
+
+# One plate from the card's formula in Tcl against a second simulation: the charge that
+# a 20 mV step about 0.6 V draws into a 10 um cap_cmim plate at cap_wcs and 125 C, where
+# the AC method of the stage is not used. 10 um: 1.65*100 + 0.16*10 = 166.6 fF at TNOM,
+# times 1 + 3.6e-6*98 + 2e-9*98^2 = 1.000372, 166.662 fF.
+test kit_caps-3.2 {a 10 um plate at capwcs_1p20V_25C and 125 C: the card's value in Tcl equals the charge of a small step} -body {
+    set corner [dict replace $wcs temp 125]
+    set card [sg13g2::card_value [sg13g2::card_of $corner] 10 125]
+    set step [deck::make [dict create template tests/cases/plate_step.sp corner $corner label "cmim plate charge" \
+        fields [dict create instance [string map {"Xplate plate" "Xplate top"} [sg13g2::plate_instance]]] \
+        points [list [dict create label p1 params {side 10}]]]]
+    set run::quiet 1
+    set charge [expr {[dict get [lindex [run::decks [list $step]] 0] p1_c] * 1e15}]
+    set run::quiet 0
+    list [format %.4f $card] [expr {abs($charge / $card - 1.0) < 1e-4}]
+} -result {166.6620 1}
+
+test kit_caps-3.3 {a cap section that the kit lacks fails} -body {
+    sg13g2::cmim_card high
+} -returnCodes error -result {cap 'high' is none of typ, bcs, wcs}
+
+# THE LIBERTY HEADER (design review, finding 12)
+test kit_caps-4.1 {the real SG13G2 header: its units and leakage in 1pW, voltage_map from the corner, and typical's header under a cap corner's own name} -body {
+    set found {}
+    foreach name {typ_1p20V_25C capwcs_1p20V_25C} {
+        set header [liberty::kit_header $name]
+        lappend found [file tail [dict get $header path]] [dict get $header time_unit] [dict get $header leakage_power_unit] \
+            [dict get $header capacitive_load_unit] [dict get $header nom_voltage] [dict get $header voltage_map] \
+            [dict get $header default_operating_conditions] [dict keys [dict get $header operating_conditions]]
+    }
+    set found
+} -result {sg13g2_stdcell_typ_1p20V_25C.lib 1ns 1pW {1 pf} 1.2 {VDD 1.2 VSS 0.0} typ_1p20V_25C typ_1p20V_25C sg13g2_stdcell_typ_1p20V_25C.lib 1ns 1pW {1 pf} 1.2 {VDD 1.2 VSS 0.0} capwcs_1p20V_25C capwcs_1p20V_25C}
+
+test kit_caps-4.2 {the sky130 reader still asks for its four rails, and the SG13G2 file read that way fails on the first} -body {
+    catch {liberty::header_of [sg13g2::liberty $typ]} message
+    list [dict keys [dict get [liberty::kit_header tt_025C_1v80] voltage_map]] [string match {*the library header has no voltage_map (VPWR), voltage_map (VGND), voltage_map (VPB), voltage_map (VNB)} $message]
+} -result {{VSS KAPWR LOWLVPWR VGND VNB VPB VPWR VPWRIN} 1}
+
+cleanupTests

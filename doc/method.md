@@ -178,3 +178,10 @@ In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints not
 
 - The bit buffer's energy holds only where the plate's other side sits at a fixed voltage. In a DAC whose top plate floats during conversion, a driver sees its plate in series with the others, drivers that switch together leave their plates uncharged, and drivers that hold a level exchange charge with no event of their own. `reports/top_plate_tt_025C_1v80.md` gives four such cases from one array simulation. In `bin/accrue report top-plate` at commit 5c9315c, one bit rising onto a floating plate shared with three low bits drew 57.2 fJ, against 73.6 fJ with the plate held, and four bits rising together drew 7.9 fJ each. The library carries this caveat in a comment on the cell.
 - The enable pin's hidden power is measured with Z held by a source. On a small floating net, a TE_B edge with Z already at A's level can draw up to 1.8 fJ more than its table (ebufn_2 at 5.85 fF on Z).
+
+## A second kit: the capacitor stage on SG13G2's cap_cmim
+
+Each kit has an adapter in `kits/`, which enters itself in `config::adapters` under the kit name of its limits file (`sky130hd`, `ihp-sg13g2`), and a corner carries the kit of the limits file that names it. `kits/sg13g2.tcl` gives the model lines of a deck (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO at the corner's sections, and the bondpad file, as signoff's decks for this kit carry, `kit_caps-1.3`), the start-up lines (one thread, no model check, the kit's four compiled models, and no hsa mode), the cell netlists, the Liberty header's source and the cap_cmim card. A compiled model that is missing stops the adapter (`kit_caps-1.5`), and a deck whose session drops a model card ("Unknown model type pspnqs103va - ignored") fails (`kit_caps-1.6`).
+
+`bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`make kit-caps`, in CI).
+
