@@ -57,7 +57,7 @@ check-corners: lib
 
 # the capacitor stage of the other kit: ladders, fits, ratios, plates and playback
 kit-caps:
-	$(STEP) kit_caps $(ACCRUE) caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS)
+	$(STEP) kit_caps $(ACCRUE) check caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS)
 
 test: check check-corners kit-caps
 	$(STEP) tcltest tclsh tests/all.tcl -j $(JOBS)

@@ -28,6 +28,8 @@ namespace eval sg13g2 {
     variable plates {bit 20 hold 1500}
     variable temperatures {-40 125}
     variable report caps_sg13g2.md
+    # our cells whose netlist the stage writes, each with the plate it draws
+    variable plated_cells {accrue_sg13g2_bitcap_buf bit}
 }
 dict set config::adapters $sg13g2::limits_kit sg13g2
 

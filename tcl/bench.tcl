@@ -458,9 +458,10 @@ namespace eval bench {
         lib {Liberty and Verilog} {bin/accrue lib}
         checks {our own checks} {bin/accrue check caps energy path disable power map}
         corners {our own checks outside tt, fixed lists} {bin/accrue check energy path disable map --committed --fixed}
-        kit_caps {capacitor stage of the second kit} {bin/accrue caps (its cap corners)}
+        kit_caps {capacitor stage of the second kit} {bin/accrue check caps (its cap corners)}
         tcltest {tcltest} {tclsh tests/all.tcl}
         signoff {signoff} {signoff run signoff/accrue.toml}
+        signoff_sg13g2 {signoff of the second kit, its built checks} {signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults}
     }
 }
 

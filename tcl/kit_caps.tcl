@@ -61,8 +61,11 @@ proc kit_caps::ratio_rows {fits cards sizing} {
     return $rows
 }
 
-# corners: corner dicts of one kit, its sizing corner among them
-proc kit_caps::stage {corners} {
+# corners: corner dicts of one kit, its sizing corner among them. The stage writes its
+# report and the plated cells' netlists; with judge set, a figure past its bound fails
+# (bin/accrue check caps), and without it the misses are only returned (bin/accrue caps,
+# so that a sizing fault reaches signoff's bit-plate row).
+proc kit_caps::stage {corners {judge 1}} {
     variable playback_limit
     set adapter [config::adapter [lindex $corners 0]]
     set sizing [set ${adapter}::sizing_corner]
@@ -137,6 +140,13 @@ proc kit_caps::stage {corners} {
             lappend plates $row
         }
     }
+    # each plated cell's netlist, drawn with its plate's side
+    set netlists {}
+    foreach {cell plate} [set ${adapter}::plated_cells] {
+        set target [expr {[dict get [set ${adapter}::plates] $plate] * 1e-15}]
+        lappend netlists [caps::write_netlist [dict create name $cell plate [dict create class [set ${adapter}::plate_class] target $target]] \
+            [dict get $sides $plate] $sizing]
+    }
     set ratios [kit_caps::ratio_rows $fits $cards $sizing]
     set path [kit_caps::write_report $adapter $sizing $fits $cards $sides $playback $plates $ratios]
     set misses {}
@@ -145,10 +155,11 @@ proc kit_caps::stage {corners} {
             lappend misses [dict get $row corner]/[expr {[dict exists $row term] ? [dict get $row term] : [dict exists $row plate] ? "[dict get $row plate] plate at [dict get $row temp] C" : "[dict get $row side] um"}]
         }
     }
-    if {[llength $misses]} {
+    if {$judge && [llength $misses]} {
         error "capacitor stage: [llength $misses] figures miss their bounds ([join $misses {, }]); see $path"
     }
-    return [dict create fits $fits sides $sides plates $plates ratios $ratios playback $playback report $path]
+    return [dict create fits $fits sides $sides plates $plates ratios $ratios playback $playback report $path \
+        netlists $netlists misses $misses]
 }
 
 proc kit_caps::write_report {adapter sizing fits cards sides playback plates ratios} {

@@ -93,7 +93,7 @@ test kit_caps-1.7 {bin/accrue refuses a stage other than caps on an SG13G2 corne
         lappend found [lsearch -inline [split $message \n] {accrue: *}]
     }
     set found
-} -result {{accrue: char: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only the capacitor stage (caps) is built} {accrue: caps takes the corners of one kit at a time}}
+} -result {{accrue: char: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only the capacitor stage (caps and check caps) is built} {accrue: caps takes the corners of one kit at a time}}
 
 # THE RATIO CHECK
 # Fits of the sizing corner and a cap corner, and the card's terms at each.
@@ -162,5 +162,24 @@ test kit_caps-4.2 {the sky130 reader still asks for its four rails, and the SG13
     catch {liberty::header_of [sg13g2::liberty $typ]} message
     list [dict keys [dict get [liberty::kit_header tt_025C_1v80] voltage_map]] [string match {*the library header has no voltage_map (VPWR), voltage_map (VGND), voltage_map (VPB), voltage_map (VNB)} $message]
 } -result {{VSS KAPWR LOWLVPWR VGND VNB VPB VPWR VPWRIN} 1}
+
+# THE SPEC ROWS OF signoff/accrue_sg13g2.toml
+# The cap corners' rows hold the drawn bit plate within 1 % of the card's value for its
+# side, computed here from the card; the typical row holds the 20 fF target.
+test kit_caps-5.1 {each bit-plate row's bounds are the card's value for the committed side within 1 %, or 20 fF within 1 %} -body {
+    set side [lindex [regexp -inline {plate side (\S+) um} [util::read_file [accrue::path cells sized accrue_sg13g2_bitcap_buf.spice]]] 1]
+    set rows [dict create]
+    foreach row [dict get [config::read_toml [accrue::path signoff accrue_sg13g2.toml]] spec] {
+        dict set rows [dict get $row name] $row
+    }
+    set found {}
+    foreach {name cap} {bit_plate_bcs bcs bit_plate_wcs wcs} {
+        set card [sg13g2::card_value [sg13g2::cmim_card $cap] $side 25]
+        set row [dict get $rows $name]
+        lappend found [expr {abs([dict get $row min] - 0.99 * $card) < 1e-4 && abs([dict get $row max] - 1.01 * $card) < 1e-4}] \
+            [string match "*[format %.4f $card] fF*" [dict get $row about]]
+    }
+    lappend found [dict get $rows bit_plate min] [dict get $rows bit_plate max] [format %.6f $side]
+} -result {1 1 1 1 19.8 20.2 3.598553}
 
 cleanupTests

@@ -183,5 +183,7 @@ In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints not
 
 Each kit has an adapter in `kits/`, which enters itself in `config::adapters` under the kit name of its limits file (`sky130hd`, `ihp-sg13g2`), and a corner carries the kit of the limits file that names it. `kits/sg13g2.tcl` gives the model lines of a deck (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO at the corner's sections, and the bondpad file, as signoff's decks for this kit carry, `kit_caps-1.3`), the start-up lines (one thread, no model check, the kit's four compiled models, and no hsa mode), the cell netlists, the Liberty header's source and the cap_cmim card. A compiled model that is missing stops the adapter (`kit_caps-1.5`), and a deck whose session drops a model card ("Unknown model type pspnqs103va - ignored") fails (`kit_caps-1.6`).
 
-`bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`make kit-caps`, in CI).
+`bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures. `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them runs the same stage and fails on any figure past its bound (`make kit-caps`, in CI).
+
+`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl (`kit_caps-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 fF, which the row catches, while the plate's C·VDD² at 1.2 V moves by 0.84 fJ, under the 2 fJ bound of an energy check. No corner of this kit has a library yet, so signoff's logic, liberty, arcs and reference checks stop there on "no [[corner]] has a lib"; CI runs the spec, rebuilt, lock and faults checks, each of which must pass (`signoff/pending`, `todo:sg13g2:signoff`).
 
