@@ -127,6 +127,7 @@ Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, 
 - On a three-state output the capacitance measurement takes off the current that the cell leaks at each held level, the level before the ramp's midpoint and the level after it, as the arcs take off their states' leakage. At 100 °C ebufn_2 leaks about 30 pA into its Z, 0.1 fC over a 4 ns hold, which had stopped the run at ss_100C_1v60.
 - The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). At chgtol 1e-20 an enable point of ebufn_2 at ss_100C_1v60 stopped with "timestep too small" on the probe, and ran with the shunt. It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
 - accrue_sample_pmos's transients converge on currents to 1e-13 A and keep chgtol at 1e-19 C (its cell file sets `abstol` and `chgtol`): by Gear at 1e-20 C a hidden-power deck of it stopped with "timestep too small" at ss_100C_1v60, where 1e-19 C runs. At ss_100C_1v60 its A-to-Z point at 1.5 ns and 0.5 pF stopped with "timestep too small" on the probe at A's falling corner, at abstol 1e-15 and 1e-14 A by Gear, and at tt_100C_1v80 a point at 0.01 ns did so at 1e-13 A without the shunt; the step it asked for there, 6e-23 s, is the resolution of a double at 234 ns. At ss_n40C_1v60 a disable deck stopped in its first femtoseconds on the sense of the copy held at 0 V, which 1e-13 A lets run and the shunt alone does not. Run at each setting, the ss_100C_1v60 deck's other 41 points moved by at most 0.08 ps and 2 aC, and the disable deck's delays not at all (the decks of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed).
+- At ss_n40C_1v60 accrue_sample_pmos's A-to-Z point at 16.5 ps and 1.58 fF stopped with "timestep too small" on the probe in every window (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed), and the cell was left out of that corner's library; with every setting of this list in place it runs (`bin/accrue char --corner ss_n40C_1v60 accrue_sample_pmos` at commit bf6d363), and the cell is in the library. Which setting let it run was not isolated.
 - accrue_sample_mim's transients converge on currents to 1e-13 A as well (its cell file sets `abstol`): at hh_025C_1v80 its first EN-to-Z point (0.2 ns, 50 fF, Z held at 1.8 V) stopped with "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A and at chgtol 1e-19 C. At 1e-13 A it runs, and its delay, slew and supplied charge agree with a run by Gear within 0.01 % (the deck of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed). Its energy reference and disable check run at abstol 1e-14 A by the trapezoidal rule: at ss_n40C_1v60 its EN-to-Z reference at 14.8 ps and 0.367 pF stopped at 477 ns on the probe at 1e-15 A, the same arithmetic floor of a large Z node that the pfet switch meets.
 
 ## Own checks

@@ -3,7 +3,7 @@
 <!-- section plates, written by tclsh bin/accrue report corners -->
 ## Plates and output capacitance
 
-Written by `tclsh bin/accrue report corners` on commit aa50bfe, from `bin/accrue caps` and `bin/accrue char` at each corner.
+Written by `tclsh bin/accrue report corners` on commit 77712be with uncommitted changes, from `bin/accrue caps` and `bin/accrue char` at each corner.
 The plates are sized and drawn at tt_025C_1v80 alone, as a layout is, and every corner measures them as drawn (`cells/sized/`).
 In the combined models the ss and ff sections carry nominal resistors and capacitors, and the MIM card has no temperature term, so the MIM plates keep their value at every process and temperature corner.
 The pfet hold plate is a gate capacitor, so it moves with process and temperature.
@@ -50,17 +50,17 @@ The pfet hold plate is a gate capacitor, so it moves with process and temperatur
 | accrue_sample_mim, C_Z·VDD², the net's switching energy with no load (fJ) from tt_025C_1v80 (%) | +0.000 | +0.001 | -20.982 | -20.984 | +17.358 | +17.357 | +12.263 | -11.605 |
 | accrue_sample_mim, internal energy of an A rise and fall at 0.122474 ns with no load (fJ) | 39.0321 | 41.2488 | 31.0371 | 28.0645 | 51.5335 | 45.4833 | 39.0626 | 39.0052 |
 | accrue_sample_mim, internal energy of an A rise and fall at 0.122474 ns with no load (fJ) from tt_025C_1v80 (%) | +0.000 | +5.679 | -20.483 | -28.099 | +32.029 | +16.528 | +0.078 | -0.069 |
-| accrue_sample_pmos, C_Z with the switch off (fF) | 1418.0500 | 1351.8642 | 1329.8774 | left out | 1364.2343 | 1473.8358 | 1418.0500 | 1418.0500 |
-| accrue_sample_pmos, C_Z with the switch off (fF) from tt_025C_1v80 (%) | +0.000 | -4.667 | -6.218 | - | -3.795 | +3.934 | +0.000 | +0.000 |
-| accrue_sample_pmos, C_Z·VDD², the net's switching energy with no load (fJ) | 4594.4821 | 4380.0401 | 3404.4861 | left out | 5187.5009 | 5604.2605 | 4594.4821 | 4594.4821 |
-| accrue_sample_pmos, C_Z·VDD², the net's switching energy with no load (fJ) from tt_025C_1v80 (%) | +0.000 | -4.667 | -25.901 | - | +12.907 | +21.978 | +0.000 | +0.000 |
-| accrue_sample_pmos, internal energy of an A rise and fall at 0.122474 ns with no load (fJ) | 38.7984 | 40.9110 | 31.1358 | left out | 51.5414 | 43.9362 | 38.7984 | 38.7984 |
-| accrue_sample_pmos, internal energy of an A rise and fall at 0.122474 ns with no load (fJ) from tt_025C_1v80 (%) | +0.000 | +5.445 | -19.750 | - | +32.844 | +13.242 | +0.000 | +0.000 |
+| accrue_sample_pmos, C_Z with the switch off (fF) | 1418.0500 | 1351.8642 | 1329.8774 | 1458.6645 | 1364.2343 | 1473.8358 | 1418.0500 | 1418.0500 |
+| accrue_sample_pmos, C_Z with the switch off (fF) from tt_025C_1v80 (%) | +0.000 | -4.667 | -6.218 | +2.864 | -3.795 | +3.934 | +0.000 | +0.000 |
+| accrue_sample_pmos, C_Z·VDD², the net's switching energy with no load (fJ) | 4594.4821 | 4380.0401 | 3404.4861 | 3734.1812 | 5187.5009 | 5604.2605 | 4594.4821 | 4594.4821 |
+| accrue_sample_pmos, C_Z·VDD², the net's switching energy with no load (fJ) from tt_025C_1v80 (%) | +0.000 | -4.667 | -25.901 | -18.725 | +12.907 | +21.978 | +0.000 | +0.000 |
+| accrue_sample_pmos, internal energy of an A rise and fall at 0.122474 ns with no load (fJ) | 38.7984 | 40.9110 | 31.1358 | 27.1067 | 51.5414 | 43.9362 | 38.7984 | 38.7984 |
+| accrue_sample_pmos, internal energy of an A rise and fall at 0.122474 ns with no load (fJ) from tt_025C_1v80 (%) | +0.000 | +5.445 | -19.750 | -30.135 | +32.844 | +13.242 | +0.000 | +0.000 |
 
 <!-- section paths, written by tclsh bin/accrue check corners -->
 ## Timed paths at every corner
 
-Written by `tclsh bin/accrue check corners` on commit aa50bfe.
+Written by `tclsh bin/accrue check corners` on commit 77712be with uncommitted changes.
 One OpenSTA session (`define_corners`, a library a corner, each built where there is one and else committed) times the paths of `tests/cases/path_top.v` at every corner, and ngspice simulates the chain whole at each corner, as `bin/accrue check path` does at one. Every path must be within 10 % of ngspice. Each cell gives OpenSTA's delay, ngspice's delay and the error, in ns.
 
 | path | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_100C_1v95 | ff_n40C_1v95 | hh_025C_1v80 | ll_025C_1v80 |

@@ -1,6 +1,6 @@
 # Three-state disable delays at ss_n40C_1v60
 
-Written by `bin/accrue check disable --corner ss_n40C_1v60` on commit aa50bfe, from accrue_ss_n40C_1v60.lib.
+Written by `bin/accrue check disable --corner ss_n40C_1v60` on commit 77712be with uncommitted changes, from accrue_ss_n40C_1v60.lib.
 The library's three_state_disable tables come from the switch-current method: Z is held 10 % of the swing from its driven level through a 0 V sense, beside a rail copy of the cell held at the driven level, whose sense carries only what the enable edge couples into Z. The delay runs from the enable pin at 50 % to the first time the switch current (the first sense current less the rail copy's) falls to 10 % of its on value.
 The check runs a second method at slews that no table point or midpoint reaches (0.37 of the first, a middle and the last interval): Z is pulled toward the same hold level through 1, 2, 3, 4 units of resistance, each beside a rail copy pulled toward the driven level through the same resistor, the delay runs to the first time Z's offset from the hold level less the rail copy's offset falls to 10 %, and the delays are extrapolated to zero resistance.
 One unit sets R·C on Z (its capacitance in the library plus the load) to 0.5 ps, within 1.0 and 25.0 Ω.
@@ -34,6 +34,18 @@ cell_rise is the 0 to Z delay and cell_fall the 1 to Z delay. The bound is the w
 | accrue_sample_mim | cell_rise | 0.96497 | 0.00000 | -65.857 | -65.850 | -65.898 | line | +0.041 | 3.295 | yes |
 | accrue_sample_mim | cell_fall | 0.96497 | 0.50000 | 523.063 | 529.702 | 529.654 | line | -6.591 | 26.483 | yes |
 | accrue_sample_mim | cell_rise | 0.96497 | 0.50000 | -65.857 | -65.850 | -65.928 | line | +0.071 | 3.296 | yes |
+| accrue_sample_pmos | cell_fall | 0.01483 | 0.00000 | 48.869 | 48.784 | 48.796 | line | +0.073 | 2.440 | yes |
+| accrue_sample_pmos | cell_rise | 0.01483 | 0.00000 | -3.392 | -3.451 | -3.451 | line | +0.059 | 2.000 | yes |
+| accrue_sample_pmos | cell_fall | 0.01483 | 0.50000 | 48.869 | 48.783 | 48.850 | line | +0.019 | 2.442 | yes |
+| accrue_sample_pmos | cell_rise | 0.01483 | 0.50000 | -3.392 | -3.454 | -3.444 | line | +0.053 | 2.000 | yes |
+| accrue_sample_pmos | cell_fall | 0.18161 | 0.00000 | 146.118 | 147.876 | 147.888 | line | -1.770 | 7.394 | yes |
+| accrue_sample_pmos | cell_rise | 0.18161 | 0.00000 | -15.121 | -15.108 | -15.261 | line | +0.140 | 2.000 | yes |
+| accrue_sample_pmos | cell_fall | 0.18161 | 0.50000 | 146.118 | 147.886 | 147.968 | line | -1.850 | 7.398 | yes |
+| accrue_sample_pmos | cell_rise | 0.18161 | 0.50000 | -15.121 | -15.108 | -15.302 | line | +0.181 | 2.000 | yes |
+| accrue_sample_pmos | cell_fall | 0.96497 | 0.00000 | 523.056 | 529.687 | 529.653 | line | -6.597 | 26.483 | yes |
+| accrue_sample_pmos | cell_rise | 0.96497 | 0.00000 | -65.857 | -65.852 | -65.876 | line | +0.019 | 3.294 | yes |
+| accrue_sample_pmos | cell_fall | 0.96497 | 0.50000 | 523.056 | 529.690 | 529.663 | line | -6.607 | 26.483 | yes |
+| accrue_sample_pmos | cell_rise | 0.96497 | 0.50000 | -65.857 | -65.853 | -65.899 | line | +0.042 | 3.295 | yes |
 
 | cell | table | worst error (ps) | its bound (ps) | within bound |
 |---|---|---:|---:|---:|
@@ -41,3 +53,5 @@ cell_rise is the 0 to Z delay and cell_fall the 1 to Z delay. The bound is the w
 | sky130_fd_sc_hd__ebufn_2 | cell_rise | -5.331 | 12.159 | 6 of 6 |
 | accrue_sample_mim | cell_fall | -1.843 | 7.398 | 6 of 6 |
 | accrue_sample_mim | cell_rise | -1.469 | 2.000 | 6 of 6 |
+| accrue_sample_pmos | cell_fall | -1.850 | 7.398 | 6 of 6 |
+| accrue_sample_pmos | cell_rise | +0.181 | 2.000 | 6 of 6 |

@@ -1,6 +1,6 @@
 # Independent energy run at ss_n40C_1v60
 
-Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit aa50bfe.
+Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 77712be with uncommitted changes.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -8,19 +8,20 @@ Hidden power is checked at unseen input transitions with the other inputs at the
 The points lie off the grid in both axes, in the first, a middle and the last interval of each axis.
 The bound is the worse of 5 % or 2 fJ for energy and of 5 % or 2 ps for delay and slew.
 The transients of accrue_sample_mim run under `.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14`: Gear's method, as in its characterisation, with abstol raised to the arithmetic floor of its Z node at the 1 ps step (doc/method.md).
+The transients of accrue_sample_pmos run under `.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear`: Gear's method, as in its characterisation, with abstol raised to the arithmetic floor of its Z node at the 1 ps step (doc/method.md).
 
 | arc class | quantity | points | worst error | its bound | cell and table | within bound |
 |---|---|---:|---:|---:|---|---:|
 | combinational | energy | 54 | -0.094 fJ | 2.000 fJ | sky130_fd_sc_hd__buf_2 rise_power | 54 of 54 |
 | combinational | delay | 54 | -2.461 ps | 5.181 ps | sky130_fd_sc_hd__inv_1 cell_fall | 54 of 54 |
 | combinational | slew | 54 | -0.647 ps | 2.000 ps | sky130_fd_sc_hd__buf_2 fall_transition | 54 of 54 |
-| combinational, three-state output | energy | 36 | -0.097 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 36 of 36 |
-| combinational, three-state output | delay | 36 | -7.554 ps | 20.826 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 36 of 36 |
-| combinational, three-state output | slew | 36 | -0.627 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 36 of 36 |
-| three_state_enable | energy | 72 | +0.140 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 fall_power (A at 0) + TE_B hidden | 72 of 72 |
-| three_state_enable | delay | 36 | -8.697 ps | 30.360 ps | sky130_fd_sc_hd__ebufn_2 cell_fall | 36 of 36 |
-| three_state_enable | slew | 36 | +1.032 ps | 2.348 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 36 of 36 |
-| hidden | energy | 48 | +0.829 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 1 | 48 of 48 |
+| combinational, three-state output | energy | 54 | -0.097 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power | 54 of 54 |
+| combinational, three-state output | delay | 54 | -7.554 ps | 20.826 ps | sky130_fd_sc_hd__ebufn_2 cell_rise | 54 of 54 |
+| combinational, three-state output | slew | 54 | -0.627 ps | 2.000 ps | sky130_fd_sc_hd__ebufn_2 fall_transition | 54 of 54 |
+| three_state_enable | energy | 108 | +0.140 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 fall_power (A at 0) + TE_B hidden | 108 of 108 |
+| three_state_enable | delay | 54 | -8.697 ps | 30.360 ps | sky130_fd_sc_hd__ebufn_2 cell_fall | 54 of 54 |
+| three_state_enable | slew | 54 | +1.032 ps | 2.348 ps | sky130_fd_sc_hd__ebufn_2 rise_transition | 54 of 54 |
+| hidden | energy | 72 | +0.829 fJ | 2.000 fJ | sky130_fd_sc_hd__ebufn_2 rise_power when TE_B, Z at 1 | 72 of 72 |
 
 | cell | arc | table | points | worst error | its bound | within bound |
 |---|---|---|---:|---:|---:|---:|
@@ -86,6 +87,28 @@ The transients of accrue_sample_mim run under `.options reltol=1e-4 trtol=1 chgt
 | accrue_sample_mim | EN-Z | fall_power when !A, Z at 0 | 3 | +0.106 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | EN-Z | rise_power when A, Z at 1 | 3 | -0.077 fJ | 2.000 fJ | 3 of 3 |
 | accrue_sample_mim | EN-Z | fall_power when A, Z at 1 | 3 | +0.094 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | rise_power | 9 | -0.032 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | A-Z | cell_rise | 9 | -7.129 ps | 581.827 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | rise_transition | 9 | +0.256 ps | 1204.101 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | fall_power | 9 | +0.045 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | A-Z | cell_fall | 9 | -8.788 ps | 235.029 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | fall_transition | 9 | +0.264 ps | 316.902 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_power (A at 1) + EN hidden | 9 | -0.136 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_power (A at 1) + EN hidden | 9 | +0.099 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | cell_rise | 9 | +1.202 ps | 565.823 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_transition | 9 | +0.263 ps | 1204.101 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_power (A at 0) + EN hidden | 9 | -0.088 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | rise_power (A at 0) + EN hidden | 9 | +0.109 fJ | 2.000 fJ | 9 of 9 |
+| accrue_sample_pmos | EN-Z | cell_fall | 9 | -1.793 ps | 258.072 ps | 9 of 9 |
+| accrue_sample_pmos | EN-Z | fall_transition | 9 | +0.210 ps | 260.756 ps | 9 of 9 |
+| accrue_sample_pmos | A-Z | rise_power when !EN, Z at 0 | 3 | -0.037 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | fall_power when !EN, Z at 0 | 3 | +0.046 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | rise_power when !EN, Z at 1 | 3 | -0.037 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | A-Z | fall_power when !EN, Z at 1 | 3 | +0.047 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | rise_power when !A, Z at 0 | 3 | -0.085 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | fall_power when !A, Z at 0 | 3 | +0.106 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | rise_power when A, Z at 1 | 3 | -0.077 fJ | 2.000 fJ | 3 of 3 |
+| accrue_sample_pmos | EN-Z | fall_power when A, Z at 1 | 3 | +0.097 fJ | 2.000 fJ | 3 of 3 |
 
 ## Cost
 
@@ -97,27 +120,32 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 | sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 58.7 | 6.5 |
 | sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 60.5 | 6.7 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 61.3 | 6.8 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 122.6 | 6.8 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 120.0 | 6.7 |
 | sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 10.7 | 1.8 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 10.6 | 3.5 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 10.9 | 3.6 |
 | accrue_sample_mim | A-Z | 9 | 5 | 291.0 | 32.3 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 760.5 | 42.3 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 744.5 | 41.4 |
 | accrue_sample_mim | A hidden when !EN | 6 | 1 | 12.6 | 2.1 |
 | accrue_sample_mim | EN hidden when !A | 3 | 1 | 11.9 | 4.0 |
 | accrue_sample_mim | EN hidden when A | 3 | 1 | 10.6 | 3.5 |
-| all | | 105 | | 1478.8 | 14.1 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 406.8 | 45.2 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 950.0 | 52.8 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 16.6 | 2.8 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 14.9 | 5.0 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 14.7 | 4.9 |
+| all | | 144 | | 2863.2 | 19.9 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 77712be with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|
-| output rise | 45 | -0.097 fJ | 2.000 fJ | 0 | energy_hist_output_rise_ss_n40C_1v60.svg |
-| output fall | 45 | -0.066 fJ | 2.000 fJ | 0 | energy_hist_output_fall_ss_n40C_1v60.svg |
-| enable | 72 | +0.140 fJ | 2.000 fJ | 0 | energy_hist_enable_ss_n40C_1v60.svg |
-| hidden | 48 | +0.829 fJ | 2.000 fJ | 0 | energy_hist_hidden_ss_n40C_1v60.svg |
-| leakage | 14 | -0.014 pW | 0.053 pW | 0 | energy_hist_leakage_ss_n40C_1v60.svg |
+| output rise | 54 | -0.097 fJ | 2.000 fJ | 0 | energy_hist_output_rise_ss_n40C_1v60.svg |
+| output fall | 54 | -0.066 fJ | 2.000 fJ | 0 | energy_hist_output_fall_ss_n40C_1v60.svg |
+| enable | 108 | +0.140 fJ | 2.000 fJ | 0 | energy_hist_enable_ss_n40C_1v60.svg |
+| hidden | 72 | +0.829 fJ | 2.000 fJ | 0 | energy_hist_hidden_ss_n40C_1v60.svg |
+| leakage | 18 | -0.014 pW | 0.053 pW | 0 | energy_hist_leakage_ss_n40C_1v60.svg |
