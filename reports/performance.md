@@ -3,26 +3,26 @@
 <!-- section ci, written by tclsh bin/accrue report ci CLONE -->
 ## CI
 
-We ran `bash .ci/run` on a clean clone of commit bf6d363, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
+We ran `bash .ci/run` on a clean clone of commit 51c59ec, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
 
 | step | command | wall | core-minutes |
 |---|---|---:|---:|
-| capacitor stage | `bin/accrue caps` | 1 min 18 s | 5.4 |
-| characterisation | `bin/accrue char` | 4 min 43 s | 35.2 |
+| capacitor stage | `bin/accrue caps` | 1 min 29 s | 6.5 |
+| characterisation | `bin/accrue char` | 5 min 15 s | 37.8 |
 | Liberty and Verilog | `bin/accrue lib` | 0 min 02 s | 0.0 |
-| our own checks | `bin/accrue check caps energy path disable power map` | 5 min 45 s | 39.3 |
-| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 6 min 48 s | 52.7 |
+| our own checks | `bin/accrue check caps energy path disable power map` | 5 min 37 s | 40.8 |
+| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 7 min 46 s | 60.0 |
 | capacitor stage of the second kit | `bin/accrue check caps (its cap corners)` | 0 min 01 s | 0.1 |
-| tcltest | `tclsh tests/all.tcl` | 2 min 56 s | 12.7 |
-| signoff | `signoff run signoff/accrue.toml` | 1 min 35 s | 5.3 |
-| signoff, checks before the faults | | 0 min 29 s | |
-| signoff, faults | | 1 min 06 s | |
-| signoff of the second kit, its built checks | `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults` | 0 min 04 s | 0.1 |
-| sum | | 23 min 12 s | 150.8 |
+| tcltest | `tclsh tests/all.tcl` | 4 min 33 s | 20.0 |
+| signoff | `signoff run signoff/accrue.toml` | 2 min 29 s | 7.9 |
+| signoff, checks before the faults | | 0 min 41 s | |
+| signoff, faults | | 1 min 47 s | |
+| signoff of the second kit, its built checks | `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults` | 0 min 05 s | 0.1 |
+| sum | | 27 min 17 s | 173.1 |
 
-The steps sum to 23 min 12 s against CI's 60 min 00 s, 39 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
+The steps sum to 27 min 17 s against CI's 60 min 00 s, 45 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
 
-In that run `bin/accrue char` ran 98 decks, 2126 deck-seconds in 282 s of wall time on 8 workers, so the cores were 94.1 % busy (deck seconds over wall time times workers).
+In that run `bin/accrue char` ran 98 decks, 2282 deck-seconds in 315 s of wall time on 8 workers, so the cores were 90.6 % busy (deck seconds over wall time times workers).
 
 Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, in `reports/`), in order:
 
@@ -32,6 +32,7 @@ Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, i
 | 1f8427b | 12 min 47 s | 75.5 | 230 s | 1637 | 98 | 89.0 % |
 | aa50bfe | 25 min 15 s | 159.7 | 344 s | 2501 | 98 | 90.9 % |
 | bf6d363 | 23 min 12 s | 150.8 | 282 s | 2126 | 98 | 94.1 % |
+| 51c59ec | 27 min 17 s | 173.1 | 315 s | 2282 | 98 | 90.6 % |
 
 <!-- section bench, written by make bench -->
 ## One ngspice session against one process per point
