@@ -132,7 +132,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The SG13G2 cap corners scale only the area term. cornerCAP.lib sets ``CJ`` to 0.9 and 1.1 times typical while the perimeter term ``CJSW`` stays fixed, so a 20 fF plate reads 18.057 and 21.942 fF, and a check that every term scales by 0.9 and 1.1 fails on a correct flow.
      - medium
      - The expected ratio of each term comes from the card (area 0.9 and 1.1, edge 1.0, constant 0), and the report prints the measured ratios beside them, with the card's temperature terms.
-     - The capacitor stage on cap_cmim (``tcl/kit_caps.tcl``, ``make kit-caps`` in CI) takes each expected ratio from the card that the adapter reads (``sg13g2::cmim_card``) and judges the measured ratios within 0.5 %, the constant within 0.01 fF of 0 (``kit_caps-2.1``: a case just past each bound, above and below; ``kit_caps-3.1``: only the area density moves). ``reports/caps_sg13g2.md`` gives ratios of 0.900000 and 1.100000 for the area term and 1.000000 for the edge, and the 20 fF plate at 18.0576 and 21.9424 fF and at −40 and 125 °C. The rest of the SG13G2 flow is not built yet (``todo:sg13g2:*`` rows).
+     - The capacitor stage on cap_cmim (``tcl/kit_caps.tcl``, ``make kit-caps`` in CI) takes each expected ratio from the card that the adapter reads (``sg13g2::cmim_card``) and judges the measured ratios within 0.5 %, the constant within 0.01 fF of 0 (``kit_caps-2.1``: a case just past each bound, above and below; ``kit_caps-3.1``: only the area density moves). ``reports/caps_sg13g2.md`` (``bin/accrue check caps`` in the clean-clone CI run of commit 51c59ec) gives ratios of 0.900000 and 1.100000 for the area term and 1.000000 for the edge, and the 20 fF plate at 18.0576 and 21.9424 fF and at −40 and 125 °C. The rest of the SG13G2 flow is not built yet (``todo:sg13g2:*`` rows).
    * - 16
      - The Slurm equality check can pass with no deck run through Slurm, because after the local build every cache key is found and ``srun`` is never called.
      - medium

@@ -35,14 +35,7 @@ dict set config::adapters $sg13g2::limits_kit sg13g2
 
 proc sg13g2::root {} {
     variable name
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) $name]
-    if {![file isdirectory $path]} {
-        error "missing kit folder $path"
-    }
-    return $path
+    return [util::kit_folder $name]
 }
 
 proc sg13g2::kit_file {parts} {

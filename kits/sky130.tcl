@@ -14,14 +14,7 @@ dict set config::adapters sky130hd kit
 
 proc kit::root {} {
     variable name
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) $name]
-    if {![file isdirectory $path]} {
-        error "missing kit folder $path"
-    }
-    return $path
+    return [util::kit_folder $name]
 }
 
 proc kit::model_lib {{deck combined}} {

@@ -60,13 +60,17 @@ proc check_energy::fixed_points {index_1 index_2} {
     return $points
 }
 
-proc check_energy::fixed_slews {index} {
+# fraction: where the point sits in the last interval, by default the first axis's
+proc check_energy::fixed_slews {index {fraction {}}} {
     variable fractions
+    if {$fraction eq ""} {
+        set fraction [lindex $fractions 0]
+    }
     set last [expr {[llength $index] - 2}]
     if {$last < 0} {
         error "an index needs two values or more, not '$index'"
     }
-    return [list [check_energy::inside $index $last [lindex $fractions 0]]]
+    return [list [check_energy::inside $index $last $fraction]]
 }
 
 proc check_energy::inside {index interval fraction} {
@@ -1509,17 +1513,13 @@ proc check_energy::leakage_points {data} {
     return [list $output $points]
 }
 
-proc check_energy::leakage_deck {cell corner data {windows {}}} {
-    variable leakage_window
+# windows: each point's transient, in the order of check_energy::leakage_points
+proc check_energy::leakage_deck {cell corner data windows} {
     variable leakage_step
     set vdd [dict get $corner vdd]
     lassign [check_energy::leakage_points $data] output points
-    if {[llength $windows]} {
-        if {[llength $windows] != [llength $points]} {
-            error "$cell: [llength $windows] leakage windows for [llength $points] points"
-        }
-    } else {
-        set windows [lrepeat [llength $points] $leakage_window]
+    if {[llength $windows] != [llength $points]} {
+        error "$cell: [llength $windows] leakage windows for [llength $points] points"
     }
     set pins [dict keys [dict get [lindex $points 0] levels]]
     set params [lmap pin $pins {string cat v_[string tolower $pin]=0}]

@@ -19,13 +19,11 @@ proc corners::plates {} {
     foreach description [caps::plated_cells] {
         set cell [dict get $description name]
         set class [dict get $description plate class]
-        if {[catch {measure::plate_side $cell $class} side] && [string match {*: 0 square * gates where one * plate is expected} $side]} {
+        if {![llength [measure::plate_sides $cell $class]]} {
             puts "$cell: its netlist draws no $class plate, so no drawn plate of it is measured"
             continue
-        } elseif {![string is double -strict $side]} {
-            error $side
         }
-        lappend plates [dict create cell $cell class $class side $side \
+        lappend plates [dict create cell $cell class $class side [measure::plate_side $cell $class] \
             hold [measure::three_state $description] target [expr {[dict get $description plate target] * 1e15}]]
     }
     return $plates

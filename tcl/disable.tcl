@@ -557,11 +557,7 @@ proc disable::lookup {timing kind slew} {
 proc disable::unseen_slews {index} {
     variable fraction
     if {$check_energy::fixed} {
-        set last [expr {[llength $index] - 2}]
-        if {$last < 0} {
-            error "an index needs two values or more, not '$index'"
-        }
-        return [list [check_energy::inside $index $last $fraction]]
+        return [check_energy::fixed_slews $index $fraction]
     }
     return [lmap interval [check_energy::intervals $index] {check_energy::inside $index $interval $fraction}]
 }

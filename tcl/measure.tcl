@@ -1268,10 +1268,10 @@ proc measure::gate_area {gates} {
 # device is also that of the pass transistors. Each line is matched first and its
 # width after, because a non-greedy quantifier ahead of the number would make the
 # whole Tcl expression non-greedy and keep one digit of it.
-proc measure::plate_side {cell {class cap_mim_m3_1}} {
+# The sides of the square devices of a class in a cell's built netlist
+proc measure::plate_sides {cell class} {
     set device [dict get [caps::class $class] device]
-    set path [accrue::path build cells $cell.spice]
-    set text [util::read_file $path]
+    set text [util::read_file [accrue::path build cells $cell.spice]]
     set sides {}
     foreach line [regexp -all -inline -nocase -line "^\\S+\\s.*\\m$device\\s.*\$" $text] {
         if {[regexp -nocase {\mw\s*=\s*([0-9.eE+-]+)} $line -> width]
@@ -1279,6 +1279,13 @@ proc measure::plate_side {cell {class cap_mim_m3_1}} {
             lappend sides $width
         }
     }
+    return $sides
+}
+
+proc measure::plate_side {cell {class cap_mim_m3_1}} {
+    set device [dict get [caps::class $class] device]
+    set path [accrue::path build cells $cell.spice]
+    set sides [measure::plate_sides $cell $class]
     if {[llength $sides] != 1} {
         error "$path: [llength $sides] square $device gates where one $class plate is expected"
     }

@@ -131,3 +131,15 @@ proc util::write_section {path title order name command text} {
     }
     return [util::write_file $path "[string trimright $text \n]\n"]
 }
+
+# A kit's folder under PDK_ROOT, which must be there
+proc util::kit_folder {name} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $name]
+    if {![file isdirectory $path]} {
+        error "missing kit folder $path"
+    }
+    return $path
+}

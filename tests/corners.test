@@ -309,38 +309,34 @@ test corners-8.1 {the report reads a C-V point by its bias, 0 V as well, in the 
 } -result {220.419 787.797 1 {tt_025C_1v80: the nfet_gate C-V has no point at 0.9 V}}
 
 # A netlist with no plate of its class, as the planted fault mos_hold_plate draws,
-# leaves that cell out of the corner's plates with a line that names it; any other
-# failure to read the side stops the measurement.
+# leaves that cell out of the corner's plates with a line that names it; two plates
+# stop the measurement. The netlists' square devices are stubbed, by cell.
 proc with_plate_sides {sides body} {
-    rename measure::plate_side saved_plate_side
+    rename measure::plate_sides saved_plate_sides
     set ::plate_sides $sides
-    proc measure::plate_side {cell class} {
-        set side [dict get $::plate_sides $cell]
-        if {![string is double -strict $side]} {
-            error "build/cells/$cell.spice: $side"
-        }
-        return $side
+    proc measure::plate_sides {cell class} {
+        return [dict get $::plate_sides $cell]
     }
     try {
         uplevel 1 $body
     } finally {
-        rename measure::plate_side {}
-        rename saved_plate_side measure::plate_side
+        rename measure::plate_sides {}
+        rename saved_plate_sides measure::plate_sides
     }
 }
 
 test corners-9.1 {a netlist with no plate of its class is named and left out, two plates fail} -body {
-    set sides {accrue_bitcap_buf 3.0 accrue_sample_mim {0 square sky130_fd_pr__cap_mim_m3_1 gates where one cap_mim_m3_1 plate is expected} accrue_sample_pmos 13.7}
+    set sides {accrue_bitcap_buf 3.0 accrue_sample_mim {} accrue_sample_pmos 13.7}
     with_plate_sides $sides {
         set cells [lmap plate [corners::plates] {dict get $plate cell}]
     }
-    dict set sides accrue_sample_mim {2 square sky130_fd_pr__cap_mim_m3_1 gates where one cap_mim_m3_1 plate is expected}
+    dict set sides accrue_sample_mim {27.2 27.2}
     with_plate_sides $sides {
         set code [catch {corners::plates} message]
     }
-    list $cells $code $message
+    list $cells $code [string map [list [accrue::path build cells] BUILD] $message]
 } -output {accrue_sample_mim: its netlist draws no cap_mim_m3_1 plate, so no drawn plate of it is measured
-} -result {{accrue_bitcap_buf accrue_sample_pmos} 1 {build/cells/accrue_sample_mim.spice: 2 square sky130_fd_pr__cap_mim_m3_1 gates where one cap_mim_m3_1 plate is expected}}
+} -result {{accrue_bitcap_buf accrue_sample_pmos} 1 {BUILD/accrue_sample_mim.spice: 2 square sky130_fd_pr__cap_mim_m3_1 gates where one cap_mim_m3_1 plate is expected}}
 
 test corners-2.1 {a corner name that the limits file lacks fails} -body {
     config::corner nokit_025C_1v80

@@ -120,12 +120,12 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 i
 Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_100C_1v95, ff_n40C_1v95 and the two RC corners hh_025C_1v80 and ll_025C_1v80 are committed as `lib/accrue_CORNER.lib`. `make corners` writes them: the drawn plates measured at every corner, every cell characterised at every corner in one pool, each library written from the kit's Liberty header of the same corner, the Verilog models over every corner, the full lists of unseen points checked (`reports/energy_CORNER.md`, `reports/disable_CORNER.md`, `reports/path_CORNER.md`, `reports/map_CORNER.md`) and `reports/corners.md`.
 
 - The plates are sized and drawn at tt_025C_1v80 alone, and `cells/sized/` holds that geometry for every corner, as a layout would. At another corner `bin/accrue caps` only measures: each class's ladder and fit, the C–V of the MOS gates, the bit plate and the hold plates as drawn. The combined models' ss and ff sections carry nominal capacitors and the MIM card has no temperature term, so the MIM plates keep 20 and 1500 fF at every process and temperature corner, while the pfet hold plate moves (`reports/corners.md`).
-- The RC corners load the sections hh and ll, tt transistors at 25 °C and 1.80 V with resistors and capacitors high or low. The kit ships no Liberty for them, so they take tt_025C_1v80's header under their own library and operating-condition names, and signoff compares their kit cells with the kit's tt tables. Only the MIM plates move there: the bit plate reads 23.66 and 16.75 fF and the MIM hold plate 1684.1 and 1325.8 fF, and their rows hold each within 1 % of the card's value for the drawn side. The kit cells and the MOS plate hold no R or C device, so their transients at hh and ll give tt's figures to every digit (`corners-7.1`, `corners-7.2`).
+- The RC corners load the sections hh and ll, tt transistors at 25 °C and 1.80 V with resistors and capacitors high or low. The kit ships no Liberty for them, so they take tt_025C_1v80's header under their own library and operating-condition names, and signoff compares their kit cells with the kit's tt tables. Only the MIM plates move there: the bit plate reads 23.66 and 16.75 fF and the MIM hold plate 1684.1 and 1325.8 fF (`reports/corners.md`, `tclsh bin/accrue report corners` on commit aa50bfe), and their rows hold each within 1 % of the card's value for the drawn side. The kit cells and the MOS plate hold no R or C device, so their transients at hh and ll give tt's figures to every digit (`corners-7.1`, `corners-7.2`).
 - Each deck sets the corner's temperature with `.temp` and its supply with the `vdd` parameter, and `tests/corners.test` runs a session of two points, the second after `alterparam` and `reset`, whose currents must both follow the corner's temperature and supply.
 - A table that misses at one corner is left out of that corner's library and listed as `arc:CELL/CORNER/RELATED-PIN/TABLE`, and a cell left out at a corner as `accrue:liberty:CELL/CORNER/present`.
 - CI writes tt afresh and judges the committed libraries of the other corners as they are: signoff simulates them again, and `bin/accrue check energy path disable map --committed --fixed` runs our own checks on a fixed list of unseen points in each, the last interval of every table in both axes and, at the last input transition, a point inside the first load interval. Its reports go to `build/reports/`, so the committed reports keep the full lists.
-- On a three-state output the capacitance measurement takes off the current that the cell leaks at each held level, the level before the ramp's midpoint and the level after it, as the arcs take off their states' leakage. At 100 °C ebufn_2 leaks about 30 pA into its Z, 0.1 fC over a 4 ns hold, which had stopped the run at ss_100C_1v60.
-- The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). At chgtol 1e-20 an enable point of ebufn_2 at ss_100C_1v60 stopped with "timestep too small" on the probe, and ran with the shunt. It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
+- On a three-state output the capacitance measurement takes off the current that the cell leaks at each held level, the level before the ramp's midpoint and the level after it, as the arcs take off their states' leakage. At 100 °C ebufn_2 leaks about 30 pA into its Z, 0.1 fC over a 4 ns hold, which had stopped the run at ss_100C_1v60 (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed).
+- The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). At chgtol 1e-20 an enable point of ebufn_2 at ss_100C_1v60 stopped with "timestep too small" on the probe, and ran with the shunt (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed). It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
 - accrue_sample_pmos's transients converge on currents to 1e-13 A and keep chgtol at 1e-19 C (its cell file sets `abstol` and `chgtol`): by Gear at 1e-20 C a hidden-power deck of it stopped with "timestep too small" at ss_100C_1v60, where 1e-19 C runs. At ss_100C_1v60 its A-to-Z point at 1.5 ns and 0.5 pF stopped with "timestep too small" on the probe at A's falling corner, at abstol 1e-15 and 1e-14 A by Gear, and at tt_100C_1v80 a point at 0.01 ns did so at 1e-13 A without the shunt; the step it asked for there, 6e-23 s, is the resolution of a double at 234 ns. At ss_n40C_1v60 a disable deck stopped in its first femtoseconds on the sense of the copy held at 0 V, which 1e-13 A lets run and the shunt alone does not. Run at each setting, the ss_100C_1v60 deck's other 41 points moved by at most 0.08 ps and 2 aC, and the disable deck's delays not at all (the decks of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed).
 - At ss_n40C_1v60 accrue_sample_pmos's A-to-Z point at 16.5 ps and 1.58 fF stopped with "timestep too small" on the probe in every window (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed), and the cell was left out of that corner's library; with every setting of this list in place it runs (`bin/accrue char --corner ss_n40C_1v60 accrue_sample_pmos` at commit bf6d363), and the cell is in the library. Which setting let it run was not isolated.
 - accrue_sample_mim's transients converge on currents to 1e-13 A as well (its cell file sets `abstol`): at hh_025C_1v80 its first EN-to-Z point (0.2 ns, 50 fF, Z held at 1.8 V) stopped with "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A and at chgtol 1e-19 C. At 1e-13 A it runs, and its delay, slew and supplied charge agree with a run by Gear within 0.01 % (the deck of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed). Its energy reference and disable check run at abstol 1e-14 A by the trapezoidal rule: at ss_n40C_1v60 its EN-to-Z reference at 14.8 ps and 0.367 pF stopped at 477 ns on the probe at 1e-15 A, the same arithmetic floor of a large Z node that the pfet switch meets.
@@ -134,13 +134,13 @@ Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, 
 
 | check | method | bound |
 |---|---|---|
-| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power; the leakage taken off a window where Z floats is the check's own leakage run at the level that Z holds, because the library's held state is the mean of Z low and high, which at tt_100C_1v80 took 2.2 fJ too much off the MIM switch's disable events | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power; the leakage taken off a window where Z floats is the check's own leakage run at the level that Z holds, because the library's held state is the mean of Z low and high, which at tt_100C_1v80 took 2.2 fJ too much off the MIM switch's disable events (`bin/accrue check energy --corner tt_100C_1v80` in `make corners` on commit 0c7f3b5 with the corner work not yet committed) | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
 | leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas`; a point whose last two quarters differ by more than 1 % runs again, a driven state on twice the window and a held state on half, at most three times | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
 | disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 0.5 ps, between 1 and 25 Ω), each beside a rail copy pulled toward the driven level through the same resistor; delay to the first time Z's offset less the rail copy's falls to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
 | report_power | OpenSTA's `report_power` on `tests/cases/power_top.v` against a Tcl hand sum: each edge of the stimulus with its own table, interpolated at its input transition and total net capacitance, plus hidden power, leakage per state and 0.5·C·VDD² per net edge; Z's activity annotated; one case with the enable toggling at duty 0.5 | 0.5 % per instance and in total |
 | mapping | Yosys maps `tests/cases/cdac_slice.v` with the kit's Liberty for logic and our library read with `-lib`; `techmap` places accrue_sample_mim and `insbuf` accrue_bitcap_buf | no error or library warning, our cells present, no internal cell left |
-| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay; each edge has the ramp plus 10 ns to settle within 0.1 % of VDD before the next (4 ns left Y of the 150 fF path at 1.596306 of 1.6 V at ss_n40C_1v60), and a path that has not settled fails | 10 % |
+| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay; each edge has the ramp plus 10 ns to settle within 0.1 % of VDD before the next (4 ns left Y of the 150 fF path at 1.596306 of 1.6 V at ss_n40C_1v60, `bin/accrue check path` in `make corners` on commit 0c7f3b5 with the corner work not yet committed), and a path that has not settled fails | 10 % |
 | plate | the sized plate simulated again | 0.1 % |
 
 A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. The unit's lag is kept at 0.5 ps because a longer one blurs ebufn_2's turn-off into the charge that drains from its inner node through Z about 10 ps later, and its pull delays then jump with R. A rail copy of accrue_sample_pmos pulled to VDD through 1 Ω stops at its first step at abstol 1e-15 A (`sample_pmos-6.2`), so the check runs that cell, like the energy reference, by Gear at abstol 1e-14 A, and accrue_sample_mim by the trapezoidal rule at 1e-14 A. Its disable tables run by Gear at its own abstol of 1e-13 A, as its other decks do. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.
@@ -184,7 +184,7 @@ In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints not
 
 Each kit has an adapter in `kits/`, which enters itself in `config::adapters` under the kit name of its limits file (`sky130hd`, `ihp-sg13g2`), and a corner carries the kit of the limits file that names it. `kits/sg13g2.tcl` gives the model lines of a deck (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO at the corner's sections, and the bondpad file, as signoff's decks for this kit carry, `kit_caps-1.3`), the start-up lines (one thread, no model check, the kit's four compiled models, and no hsa mode), the cell netlists, the Liberty header's source and the cap_cmim card. A compiled model that is missing stops the adapter (`kit_caps-1.5`), and a deck whose session drops a model card ("Unknown model type pspnqs103va - ignored") fails (`kit_caps-1.6`).
 
-`bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures. `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them runs the same stage and fails on any figure past its bound (`make kit-caps`, in CI).
+`bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`bin/accrue check caps` on the three cap corners in the clean-clone CI run of commit 51c59ec). `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them runs the same stage and fails on any figure past its bound (`make kit-caps`, in CI).
 
-`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl (`kit_caps-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 fF, which the row catches, while the plate's C·VDD² at 1.2 V moves by 0.84 fJ, under the 2 fJ bound of an energy check. No corner of this kit has a library yet, so signoff's logic, liberty, arcs and reference checks stop there on "no [[corner]] has a lib"; CI runs the spec, rebuilt, lock and faults checks, each of which must pass (`signoff/pending`, `todo:sg13g2:signoff`).
+`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`kit_caps-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF, `signoff run signoff/accrue_sg13g2.toml` on commit f925917 with the configuration not yet committed), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. No corner of this kit has a library yet, so signoff's logic, liberty, arcs and reference checks stop there on "no [[corner]] has a lib"; CI runs the spec, rebuilt, lock and faults checks, each of which must pass (`signoff/pending`, `todo:sg13g2:signoff`).
 
