@@ -3,26 +3,26 @@
 <!-- section ci, written by tclsh bin/accrue report ci CLONE -->
 ## CI
 
-We ran `bash .ci/run` on a clean clone of commit 51c59ec, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
+We ran `bash .ci/run` on a clean clone of commit 6f32e57, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
 
 | step | command | wall | core-minutes |
 |---|---|---:|---:|
-| capacitor stage | `bin/accrue caps` | 1 min 29 s | 6.5 |
-| characterisation | `bin/accrue char` | 5 min 15 s | 37.8 |
+| capacitor stage | `bin/accrue caps` | 1 min 22 s | 6.5 |
+| characterisation | `bin/accrue char` | 5 min 42 s | 40.4 |
 | Liberty and Verilog | `bin/accrue lib` | 0 min 02 s | 0.0 |
-| our own checks | `bin/accrue check caps energy path disable power map` | 5 min 37 s | 40.8 |
-| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 7 min 46 s | 60.0 |
+| our own checks | `bin/accrue check caps energy path disable power map` | 5 min 18 s | 37.2 |
+| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 9 min 17 s | 72.1 |
 | capacitor stage of the second kit | `bin/accrue check caps (its cap corners)` | 0 min 01 s | 0.1 |
-| tcltest | `tclsh tests/all.tcl` | 4 min 33 s | 20.0 |
-| signoff | `signoff run signoff/accrue.toml` | 2 min 29 s | 7.9 |
+| tcltest | `tclsh tests/all.tcl` | 4 min 41 s | 22.0 |
+| signoff | `signoff run signoff/accrue.toml` | 2 min 34 s | 8.2 |
 | signoff, checks before the faults | | 0 min 41 s | |
-| signoff, faults | | 1 min 47 s | |
-| signoff of the second kit, its built checks | `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults` | 0 min 05 s | 0.1 |
-| sum | | 27 min 17 s | 173.1 |
+| signoff, faults | | 1 min 53 s | |
+| signoff of the second kit, its built checks | `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults` | 0 min 07 s | 0.2 |
+| sum | | 29 min 04 s | 186.5 |
 
-The steps sum to 27 min 17 s against CI's 60 min 00 s, 45 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
+The steps sum to 29 min 04 s against CI's 60 min 00 s, 48 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
 
-In that run `bin/accrue char` ran 98 decks, 2282 deck-seconds in 315 s of wall time on 8 workers, so the cores were 90.6 % busy (deck seconds over wall time times workers).
+In that run `bin/accrue char` ran 98 decks, 2433 deck-seconds in 342 s of wall time on 8 workers, so the cores were 88.9 % busy (deck seconds over wall time times workers).
 
 Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, in `reports/`), in order:
 
@@ -33,6 +33,7 @@ Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, i
 | aa50bfe | 25 min 15 s | 159.7 | 344 s | 2501 | 98 | 90.9 % |
 | bf6d363 | 23 min 12 s | 150.8 | 282 s | 2126 | 98 | 94.1 % |
 | 51c59ec | 27 min 17 s | 173.1 | 315 s | 2282 | 98 | 90.6 % |
+| 6f32e57 | 29 min 05 s | 186.5 | 342 s | 2433 | 98 | 88.9 % |
 
 <!-- section bench, written by make bench -->
 ## One ngspice session against one process per point
