@@ -3,6 +3,8 @@ CORNER ?= tt_025C_1v80
 CORNERS = tt_100C_1v80 ss_100C_1v60 ss_n40C_1v60 ff_100C_1v95 ff_n40C_1v95 hh_025C_1v80 ll_025C_1v80
 # the corners of signoff/accrue_sg13g2.limits.toml whose capacitor stage runs (its sizing corner first)
 KIT_CAP_CORNERS = typ_1p20V_25C capbcs_1p20V_25C capwcs_1p20V_25C
+# the corners of the same file whose libraries are written and committed (typical first)
+KIT_CORNERS = typ_1p20V_25C capwcs_1p20V_25C capbcs_1p20V_25C
 JOBS ?= $(shell nproc)
 ACCRUE = tclsh bin/accrue
 # each step's wall and CPU time go to $(ACCRUE_STEPS) where it is set (.ci/run sets it)
@@ -11,7 +13,7 @@ STEP = bin/step
 GRIDS ?=
 test signoff: GRIDS = lib/accrue_$(CORNER).lib
 
-.PHONY: all caps kit-caps char lib sample corners check check-corners test signoff bench clean
+.PHONY: all caps kit-caps kit-lib kit-sample kit-check char lib sample corners check check-corners test signoff bench clean
 
 all: lib
 
@@ -59,7 +61,30 @@ check-corners: lib
 kit-caps:
 	$(STEP) kit_caps $(ACCRUE) check caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS)
 
-test: check check-corners kit-caps
+# The other kit's libraries, each corner characterised on the grids of its committed
+# library (lib/accrue_CORNER.lib) and written, then the Verilog models over them
+kit-lib: kit-caps
+	$(STEP) kit_lib sh -c 'for corner in $(KIT_CORNERS); do \
+	    $(ACCRUE) char --corner $$corner --grids lib/accrue_$$corner.lib -j $(JOBS) && \
+	    $(ACCRUE) lib --corner $$corner || exit 1; done && \
+	    $(ACCRUE) verilog --corner $(firstword $(KIT_CORNERS))'
+
+# Its committed libraries, made as make sample makes sky130's: the grids grown, then
+# each corner characterised once more on them
+kit-sample: kit-caps
+	for corner in $(KIT_CORNERS); do \
+	    $(ACCRUE) char --corner $$corner -j $(JOBS) && $(ACCRUE) lib --corner $$corner && \
+	    cp build/lib/$$corner/accrue_$$corner.lib lib/ && \
+	    $(ACCRUE) char --corner $$corner --grids lib/accrue_$$corner.lib -j $(JOBS) && $(ACCRUE) lib --corner $$corner && \
+	    cp build/lib/$$corner/accrue_$$corner.lib lib/ || exit 1; \
+	done
+
+# its own checks on every library written: energy, delay and slew at unseen points,
+# the timed path and the Yosys mapping
+kit-check: kit-lib
+	$(STEP) kit_checks $(ACCRUE) check energy path map $(KIT_CORNERS:%=--corner %) -j $(JOBS)
+
+test: check check-corners kit-check
 	$(STEP) tcltest tclsh tests/all.tcl -j $(JOBS)
 
 signoff: lib

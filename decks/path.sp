@@ -1,4 +1,4 @@
-* accrue path {corner} sky130_fd_sc_hd__buf_2 into accrue_bitcap_buf
+* accrue path {corner} {chain}
 {models}
 {options}
 .temp {temp}

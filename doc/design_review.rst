@@ -117,7 +117,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The SG13G2 Liberty header cannot be read as planned. None of the six sg13g2_stdcell Liberty files has a ``voltage_map`` or a ``pg_pin``, all use a leakage unit of 1pW, and the kit ships no Liberty for the cap corners, so the header reader stops on the missing ``voltage_map (VDD)``.
      - high
      - The header rule sits in the kit adapter: units and thresholds from the kit file, leakage in its unit, ``voltage_map`` from the corner where the kit has none, and the typ_1p20V_25C header under the cap corners' own names. A test reads a real SG13G2 header.
-     - ``sg13g2::header`` in ``kits/sg13g2.tcl`` reads the kit's file with no rails asked for and writes ``voltage_map`` from the corner (VDD at its supply, VSS at 0); ``kit_caps-4.1`` reads the real typ_1p20V_25C header (1ns, 1pW, 1 pf) and gives capwcs_1p20V_25C typical's header under its own name, and ``kit_caps-4.2`` shows the sky130 reader still asking for its four rails. The SG13G2 Liberty that uses it, with ``pg_pin`` groups on our cells, is not written yet (``todo:sg13g2:liberty``).
+     - ``sg13g2::header`` in ``kits/sg13g2.tcl`` reads the kit's file with no rails asked for and writes ``voltage_map`` from the corner (VDD at its supply, VSS at 0); ``kit_caps-4.1`` reads the real typ_1p20V_25C header (1ns, 1pW, 1 pf) and gives capwcs_1p20V_25C typical's header under its own name, and ``kit_caps-4.2`` shows the sky130 reader still asking for its four rails. The SG13G2 libraries at typ_1p20V_25C and the two cap corners use it: ``kit_cells-4.1`` reads the committed typical library's 1pW leakage unit, its ``voltage_map`` of VDD at 1.2 V and VSS at 0, and VDD and VSS as each cell's ``pg_pin`` groups, and signoff's liberty check passes on all three (``signoff run signoff/accrue_sg13g2.toml`` on commit 800fb02 with this change not yet committed).
    * - 13
      - CI cannot hold the next release within 60 minutes. A clean-clone CI of the tt library alone took 46 min 44 s wall and 93 core-minutes on 8 cores, with the cores about a third busy during characterisation and 14 minutes in signoff's faults.
      - high
@@ -132,7 +132,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The SG13G2 cap corners scale only the area term. cornerCAP.lib sets ``CJ`` to 0.9 and 1.1 times typical while the perimeter term ``CJSW`` stays fixed, so a 20 fF plate reads 18.057 and 21.942 fF, and a check that every term scales by 0.9 and 1.1 fails on a correct flow.
      - medium
      - The expected ratio of each term comes from the card (area 0.9 and 1.1, edge 1.0, constant 0), and the report prints the measured ratios beside them, with the card's temperature terms.
-     - The capacitor stage on cap_cmim (``tcl/kit_caps.tcl``, ``make kit-caps`` in CI) takes each expected ratio from the card that the adapter reads (``sg13g2::cmim_card``) and judges the measured ratios within 0.5 %, the constant within 0.01 fF of 0 (``kit_caps-2.1``: a case just past each bound, above and below; ``kit_caps-3.1``: only the area density moves). ``reports/caps_sg13g2.md`` (``bin/accrue check caps`` in the clean-clone CI run of commit 51c59ec) gives ratios of 0.900000 and 1.100000 for the area term and 1.000000 for the edge, and the 20 fF plate at 18.0576 and 21.9424 fF and at −40 and 125 °C. The rest of the SG13G2 flow is not built yet (``todo:sg13g2:*`` rows).
+     - The capacitor stage on cap_cmim (``tcl/kit_caps.tcl``, ``make kit-caps`` in CI) takes each expected ratio from the card that the adapter reads (``sg13g2::cmim_card``) and judges the measured ratios within 0.5 %, the constant within 0.01 fF of 0 (``kit_caps-2.1``: a case just past each bound, above and below; ``kit_caps-3.1``: only the area density moves). ``reports/caps_sg13g2.md`` (``bin/accrue check caps`` in the clean-clone CI run of commit 51c59ec) gives ratios of 0.900000 and 1.100000 for the area term and 1.000000 for the edge, and the 20 fF plate at 18.0576 and 21.9424 fF and at −40 and 125 °C. The SG13G2 sampling switch and the slow and fast corners are not built yet (``todo:sg13g2:sampling_switch`` and two ``corner:`` rows).
    * - 16
      - The Slurm equality check can pass with no deck run through Slurm, because after the local build every cache key is found and ``srun`` is never called.
      - medium

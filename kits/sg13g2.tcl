@@ -30,6 +30,36 @@ namespace eval sg13g2 {
     variable report caps_sg13g2.md
     # our cells whose netlist the stage writes, each with the plate it draws
     variable plated_cells {accrue_sg13g2_bitcap_buf bit}
+
+    # CHARACTERISATION
+    # The deck templates drive the four rails VPWR, VGND, VPB and VNB. The kit's cells
+    # have two supply ports and no body pins, so each port goes on the rail of its role,
+    # and VPB and VNB stay on their sources with nothing on them (they carry no current).
+    variable rails {VDD VPWR VSS VGND}
+    variable pg_pins {VDD primary_power VSS primary_ground}
+    variable lef {libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
+    # the input transitions of the kit's templates (TIMING_DELAY_7x7ds1), ns
+    variable kit_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    # the plate over a driver: MIM.c of the kit's DRC deck, Metal5 around MIM by 0.60 um
+    variable plate_enclosure 0.60
+    # the timed path (tcl/check_path.tcl): the kit buffer, two kit inverters and the
+    # bit-plate buffer, whose X drives the external load
+    variable path {
+        verilog tests/cases/path_top_sg13g2.v top path_top_sg13g2
+        cells {{u1 sg13g2_buf_2 A X} {u2 sg13g2_inv_1 A Y} {u3 sg13g2_inv_1 A Y} {u4 accrue_sg13g2_bitcap_buf A X}}
+    }
+    # the Yosys mapping (tcl/check_map.tcl): the four bits of the same SAR register with no
+    # sampling switch, which this kit does not have yet (signoff/pending); the cells kept
+    # off abc's and dfflibmap's lists are the ORFS platform's DONT_USE_CELLS, and the tie
+    # cells its TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT
+    variable map {
+        verilog tests/cases/cdac_bits.v top cdac_bits techmap {}
+        bit_outputs bit_out buffer {accrue_sg13g2_bitcap_buf A X}
+        expected {accrue_sg13g2_bitcap_buf 4}
+        dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
+        flop_dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
+        tie {sg13g2_tiehi L_HI sg13g2_tielo L_LO}
+    }
 }
 dict set config::adapters $sg13g2::limits_kit sg13g2
 
@@ -107,6 +137,11 @@ proc sg13g2::liberty {corner} {
         set source $header_corner
     }
     return [sg13g2::kit_file [concat $liberty_folder [list sg13g2_stdcell_$source.lib]]]
+}
+
+# The kit Liberty of a corner, for the Yosys mapping
+proc sg13g2::liberty_of {corner} {
+    return [sg13g2::liberty $corner]
 }
 
 # THE CAP_CMIM CARD
@@ -195,6 +230,7 @@ proc sg13g2::header {corner} {
         error "[sg13g2::liberty $corner]: a voltage_map, which this kit's Liberty was read as lacking"
     }
     dict set header voltage_map [dict create [lindex $supplies 0] [dict get $corner vdd] [lindex $supplies 1] 0.0]
+    dict set header supplies $supplies
     set default [dict get $header default_operating_conditions]
     if {$default ne $name} {
         set conditions [dict get $header operating_conditions $default]
@@ -203,4 +239,61 @@ proc sg13g2::header {corner} {
     }
     dict set header library $name
     return $header
+}
+
+# CELLS
+# A kit cell's subcircuit as the kit's netlist gives it, and the line that opens it
+proc sg13g2::subckt {cell} {
+    return [lindex [util::subckt [sg13g2::cell_spice] $cell] 0]
+}
+
+proc sg13g2::subckt_line {cell} {
+    return [lindex [util::subckt [sg13g2::cell_spice] $cell] 1]
+}
+
+proc sg13g2::cell_area {cell} {
+    variable lef
+    return [util::lef_area [sg13g2::kit_file $lef] $cell]
+}
+
+# A cell's area: a kit cell's from the LEF, and a plated cell's the larger of its
+# driver's and the plate's Metal5 footprint, its side read from the built netlist
+# (or from path).
+proc sg13g2::area {description {path {}}} {
+    variable plate_enclosure
+    variable plate_class
+    set name [dict get $description name]
+    if {[dict get $description source] eq "kit"} {
+        return [sg13g2::cell_area $name]
+    }
+    if {![dict exists $description driver]} {
+        error "cells/$name.tcl: a cell of its own sets no 'driver' to take the area of"
+    }
+    set area [sg13g2::cell_area [dict get $description driver]]
+    if {$path eq ""} {
+        set path [accrue::path build cells $name.spice]
+    }
+    set sides {}
+    foreach line [regexp -all -inline -nocase -line "^X\\S*\\s.*\\m$plate_class\\s.*\$" [util::read_file $path]] {
+        if {[regexp -nocase {\mw\s*=\s*'?([0-9.eE+-]+)u} $line -> width]
+            && [regexp -nocase {\ml\s*=\s*'?([0-9.eE+-]+)u} $line -> length] && $width == $length} {
+            lappend sides $width
+        }
+    }
+    # a cell that plated_cells lists draws one plate, and any other none
+    variable plated_cells
+    set expected [expr {[dict exists $plated_cells $name] ? 1 : 0}]
+    if {[llength $sides] != $expected} {
+        error "$path: [llength $sides] square $plate_class plates where $expected is expected"
+    }
+    foreach side $sides {
+        set area [expr {max($area, ($side + 2.0 * $plate_enclosure) ** 2)}]
+    }
+    return $area
+}
+
+# A cell's instance in a deck, each supply port on the rail of its role.
+proc sg13g2::instance_ports {ports} {
+    variable rails
+    return [lmap port $ports {expr {[dict exists $rails $port] ? [dict get $rails $port] : $port}}]
 }

@@ -2,6 +2,23 @@ namespace eval kit {
     variable name sky130A
     variable cell_library sky130_fd_sc_hd
     variable supplies {VPWR VGND VPB VNB}
+    variable pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
+    # the timed path (tcl/check_path.tcl): the kit buffer driving the bit-plate buffer
+    variable path {
+        verilog tests/cases/path_top.v top path_top
+        cells {{u1 sky130_fd_sc_hd__buf_2 A X} {u2 accrue_bitcap_buf A Y}}
+    }
+    # the Yosys mapping (tcl/check_map.tcl): four bits of a SAR capacitor-DAC slice with its
+    # sampling switch; abc leaves out multi-output and isolation cells, so they are kept
+    # off its list
+    variable map {
+        verilog tests/cases/cdac_slice.v top cdac_slice techmap tests/cases/cdac_map.v
+        bit_outputs bit_out buffer {accrue_bitcap_buf A Y}
+        expected {accrue_bitcap_buf 4 accrue_sample_mim 1}
+        dont_use {sky130_fd_sc_hd__fa* sky130_fd_sc_hd__ha* sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe_*}
+        flop_dont_use {sky130_fd_sc_hd__lpflow_*}
+        tie {sky130_fd_sc_hd__conb_1 HI sky130_fd_sc_hd__conb_1 LO}
+    }
 
     # Model decks of the kit. Signoff and our Liberty use the combined deck, and the
     # documents' MIM figures were made with the ngspice tree.
@@ -158,24 +175,11 @@ proc kit::cell_spice {} {
 }
 
 proc kit::subckt {cell} {
-    set path [cell_spice]
-    set text [util::read_file $path]
-    if {![regexp -indices -nocase -line "^\\.subckt\\s+$cell\\s" $text start]} {
-        error "$path has no subcircuit $cell"
-    }
-    set from [lindex $start 0]
-    if {![regexp -indices -nocase -line -start $from {^\.ends\M[^\n]*} $text end]} {
-        error "$path: subcircuit $cell has no .ends"
-    }
-    return [string range $text $from [lindex $end 1]]
+    return [lindex [util::subckt [cell_spice] $cell] 0]
 }
 
 proc kit::subckt_line {cell} {
-    set text [util::read_file [cell_spice]]
-    if {![regexp -indices -nocase -line "^\\.subckt\\s+$cell\\s" $text start]} {
-        error "[cell_spice] has no subcircuit $cell"
-    }
-    return [llength [split [string range $text 0 [lindex $start 0]] \n]]
+    return [lindex [util::subckt [cell_spice] $cell] 1]
 }
 
 proc kit::liberty {corner_name} {
@@ -201,6 +205,11 @@ proc kit::liberty_corner {corner} {
     return tt_025C_1v80
 }
 
+# The kit Liberty of a corner (tt_025C_1v80's for an RC corner)
+proc kit::liberty_of {corner} {
+    return [kit::liberty [kit::liberty_corner $corner]]
+}
+
 proc kit::lef {} {
     variable cell_library
     set path [file join [root] libs.ref $cell_library lef $cell_library.lef]
@@ -212,12 +221,7 @@ proc kit::lef {} {
 
 # Area of a kit cell from its LEF SIZE statement, in square micrometres.
 proc kit::cell_area {cell} {
-    set path [lef]
-    set text [util::read_file $path]
-    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        error "$path has no SIZE for $cell"
-    }
-    return [expr {$width * $height}]
+    return [util::lef_area [lef] $cell]
 }
 
 # MODEL CARDS

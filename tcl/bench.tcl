@@ -459,9 +459,11 @@ namespace eval bench {
         checks {our own checks} {bin/accrue check caps energy path disable power map}
         corners {our own checks outside tt, fixed lists} {bin/accrue check energy path disable map --committed --fixed}
         kit_caps {capacitor stage of the second kit} {bin/accrue check caps (its cap corners)}
+        kit_lib {characterisation and Liberty of the second kit} {bin/accrue char, lib (its three corners), verilog}
+        kit_checks {our own checks of the second kit} {bin/accrue check energy path map (its three corners)}
         tcltest {tcltest} {tclsh tests/all.tcl}
         signoff {signoff} {signoff run signoff/accrue.toml}
-        signoff_sg13g2 {signoff of the second kit, its built checks} {signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults}
+        signoff_sg13g2 {signoff of the second kit} {signoff run signoff/accrue_sg13g2.toml}
     }
 }
 

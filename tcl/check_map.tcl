@@ -1,37 +1,56 @@
+# What each kit maps is its adapter's 'map': the design (verilog, top, an optional techmap),
+# the outputs that get the bit buffer (bit_outputs, buffer: cell, input and output), our
+# cells and the count that the design must hold of each (expected), the kit cells kept off
+# abc's list (dont_use) and off dfflibmap's (flop_dont_use), and the tie cells (tie).
 namespace eval check_map {
-    variable verilog tests/cases/cdac_slice.v
-    variable techmap tests/cases/cdac_map.v
-    variable top cdac_slice
-    variable bit_outputs bit_out
-    # our cells and the count that the slice must hold of each
-    variable expected {accrue_bitcap_buf 4 accrue_sample_mim 1}
-    # abc leaves out multi-output and isolation cells, so they are kept off its list
-    variable dont_use {sky130_fd_sc_hd__fa* sky130_fd_sc_hd__ha* sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe_*}
     # ABC prints this for logic without latches, which says nothing of the libraries
     variable allowed {{ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}}
+    variable keys {verilog top techmap bit_outputs buffer expected dont_use flop_dont_use tie}
+}
+
+# A corner's mapping set-up, from its kit's adapter; sky130's where no corner is given.
+proc check_map::setup {{corner {}}} {
+    variable keys
+    set adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]
+    if {![info exists ::${adapter}::map]} {
+        error "the adapter $adapter gives no mapping set-up"
+    }
+    set setup [set ::${adapter}::map]
+    foreach key $keys {
+        if {![dict exists $setup $key]} {
+            error "the adapter $adapter's mapping set-up gives no $key"
+        }
+    }
+    return $setup
 }
 
 # YOSYS SCRIPT
-proc check_map::script {kit ours verilog techmap top bit_outputs netlist} {
-    variable dont_use
-    set avoid [join [lmap cell $dont_use {list -dont_use $cell}]]
-    return [join [list \
+proc check_map::script {kit ours setup netlist} {
+    set avoid [join [lmap cell [dict get $setup dont_use] {list -dont_use $cell}]]
+    set flop_avoid [join [lmap cell [dict get $setup flop_dont_use] {list -dont_use $cell}]]
+    set lines [list \
         [list read_liberty -lib $kit] \
         [list read_liberty -lib $ours] \
-        [list read_slang $verilog] \
-        "hierarchy -check -top $top" \
+        [list read_slang [accrue::path [dict get $setup verilog]]] \
+        "hierarchy -check -top [dict get $setup top]" \
         proc \
         tribuf \
-        "synth -top $top -flatten" \
-        "techmap -map [list $techmap] t:\$_TBUF_" \
-        "dfflibmap -liberty [list $kit] -dont_use sky130_fd_sc_hd__lpflow_*" \
+        "synth -top [dict get $setup top] -flatten"]
+    if {[dict get $setup techmap] ne ""} {
+        lappend lines "techmap -map [list [accrue::path [dict get $setup techmap]]] t:\$_TBUF_"
+    }
+    lassign [dict get $setup buffer] buffer input output
+    lassign [dict get $setup tie] high high_pin low low_pin
+    lappend lines \
+        "dfflibmap -liberty [list $kit] $flop_avoid" \
         "abc -liberty [list $kit] $avoid" \
         opt_clean \
-        "insbuf -buf accrue_bitcap_buf A Y w:$bit_outputs" \
-        "hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO" \
+        "insbuf -buf $buffer $input $output w:[dict get $setup bit_outputs]" \
+        "hilomap -hicell $high $high_pin -locell $low $low_pin" \
         "check -assert" \
         stat \
-        [list write_verilog -noattr $netlist]] \n]\n
+        [list write_verilog -noattr $netlist]
+    return [join $lines \n]\n
 }
 
 # A missing tool and a non-zero exit raise an error. abc needs TMPDIR for its scratch files.
@@ -117,12 +136,19 @@ proc check_map::library_cells {path} {
 }
 
 # REPORT
-proc check_map::report_text {corner_name counts kit ours command origin} {
-    variable expected
+proc check_map::report_text {corner_name counts kit ours command origin {setup {}}} {
+    if {$setup eq ""} {
+        set setup [check_map::setup]
+    }
+    set expected [dict get $setup expected]
+    set buffer [lindex [dict get $setup buffer] 0]
     set lines [list "# Yosys mapping at $corner_name" ""]
-    lappend lines "Yosys maps \`tests/cases/cdac_slice.v\`, four bits of a SAR capacitor-DAC slice with its sampling switch, with every written library." \
-        "Kit logic and flip-flops come from \`[file tail $kit]\` by \`dfflibmap\` and \`abc\`, and our library (\`[file tail $ours]\`) is read with \`-lib\` only, so abc never uses our cells for logic." \
-        "\`techmap\` with \`tests/cases/cdac_map.v\` turns the three-state buffer into accrue_sample_mim, and \`insbuf\` places accrue_bitcap_buf on each DAC bit output." \
+    lappend lines "Yosys maps \`[dict get $setup verilog]\` ([dict get $setup top]) with every written library." \
+        "Kit logic and flip-flops come from \`[file tail $kit]\` by \`dfflibmap\` and \`abc\`, and our library (\`[file tail $ours]\`) is read with \`-lib\` only, so abc never uses our cells for logic."
+    if {[dict get $setup techmap] ne ""} {
+        lappend lines "\`techmap\` with \`[dict get $setup techmap]\` turns each three-state buffer into our sampling switch."
+    }
+    lappend lines "\`insbuf\` places $buffer on each of the outputs [dict get $setup bit_outputs]." \
         "The check fails on any warning or error in the log other than ABC's note that its network is combinational, on any internal cell left unmapped, and on a count of our cells other than expected." "" \
         "| cell | count | library |" "|---|---|---|"
     foreach cell [lsort [dict keys $counts]] {
@@ -134,11 +160,7 @@ proc check_map::report_text {corner_name counts kit ours command origin} {
 
 # ENTRY POINT
 proc check_map::run {corner {report ""} {command ""}} {
-    variable verilog
-    variable techmap
-    variable top
-    variable bit_outputs
-    variable expected
+    set setup [check_map::setup $corner]
     set name [dict get $corner name]
     if {$report eq ""} {
         set report [accrue::report map_$name.md]
@@ -147,8 +169,12 @@ proc check_map::run {corner {report ""} {command ""}} {
         set command "tclsh bin/accrue check map --corner $name"
     }
     set ours [check_energy::built_library $name]
-    set kit [kit::liberty [kit::liberty_corner $corner]]
-    foreach path [list $kit [accrue::path $verilog] [accrue::path $techmap]] {
+    set kit [[config::adapter $corner]::liberty_of $corner]
+    set inputs [list $kit [accrue::path [dict get $setup verilog]]]
+    if {[dict get $setup techmap] ne ""} {
+        lappend inputs [accrue::path [dict get $setup techmap]]
+    }
+    foreach path $inputs {
         if {![file readable $path]} {
             error "cannot read $path"
         }
@@ -158,15 +184,14 @@ proc check_map::run {corner {report ""} {command ""}} {
     set script [file join $folder map.ys]
     set netlist [file join $folder cdac_slice_mapped.v]
     file delete -force $netlist
-    util::write_file $script [check_map::script $kit $ours [accrue::path $verilog] [accrue::path $techmap] \
-        $top $bit_outputs $netlist]
+    util::write_file $script [check_map::script $kit $ours $setup $netlist]
     set log [file join $folder map.log]
     check_map::check_log [check_map::run_yosys $script $log] $log
     set counts [check_map::cell_counts [util::read_file $netlist] $netlist]
-    check_map::judge $counts $expected [concat [check_map::library_cells $kit] [check_map::library_cells $ours]] $netlist
+    check_map::judge $counts [dict get $setup expected] [concat [check_map::library_cells $kit] [check_map::library_cells $ours]] $netlist
     dict for {cell count} $counts {
         puts [format "%-36s %3d" $cell $count]
     }
-    util::write_file $report [check_map::report_text $name $counts $kit $ours $command [util::commit]]
+    util::write_file $report [check_map::report_text $name $counts $kit $ours $command [util::commit] $setup]
     return $counts
 }

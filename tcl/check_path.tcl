@@ -1,9 +1,8 @@
+# The chain of each kit is its adapter's 'path': the Verilog top and its cells in order,
+# each as {instance cell input output}. The first cell's input is the top's A, and the
+# last cell's output its Y, which drives the external load.
 namespace eval check_path {
     variable limit 0.10
-    variable driver sky130_fd_sc_hd__buf_2
-    variable macro accrue_bitcap_buf
-    variable verilog tests/cases/path_top.v
-    variable top path_top
     # input transition (s) and external load (F), all off the table grids
     variable conditions {
         {c1 0.07e-9 7e-15}
@@ -52,6 +51,46 @@ proc check_path::judge {rows limit} {
     }
     return [dict create rows $judged misses $misses \
         worst_label [dict get $worst label] worst_error [dict get $worst error]]
+}
+
+# THE CHAIN
+# A corner's chain, from its kit's adapter; sky130's where no corner is given.
+proc check_path::chain {{corner {}}} {
+    set adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]
+    if {![info exists ::${adapter}::path]} {
+        error "the adapter $adapter gives no timed path"
+    }
+    set chain [set ::${adapter}::path]
+    foreach key {verilog top cells} {
+        if {![dict exists $chain $key]} {
+            error "the adapter $adapter's timed path gives no $key"
+        }
+    }
+    if {[llength [dict get $chain cells]] < 2} {
+        error "the adapter $adapter's timed path has fewer than two cells"
+    }
+    return $chain
+}
+
+proc check_path::first {chain} {
+    return [lindex [dict get $chain cells] 0]
+}
+
+proc check_path::last {chain} {
+    return [lindex [dict get $chain cells] end]
+}
+
+# The chain in words, for the reports: "a into b, whose X drives A of c, ..."
+proc check_path::chain_text {chain} {
+    set cells [dict get $chain cells]
+    lassign [lindex $cells 0] instance cell input output
+    set text "an input ramp into $cell ($instance)"
+    foreach next [lrange $cells 1 end] {
+        lassign $next next_instance next_cell next_input next_output
+        append text ", whose $output drives $next_input of $next_cell ($next_instance)"
+        set output $next_output
+    }
+    return "$text, whose $output drives an external load"
 }
 
 # OPENSTA
@@ -147,19 +186,20 @@ proc check_path::run_sta {script} {
 }
 
 # OpenSTA's delay per path label, in seconds.
-proc check_path::sta_delays {liberty conditions folder} {
-    variable verilog
-    variable top
+proc check_path::sta_delays {liberty conditions folder {chain {}}} {
     variable edges
+    if {$chain eq ""} {
+        set chain [check_path::chain]
+    }
     if {![file readable $liberty]} {
         error "no Liberty $liberty"
     }
-    set netlist [accrue::path $verilog]
+    set netlist [accrue::path [dict get $chain verilog]]
     if {![file readable $netlist]} {
         error "no netlist $netlist"
     }
     set script [file join $folder sta.tcl]
-    util::write_file $script [check_path::sta_script [file normalize $liberty] $netlist $top $conditions]
+    util::write_file $script [check_path::sta_script [file normalize $liberty] $netlist [dict get $chain top] $conditions]
     set output [check_path::run_sta $script]
     util::write_file [file join $folder sta.log] $output
     set expect [dict create]
@@ -193,9 +233,8 @@ proc check_path::instance {name netlist nodes} {
 }
 
 proc check_path::deck {corner conditions} {
-    variable driver
-    variable macro
     variable settle
+    set chain [check_path::chain $corner]
     set vdd [dict get $corner vdd]
     set points {}
     foreach condition $conditions {
@@ -205,15 +244,29 @@ proc check_path::deck {corner conditions} {
             params [list slew $transition cload $load tw $window] \
             vars [list t_fall [expr {$measure::ta + $window}] t_end [expr {$measure::ta + 2.0 * $window}]]]
     }
-    set driver_netlist [measure::netlist $driver]
-    set macro_netlist [measure::netlist $macro]
-    set instances [list \
-        [check_path::instance Xu1 $driver_netlist {A in X middle}] \
-        [check_path::instance Xu2 $macro_netlist {A middle Y out}]]
+    # the nodes run from in through n1, n2 ... to out; supply ports go on the rails of
+    # their roles where the kit's cells name them otherwise than the deck
+    set adapter [config::adapter $corner]
+    set rails [expr {[info exists ::${adapter}::rails] ? [set ::${adapter}::rails] : {}}]
+    set netlists {}
+    set instances {}
+    set from in
+    set cells [dict get $chain cells]
+    foreach entry $cells {
+        lassign $entry instance cell input output
+        set to [expr {$entry eq [lindex $cells end] ? "out" : "n[expr {[llength $instances] + 1}]"}]
+        set netlist [measure::netlist $cell]
+        if {$netlist ni $netlists} {
+            lappend netlists $netlist
+        }
+        lappend instances [check_path::instance X$instance $netlist [dict merge $rails [list $input $from $output $to]]]
+        set from $to
+    }
     return [deck::make [dict create template path corner $corner \
         label "path [dict get $corner name]" \
-        netlist $driver_netlist\n$macro_netlist \
+        netlist [join $netlists \n] \
         fields [dict create instances [join $instances \n] ta [util::fmt $measure::ta] \
+            chain [join [lmap entry $cells {lindex $entry 1}] { into }] \
             half [util::fmt [expr {0.5 * $vdd}]] max_step [util::fmt $measure::max_step]] \
         points $points]]
 }
@@ -293,28 +346,37 @@ proc check_path::off_grid {value axis what} {
     }
 }
 
-# The set transitions and loads must fall between the table points that they index.
-proc check_path::check_conditions {library conditions} {
-    variable driver
-    variable macro
-    check_path::check_templates $library $driver X
-    check_path::check_templates $library $macro Y
+# The set transitions and loads must fall between the table points that they index:
+# the transition in the first cell's tables and the load in the last cell's.
+proc check_path::check_conditions {library conditions {chain {}}} {
+    if {$chain eq ""} {
+        set chain [check_path::chain]
+    }
+    lassign [check_path::first $chain] - driver driver_input driver_output
+    lassign [check_path::last $chain] - macro macro_input macro_output
+    foreach entry [dict get $chain cells] {
+        lassign $entry - cell input output
+        check_path::check_templates $library $cell $output
+    }
     foreach condition $conditions {
         lassign $condition label transition load
         foreach kind {cell_rise cell_fall} {
-            check_path::off_grid $transition [dict get [liberty::table $library $driver X $kind -related A] index_1] \
+            check_path::off_grid $transition [dict get [liberty::table $library $driver $driver_output $kind -related $driver_input] index_1] \
                 "path $label: input transition (s) in $driver $kind"
-            check_path::off_grid $load [dict get [liberty::table $library $macro Y $kind -related A] index_2] \
+            check_path::off_grid $load [dict get [liberty::table $library $macro $macro_output $kind -related $macro_input] index_2] \
                 "path $label: load (F) in $macro $kind"
         }
     }
 }
 
 # REPORT
-proc check_path::report_text {corner_name judged command origin limit} {
+proc check_path::report_text {corner_name judged command origin limit {chain {}}} {
+    if {$chain eq ""} {
+        set chain [check_path::chain]
+    }
     set lines [list "# Timed paths at $corner_name" ""]
-    lappend lines "The chain is an input ramp into sky130_fd_sc_hd__buf_2 (u1), whose X drives A of accrue_bitcap_buf (u2), whose Y drives an external load." \
-        "We simulate the chain whole in ngspice (\`decks/path.sp\`) and time \`tests/cases/path_top.v\` with OpenSTA on the written Liberty, without wire load." \
+    lappend lines "The chain is [check_path::chain_text $chain]." \
+        "We simulate the chain whole in ngspice (\`decks/path.sp\`) and time \`[dict get $chain verilog]\` with OpenSTA on the written Liberty, without wire load." \
         "The input transition is the 20-80 % time of a straight ramp, and delays run from A at 50 % to Y at 50 %." \
         "Every path must be within [util::fmt [expr {100 * $limit}]] % of ngspice." "" \
         "| path | input edge | input transition (ns) | load (fF) | ngspice (ns) | OpenSTA (ns) | error |" \
@@ -347,13 +409,14 @@ proc check_path::run {corner {report ""} {command ""}} {
     if {$command eq ""} {
         set command "tclsh bin/accrue check path --corner $name"
     }
+    set chain [check_path::chain $corner]
     set liberty [check_energy::built_library $name]
     set library [liberty::read $liberty]
-    check_path::check_conditions $library $conditions
+    check_path::check_conditions $library $conditions $chain
 
     set simulated [check_path::simulate $corner $conditions]
     set folder [accrue::path build path $name]
-    set timed [check_path::sta_delays $liberty $conditions $folder]
+    set timed [check_path::sta_delays $liberty $conditions $folder $chain]
 
     set rows {}
     foreach condition $conditions {
@@ -371,7 +434,7 @@ proc check_path::run {corner {report ""} {command ""}} {
             [expr {[dict get $row simulated] * 1e9}] [expr {[dict get $row timed] * 1e9}] \
             [expr {100 * [dict get $row error]}] [expr {[dict get $row pass] ? "" : "  MISS"}]]
     }
-    util::write_file $report [check_path::report_text $name $judged $command [util::commit] $limit]
+    util::write_file $report [check_path::report_text $name $judged $command [util::commit] $limit $chain]
 
     set misses [dict get $judged misses]
     if {[llength $misses]} {
@@ -443,10 +506,9 @@ proc check_path::corners {libraries} {
     variable conditions
     variable edges
     variable limit
-    variable verilog
-    variable top
     util::need_tool sta
-    set timed [check_path::corners_delays $libraries [accrue::path $verilog] $top $conditions \
+    set chain [check_path::chain [config::corner [lindex [dict keys $libraries] 0]]]
+    set timed [check_path::corners_delays $libraries [accrue::path [dict get $chain verilog]] [dict get $chain top] $conditions \
         [accrue::path build path corners]]
     set simulated [run::together [lmap name [dict keys $libraries] {
         list check_path::simulate [config::corner $name] $conditions}]]

@@ -155,17 +155,47 @@ proc config::adapter {corner} {
     return [dict get $adapters $name]
 }
 
-proc config::corner_names {} {
-    return [lmap entry [dict get [limits] corner] {dict get $entry name}]
+# The corners of sky130's limits file, or of the limits file of the kit named
+proc config::corner_names {{kit {}}} {
+    if {$kit eq "" || $kit eq [dict get [limits] kit]} {
+        return [lmap entry [dict get [limits] corner] {dict get $entry name}]
+    }
+    foreach path [lsort [glob -nocomplain -directory [accrue::path signoff] *.limits.toml]] {
+        set other [read_toml $path]
+        if {[dict exists $other kit] && [dict get $other kit] eq $kit && [dict exists $other corner]} {
+            return [lmap entry [dict get $other corner] {dict get $entry name}]
+        }
+    }
+    error "no signoff/*.limits.toml has corners of the kit '$kit'"
 }
 
 # CELL DESCRIPTIONS
-proc config::library_cells {} {
+# The cells of a kit's library: sky130's (cells) where no corner is given or the corner
+# is sky130's, and else those that cells/library.tcl lists under the corner's kit (kits).
+proc config::library_cells {{corner {}}} {
     set interpreter [interp create -safe]
-    interp eval $interpreter [util::read_file [accrue::path cells library.tcl]]
-    set cells [interp eval $interpreter {set cells}]
-    interp delete $interpreter
-    return $cells
+    try {
+        interp eval $interpreter [util::read_file [accrue::path cells library.tcl]]
+        if {$corner eq "" || [config::adapter $corner] eq "kit"} {
+            return [interp eval $interpreter {set cells}]
+        }
+        set kits [interp eval $interpreter {set kits}]
+        set name [dict get $corner kit]
+        if {![dict exists $kits $name]} {
+            error "cells/library.tcl lists no cells of the kit '$name'"
+        }
+        return [dict get $kits $name]
+    } finally {
+        interp delete $interpreter
+    }
+}
+
+# The adapter of a cell's kit: sky130's (kit) unless its description names another kit.
+proc config::cell_adapter {description} {
+    if {![dict exists $description kit]} {
+        return kit
+    }
+    return [config::adapter [dict create name "cells/[dict get $description name].tcl" kit [dict get $description kit]]]
 }
 
 proc config::cell {name} {

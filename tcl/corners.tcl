@@ -106,9 +106,17 @@ proc corners::measure {corner} {
 # Every corner's library, {corner path ...}: the one built where there is one and else
 # the committed one, with the sizing corner first. The Verilog models take their delays
 # from these, and the timed paths of every corner run on them.
-proc corners::libraries {} {
+# The library of every corner of a kit, built where there is one and else committed,
+# the sizing corner's first: sky130's corners, or those of the given corner's kit.
+proc corners::libraries {{corner {}}} {
     set libraries {}
-    set names [concat [list $corners::sizing] [lsearch -all -inline -exact -not [config::corner_names] $corners::sizing]]
+    set sizing $corners::sizing
+    set kit {}
+    if {$corner ne "" && [config::adapter $corner] ne "kit"} {
+        set sizing [set [config::adapter $corner]::sizing_corner]
+        set kit [dict get $corner kit]
+    }
+    set names [concat [list $sizing] [lsearch -all -inline -exact -not [config::corner_names $kit] $sizing]]
     foreach name $names {
         foreach path [list [check_energy::library_path $name] [accrue::path lib accrue_$name.lib]] {
             if {[file readable $path]} {
@@ -117,8 +125,8 @@ proc corners::libraries {} {
             }
         }
     }
-    if {[lindex $libraries 0] ne $corners::sizing} {
-        error "no library of $corners::sizing, whose delays are the Verilog models' typical ones"
+    if {[lindex $libraries 0] ne $sizing} {
+        error "no library of $sizing, whose delays are the Verilog models' typical ones"
     }
     return $libraries
 }
@@ -247,7 +255,7 @@ proc corners::paths {{corner {}}} {
     set names [dict keys $libraries]
     set lines [list "## Timed paths at every corner" "" \
         "Written by `tclsh bin/accrue check corners` on [util::commit]." \
-        "One OpenSTA session (`define_corners`, a library a corner, each built where there is one and else committed) times the paths of `$check_path::verilog` at every corner, and ngspice simulates the chain whole at each corner, as `bin/accrue check path` does at one.\
+        "One OpenSTA session (`define_corners`, a library a corner, each built where there is one and else committed) times the paths of `[dict get [check_path::chain] verilog]` at every corner, and ngspice simulates the chain whole at each corner, as `bin/accrue check path` does at one.\
 Every path must be within [util::fmt [expr {100 * $check_path::limit}]] % of ngspice. Each cell gives OpenSTA's delay, ngspice's delay and the error, in ns." "" \
         "| path | [join $names { | }] |" "|---|[join [lrepeat [llength $names] ---:] |]|"]
     set by_label [dict create]

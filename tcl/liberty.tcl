@@ -19,7 +19,9 @@ namespace eval liberty {
     variable time_unit 1e-9
     variable capacitance_unit 1e-12
     variable energy_unit 1e-12         ;# 1 V x 1 pF
+    # leakage is written in the kit header's unit: sky130's 1nW or SG13G2's 1pW
     variable leakage_unit 1e-9
+    variable leakage_units {1nW 1e-9 1pW 1e-12}
 }
 
 # PARSER
@@ -667,7 +669,7 @@ proc liberty::check_header {header corner} {
     variable thresholds
     variable time_unit
     variable capacitance_unit
-    variable leakage_unit
+    variable leakage_units
     set path [dict get $header path]
     set vdd [dict get $corner vdd]
     set temperature [dict get $corner temp]
@@ -697,11 +699,13 @@ proc liberty::check_header {header corner} {
     }
 
     # units
-    foreach {name base expected text} [list time_unit s $time_unit 1ns voltage_unit V 1.0 1V \
-                                            leakage_power_unit W $leakage_unit 1nW] {
+    foreach {name base expected text} [list time_unit s $time_unit 1ns voltage_unit V 1.0 1V] {
         if {[catch {liberty::scale [dict get $header $name] $base} scale] || ![liberty::same $scale $expected]} {
             lappend problems "$name is '[dict get $header $name]', not $text"
         }
+    }
+    if {[catch {liberty::leakage_scale $header}]} {
+        lappend problems "leakage_power_unit is '[dict get $header leakage_power_unit]', not [join [dict keys $leakage_units] { or }]"
     }
     lassign [dict get $header capacitive_load_unit] factor unit
     if {[catch {liberty::scale "$factor$unit" f} scale] || ![liberty::same $scale $capacitance_unit]} {
@@ -714,6 +718,27 @@ proc liberty::check_header {header corner} {
     if {[llength $problems]} {
         error "$path does not match corner [dict get $corner name]: [join $problems {, }]"
     }
+}
+
+# The scale in W of a header's leakage_power_unit, one of leakage_units
+proc liberty::leakage_scale {header} {
+    variable leakage_units
+    set text [dict get $header leakage_power_unit]
+    if {![catch {liberty::scale $text W} scale]} {
+        foreach value [dict values $leakage_units] {
+            if {[liberty::same $scale $value]} {
+                return $value
+            }
+        }
+    }
+    error "leakage_power_unit '$text' is not [join [dict keys $leakage_units] { or }]"
+}
+
+# The units that a header gives the cells' text: the leakage scale and the supplies
+# whose voltage_map it writes (sky130's where the header names none).
+proc liberty::cell_units {header} {
+    set supplies [expr {[dict exists $header supplies] ? [dict get $header supplies] : $kit::supplies}]
+    return [dict create leakage [liberty::leakage_scale $header] supplies $supplies]
 }
 
 # WRITER
@@ -761,7 +786,8 @@ proc liberty::library_text {library_name header cells} {
         lappend lines "        $key : [liberty::value_text $value];"
     }
     lappend lines "    \}" "    default_operating_conditions : \"$default\";"
-    foreach supply $kit::supplies {
+    set units [liberty::cell_units $header]
+    foreach supply [dict get $units supplies] {
         lappend lines "    voltage_map (\"$supply\", [util::fmt [dict get $header voltage_map $supply]]);"
     }
 
@@ -770,7 +796,7 @@ proc liberty::library_text {library_name header cells} {
     set sizes [dict create]
     set names {}
     foreach cell $cells {
-        lappend cell_lines {*}[liberty::cell_text $cell sizes]
+        lappend cell_lines {*}[liberty::cell_text $cell sizes $units]
         if {[dict get $cell name] in $names} {
             error "cell [dict get $cell name] is given twice"
         }
@@ -868,7 +894,9 @@ proc liberty::number_of {entry key context} {
 
 # Lines of one cell group. Template sizes used by its tables are added to the
 # dict in sizes_name, keyed by template name.
-proc liberty::cell_text {cell sizes_name} {
+# units: the leakage scale and the supplies of the library (liberty::cell_units), sky130's
+# where none are given.
+proc liberty::cell_text {cell sizes_name {units {}}} {
     upvar 1 $sizes_name sizes
     variable timing_kinds
     variable power_kinds
@@ -877,6 +905,11 @@ proc liberty::cell_text {cell sizes_name} {
     variable time_unit
     variable energy_unit
     variable leakage_unit
+    if {$units eq ""} {
+        set units [dict create leakage $leakage_unit supplies $kit::supplies]
+    }
+    set leakage_scale [dict get $units leakage]
+    set supplies [dict get $units supplies]
 
     liberty::need $cell name "cell description"
     set name [dict get $cell name]
@@ -917,9 +950,9 @@ proc liberty::cell_text {cell sizes_name} {
         if {[dict exists $state when] && [dict get $state when] ne ""} {
             lappend state_lines "            when : \"[dict get $state when]\";"
         }
-        lappend state_lines "            value : [util::fmt [expr {[lindex $powers end] / $leakage_unit}]];" "        \}"
+        lappend state_lines "            value : [util::fmt [expr {[lindex $powers end] / $leakage_scale}]];" "        \}"
     }
-    lappend lines "        cell_leakage_power : [util::fmt [expr {[util::mean $powers] / $leakage_unit}]];" {*}$state_lines
+    lappend lines "        cell_leakage_power : [util::fmt [expr {[util::mean $powers] / $leakage_scale}]];" {*}$state_lines
 
     # supply pins
     set by_type [dict create]
@@ -927,8 +960,8 @@ proc liberty::cell_text {cell sizes_name} {
         if {$pg_type ni $pg_types} {
             error "$context pg_pin $pg_pin has the unknown pg_type '$pg_type'"
         }
-        if {$pg_pin ni $kit::supplies} {
-            error "$context pg_pin $pg_pin has no voltage_map entry (the library maps $kit::supplies)"
+        if {$pg_pin ni $supplies} {
+            error "$context pg_pin $pg_pin has no voltage_map entry (the library maps $supplies)"
         }
         dict set by_type $pg_type $pg_pin
     }

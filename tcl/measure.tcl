@@ -90,8 +90,9 @@ proc measure::step_cap {description} {
 proc measure::netlist {cell} {
     set description [config::cell $cell]
     if {[dict get $description source] eq "kit"} {
-        set text [kit::subckt $cell]
-        return [measure::check_netlist $description $text [kit::cell_spice] [kit::subckt_line $cell]]
+        set adapter [config::cell_adapter $description]
+        set text [${adapter}::subckt $cell]
+        return [measure::check_netlist $description $text [${adapter}::cell_spice] [${adapter}::subckt_line $cell]]
     }
     set path [accrue::path build cells $cell.spice]
     if {![file exists $path]} {
@@ -152,8 +153,20 @@ proc measure::check_netlist {description text path {first_line 1}} {
     error "$path: no .subckt line for $cell"
 }
 
+# The cell in a deck. The decks drive sky130's four rails; a kit whose cells have other
+# supply ports puts each on the rail of its role (its adapter's instance_ports).
 proc measure::instance {description} {
-    return "Xdut [dict get $description ports] [dict get $description name]"
+    set ports [dict get $description ports]
+    set adapter [config::cell_adapter $description]
+    if {[info commands ::${adapter}::instance_ports] ne ""} {
+        set ports [${adapter}::instance_ports $ports]
+    }
+    return "Xdut $ports [dict get $description name]"
+}
+
+# The supply pins of a cell's Liberty and their pg_type, from its kit's adapter
+proc measure::pg_pins {description} {
+    return [set [config::cell_adapter $description]::pg_pins]
 }
 
 proc measure::node_names {description} {
@@ -321,7 +334,7 @@ proc measure::characterise_supply_only {cell corner description} {
         dict set extra note [dict get $description note]
     }
     return [dict create {*}$extra name $cell corner $corner_name area [measure::area $description] \
-        pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
+        pg_pins [measure::pg_pins $description] \
         inputs {} outputs {} leakage [list [dict create power [dict get $figures power]]] \
         arcs {} hidden {} states [dict create s0 [dict create i_supply [dict get $figures i_supply] \
             power [dict get $figures power]]] \
@@ -593,14 +606,14 @@ proc measure::characterise {cell corner} {
 
     set input [lindex [dict get $description inputs] 0]
     set output [lindex [dict get $description outputs] 0]
-    lassign [grid::start $cell $input $output combinational [grid::slews] \
+    lassign [grid::start $cell $input $output combinational [grid::slews $description] \
         [grid::loads [dict get $description max_capacitance]]] slews loads
     set table [grid::refine [list measure::simulate_points $cell $corner $states grid 0.0] $slews $loads {} \
         "$cell [dict get $corner name] $input-$output"]
     set arc [measure::data_arc $cell $corner_name $description $input $output $table ""]
     lassign [measure::base_grid_means $table $slews $loads cin] rise fall
     return [dict create {*}[measure::note_of $description] name $cell corner $corner_name area [measure::area $description] \
-        pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
+        pg_pins [measure::pg_pins $description] \
         inputs [dict create $input [dict create rise_capacitance $rise fall_capacitance $fall \
             max_transition [lindex [dict get $table index_1] end]]] \
         outputs [dict create $output [dict create function [dict get $description function $output] \
@@ -739,7 +752,7 @@ proc measure::characterise_three_state {cell corner description} {
 
     # tables by input transition and total net capacitance, the disable arc and the
     # held leakage, side by side in the pool
-    set slews [grid::slews]
+    set slews [grid::slews $description]
     set loads [grid::net_loads $c_z [dict get $description max_capacitance]]
     lassign [grid::start $cell $input $output combinational $slews $loads] data_slews data_loads
     lassign [grid::start $cell $pin $output three_state_enable $slews $loads] enable_slews enable_loads
@@ -768,7 +781,7 @@ proc measure::characterise_three_state {cell corner description} {
     set max_slew [lindex $slews end]
     set limit [lindex [dict get $data_table index_2] end]
     return [dict create {*}[measure::note_of $description] name $cell corner $corner_name area [measure::area $description] \
-        pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
+        pg_pins [measure::pg_pins $description] \
         inputs [dict create \
             $input [dict create rise_capacitance $input_rise fall_capacitance $input_fall max_transition $max_slew] \
             $pin [dict create rise_capacitance $enable_rise fall_capacitance $enable_fall max_transition $max_slew]] \
@@ -1234,6 +1247,10 @@ proc measure::less_hidden {values hidden} {
 # and adds its gate grown by the gate margin, as does each gate of a strip of MOS gates.
 proc measure::area {description} {
     variable gate_margin
+    set adapter [config::cell_adapter $description]
+    if {[info commands ::${adapter}::area] ne ""} {
+        return [${adapter}::area $description]
+    }
     if {[dict get $description source] eq "kit"} {
         return [kit::cell_area [dict get $description name]]
     }

@@ -143,3 +143,25 @@ proc util::kit_folder {name} {
     }
     return $path
 }
+
+# A subcircuit of a kit's cell netlist, from its .subckt line to its .ends, and the
+# number of the line that opens it; both kit adapters read their cells so.
+proc util::subckt {path cell} {
+    set text [util::read_file $path]
+    if {![regexp -indices -nocase -line "^\\.subckt\\s+$cell\\s" $text start]} {
+        error "$path has no subcircuit $cell"
+    }
+    set from [lindex $start 0]
+    if {![regexp -indices -nocase -line -start $from {^\.ends\M[^\n]*} $text end]} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    return [list [string range $text $from [lindex $end 1]] [llength [split [string range $text 0 $from] \n]]]
+}
+
+# Area of a cell from a LEF's SIZE statement, in square micrometres.
+proc util::lef_area {path cell} {
+    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" [util::read_file $path] -> width height]} {
+        error "$path has no SIZE for $cell"
+    }
+    return [expr {$width * $height}]
+}

@@ -269,7 +269,7 @@ proc steps_file {lines} {
 }
 
 set ci_steps [list "caps\t60.0\t300.0\t0" "char\t300.2\t2400.0\t0" "lib\t1.0\t1.0\t0" \
-    "checks\t200.0\t1500.0\t0" "corners\t100.0\t600.0\t0" "kit_caps\t10.0\t18.0\t0" "tcltest\t120.0\t600.0\t0" "signoff\t500.0\t1200.0\t0" "signoff_sg13g2\t20.0\t30.0\t0"]
+    "checks\t200.0\t1500.0\t0" "corners\t100.0\t600.0\t0" "kit_caps\t10.0\t18.0\t0" "kit_lib\t60.0\t240.0\t0" "kit_checks\t20.0\t90.0\t0" "tcltest\t120.0\t600.0\t0" "signoff\t500.0\t1200.0\t0" "signoff_sg13g2\t20.0\t30.0\t0"]
 set ci_pool {decks 150 deck_seconds 2000.0 wall 300.5 workers 8 busy 0.8319}
 
 test bench-5.1 {the CI table gives each step's wall time and core-minutes, signoff's faults apart, and the sum against 60 minutes} -body {
@@ -280,8 +280,8 @@ test bench-5.1 {the CI table gives each step's wall time and core-minutes, signo
 | signoff, checks before the faults | | 5 min 20 s | |
 | signoff, faults | | 3 min 00 s | |*} $text] \
         [string match {*| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 1 min 40 s | 10.0 |*} $text] \
-        [string match {*| sum | | 21 min 51 s | 110.8 |*} $text] \
-        [string match {*21 min 51 s against CI's 60 min 00 s, 36 % of it.*} $text] \
+        [string match {*| sum | | 23 min 11 s | 116.3 |*} $text] \
+        [string match {*23 min 11 s against CI's 60 min 00 s, 39 % of it.*} $text] \
         [string match {*150 decks, 2000 deck-seconds in 300 s of wall time on 8 workers, so the cores were 83.2 % busy*} $text]
 } -result {1 1 1 1 1 1 1}
 
@@ -292,7 +292,7 @@ test bench-5.2 {a missing step, a failed step, a garbled line or faults longer t
     set twice [catch {bench::read_steps [steps_file [concat $ci_steps [list "lib\t1.0\t1.0\t0"]]]} four]
     set longer [catch {bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pool 500.1 c 8} five]
     list $missing $one $failed $two $garbled [string match {*:2: garbled step line*} $three] \
-        $twice [string match {*:10: step lib is recorded twice} $four] $longer $five
+        $twice [string match {*:12: step lib is recorded twice} $four] $longer $five
 } -result {1 {the CI run recorded no step signoff_sg13g2} 1 {step char ended with status 2} 1 1 1 1 1 {signoff's faults took 500.1 s of a 500.0 s run}}
 
 test bench-5.3 {a pool file or a signoff report without its figures fails} -body {
@@ -313,9 +313,9 @@ test bench-5.5 {each run read is kept in the history, a second run of one commit
     set text [bench::history_text $runs]
     util::write_file $path "[util::read_file $path]ccc3333\t1.0\t2.0\n"
     list [lmap run $runs {dict get $run commit}] [dict get [lindex $runs 0] wall] [dict get [lindex $runs 0] core_minutes] \
-        [string match {*| aaa1111 | 21 min 51 s | 110.8 | 200 s | 2000 | 150 | 83.2 % |*} $text] \
+        [string match {*| aaa1111 | 23 min 11 s | 116.3 | 200 s | 2000 | 150 | 83.2 % |*} $text] \
         [catch {bench::read_history $path} message] [string match {*:5: 3 fields where 7 were expected} $message]
-} -result {{bbb2222 aaa1111} 1311.2 110.8 1 1 1}
+} -result {{bbb2222 aaa1111} 1391.2 116.3 1 1 1}
 
 test bench-5.4 {a section is written in its place and keeps the others} -body {
     set path [file join [tcltest::temporaryDirectory] sections_[pid].md]

@@ -384,9 +384,30 @@ test liberty-4.10 {a femtofarad load unit fails} -body {
     check_variant ff {capacitive_load_unit (1.0, "pf")} {capacitive_load_unit (1.0, "ff")}
 } -returnCodes error -match glob -result {*capacitive_load_unit is (1.0, ff), not (1, pf)*}
 
-test liberty-4.11 {a picowatt leakage unit fails} -body {
-    check_variant pw {leakage_power_unit : "1nW"} {leakage_power_unit : "1pW"}
-} -returnCodes error -match glob -result {*leakage_power_unit is '1pW', not 1nW*}
+test liberty-4.11 {a microwatt leakage unit fails: leakage is written in 1nW (sky130) or 1pW (SG13G2)} -body {
+    check_variant uw {leakage_power_unit : "1nW"} {leakage_power_unit : "1uW"}
+} -returnCodes error -match glob -result {*leakage_power_unit is '1uW', not 1nW or 1pW*}
+
+test liberty-4.11a {a garbled leakage unit fails} -body {
+    check_variant garbled {leakage_power_unit : "1nW"} {leakage_power_unit : "one nW"}
+} -returnCodes error -match glob -result {*leakage_power_unit is 'one nW', not 1nW or 1pW*}
+
+# A leakage of 40.66 pW: 0.04066 in a 1nW header and 40.66 in a 1pW one, a factor of 1000
+# by hand; each library read back gives the same watts.
+test liberty-4.11b {a 1pW header writes leakage 1000 times its 1nW figure, and both read back as the same watts} -body {
+    set cell [dict create name leaky area 1.0 pg_pins {VPWR primary_power VGND primary_ground} \
+        leakage [list [dict create power 40.66e-12]]]
+    set found {}
+    foreach {name unit} {nw 1nW pw 1pW} {
+        set path [file join $folder leak_$name.lib]
+        set header [liberty::header_of [variant head_$name {leakage_power_unit : "1nW"} "leakage_power_unit : \"$unit\""]]
+        liberty::write $path accrue_$name {name typical vdd 1.8 temp 25} [list $cell] $header
+        regexp {cell_leakage_power : (\S+);} [util::read_file $path] -> written
+        set read [dict get [lindex [dict get [liberty::cell [liberty::read $path] leaky] leakage] 0] power]
+        lappend found $written [format %.4g $read]
+    }
+    set found
+} -result {0.04066 4.066e-11 40.66 4.066e-11}
 
 test liberty-4.12 {a header without nom_voltage fails naming the file} -body {
     liberty::header_of [variant no_nom {nom_voltage : 1.8;} {}]

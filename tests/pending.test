@@ -1,22 +1,24 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # signoff 1.6c only notes a corner with no lib, so our own rows stand for such
-# corners; this check keeps them in step with the configuration.
-proc configured_corners {} {
-    set text [util::read_file [accrue::path signoff accrue.toml]]
+# corners; this check keeps them in step with each kit's configuration.
+proc configured_corners {file} {
+    set text [util::read_file [accrue::path signoff $file]]
     return [lmap {- name} [regexp -all -inline {\[\[corner\]\]\s*name\s*=\s*"([^"]+)"\s*lib\s*=} $text] {set name}]
 }
 
-test pending-1.1 {every locked corner has a lib or a pending row, never both} -body {
+test pending-1.1 {every corner of both kits has a lib or a pending row, never both} -body {
     set rows [config::pending_rows]
-    set configured [configured_corners]
     set wrong {}
-    foreach corner [config::corner_names] {
+    foreach {file kit} {accrue.toml {} accrue_sg13g2.toml ihp-sg13g2} {
+      set configured [configured_corners $file]
+      foreach corner [config::corner_names $kit] {
         set listed [dict exists $rows corner:$corner/present]
         set built [expr {$corner in $configured}]
         if {$listed == $built} {
             lappend wrong $corner
         }
+      }
     }
     set wrong
 } -result {}
@@ -25,7 +27,7 @@ test pending-1.2 {every corner row starts with tool: and names the row it stands
     set wrong {}
     dict for {key reason} [config::pending_rows] {
         if {[regexp {^corner:(\S+)/present$} $key -> corner]
-            && ![string match "tool: *accrue:liberty:$corner/present*" $reason]} {
+            && ![regexp "^tool: .*accrue(_sg13g2)?:liberty:$corner/present" $reason]} {
             lappend wrong $key
         }
     }

@@ -13,7 +13,7 @@ Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
 | `make lib` | sizes the plates, characterises the tt corner and writes `build/lib/tt_025C_1v80/accrue_tt_025C_1v80.lib` with the Verilog models in `build/verilog` |
 | `make test` | builds the library on the grids of the committed `lib/accrue_tt_025C_1v80.lib` (a table whose midpoint would need a split fails the build), runs our own checks on it (capacitor playback and plates, independent energy and leakage run, disable delay, timed path, report_power against a hand sum, Yosys mapping) and the tcltest suite; the last line reads `N passed, N failed` |
 
-`make kit-caps` runs and judges the capacitor stage of the second kit (SG13G2's cap_cmim at its three cap corners, `reports/caps_sg13g2.md`), and `make test` runs it too; CI then runs the checks of `signoff/accrue_sg13g2.toml` that are built (`--only spec,rebuilt,lock,faults`), each of which must pass. `make corners` writes the committed libraries of the seven corners outside tt (`lib/accrue_CORNER.lib`), with their full checks and `reports/corners.md`; `make test` checks them on a fixed list of unseen points. `make lib` grows the grids where a midpoint misses, and `make sample` grows them and writes the committed library on them as `make test` does, so that CI rebuilds it figure for figure. `make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`), and `make test` runs that many test files at a time. `bin/accrue char` and `bin/accrue check` put every cell, stage and check they are given into one pool of workers.
+The second kit, IHP SG13G2, has its own targets, all in `make test`: `make kit-caps` runs and judges the capacitor stage on cap_cmim at the three cap corners (`reports/caps_sg13g2.md`); `make kit-lib` characterises accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 at typ_1p20V_25C, capwcs_1p20V_25C and capbcs_1p20V_25C, each on the grids of its committed library (`lib/accrue_CORNER.lib`), and writes the libraries and Verilog models; `make kit-check` runs the energy, timed-path and mapping checks on them. `make kit-sample` grows those grids and writes the committed libraries. `make corners` writes the committed libraries of the seven corners outside tt (`lib/accrue_CORNER.lib`), with their full checks and `reports/corners.md`; `make test` checks them on a fixed list of unseen points. `make lib` grows the grids where a midpoint misses, and `make sample` grows them and writes the committed library on them as `make test` does, so that CI rebuilds it figure for figure. `make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`), and `make test` runs that many test files at a time. `bin/accrue char` and `bin/accrue check` put every cell, stage and check they are given into one pool of workers.
 
 ## Run time
 
@@ -21,7 +21,7 @@ Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
 
 ## Tools
 
-The project needs ngspice (45), OpenSTA (`sta`), Yosys, tclsh 8.6 with tcllib, and `signoff`, the sign-off command of this workplace. `signoff run signoff/accrue.toml` judges the library against fresh ngspice runs and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists every cell, corner, check and fault not built yet. `signoff/accrue_sg13g2.toml` is the second kit's configuration; it has no library yet, so only its spec, rebuilt, lock and faults checks run, and its last line reads `SIGNOFF PARTIAL`, which is not a sign-off.
+The project needs ngspice (45), OpenSTA (`sta`), Yosys, tclsh 8.6 with tcllib, and `signoff`, the sign-off command of this workplace. `signoff run signoff/accrue.toml` judges the library against fresh ngspice runs and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists every cell, corner, check and fault not built yet. `signoff/accrue_sg13g2.toml` is the second kit's configuration, which CI runs whole after the first, with the same rule for its last line.
 
 ## Power of three-state outputs
 
@@ -35,10 +35,10 @@ OpenSTA takes the activity of an output from its `function` alone and ignores `t
 | `tcl/` | deck writer, runner, cache, capacitor stage, measurements, grids, Liberty, own checks |
 | `decks/` | SPICE deck templates |
 | `cells/` | cell descriptions, netlist templates and Verilog models; `cells/sized/` holds the sized netlists that `bin/accrue caps` generates, held to the build by `[[rebuilt]]` |
-| `kits/` | the kit adapter |
+| `kits/` | the kit adapters, `sky130.tcl` and `sg13g2.tcl` |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest files, `cases/` (our inputs), `faults/` (planted test bugs) |
-| `lib/` | the committed tt library sample |
+| `lib/` | the committed library of every corner that has one |
 | `reports/` | short reports, each naming the command and commit that made it |
 | `doc/` | method and design review |

@@ -186,5 +186,19 @@ Each kit has an adapter in `kits/`, which enters itself in `config::adapters` un
 
 `bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`bin/accrue check caps` on the three cap corners in the clean-clone CI run of commit 51c59ec). `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them runs the same stage and fails on any figure past its bound (`make kit-caps`, in CI).
 
-`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`kit_caps-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF, `signoff run signoff/accrue_sg13g2.toml` on commit f925917 with the configuration not yet committed), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. No corner of this kit has a library yet, so signoff's logic, liberty, arcs and reference checks stop there on "no [[corner]] has a lib"; CI runs the spec, rebuilt, lock and faults checks, each of which must pass (`signoff/pending`, `todo:sg13g2:signoff`).
+`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`kit_caps-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF, `signoff run signoff/accrue_sg13g2.toml` on commit f925917 with the configuration not yet committed), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. A second fault, `leakage_in_nw`, writes every library's leakage in nW whatever its header says; under SG13G2's 1pW each state then reads back 1000 times too small, and the leakage reference of `bin/accrue check energy` catches it.
 
+## SG13G2 cells and their Liberty
+
+accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 are characterised by the same decks, measures and grids as the sky130 cells. Each cell description names its kit (`set kit ihp-sg13g2`), and `cells/library.tcl` lists the cells of each kit. The adapter gives what differs:
+
+- The kit's cells have two supply ports, VDD and VSS, and no body pins. The deck templates drive sky130's four rails, so a cell's VDD sits on VPWR and its VSS on VGND (`sg13g2::instance_ports`); VPB and VNB stay on their sources with nothing else on them and carry no current. The supply current is thus read from VPWR as on sky130 (`kit_cells-2.1`).
+- The base grid takes the kit's input transitions (0.0186 to 2.5074 ns, TIMING_DELAY_7x7ds1 of the kit's Liberty), and each cell its loads from 0 to its drive limit: the kit's 0.6 pF for buf_2, 0.3 pF for inv_1, and 0.58 pF for the bit buffer (buf_2's less the 20 fF plate that X already carries).
+- A kit cell's area is its LEF SIZE. The bit buffer's is the larger of buf_2's and the plate's footprint, its side plus the 0.60 µm by which Metal5 must enclose MIM (MIM.c of the kit's DRC deck) each way: 23.026 µm² for the 3.5986 µm plate (`kit_cells-3.1`).
+- The Liberty takes the kit header of its corner (typ_1p20V_25C's for the cap corners, under their own names), writes `voltage_map` from the corner (VDD at its supply, VSS at 0) and leakage in the header's 1pW, and gives each cell `pg_pin` groups for VDD and VSS (`kit_cells-4.1`, `liberty-4.11b`).
+
+cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A one point of the bit buffer at capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's branch where the input turns; the cell runs at 1e-14 A, and where both run (typ_1p20V_25C) the tables of the two differ by at most 0.22 % and 0.004 fJ (`tclsh bin/accrue char` at both settings on commit 800fb02 with this change not yet committed). Gear at 1e-15 A ran that point, but a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %.
+
+Three hand or second runs hold the kinds of figure: inv_1's leakage with A low equals VDD times the supply current of `tests/cases/sg13g2_inv1_leakage.sp`, which runs through the kit's own start-up file and none of our code, within 0.1 % (`kit_cells-4.2`); the bit buffer's rising internal energy exceeds buf_2's by the plate's C·VDD² (20 fF × 1.44 V² = 28.8 fJ) within 5 %, and its falling energy by under 10 % of it (`kit_cells-4.3`); and the leakage reference of the energy check runs every state again in a transient.
+
+`make kit-lib` characterises the three cells at typ_1p20V_25C, capwcs_1p20V_25C and capbcs_1p20V_25C, each corner on the grids of its committed library, and writes the libraries and the Verilog models over them. `make kit-check` runs the energy, delay and slew check at unseen points, the timed path (`tests/cases/path_top_sg13g2.v`: buf_2, two inv_1 and the bit buffer, whose X takes the load; the chain is the adapter's) and the Yosys mapping (`tests/cases/cdac_bits.v`, the same SAR register with no sampling switch, the bit buffer on each bit output, the kit's tie cells and the ORFS platform's DONT_USE_CELLS kept off abc's and dfflibmap's lists) on every library written. signoff judges the three libraries whole (`signoff/accrue_sg13g2.toml`). slow_1p08V_125C and fast_1p32V_m40C have no library yet, nor does the SG13G2 sampling switch exist; both stand on `signoff/pending`.
