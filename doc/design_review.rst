@@ -117,7 +117,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The SG13G2 Liberty header cannot be read as planned. None of the six sg13g2_stdcell Liberty files has a ``voltage_map`` or a ``pg_pin``, all use a leakage unit of 1pW, and the kit ships no Liberty for the cap corners, so the header reader stops on the missing ``voltage_map (VDD)``.
      - high
      - The header rule sits in the kit adapter: units and thresholds from the kit file, leakage in its unit, ``voltage_map`` from the corner where the kit has none, and the typ_1p20V_25C header under the cap corners' own names. A test reads a real SG13G2 header.
-     - ``sg13g2::header`` in ``kits/sg13g2.tcl`` reads the kit's file with no rails asked for and writes ``voltage_map`` from the corner (VDD at its supply, VSS at 0); ``kit_caps-4.1`` reads the real typ_1p20V_25C header (1ns, 1pW, 1 pf) and gives capwcs_1p20V_25C typical's header under its own name, and ``kit_caps-4.2`` shows the sky130 reader still asking for its four rails. The SG13G2 libraries at typ_1p20V_25C and the two cap corners use it: ``kit_cells-4.1`` reads the committed typical library's 1pW leakage unit, its ``voltage_map`` of VDD at 1.2 V and VSS at 0, and VDD and VSS as each cell's ``pg_pin`` groups, and signoff's liberty check passes on all three (``signoff run signoff/accrue_sg13g2.toml`` on commit 800fb02 with this change not yet committed).
+     - ``sg13g2::header`` in ``kits/sg13g2.tcl`` reads the kit's file with no rails asked for and writes ``voltage_map`` from the corner (VDD at its supply, VSS at 0); ``kit_caps-4.1`` reads the real typ_1p20V_25C header (1ns, 1pW, 1 pf) and gives capwcs_1p20V_25C typical's header under its own name, and ``kit_caps-4.2`` shows the sky130 reader still asking for its four rails. The SG13G2 libraries at typ_1p20V_25C and the two cap corners use it: ``kit_cells-4.1`` reads the committed typical library's 1pW leakage unit, its ``voltage_map`` of VDD at 1.2 V and VSS at 0, and VDD and VSS as each cell's ``pg_pin`` groups, and signoff's liberty check passes on all three (``signoff run signoff/accrue_sg13g2.toml`` in the clean-clone CI run of commit 5fe5e30).
    * - 13
      - CI cannot hold the next release within 60 minutes. A clean-clone CI of the tt library alone took 46 min 44 s wall and 93 core-minutes on 8 cores, with the cores about a third busy during characterisation and 14 minutes in signoff's faults.
      - high

@@ -192,10 +192,15 @@ proc config::library_cells {{corner {}}} {
 
 # The adapter of a cell's kit: sky130's (kit) unless its description names another kit.
 proc config::cell_adapter {description} {
+    variable adapters
     if {![dict exists $description kit]} {
         return kit
     }
-    return [config::adapter [dict create name "cells/[dict get $description name].tcl" kit [dict get $description kit]]]
+    set name [dict get $description kit]
+    if {![dict exists $adapters $name]} {
+        error "cells/[dict get $description name].tcl: no adapter in kits/ serves the kit '$name'"
+    }
+    return [dict get $adapters $name]
 }
 
 proc config::cell {name} {

@@ -88,13 +88,13 @@ test kit_caps-1.6 {a session that drops a model card for want of its compiled mo
 
 test kit_caps-1.7 {bin/accrue refuses a command or check not built for SG13G2, and corners of two kits at once} -body {
     set found {}
-    foreach words {{bench --corner typ_1p20V_25C} {check disable --corner typ_1p20V_25C}
+    foreach words {{bench --corner typ_1p20V_25C} {check disable --corner typ_1p20V_25C} {check caps energy --corner typ_1p20V_25C}
                    {caps --corner typ_1p20V_25C --corner tt_025C_1v80} {char --corner tt_025C_1v80 --corner typ_1p20V_25C}} {
         catch {exec tclsh [accrue::path bin accrue] {*}$words 2>@1} message
         lappend found [lsearch -inline [split $message \n] {accrue: *}]
     }
     set found
-} -result {{accrue: bench: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only caps, char, lib, verilog and check caps, energy, path, map are built} {accrue: check disable: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only check caps, energy, path, map are built} {accrue: caps takes the corners of one kit at a time} {accrue: char takes the corners of one kit at a time}}
+} -result {{accrue: bench: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only caps, char, lib, verilog and check caps, energy, path, map are built} {accrue: check disable: corner typ_1p20V_25C is of the kit ihp-sg13g2, for which only check caps, energy, path, map are built} {accrue: check caps runs alone on the corners of the kit ihp-sg13g2} {accrue: caps takes the corners of one kit at a time} {accrue: char takes the corners of one kit at a time}}
 
 # THE RATIO CHECK
 # Fits of the sizing corner and a cap corner, and the card's terms at each.

@@ -12,7 +12,7 @@ test kit_cells-1.1 {each kit's corner lists its own library cells, and a kit wit
 
 test kit_cells-1.2 {a cell of the made-up kit nokit stops with a clear error} -body {
     config::cell_adapter {name stray source kit kit nokit}
-} -returnCodes error -result {corner cells/stray.tcl: no adapter in kits/ serves the kit 'nokit'}
+} -returnCodes error -result {cells/stray.tcl: no adapter in kits/ serves the kit 'nokit'}
 
 test kit_cells-1.3 {each kit's corners come from its own limits file, and a kit with none fails} -body {
     list [config::corner_names ihp-sg13g2] [llength [config::corner_names]] \

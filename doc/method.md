@@ -197,8 +197,18 @@ accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 are characterised by the
 - A kit cell's area is its LEF SIZE. The bit buffer's is the larger of buf_2's and the plate's footprint, its side plus the 0.60 µm by which Metal5 must enclose MIM (MIM.c of the kit's DRC deck) each way: 23.026 µm² for the 3.5986 µm plate (`kit_cells-3.1`).
 - The Liberty takes the kit header of its corner (typ_1p20V_25C's for the cap corners, under their own names), writes `voltage_map` from the corner (VDD at its supply, VSS at 0) and leakage in the header's 1pW, and gives each cell `pg_pin` groups for VDD and VSS (`kit_cells-4.1`, `liberty-4.11b`).
 
-cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A one point of the bit buffer at capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's branch where the input turns; the cell runs at 1e-14 A, and where both run (typ_1p20V_25C) the tables of the two differ by at most 0.22 % and 0.004 fJ (`tclsh bin/accrue char` at both settings on commit 800fb02 with this change not yet committed). Gear at 1e-15 A ran that point, but a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %.
+cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A one point of the bit buffer at capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's branch where the input turns. The cell therefore runs at 1e-14 A. At typ_1p20V_25C, where both settings run, the tables of the two differ by at most 0.22 % and 0.004 fJ (`tclsh bin/accrue char` at both settings on commit 800fb02 with this change not yet committed). Gear at 1e-15 A also ran that point, but a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %.
 
-Three hand or second runs hold the kinds of figure: inv_1's leakage with A low equals VDD times the supply current of `tests/cases/sg13g2_inv1_leakage.sp`, which runs through the kit's own start-up file and none of our code, within 0.1 % (`kit_cells-4.2`); the bit buffer's rising internal energy exceeds buf_2's by the plate's C·VDD² (20 fF × 1.44 V² = 28.8 fJ) within 5 %, and its falling energy by under 10 % of it (`kit_cells-4.3`); and the leakage reference of the energy check runs every state again in a transient.
+We hold each kind of figure to a hand calculation or a second run:
 
-`make kit-lib` characterises the three cells at typ_1p20V_25C, capwcs_1p20V_25C and capbcs_1p20V_25C, each corner on the grids of its committed library, and writes the libraries and the Verilog models over them. `make kit-check` runs the energy, delay and slew check at unseen points, the timed path (`tests/cases/path_top_sg13g2.v`: buf_2, two inv_1 and the bit buffer, whose X takes the load; the chain is the adapter's) and the Yosys mapping (`tests/cases/cdac_bits.v`, the same SAR register with no sampling switch, the bit buffer on each bit output, the kit's tie cells and the ORFS platform's DONT_USE_CELLS kept off abc's and dfflibmap's lists) on every library written. signoff judges the three libraries whole (`signoff/accrue_sg13g2.toml`). slow_1p08V_125C and fast_1p32V_m40C have no library yet, nor does the SG13G2 sampling switch exist; both stand on `signoff/pending`.
+- inv_1's leakage with A low equals VDD times the supply current of `tests/cases/sg13g2_inv1_leakage.sp` within 0.1 % (`kit_cells-4.2`). That deck runs through the kit's own start-up file and none of our code.
+- The bit buffer's rising internal energy exceeds buf_2's by the plate's C·VDD² (20 fF × 1.44 V² = 28.8 fJ) within 5 %, and its falling energy by less than 10 % of it (`kit_cells-4.3`).
+- The leakage reference of the energy check runs every state again in a transient, and the check compares energy, delay and slew at unseen points.
+
+`make kit-lib` characterises the three cells at typ_1p20V_25C, capwcs_1p20V_25C and capbcs_1p20V_25C, each corner on the grids of its committed library, and writes the libraries and the Verilog models over them. `make kit-check` runs three checks on every library written:
+
+- energy, delay and slew at unseen points, and the leakage of every state, as on sky130
+- the timed path of `tests/cases/path_top_sg13g2.v`, in which buf_2 drives two inv_1 in a row and then the bit buffer, whose X takes the load
+- the Yosys mapping of `tests/cases/cdac_bits.v`, the same SAR register with no sampling switch, with the bit buffer on each bit output, the kit's tie cells, and the ORFS platform's DONT_USE_CELLS kept off the lists of abc and dfflibmap
+
+In the clean-clone CI run of commit 5fe5e30 the worst energy error was +0.123 fJ (inv_1's fall_power, bound 2 fJ) at all three corners, and the bit buffer's +0.109 fJ. The worst timed path was −1.06 % (capbcs_1p20V_25C), and signoff's kit median was 4.735 % at each corner. signoff judges the three libraries whole (`signoff/accrue_sg13g2.toml`). slow_1p08V_125C and fast_1p32V_m40C have no library yet, and the SG13G2 sampling switch is not built. Both stand on `signoff/pending`.
