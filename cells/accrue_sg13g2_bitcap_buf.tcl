@@ -16,5 +16,6 @@ set note {{Energy holds for a plate whose other side sits at a fixed voltage; a 
 # capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's
 # branch where the input turns; at 1e-14 A it runs, which is still four decades under
 # the cell's 130 pA of leakage. At typ_1p20V_25C, where both run, the tables of the two
-# differ by at most 0.22 % (a fall transition) and 0.004 fJ.
+# differ by at most 0.22 % (a fall transition) and 0.004 fJ (bin/accrue char at both
+# settings on commit 800fb02 with the SG13G2 cells not yet committed).
 set abstol 1e-14

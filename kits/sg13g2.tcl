@@ -129,7 +129,7 @@ proc sg13g2::cell_spice {} {
 
 # The kit Liberty whose header a corner takes: its own where the kit ships one, and
 # typical's for the cap corners, which the kit does not ship.
-proc sg13g2::liberty {corner} {
+proc sg13g2::liberty_of {corner} {
     variable liberty_folder
     variable header_corner
     set source [dict get $corner name]
@@ -137,11 +137,6 @@ proc sg13g2::liberty {corner} {
         set source $header_corner
     }
     return [sg13g2::kit_file [concat $liberty_folder [list sg13g2_stdcell_$source.lib]]]
-}
-
-# The kit Liberty of a corner, for the Yosys mapping
-proc sg13g2::liberty_of {corner} {
-    return [sg13g2::liberty $corner]
 }
 
 # THE CAP_CMIM CARD
@@ -225,9 +220,9 @@ proc sg13g2::card_of {corner} {
 proc sg13g2::header {corner} {
     variable supplies
     set name [dict get $corner name]
-    set header [liberty::header_of [sg13g2::liberty $corner] {}]
+    set header [liberty::header_of [sg13g2::liberty_of $corner] {}]
     if {[dict size [dict get $header voltage_map]]} {
-        error "[sg13g2::liberty $corner]: a voltage_map, which this kit's Liberty was read as lacking"
+        error "[sg13g2::liberty_of $corner]: a voltage_map, which this kit's Liberty was read as lacking"
     }
     dict set header voltage_map [dict create [lindex $supplies 0] [dict get $corner vdd] [lindex $supplies 1] 0.0]
     dict set header supplies $supplies
@@ -256,32 +251,19 @@ proc sg13g2::cell_area {cell} {
     return [util::lef_area [sg13g2::kit_file $lef] $cell]
 }
 
-# A cell's area: a kit cell's from the LEF, and a plated cell's the larger of its
-# driver's and the plate's Metal5 footprint, its side read from the built netlist
-# (or from path).
-proc sg13g2::area {description {path {}}} {
+# A cell of ours over its driver's area: the plate sits over the driver, so a plated
+# cell takes the larger of the two, the plate's side plus its Metal5 enclosure each way.
+# The side is read from the built netlist (or from path).
+proc sg13g2::plate_area {description area {path {}}} {
     variable plate_enclosure
     variable plate_class
+    variable plated_cells
     set name [dict get $description name]
-    if {[dict get $description source] eq "kit"} {
-        return [sg13g2::cell_area $name]
-    }
-    if {![dict exists $description driver]} {
-        error "cells/$name.tcl: a cell of its own sets no 'driver' to take the area of"
-    }
-    set area [sg13g2::cell_area [dict get $description driver]]
     if {$path eq ""} {
         set path [accrue::path build cells $name.spice]
     }
-    set sides {}
-    foreach line [regexp -all -inline -nocase -line "^X\\S*\\s.*\\m$plate_class\\s.*\$" [util::read_file $path]] {
-        if {[regexp -nocase {\mw\s*=\s*'?([0-9.eE+-]+)u} $line -> width]
-            && [regexp -nocase {\ml\s*=\s*'?([0-9.eE+-]+)u} $line -> length] && $width == $length} {
-            lappend sides $width
-        }
-    }
+    set sides [measure::square_sides $path $plate_class]
     # a cell that plated_cells lists draws one plate, and any other none
-    variable plated_cells
     set expected [expr {[dict exists $plated_cells $name] ? 1 : 0}]
     if {[llength $sides] != $expected} {
         error "$path: [llength $sides] square $plate_class plates where $expected is expected"
@@ -290,10 +272,4 @@ proc sg13g2::area {description {path {}}} {
         set area [expr {max($area, ($side + 2.0 * $plate_enclosure) ** 2)}]
     }
     return $area
-}
-
-# A cell's instance in a deck, each supply port on the rail of its role.
-proc sg13g2::instance_ports {ports} {
-    variable rails
-    return [lmap port $ports {expr {[dict exists $rails $port] ? [dict get $rails $port] : $port}}]
 }

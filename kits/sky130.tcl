@@ -3,6 +3,8 @@ namespace eval kit {
     variable cell_library sky130_fd_sc_hd
     variable supplies {VPWR VGND VPB VNB}
     variable pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
+    # the input transitions of the kit's templates, ns
+    variable kit_slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     # the timed path (tcl/check_path.tcl): the kit buffer driving the bit-plate buffer
     variable path {
         verilog tests/cases/path_top.v top path_top
@@ -222,6 +224,22 @@ proc kit::lef {} {
 # Area of a kit cell from its LEF SIZE statement, in square micrometres.
 proc kit::cell_area {cell} {
     return [util::lef_area [lef] $cell]
+}
+
+# A cell of ours over its driver's area. A MIM plate is placed over the driver, so the
+# macro takes the larger of the two (the plate's side plus 0.14 um of met3 enclosure
+# each way). A MOS plate is placed beside the driver and adds its gate grown by the
+# gate margin.
+proc kit::plate_area {description area} {
+    if {![dict exists $description plate]} {
+        return $area
+    }
+    set class [dict get $description plate class]
+    set side [measure::plate_side [dict get $description name] $class]
+    if {[dict get [caps::class $class] template] eq "cap_mos"} {
+        return [expr {$area + ($side + $measure::gate_margin) ** 2}]
+    }
+    return [expr {max($area, ($side + 0.28) ** 2)}]
 }
 
 # MODEL CARDS

@@ -11,17 +11,7 @@ namespace eval check_map {
 # A corner's mapping set-up, from its kit's adapter; sky130's where no corner is given.
 proc check_map::setup {{corner {}}} {
     variable keys
-    set adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]
-    if {![info exists ::${adapter}::map]} {
-        error "the adapter $adapter gives no mapping set-up"
-    }
-    set setup [set ::${adapter}::map]
-    foreach key $keys {
-        if {![dict exists $setup $key]} {
-            error "the adapter $adapter's mapping set-up gives no $key"
-        }
-    }
-    return $setup
+    return [config::adapter_setting $corner map $keys "mapping set-up"]
 }
 
 # YOSYS SCRIPT
@@ -182,7 +172,7 @@ proc check_map::run {corner {report ""} {command ""}} {
     set folder [accrue::path build map $name]
     file mkdir $folder
     set script [file join $folder map.ys]
-    set netlist [file join $folder cdac_slice_mapped.v]
+    set netlist [file join $folder [dict get $setup top]_mapped.v]
     file delete -force $netlist
     util::write_file $script [check_map::script $kit $ours $setup $netlist]
     set log [file join $folder map.log]

@@ -56,18 +56,9 @@ proc check_path::judge {rows limit} {
 # THE CHAIN
 # A corner's chain, from its kit's adapter; sky130's where no corner is given.
 proc check_path::chain {{corner {}}} {
-    set adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]
-    if {![info exists ::${adapter}::path]} {
-        error "the adapter $adapter gives no timed path"
-    }
-    set chain [set ::${adapter}::path]
-    foreach key {verilog top cells} {
-        if {![dict exists $chain $key]} {
-            error "the adapter $adapter's timed path gives no $key"
-        }
-    }
+    set chain [config::adapter_setting $corner path {verilog top cells} "timed path"]
     if {[llength [dict get $chain cells]] < 2} {
-        error "the adapter $adapter's timed path has fewer than two cells"
+        error "the adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]'s timed path has fewer than two cells"
     }
     return $chain
 }
@@ -244,10 +235,8 @@ proc check_path::deck {corner conditions} {
             params [list slew $transition cload $load tw $window] \
             vars [list t_fall [expr {$measure::ta + $window}] t_end [expr {$measure::ta + 2.0 * $window}]]]
     }
-    # the nodes run from in through n1, n2 ... to out; supply ports go on the rails of
-    # their roles where the kit's cells name them otherwise than the deck
-    set adapter [config::adapter $corner]
-    set rails [expr {[info exists ::${adapter}::rails] ? [set ::${adapter}::rails] : {}}]
+    # the nodes run from in through n1, n2 ... to out, and the supply ports sit on the
+    # deck's rails as in every deck (measure::rails)
     set netlists {}
     set instances {}
     set from in
@@ -259,7 +248,8 @@ proc check_path::deck {corner conditions} {
         if {$netlist ni $netlists} {
             lappend netlists $netlist
         }
-        lappend instances [check_path::instance X$instance $netlist [dict merge $rails [list $input $from $output $to]]]
+        lappend instances [check_path::instance X$instance $netlist \
+            [dict merge [measure::rails [config::cell $cell]] [list $input $from $output $to]]]
         set from $to
     }
     return [deck::make [dict create template path corner $corner \

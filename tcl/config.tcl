@@ -121,14 +121,7 @@ proc config::corner {name} {
         }
     }
     # the corners of another kit, each from its own limits file, carry that file's kit
-    foreach path [lsort [glob -nocomplain -directory [accrue::path signoff] *.limits.toml]] {
-        if {[file tail $path] eq "accrue.limits.toml"} {
-            continue
-        }
-        set other [read_toml $path]
-        if {![dict exists $other corner]} {
-            continue
-        }
+    foreach other [config::other_limits] {
         foreach entry [dict get $other corner] {
             if {[dict get $entry name] eq $name} {
                 return [dict replace $entry kit [dict get $other kit]]
@@ -138,21 +131,56 @@ proc config::corner {name} {
     error "unknown corner '$name': signoff/accrue.limits.toml has no such \[\[corner\]\]"
 }
 
+# The limits files of the other kits that name corners, each read
+proc config::other_limits {} {
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory [accrue::path signoff] *.limits.toml]] {
+        if {[file tail $path] eq "accrue.limits.toml"} {
+            continue
+        }
+        set other [read_toml $path]
+        if {[dict exists $other corner] && [dict exists $other kit]} {
+            lappend found $other
+        }
+    }
+    return $found
+}
+
 # The adapter namespace of a corner's kit; a corner that names no kit is sky130's.
 namespace eval config {
     variable adapters {}   ;# limits-file kit name to adapter namespace, filled by each kits/*.tcl
 }
 
 proc config::adapter {corner} {
-    variable adapters
     if {![dict exists $corner kit]} {
         return kit
     }
-    set name [dict get $corner kit]
+    return [config::adapter_of [dict get $corner kit] "corner [dict get $corner name]"]
+}
+
+# The adapter namespace of a kit name; context leads the error where none serves it
+proc config::adapter_of {name context} {
+    variable adapters
     if {![dict exists $adapters $name]} {
-        error "corner [dict get $corner name]: no adapter in kits/ serves the kit '$name'"
+        error "$context: no adapter in kits/ serves the kit '$name'"
     }
     return [dict get $adapters $name]
+}
+
+# A setting of a corner's kit adapter (sky130's where no corner is given): the dict in
+# the adapter's variable, which must hold every key. what names it in the errors.
+proc config::adapter_setting {corner variable keys what} {
+    set adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]
+    if {![info exists ::${adapter}::$variable]} {
+        error "the adapter $adapter gives no $what"
+    }
+    set setting [set ::${adapter}::$variable]
+    foreach key $keys {
+        if {![dict exists $setting $key]} {
+            error "the adapter $adapter's $what gives no $key"
+        }
+    }
+    return $setting
 }
 
 # The corners of sky130's limits file, or of the limits file of the kit named
@@ -160,9 +188,8 @@ proc config::corner_names {{kit {}}} {
     if {$kit eq "" || $kit eq [dict get [limits] kit]} {
         return [lmap entry [dict get [limits] corner] {dict get $entry name}]
     }
-    foreach path [lsort [glob -nocomplain -directory [accrue::path signoff] *.limits.toml]] {
-        set other [read_toml $path]
-        if {[dict exists $other kit] && [dict get $other kit] eq $kit && [dict exists $other corner]} {
+    foreach other [config::other_limits] {
+        if {[dict get $other kit] eq $kit} {
             return [lmap entry [dict get $other corner] {dict get $entry name}]
         }
     }
@@ -192,15 +219,10 @@ proc config::library_cells {{corner {}}} {
 
 # The adapter of a cell's kit: sky130's (kit) unless its description names another kit.
 proc config::cell_adapter {description} {
-    variable adapters
     if {![dict exists $description kit]} {
         return kit
     }
-    set name [dict get $description kit]
-    if {![dict exists $adapters $name]} {
-        error "cells/[dict get $description name].tcl: no adapter in kits/ serves the kit '$name'"
-    }
-    return [dict get $adapters $name]
+    return [config::adapter_of [dict get $description kit] "cells/[dict get $description name].tcl"]
 }
 
 proc config::cell {name} {

@@ -103,11 +103,10 @@ proc corners::measure {corner} {
     return $result
 }
 
-# Every corner's library, {corner path ...}: the one built where there is one and else
-# the committed one, with the sizing corner first. The Verilog models take their delays
-# from these, and the timed paths of every corner run on them.
-# The library of every corner of a kit, built where there is one and else committed,
-# the sizing corner's first: sky130's corners, or those of the given corner's kit.
+# Every corner's library of a kit, {corner path ...}: the one built where there is one
+# and else the committed one, with the sizing corner first. The kit is sky130 unless a
+# corner of another is given. The Verilog models take their delays from these, and the
+# timed paths of every corner run on them.
 proc corners::libraries {{corner {}}} {
     set libraries {}
     set sizing $corners::sizing

@@ -4,8 +4,6 @@ namespace eval grid {
     # A deck holds a whole 7 x 7 table, because loading the models takes 8 to 10 s of
     # each deck while a point takes 0.15 to 1.2 s, and the pool keeps the cores busy.
     variable chunk 49
-    # sky130's kit input transitions, ns; another kit's adapter gives its own (kit_slews)
-    variable kit_slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     variable quantities {delay_in_rise delay_in_fall slew_in_rise slew_in_fall energy_in_rise energy_in_fall}
     # A committed library whose grids the characterisation keeps (bin/accrue char --grids).
     # Each table then runs its grid and one round of midpoints, and a midpoint that would
@@ -14,17 +12,11 @@ namespace eval grid {
     variable committed_library {}
 }
 
-# The base grid's input transitions of a cell's kit, in seconds
+# The base grid's input transitions, those of the kit's templates (the adapter's
+# kit_slews, ns) of a cell's kit, or of sky130 where no cell is given, in seconds
 proc grid::slews {{description {}}} {
-    variable kit_slews
-    set values $kit_slews
-    if {$description ne ""} {
-        set adapter [config::cell_adapter $description]
-        if {[info exists ::${adapter}::kit_slews]} {
-            set values [set ::${adapter}::kit_slews]
-        }
-    }
-    return [lmap value $values {grid::round [expr {$value * 1e-9}]}]
+    set adapter [expr {$description eq "" ? "kit" : [config::cell_adapter $description]}]
+    return [lmap value [set ::${adapter}::kit_slews] {grid::round [expr {$value * 1e-9}]}]
 }
 
 # Seven external loads: the bare output (0 F), then loads spaced by ratio from 0.5 fF to

@@ -153,14 +153,16 @@ proc measure::check_netlist {description text path {first_line 1}} {
     error "$path: no .subckt line for $cell"
 }
 
-# The cell in a deck. The decks drive sky130's four rails; a kit whose cells have other
-# supply ports puts each on the rail of its role (its adapter's instance_ports).
-proc measure::instance {description} {
-    set ports [dict get $description ports]
+# The decks drive sky130's four rails. A kit whose cells have other supply ports maps
+# each on the rail of its role (its adapter's rails, port to rail).
+proc measure::rails {description} {
     set adapter [config::cell_adapter $description]
-    if {[info commands ::${adapter}::instance_ports] ne ""} {
-        set ports [${adapter}::instance_ports $ports]
-    }
+    return [expr {[info exists ::${adapter}::rails] ? [set ::${adapter}::rails] : {}}]
+}
+
+proc measure::instance {description} {
+    set rails [measure::rails $description]
+    set ports [lmap port [dict get $description ports] {expr {[dict exists $rails $port] ? [dict get $rails $port] : $port}}]
     return "Xdut $ports [dict get $description name]"
 }
 
@@ -1241,33 +1243,18 @@ proc measure::less_hidden {values hidden} {
     return $rows
 }
 
-# Kit cells take the LEF area. A MIM plate is placed over the driver, so the macro
-# takes the larger of the driver's LEF area and the bottom plate's footprint (side
-# plus 0.14 um of met3 enclosure each way). A MOS plate is placed beside the driver
-# and adds its gate grown by the gate margin, as does each gate of a strip of MOS gates.
+# Kit cells take the LEF area, and a strip of MOS gates its gates grown by the gate
+# margin. A cell of ours takes its driver's LEF area and what its plate adds by the
+# rules of its kit (the adapter's plate_area).
 proc measure::area {description} {
-    variable gate_margin
     set adapter [config::cell_adapter $description]
-    if {[info commands ::${adapter}::area] ne ""} {
-        return [${adapter}::area $description]
-    }
     if {[dict get $description source] eq "kit"} {
-        return [kit::cell_area [dict get $description name]]
+        return [${adapter}::cell_area [dict get $description name]]
     }
     if {[dict exists $description gates]} {
         return [measure::gate_area [dict get $description gates]]
     }
-    set area [kit::cell_area [dict get $description driver]]
-    if {[dict exists $description plate]} {
-        set class [dict get $description plate class]
-        set side [measure::plate_side [dict get $description name] $class]
-        if {[dict get [caps::class $class] template] eq "cap_mos"} {
-            set area [expr {$area + ($side + $gate_margin) ** 2}]
-        } else {
-            set area [expr {max($area, ($side + 0.28) ** 2)}]
-        }
-    }
-    return $area
+    return [${adapter}::plate_area $description [${adapter}::cell_area [dict get $description driver]]]
 }
 
 proc measure::gate_area {gates} {
@@ -1287,8 +1274,12 @@ proc measure::gate_area {gates} {
 # whole Tcl expression non-greedy and keep one digit of it.
 # The sides of the square devices of a class in a cell's built netlist
 proc measure::plate_sides {cell class} {
-    set device [dict get [caps::class $class] device]
-    set text [util::read_file [accrue::path build cells $cell.spice]]
+    return [measure::square_sides [accrue::path build cells $cell.spice] [dict get [caps::class $class] device]]
+}
+
+# The sides of the square instances of a device in a netlist, as written
+proc measure::square_sides {path device} {
+    set text [util::read_file $path]
     set sides {}
     foreach line [regexp -all -inline -nocase -line "^\\S+\\s.*\\m$device\\s.*\$" $text] {
         if {[regexp -nocase {\mw\s*=\s*([0-9.eE+-]+)} $line -> width]

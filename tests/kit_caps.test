@@ -160,7 +160,7 @@ test kit_caps-4.1 {the real SG13G2 header: its units and leakage in 1pW, voltage
 } -result {sg13g2_stdcell_typ_1p20V_25C.lib 1ns 1pW {1 pf} 1.2 {VDD 1.2 VSS 0.0} typ_1p20V_25C typ_1p20V_25C sg13g2_stdcell_typ_1p20V_25C.lib 1ns 1pW {1 pf} 1.2 {VDD 1.2 VSS 0.0} capwcs_1p20V_25C capwcs_1p20V_25C}
 
 test kit_caps-4.2 {the sky130 reader still asks for its four rails, and the SG13G2 file read that way fails on the first} -body {
-    catch {liberty::header_of [sg13g2::liberty $typ]} message
+    catch {liberty::header_of [sg13g2::liberty_of $typ]} message
     list [dict keys [dict get [liberty::kit_header tt_025C_1v80] voltage_map]] [string match {*the library header has no voltage_map (VPWR), voltage_map (VGND), voltage_map (VPB), voltage_map (VNB)} $message]
 } -result {{VSS KAPWR LOWLVPWR VGND VNB VPB VPWR VPWRIN} 1}
 

@@ -50,13 +50,13 @@ proc plate_case {name side} {
 test kit_cells-3.1 {kit cells take the LEF's area and the bit buffer the larger of its driver's and its plate's footprint} -body {
     set bit [config::cell accrue_sg13g2_bitcap_buf]
     list [format %.4f [measure::area [config::cell sg13g2_buf_2]]] [format %.4f [measure::area [config::cell sg13g2_inv_1]]] \
-        [format %.4f [sg13g2::area $bit [plate_case big 3.6]]] [format %.4f [sg13g2::area $bit [plate_case small 1.14]]]
+        [format %.4f [sg13g2::plate_area $bit 9.072 [plate_case big 3.6]]] [format %.4f [sg13g2::plate_area $bit 9.072 [plate_case small 1.14]]]
 } -result {9.0720 5.4432 23.0400 9.0720}
 
 test kit_cells-3.2 {a plated cell with two plates or none fails} -body {
     set bit [config::cell accrue_sg13g2_bitcap_buf]
-    list [catch {sg13g2::area $bit [plate_case two {3.6 3.7}]} message] [string match "*two.spice: 2 square cap_cmim plates where 1 is expected" $message] \
-        [catch {sg13g2::area $bit [plate_case none {}]} message] [string match "*none.spice: 0 square cap_cmim plates where 1 is expected" $message]
+    list [catch {sg13g2::plate_area $bit 9.072 [plate_case two {3.6 3.7}]} message] [string match "*two.spice: 2 square cap_cmim plates where 1 is expected" $message] \
+        [catch {sg13g2::plate_area $bit 9.072 [plate_case none {}]} message] [string match "*none.spice: 0 square cap_cmim plates where 1 is expected" $message]
 } -result {1 1 1 1}
 
 foreach name {big small two none} {

@@ -192,12 +192,12 @@ Each kit has an adapter in `kits/`, which enters itself in `config::adapters` un
 
 accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 are characterised by the same decks, measures and grids as the sky130 cells. Each cell description names its kit (`set kit ihp-sg13g2`), and `cells/library.tcl` lists the cells of each kit. The adapter gives what differs:
 
-- The kit's cells have two supply ports, VDD and VSS, and no body pins. The deck templates drive sky130's four rails, so a cell's VDD sits on VPWR and its VSS on VGND (`sg13g2::instance_ports`); VPB and VNB stay on their sources with nothing else on them and carry no current. The supply current is thus read from VPWR as on sky130 (`kit_cells-2.1`).
+- The kit's cells have two supply ports, VDD and VSS, and no body pins. The deck templates drive sky130's four rails, so a cell's VDD sits on VPWR and its VSS on VGND (the adapter's `rails`, read by `measure::rails`). VPB and VNB stay on their sources with nothing else on them and carry no current. The supply current is thus read from VPWR as on sky130 (`kit_cells-2.1`).
 - The base grid takes the kit's input transitions (0.0186 to 2.5074 ns, TIMING_DELAY_7x7ds1 of the kit's Liberty), and each cell its loads from 0 to its drive limit: the kit's 0.6 pF for buf_2, 0.3 pF for inv_1, and 0.58 pF for the bit buffer (buf_2's less the 20 fF plate that X already carries).
-- A kit cell's area is its LEF SIZE. The bit buffer's is the larger of buf_2's and the plate's footprint, its side plus the 0.60 µm by which Metal5 must enclose MIM (MIM.c of the kit's DRC deck) each way: 23.026 µm² for the 3.5986 µm plate (`kit_cells-3.1`).
+- A kit cell's area is its LEF SIZE. The bit buffer's is the larger of buf_2's and the plate's footprint, its side plus the 0.60 µm by which Metal5 must enclose MIM (MIM.c of the kit's DRC deck) each way (`kit_cells-3.1`). The 3.5986 µm plate gives 23.026 µm² in `lib/accrue_typ_1p20V_25C.lib` (`make kit-lib` in the clean-clone CI run of commit fb55057).
 - The Liberty takes the kit header of its corner (typ_1p20V_25C's for the cap corners, under their own names), writes `voltage_map` from the corner (VDD at its supply, VSS at 0) and leakage in the header's 1pW, and gives each cell `pg_pin` groups for VDD and VSS (`kit_cells-4.1`, `liberty-4.11b`).
 
-cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A one point of the bit buffer at capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's branch where the input turns. The cell therefore runs at 1e-14 A. At typ_1p20V_25C, where both settings run, the tables of the two differ by at most 0.22 % and 0.004 fJ (`tclsh bin/accrue char` at both settings on commit 800fb02 with this change not yet committed). Gear at 1e-15 A also ran that point, but a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %.
+cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A one point of the bit buffer at capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's branch where the input turns. The cell therefore runs at 1e-14 A. At typ_1p20V_25C, where both settings run, the tables of the two differ by at most 0.22 % and 0.004 fJ (`tclsh bin/accrue char` at both settings on commit 800fb02 with this change not yet committed). In the same runs Gear at 1e-15 A also ran that point, but a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %.
 
 We hold each kind of figure to a hand calculation or a second run:
 
