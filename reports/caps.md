@@ -1,6 +1,6 @@
 # Capacitor stage at tt_025C_1v80
 
-This report was written by `bin/accrue caps` on commit fb55057.
+This report was written by `bin/accrue caps` on commit d007396.
 Every value comes from our own ngspice-45 runs. The ladders, fits, sized plates and playback use the combined sky130 models (`libs.tech/combined/sky130.lib.spice`), which signoff and our Liberty use, and the MIM ladders are run again on `libs.tech/ngspice/sky130.lib.spice` for the documents' figures.
 Each device is a square of side s on a 1 V AC source at 1 MHz above its DC bias, and C = |I|/(2πf).
 Re(I)/Im(I) is printed beside each value because |I| equals 2πfC only while the device has no loss.
@@ -210,7 +210,7 @@ The largest miss is pfet_gate at 3 µm, +0.6537 %.
 
 ## MOS C-V
 
-These figures were made by `tclsh bin/accrue caps --corner tt_025C_1v80 -j 8` on commit fb55057, with ngspice-45 on the combined sky130 models at tt_025C_1v80 (25 °C).
+These figures were made by `tclsh bin/accrue caps --corner tt_025C_1v80 -j 8` on commit d007396, with ngspice-45 on the combined sky130 models at tt_025C_1v80 (25 °C).
 Each gate is a 10 × 10 µm square with the gate on the driven node and source, drain and body (or well) on ground.
 C = |I|/(2πf) with 1 V AC at 1 MHz on top of the gate bias, and Re(I)/Im(I) is printed beside it.
 Each class runs in one session, and the model's toxe and epsrox are read back by `showmod` on the instance in that session.

@@ -1,6 +1,6 @@
 # Capacitor stage on cap_cmim
 
-Written by `tclsh bin/accrue caps --corner typ_1p20V_25C --corner capbcs_1p20V_25C --corner capwcs_1p20V_25C` on commit fb55057, from our own ngspice runs: each plate by its AC current at 1 MHz, as on sky130. The decks load the kit's models as signoff's decks for this kit do (`kits/`).
+Written by `tclsh bin/accrue caps --corner typ_1p20V_25C --corner capbcs_1p20V_25C --corner capwcs_1p20V_25C` on commit d007396, from our own ngspice runs: each plate by its AC current at 1 MHz, as on sky130. The decks load the kit's models as signoff's decks for this kit do (`kits/`).
 
 ## Fits
 

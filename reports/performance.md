@@ -3,28 +3,28 @@
 <!-- section ci, written by tclsh bin/accrue report ci CLONE -->
 ## CI
 
-We ran `bash .ci/run` on a clean clone of commit fb55057, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
+We ran `bash .ci/run` on a clean clone of commit d007396, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
 
 | step | command | wall | core-minutes |
 |---|---|---:|---:|
-| capacitor stage | `bin/accrue caps` | 1 min 48 s | 7.1 |
-| characterisation | `bin/accrue char` | 5 min 39 s | 40.8 |
-| Liberty and Verilog | `bin/accrue lib` | 0 min 01 s | 0.0 |
-| our own checks | `bin/accrue check caps energy path disable power map` | 5 min 53 s | 41.6 |
-| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 8 min 54 s | 66.8 |
-| capacitor stage of the second kit | `bin/accrue check caps (its cap corners)` | 0 min 02 s | 0.1 |
-| characterisation and Liberty of the second kit | `bin/accrue char, lib (its three corners), verilog` | 1 min 29 s | 5.4 |
-| our own checks of the second kit | `bin/accrue check energy path map (its three corners)` | 0 min 19 s | 1.4 |
-| tcltest | `tclsh tests/all.tcl` | 5 min 36 s | 23.2 |
-| signoff | `signoff run signoff/accrue.toml` | 2 min 43 s | 8.5 |
-| signoff, checks before the faults | | 0 min 50 s | |
+| capacitor stage | `bin/accrue caps` | 1 min 11 s | 5.4 |
+| characterisation | `bin/accrue char` | 4 min 31 s | 33.2 |
+| Liberty and Verilog | `bin/accrue lib` | 0 min 02 s | 0.0 |
+| our own checks | `bin/accrue check caps energy path disable power map` | 4 min 41 s | 34.0 |
+| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 7 min 52 s | 60.8 |
+| capacitor stage of the second kit | `bin/accrue check caps (its cap corners)` | 0 min 01 s | 0.1 |
+| characterisation and Liberty of the second kit | `bin/accrue char, lib (its three corners), verilog` | 1 min 09 s | 4.7 |
+| our own checks of the second kit | `bin/accrue check energy path map (its three corners)` | 0 min 12 s | 1.2 |
+| tcltest | `tclsh tests/all.tcl` | 4 min 17 s | 17.8 |
+| signoff | `signoff run signoff/accrue.toml` | 2 min 36 s | 8.1 |
+| signoff, checks before the faults | | 0 min 42 s | |
 | signoff, faults | | 1 min 53 s | |
-| signoff of the second kit | `signoff run signoff/accrue_sg13g2.toml` | 0 min 13 s | 0.6 |
-| sum | | 32 min 36 s | 195.4 |
+| signoff of the second kit | `signoff run signoff/accrue_sg13g2.toml` | 0 min 14 s | 0.6 |
+| sum | | 26 min 45 s | 166.0 |
 
-The steps sum to 32 min 36 s against CI's 60 min 00 s, 54 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
+The steps sum to 26 min 45 s against CI's 60 min 00 s, 45 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
 
-In that run `bin/accrue char` ran 18 decks, 118 deck-seconds in 27 s of wall time on 8 workers, so the cores were 54.2 % busy (deck seconds over wall time times workers).
+In that run `bin/accrue char` ran 18 decks, 89 deck-seconds in 20 s of wall time on 8 workers, so the cores were 55.4 % busy (deck seconds over wall time times workers).
 
 Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, in `reports/`), in order:
 
@@ -37,6 +37,7 @@ Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, i
 | 51c59ec | 27 min 17 s | 173.1 | 315 s | 2282 | 98 | 90.6 % |
 | 6f32e57 | 29 min 05 s | 186.5 | 342 s | 2433 | 98 | 88.9 % |
 | fb55057 | 32 min 36 s | 195.4 | 27 s | 118 | 18 | 54.2 % |
+| d007396 | 26 min 45 s | 166.0 | 20 s | 89 | 18 | 55.4 % |
 
 <!-- section bench, written by make bench -->
 ## One ngspice session against one process per point

@@ -33,4 +33,4 @@ These misses stand on `signoff/pending`:
 
 - toggling/u2: report_power 3.741606e-06 W against the hand sum's 3.993007e-06 W (-6.296 %) (listed as miss:power:toggling/u2)
 
-Made by `tclsh bin/accrue check power --corner tt_025C_1v80` from commit fb55057.
+Made by `tclsh bin/accrue check power --corner tt_025C_1v80` from commit d007396.
