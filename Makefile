@@ -57,9 +57,10 @@ check: lib
 check-corners: lib
 	$(STEP) corners $(ACCRUE) check energy path disable map $(CORNERS:%=--corner %) --committed --fixed -j $(JOBS)
 
-# the capacitor stage of the other kit: ladders, fits, ratios, plates and playback
+# the capacitor stage of the other kit: ladders, fits, ratios, plates and playback, then judged
 kit-caps:
-	$(STEP) kit_caps $(ACCRUE) check caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS)
+	$(STEP) kit_caps sh -c '$(ACCRUE) caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS) && \
+	    $(ACCRUE) check caps $(KIT_CAP_CORNERS:%=--corner %) -j $(JOBS)'
 
 # The other kit's libraries, each corner characterised on the grids of its committed
 # library (lib/accrue_CORNER.lib) and written, then the Verilog models over them

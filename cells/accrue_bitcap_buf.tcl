@@ -1,3 +1,4 @@
+set kit sky130hd
 set source netlist
 set ports {A VGND VNB VPB VPWR Y}
 set inputs {A}

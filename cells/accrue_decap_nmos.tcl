@@ -1,3 +1,4 @@
+set kit sky130hd
 set source netlist
 set ports {VGND VNB VPB VPWR}
 set inputs {}

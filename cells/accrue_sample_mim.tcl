@@ -1,3 +1,4 @@
+set kit sky130hd
 set source netlist
 set ports {A EN VGND VNB VPB VPWR Z}
 set inputs {A EN}

@@ -11,6 +11,7 @@ set max_capacitance 0.58e-12
 set window 0.4e-9
 set window_per_farad 2e4
 set driver sg13g2_buf_2
+set plate {class cap_cmim target 20e-15}
 set note {{Energy holds for a plate whose other side sits at a fixed voltage; a floating DAC top plate is not modelled (doc/method.md).}}
 # cap_cmim puts 55 mohm in series with the plate. At abstol 1e-15 A a point at
 # capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's

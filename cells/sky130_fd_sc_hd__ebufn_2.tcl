@@ -1,3 +1,4 @@
+set kit sky130hd
 set source kit
 set ports {A TE_B VGND VNB VPB VPWR Z}
 set inputs {A TE_B}

@@ -4,7 +4,7 @@
 .temp {temp}
 .param side=10 bias=0
 Vdrive gate 0 dc 'bias' ac 1
-Xcap 0 gate 0 0 {device} w='side' l='side'
+{instance}
 .control
 set numdgt=12
 set freq = 1e6
@@ -15,6 +15,6 @@ let {p}_re_im = real(i(vdrive))/imag(i(vdrive))
 print {p}_c {p}_re_im
 *< point
 * oxide of the model bound to the last point, read back from the log
-showmod m.xcap.m{device} : toxe epsrox
+showmod {oxide_path} : {oxide_names}
 .endc
 .end

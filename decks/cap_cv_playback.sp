@@ -4,7 +4,7 @@
 .temp {temp}
 .param side=10 bias=0 table_c=1e-15
 Vdevice gate 0 dc 'bias' ac 1
-Xcap 0 gate 0 0 {device} w='side' l='side'
+{instance}
 Videal ideal 0 dc 'bias' ac 1
 Cideal ideal 0 'table_c'
 .control

@@ -3,8 +3,8 @@
 {options}
 .temp {temp}
 .param side=1
-Vdrive plate 0 dc 0 ac 1
-Xplate plate 0 {device} w='side' l='side'
+Vdrive plate 0 dc {bias} ac 1
+{instance}
 .control
 set numdgt=17
 set freq = 1e6

@@ -5,7 +5,7 @@
 .param side=1
 .param fit_area={area} fit_edge={edge} fit_const={const}
 Vdevice plate 0 dc {bias} ac 1
-Xdevice {pins} {device} w='side' l='side'
+{instance}
 Vfit fit 0 dc {bias} ac 1
 Cfit fit 0 '(fit_area*side*side + fit_edge*side + fit_const)*1e-15'
 .control

@@ -2,7 +2,7 @@
 {models}
 {options}
 .temp {temp}
-.param side={side} bias=0.9
+.param side={side} bias={bias}
 Vtop top 0 dc 'bias' ac 1
 {instance}
 .control

@@ -1,7 +1,3 @@
-# The IHP SG13G2 adapter: the kit's folder, model lines, simulator start-up, supplies,
-# cell netlists, Liberty header source and the cap_cmim card. No SG13G2 name stands
-# outside this file. The MOS cards are PSP 103 through OSDI, so every session loads the
-# kit's compiled models from its start-up file, as signoff's decks for this kit do.
 namespace eval sg13g2 {
     variable name ihp-sg13g2
     variable limits_kit ihp-sg13g2
@@ -16,20 +12,65 @@ namespace eval sg13g2 {
     # The kit ships Liberty at typical, slow and fast; the cap corners take typical's header.
     variable header_corner typ_1p20V_25C
     variable cap_sections {typ bcs wcs}
+    # what bin/accrue builds on this kit's corners (signoff/pending holds the rest)
+    variable commands {caps char lib verilog check}
+    variable checks {caps energy path map}
+    variable bit_cell accrue_sg13g2_bitcap_buf
 
-    # THE CAPACITOR STAGE (tcl/kit_caps.tcl)
-    # The plates are sized at the typical corner. cap_cmim takes w and l in metres and
-    # the kit's DRC deck allows sides from 1.14 um and areas up to 5625 um2, so the
-    # ladder runs from 2 to 75 um; the unseen sides lie between its rungs.
+    # THE CAPACITOR STAGE (tcl/caps.tcl)
+    # The plates are sized at the typical corner, and the sides are drawn as the sizing
+    # computes them.
     variable sizing_corner typ_1p20V_25C
-    variable plate_class cap_cmim
-    variable ladder {2 5 10 20 30 50 75}
-    variable unseen {3 7.5 25 60}
-    variable plates {bit 20 hold 1500}
-    variable temperatures {-40 125}
     variable report caps_sg13g2.md
-    # our cells whose netlist the stage writes, each with the plate it draws
-    variable plated_cells {accrue_sg13g2_bitcap_buf bit}
+    variable side_digits {}
+    variable temperatures {-40 125}
+    variable models_note {The decks load the kit's models as signoff's decks for this kit do (`kits/sg13g2.tcl`).}
+    variable classes_note {cap_cmim takes w and l in metres, and the kit's DRC deck allows sides from 1.14 um and areas up to 5625 um2, so the ladder runs from 2 to 75 um and the unseen sides lie between its rungs.}
+    variable corners_note {The cap sections scale the cap_cmim card's area density alone, and the MOS sections leave the card typical.}
+    # The PMOS gate is one unbinned PSP 103 model behind an OSDI line. It serves the MOS
+    # hold plate to come, so the stage does not run it yet (signoff/pending). With every
+    # terminal at 0 V its operating point fails Newton, gmin and source stepping and then
+    # converges by ngspice's transient op, so the three warnings that say so are let
+    # through; a transient op that fails still stops the deck, and each point's mark and
+    # values are checked as always.
+    variable classes {
+        cap_cmim {
+            kind mim
+            device cap_cmim
+            pins {@ 0}
+            size {w='side*1e-6' l='side*1e-6'}
+            driven {top plate (PLUS)}
+            other {bottom plate (MINUS)}
+            bias 0
+            max_side 75
+            bins none
+            card cmim
+            ladder {2 5 10 20 30 50 75}
+            unseen {3 7.5 25 60}
+        }
+        lv_pmos_gate {
+            kind mos
+            device sg13_lv_pmos
+            pins {0 @ 0 0}
+            size {w='side*1e-6' l='side*1e-6'}
+            driven gate
+            other {source, drain and n-well}
+            bias 0.6
+            bins none
+            oxide {device nsg13_lv_pmos thickness toxo permittivity epsroxo}
+            allowed {{Warning: Dynamic gmin stepping failed} {Warning: True gmin stepping failed} {Warning: source stepping failed}}
+            cv {0 1.2}
+            cv_unseen {0.05 0.35 0.65 0.95 1.15}
+            ladder {1 2 5 10 15 20}
+            unseen {3 7.5 17}
+        }
+    }
+    variable stage_classes {cap_cmim}
+    # the switch's hold plate, sized before any cell draws it
+    variable design_plates {
+        {cell hold class cap_cmim target 1500 use {sizing check}}
+    }
+    variable hold {}
 
     # CHARACTERISATION
     # The deck templates drive the four rails VPWR, VGND, VPB and VNB. The kit's cells
@@ -194,22 +235,45 @@ proc sg13g2::product {text context} {
     return $value
 }
 
-# A square plate of side s um at a temperature, in fF, from the card: (CJ*s^2 + CJSW*4*s)
-# times 1 + TC1*dT + TC2*dT^2, with dT from TNOM. The card has no constant term.
-proc sg13g2::card_value {card side temp} {
-    set delta [expr {$temp - [dict get $card tnom]}]
-    set scale [expr {1.0 + [dict get $card tc1] * $delta + [dict get $card tc2] * $delta * $delta}]
-    return [expr {([dict get $card area] * $side * $side + [dict get $card edge] * $side) * $scale}]
+# The card of a class at a corner, as the stage reads every card: the terms in the drawn
+# side (fF, s in um), the perimeter density and the temperature terms, from the cap section
+# that the corner loads
+proc sg13g2::card {class corner} {
+    set entry [caps::class $class]
+    if {![dict exists $entry card]} {
+        error "$class has no card"
+    }
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    set card [sg13g2::cmim_card $cap]
+    return [dict merge $card [dict create const 0.0 source "cornerCAP.lib cap_$cap, capacitors_mod.lib cmim_core" \
+        formula "([util::fmt [dict get $card area]]\u00b7s\u00b2 + 4\u00b7[util::fmt [dict get $card perimeter]]\u00b7s)\u00b7(1 + TC1\u00b7dT + TC2\u00b7dT\u00b2), TC1 = [util::fmt [dict get $card tc1]], TC2 = [util::fmt [dict get $card tc2]], dT from TNOM = [util::fmt [dict get $card tnom]] \u00b0C"]]
 }
 
-# The plate of side 'side' um from node plate to ground, as a deck line
-proc sg13g2::plate_instance {} {
-    return "Xplate plate 0 cap_cmim w='side*1e-6' l='side*1e-6'"
+proc sg13g2::section_label {corner} {
+    return [join [dict values [sg13g2::sections $corner]] ", "]
 }
 
-# The card's terms of a corner: the cap section that the corner loads
-proc sg13g2::card_of {corner} {
-    return [sg13g2::cmim_card [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
+proc sg13g2::bins_of {corner device} {
+    error "$device: the models of this kit have no bins"
+}
+
+# A path inside the kit, from the kit's root
+proc sg13g2::relative {path} {
+    set base [file normalize [sg13g2::root]]
+    set path [file normalize $path]
+    if {[string first $base/ $path] != 0} {
+        return $path
+    }
+    return [string range $path [string length $base]+1 end]
+}
+
+# The stage's own decks and report sections: none on this kit
+proc sg13g2::stage_decks {corner} {
+    return {}
+}
+
+proc sg13g2::report_sections {result cv_result} {
+    return {}
 }
 
 # THE LIBERTY HEADER
@@ -256,17 +320,17 @@ proc sg13g2::cell_area {cell} {
 # The side is read from the built netlist (or from path).
 proc sg13g2::plate_area {description area {path {}}} {
     variable plate_enclosure
-    variable plate_class
-    variable plated_cells
+    if {![dict exists $description plate]} {
+        return $area
+    }
     set name [dict get $description name]
     if {$path eq ""} {
         set path [accrue::path build cells $name.spice]
     }
-    set sides [measure::square_sides $path $plate_class]
-    # a cell that plated_cells lists draws one plate, and any other none
-    set expected [expr {[dict exists $plated_cells $name] ? 1 : 0}]
-    if {[llength $sides] != $expected} {
-        error "$path: [llength $sides] square $plate_class plates where $expected is expected"
+    set class [dict get $description plate class]
+    set sides [measure::square_sides $path [dict get [caps::class $class] device]]
+    if {[llength $sides] != 1} {
+        error "$path: [llength $sides] square $class plates where 1 is expected"
     }
     foreach side $sides {
         set area [expr {max($area, ($side + 2.0 * $plate_enclosure) ** 2)}]

@@ -1,5 +1,4 @@
 namespace eval bench {
-    variable cell accrue_bitcap_buf
     variable load_every 12      ;# per-point runs between two runs of the session and the no-point deck
     variable expected_ratio 20
     variable report reports/performance.md
@@ -8,7 +7,7 @@ namespace eval bench {
 # DECKS
 # The base grid of the cell's arc in the order and with the windows that characterisation gives it.
 proc bench::points {description} {
-    set slews [grid::slews]
+    set slews [grid::slews $description]
     set loads [grid::loads [dict get $description max_capacitance]]
     return [measure::arc_points $description [measure::point_order [grid::pairs $slews $loads]]]
 }
@@ -67,18 +66,18 @@ proc bench::insert {deck marker offset added} {
 }
 
 # RUNS
-# The same .spiceinit as a production worker, in a folder named for the run.
-proc bench::folder {name} {
+# The same .spiceinit as a production worker (the deck's own), in a folder named for the run.
+proc bench::folder {name spiceinit} {
     set folder [accrue::path build run [pid] $name]
     file mkdir $folder
-    util::write_file [file join $folder .spiceinit] [join $deck::spiceinit \n]\n
+    util::write_file [file join $folder .spiceinit] [join $spiceinit \n]\n
     return $folder
 }
 
 # One deck through the production launcher, timed from launch to exit, with no cache.
 # The log is judged as production judges it, so a failed run never returns a time.
 proc bench::run_deck {deck name} {
-    set folder [bench::folder $name]
+    set folder [bench::folder $name [dict get $deck spiceinit]]
     set deck_path [file join $folder deck.sp]
     set log [file join $folder out.log]
     util::write_file $deck_path [dict get $deck text]
@@ -191,8 +190,8 @@ proc bench::point_time_for {target points load} {
 # load_every of them. The loading time of identical processes varies widely on a shared
 # machine, and runs spread over the bench see the same conditions as the per-point runs.
 proc bench::time_runs {corner} {
-    variable cell
     variable load_every
+    set cell [set [config::adapter $corner]::bit_cell]
     set description [config::cell $cell]
     set samples [list [bench::machine]]
 
@@ -258,7 +257,7 @@ proc bench::pool_run {corner} {
     set cache [accrue::path build bench-cache-[pid]]
     file delete -force $cache
     set ::env(ACCRUE_CACHE) $cache
-    set cells [config::library_cells]
+    set cells [config::library_cells $corner]
     try {
         set started [clock milliseconds]
         set before [run::counts]
@@ -458,7 +457,7 @@ namespace eval bench {
         lib {Liberty and Verilog} {bin/accrue lib}
         checks {our own checks} {bin/accrue check caps energy path disable power map}
         corners {our own checks outside tt, fixed lists} {bin/accrue check energy path disable map --committed --fixed}
-        kit_caps {capacitor stage of the second kit} {bin/accrue check caps (its cap corners)}
+        kit_caps {capacitor stage of the second kit} {bin/accrue caps, check caps (its cap corners)}
         kit_lib {characterisation and Liberty of the second kit} {bin/accrue char, lib (its three corners), verilog}
         kit_checks {our own checks of the second kit} {bin/accrue check energy path map (its three corners)}
         tcltest {tcltest} {tclsh tests/all.tcl}

@@ -1,96 +1,99 @@
 namespace eval caps {
-    variable plate_limit 1e-3   ;# relative miss allowed on a sized plate
-    variable spread_factor 3    ;# standard deviations within which a discriminant counts as zero
+    variable plate_limit 1e-3       ;# relative miss allowed on a sized plate
+    variable spread_factor 3        ;# standard deviations within which a discriminant counts as zero
+    variable card_limit 1e-3        ;# relative miss allowed between a drawn plate and its card
+    variable ratio_tolerance 0.005  ;# of the card's ratio, for the area and edge terms
+    variable const_limit 0.01       ;# fF, the fit's constant term against the card's
+}
 
-    # DEVICE CLASSES
-    # Sides are in um and values in fF throughout. The MIM limit is the top of
-    # its ladder, so a sized plate never extrapolates the fit. MOS sides are held
-    # to the kit's model bins instead. The MOS three-plate solve uses 10, 15 and
-    # 20 um, the plates that share the bin of the 1.5 pF gates (L from 8 um).
-    variable classes {
-        cap_mim_m3_1 {
-            device sky130_fd_pr__cap_mim_m3_1
-            template cap_ladder
-            pins {plate 0}
-            bias 0
-            max_side 30
-            ladder {1 2 5 10 20 30}
-            three_plate {1 10 20}
-            unseen {3 7.5 25}
-        }
-        cap_mim_m3_2 {
-            device sky130_fd_pr__cap_mim_m3_2
-            template cap_ladder
-            pins {plate 0}
-            bias 0
-            max_side 30
-            ladder {1 2 5 10 20 30}
-            three_plate {1 10 20}
-            unseen {3 7.5 25}
-        }
-        nfet_gate {
-            device sky130_fd_pr__nfet_01v8
-            template cap_mos
-            pins {0 plate 0 0}
-            bias 1.8
-            binned 1
-            ladder {1 2 5 10 15 20}
-            three_plate {10 15 20}
-            unseen {3 7.5 17}
-        }
-        pfet_gate {
-            device sky130_fd_pr__pfet_01v8
-            template cap_mos
-            pins {0 plate 0 0}
-            bias 0.9
-            binned 1
-            ladder {1 2 5 10 15 20}
-            three_plate {10 15 20}
-            unseen {3 7.5 17}
+# DEVICE CLASSES
+# Each kit adapter gives its own classes (kits/). A class's name belongs to one kit,
+# so a cell description or a test can name it alone.
+proc caps::adapter_of {class} {
+    set found {}
+    foreach adapter [lsort -unique [dict values $config::adapters]] {
+        if {[info exists ::${adapter}::classes] && [dict exists [set ::${adapter}::classes] $class]} {
+            lappend found $adapter
         }
     }
-
-    # Plates that no cell description asks for yet, sized and simulated again (fF)
-    variable design_plates {
-        {cell cap_mim_m3_2 class cap_mim_m3_2 target 1500 use {sizing check}}
-        {cell nfet_gate class nfet_gate target 1500 use {sizing check at 1.8 V}}
+    if {[llength $found] == 0} {
+        set known [concat {*}[lmap adapter [lsort -unique [dict values $config::adapters]] {
+            if {![info exists ::${adapter}::classes]} continue
+            dict keys [set ::${adapter}::classes]
+        }]]
+        error "unknown capacitor class '$class' (known: [join $known {, }])"
     }
-
-    # The documents' printed MIM figures, which our runs are compared against
-    variable documents {
-        camimc {2.00 %.2f}
-        cpmimc {0.19 %.2f}
-        m3_dw {-0.025 %.3f}
-        ladder {1 2.642250 2 9.302250 5 53.28225 10 206.5822 20 813.1822 30 1819.782}
-        fit {area 2.000000 edge 0.659991 const -0.017742}
-        bias 0.025002
-        predicted_const -0.017751
+    if {[llength $found] > 1} {
+        error "capacitor class '$class' is given by more than one kit ([join $found {, }])"
     }
-    variable printed_digits 7   ;# significant digits of ngspice's default print
+    return [lindex $found 0]
 }
 
 proc caps::class {name} {
-    variable classes
-    if {![dict exists $classes $name]} {
-        error "unknown capacitor class '$name' (known: [join [dict keys $classes] {, }])"
-    }
-    return [dict get $classes $name]
+    return [dict get [set ::[caps::adapter_of $name]::classes] $name]
 }
 
-proc caps::class_names {} {
-    variable classes
-    return [dict keys $classes]
+# The classes that the stage runs on a corner's kit, in the adapter's order
+proc caps::class_names {corner} {
+    return [set ::[config::adapter $corner]::stage_classes]
+}
+
+# The classes of a corner's kit whose C-V is run
+proc caps::cv_classes {corner} {
+    return [lmap class [caps::class_names $corner] {
+        if {![dict exists [caps::class $class] cv]} continue
+        set class
+    }]
 }
 
 proc caps::binned {class} {
+    return [expr {[dict get [caps::class $class] bins] eq "binned"}]
+}
+
+proc caps::has_card {class} {
+    return [dict exists [caps::class $class] card]
+}
+
+# A class's device as a deck line: its instance name, its pins with the driven node in
+# place of @ and the other terminal on other, and the size that the device takes from the
+# parameter side (um), or from a side given here.
+proc caps::instance {class name node {other 0} {side {}}} {
     set entry [caps::class $class]
-    return [expr {[dict exists $entry binned] && [dict get $entry binned]}]
+    set pins [lmap pin [dict get $entry pins] {expr {$pin eq "@" ? $node : ($pin eq "0" ? $other : $pin)}}]
+    set size [dict get $entry size]
+    if {$side ne ""} {
+        set size [string map [list side $side] $size]
+    }
+    return "$name $pins [dict get $entry device] $size"
+}
+
+# A deck of a class carries the warning lines that the class's adapter lets through
+proc caps::with_allowed {deck class} {
+    set entry [caps::class $class]
+    if {[dict exists $entry allowed]} {
+        dict lappend deck allowed {*}[dict get $entry allowed]
+    }
+    return $deck
+}
+
+# Biases from first to last in 100 mV steps, each as a short decimal
+proc caps::steps {first last} {
+    set count [expr {round(($last - $first) / 0.1)}]
+    if {$count < 1 || abs($first + 0.1 * $count - $last) > 1e-9} {
+        error "biases from [util::fmt $first] to [util::fmt $last] V are not whole 100 mV steps"
+    }
+    set levels {}
+    for {set step 0} {$step <= $count} {incr step} {
+        lappend levels [util::fmt [expr {$first + 0.1 * $step}]]
+    }
+    return $levels
 }
 
 # SIDE CHECK
-# MOS sides are checked against the bins of the corner's section (tt where no
-# corner is given), because ngspice runs stale values after a bin error.
-proc caps::check_sides {class sides {corner {}}} {
+# A binned MOS class's sides are checked against the bins of the corner's models,
+# because ngspice runs stale values after a bin error. A class whose model has no
+# bins is held to its max_side alone, where it gives one.
+proc caps::check_sides {class sides corner} {
     set entry [caps::class $class]
     if {[llength $sides] == 0} {
         error "$class: no sides given"
@@ -106,11 +109,17 @@ proc caps::check_sides {class sides {corner {}}} {
             error "$class: side $side um is past the class limit of [dict get $entry max_side] um"
         }
     }
-    if {[caps::binned $class]} {
-        set section [expr {[dict size $corner] ? [kit::section $corner] : "tt"}]
-        set bins [kit::device_bins $section [dict get $entry device]]
-        foreach side $sides {
-            caps::check_bins $class $side [dict get $entry device] $bins
+    switch -- [dict get $entry bins] {
+        binned {
+            set adapter [caps::adapter_of $class]
+            set bins [${adapter}::bins_of $corner [dict get $entry device]]
+            foreach side $sides {
+                caps::check_bins $class $side [dict get $entry device] $bins
+            }
+        }
+        none {}
+        default {
+            error "$class: bins '[dict get $entry bins]' is neither binned nor none"
         }
     }
     return $sides
@@ -130,7 +139,7 @@ proc caps::check_bins {class side device bins} {
     foreach key {lmin lmax wmin wmax} {
         dict set limits $key [lmap bin [dict get $bins bins] {dict get $bin $key}]
     }
-    set where "[kit::relative [dict get [lindex [dict get $bins bins] 0] file]]"
+    set where [[caps::adapter_of $class]::relative [dict get [lindex [dict get $bins bins] 0] file]]
     foreach {dimension low high} {length lmin lmax width wmin wmax} {
         set top [tcl::mathfunc::max {*}[dict get $limits $high]]
         set bottom [tcl::mathfunc::min {*}[dict get $limits $low]]
@@ -145,20 +154,17 @@ proc caps::check_bins {class side device bins} {
 }
 
 # PLATE DECKS
-proc caps::deck {class corner sides label {models combined}} {
+# One session for every side, on the kit's model deck or on another that the adapter
+# names (models).
+proc caps::deck {class corner sides label {models {}}} {
     caps::check_sides $class $sides $corner
     set entry [caps::class $class]
-    set fields [dict create class $class device [dict get $entry device] bias [util::fmt [dict get $entry bias]]]
+    set fields [dict create class $class bias [util::fmt [dict get $entry bias]] \
+        instance [caps::instance $class Xplate plate]]
     set label "$class [dict get $corner name] $label"
-    if {$models ne "combined"} {
-        if {[caps::binned $class]} {
-            error "$class: MOS classes run on the combined models only"
-        }
-        dict set fields models [join [kit::model_lines $corner $models] \n]
+    if {$models ne ""} {
+        dict set fields models [join [[config::adapter $corner]::model_lines $corner $models] \n]
         append label " $models"
-        # The kit's ngspice tree defines its 16 V and 20 V FETs with m= on the .subckt
-        # line, and ngspice in hsa mode warns once per load. Only that line is let through.
-        set allowed [list {Warning: m=xx on \.subckt line will override multiplier m hierarchy!}]
     }
     set points {}
     set index 0
@@ -166,12 +172,8 @@ proc caps::deck {class corner sides label {models combined}} {
         incr index
         lappend points [dict create label p$index params [list side $side]]
     }
-    set deck [deck::make [dict create template [dict get $entry template] corner $corner \
-        label $label fields $fields points $points]]
-    if {[info exists allowed]} {
-        dict set deck allowed $allowed
-    }
-    return $deck
+    return [caps::with_allowed [deck::make [dict create template cap_ladder corner $corner \
+        label $label fields $fields points $points]] $class]
 }
 
 proc caps::plates_from {class sides result} {
@@ -187,8 +189,8 @@ proc caps::plates_from {class sides result} {
     return $plates
 }
 
-# One session for every side. Returns side -> {c fF re_im ratio}.
-proc caps::measure {class corner sides {label ladder} {models combined}} {
+# Returns side -> {c fF re_im ratio}.
+proc caps::measure {class corner sides {label ladder} {models {}}} {
     set deck [caps::deck $class $corner $sides $label $models]
     return [caps::plates_from $class $sides [lindex [run::decks [list $deck]] 0]]
 }
@@ -441,82 +443,67 @@ proc caps::fit_bias {fit} {
         d [expr {(-$edge + $root) / (2.0 * $area)}] perimeter [expr {$root / 4.0}]]]
 }
 
-# MIM CARDS
-# The card that a MIM class loads from a model deck, with its densities in fF/um^2
-# and fF/um and its width shift in um (wc = s + shift).
-proc caps::card {class corner models} {
-    set entry [caps::class $class]
-    set section [kit::section $corner]
-    set card [kit::mim_card $section [dict get $entry device] $models]
-    set names [concat [dict get $card area] [dict get $card perimeter] [dict get $card bias]]
-    set params [kit::params $section [lsearch -all -inline -not $names ""] $models]
-    set shift 0.0
-    foreach name [dict get $card bias] {
-        set shift [expr {$shift + [dict get $params $name value] * 1e6}]
+# CARDS
+# A card gives the terms that the model takes for a square of drawn side s (area, edge and
+# const, fF with s in um), its perimeter density where it has one, and optionally the
+# temperature terms tc1, tc2 and tnom that scale the whole plate.
+proc caps::card_value {card side {temp {}}} {
+    set value [expr {[dict get $card area] * $side * $side + [dict get $card edge] * $side + [dict get $card const]}]
+    if {$temp ne "" && [dict exists $card tc1]} {
+        set delta [expr {$temp - [dict get $card tnom]}]
+        set value [expr {$value * (1.0 + [dict get $card tc1] * $delta + [dict get $card tc2] * $delta * $delta)}]
     }
-    set perimeter [dict get $card perimeter]
-    return [dict create file [kit::relative [dict get $card file]] line [dict get $card line] \
-        area_name [dict get $card area] area [expr {[dict get $params [dict get $card area] value] * 1e15}] \
-        perimeter_name $perimeter \
-        perimeter [expr {$perimeter eq "" ? 0.0 : [dict get $params $perimeter value] * 1e15}] \
-        bias_names [dict get $card bias] shift $shift \
-        params [dict map {name record} $params {
-            dict create value [dict get $record value] text [dict get $record text] \
-                file [kit::relative [dict get $record file]] line [dict get $record line]
-        }]]
+    return $value
 }
 
-# C of a square plate from the card's own formula
-proc caps::card_value {card side} {
-    set width [expr {$side + [dict get $card shift]}]
-    return [expr {[dict get $card area] * $width * $width + 4.0 * [dict get $card perimeter] * $width}]
+proc caps::card_of {class corner} {
+    return [[caps::adapter_of $class]::card $class $corner]
 }
 
-# A value as ngspice prints it by default (seven significant digits, in farads)
-proc caps::printed {value} {
-    variable printed_digits
-    return [expr {[format %.*e [expr {$printed_digits - 1}] [expr {$value * 1e-15}]] * 1e15}]
-}
-
-# DOCUMENTS' FIGURES
-# Card values on both trees, the 30 um plate from the card's formula and by simulation, the
-# three-plate fit at the documents' printed precision and the width bias.
-proc caps::documents {corner decks} {
-    set section [kit::section $corner]
-    set result [dict create params {} decks {}]
-    foreach models [dict keys $decks] {
-        dict set result params $models [dict map {name record} [kit::params $section {camimc cpmimc m3_dw} $models] {
-            dict create value [dict get $record value] text [dict get $record text] \
-                file [kit::relative [dict get $record file]] line [dict get $record line]
-        }]
-        set cpmimc [expr {[dict get $result params $models cpmimc value] * 1e15}]
-        set width [expr {30 + [dict get $result params $models m3_dw value] * 1e6}]
-        set camimc [expr {[dict get $result params $models camimc value] * 1e15}]
-        dict set result arithmetic_30 $models [expr {$camimc * $width * $width + 4.0 * $cpmimc * $width}]
-        dict for {class data} [dict get $decks $models] {
-            set card [caps::card $class $corner $models]
-            set ladder [dict get $data ladder]
-            set three [dict get [caps::class $class] three_plate]
-            set printed [caps::fit $three [lmap side $three {caps::printed [dict get $ladder $side c]}]]
-            set bias [caps::card_bias $printed $cpmimc]
-            dict set result decks $models $class [dict create \
-                ladder $ladder \
-                card $card \
-                hand_30 [caps::card_value $card 30] \
-                simulated_30 [dict get $ladder 30 c] \
-                printed_fit $printed \
-                printed_bias $bias \
-                predicted_const [expr {[dict get $printed area] * $bias * $bias - 4.0 * $cpmimc * $bias}] \
-                width_bias [caps::width_bias [dict get $data fit] $card $cpmimc]]
+# Each term's ratio to the sizing corner's against the card's, for every class with a
+# card, and the constant term against the card's own. fits and cards: corner -> class ->
+# terms. A corner whose class has no card gives no row.
+proc caps::ratio_rows {fits cards sizing} {
+    variable ratio_tolerance
+    variable const_limit
+    if {![dict exists $fits $sizing]} {
+        error "no fit at the sizing corner $sizing"
+    }
+    set rows {}
+    dict for {name classes} $fits {
+        dict for {class fit} $classes {
+            if {![dict exists $cards $name $class]} {
+                continue
+            }
+            set card [dict get $cards $name $class]
+            if {$name ne $sizing} {
+                if {![dict exists $fits $sizing $class] || ![dict exists $cards $sizing $class]} {
+                    error "no fit or card of $class at the sizing corner $sizing"
+                }
+                foreach term {area edge} {
+                    set measured [expr {[dict get $fit $term] / [dict get $fits $sizing $class $term]}]
+                    set expected [expr {[dict get $card $term] / [dict get $cards $sizing $class $term]}]
+                    set error [expr {$measured / $expected - 1.0}]
+                    lappend rows [dict create corner $name class $class term $term measured $measured expected $expected \
+                        error $error bound $ratio_tolerance pass [expr {abs($error) <= $ratio_tolerance}]]
+                }
+            }
+            set error [expr {[dict get $fit const] - [dict get $card const]}]
+            lappend rows [dict create corner $name class $class term const measured [dict get $fit const] \
+                expected [dict get $card const] error $error bound $const_limit pass [expr {abs($error) <= $const_limit}]]
         }
     }
-    return $result
+    return $rows
 }
 
-proc caps::width_bias {fit card cpmimc} {
-    set record [dict create card [caps::card_bias $fit [dict get $card perimeter]] \
-        cpmimc [caps::card_bias $fit $cpmimc] card_shift [expr {-[dict get $card shift]}]]
-    return [dict merge $record [dict create fit [caps::fit_bias $fit]]]
+# A drawn plate against its card at a corner and temperature
+proc caps::card_row {corner_name temp plate card} {
+    variable card_limit
+    set expected [caps::card_value $card [dict get $plate side] $temp]
+    set error [expr {[dict get $plate value] / $expected - 1.0}]
+    return [dict create corner $corner_name temp $temp name [dict get $plate name] class [dict get $plate class] \
+        side [dict get $plate side] value [dict get $plate value] card $expected error $error \
+        pass [expr {abs($error) <= $card_limit}]]
 }
 
 # PLATE CHECK
@@ -536,29 +523,21 @@ proc caps::plate_message {plate} {
         [expr {100 * [dict get $plate error]}] [util::fmt [expr {100 * $plate_limit}]]]
 }
 
-# BUILD
-proc caps::plated_cells {} {
-    set interpreter [interp create -safe]
-    try {
-        interp eval $interpreter [util::read_file [accrue::path cells library.tcl]]
-        set names [interp eval $interpreter {set cells}]
-    } on error message {
-        error "cells/library.tcl: $message"
-    } finally {
-        interp delete $interpreter
-    }
+proc caps::energy {capacitance vdd} {
+    return [expr {$capacitance * $vdd * $vdd}]
+}
+
+# SIZING
+# The cells of a corner's kit whose description asks for a plate
+proc caps::plated_cells {corner} {
     set cells {}
-    foreach name $names {
+    foreach name [config::library_cells $corner] {
         set description [config::cell $name]
         if {[dict exists $description plate]} {
             lappend cells $description
         }
     }
     return $cells
-}
-
-proc caps::energy {capacitance vdd} {
-    return [expr {$capacitance * $vdd * $vdd}]
 }
 
 proc caps::results_path {corner_name} {
@@ -582,63 +561,72 @@ proc caps::write_netlist {description side corner_name} {
     return $path
 }
 
-proc caps::requested_plates {cells} {
-    variable design_plates
+# The cells' plates, then the adapter's design plates, each with its target in fF
+proc caps::requested_plates {corner cells} {
+    set adapter [config::adapter $corner]
     set plates {}
     foreach description $cells {
         set class [dict get $description plate class]
         set use {sized netlist}
-        if {[caps::binned $class]} {
+        if {[dict get [caps::class $class] kind] eq "mos"} {
             append use " at [util::fmt [dict get [caps::class $class] bias]] V"
         }
         lappend plates [dict create cell [dict get $description name] class $class \
             target [expr {[dict get $description plate target] * 1e15}] use $use description $description]
     }
-    return [concat $plates $design_plates]
+    return [concat $plates [set ${adapter}::design_plates]]
 }
 
-# Ladders of every class on the combined models and of the MIM classes on the
-# documents' deck, fits, sizing and the playback of each fit. A plate that misses
-# its target is recorded, not raised, so that 'accrue check caps' reports it.
+# A side as the kit draws it: to the adapter's digits, or as the sizing computes it
+proc caps::drawn_side {corner side} {
+    set digits [set [config::adapter $corner]::side_digits]
+    if {$digits eq ""} {
+        return $side
+    }
+    return [format %.${digits}g $side]
+}
+
+# At the sizing corner: the ladders of every class (and the adapter's own decks), the
+# fits and three-plate solves, the plates sized and simulated again, and the netlists of
+# the plated cells. A plate that misses its target is recorded, not raised, so that
+# 'accrue check caps' reports it and a sizing fault reaches signoff's plate rows.
 proc caps::build {corner} {
+    set adapter [config::adapter $corner]
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
-    set cells [caps::plated_cells]
-    set documents_deck ngspice
-    set mim_classes [lsearch -all -inline [caps::class_names] cap_mim_*]
+    set cells [caps::plated_cells $corner]
 
-    # ladders, all in one pool
-    set jobs {}
-    set decks {}
-    foreach class [caps::class_names] {
-        lappend jobs [list combined $class]
-        lappend decks [caps::deck $class $corner [dict get [caps::class $class] ladder] ladder]
-    }
-    foreach class $mim_classes {
-        lappend jobs [list $documents_deck $class]
-        lappend decks [caps::deck $class $corner [dict get [caps::class $class] ladder] ladder $documents_deck]
-    }
-    set ladders [dict create]
-    foreach job $jobs output [run::decks $decks] {
-        lassign $job models class
+    # ladders and the adapter's decks, all in one pool
+    set names [caps::class_names $corner]
+    set decks [lmap class $names {caps::deck $class $corner [dict get [caps::class $class] ladder] ladder}]
+    set own [${adapter}::stage_decks $corner]
+    set outputs [run::decks [concat $decks [dict values $own]]]
+    set classes [dict create]
+    foreach class $names output [lrange $outputs 0 [llength $names]-1] {
         set entry [caps::class $class]
         set sides [dict get $entry ladder]
         set ladder [caps::plates_from $class $sides $output]
-        set three_sides [dict get $entry three_plate]
-        dict set ladders $models $class [dict create models $models ladder $ladder \
-            fit [caps::fit $sides [lmap side $sides {dict get $ladder $side c}]] \
-            three_plate [caps::fit $three_sides [lmap side $three_sides {dict get $ladder $side c}]]]
+        set record [dict create ladder $ladder fit [caps::fit $sides [lmap side $sides {dict get $ladder $side c}]]]
+        if {[dict exists $entry three_plate]} {
+            set three_sides [dict get $entry three_plate]
+            dict set record three_plate [caps::fit $three_sides [lmap side $three_sides {dict get $ladder $side c}]]
+        }
+        dict set classes $class $record
     }
-    set classes [dict get $ladders combined]
+    set extra [dict create]
+    foreach key [dict keys $own] output [lrange $outputs [llength $names] end] {
+        dict set extra $key $output
+    }
 
     # sizing
+    set requests [caps::requested_plates $corner $cells]
     set plates {}
     set sized [dict create]
-    foreach request [caps::requested_plates $cells] {
+    foreach request $requests {
         set class [dict get $request class]
         set record [dict remove $request description]
         try {
-            set side [util::fmt [caps::size [dict get $classes $class fit] [dict get $request target]]]
+            set side [caps::drawn_side $corner [caps::size [dict get $classes $class fit] [dict get $request target]]]
             caps::check_sides $class [list $side] $corner
             dict set record side $side
             dict lappend sized $class [llength $plates]
@@ -649,17 +637,14 @@ proc caps::build {corner} {
         lappend plates $record
     }
 
-    # sized plates and playback, in one pool
+    # sized plates, one deck a class
     set decks {}
     set plate_classes [dict keys $sized]
     foreach class $plate_classes {
         set sides [lmap index [dict get $sized $class] {dict get [lindex $plates $index] side}]
         lappend decks [caps::deck $class $corner $sides plates]
     }
-    set fits [dict map {class data} $classes {dict get $data fit}]
-    set playback_decks [playback::decks $corner $fits]
-    set outputs [run::decks [concat $decks $playback_decks]]
-    foreach class $plate_classes output [lrange $outputs 0 [llength $decks]-1] {
+    foreach class $plate_classes output [run::decks $decks] {
         set indices [dict get $sized $class]
         set sides [lmap index $indices {dict get [lindex $plates $index] side}]
         set measured [caps::plates_from $class $sides $output]
@@ -677,93 +662,476 @@ proc caps::build {corner} {
             lset plates $index $record
         }
     }
-    set playback [playback::collect $corner $fits [lrange $outputs [llength $decks] end]]
-    util::write_file [playback::results_path $corner_name] $playback\n
 
-    # netlists of the cells' plates
+    # netlists of the cells' plates, and of the netlist cells with nothing to size
     set netlists {}
-    foreach request [caps::requested_plates $cells] record $plates {
+    foreach request $requests record $plates {
         if {[dict exists $request description] && [dict exists $record measured]} {
             lappend netlists [caps::write_netlist [dict get $request description] [dict get $record side] $corner_name]
         }
     }
+    foreach cell [config::library_cells $corner] {
+        set description [config::cell $cell]
+        if {[dict get $description source] eq "netlist" && ![dict exists $description plate]} {
+            lappend netlists [measure::write_netlist $cell]
+        }
+    }
 
-    set documents [caps::documents $corner [dict map {models data} $ladders {
-        dict filter $data key {*}$mim_classes
-    }]]
-    set result [dict create corner $corner_name vdd $vdd classes $classes plates $plates \
-        netlists $netlists documents $documents]
+    set result [dict create corner $corner_name vdd $vdd temp [dict get $corner temp] classes $classes \
+        plates $plates netlists $netlists extra $extra]
     util::write_file [caps::results_path $corner_name] $result\n
     return $result
 }
 
+proc caps::read_results {corner_name} {
+    return [caps::read_dict [caps::results_path $corner_name] {plates vdd classes} "capacitor results" "accrue caps"]
+}
+
+# A dict that the stage wrote, which must hold the keys that its reader takes
+proc caps::read_dict {path keys what command} {
+    if {![file exists $path]} {
+        error "no $what $path: run '$command' first"
+    }
+    set data [string trim [util::read_file $path]]
+    if {[catch {dict size $data}]} {
+        error "$path: garbled $what"
+    }
+    foreach key $keys {
+        if {![dict exists $data $key]} {
+            error "$path: garbled $what"
+        }
+    }
+    return $data
+}
+
+# MEASUREMENT AT EVERY CORNER
+proc caps::corner_path {corner_name} {
+    return [accrue::path build caps $corner_name corner.dict]
+}
+
+# The plates as drawn: each plated cell's from its sized netlist, then the adapter's design
+# plates at the sides that the sizing corner gave them. A netlist that draws no plate of
+# its class (a planted fault that swaps the plate for other devices) has no plate to
+# measure: it is named here and left out of the corner's figures, and the corner report,
+# which needs every plate at every corner, then fails.
+proc caps::drawn_plates {corner} {
+    set adapter [config::adapter $corner]
+    set plates {}
+    foreach description [caps::plated_cells $corner] {
+        set cell [dict get $description name]
+        set class [dict get $description plate class]
+        if {![llength [measure::plate_sides $cell $class]]} {
+            puts "$cell: its netlist draws no $class plate, so no drawn plate of it is measured"
+            continue
+        }
+        lappend plates [dict create name $cell cell $cell class $class side [measure::plate_side $cell $class] \
+            hold [measure::three_state $description] target [expr {[dict get $description plate target] * 1e15}]]
+    }
+    set design [set ${adapter}::design_plates]
+    if {[llength $design]} {
+        set sizing [caps::read_results [set ${adapter}::sizing_corner]]
+        foreach request $design {
+            set found {}
+            foreach plate [dict get $sizing plates] {
+                if {[dict get $plate cell] eq [dict get $request cell] && [dict exists $plate side]} {
+                    set found $plate
+                }
+            }
+            if {$found eq ""} {
+                error "the design plate [dict get $request cell] has no side from the sizing corner"
+            }
+            lappend plates [dict create name [dict get $request cell] cell {} class [dict get $request class] \
+                side [dict get $found side] hold 0 target [dict get $request target]]
+        }
+    }
+    return $plates
+}
+
+# Each class's ladder, fit and card, the C-V of the classes that run one, each drawn plate
+# (a hold plate by the hold-plate bench over its levels at 1 kHz, any other by the ladder's
+# AC bench), the cells' plates at the adapter's temperatures, and the playback of each fit.
+# At the sizing corner a plate that is not a hold plate takes its value from the sized
+# plates' run, which drew it at the same side.
+proc caps::measure_corner {corner} {
+    set adapter [config::adapter $corner]
+    set corner_name [dict get $corner name]
+    set at_sizing [expr {$corner_name eq [set ${adapter}::sizing_corner]}]
+    set sized [expr {$at_sizing ? [dict get [caps::read_results $corner_name] plates] : {}}]
+    set jobs {}
+    set decks {}
+    foreach class [caps::class_names $corner] {
+        lappend jobs [list ladder $class]
+        lappend decks [caps::deck $class $corner [dict get [caps::class $class] ladder] ladder]
+    }
+    foreach class [caps::cv_classes $corner] {
+        lappend jobs [list curve $class]
+        lappend decks [cv::cv_deck $class $corner]
+    }
+    set plates [dict create]
+    set drawn [dict create]
+    set by_class [dict create]
+    foreach plate [caps::drawn_plates $corner] {
+        set name [dict get $plate name]
+        dict set plates $name $plate
+        set class [dict get $plate class]
+        if {[dict get $plate hold]} {
+            lappend jobs [list hold $name]
+            lappend decks [cv::hold_deck $name $class [dict get $plate side] $corner]
+            continue
+        }
+        set value {}
+        foreach record $sized {
+            if {[dict get $record class] eq $class && [dict exists $record measured]
+                && [dict get $record side] == [dict get $plate side]} {
+                set value [dict get $record measured]
+            }
+        }
+        if {$value ne ""} {
+            dict set drawn $name [dict merge $plate [dict create value $value]]
+        } else {
+            dict lappend by_class $class $name
+        }
+    }
+    dict for {class names} $by_class {
+        lappend jobs [list plates $names]
+        lappend decks [caps::deck $class $corner [lmap name $names {dict get $plates $name side}] \
+            "drawn [join $names {, }]"]
+    }
+    set temperatures {}
+    if {$at_sizing} {
+        set cell_plates [dict create]
+        dict for {name plate} $plates {
+            if {[dict get $plate cell] ne "" && ![dict get $plate hold]} {
+                dict lappend cell_plates [dict get $plate class] $name
+            }
+        }
+        foreach temp [set ${adapter}::temperatures] {
+            dict for {class names} $cell_plates {
+                lappend jobs [list temperature $names $temp]
+                lappend decks [caps::deck $class [dict replace $corner temp $temp] \
+                    [lmap name $names {dict get $plates $name side}] "drawn at [util::fmt $temp] C"]
+            }
+        }
+    }
+
+    set classes [dict create]
+    set curves [dict create]
+    foreach job $jobs result [run::decks $decks] {
+        lassign $job kind name temp
+        switch -- $kind {
+            ladder {
+                set sides [dict get [caps::class $name] ladder]
+                set ladder [caps::plates_from $name $sides $result]
+                set record [dict create ladder $ladder fit [caps::fit $sides [lmap side $sides {dict get $ladder $side c}]]]
+                if {[caps::has_card $name]} {
+                    dict set record card [caps::card_of $name $corner]
+                }
+                dict set classes $name $record
+            }
+            curve {
+                dict set curves $name [cv::curve $name $result]
+            }
+            plates {
+                set class [dict get $plates [lindex $name 0] class]
+                set sides [lmap each $name {dict get $plates $each side}]
+                set measured [caps::plates_from $class $sides $result]
+                foreach each $name side $sides {
+                    dict set drawn $each [dict merge [dict get $plates $each] [dict create value [dict get $measured $side c]]]
+                }
+            }
+            temperature {
+                set class [dict get $plates [lindex $name 0] class]
+                set sides [lmap each $name {dict get $plates $each side}]
+                set measured [caps::plates_from $class $sides $result]
+                foreach each $name side $sides {
+                    lappend temperatures [dict merge [dict get $plates $each] [dict create temp $temp value [dict get $measured $side c]]]
+                }
+            }
+            hold {
+                set plate [dict get $plates $name]
+                set hold [cv::hold_plate $name [dict get $plate class] [dict get $plate side] 0 $corner $result]
+                set figures [cv::variation [dict get $hold levels] [cv::hold_setting $corner bias]]
+                dict set drawn $name [dict merge $plate [dict create value [dict get $figures reference] \
+                    variation [expr {100 * [dict get $figures variation]}] levels [dict get $hold levels]]]
+            }
+        }
+    }
+
+    # the fits played back, once every fit is known
+    set fits [dict map {class data} $classes {dict get $data fit}]
+    set playback [playback::collect $corner $fits [run::decks [playback::decks $corner $fits]]]
+
+    set drawn [dict create {*}[concat {*}[lmap name [dict keys $plates] {
+        if {![dict exists $drawn $name]} continue
+        list $name [dict get $drawn $name]
+    }]]]
+    set result [dict create corner $corner_name vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        section [${adapter}::section_label $corner] classes $classes curves $curves plates $drawn \
+        temperatures $temperatures playback $playback commit [util::commit]]
+    util::write_file [caps::corner_path $corner_name] $result\n
+    foreach name [dict keys $drawn] {
+        set plate [dict get $drawn $name]
+        puts [format "%s %s: drawn %s plate (%s um) %.4f fF%s" $name $corner_name [dict get $plate class] \
+            [dict get $plate side] [dict get $plate value] \
+            [expr {[dict exists $plate variation] ? [format ", %.3f %% over %s" [dict get $plate variation] [cv::level_span $corner]] : ""}]]
+    }
+    return $result
+}
+
+proc caps::read_corner {corner_name} {
+    return [caps::read_dict [caps::corner_path $corner_name] {plates classes playback} "capacitor figures" \
+        "accrue caps --corner $corner_name"]
+}
+
+# THE STAGE
+# corners: corner dicts of one kit. At the sizing corner, when it is given, the plates are
+# sized and the netlists written, the C-V and hold plates run, and the kit's report is
+# written over every corner given. Every corner measures the classes and the plates as
+# drawn, and bin/accrue check caps judges what they wrote. Returns the files written.
+proc caps::stage {corners} {
+    set adapter [caps::kit_of $corners]
+    set sizing_name [set ${adapter}::sizing_corner]
+    set names [lmap corner $corners {dict get $corner name}]
+    set written {}
+    if {$sizing_name in $names} {
+        set sizing [lindex $corners [lsearch -exact $names $sizing_name]]
+        lassign [run::together [list [list cv::build $sizing] [list caps::build $sizing]]] cv_result caps_result
+        lappend written {*}[dict get $caps_result netlists]
+    }
+    run::together [lmap corner $corners {list caps::measure_corner $corner}]
+    if {$sizing_name in $names} {
+        lappend written [caps::write_report $corners]
+    }
+    return $written
+}
+
+# The adapter of corners that must all be of one kit
+proc caps::kit_of {corners} {
+    if {![llength $corners]} {
+        error "no corner given"
+    }
+    set adapters [lsort -unique [lmap corner $corners {config::adapter $corner}]]
+    if {[llength $adapters] > 1} {
+        error "the corners given are of more than one kit"
+    }
+    return [lindex $adapters 0]
+}
+
+# CHECK
+# Every figure is judged again from the numbers that the stage wrote, so a file cut short
+# or a flag edited by hand fails here. At every corner given: each drawn plate against its
+# card, each term's ratio to the sizing corner and the constant against the card, and the
+# fit playback; at the sizing corner also each sized plate against its target.
+proc caps::check {corner} {
+    set adapter [config::adapter $corner]
+    set corner_name [dict get $corner name]
+    set sizing_name [set ${adapter}::sizing_corner]
+    set result [expr {$corner_name eq $sizing_name ? [caps::read_results $corner_name] : {}}]
+    set reference [expr {$corner_name eq $sizing_name ? {} : [caps::read_corner $sizing_name]}]
+    return [caps::judge $sizing_name $result [caps::read_corner $corner_name] $reference]
+}
+
+# result: the sizing corner's results where the corner is the sizing corner, else empty;
+# data: the corner's figures; reference: the sizing corner's figures where the corner is
+# another. Prints every item, and fails on any miss that the pending list does not hold.
+proc caps::judge {sizing_name result data reference} {
+    variable plate_limit
+    variable card_limit
+    set corner_name [dict get $data corner]
+    set misses {}
+    set count 0
+
+    # sized plates
+    if {[dict size $result]} {
+        set vdd [dict get $result vdd]
+        foreach plate [dict get $result plates] {
+            incr count
+            set cell [dict get $plate cell]
+            set target [dict get $plate target]
+            if {![dict exists $plate measured]} {
+                puts [format "%-24s target %10.6f fF  not sized" $cell $target]
+                lappend misses [dict get $plate message]
+                continue
+            }
+            set measured [util::number [dict get $plate measured] "$cell measured"]
+            set error [caps::plate_error $measured $target]
+            set change [expr {[caps::energy $measured $vdd] - [caps::energy $target $vdd]}]
+            set passes [caps::plate_passes $error]
+            puts [format "%-24s target %10.6f fF  measured %10.6f fF  error %+.3g %%  energy change %+.3g fJ  %s" \
+                $cell $target $measured [expr {100 * $error}] $change [expr {$passes ? "pass" : "MISS"}]]
+            if {!$passes} {
+                lappend misses [format "%s misses %.6f fF by %+.4f %% (limit %s %%)" $cell $target [expr {100 * $error}] \
+                    [util::fmt [expr {100 * $plate_limit}]]]
+            }
+        }
+    }
+
+    # drawn plates against their cards, and the ratios
+    foreach row [caps::card_rows $data] {
+        incr count
+        puts [format "%-24s %s um at %s C  %.4f fF  card %.4f fF  error %+.4f %%  %s" [dict get $row name] \
+            [dict get $row side] [util::fmt [dict get $row temp]] [dict get $row value] [dict get $row card] \
+            [expr {100 * [dict get $row error]}] [expr {[dict get $row pass] ? "pass" : "MISS"}]]
+        if {![dict get $row pass]} {
+            lappend misses [format "%s misses its card's %.4f fF by %+.4f %% at %s C (limit %s %%)" [dict get $row name] \
+                [dict get $row card] [expr {100 * [dict get $row error]}] [util::fmt [dict get $row temp]] \
+                [util::fmt [expr {100 * $card_limit}]]]
+        }
+    }
+    set figures [dict create $corner_name $data]
+    if {[dict size $reference]} {
+        dict set figures $sizing_name $reference
+    }
+    foreach row [caps::ratio_rows [caps::fits_by_corner $figures] [caps::cards_by_corner $figures] $sizing_name] {
+        if {[dict get $row corner] ne $corner_name} {
+            continue
+        }
+        incr count
+        puts [format "%-24s %s  measured %.6g  card %.6g  %s" "[dict get $row class] [dict get $row term]" \
+            [expr {[dict get $row term] eq "const" ? "constant" : "ratio to $sizing_name"}] [dict get $row measured] \
+            [dict get $row expected] [expr {[dict get $row pass] ? "pass" : "MISS"}]]
+        if {![dict get $row pass]} {
+            lappend misses [format "%s %s at %s: %.6g against the card's %.6g" [dict get $row class] [dict get $row term] \
+                $corner_name [dict get $row measured] [dict get $row expected]]
+        }
+    }
+
+    # fit playback
+    set judged [playback::judge $data]
+    foreach line [dict get $judged lines] {
+        puts $line
+    }
+    incr count [dict get $judged count]
+    set verdict [config::judge_misses miss:caps:playback: [dict get $judged misses] [list $corner_name/]]
+    foreach line [dict get $verdict listed] {
+        puts "listed miss: $line"
+    }
+    lappend misses {*}[dict get $verdict failures]
+    flush stdout
+    if {[llength $misses]} {
+        error "capacitor check at $corner_name: [join $misses {; }]"
+    }
+    return $count
+}
+
+# The cards of a corner's figures, by class
+proc caps::cards_of {data} {
+    set cards [dict create]
+    dict for {class record} [dict get $data classes] {
+        if {[dict exists $record card]} {
+            dict set cards $class [dict get $record card]
+        }
+    }
+    return $cards
+}
+
+# Every drawn plate of a class with a card against the card, at the corner's temperature
+# and at the adapter's temperatures
+proc caps::card_rows {data} {
+    set cards [caps::cards_of $data]
+    set rows {}
+    foreach plate [concat [dict values [dict get $data plates]] [dict get $data temperatures]] {
+        set class [dict get $plate class]
+        if {![dict exists $cards $class]} {
+            continue
+        }
+        set temp [expr {[dict exists $plate temp] ? [dict get $plate temp] : [dict get $data temp]}]
+        lappend rows [caps::card_row [dict get $data corner] $temp $plate [dict get $cards $class]]
+    }
+    return $rows
+}
+
 # REPORT
-# extra is a list of markdown lines holding other modules' own sections (C-V and
-# hold plates), placed after the fit playback.
-proc caps::write_report {result {extra {}}} {
-    set corner_name [dict get $result corner]
-    set vdd [dict get $result vdd]
+# The kit's report over the corners given: the sizing corner's ladders, fits, sized plates,
+# C-V and hold plates in full, the fits, cards, ratios, drawn plates and playback of every
+# corner, then the adapter's own sections.
+proc caps::write_report {corners} {
+    set adapter [caps::kit_of $corners]
+    set sizing_name [set ${adapter}::sizing_corner]
+    set result [caps::read_results $sizing_name]
+    set cv_result [cv::read_results [cv::results_path $sizing_name]]
+    set figures [dict create]
+    foreach corner $corners {
+        dict set figures [dict get $corner name] [caps::read_corner [dict get $corner name]]
+    }
     set micro \u00b5
-    set lines [list "# Capacitor stage at $corner_name" ""]
-    lappend lines "This report was written by `bin/accrue caps` on [util::commit]." \
-        "Every value comes from our own [deck::ngspice_version] runs. The ladders, fits, sized plates and playback use the combined sky130 models (`libs.tech/combined/sky130.lib.spice`), which signoff and our Liberty use, and the MIM ladders are run again on `libs.tech/ngspice/sky130.lib.spice` for the documents' figures." \
+    set names [dict keys $figures]
+    set lines [list "# Capacitor stage at [join $names {, }]" "" \
+        "This report was written by `tclsh bin/accrue caps [join [lmap name $names {string cat "--corner $name"}]]` on [util::commit]." \
+        "Every value comes from our own [deck::ngspice_version] runs. [set ${adapter}::models_note]" \
         "Each device is a square of side s on a 1 V AC source at 1 MHz above its DC bias, and C = |I|/(2\u03c0f)." \
-        "Re(I)/Im(I) is printed beside each value because |I| equals 2\u03c0fC only while the device has no loss." ""
+        "Re(I)/Im(I) is printed beside each value because |I| equals 2\u03c0fC only while the device has no loss." ""]
 
     lappend lines "## Device classes" "" \
-        "| class | device | driven terminal | other terminal | DC bias (V) | ladder (${micro}m) | three-plate solve (${micro}m) | playback (${micro}m) |" \
-        "|---|---|---|---|---:|---|---|---|"
+        "| class | device | driven terminal | other terminal | DC bias (V) | model bins | ladder (${micro}m) | three-plate solve (${micro}m) | playback (${micro}m) |" \
+        "|---|---|---|---|---:|---|---|---|---|"
     foreach class [dict keys [dict get $result classes]] {
         set entry [caps::class $class]
-        set other [expr {[caps::binned $class] ? "source, drain and [expr {$class eq {pfet_gate} ? {n-well} : {body}}]" : "bottom plate (c1)"}]
-        set driven [expr {[caps::binned $class] ? "gate" : "top plate (c0)"}]
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $class [dict get $entry device] $driven $other \
-            [util::fmt [dict get $entry bias]] [join [dict get $entry ladder] {, }] \
-            [join [dict get $entry three_plate] {, }] [join [dict get $entry unseen] {, }]]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $class [dict get $entry device] \
+            [dict get $entry driven] [dict get $entry other] [util::fmt [dict get $entry bias]] \
+            [expr {[caps::binned $class] ? "read from the corner's models" : "none"}] [join [dict get $entry ladder] {, }] \
+            [expr {[dict exists $entry three_plate] ? [join [dict get $entry three_plate] {, }] : "-"}] \
+            [join [dict get $entry unseen] {, }]]
     }
-    lappend lines "" "The MOS sides stay inside the kit's model bins, which are read from the corner's model files before any deck is written. The MOS three-plate solve uses 10, 15 and 20 ${micro}m because these plates share one model bin (L from 8 to 20.2 ${micro}m), the bin of the 1.5 pF gates. The MIM solve uses 1, 10 and 20 ${micro}m, the plates of \"Lab 02: How big is a picofarad?\", Part 2." ""
+    lappend lines "" "The sides of a binned class stay inside the kit's model bins, which are read from the corner's model files before any deck is written. [set ${adapter}::classes_note]" ""
 
     dict for {class data} [dict get $result classes] {
-        lappend lines {*}[caps::class_lines $class $data]
+        lappend lines {*}[caps::class_lines $class $data $sizing_name]
     }
-
+    lappend lines {*}[caps::fit_lines $figures $result]
+    lappend lines {*}[caps::ratio_lines $figures $sizing_name]
     lappend lines {*}[caps::plate_lines $result]
-    lappend lines {*}[caps::bias_lines [dict get $result documents]]
-    lappend lines {*}[caps::document_lines [dict get $result documents]]
+    lappend lines {*}[caps::drawn_lines $figures $result]
+    lappend lines {*}[playback::report_lines $figures]
+    lappend lines {*}[cv::report_lines $cv_result]
+    lappend lines {*}[${adapter}::report_sections $result $cv_result]
 
-    # playback
-    set playback_path [playback::results_path $corner_name]
+    # misses
     set misses [lmap plate [dict get $result plates] {
         if {[dict get $plate pass]} continue
         dict get $plate message
     }]
-    if {[file exists $playback_path]} {
-        set playback [playback::read $playback_path]
-        lappend lines {*}[playback::report_lines $playback]
-        lappend misses {*}[playback::misses $playback]
-    } else {
-        lappend lines "## Fit playback" "" "No playback results were found at `build/caps/$corner_name.playback.txt`." ""
-        lappend misses "the fit playback did not run"
+    dict for {name data} $figures {
+        foreach row [caps::card_rows $data] {
+            if {![dict get $row pass]} {
+                lappend misses [format "%s at %s and %s C misses its card by %+.4f %%" [dict get $row name] $name \
+                    [util::fmt [dict get $row temp]] [expr {100 * [dict get $row error]}]]
+            }
+        }
+        lappend misses {*}[dict values [dict get [playback::judge $data] misses]]
     }
-
-    lappend lines {*}$extra
+    foreach row [caps::ratio_rows [caps::fits_by_corner $figures] [caps::cards_by_corner $figures] $sizing_name] {
+        if {![dict get $row pass]} {
+            lappend misses [format "%s %s at %s is %.6g against the card's %.6g" [dict get $row class] [dict get $row term] \
+                [dict get $row corner] [dict get $row measured] [dict get $row expected]]
+        }
+    }
     lappend lines "## Misses" ""
     if {[llength $misses]} {
         foreach message $misses {
             lappend lines "- $message"
         }
     } else {
-        lappend lines "Every sized plate and every playback point is within its limit."
+        lappend lines "Every sized plate, drawn plate, ratio and playback point is within its limit."
     }
     lappend lines ""
-    return [util::write_file [accrue::path reports caps.md] [join $lines \n]]
+    return [util::write_file [accrue::path reports [set ${adapter}::report]] [join $lines \n]]
 }
 
-proc caps::class_lines {class data} {
+proc caps::fits_by_corner {figures} {
+    return [dict map {name data} $figures {
+        dict map {class record} [dict get $data classes] {dict get $record fit}
+    }]
+}
+
+proc caps::cards_by_corner {figures} {
+    return [dict map {name data} $figures {caps::cards_of $data}]
+}
+
+proc caps::class_lines {class data corner_name} {
     set micro \u00b5
     set fit [dict get $data fit]
-    set three [dict get $data three_plate]
-    set lines [list "## $class ladder" "" \
+    set lines [list "## $class ladder at $corner_name" "" \
         "| side (${micro}m) | C (fF) | Re(I)/Im(I) | fit (fF) | residual (fF) |" \
         "|---:|---:|---:|---:|---:|"]
     foreach side [dict get $fit sides] residual [dict get $fit residuals] {
@@ -771,14 +1139,100 @@ proc caps::class_lines {class data} {
         lappend lines [format "| %s | %.6f | %.2e | %.6f | %+.2e |" $side [dict get $plate c] \
             [dict get $plate re_im] [caps::evaluate $fit $side] $residual]
     }
-    lappend lines "" "The residual is the measured value less the least-squares fit." "" \
-        "## $class fit" "" \
-        "C = area\u00b7s\u00b2 + edge\u00b7s + const is fitted by least squares over the [llength [dict get $fit sides]] plates, and the three-plate solve through the [join [lrange [dict get $three sides] 0 end-1] {, }] and [lindex [dict get $three sides] end] ${micro}m plates is printed beside it." "" \
-        "| term | least squares | standard error | three-plate solve |" \
-        "|---|---:|---:|---:|"
-    foreach term {area edge const} unit [list "fF/${micro}m\u00b2" "fF/${micro}m" fF] {
-        lappend lines [format "| %s (%s) | %.6f | %.2e | %.6f |" $term $unit \
-            [dict get $fit $term] [dict get $fit se_$term] [dict get $three $term]]
+    lappend lines "" "The residual is the measured value less the least-squares fit." "" "## $class fit" ""
+    if {[dict exists $data three_plate]} {
+        set three [dict get $data three_plate]
+        lappend lines "C = area\u00b7s\u00b2 + edge\u00b7s + const is fitted by least squares over the [llength [dict get $fit sides]] plates, and the three-plate solve through the [join [lrange [dict get $three sides] 0 end-1] {, }] and [lindex [dict get $three sides] end] ${micro}m plates is printed beside it." "" \
+            "| term | least squares | standard error | three-plate solve |" \
+            "|---|---:|---:|---:|"
+        foreach term {area edge const} unit [list "fF/${micro}m\u00b2" "fF/${micro}m" fF] {
+            lappend lines [format "| %s (%s) | %.6f | %.2e | %.6f |" $term $unit \
+                [dict get $fit $term] [dict get $fit se_$term] [dict get $three $term]]
+        }
+    } else {
+        lappend lines "C = area\u00b7s\u00b2 + edge\u00b7s + const is fitted by least squares over the [llength [dict get $fit sides]] plates." "" \
+            "| term | least squares | standard error |" \
+            "|---|---:|---:|"
+        foreach term {area edge const} unit [list "fF/${micro}m\u00b2" "fF/${micro}m" fF] {
+            lappend lines [format "| %s (%s) | %.6f | %.2e |" $term $unit [dict get $fit $term] [dict get $fit se_$term]]
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+# The fits of every corner beside the cards, with the width bias that the card's perimeter
+# density gives and the edge term's share of the class's first sized plate
+proc caps::fit_lines {figures result} {
+    variable spread_factor
+    set micro \u00b5
+    set first_side [dict create]
+    foreach plate [dict get $result plates] {
+        if {[dict exists $plate side] && ![dict exists $first_side [dict get $plate class]]} {
+            dict set first_side [dict get $plate class] [dict get $plate side]
+        }
+    }
+    set lines [list "## Fits and cards at every corner" "" \
+        "Each class's ladder at each corner, fitted by least squares as area\u00b7s\u00b2 + edge\u00b7s + const (fF, s in ${micro}m), beside the terms of the card that the device loads where the kit gives one. The width bias is the side that the card takes off the drawn one, d = (4\u00b7cp \u2212 edge)/(2\u00b7area) with cp the card's perimeter density (`caps::card_bias`); a negative d widens the plate. The second estimate uses the fit alone, area\u00b7d\u00b2 + edge\u00b7d + const = 0, and where its discriminant lies within $spread_factor standard deviations of zero (propagated from the fit's covariance) the double root \u2212edge/(2\u00b7area) is given. The edge share is the edge term's part of the class's first sized plate." "" \
+        "| corner | class | area (fF/${micro}m\u00b2) | edge (fF/${micro}m) | const (fF) | width bias (${micro}m) | d from the fit alone (${micro}m) | edge share | card: area | card: edge | card: const |" \
+        "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    dict for {name data} $figures {
+        dict for {class record} [dict get $data classes] {
+            set fit [dict get $record fit]
+            set share -
+            if {[dict exists $first_side $class]} {
+                set side [dict get $first_side $class]
+                set share [format "%.3f %%" [expr {100 * [dict get $fit edge] * $side / [caps::evaluate $fit $side]}]]
+            }
+            if {[dict exists $record card]} {
+                set alone [caps::fit_bias $fit]
+                switch -- [dict get $alone status] {
+                    double { set alone [format "%+.6f (double root)" [dict get $alone d]] }
+                    distinct { set alone [format "%+.6f" [dict get $alone d]] }
+                    default { set alone "no real root" }
+                }
+                set card [dict get $record card]
+                lappend lines [format "| %s | %s | %.6f | %.6f | %+.5f | %+.6f | %s | %s | %.6f | %.6f | %+.5f |" $name $class \
+                    [dict get $fit area] [dict get $fit edge] [dict get $fit const] \
+                    [caps::card_bias $fit [dict get $card perimeter]] $alone $share \
+                    [dict get $card area] [dict get $card edge] [dict get $card const]]
+            } else {
+                lappend lines [format "| %s | %s | %.6f | %.6f | %+.5f | - | - | %s | - | - | - |" $name $class \
+                    [dict get $fit area] [dict get $fit edge] [dict get $fit const] $share]
+            }
+        }
+    }
+    lappend lines "" "| corner | class | card | C of a square of side s (fF) |" "|---|---|---|---|"
+    dict for {name data} $figures {
+        dict for {class card} [caps::cards_of $data] {
+            lappend lines "| $name | $class | [dict get $card source] | [dict get $card formula] |"
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc caps::ratio_lines {figures sizing_name} {
+    variable ratio_tolerance
+    variable const_limit
+    set rows [caps::ratio_rows [caps::fits_by_corner $figures] [caps::cards_by_corner $figures] $sizing_name]
+    if {![llength $rows]} {
+        return {}
+    }
+    set lines [list "## Ratios to $sizing_name" "" \
+        "Each term of a fit at another corner, as a ratio to the same term at $sizing_name, stands beside the ratio of the card's terms, and each fit's constant beside the card's own. A ratio passes within [util::fmt [expr {100 * $ratio_tolerance}]] % of the card's, and the constant within [util::fmt $const_limit] fF of the card's." "" \
+        "| corner | class | term | measured | card | error | bound | result |" "|---|---|---|---:|---:|---:|---:|---|"]
+    foreach row $rows {
+        if {[dict get $row term] eq "const"} {
+            lappend lines [format "| %s | %s | const | %+.5f fF | %s | %+.5f fF | %.3f fF | %s |" [dict get $row corner] \
+                [dict get $row class] [dict get $row measured] [util::fmt [dict get $row expected]] [dict get $row error] \
+                [dict get $row bound] [expr {[dict get $row pass] ? "pass" : "MISS"}]]
+        } else {
+            lappend lines [format "| %s | %s | %s | %.6f | %.6f | %+.4f %% | %.2f %% | %s |" [dict get $row corner] \
+                [dict get $row class] [dict get $row term] [dict get $row measured] [dict get $row expected] \
+                [expr {100 * [dict get $row error]}] [expr {100 * [dict get $row bound]}] \
+                [expr {[dict get $row pass] ? "pass" : "MISS"}]]
+        }
     }
     lappend lines ""
     return $lines
@@ -788,7 +1242,7 @@ proc caps::plate_lines {result} {
     variable plate_limit
     set micro \u00b5
     set vdd [dict get $result vdd]
-    set lines [list "## Sized plates" "" \
+    set lines [list "## Sized plates at [dict get $result corner]" "" \
         "Each plate is sized by inverting the least-squares fit of its class (positive root) and simulated again. It must land within [util::fmt [expr {100 * $plate_limit}]] % of its target. The energy is C\u00b7VDD\u00b2 at [util::fmt $vdd] V." "" \
         "| plate | use | class | target (fF) | side (${micro}m) | simulated (fF) | Re(I)/Im(I) | error | C\u00b7VDD\u00b2 (fJ) | energy change (fJ) | result |" \
         "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|"]
@@ -810,202 +1264,50 @@ proc caps::plate_lines {result} {
     return $lines
 }
 
-proc caps::bias_lines {documents} {
-    variable spread_factor
-    set lines [list "## Width bias" "" \
-        "The edge term of a MIM fit gives the width d that the card takes off the drawn side s (the card computes with s \u2212 d), d = (4\u00b7cp \u2212 edge)/(2\u00b7area), with cp the perimeter density of the card that the device loads. This is the reported figure. The second estimate uses the fit alone: area\u00b7d\u00b2 + edge\u00b7d + const = 0. Where its discriminant lies within $spread_factor standard deviations of zero (propagated from the fit's covariance), the double root \u2212edge/(2\u00b7area) is given." "" \
-        "| deck | class | cp of the card | d from cp (nm) | d from cpmimc (nm) | discriminant | spread | d from the fit alone (nm) | card's own bias (nm) |" \
-        "|---|---|---|---:|---:|---:|---:|---:|---:|"]
-    dict for {models classes} [dict get $documents decks] {
-        dict for {class data} $classes {
-            set card [dict get $data card]
-            set bias [dict get $data width_bias]
-            set fit [dict get $bias fit]
-            set cp [expr {[dict get $card perimeter_name] eq "" ? "none (0)" : "[dict get $card perimeter_name] = [util::fmt [dict get $card perimeter]] fF/\u00b5m"}]
-            switch -- [dict get $fit status] {
-                double { set alone [format "%.3f (double root)" [expr {1000 * [dict get $fit d]}]] }
-                distinct { set alone [format "%.3f" [expr {1000 * [dict get $fit d]}]] }
-                default { set alone "no real root" }
-            }
-            lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3e | %.1e | %s | %.3f (%s) |" $models $class $cp \
-                [expr {1000 * [dict get $bias card]}] [expr {1000 * [dict get $bias cpmimc]}] \
-                [dict get $fit discriminant] [dict get $fit spread] $alone \
-                [expr {1000 * [dict get $bias card_shift]}] [join [dict get $card bias_names] { + }]]
-        }
-    }
-    lappend lines "" \
-        "A positive d narrows the plate. The combined card has no perimeter term and widens the side by sw_cap_mim_dw (0.15 \u00b5m), so its edge term is 4\u00b7area\u00b70.15 \u00b5m with nothing of cpmimc in it. Read with cpmimc as the documents read it, that edge term gives a bias that no parameter of the combined card holds. The m3_2 card of the ngspice tree takes its perimeter density from cpmimc too, and its width bias from m4_dw and tol_m4." ""
-    return $lines
-}
-
-proc caps::document_lines {result} {
-    variable documents
+# Every drawn plate at every corner, and the cells' plates at the kit's temperatures, each
+# against its card's value for the drawn side where the class has a card
+proc caps::drawn_lines {figures result} {
+    variable card_limit
     set micro \u00b5
-    set models_list [dict keys [dict get $result decks]]
-    set lines [list "## The documents' MIM figures" "" \
-        "\"Capacitors on a chip\" (The MIM arithmetic) and \"Lab 02: How big is a picofarad?\" (Parts 1 and 2) print MIM figures made with `libs.tech/ngspice/sky130.lib.spice`, section tt. They are recomputed here on that deck and on the combined deck, which signoff and our Liberty use." "" \
-        "### Card values" "" \
-        "| parameter | documents | [join [lmap models $models_list {set models}] { | }] |" \
-        "|---|---:|[join [lmap models $models_list {set - ---:}] |]|"]
-    foreach name {camimc cpmimc m3_dw} unit [list "fF/${micro}m\u00b2" "fF/${micro}m" "${micro}m"] factor {1e15 1e15 1e6} {
-        lassign [dict get $documents $name] expected format
-        set cells {}
-        foreach models $models_list {
-            set record [dict get $result params $models $name]
-            lappend cells "[format $format [expr {[dict get $record value] * $factor}]] (`[dict get $record file]`, line [dict get $record line])"
+    set targets [dict create]
+    foreach plate [dict get $result plates] {
+        if {[dict exists $plate measured]} {
+            dict set targets [dict get $plate cell] [dict get $plate target]
         }
-        lappend lines "| $name ($unit) | $expected | [join $cells { | }] |"
     }
-    lappend lines "" "The documents' values come from \"Capacitors on a chip\", The MIM arithmetic. Both trees hold the same three values." "" \
-        "### Cards the MIM devices load" "" \
-        "| deck | class | card | C of a square of side s (fF) |" "|---|---|---|---|"
-    dict for {models classes} [dict get $result decks] {
-        dict for {class data} $classes {
-            set card [dict get $data card]
-            set width "s [expr {[dict get $card shift] < 0 ? "\u2212" : "+"}] [util::fmt [expr {abs([dict get $card shift])}]]"
-            set formula "[util::fmt [dict get $card area]]\u00b7($width)\u00b2"
-            if {[dict get $card perimeter] != 0} {
-                append formula " + 4\u00b7[util::fmt [dict get $card perimeter]]\u00b7($width)"
+    set lines [list "## Drawn plates at every corner" "" \
+        "Each plate as drawn (a cell's from its sized netlist) is simulated at every corner, a hold plate at its rows' bias at 1 kHz and any other by the ladder's AC bench, and compared with its card's value for the drawn side where its class has a card (area\u00b7s\u00b2 + edge\u00b7s + const, times the card's temperature terms where it has them). Every such plate must be within [util::fmt [expr {100 * $card_limit}]] % of its card. At [dict get $result corner] the target error is the plate's against its target." "" \
+        "| plate | class | side (${micro}m) | corner | temperature (\u00b0C) | simulated (fF) | card (fF) | error | target error | result |" \
+        "|---|---|---:|---|---:|---:|---:|---:|---:|---|"]
+    dict for {name data} $figures {
+        set cards [caps::cards_of $data]
+        foreach plate [concat [dict values [dict get $data plates]] [dict get $data temperatures]] {
+            set temp [expr {[dict exists $plate temp] ? [dict get $plate temp] : [dict get $data temp]}]
+            set class [dict get $plate class]
+            set target_error -
+            if {$name eq [dict get $result corner] && ![dict exists $plate temp] && [dict exists $targets [dict get $plate name]]} {
+                set target_error [format "%+.4f %%" [expr {100 * [caps::plate_error [dict get $plate value] [dict get $targets [dict get $plate name]]]}]]
             }
-            set names "[dict get $card area_name][expr {[dict get $card perimeter_name] eq "" ? "" : ", [dict get $card perimeter_name]"}], [join [dict get $card bias_names] {, }]"
-            lappend lines "| $models | $class | `[dict get $card file]`, line [dict get $card line] ($names) | $formula |"
-        }
-    }
-
-    lappend lines "" "### MIM ladder on both decks" "" \
-        "| side (${micro}m) | documents (fF) | [join [lmap models $models_list {format "%s (fF)" $models}] { | }] | [join [lmap models $models_list {format "%s at 7 digits" $models}] { | }] |" \
-        "|---:|---:|[join [lmap models $models_list {set - ---:}] |]|[join [lmap models $models_list {set - ---}] |]|"
-    dict for {side expected} [dict get $documents ladder] {
-        set values [lmap models $models_list {format %.6f [dict get $result decks $models cap_mim_m3_1 ladder $side c]}]
-        set matches [lmap models $models_list {
-            set printed [caps::printed [dict get $result decks $models cap_mim_m3_1 ladder $side c]]
-            expr {abs($printed - $expected) <= 1e-9 * $expected ? "matches" : "differs"}
-        }]
-        lappend lines "| $side | $expected | [join $values { | }] | [join $matches { | }] |"
-    }
-    lappend lines "" "The documents' ladder is block A of \"Lab 02: How big is a picofarad?\", Part 1 (1 to 20 ${micro}m), and the 30 ${micro}m plate of \"Capacitors on a chip\", The MIM arithmetic. Each of our values is rounded to seven significant digits, as ngspice prints by default, before it is compared." ""
-    lappend lines "### Figures" "" \
-        "| figure | documents | [join [lmap models $models_list {format "%s, cap_mim_m3_1" $models}] { | }] |" \
-        "|---|---:|[join [lmap models $models_list {set - ---:}] |]|"
-    set rows {}
-    lappend rows [list "30 \u00d7 30 ${micro}m plate by the documents' arithmetic from camimc, cpmimc and m3_dw (fF)" [format %.3f [dict get $documents ladder 30]] {} %.3f]
-    lappend rows [list "30 \u00d7 30 ${micro}m plate from the card's formula (fF)" [format %.3f [dict get $documents ladder 30]] hand_30 %.3f]
-    lappend rows [list "30 \u00d7 30 ${micro}m plate simulated (fF)" [format %.3f [dict get $documents ladder 30]] simulated_30 %.3f]
-    foreach term {area edge const} {
-        lappend rows [list "three-term fit, $term (1, 10 and 20 ${micro}m at 7 digits)" [format %.6f [dict get $documents fit $term]] [list printed_fit $term] %.6f]
-    }
-    lappend rows [list "etch bias from the edge term with cpmimc (nm)" [format %.2f [expr {1000 * [dict get $documents bias]}]] printed_bias %.2f 1000]
-    lappend rows [list "constant term that the bias predicts (fF)" [format %.6f [dict get $documents predicted_const]] predicted_const %.6f]
-    foreach row $rows {
-        lassign $row label expected key format scale
-        if {$scale eq ""} {
-            set scale 1
-        }
-        set cells [lmap models $models_list {
-            if {$key eq ""} {
-                format $format [dict get $result arithmetic_30 $models]
+            if {[dict exists $cards $class]} {
+                set row [caps::card_row $name $temp $plate [dict get $cards $class]]
+                lappend lines [format "| %s | %s | %.6f | %s | %s | %.4f | %.4f | %+.4f %% | %s | %s |" [dict get $plate name] $class \
+                    [dict get $plate side] $name [util::fmt $temp] [dict get $plate value] [dict get $row card] \
+                    [expr {100 * [dict get $row error]}] $target_error [expr {[dict get $row pass] ? "pass" : "MISS"}]]
             } else {
-                format $format [expr {$scale * [dict get $result decks $models cap_mim_m3_1 {*}$key]}]
+                lappend lines [format "| %s | %s | %.6f | %s | %s | %.4f | - | - | %s | no card |" [dict get $plate name] $class \
+                    [dict get $plate side] $name [util::fmt $temp] [dict get $plate value] $target_error]
             }
-        }]
-        lappend lines "| $label | $expected | [join $cells { | }] |"
-    }
-    lappend lines "" "The 30 ${micro}m plate is printed in \"Capacitors on a chip\", The MIM arithmetic, and the fit, the etch bias and the predicted constant in \"Lab 02: How big is a picofarad?\", Part 2. The documents' fit is the three-plate solve through values printed at seven significant digits, so the same rounding is applied here." ""
-    lappend lines {*}[caps::reproduction_lines $result]
-    return $lines
-}
-
-# Plain words for each figure that does or does not reproduce
-proc caps::reproduction_lines {result} {
-    variable documents
-    set lines {}
-    dict for {models classes} [dict get $result decks] {
-        set data [dict get $classes cap_mim_m3_1]
-        set fit [dict get $data printed_fit]
-        set plate_matches [expr {[format %.3f [dict get $data simulated_30]] eq [format %.3f [dict get $documents ladder 30]]}]
-        set fit_matches 1
-        foreach term {area edge const} {
-            if {[format %.6f [dict get $fit $term]] ne [format %.6f [dict get $documents fit $term]]} {
-                set fit_matches 0
-            }
-        }
-        if {$plate_matches && $fit_matches} {
-            lappend lines "- On the $models deck the 30 \u00b5m plate and the three-term fit reproduce the documents' figures to every printed digit."
-        } else {
-            lappend lines [format "- On the %s deck the documents' figures do not reproduce. The 30 \u00b5m plate is %.3f fF against %.3f fF, the three-term fit is %.6f, %.6f, %.6f against %.6f, %.6f, %.6f, and the edge term read with cpmimc gives %.2f nm of etch bias against %.2f nm." \
-                $models [dict get $data simulated_30] [dict get $documents ladder 30] \
-                [dict get $fit area] [dict get $fit edge] [dict get $fit const] \
-                [dict get $documents fit area] [dict get $documents fit edge] [dict get $documents fit const] \
-                [expr {1000 * [dict get $data printed_bias]}] [expr {1000 * [dict get $documents bias]}]]
         }
     }
     lappend lines ""
     return $lines
 }
 
-# CHECK
-proc caps::check {corner {path ""} {playback_path ""}} {
-    variable plate_limit
-    set corner_name [dict get $corner name]
-    if {$path eq ""} {
-        set path [caps::results_path $corner_name]
-    }
-    if {![file exists $path]} {
-        error "no capacitor results $path: run 'accrue caps' first"
-    }
-    set result [string trim [util::read_file $path]]
-    if {[catch {dict size $result}] || ![dict exists $result plates] || ![dict exists $result vdd]} {
-        error "$path: garbled capacitor results"
-    }
-    set vdd [dict get $result vdd]
-    set misses {}
-    foreach plate [dict get $result plates] {
-        set cell [dict get $plate cell]
-        set target [dict get $plate target]
-        if {![dict exists $plate measured]} {
-            puts [format "%-24s target %10.6f fF  not sized" $cell $target]
-            lappend misses [dict get $plate message]
-            continue
-        }
-        set measured [dict get $plate measured]
-        set error [caps::plate_error $measured $target]
-        set change [expr {[caps::energy $measured $vdd] - [caps::energy $target $vdd]}]
-        set passes [caps::plate_passes $error]
-        puts [format "%-24s target %10.6f fF  measured %10.6f fF  error %+.3g %%  energy change %+.3g fJ  %s" \
-            $cell $target $measured [expr {100 * $error}] $change [expr {$passes ? "pass" : "MISS"}]]
-        if {!$passes} {
-            lappend misses [format "%s misses %.6f fF by %+.4f %%" $cell $target [expr {100 * $error}]]
-        }
-    }
-
-    if {$playback_path eq ""} {
-        set playback_path [playback::results_path $corner_name]
-    }
-    set judged [playback::judge $playback_path]
-    foreach line [dict get $judged lines] {
-        puts $line
-    }
-    set verdict [config::judge_misses miss:caps:playback: [dict get $judged misses]]
-    foreach line [dict get $verdict listed] {
-        puts "listed miss: $line"
-    }
-    lappend misses {*}[dict get $verdict failures]
-    flush stdout
-    if {[llength $misses]} {
-        error "capacitor check at $corner_name: [join $misses {; }] (limit [util::fmt [expr {100 * $plate_limit}]] %)"
-    }
-    return [expr {[llength [dict get $result plates]] + [dict get $judged count]}]
-}
-
+# FIT PLAYBACK
+# Each class's fit is played back as an ideal capacitor beside the device at sides that
+# the fit never saw, in one session, by the same AC method.
 namespace eval playback {
     variable limit 1e-3   ;# relative miss allowed between the played fit and the device
-}
-
-# FIT PLAYBACK
-# Each class's fit is played back as an ideal capacitor beside the device at sides
-# that the fit never saw, in one session, by the same AC method.
-proc playback::results_path {corner_name} {
-    return [accrue::path build caps $corner_name.playback.txt]
 }
 
 proc playback::deck {class corner fit} {
@@ -1023,13 +1325,13 @@ proc playback::deck {class corner fit} {
         incr index
         lappend points [dict create label p$index params [list side $side]]
     }
-    set fields [dict create class $class device [dict get $entry device] pins [dict get $entry pins] \
+    set fields [dict create class $class instance [caps::instance $class Xdevice plate] \
         bias [util::fmt [dict get $entry bias]]]
     foreach term {area edge const} {
         dict set fields $term [format %.17g [util::number [dict get $fit $term] "$class fit $term"]]
     }
-    return [deck::make [dict create template cap_playback corner $corner \
-        label "$class [dict get $corner name] playback" fields $fields points $points]]
+    return [caps::with_allowed [deck::make [dict create template cap_playback corner $corner \
+        label "$class [dict get $corner name] playback" fields $fields points $points]] $class]
 }
 
 proc playback::decks {corner fits} {
@@ -1080,53 +1382,26 @@ proc playback::collect {corner fits outputs} {
     return [dict create corner [dict get $corner name] limit $limit classes $classes]
 }
 
-# Runs the playback on its own from the fits that 'accrue caps' wrote.
-proc playback::build {corner} {
-    set path [caps::results_path [dict get $corner name]]
-    if {![file exists $path]} {
-        error "no capacitor results $path: run 'accrue caps' first"
+# A corner's playback, read from its figures and every point judged again from its two
+# values, so an edited error field cannot pass. Misses are keyed CORNER/CLASS/SIDEum.
+proc playback::judge {data} {
+    if {[catch {dict get $data playback classes} classes] || [catch {dict size $classes}] || [dict size $classes] == 0
+        || [catch {dict get $data playback corner} corner_name]} {
+        error "garbled playback results"
     }
-    set result [string trim [util::read_file $path]]
-    if {[catch {dict get $result classes} classes]} {
-        error "$path: garbled capacitor results"
-    }
-    set fits [dict map {class data} $classes {dict get $data fit}]
-    set playback [playback::collect $corner $fits [run::decks [playback::decks $corner $fits]]]
-    util::write_file [playback::results_path [dict get $corner name]] $playback\n
-    return $playback
-}
-
-proc playback::read {path} {
-    if {![file exists $path]} {
-        error "no playback results $path: run 'accrue caps' first"
-    }
-    set result [string trim [util::read_file $path]]
-    if {[catch {dict get $result classes} classes] || [catch {dict size $classes}] || [dict size $classes] == 0} {
-        error "$path: garbled playback results"
-    }
-    dict for {class data} $classes {
-        if {[catch {dict get $data points} points] || [llength $points] == 0} {
-            error "$path: garbled playback results for $class"
+    set lines {}
+    set misses {}
+    set count 0
+    dict for {class entry} $classes {
+        if {[catch {dict get $entry points} points] || [llength $points] == 0} {
+            error "garbled playback results for $class"
         }
         foreach point $points {
             foreach key {side device played} {
                 if {[catch {dict get $point $key} value] || ![util::is_number $value]} {
-                    error "$path: garbled playback point of $class (no number for $key)"
+                    error "garbled playback point of $class (no number for $key)"
                 }
             }
-        }
-    }
-    return $result
-}
-
-# Every point judged again from its two values, so an edited error field cannot pass.
-proc playback::judge {path} {
-    set result [playback::read $path]
-    set lines {}
-    set misses {}
-    set count 0
-    dict for {class data} [dict get $result classes] {
-        foreach point [dict get $data points] {
             incr count
             set error [playback::relative_error [dict get $point played] [dict get $point device]]
             set passes [playback::passes $error]
@@ -1134,65 +1409,36 @@ proc playback::judge {path} {
                 "$class playback" [dict get $point side] [dict get $point device] [dict get $point played] \
                 [expr {100 * $error}] [expr {$passes ? "pass" : "MISS"}]]
             if {!$passes} {
-                dict set misses $class/[dict get $point side]um [format "%s fit misses the device at %s um by %+.4f %%" \
-                    $class [dict get $point side] [expr {100 * $error}]]
+                dict set misses $corner_name/$class/[dict get $point side]um [format "%s fit misses the device at %s um at %s by %+.4f %%" \
+                    $class [dict get $point side] $corner_name [expr {100 * $error}]]
             }
         }
     }
     return [dict create lines $lines misses $misses count $count]
 }
 
-proc playback::misses {result} {
-    set misses {}
-    dict for {class data} [dict get $result classes] {
-        foreach point [dict get $data points] {
-            if {![playback::passes [dict get $point error]]} {
-                lappend misses [format "%s fit misses the device at %s um by %+.4f %%" \
-                    $class [dict get $point side] [expr {100 * [dict get $point error]}]]
-            }
-        }
-    }
-    return $misses
-}
-
-proc playback::check {corner {path ""}} {
-    variable limit
-    if {$path eq ""} {
-        set path [playback::results_path [dict get $corner name]]
-    }
-    set judged [playback::judge $path]
-    foreach line [dict get $judged lines] {
-        puts $line
-    }
-    set verdict [config::judge_misses miss:caps:playback: [dict get $judged misses]]
-    foreach line [dict get $verdict listed] {
-        puts "listed miss: $line"
-    }
-    flush stdout
-    if {[llength [dict get $verdict failures]]} {
-        error "fit playback at [dict get $corner name]: [join [dict get $verdict failures] {; }] (limit [util::fmt [expr {100 * $limit}]] %)"
-    }
-    return [dict get $judged count]
-}
-
-proc playback::report_lines {result} {
+proc playback::report_lines {figures} {
     variable limit
     set micro \u00b5
     set lines [list "## Fit playback" "" \
-        "Each least-squares fit is played back in ngspice as an ideal capacitor, C = area\u00b7s\u00b2 + edge\u00b7s + const, beside the device at sides that the fit never saw, in one session and by the same AC method. The played value must be within [util::fmt [expr {100 * $limit}]] % of the device." "" \
-        "| class | side (${micro}m) | device (fF) | Re(I)/Im(I) | played fit (fF) | error | result |" \
-        "|---|---:|---:|---:|---:|---:|---|"]
+        "Each least-squares fit is played back in ngspice as an ideal capacitor, C = area\u00b7s\u00b2 + edge\u00b7s + const, beside the device at sides that the fit never saw, in one session and by the same AC method. The played value must be within [util::fmt [expr {100 * $limit}]] % of the device. The fit's own value, computed here, stands beside it." "" \
+        "| corner | class | side (${micro}m) | device (fF) | Re(I)/Im(I) | fit (fF) | played fit (fF) | error of the fit | error as played | result |" \
+        "|---|---|---:|---:|---:|---:|---:|---:|---:|---|"]
     set all {}
-    dict for {class data} [dict get $result classes] {
-        foreach point [dict get $data points] {
-            lappend all $point
-            lappend lines [format "| %s | %s | %.6f | %.2e | %.6f | %+.4f %% | %s |" $class [dict get $point side] \
-                [dict get $point device] [dict get $point device_re_im] [dict get $point played] \
-                [expr {100 * [dict get $point error]}] [expr {[dict get $point pass] ? "pass" : "miss"}]]
+    dict for {name data} $figures {
+        dict for {class entry} [dict get $data playback classes] {
+            foreach point [dict get $entry points] {
+                lappend all [dict merge $point [dict create corner $name]]
+                lappend lines [format "| %s | %s | %s | %.6f | %.2e | %.6f | %.6f | %+.5f %% | %+.4f %% | %s |" $name $class \
+                    [dict get $point side] [dict get $point device] [dict get $point device_re_im] \
+                    [dict get $point evaluated] [dict get $point played] \
+                    [expr {100 * ([dict get $point evaluated] / [dict get $point device] - 1.0)}] \
+                    [expr {100 * [dict get $point error]}] [expr {[dict get $point pass] ? "pass" : "miss"}]]
+            }
         }
     }
     set worst [playback::worst $all]
-    lappend lines "" [format "The largest miss is %s at %s %sm, %+.4f %%." [dict get $worst class] [dict get $worst side] \
-        $micro [expr {100 * [dict get $worst error]}]] ""
+    lappend lines "" [format "The largest miss is %s at %s %sm at %s, %+.4f %%." [dict get $worst class] [dict get $worst side] \
+        $micro [dict get $worst corner] [expr {100 * [dict get $worst error]}]] ""
     return $lines
 }

@@ -269,19 +269,36 @@ proc check_energy::leakage_for {states levels} {
 # TOP PLATE CASE
 # Four bit drivers (the buffer's transistors and the sized plate) share one top
 # plate, which is either held at ground or left floating, as in charge redistribution.
+# The bit buffer is the kit adapter's bit_cell.
 proc check_energy::top_plate_deck {corner} {
     set vdd [dict get $corner vdd]
-    set side [measure::plate_side accrue_bitcap_buf]
+    set cell [set [config::adapter $corner]::bit_cell]
+    set description [config::cell $cell]
+    set class [dict get $description plate class]
+    set side [measure::plate_side $cell $class]
+    set driver [config::cell [dict get $description driver]]
+    set rails [measure::rails $driver]
     set ramp 1e-10
     set t_end 20e-9
     set drivers {}
     set energies {}
     for {set bit 1} {$bit <= 4} {incr bit} {
+        set nodes [lmap port [dict get $driver ports] {
+            if {$port in [dict get $driver inputs]} {
+                string cat in_$bit
+            } elseif {$port in [dict get $driver outputs]} {
+                string cat out_$bit
+            } elseif {[dict get $rails $port] eq "VPWR"} {
+                string cat VPWR_$bit
+            } else {
+                dict get $rails $port
+            }
+        }]
         lappend drivers \
             "Vpwr_$bit VPWR_$bit 0 'vdd'" \
             "Vin_$bit in_$bit 0 pwl(0 'start_$bit' 'ta' 'start_$bit' 'ta+ramp' 'end_$bit')" \
-            "Xdriver_$bit in_$bit VGND VNB VPB VPWR_$bit out_$bit sky130_fd_sc_hd__buf_2" \
-            "Xplate_$bit out_$bit top sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+            "Xdriver_$bit $nodes [dict get $driver name]" \
+            [caps::instance $class Xplate_$bit out_$bit top $side]
         lappend energies \
             "meas tran q_$bit integ i(vpwr_$bit) from=0 to=[util::fmt $t_end]" \
             "let {p}_e_$bit = -q_$bit * [util::fmt $vdd]" \
@@ -302,7 +319,7 @@ proc check_energy::top_plate_deck {corner} {
     }
     return [deck::make [dict create template top_plate corner $corner \
         label "top plate [dict get $corner name]" \
-        netlist [kit::subckt sky130_fd_sc_hd__buf_2] \
+        netlist [measure::netlist [dict get $driver name]] \
         fields [dict create ramp [util::fmt $ramp] ta 1e-11 t_end [util::fmt $t_end] \
             max_step 1e-11 drivers [join $drivers \n] energies [join $energies \n]] \
         points $points]]
@@ -1425,9 +1442,14 @@ proc check_energy::worst_line {group label} {
 proc check_energy::top_plate_report {corner} {
     set corner_name [dict get $corner name]
     set cases [check_energy::top_plate_case $corner]
+    set cell [set [config::adapter $corner]::bit_cell]
+    set description [config::cell $cell]
+    set driver [dict get $description driver]
+    set input [lindex [dict get $description inputs] 0]
+    set output [lindex [dict get $description outputs] 0]
     set library [liberty::read [check_energy::library_path $corner_name]]
-    set data [liberty::cell $library accrue_bitcap_buf]
-    set arc [check_energy::arc_tables $data A Y]
+    set data [liberty::cell $library $cell]
+    set arc [check_energy::arc_tables $data $input $output]
     # the deck's full ramp of 0.1 ns is an input transition (20-80 %) of 0.06 ns
     set library_rise [check_energy::lookup $arc rise_power 0.06e-9 0.5e-15]
     set library_fall [check_energy::lookup $arc fall_power 0.06e-9 0.5e-15]
@@ -1439,7 +1461,7 @@ proc check_energy::top_plate_report {corner} {
     }
     set lines [list "# Bit drivers on a shared top plate at $corner_name" "" \
         "Written by `bin/accrue report top-plate --corner $corner_name` on [util::commit], from one run of decks/top_plate.sp." \
-        "Four drivers (the transistors of sky130_fd_sc_hd__buf_2, each with its own VPWR source) drive four sized cap_mim_m3_1 plates whose other sides share one top plate." \
+        "Four drivers (the transistors of $driver, each with its own VPWR source) drive four sized [dict get $description plate class] plates whose other sides share one top plate." \
         "The top plate is either held at ground or left floating (1 PΩ to ground). Each input ramps in 0.1 ns, and each driver's energy is VDD times the charge from its VPWR over 20 ns." "" \
         "| case | bit 1 (fJ) | bit 2 (fJ) | bit 3 (fJ) | bit 4 (fJ) | top plate at the end (V) |" \
         "|---|---:|---:|---:|---:|---:|"]
@@ -1448,7 +1470,7 @@ proc check_energy::top_plate_report {corner} {
         lappend lines "| $title | [join $energies { | }] | [format %.3f [dict get $cases $label v_top]] |"
     }
     lappend lines "" \
-        "The library gives accrue_bitcap_buf a rise_power of [format %.2f [expr {$library_rise * 1e15}]] fJ and a fall_power of [format %.2f [expr {$library_fall * 1e15}]] fJ at 0.06 ns and 0.5 fF, because it is characterised with the plate on VGND." \
+        "The library gives $cell a rise_power of [format %.2f [expr {$library_rise * 1e15}]] fJ and a fall_power of [format %.2f [expr {$library_fall * 1e15}]] fJ at 0.06 ns and 0.5 fF, because it is characterised with the plate on VGND." \
         "Its figures hold only where the plate's other side sits at a fixed voltage." \
         "Where the top plate floats, a driver sees its plate in series with the others, all drivers that switch together draw almost nothing for their plates, and drivers that hold a level exchange charge with no event of their own." \
         "A DAC whose top plate floats during conversion needs its own energy figures from a simulation of the array."

@@ -8,8 +8,8 @@ namespace eval check_map {
     variable keys {verilog top techmap bit_outputs buffer expected dont_use flop_dont_use tie}
 }
 
-# A corner's mapping set-up, from its kit's adapter; sky130's where no corner is given.
-proc check_map::setup {{corner {}}} {
+# A corner's mapping set-up, from its kit's adapter
+proc check_map::setup {corner} {
     variable keys
     return [config::adapter_setting $corner map $keys "mapping set-up"]
 }
@@ -126,10 +126,7 @@ proc check_map::library_cells {path} {
 }
 
 # REPORT
-proc check_map::report_text {corner_name counts kit ours command origin {setup {}}} {
-    if {$setup eq ""} {
-        set setup [check_map::setup]
-    }
+proc check_map::report_text {corner_name counts kit ours command origin setup} {
     set expected [dict get $setup expected]
     set buffer [lindex [dict get $setup buffer] 0]
     set lines [list "# Yosys mapping at $corner_name" ""]

@@ -54,11 +54,11 @@ proc check_path::judge {rows limit} {
 }
 
 # THE CHAIN
-# A corner's chain, from its kit's adapter; sky130's where no corner is given.
-proc check_path::chain {{corner {}}} {
+# A corner's chain, from its kit's adapter
+proc check_path::chain {corner} {
     set chain [config::adapter_setting $corner path {verilog top cells} "timed path"]
     if {[llength [dict get $chain cells]] < 2} {
-        error "the adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]'s timed path has fewer than two cells"
+        error "the adapter [config::adapter $corner]'s timed path has fewer than two cells"
     }
     return $chain
 }
@@ -177,11 +177,8 @@ proc check_path::run_sta {script} {
 }
 
 # OpenSTA's delay per path label, in seconds.
-proc check_path::sta_delays {liberty conditions folder {chain {}}} {
+proc check_path::sta_delays {liberty conditions folder chain} {
     variable edges
-    if {$chain eq ""} {
-        set chain [check_path::chain]
-    }
     if {![file readable $liberty]} {
         error "no Liberty $liberty"
     }
@@ -338,10 +335,7 @@ proc check_path::off_grid {value axis what} {
 
 # The set transitions and loads must fall between the table points that they index:
 # the transition in the first cell's tables and the load in the last cell's.
-proc check_path::check_conditions {library conditions {chain {}}} {
-    if {$chain eq ""} {
-        set chain [check_path::chain]
-    }
+proc check_path::check_conditions {library conditions chain} {
     lassign [check_path::first $chain] - driver driver_input driver_output
     lassign [check_path::last $chain] - macro macro_input macro_output
     foreach entry [dict get $chain cells] {
@@ -360,10 +354,7 @@ proc check_path::check_conditions {library conditions {chain {}}} {
 }
 
 # REPORT
-proc check_path::report_text {corner_name judged command origin limit {chain {}}} {
-    if {$chain eq ""} {
-        set chain [check_path::chain]
-    }
+proc check_path::report_text {corner_name judged command origin limit chain} {
     set lines [list "# Timed paths at $corner_name" ""]
     lappend lines "The chain is [check_path::chain_text $chain]." \
         "We simulate the chain whole in ngspice (\`decks/path.sp\`) and time \`[dict get $chain verilog]\` with OpenSTA on the written Liberty, without wire load." \

@@ -648,7 +648,7 @@ proc check_power::judge {rows limit} {
 # REPORT
 proc check_power::report_text {corner_name cases judged command origin limit listed} {
     set lines [list "# report_power against the hand sum at $corner_name" ""]
-    lappend lines "\`tests/cases/power_top.v\` holds accrue_sample_mim (u1), ebufn_2 (u2) onto inv_1 (u3), and buf_2 (u4) driving accrue_bitcap_buf (u5)." \
+    lappend lines "\`tests/cases/power_top.v\` holds accrue_sample_mim (u1), the kit's three-state buffer (u2) onto the kit inverter (u3), and the kit buffer (u4) driving accrue_bitcap_buf (u5)." \
         "Each case of \`tests/cases/power_stimulus.txt\` sets the port activities in OpenSTA and annotates the activity of each three-state output, both counted from the same pattern." \
         "The hand sum takes every edge of the pattern with its own table, interpolated at the edge's input transition and the total net capacitance, plus hidden power where the library has it, leakage per state and 0.5·C·VDD² per net edge." \
         "Every instance and the total must be within [util::fmt [expr {100 * $limit}]] % of the hand sum." ""

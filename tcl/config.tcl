@@ -146,14 +146,14 @@ proc config::other_limits {} {
     return $found
 }
 
-# The adapter namespace of a corner's kit; a corner that names no kit is sky130's.
+# The adapter namespace of a corner's kit, which every corner names
 namespace eval config {
     variable adapters {}   ;# limits-file kit name to adapter namespace, filled by each kits/*.tcl
 }
 
 proc config::adapter {corner} {
     if {![dict exists $corner kit]} {
-        return kit
+        error "corner [dict get $corner name] names no kit"
     }
     return [config::adapter_of [dict get $corner kit] "corner [dict get $corner name]"]
 }
@@ -167,10 +167,10 @@ proc config::adapter_of {name context} {
     return [dict get $adapters $name]
 }
 
-# A setting of a corner's kit adapter (sky130's where no corner is given): the dict in
-# the adapter's variable, which must hold every key. what names it in the errors.
+# A setting of a corner's kit adapter: the dict in the adapter's variable, which must hold
+# every key. what names it in the errors.
 proc config::adapter_setting {corner variable keys what} {
-    set adapter [expr {$corner eq "" ? "kit" : [config::adapter $corner]}]
+    set adapter [config::adapter $corner]
     if {![info exists ::${adapter}::$variable]} {
         error "the adapter $adapter gives no $what"
     }
@@ -183,9 +183,9 @@ proc config::adapter_setting {corner variable keys what} {
     return $setting
 }
 
-# The corners of sky130's limits file, or of the limits file of the kit named
-proc config::corner_names {{kit {}}} {
-    if {$kit eq "" || $kit eq [dict get [limits] kit]} {
+# The corners of the limits file of the kit named
+proc config::corner_names {kit} {
+    if {$kit eq [dict get [limits] kit]} {
         return [lmap entry [dict get [limits] corner] {dict get $entry name}]
     }
     foreach other [config::other_limits] {
@@ -197,15 +197,11 @@ proc config::corner_names {{kit {}}} {
 }
 
 # CELL DESCRIPTIONS
-# The cells of a kit's library: sky130's (cells) where no corner is given or the corner
-# is sky130's, and else those that cells/library.tcl lists under the corner's kit (kits).
-proc config::library_cells {{corner {}}} {
+# The cells of a corner's kit, as cells/library.tcl lists them under the kit's name
+proc config::library_cells {corner} {
     set interpreter [interp create -safe]
     try {
         interp eval $interpreter [util::read_file [accrue::path cells library.tcl]]
-        if {$corner eq "" || [config::adapter $corner] eq "kit"} {
-            return [interp eval $interpreter {set cells}]
-        }
         set kits [interp eval $interpreter {set kits}]
         set name [dict get $corner kit]
         if {![dict exists $kits $name]} {
@@ -217,10 +213,10 @@ proc config::library_cells {{corner {}}} {
     }
 }
 
-# The adapter of a cell's kit: sky130's (kit) unless its description names another kit.
+# The adapter of a cell's kit, which every description names
 proc config::cell_adapter {description} {
     if {![dict exists $description kit]} {
-        return kit
+        error "cells/[dict get $description name].tcl names no kit"
     }
     return [config::adapter_of [dict get $description kit] "cells/[dict get $description name].tcl"]
 }
@@ -245,7 +241,7 @@ proc config::cell {name} {
     } finally {
         interp delete $interpreter
     }
-    foreach key {ports inputs outputs function source max_capacitance} {
+    foreach key {kit ports inputs outputs function source max_capacitance} {
         if {![dict exists $description $key]} {
             error "$path: the cell description sets no '$key'"
         }
@@ -283,8 +279,9 @@ proc config::pending_rows {{path {}}} {
 
 # Misses of an own check against the pending list. misses: key -> message, keys
 # without the prefix. A miss with a row is listed; one without, and a row under
-# which nothing misses, are failures.
-proc config::judge_misses {prefix misses} {
+# which nothing misses, are failures. scope lists the keys' beginnings that the check
+# judged (a corner's, say), and only rows under them must hold a miss.
+proc config::judge_misses {prefix misses {scope {{}}}} {
     set rows [config::pending_rows]
     set listed {}
     set failures {}
@@ -296,7 +293,17 @@ proc config::judge_misses {prefix misses} {
         }
     }
     foreach row [dict keys $rows $prefix*] {
-        if {![dict exists $misses [string range $row [string length $prefix] end]]} {
+        set key [string range $row [string length $prefix] end]
+        set judged 0
+        foreach start $scope {
+            if {[string first $start $key] == 0} {
+                set judged 1
+            }
+        }
+        if {!$judged} {
+            continue
+        }
+        if {![dict exists $misses $key]} {
             lappend failures "[config::pending_path] lists $row, but nothing misses there"
         }
     }

@@ -1,6 +1,5 @@
 namespace eval deck {
     variable options ".options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15"
-    variable spiceinit {{set ngbehavior=hsa} {set ng_nomodcheck} {set num_threads=1}}
     variable point_limit 400
 }
 
@@ -17,15 +16,9 @@ proc deck::ngspice_version {} {
     return $version
 }
 
-# The start-up lines of a corner's sessions: the adapter's where it gives its own
-# (a kit whose models load through OSDI), and else these.
+# The start-up lines of a corner's sessions, from its kit's adapter
 proc deck::spiceinit_of {corner} {
-    variable spiceinit
-    set adapter [config::adapter $corner]
-    if {[info commands ::${adapter}::spiceinit] ne ""} {
-        return [${adapter}::spiceinit]
-    }
-    return $spiceinit
+    return [[config::adapter $corner]::spiceinit]
 }
 
 # A bare name is a template in decks/, and a name with a folder is a path from the project's root.
@@ -82,7 +75,6 @@ proc deck::fill {text fields source} {
 # (list of {label params}), session (names printed once per deck).
 proc deck::make {spec} {
     variable options
-    variable spiceinit
     variable point_limit
     set name [dict get $spec template]
     set source [file join {*}[deck::source $name]]

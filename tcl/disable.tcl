@@ -7,11 +7,12 @@ namespace eval disable {
     variable tail 5e-10
     variable step_cap 2e-12
     # Pull resistors of the check: a ladder of units, where one unit sets R*C on Z to
-    # 0.5 ps. A longer lag blurs ebufn_2's turn-off into the charge that drains from its
-    # inner node through Z some 10 ps later, and the pull delays then jump with R. The
-    # unit stays within 1 and 25 ohms. Below 1 ohm the offset R*I_on falls to tens of
-    # microvolts, which ngspice does not resolve (0.5 ohm strayed by 8 ps), and four
-    # units of 25 ohms already offset ebufn_2's Z by 12 mV of the 180 mV across its switch.
+    # 0.5 ps. A longer lag blurs the kit three-state buffer's turn-off into the charge
+    # that drains from its inner node through Z some 10 ps later, and the pull delays then
+    # jump with R. The unit stays within 1 and 25 ohms. Below 1 ohm the offset R*I_on falls
+    # to tens of microvolts, which ngspice does not resolve (0.5 ohm strayed by 8 ps), and
+    # four units of 25 ohms already offset that buffer's Z by 12 mV of the 180 mV across
+    # its switch.
     variable ladder {1 2 3 4}
     variable unit_lag 0.5e-12
     variable unit_limits {1.0 25.0}
@@ -67,8 +68,10 @@ proc disable::instance {description pins name output_node data_node} {
             lappend nodes $data_node
         } elseif {$port eq [dict get $pins output]} {
             lappend nodes $output_node
-        } elseif {$port eq [dict get $pins enable] || $port in $kit::supplies} {
+        } elseif {$port eq [dict get $pins enable]} {
             lappend nodes $port
+        } elseif {[dict exists [measure::rails $description] $port]} {
+            lappend nodes [dict get [measure::rails $description] $port]
         } else {
             error "[dict get $description name]: no node for the port $port"
         }

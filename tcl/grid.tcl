@@ -1,5 +1,5 @@
 namespace eval grid {
-    # Points per axis after refinement. inv_1's falling table needs 15 loads at tt.
+    # Points per axis after refinement. The kit inverter's falling table needs 15 loads at tt.
     variable axis_limit 16
     # A deck holds a whole 7 x 7 table, because loading the models takes 8 to 10 s of
     # each deck while a point takes 0.15 to 1.2 s, and the pool keeps the cores busy.
@@ -12,11 +12,10 @@ namespace eval grid {
     variable committed_library {}
 }
 
-# The base grid's input transitions, those of the kit's templates (the adapter's
-# kit_slews, ns) of a cell's kit, or of sky130 where no cell is given, in seconds
-proc grid::slews {{description {}}} {
-    set adapter [expr {$description eq "" ? "kit" : [config::cell_adapter $description]}]
-    return [lmap value [set ::${adapter}::kit_slews] {grid::round [expr {$value * 1e-9}]}]
+# The base grid's input transitions, those of the templates of a cell's kit (the adapter's
+# kit_slews, ns), in seconds
+proc grid::slews {description} {
+    return [lmap value [set ::[config::cell_adapter $description]::kit_slews] {grid::round [expr {$value * 1e-9}]}]
 }
 
 # Seven external loads: the bare output (0 F), then loads spaced by ratio from 0.5 fF to

@@ -7,9 +7,10 @@ namespace eval held {
     variable tolerance 0.01
     variable floor 1e-15
     variable drift_limit 1e-3        ;# of VDD, the output's drift over the window
-    # A Z of a few fF drifts on its own leakage at the hot corners (ebufn_2 by 2.4 mV in
-    # 10 ns at ff_100C_1v95, its current settled within 0.1 %), so a window whose current
-    # has settled is halved while the output drifts past the limit, at most this often.
+    # A Z of a few fF drifts on its own leakage at the hot corners (the kit three-state
+    # buffer's by 2.4 mV in 10 ns at ff_100C_1v95, its current settled within 0.1 %), so a
+    # window whose current has settled is halved while the output drifts past the limit,
+    # at most this often.
     variable halving_limit 3
 }
 

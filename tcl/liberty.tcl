@@ -19,8 +19,7 @@ namespace eval liberty {
     variable time_unit 1e-9
     variable capacitance_unit 1e-12
     variable energy_unit 1e-12         ;# 1 V x 1 pF
-    # leakage is written in the kit header's unit: sky130's 1nW or SG13G2's 1pW
-    variable leakage_unit 1e-9
+    # leakage is written in the kit header's own unit, one of these
     variable leakage_units {1nW 1e-9 1pW 1e-12}
 }
 
@@ -568,31 +567,17 @@ proc liberty::table {library cell pin kind args} {
 }
 
 # KIT HEADER
-# The header of a corner whose Liberty the kit does not ship is another corner's, under
-# the corner's own operating-condition name.
+# The header of a corner, by its kit adapter's rule
 proc liberty::kit_header {corner_name} {
     set corner [config::corner $corner_name]
-    set adapter [config::adapter $corner]
-    if {[info commands ::${adapter}::header] ne ""} {
-        return [${adapter}::header $corner]
-    }
-    set source [kit::liberty_corner $corner]
-    set header [liberty::header_of [kit::liberty $source]]
-    if {$source ne $corner_name} {
-        set conditions [dict get $header operating_conditions]
-        set default [dict get $header default_operating_conditions]
-        dict set header operating_conditions [dict create $corner_name [dict get $conditions $default]]
-        dict set header default_operating_conditions $corner_name
-        dict set header library $corner_name
-    }
-    return $header
+    return [[config::adapter $corner]::header $corner]
 }
 
 # The library attributes that the writer takes from a kit file, read from the
 # text ahead of the first cell group.
-# supplies: the rails whose voltage_map the header must hold (sky130's by default); a
-# kit whose Liberty has none passes an empty list and writes the map from its corner.
-proc liberty::header_of {path {supplies default}} {
+# supplies: the rails whose voltage_map the header must hold; a kit whose Liberty has
+# none passes an empty list and writes the map from its corner.
+proc liberty::header_of {path supplies} {
     variable header_strings
     variable thresholds
     variable nominal
@@ -643,15 +628,15 @@ proc liberty::header_of {path {supplies default}} {
         lassign [lindex $entry 1] supply voltage
         dict set voltages $supply [util::number $voltage "$path:[lindex $entry 2]: voltage_map $supply"]
     }
-    if {$supplies eq "default"} {
-        set supplies $kit::supplies
-    }
     foreach supply $supplies {
         if {![dict exists $voltages $supply]} {
             lappend missing "voltage_map ($supply)"
         }
     }
     dict set header voltage_map $voltages
+    if {[llength $supplies]} {
+        dict set header supplies $supplies
+    }
 
     if {[llength $missing]} {
         error "$path: the library header has no [join $missing {, }]"
@@ -735,10 +720,12 @@ proc liberty::leakage_scale {header} {
 }
 
 # The units that a header gives the cells' text: the leakage scale and the supplies
-# whose voltage_map it writes (sky130's where the header names none).
+# whose voltage_map it writes
 proc liberty::cell_units {header} {
-    set supplies [expr {[dict exists $header supplies] ? [dict get $header supplies] : $kit::supplies}]
-    return [dict create leakage [liberty::leakage_scale $header] supplies $supplies]
+    if {![dict exists $header supplies]} {
+        error "[dict get $header path]: the header names no supplies"
+    }
+    return [dict create leakage [liberty::leakage_scale $header] supplies [dict get $header supplies]]
 }
 
 # WRITER
@@ -894,9 +881,8 @@ proc liberty::number_of {entry key context} {
 
 # Lines of one cell group. Template sizes used by its tables are added to the
 # dict in sizes_name, keyed by template name.
-# units: the leakage scale and the supplies of the library (liberty::cell_units), sky130's
-# where none are given.
-proc liberty::cell_text {cell sizes_name {units {}}} {
+# units: the leakage scale and the supplies of the library (liberty::cell_units)
+proc liberty::cell_text {cell sizes_name units} {
     upvar 1 $sizes_name sizes
     variable timing_kinds
     variable power_kinds
@@ -904,10 +890,6 @@ proc liberty::cell_text {cell sizes_name {units {}}} {
     variable capacitance_unit
     variable time_unit
     variable energy_unit
-    variable leakage_unit
-    if {$units eq ""} {
-        set units [dict create leakage $leakage_unit supplies $kit::supplies]
-    }
     set leakage_scale [dict get $units leakage]
     set supplies [dict get $units supplies]
 

@@ -10,23 +10,25 @@ namespace eval measure {
     # chgtol of the timing decks, and the floor of the probe check: a bare point's probe
     # (0 F) integrates to a few 1e-30 C of arithmetic noise
     variable chgtol 1e-20
-    # A shunt from every node to ground: at chgtol 1e-20 an ebufn_2 enable point at
-    # ss_100C_1v60 stopped with "timestep too small" on the probe, which 1e15 ohms lets
-    # run. It draws 1.8 fA a node at 1.8 V, a few zC over the longest window.
+    # A shunt from every node to ground: at chgtol 1e-20 an enable point of the kit
+    # three-state buffer at ss_100C_1v60 stopped with "timestep too small" on the probe,
+    # which 1e15 ohms lets run. It draws 1.8 fA a node at 1.8 V, a few zC over the
+    # longest window.
     variable rshunt 1e15
     variable gmin_tolerance 0.01
-    # inv_1 with A low leaks 10 fA at ss_n40C_1v60, which moved 1.5 % from gmin 1e-16 to
-    # 1e-17, and 0.14 % from 1e-17 to 1e-18
+    # The kit inverter with A low leaks 10 fA at ss_n40C_1v60, which moved 1.5 % from
+    # gmin 1e-16 to 1e-17, and 0.14 % from 1e-17 to 1e-18
     variable leakage_gmin 1e-17
     variable check_gmin 1e-18
-    # The kit's decap cells (decap_3 to decap_12) are 0.79 um wider than their gate length.
+    # The kit's decap cells are 0.79 um wider than their gate length.
     variable gate_margin 0.79
 }
 
 # The probe check resolves 0.1 % of a load's charge, which the deck's chgtol of 1e-17 C
 # leaves to the step control, so transients of timing and energy tighten it to 1e-20 C.
 # A split of the first load interval can reach 0.157 fF, whose 0.1 % is 0.28 aC: there
-# ebufn_2's probe came out 0.47 % short at 1e-19 C and 0.006 % long at 1e-20 C.
+# the kit three-state buffer's probe came out 0.47 % short at 1e-19 C and 0.006 % long
+# at 1e-20 C.
 proc measure::options {{description {}}} {
     variable chgtol
     variable rshunt
@@ -153,11 +155,10 @@ proc measure::check_netlist {description text path {first_line 1}} {
     error "$path: no .subckt line for $cell"
 }
 
-# The decks drive sky130's four rails. A kit whose cells have other supply ports maps
-# each on the rail of its role (its adapter's rails, port to rail).
+# The decks drive four rails, VPWR, VGND, VPB and VNB. Each kit maps its cells' supply
+# ports on the rail of their role (its adapter's rails, port to rail).
 proc measure::rails {description} {
-    set adapter [config::cell_adapter $description]
-    return [expr {[info exists ::${adapter}::rails] ? [set ::${adapter}::rails] : {}}]
+    return [set ::[config::cell_adapter $description]::rails]
 }
 
 proc measure::instance {description} {
@@ -877,8 +878,9 @@ proc measure::z_cap_deck {cell corner} {
 # Charge of the ramp source over the swing, rising and falling, the mean over both
 # data input levels. The source must be quiet over the second half of each hold.
 # The source also carries what the cell leaks at each held level (about 30 pA at
-# 100 C on ebufn_2, 0.1 fC over a hold), so that leakage is taken off each half as the
-# arcs take it off: the level before the ramp's midpoint, then the level after it.
+# 100 C on the kit three-state buffer, 0.1 fC over a hold), so that leakage is taken
+# off each half as the arcs take it off: the level before the ramp's midpoint, then
+# the level after it.
 proc measure::z_capacitance {result corner cell} {
     variable q_settle
     variable ta
@@ -1069,8 +1071,8 @@ proc measure::simulate_enable {cell corner states c_z pairs} {
 # It is supply energy only, less the leakage of the states before and after the edge.
 # The input source's own charge is left out, because the pin's C*VDD^2 is switching
 # power of the input net. The output is held at its level by a source, as by the
-# rest of its net, because ebufn_2's own 2.85 fF floats 0.37 V below ground when A
-# rises in 0.01 ns with the switch off.
+# rest of its net, because the kit three-state buffer's own 2.85 fF floats 0.37 V below
+# ground when A rises in 0.01 ns with the switch off.
 
 # The nodes that a state drives, with their levels: every node with the switch on,
 # the held nodes with it off.
@@ -1290,7 +1292,7 @@ proc measure::square_sides {path device} {
     return $sides
 }
 
-proc measure::plate_side {cell {class cap_mim_m3_1}} {
+proc measure::plate_side {cell class} {
     set device [dict get [caps::class $class] device]
     set path [accrue::path build cells $cell.spice]
     set sides [measure::plate_sides $cell $class]
@@ -1309,7 +1311,7 @@ proc measure::round_up {value} {
 # REPORTS
 # The options line against a 0.1 ps step cap, on one fast point where the step matters most.
 proc measure::step_report {corner} {
-    set cell sky130_fd_sc_hd__buf_2
+    set cell [set [config::adapter $corner]::step_cell]
     set corner_name [dict get $corner name]
     set description [config::cell $cell]
     set levels [lindex [run::decks [list [measure::levels_deck $cell $corner]]] 0]

@@ -45,14 +45,13 @@ proc run::worker_count {} {
 }
 
 # Folders are kept per process, so that two runs in one tree never share a worker folder.
-# Each launch writes the start-up lines of its deck (a kit may give its own), or else
-# the project's.
-proc run::worker_folder {index {spiceinit {}}} {
+# Each launch writes the start-up lines of its deck, which its kit gives.
+proc run::worker_folder {index spiceinit} {
+    if {![llength $spiceinit]} {
+        error "a deck run without start-up lines"
+    }
     set folder [accrue::path build run [pid] [format w%02d $index]]
     file mkdir $folder
-    if {![llength $spiceinit]} {
-        set spiceinit $deck::spiceinit
-    }
     util::write_file [file join $folder .spiceinit] [join $spiceinit \n]\n
     return $folder
 }

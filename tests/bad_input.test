@@ -67,7 +67,7 @@ proc link_tree {from to} {
 
 # A kit of symbolic links to the real one, with real folders down to every file
 proc kit_copy {folder} {
-    set real [kit::root]
+    set real [sky130::root]
     set copy [file join $folder [file tail $real]]
     file mkdir [file join $copy libs.tech]
     file link -symbolic [file join $copy libs.ref] [file join $real libs.ref]
@@ -112,10 +112,10 @@ test bad-1.1 {a missing kit file names the file and line that include it} -setup
 } -body {
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) $kit
-    array unset kit::included
-    set whole [expr {$missing in [kit::included_files tt]}]
+    array unset sky130::included
+    set whole [expr {$missing in [sky130::included_files tt]}]
     set ::env(PDK_ROOT) $saved
-    array unset kit::included
+    array unset sky130::included
     file delete $missing
     list $whole {*}[accrue_command [list PDK_ROOT=$kit] char --corner tt_025C_1v80 sky130_fd_sc_hd__buf_2]
 } -cleanup {
@@ -293,7 +293,7 @@ test bad-3.1 {ngspice off the PATH stops the command line and the runner} -setup
     set folder [private_cache]
 } -body {
     set command [accrue_command [list PATH=[path_without ngspice]] char --corner tt_025C_1v80 sky130_fd_sc_hd__buf_2]
-    set deck [dict create text "* no simulator\n.end\n" expect {} points {} label "none tt_025C_1v80 test"]
+    set deck [dict create text "* no simulator\n.end\n" expect {} points {} label "none tt_025C_1v80 test" spiceinit [sky130::spiceinit]]
     catch {without_tool ngspice {run::decks [list $deck]}} runner
     list {*}$command $runner [cache_entries $folder] [util::need_tool ngspice]
 } -cleanup {

@@ -83,7 +83,7 @@ test bench-2.1 {the base grid is seven transitions by seven loads, in the order 
     set pairs [lmap point $points {list [dict get $point params slew] [dict get $point params cload]}]
     set loads [grid::loads [dict get $description max_capacitance]]
     list [llength $points] [dict get [lindex $points 0] label] [dict get [lindex $points end] label] \
-        [expr {$pairs eq [grid::pairs [grid::slews] $loads]}] [lindex $loads end] \
+        [expr {$pairs eq [grid::pairs [grid::slews $description] $loads]}] [lindex $loads end] \
         [lmap point [lrange $points 0 7] {dict get $point vars carry}]
 } -result {49 p1 p49 1 3e-13 {0 1 1 1 1 1 1 0}}
 
@@ -184,12 +184,12 @@ test bench-3.2 {a run that prints no values fails with the deck path} -body {
 } -returnCodes error -match glob -result {*/p17/deck.sp: ngspice printed no value for p17_delay_in_rise}
 
 test bench-3.3 {an ngspice error line names the line as well as the deck} -body {
-    set deck [dict create text "* x\n" expect {} points {} label x]
+    set deck [dict create text "* x\n" expect {} points {} label x spiceinit [sky130::spiceinit]]
     fake_run {sh -c {echo "Error: circuit not parsed."; exit 1} ngspice} $deck load
 } -returnCodes error -match glob -result {*/load/deck.sp: ngspice: Error: circuit not parsed. (log line 1)}
 
 test bench-3.4 {a point that ran the previous circuit fails} -body {
-    set deck [dict create text "* x\n" expect {p2_x p2_mark} points {{label p2}} label x]
+    set deck [dict create text "* x\n" expect {p2_x p2_mark} points {{label p2}} label x spiceinit [sky130::spiceinit]]
     fake_run {sh -c {printf 'p2_x = 1\np2_mark = 0\n'} ngspice} $deck p2
 } -returnCodes error -match glob -result {*/p2/deck.sp: point p2 ran the circuit of point 0 (a failed reset)}
 
@@ -198,7 +198,7 @@ test bench-3.5 {a passing run gives its values and a time, in a production worke
     file mkdir $cache
     set ::env(ACCRUE_CACHE) $cache
 } -body {
-    set deck [dict create text "* x\n" expect {p1_x p1_mark} points {{label p1}} label x]
+    set deck [dict create text "* x\n" expect {p1_x p1_mark} points {{label p1}} label x spiceinit [sky130::spiceinit]]
     set launcher [list sh -c {cat .spiceinit > init.copy; printf 'p1_x = 2.5\np1_mark = 1\n'} ngspice]
     set saved $run::launcher
     set run::launcher $launcher
@@ -210,7 +210,7 @@ test bench-3.5 {a passing run gives its values and a time, in a production worke
         file delete -force [accrue::path build run [pid]]
     }
     list [dict get $run result] [string is double -strict [dict get $run seconds]] \
-        [expr {$init eq "[join $deck::spiceinit \n]\n"}] [glob -nocomplain -directory $cache *]
+        [expr {$init eq "[join [sky130::spiceinit] \n]\n"}] [glob -nocomplain -directory $cache *]
 } -cleanup {
     unset ::env(ACCRUE_CACHE)
     file delete -force $cache

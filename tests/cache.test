@@ -48,7 +48,7 @@ proc link_tree {from to} {
 }
 
 proc kit_copy {folder} {
-    set real [kit::root]
+    set real [sky130::root]
     set copy [file join $folder [file tail $real]]
     file mkdir [file join $copy libs.tech]
     file link -symbolic [file join $copy libs.ref] [file join $real libs.ref]
@@ -56,10 +56,10 @@ proc kit_copy {folder} {
     return $folder
 }
 
-# kit::included_files and util::sha256_file keep what they read, so both are
+# sky130::included_files and util::sha256_file keep what they read, so both are
 # cleared whenever the kit under PDK_ROOT changes.
 proc forget_kit {} {
-    array unset kit::included
+    array unset sky130::included
     array unset util::file_hashes
 }
 

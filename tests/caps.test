@@ -24,8 +24,9 @@ proc write_text {text} {
     return $path
 }
 
-proc write_results {plates} {
-    return [write_text [dict create corner tt_025C_1v80 vdd 1.8 plates $plates]]
+# The sizing corner's results with these plates
+proc sizing_results {plates} {
+    return [dict create corner tt_025C_1v80 vdd 1.8 plates $plates classes {}]
 }
 
 proc playback_point {side device played} {
@@ -33,9 +34,13 @@ proc playback_point {side device played} {
         evaluated $played error [playback::relative_error $played $device] pass 1]
 }
 
-proc write_playback {points} {
-    return [write_text [dict create corner tt_025C_1v80 limit 1e-3 \
-        classes [dict create cap_mim_m3_1 [dict create area 2.0 edge 0.6 const 0.045 points $points]]]]
+# A corner's figures: the exact MIM fit and card, the drawn plates given, and playback points
+proc corner_figures {points {plates {}} {corner_name tt_025C_1v80}} {
+    set card {area 2.0 edge 0.6 const 0.045 perimeter 0.0}
+    return [dict create corner $corner_name vdd 1.8 temp 25 temperatures {} plates $plates \
+        classes [dict create cap_mim_m3_1 [dict create fit {area 2.0 edge 0.6 const 0.045} card $card]] \
+        playback [dict create corner $corner_name limit 1e-3 \
+            classes [dict create cap_mim_m3_1 [dict create area 2.0 edge 0.6 const 0.045 points $points]]]]
 }
 
 # A fit of area 2 and edge 0.6 whose discriminant is the given value, with equal
@@ -123,12 +128,12 @@ test caps-2.4 {a 1.5 pF nfet gate lands at 13.8067 um, inside the bins} -body {
 
 # SIDE CHECK
 test caps-3.1 {the MIM ladder sides are accepted} -body {
-    caps::check_sides cap_mim_m3_1 $ladder_sides
+    caps::check_sides cap_mim_m3_1 $ladder_sides $corner
 } -result {1 2 5 10 20 30}
 
 test caps-3.2 {sides outside the MIM range are refused} -body {
     lmap side {0 -2 31 abc} {
-        catch {caps::check_sides cap_mim_m3_1 [list $side]} message
+        catch {caps::check_sides cap_mim_m3_1 [list $side] $corner} message
         set message
     }
 } -result {{cap_mim_m3_1: side 0 um is not positive} {cap_mim_m3_1: side -2 um is not positive} {cap_mim_m3_1: side 31 um is past the class limit of 30 um} {cap_mim_m3_1: side 'abc' is not a number}}
@@ -138,7 +143,7 @@ test caps-3.3 {a refused side stops the deck before it is written} -body {
 } -returnCodes error -result {cap_mim_m3_1: side 31 um is past the class limit of 30 um}
 
 test caps-3.4 {an unknown class is refused} -body {
-    caps::check_sides varactor {1}
+    caps::check_sides varactor {1} $corner
 } -returnCodes error -match glob -result {unknown capacitor class 'varactor'*}
 
 test caps-3.5 {a 20 um gate is inside the kit's bins and a 20.5 um gate is refused with the limit} -body {
@@ -165,7 +170,7 @@ test caps-3.9 {every MOS ladder, playback side and the kit's bin count pass the 
     lmap class {nfet_gate pfet_gate} {
         set entry [caps::class $class]
         caps::check_sides $class [concat [dict get $entry ladder] [dict get $entry unseen]] $corner
-        set bins [kit::device_bins tt [dict get $entry device]]
+        set bins [sky130::device_bins tt [dict get $entry device]]
         list [dict get $bins scale] [llength [dict get $bins bins]]
     }
 } -result {{1e-6 48} {1e-6 48}}
@@ -182,20 +187,20 @@ test caps-3.10 {the bin limit is the greatest lmax and least lmin, in either ord
 } -result {{m.1 1 {nfet_gate: side 25 um is past the model bins of device, whose gate length must stay below 20.2 um (/kit/models.spice)} 1 {nfet_gate: side 3 um is below the model bins of device, whose gate length starts at 4 um (/kit/models.spice)}} {m.1 1 {nfet_gate: side 25 um is past the model bins of device, whose gate length must stay below 20.2 um (/kit/models.spice)} 1 {nfet_gate: side 3 um is below the model bins of device, whose gate length starts at 4 um (/kit/models.spice)}}}
 
 test caps-3.11 {a garbled bin card fails with its file and line} -body {
-    kit::read_bins sky130_fd_pr__nfet_01v8 [list [accrue::path tests cases bins_garbled.spice]]
+    sky130::read_bins sky130_fd_pr__nfet_01v8 [list [accrue::path tests cases bins_garbled.spice]]
 } -returnCodes error -match glob -result {*/tests/cases/bins_garbled.spice:8: lmax of nshort_model.2: '8E-6q' has an unknown scale suffix}
 
 test caps-3.12 {a missing bin file fails} -body {
-    kit::read_bins sky130_fd_pr__nfet_01v8 [list [accrue::path tests cases no_such_models.spice]]
+    sky130::read_bins sky130_fd_pr__nfet_01v8 [list [accrue::path tests cases no_such_models.spice]]
 } -returnCodes error -match glob -result {cannot read */tests/cases/no_such_models.spice}
 
 test caps-3.13 {a transistor subcircuit without bin cards fails} -body {
-    kit::read_bins sky130_fd_pr__nfet_01v8 [list [accrue::path tests cases bins_no_cards.spice]]
+    sky130::read_bins sky130_fd_pr__nfet_01v8 [list [accrue::path tests cases bins_no_cards.spice]]
 } -returnCodes error -match glob -result {*/bins_no_cards.spice:3: subcircuit sky130_fd_pr__nfet_01v8 has no bin cards of nshort_model}
 
 test caps-3.14 {the instance scale is read, and two different scales fail} -body {
-    list [kit::read_scale [list [accrue::path tests cases bins_no_cards.spice]]] \
-        [catch {kit::read_scale [list [accrue::path tests cases bins_two_scales.spice]]} message] $message
+    list [sky130::read_scale [list [accrue::path tests cases bins_no_cards.spice]]] \
+        [catch {sky130::read_scale [list [accrue::path tests cases bins_two_scales.spice]]} message] $message
 } -result {1e-6 1 {the model files set more than one scale: 1e-9, 1e-6}}
 
 # PLATE CHECK
@@ -205,44 +210,49 @@ test caps-4.1 {the plate check holds at 0.099 % and misses at 0.101 %, both ways
     }
 } -result {1 1 0 0}
 
-test caps-4.2 {caps::check passes plates and playback inside the limit} -setup {
-    set path [write_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.01227766 measured 20.0198 re_im 0.0 error 0.00099 pass 1}}]
-    set playback [write_playback [list [playback_point 3 19.845 19.845]]]
-} -body {
-    caps::check $corner $path $playback
-} -cleanup {
-    file delete $path $playback
-} -match glob -output {accrue_bitcap_buf*pass*cap_mim_m3_1 playback*pass*} -result 2
+test caps-4.2 {the check passes plates, a plate against its card, the constant and playback inside the limits} -body {
+    set result [sizing_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.01227766 measured 20.0198 re_im 0.0 error 0.00099 pass 1}}]
+    set plates {accrue_bitcap_buf {name accrue_bitcap_buf class cap_mim_m3_1 side 3.01227766 value 20.0 hold 0 target 20.0}}
+    caps::judge tt_025C_1v80 $result [corner_figures [list [playback_point 3 19.845 19.845]] $plates] {}
+} -match glob -output {accrue_bitcap_buf*pass*accrue_bitcap_buf*card*pass*const*pass*cap_mim_m3_1 playback*pass*} -result 4
 
-test caps-4.3 {caps::check raises on a plate past the limit} -setup {
-    set path [write_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.162278 measured 21.94 re_im 0.0 error 0.097 pass 0}}]
-    set playback [write_playback [list [playback_point 3 19.845 19.845]]]
-} -body {
-    caps::check $corner $path $playback
-} -cleanup {
-    file delete $path $playback
+test caps-4.3 {the check raises on a plate past the limit} -body {
+    set result [sizing_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.162278 measured 21.94 re_im 0.0 error 0.097 pass 0}}]
+    caps::judge tt_025C_1v80 $result [corner_figures [list [playback_point 3 19.845 19.845]]] {}
 } -match glob -output {*MISS*} -returnCodes error -result {capacitor check at tt_025C_1v80: accrue_bitcap_buf misses 20.000000 fF by +9.7000 %*}
 
 test caps-4.4 {the 20 fF plate stores 64.8 fJ at 1.8 V} -body {
     expr {abs([caps::energy 20.0 1.8] - 64.8) < 1e-9}
 } -result 1
 
-test caps-4.5 {caps::check names a playback miss beside a passing plate} -setup {
-    set path [write_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.01227766 measured 20.0 re_im 0.0 error 0.0 pass 1}}]
-    set playback [write_playback [list [playback_point 3 19.845 19.845] [playback_point 25 1265.045 1266.5]]]
-} -body {
-    caps::check $corner $path $playback
-} -cleanup {
-    file delete $path $playback
-} -match glob -output {*MISS*} -returnCodes error -result {capacitor check at tt_025C_1v80: cap_mim_m3_1 fit misses the device at 25 um by +0.1150 % (limit 0.1 %)}
+test caps-4.5 {the check names a playback miss beside a passing plate} -body {
+    set result [sizing_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.01227766 measured 20.0 re_im 0.0 error 0.0 pass 1}}]
+    caps::judge tt_025C_1v80 $result [corner_figures [list [playback_point 3 19.845 19.845] [playback_point 25 1265.045 1266.5]]] {}
+} -match glob -output {*MISS*} -returnCodes error -result {capacitor check at tt_025C_1v80: cap_mim_m3_1 fit misses the device at 25 um at tt_025C_1v80 by +0.1150 %}
 
-test caps-4.6 {caps::check fails when the playback results are missing} -setup {
-    set path [write_results {{cell accrue_bitcap_buf class cap_mim_m3_1 target 20.0 side 3.01227766 measured 20.0 re_im 0.0 error 0.0 pass 1}}]
-} -body {
-    caps::check $corner $path [file join [temporaryDirectory] no_playback.txt]
-} -cleanup {
-    file delete $path
-} -match glob -output * -returnCodes error -result {no playback results */no_playback.txt: run 'accrue caps' first}
+test caps-4.6 {the check fails when the playback results are missing or garbled} -body {
+    set data [corner_figures [list [playback_point 3 19.845 19.845]]]
+    list [catch {caps::judge tt_025C_1v80 {} [dict remove $data playback] {}} one] $one \
+        [catch {caps::judge tt_025C_1v80 {} [dict set data playback classes cap_mim_m3_1 points {{side 3 device 19.8x played 19.845}}] {}} two] $two
+} -match glob -output * -result {1 {garbled playback results} 1 {garbled playback point of cap_mim_m3_1 (no number for device)}}
+
+# A drawn plate 0.099 % and 0.101 % off its card, above and below
+test caps-4.7 {a drawn plate holds its card at 0.099 % and misses at 0.101 %, both ways} -body {
+    set card {area 2.0 edge 0.6 const 0.045 perimeter 0.0}
+    set expected [caps::card_value $card 3.01227766]
+    lmap percent {0.099 -0.099 0.101 -0.101} {
+        dict get [caps::card_row tt_025C_1v80 25 [dict create name bit class cap_mim_m3_1 side 3.01227766 \
+            value [expr {$expected * (1 + $percent / 100)}]] $card] pass
+    }
+} -result {1 1 0 0}
+
+# The card's temperature terms, by hand: 10 um at 125 C from TNOM 27 C, (1.65*100 + 0.16*10)
+# times 1 + 3.6e-6*98 + 2e-9*98^2 = 166.6 * 1.0003720 = 166.662 fF; with no terms, 166.6 fF
+test caps-4.8 {a card's value takes its temperature terms where it has them, and none where it has none} -body {
+    set card {area 1.65 edge 0.16 const 0.0 perimeter 0.04 tc1 3.6e-6 tc2 2e-9 tnom 27}
+    list [format %.4f [caps::card_value $card 10 125]] [format %.4f [caps::card_value $card 10]] \
+        [format %.4f [caps::card_value [dict remove $card tc1 tc2 tnom] 10 125]]
+} -result {166.6620 166.6000 166.6000}
 
 # NETLIST TEMPLATE
 test caps-5.1 {the bit-plate template carries the description's ports} -body {
@@ -307,39 +317,42 @@ test caps-7.7 {a garbled fit fails the width bias} -body {
 
 # KIT CARDS
 test caps-8.1 {SPICE numbers are read with their scale suffixes} -body {
-    list [kit::spice_number -0.025u m3_dw] [kit::spice_number 1.0u scale] [kit::spice_number 2meg f] \
-        [kit::spice_number 2.02E-5 lmax] [catch {kit::spice_number 1q x} message] $message
+    list [sky130::spice_number -0.025u m3_dw] [sky130::spice_number 1.0u scale] [sky130::spice_number 2meg f] \
+        [sky130::spice_number 2.02E-5 lmax] [catch {sky130::spice_number 1q x} message] $message
 } -result {-2.5e-8 1e-6 2000000.0 2.02e-5 1 {x: '1q' has an unknown scale suffix}}
 
 test caps-8.2 {the combined library's parameter form is evaluated with MC_PR_SWITCH at 0 only} -body {
     set text {{1.5e-07+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)}
     set found {corner_factor {text 1} mc_pr_switch {text 0}}
-    list [kit::param_value $text $found sw_cap_mim_dw] \
-        [catch {kit::param_value $text {corner_factor {text 1} mc_pr_switch {text 1}} sw_cap_mim_dw} message] \
-        [catch {kit::param_value {2e-15*sqrt(w)} $found camimc} garbled] $garbled
+    list [sky130::param_value $text $found sw_cap_mim_dw] \
+        [catch {sky130::param_value $text {corner_factor {text 1} mc_pr_switch {text 1}} sw_cap_mim_dw} message] \
+        [catch {sky130::param_value {2e-15*sqrt(w)} $found camimc} garbled] $garbled
 } -result {1.5e-7 1 1 {camimc: cannot evaluate '2e-15*sqrt(w)'}}
 
 test caps-8.3 {camimc, cpmimc and m3_dw are read from both trees with their files} -body {
     lmap models {combined ngspice} {
-        set params [kit::params tt {camimc cpmimc m3_dw} $models]
+        set params [sky130::params tt {camimc cpmimc m3_dw} $models]
         lmap name {camimc cpmimc m3_dw} {
-            list [dict get $params $name value] [kit::relative [dict get $params $name file]]
+            list [dict get $params $name value] [sky130::relative [dict get $params $name file]]
         }
     }
 } -result {{{2e-15 libs.tech/combined/rescap/res_typical__cap_typical__lin.spice} {1.9e-16 libs.tech/combined/rescap/res_typical__cap_typical__lin.spice} {-2.5e-8 libs.tech/combined/continuous/models_resistors.spice}} {{2e-15 libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice} {1.9e-16 libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice} {-2.5e-8 libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice}}}
 
 test caps-8.4 {the MIM cards name their area, perimeter and bias terms} -body {
-    list [dict remove [kit::mim_card tt sky130_fd_pr__cap_mim_m3_1 combined] file line] \
-        [dict remove [kit::mim_card tt sky130_fd_pr__cap_mim_m3_2 ngspice] file line]
+    list [dict remove [sky130::mim_card tt sky130_fd_pr__cap_mim_m3_1 combined] file line] \
+        [dict remove [sky130::mim_card tt sky130_fd_pr__cap_mim_m3_2 ngspice] file line]
 } -result {{area sw_cap_mim_ca perimeter {} bias sw_cap_mim_dw} {area camimc perimeter cpmimc bias {m4_dw tol_m4}}}
 
 test caps-8.5 {the 30 um plate from the card formula is 1819.78225 fF on the documents' card and 1818.045 fF on the combined one} -body {
-    list [format %.5f [caps::card_value {area 2.00 perimeter 0.19 shift -0.025} 30]] \
-        [format %.3f [caps::card_value {area 2.0 perimeter 0.0 shift 0.15} 30]]
-} -result {1819.78225 1818.045}
+    set ngspice [sky130::card cap_mim_m3_1 $corner ngspice]
+    set combined [sky130::card cap_mim_m3_1 $corner]
+    list [format %.5f [caps::card_value $ngspice 30]] [format %.3f [caps::card_value $combined 30]] \
+        [format %.5f [caps::card_value {area 2.00 edge 0.66 const -0.01775} 30]] \
+        [lmap key {area perimeter shift edge const} {format %.6f [dict get $ngspice $key]}] [dict get $combined formula]
+} -result {1819.78225 1818.045 1819.78225 {2.000000 0.190000 -0.025000 0.660000 -0.017750} {2·(s + 0.15)²}}
 
 test caps-8.6 {values printed at seven digits give the documents' three-term fit} -body {
-    set values [lmap value {2.6422499999999999 206.58224999999942 813.18224999997441} {caps::printed $value}]
+    set values [lmap value {2.6422499999999999 206.58224999999942 813.18224999997441} {sky130::printed $value}]
     set fit [caps::fit {1 10 20} $values]
     list [lmap value $values {format %.7g $value}] [format %.6f [dict get $fit area]] [format %.6f [dict get $fit edge]] [format %.6f [dict get $fit const]]
 } -result {{2.64225 206.5822 813.1822} 2.000000 0.659991 -0.017742}
@@ -348,15 +361,14 @@ test caps-8.7 {the plain words say where the documents' figures do and do not re
     set reproduced {simulated_30 1819.78225 printed_fit {area 2.0 edge 0.659991 const -0.017742} printed_bias 0.02500225}
     set different {simulated_30 1818.045 printed_fit {area 2.0 edge 0.6 const 0.045} printed_bias 0.04}
     lmap data [list $reproduced $different] {
-        set line [lindex [caps::reproduction_lines [dict create decks [dict create combined [dict create cap_mim_m3_1 $data]]]] 0]
+        set line [lindex [sky130::reproduction_lines [dict create decks [dict create combined [dict create cap_mim_m3_1 $data]]]] 0]
         list [string match "*do not reproduce*" $line] [string match "*40.00 nm of etch bias against 25.00 nm*" $line]
     }
 } -result {{0 0} {1 1}}
 
 # KIT WARNING
 test caps-9.1 {a deck on the ngspice tree lets the m= warning through, and only that line} -body {
-    set corner [config::corner tt_025C_1v80]
-    set deck [caps::deck cap_mim_m3_1 $corner {1} ladder ngspice]
+    set deck [dict get [sky130::stage_decks $corner] ladder/cap_mim_m3_1]
     set allowed [dict get $deck allowed]
     set known [catch {run::error_lines "Circuit: deck\nWarning: m=xx on .subckt line will override multiplier m hierarchy!\n" deck.sp $allowed} message]
     set other [catch {run::error_lines "Warning: m=xx on .subckt line will override the model\n" deck.sp $allowed} other_message]

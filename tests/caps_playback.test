@@ -14,11 +14,14 @@ proc point {class side device played} {
         evaluated $played error $error pass [playback::passes $error]]
 }
 
-proc write_playback {classes} {
-    set channel [file tempfile path]
-    puts $channel [dict create corner tt_025C_1v80 limit 1e-3 classes $classes]
-    close $channel
-    return $path
+# A corner's figures with this playback and nothing else to judge
+proc figures {classes} {
+    return [dict create corner tt_025C_1v80 temp 25 plates {} temperatures {} classes {} \
+        playback [dict create corner tt_025C_1v80 limit 1e-3 classes $classes]]
+}
+
+proc check {data} {
+    return [caps::judge tt_025C_1v80 {} $data {}]
 }
 
 # LIMIT
@@ -42,72 +45,63 @@ test playback-1.3 {the worst point is the largest miss in either order, the firs
 
 # CHECK
 test playback-2.1 {the check passes points inside the limit} -setup {
-    set path [write_playback [dict create nfet_gate [dict create area 7.84 edge 0.33 const 0 \
+    set data [figures [dict create nfet_gate [dict create area 7.84 edge 0.33 const 0 \
         points [list [point nfet_gate 3 71.6 71.65] [point nfet_gate 17 2272.8 2272.9]]]]]
 } -body {
-    playback::check $corner $path
-} -cleanup {
-    file delete $path
+    check $data
 } -match glob -output {nfet_gate playback*side     3 um*pass*side    17 um*pass*} -result 2
 
 test playback-2.2 {the check names every miss} -setup {
-    set path [write_playback [dict create \
+    set data [figures [dict create \
         nfet_gate [dict create area 7.84 edge 0.33 const 0 points [list [point nfet_gate 3 71.6 71.7]]] \
         pfet_gate [dict create area 7.95 edge 0.17 const 0 points [list [point pfet_gate 3 71.37 71.84] [point pfet_gate 7.5 448.4 448.4]]]]]
 } -body {
-    playback::check $corner $path
-} -cleanup {
-    file delete $path
-} -match glob -output {*MISS*MISS*pass*} -returnCodes error -result {fit playback at tt_025C_1v80: nfet_gate fit misses the device at 3 um by +0.1397 %; pfet_gate fit misses the device at 3 um by +0.6585 % (limit 0.1 %)}
+    check $data
+} -match glob -output {*MISS*MISS*pass*} -returnCodes error -result {capacitor check at tt_025C_1v80: nfet_gate fit misses the device at 3 um at tt_025C_1v80 by +0.1397 %; pfet_gate fit misses the device at 3 um at tt_025C_1v80 by +0.6585 %}
 
 test playback-2.4 {a miss with a row on the pending list is listed, and the rest still fail} -setup {
-    set path [write_playback [dict create \
+    set data [figures [dict create \
         nfet_gate [dict create area 7.84 edge 0.33 const 0 points [list [point nfet_gate 3 71.6 71.7]]] \
         pfet_gate [dict create area 7.95 edge 0.17 const 0 points [list [point pfet_gate 3 71.37 71.84]]]]]
     set saved $config::pending_file
     set config::pending_file [file join [tcltest::temporaryDirectory] pending_listed_[pid]]
-    util::write_file $config::pending_file "miss:caps:playback:pfet_gate/3um  the fit misses by +0.65 %\n"
+    util::write_file $config::pending_file "miss:caps:playback:tt_025C_1v80/pfet_gate/3um  the fit misses by +0.65 %\n"
 } -body {
-    playback::check $corner $path
+    check $data
 } -cleanup {
-    file delete $path $config::pending_file
+    file delete $config::pending_file
     set config::pending_file $saved
-} -match glob -output {*listed miss: pfet_gate fit misses the device at 3 um by +0.6585 % (listed as miss:caps:playback:pfet_gate/3um)*} \
-    -returnCodes error -result {fit playback at tt_025C_1v80: nfet_gate fit misses the device at 3 um by +0.1397 % (limit 0.1 %)}
+} -match glob -output {*listed miss: pfet_gate fit misses the device at 3 um at tt_025C_1v80 by +0.6585 % (listed as miss:caps:playback:tt_025C_1v80/pfet_gate/3um)*} \
+    -returnCodes error -result {capacitor check at tt_025C_1v80: nfet_gate fit misses the device at 3 um at tt_025C_1v80 by +0.1397 %}
 
 test playback-2.5 {a pending row under which nothing misses fails} -setup {
-    set path [write_playback [dict create nfet_gate [dict create area 7.84 edge 0.33 const 0 \
+    set data [figures [dict create nfet_gate [dict create area 7.84 edge 0.33 const 0 \
         points [list [point nfet_gate 3 71.6 71.65]]]]]
     set saved $config::pending_file
     set config::pending_file [file join [tcltest::temporaryDirectory] pending_stale_[pid]]
-    util::write_file $config::pending_file "miss:caps:playback:nfet_gate/3um  the fit misses\n"
+    util::write_file $config::pending_file "miss:caps:playback:tt_025C_1v80/nfet_gate/3um  the fit misses\n"
 } -body {
-    playback::check $corner $path
+    check $data
 } -cleanup {
-    file delete $path $config::pending_file
+    file delete $config::pending_file
     set config::pending_file $saved
-} -match glob -output {*pass*} -returnCodes error -result {fit playback at tt_025C_1v80: */pending_stale_* lists miss:caps:playback:nfet_gate/3um, but nothing misses there (limit 0.1 %)}
+} -match glob -output {*pass*} -returnCodes error -result {capacitor check at tt_025C_1v80: */pending_stale_* lists miss:caps:playback:tt_025C_1v80/nfet_gate/3um, but nothing misses there}
 
 test playback-2.3 {a point is judged from its two values, not from its stored error} -setup {
     set edited [dict merge [point pfet_gate 3 71.37 71.84] {error 0.0 pass 1}]
-    set path [write_playback [dict create pfet_gate [dict create area 7.95 edge 0.17 const 0 points [list $edited]]]]
+    set data [figures [dict create pfet_gate [dict create area 7.95 edge 0.17 const 0 points [list $edited]]]]
 } -body {
-    playback::check $corner $path
-} -cleanup {
-    file delete $path
-} -match glob -output {*MISS*} -returnCodes error -result {fit playback at tt_025C_1v80: pfet_gate fit misses*}
+    check $data
+} -match glob -output {*MISS*} -returnCodes error -result {capacitor check at tt_025C_1v80: pfet_gate fit misses*}
 
-test playback-2.4 {missing and garbled playback results fail} -setup {
-    set garbled [write_playback [dict create nfet_gate [dict create points [list {class nfet_gate side 3 device 71.6}]]]]
-    set empty [write_playback {}]
-} -body {
-    lmap path [list [file join [temporaryDirectory] no_playback.txt] $garbled $empty] {
-        catch {playback::check $corner $path} message
-        string map [list $path PATH] $message
+test playback-2.6 {missing and garbled playback results fail} -body {
+    set garbled [figures [dict create nfet_gate [dict create points [list {class nfet_gate side 3 device 71.6}]]]]
+    set empty [figures {}]
+    lmap data [list [dict remove $empty playback] $garbled $empty] {
+        catch {check $data} message
+        set message
     }
-} -cleanup {
-    file delete $garbled $empty
-} -result {{no playback results PATH: run 'accrue caps' first} {PATH: garbled playback point of nfet_gate (no number for played)} {PATH: garbled playback results}}
+} -result {{garbled playback results} {garbled playback point of nfet_gate (no number for played)} {garbled playback results}}
 
 # DECK
 test playback-3.1 {a playback side that the fit saw is refused} -body {

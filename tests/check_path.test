@@ -118,7 +118,7 @@ test check_path-3.2 {an sta script error fails with sta's message} -body {
 } -returnCodes error -match glob -result {*sta exited with status 1: Error: *no_such_command*}
 
 test check_path-3.4 {a missing Liberty fails before sta runs} -body {
-    check_path::sta_delays [accrue::path build lib none.lib] $check_path::conditions [temporaryDirectory]
+    check_path::sta_delays [accrue::path build lib none.lib] $check_path::conditions [temporaryDirectory] [check_path::chain $corner]
 } -returnCodes error -match glob -result {no Liberty */build/lib/none.lib}
 
 # DECK
@@ -212,7 +212,7 @@ proc table_path_delay {library transition load edge} {
 
 test check_path-5.2 {OpenSTA's path delay is the sum of the two table lookups} -body {
     set library [liberty::read $liberty]
-    set timed [check_path::sta_delays $liberty $check_path::conditions [accrue::path build path tt_025C_1v80]]
+    set timed [check_path::sta_delays $liberty $check_path::conditions [accrue::path build path tt_025C_1v80] [check_path::chain $corner]]
     set misses {}
     foreach condition $check_path::conditions {
         lassign $condition label transition load
@@ -230,8 +230,8 @@ test check_path-5.2 {OpenSTA's path delay is the sum of the two table lookups} -
 # EVERY CORNER IN ONE SESSION
 # The kit's own libraries of a fast and a slow corner, named in either order.
 test check_path-9.1 {one OpenSTA session over two corners reports the slow corner's paths as the slower ones} -body {
-    set fast [kit::liberty ff_n40C_1v95]
-    set slow [kit::liberty ss_100C_1v60]
+    set fast [sky130::liberty ff_n40C_1v95]
+    set slow [sky130::liberty ss_100C_1v60]
     set verilog [accrue::path tests cases corners_top.v]
     set results {}
     foreach libraries [list [dict create fast $fast slow $slow] [dict create slow $slow fast $fast]] {
@@ -251,7 +251,7 @@ test check_path-9.1 {one OpenSTA session over two corners reports the slow corne
 } -result {1 12 1 12}
 
 test check_path-9.2 {a corner whose library is missing fails before OpenSTA runs} -body {
-    check_path::corners_delays [dict create fast [kit::liberty ff_n40C_1v95] slow /nonexistent/slow.lib] \
+    check_path::corners_delays [dict create fast [sky130::liberty ff_n40C_1v95] slow /nonexistent/slow.lib] \
         [accrue::path tests cases corners_top.v] corners_top $check_path::conditions [tcltest::temporaryDirectory]
 } -returnCodes error -result {no Liberty /nonexistent/slow.lib for corner slow}
 

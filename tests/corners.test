@@ -37,7 +37,7 @@ proc our_header {corner_name} {
         || ![regexp -line {^\.temp\s+(\S+)$} $text -> temp]} {
         error "our $corner_name deck has no .lib or .temp line"
     }
-    return [dict create lib $lib lines [kit::section_lines $section] temp $temp]
+    return [dict create lib $lib lines [sky130::section_lines $section] temp $temp]
 }
 
 foreach {case corner_name kind} {
@@ -50,7 +50,7 @@ foreach {case corner_name kind} {
     test corners-1.$case "the $kind corner $corner_name loads the files and temperature that signoff loads" -body {
         set theirs [signoff_header $corner_name]
         set ours [our_header $corner_name]
-        list [expr {[dict get $ours lib] eq [kit::model_lib]}] \
+        list [expr {[dict get $ours lib] eq [sky130::model_lib]}] \
              [expr {[dict get $ours lines] eq [dict get $theirs lines]}] \
              [expr {double([dict get $ours temp]) == double([dict get $theirs temp])}]
     } -result {1 1 1}
@@ -63,7 +63,7 @@ foreach {case corner_name kind} {
     test corners-1.$case "the $kind corner $corner_name loads the files and temperature that signoff loads" -body {
         set theirs [signoff_header $corner_name]
         set ours [our_header $corner_name]
-        list [expr {[dict get $ours lib] eq [kit::model_lib]}] \
+        list [expr {[dict get $ours lib] eq [sky130::model_lib]}] \
              [expr {[dict get $ours lines] eq [dict get $theirs lines]}] \
              [expr {double([dict get $ours temp]) == double([dict get $theirs temp])}]
     } -result {1 1 1}
@@ -118,7 +118,7 @@ foreach {case corner_name cell} {1 ss_100C_1v60 accrue_bitcap_buf 2 ff_n40C_1v95
         set result [lindex [run::decks [list [caps::deck cap_mim_m3_1 $corner [list $side] "drawn $cell plate"]]] 0]
         set run::quiet 0
         set measured [dict get [caps::plates_from cap_mim_m3_1 [list $side] $result] $side c]
-        set card [caps::card_value [caps::card cap_mim_m3_1 $corner combined] $side]
+        set card [caps::card_value [sky130::card cap_mim_m3_1 $corner] $side]
         list [expr {abs($measured / $card - 1.0) < 1e-6}] [format %.2f $card]
     } -result [list 1 [dict get {accrue_bitcap_buf 20.00 accrue_sample_mim 1500.00} $cell]]
 }
@@ -127,15 +127,14 @@ foreach {case corner_name cell} {1 ss_100C_1v60 accrue_bitcap_buf 2 ff_n40C_1v95
 # the charge that a 20 mV step about 0.9 V draws over 1 us.
 test corners-4.3 {ff_n40C_1v95: the pfet hold plate by the AC current equals the charge of a small step} -body {
     set corner [config::corner ff_n40C_1v95]
-    set device [dict get [caps::class pfet_gate] device]
     set side [measure::plate_side accrue_sample_pmos pfet_gate]
     set step [deck::make [dict create template tests/cases/plate_charge.sp corner $corner label "pfet plate charge" \
-        fields [dict create side [util::fmt $side] instance [cv::hold_instance $device]] \
+        fields [dict create side [util::fmt $side] instance [caps::instance pfet_gate Xplate top]] \
         points [list [dict create label p1 params {}]]]]
     set run::quiet 1
-    lassign [run::decks [list [cv::hold_deck accrue_sample_pmos $device $side $corner] $step]] ac charge
+    lassign [run::decks [list [cv::hold_deck accrue_sample_pmos pfet_gate $side $corner] $step]] ac charge
     set run::quiet 0
-    set by_ac [dict get [cv::hold_plate pfet $device $side 0 $ac] levels 0.9]
+    set by_ac [dict get [cv::hold_plate pfet pfet_gate $side 0 $corner $ac] levels 0.9]
     set by_charge [expr {[dict get $charge p1_c] * 1e15}]
     puts [format "pfet hold plate at ff_n40C_1v95: %.3f fF by the AC current, %.3f fF by the step's charge" $by_ac $by_charge]
     expr {abs($by_ac / $by_charge - 1.0) < 2e-3}
@@ -213,7 +212,7 @@ test corners-5.0 {the header comparison finds a rail, a condition and a unit tha
 
 foreach {case corner_name} {1 tt_100C_1v80 2 ss_100C_1v60 3 ss_n40C_1v60 4 ff_100C_1v95 5 ff_n40C_1v95} {
     test corners-5.$case "the header of lib/accrue_$corner_name.lib is the kit's of that corner" -body {
-        set ours [liberty::header_of [accrue::path lib accrue_$corner_name.lib]]
+        set ours [liberty::header_of [accrue::path lib accrue_$corner_name.lib] $sky130::supplies]
         set kit [liberty::kit_header $corner_name]
         list [dict get $ours library] [expr {[dict get $ours nom_voltage] == [dict get [config::corner $corner_name] vdd]}] \
             [expr {[dict get $ours nom_temperature] == [dict get [config::corner $corner_name] temp]}] [header_differences $ours $kit]
@@ -256,7 +255,7 @@ foreach {case row corner_name cell scale} {
     test corners-6.$case "the row $row holds the drawn plate of $cell within 1 % of the $corner_name card's value" -body {
         set corner [config::corner $corner_name]
         set side [measure::plate_side $cell cap_mim_m3_1]
-        set card [expr {[caps::card_value [caps::card cap_mim_m3_1 $corner combined] $side] * $scale}]
+        set card [expr {[caps::card_value [sky130::card cap_mim_m3_1 $corner] $side] * $scale}]
         set spec [spec_row $row]
         set run::quiet 1
         set result [lindex [run::decks [list [caps::deck cap_mim_m3_1 $corner [list $side] "drawn $cell plate"]]] 0]
@@ -310,7 +309,8 @@ test corners-8.1 {the report reads a C-V point by its bias, 0 V as well, in the 
 
 # A netlist with no plate of its class, as the planted fault mos_hold_plate draws,
 # leaves that cell out of the corner's plates with a line that names it; two plates
-# stop the measurement. The netlists' square devices are stubbed, by cell.
+# stop the measurement. The netlists' square devices are stubbed, by cell, and the
+# design plates follow at their sized sides.
 proc with_plate_sides {sides body} {
     rename measure::plate_sides saved_plate_sides
     set ::plate_sides $sides
@@ -325,41 +325,43 @@ proc with_plate_sides {sides body} {
     }
 }
 
-test corners-9.1 {a netlist with no plate of its class is named and left out, two plates fail} -body {
+test corners-9.1 {a netlist with no plate of its class is named and left out, two plates fail} -setup {
+    set tt [config::corner tt_025C_1v80]
+} -body {
     set sides {accrue_bitcap_buf 3.0 accrue_sample_mim {} accrue_sample_pmos 13.7}
     with_plate_sides $sides {
-        set cells [lmap plate [corners::plates] {dict get $plate cell}]
+        set cells [lmap plate [caps::drawn_plates $tt] {dict get $plate name}]
     }
     dict set sides accrue_sample_mim {27.2 27.2}
     with_plate_sides $sides {
-        set code [catch {corners::plates} message]
+        set code [catch {caps::drawn_plates $tt} message]
     }
     list $cells $code [string map [list [accrue::path build cells] BUILD] $message]
 } -output {accrue_sample_mim: its netlist draws no cap_mim_m3_1 plate, so no drawn plate of it is measured
-} -result {{accrue_bitcap_buf accrue_sample_pmos} 1 {BUILD/accrue_sample_mim.spice: 2 square sky130_fd_pr__cap_mim_m3_1 gates where one cap_mim_m3_1 plate is expected}}
+} -result {{accrue_bitcap_buf accrue_sample_pmos cap_mim_m3_2 nfet_gate} 1 {BUILD/accrue_sample_mim.spice: 2 square sky130_fd_pr__cap_mim_m3_1 gates where one cap_mim_m3_1 plate is expected}}
 
 test corners-2.1 {a corner name that the limits file lacks fails} -body {
     config::corner nokit_025C_1v80
 } -returnCodes error -result {unknown corner 'nokit_025C_1v80': signoff/accrue.limits.toml has no such [[corner]]}
 
 test corners-2.2 {a corner whose process no section serves fails} -body {
-    kit::section [dict create name nokit_025C_1v80 process nokit res nominal cap nominal]
+    sky130::section [dict create name nokit_025C_1v80 process nokit res nominal cap nominal]
 } -returnCodes error -result {corner nokit_025C_1v80: no section serves process 'nokit'}
 
 test corners-2.3 {a corner that varies capacitors with other than tt devices fails} -body {
-    kit::section [dict create name ss_hh process ss res high cap high]
+    sky130::section [dict create name ss_hh process ss res high cap high]
 } -returnCodes error -result {corner ss_hh: the kit varies resistors and capacitors only with tt devices}
 
 test corners-2.4 {a corner with a garbled resistor setting fails} -body {
-    kit::section [dict create name tt_hx process tt res high cap middling]
+    sky130::section [dict create name tt_hx process tt res high cap middling]
 } -returnCodes error -result {corner tt_hx: res 'high' and cap 'middling' must each be high or low}
 
 test corners-2.5 {a section that the library lacks fails} -body {
-    kit::section_lines nokit
+    sky130::section_lines nokit
 } -returnCodes error -match glob -result {*sky130.lib.spice has no section 'nokit'}
 
 test corners-2.6 {every corner of the limits file is served by a section} -body {
-    lmap name [config::corner_names] {kit::section [config::corner $name]}
+    lmap name [config::corner_names sky130hd] {sky130::section [config::corner $name]}
 } -result {tt tt ss ss ff ff hh ll}
 
 test corners-2.7 {the made-up corner nokit_n40C_1v60 stops char, caps and lib with a clear error and writes nothing} -body {

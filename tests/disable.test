@@ -3,9 +3,9 @@ source [file join [file dirname [info script]] common.tcl]
 set corner [config::corner tt_025C_1v80]
 set cases [accrue::path tests cases]
 
-set switch [dict create name accrue_sample_mim ports {A EN VGND VNB VPB VPWR Z} inputs {A EN} \
+set switch [dict create name accrue_sample_mim kit sky130hd ports {A EN VGND VNB VPB VPWR Z} inputs {A EN} \
     outputs {Z} function {Z A} three_state {Z !EN}]
-set buffer [dict create name sky130_fd_sc_hd__ebufn_2 ports {A TE_B VGND VNB VPB VPWR Z} inputs {A TE_B} \
+set buffer [dict create name sky130_fd_sc_hd__ebufn_2 kit sky130hd ports {A TE_B VGND VNB VPB VPWR Z} inputs {A TE_B} \
     outputs {Z} function {Z A} three_state {Z TE_B}]
 
 # Z is held by an ideal source, so the plate's size leaves the switch-current delay
@@ -294,7 +294,7 @@ test disable-9.1 {1 to Z of accrue_sample_mim against a bare inv_1 at the pass p
         points [list [dict create label p1 params {} vars [list current_off $current_off]]]]]
     set gate_result [lindex [run::decks [list $gate]] 0]
     set inverter [deck::make [dict create template tests/cases/disable_inverter.sp corner $corner \
-        label "bare inv_1" netlist [kit::subckt sky130_fd_sc_hd__inv_1] fields [dict create half [expr {0.5 * [dict get $corner vdd]}]] \
+        label "bare inv_1" netlist [sky130::subckt sky130_fd_sc_hd__inv_1] fields [dict create half [expr {0.5 * [dict get $corner vdd]}]] \
         points [list [dict create label p1 params [list slew $slew cload [dict get $gate_result p1_gate_c]] \
             vars [list tstop [expr {1e-10 + 2.0 * $slew / 0.6 + 1e-9}] level [dict get $gate_result p1_gate_off]]]]]]
     set predicted [dict get [lindex [run::decks [list $inverter]] 0] p1_reach]
@@ -355,7 +355,7 @@ test disable-9.4 {offsets of tens of microvolts keep their digits, at both hold 
 # 10.8 uA from Z at 0.1 ns and 21.6 uA at 0.05 ns, against an on current of 100 uA.
 # The sense current alone crosses early on Z driven high and at the end of the ramp
 # on Z driven low, while the switch current less the rail copy's keeps the known time.
-set coupled [dict create name coupled_switch ports {A EN VGND VNB VPB VPWR Z} inputs {A EN} \
+set coupled [dict create name coupled_switch kit sky130hd ports {A EN VGND VNB VPB VPWR Z} inputs {A EN} \
     outputs {Z} function {Z A} three_state {Z !EN}]
 
 test disable-9.5 {a coupling pulse moves the sense current's crossing past the bound, and not the switch current's} -body {

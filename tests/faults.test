@@ -37,9 +37,9 @@ proc cache_count {copy} {
 }
 
 # The plates that area-only sizing draws differ, so the plate deck of each class, the
-# two hold plates sized from the same fits and the drawn plates that the capacitor stage
-# measures for the corner report (the bit plate and both switches' hold plates) run
-# again; the ladders, C-V curves and playback do not.
+# two hold plates sized from the same fits and the switches' drawn hold plates run
+# again; the ladders, C-V curves and playback do not, and the drawn bit plate takes the
+# value of its sized run at the sizing corner.
 test faults-1.1 {a fault build on a copy that shares the cache runs only the decks that the patch changes, counted} -setup {
     set copy [project_copy]
 } -body {
@@ -56,7 +56,7 @@ test faults-1.1 {a fault build on a copy that shares the cache runs only the dec
         [lsort $labels]
 } -cleanup {
     file delete -force $copy
-} -result {0 0 1 0 1 1 1 {{cap_mim_m3_1 tt_025C_1v80 drawn accrue_bitcap_buf plate} {cap_mim_m3_1 tt_025C_1v80 plates} {cap_mim_m3_2 tt_025C_1v80 plates} {hold plate accrue_sample_mim tt_025C_1v80} {hold plate accrue_sample_pmos tt_025C_1v80} {hold plate mim tt_025C_1v80} {hold plate pfet tt_025C_1v80} {nfet_gate tt_025C_1v80 plates} {pfet_gate tt_025C_1v80 plates}}}
+} -result {0 0 1 0 1 1 1 {{cap_mim_m3_1 tt_025C_1v80 plates} {cap_mim_m3_2 tt_025C_1v80 plates} {hold plate accrue_sample_mim tt_025C_1v80} {hold plate accrue_sample_pmos tt_025C_1v80} {hold plate mim tt_025C_1v80} {hold plate pfet tt_025C_1v80} {nfet_gate tt_025C_1v80 plates} {pfet_gate tt_025C_1v80 plates}}}
 
 # The fault that CI found slowest: its build and command run no deck at all, because
 # the patch changes only the energy sum, and the check still catches it.

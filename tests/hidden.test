@@ -182,7 +182,7 @@ test hidden-4.2 {the hidden tables lie on the input transitions of their pin's a
 test hidden-4.3 {A's hidden power on accrue_sample_mim against buf_2 driving the switch, at an unseen slew} -body {
     set slew 0.0788e-9
     set deck [deck::make [dict create template tests/cases/hidden_buffer.sp corner $corner \
-        label "buf_2 into the switch" netlist [kit::subckt sky130_fd_sc_hd__buf_2] \
+        label "buf_2 into the switch" netlist [sky130::subckt sky130_fd_sc_hd__buf_2] \
         points [list [dict create label low params [list slew $slew z_level 0]] \
                      [dict create label high params [list slew $slew z_level 1.8]]]]]
     set result [lindex [run::decks [list $deck]] 0]

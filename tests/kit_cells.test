@@ -6,16 +6,17 @@ set tt [config::corner tt_025C_1v80]
 set folder [tcltest::temporaryDirectory]
 
 test kit_cells-1.1 {each kit's corner lists its own library cells, and a kit with none fails} -body {
-    list [config::library_cells $typ] [lindex [config::library_cells $tt] 0] [lindex [config::library_cells] 0] \
-        [catch {config::library_cells {name odd_corner kit sky130hd_two}} message] $message
-} -result {{accrue_sg13g2_bitcap_buf sg13g2_buf_2 sg13g2_inv_1} accrue_bitcap_buf accrue_bitcap_buf 1 {corner odd_corner: no adapter in kits/ serves the kit 'sky130hd_two'}}
+    list [config::library_cells $typ] [lindex [config::library_cells $tt] 0] \
+        [catch {config::library_cells {name odd_corner kit sky130hd_two}} message] $message \
+        [catch {config::adapter {name bare_corner vdd 1.8 temp 25}} bare] $bare
+} -result {{accrue_sg13g2_bitcap_buf sg13g2_buf_2 sg13g2_inv_1} accrue_bitcap_buf 1 {cells/library.tcl lists no cells of the kit 'sky130hd_two'} 1 {corner bare_corner names no kit}}
 
 test kit_cells-1.2 {a cell of the made-up kit nokit stops with a clear error} -body {
     config::cell_adapter {name stray source kit kit nokit}
 } -returnCodes error -result {cells/stray.tcl: no adapter in kits/ serves the kit 'nokit'}
 
 test kit_cells-1.3 {each kit's corners come from its own limits file, and a kit with none fails} -body {
-    list [config::corner_names ihp-sg13g2] [llength [config::corner_names]] \
+    list [config::corner_names ihp-sg13g2] [llength [config::corner_names sky130hd]] \
         [catch {config::corner_names nokit} message] $message
 } -result {{typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C capwcs_1p20V_25C capbcs_1p20V_25C} 8 1 {no signoff/*.limits.toml has corners of the kit 'nokit'}}
 
@@ -35,8 +36,8 @@ test kit_cells-2.2 {an SG13G2 netlist comes from the kit's file at its own line,
 test kit_cells-2.3 {the base grid takes each kit's input transitions} -body {
     list [lmap value [grid::slews [config::cell sg13g2_inv_1]] {format %.5g [expr {$value * 1e9}]}] \
         [lmap value [grid::slews [config::cell sky130_fd_sc_hd__inv_1]] {format %.5g [expr {$value * 1e9}]}] \
-        [expr {[grid::slews] eq [grid::slews [config::cell sky130_fd_sc_hd__inv_1]]}]
-} -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.01 0.023051 0.053133 0.12247 0.28231 0.65074 1.5} 1}
+        [catch {grid::slews {name stray}} message] $message
+} -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.01 0.023051 0.053133 0.12247 0.28231 0.65074 1.5} 1 {cells/stray.tcl names no kit}}
 
 # AREA
 # By hand from the LEF: buf_2 is 2.4 by 3.78 um, inv_1 1.44 by 3.78 um. The bit buffer's
@@ -120,10 +121,10 @@ test kit_cells-4.3 {the bit buffer's rising energy over buf_2's is the plate's C
     list [expr {abs([lindex $found 0] - 1.0) < 0.05}] [expr {abs([lindex $found 1]) < 0.10}]
 } -result {1 1}
 
-test kit_cells-4.4 {a library's supplies and leakage scale come from its header, sky130's where it names none} -body {
-    set header [sg13g2::header $typ]
-    list [liberty::cell_units $header] [liberty::cell_units [dict create leakage_power_unit 1nW]]
-} -result {{leakage 1e-12 supplies {VDD VSS}} {leakage 1e-9 supplies {VPWR VGND VPB VNB}}}
+test kit_cells-4.4 {a library's supplies and leakage scale come from its header, which must name its supplies} -body {
+    list [liberty::cell_units [sg13g2::header $typ]] [liberty::cell_units [sky130::header $tt]] \
+        [catch {liberty::cell_units [dict create path bare.lib leakage_power_unit 1nW]} message] $message
+} -result {{leakage 1e-12 supplies {VDD VSS}} {leakage 1e-9 supplies {VPWR VGND VPB VNB}} 1 {bare.lib: the header names no supplies}}
 
 test kit_cells-4.5 {an SG13G2 cell with sky130's supplies fails to write under the SG13G2 header} -body {
     set cell [dict create name odd area 1.0 pg_pins {VPWR primary_power VGND primary_ground} leakage [list [dict create power 1e-12]]]
@@ -133,7 +134,7 @@ test kit_cells-4.5 {an SG13G2 cell with sky130's supplies fails to write under t
 # THE TIMED PATH AND THE MAPPING
 test kit_cells-5.1 {each kit gives its own chain, and the SG13G2 one runs through both kit cells into the bit buffer} -body {
     list [check_path::chain_text [check_path::chain $typ]] [dict get [check_path::chain $typ] verilog] \
-        [dict get [check_path::chain] top]
+        [dict get [check_path::chain $tt] top]
 } -result {{an input ramp into sg13g2_buf_2 (u1), whose X drives A of sg13g2_inv_1 (u2), whose Y drives A of sg13g2_inv_1 (u3), whose Y drives A of accrue_sg13g2_bitcap_buf (u4), whose X drives an external load} tests/cases/path_top_sg13g2.v path_top}
 
 test kit_cells-5.2 {a load on the bit buffer's grid fails the SG13G2 chain's conditions} -body {

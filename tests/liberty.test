@@ -324,14 +324,14 @@ test liberty-4.1 {the kit header for tt_025C_1v80 parses} -body {
 } -result {1ns 1.8 {1.0000000000 pf} tt_025C_1v80 1.8}
 
 test liberty-4.2 {the fixture header parses and stops at the first cell group} -body {
-    set header [liberty::header_of $header_case]
+    set header [liberty::header_of $header_case $sky130::supplies]
     list [dict get $header library] [dict get $header nom_temperature] \
         [dict get $header operating_conditions typical temperature] [dict keys [dict get $header voltage_map]]
 } -result {liberty_header 25.0 25.0 {VPWR VGND VPB VNB VSS}}
 
 test liberty-4.3 {a corner that matches the fixture header writes a library} -body {
     set path [file join $folder fixture.lib]
-    liberty::write $path accrue_fixture {name typical vdd 1.8 temp 25} [list $decap] [liberty::header_of $header_case]
+    liberty::write $path accrue_fixture {name typical vdd 1.8 temp 25} [list $decap] [liberty::header_of $header_case $sky130::supplies]
     set read [liberty::read $path]
     list [liberty::attribute $read default_operating_conditions] [liberty::attribute [lindex [liberty::children $read operating_conditions] 0] voltage]
 } -result {typical 1.8}
@@ -339,13 +339,13 @@ test liberty-4.3 {a corner that matches the fixture header writes a library} -bo
 test liberty-4.4 {nom_voltage 1.8 against vdd 1.79 fails and writes nothing} -body {
     set path [file join $folder low_vdd.lib]
     set code [catch {liberty::write $path accrue_low {name typical vdd 1.79 temp 25} [list $decap] \
-        [liberty::header_of $header_case]} message]
+        [liberty::header_of $header_case $sky130::supplies]} message]
     list $code [file exists $path] [string match "*nom_voltage is 1.8 V where the corner has vdd 1.79 V*" $message]
 } -result {1 0 1}
 
 test liberty-4.5 {a temperature mismatch fails} -body {
     liberty::write [file join $folder hot.lib] accrue_hot {name typical vdd 1.8 temp 27} [list $decap] \
-        [liberty::header_of $header_case]
+        [liberty::header_of $header_case $sky130::supplies]
 } -returnCodes error -match glob -result {*liberty_header.lib does not match corner typical: nom_temperature is 25 C where the corner has temp 27 C*}
 
 # A copy of the fixture with one line changed, in the scratch folder.
@@ -360,7 +360,7 @@ proc variant {name from to} {
 }
 
 proc check_variant {name from to} {
-    set header [liberty::header_of [variant $name $from $to]]
+    set header [liberty::header_of [variant $name $from $to] $sky130::supplies]
     liberty::check_header $header {name typical vdd 1.8 temp 25}
 }
 
@@ -400,7 +400,7 @@ test liberty-4.11b {a 1pW header writes leakage 1000 times its 1nW figure, and b
     set found {}
     foreach {name unit} {nw 1nW pw 1pW} {
         set path [file join $folder leak_$name.lib]
-        set header [liberty::header_of [variant head_$name {leakage_power_unit : "1nW"} "leakage_power_unit : \"$unit\""]]
+        set header [liberty::header_of [variant head_$name {leakage_power_unit : "1nW"} "leakage_power_unit : \"$unit\""] $sky130::supplies]
         liberty::write $path accrue_$name {name typical vdd 1.8 temp 25} [list $cell] $header
         regexp {cell_leakage_power : (\S+);} [util::read_file $path] -> written
         set read [dict get [lindex [dict get [liberty::cell [liberty::read $path] leaky] leakage] 0] power]
@@ -410,16 +410,16 @@ test liberty-4.11b {a 1pW header writes leakage 1000 times its 1nW figure, and b
 } -result {0.04066 4.066e-11 40.66 4.066e-11}
 
 test liberty-4.12 {a header without nom_voltage fails naming the file} -body {
-    liberty::header_of [variant no_nom {nom_voltage : 1.8;} {}]
+    liberty::header_of [variant no_nom {nom_voltage : 1.8;} {}] $sky130::supplies
 } -returnCodes error -match glob -result {*no_nom.lib: the library header has no nom_voltage}
 
 test liberty-4.13 {a header without a VPB voltage_map fails} -body {
-    liberty::header_of [variant no_vpb {voltage_map ("VPB", 1.8);} {}]
+    liberty::header_of [variant no_vpb {voltage_map ("VPB", 1.8);} {}] $sky130::supplies
 } -returnCodes error -match glob -result {*no_vpb.lib: the library header has no voltage_map (VPB)}
 
 test liberty-4.14 {a header whose default operating conditions are not defined fails} -body {
     liberty::header_of [variant no_conditions {default_operating_conditions : "typical";} \
-        {default_operating_conditions : "slow";}]
+        {default_operating_conditions : "slow";}] $sky130::supplies
 } -returnCodes error -match glob -result {*no_conditions.lib: the library header has no operating_conditions (slow)}
 
 # PARSER ERRORS
@@ -475,7 +475,7 @@ test liberty-6.4 {a cell without leakage states fails} -body {
 
 # KIT LIBERTY
 test liberty-7.1 {the kit buf_2 reads with its pins, tables and leakage states} -body {
-    set kit [liberty::read [kit::liberty tt_025C_1v80] sky130_fd_sc_hd__buf_2]
+    set kit [liberty::read [sky130::liberty tt_025C_1v80] sky130_fd_sc_hd__buf_2]
     set summary [liberty::cell $kit sky130_fd_sc_hd__buf_2]
     set cell_rise [liberty::table $kit sky130_fd_sc_hd__buf_2 X cell_rise -related A]
     set rise_power [liberty::table $kit sky130_fd_sc_hd__buf_2 X rise_power -related A]

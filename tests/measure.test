@@ -381,7 +381,7 @@ test measure-7.3 {the plate side is read whole from the sized netlist} -setup {
     set saved $accrue::root
     set accrue::root $folder
 } -body {
-    measure::plate_side tplate
+    measure::plate_side tplate cap_mim_m3_1
 } -cleanup {
     set accrue::root $saved
     file delete -force $folder
@@ -407,20 +407,20 @@ test measure-6.3 {a second .subckt before .ends fails at its line} -body {
 test measure-6.4 {a kit cell whose description lists other ports fails at the kit file's line} -body {
     set description [config::cell sky130_fd_sc_hd__buf_2]
     dict set description ports {A VGND VNB VPB VPWR Y}
-    measure::check_netlist $description [kit::subckt sky130_fd_sc_hd__buf_2] [kit::cell_spice] \
-        [kit::subckt_line sky130_fd_sc_hd__buf_2]
+    measure::check_netlist $description [sky130::subckt sky130_fd_sc_hd__buf_2] [sky130::cell_spice] \
+        [sky130::subckt_line sky130_fd_sc_hd__buf_2]
 } -returnCodes error -match regexp -result {sky130_fd_sc_hd\.spice:[0-9]+: ports 'A VGND VNB VPB VPWR X' differ from the description's 'A VGND VNB VPB VPWR Y'}
 
 test measure-6.5 {the kit cell's line number is the line of its .subckt in the kit file} -body {
-    set line [kit::subckt_line sky130_fd_sc_hd__buf_2]
-    set channel [open [kit::cell_spice]]
+    set line [sky130::subckt_line sky130_fd_sc_hd__buf_2]
+    set channel [open [sky130::cell_spice]]
     set text [read $channel]
     close $channel
     lindex [split $text \n] $line-1
 } -result {.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X}
 
 test measure-6.6 {a kit cell that the kit lacks fails} -body {
-    kit::subckt_line sky130_fd_sc_hd__nokit_1
+    sky130::subckt_line sky130_fd_sc_hd__nokit_1
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd.spice has no subcircuit sky130_fd_sc_hd__nokit_1}
 
 cleanupTests

@@ -10,7 +10,7 @@ proc configured_corners {file} {
 test pending-1.1 {every corner of both kits has a lib or a pending row, never both} -body {
     set rows [config::pending_rows]
     set wrong {}
-    foreach {file kit} {accrue.toml {} accrue_sg13g2.toml ihp-sg13g2} {
+    foreach {file kit} {accrue.toml sky130hd accrue_sg13g2.toml ihp-sg13g2} {
       set configured [configured_corners $file]
       foreach corner [config::corner_names $kit] {
         set listed [dict exists $rows corner:$corner/present]

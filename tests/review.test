@@ -18,7 +18,7 @@ test review-8.3 {enable table plus TE_B hidden power against one enable event} -
     set ramp 1e-10
     set slew [expr {0.6 * $ramp}]
     set deck [deck::make [dict create template tests/cases/enable_event_op.sp corner $corner label "ebufn_2 enable event" \
-        netlist [kit::subckt $cell] \
+        netlist [sky130::subckt $cell] \
         fields [dict create cell $cell cload $cload ramp $ramp ta 1e-11 t_end 5e-9] \
         points [list [dict create label moves params {z_start 0}] [dict create label hidden params {z_start 1.8}]]]]
     set result [lindex [run::decks [list $deck]] 0]

@@ -26,7 +26,7 @@ proc sized_side {} {
 
 # SIZING
 test sample_pmos-1.1 {the cell's own plate key asks for one pfet_gate plate of 1500 fF at 0.9 V} -body {
-    set requests [lsearch -all -inline -index 1 [caps::requested_plates [caps::plated_cells]] $cell]
+    set requests [lsearch -all -inline -index 1 [caps::requested_plates $corner [caps::plated_cells $corner]] $cell]
     lmap request $requests {dict filter $request key class target use}
 } -result {{class pfet_gate target 1500.0 use {sized netlist at 0.9 V}}}
 
@@ -35,7 +35,7 @@ test sample_pmos-1.2 {the committed plate is a 13.72 um square in the bin of L f
     set results [string trim [util::read_file [caps::results_path tt_025C_1v80]]]
     set plate [lsearch -inline -index 1 [dict get $results plates] $cell]
     list [format %.3f $side] [expr {$side == [dict get $plate side]}] \
-        [caps::check_bins pfet_gate $side sky130_fd_pr__pfet_01v8 [kit::device_bins tt sky130_fd_pr__pfet_01v8]] \
+        [caps::check_bins pfet_gate $side sky130_fd_pr__pfet_01v8 [sky130::device_bins tt sky130_fd_pr__pfet_01v8]] \
         [dict get $plate pass] [expr {abs([dict get $plate measured] - 1500.0) <= 1.5}]
 } -result {13.723 1 pshort_model.1 1 1}
 
@@ -59,7 +59,7 @@ test sample_pmos-1.5 {a template without the plate field and a plate of an unkno
     set accrue::root [tcltest::temporaryDirectory]
     catch {caps::write_netlist $description 13.7 tt_025C_1v80} missing
     set accrue::root $saved_root
-    catch {caps::requested_plates [list [dict replace $description plate {class pfet target 1.5e-12}]]} unknown
+    catch {caps::requested_plates $corner [list [dict replace $description plate {class pfet target 1.5e-12}]]} unknown
     list $missing [string match {unknown capacitor class 'pfet'*} $unknown]
 } -cleanup {
     set accrue::root $saved_root
@@ -97,7 +97,8 @@ test sample_pmos-2.2 {C_Z of the written library against the plate's C-V integra
         lappend points [dict create label p$index params [list side $side bias [format %.2f [expr {$index * $step}]]]]
     }
     set deck [deck::make [dict create template cap_cv corner $corner label "$cell plate C-V" \
-        fields [dict create device sky130_fd_pr__pfet_01v8] points $points]]
+        fields [dict create device sky130_fd_pr__pfet_01v8 instance [caps::instance pfet_gate Xcap gate] \
+            oxide_path m.xcap.msky130_fd_pr__pfet_01v8 oxide_names {toxe epsrox}] points $points]]
     set result [lindex [run::decks [list $deck]] 0]
     set values [lmap index [lsearch -all [lrepeat 37 x] x] {dict get $result p${index}_c}]
     set vdd [dict get $corner vdd]
@@ -132,7 +133,7 @@ proc plate_area {name lines {class pfet_gate}} {
     set saved $accrue::root
     set accrue::root $folder
     try {
-        return [measure::area [dict create name $name source netlist driver sky130_fd_sc_hd__buf_2 \
+        return [measure::area [dict create name $name kit sky130hd source netlist driver sky130_fd_sc_hd__buf_2 \
             plate [list class $class target 1.5e-12]]]
     } finally {
         set accrue::root $saved
