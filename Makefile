@@ -39,6 +39,7 @@ sample:
 # characterised at every corner in one pool, each library written and copied to lib/,
 # the Verilog models written over every corner, the full lists of unseen points checked,
 # and reports/corners.md with the timed paths of every corner in one OpenSTA session.
+# Their capacitor figures (cards, ratios to tt and playback) are judged here, not in CI.
 corners: caps
 	$(ACCRUE) caps $(CORNERS:%=--corner %) -j $(JOBS)
 	$(ACCRUE) char $(CORNERS:%=--corner %) -j $(JOBS)
@@ -46,7 +47,7 @@ corners: caps
 	    $(ACCRUE) lib --corner $$corner && cp build/lib/$$corner/accrue_$$corner.lib lib/ || exit 1; \
 	done
 	$(ACCRUE) verilog
-	$(ACCRUE) check energy path disable map $(CORNERS:%=--corner %) -j $(JOBS)
+	$(ACCRUE) check caps energy path disable map $(CORNERS:%=--corner %) -j $(JOBS)
 	$(ACCRUE) report corners
 	$(ACCRUE) check corners -j $(JOBS)
 
