@@ -518,6 +518,47 @@ proc bench::minutes {seconds} {
     return [format "%d min %02d s" [expr {$whole / 60}] [expr {$whole % 60}]]
 }
 
+# The commit of a clone whose sources equal it. A CI run writes reports of its own, so
+# only the sources are compared.
+proc bench::clean_commit {tree} {
+    if {[catch {exec git -C $tree rev-parse --short HEAD} hash]} {
+        error "$tree is not a git tree: $hash"
+    }
+    if {[catch {exec git -C $tree status --porcelain -- tcl decks cells kits bin benches signoff tests Makefile .ci} changes]
+        || [string trim $changes] ne ""} {
+        error "$tree has sources that differ from its commit, so the run is no clean clone"
+    }
+    return [string trim $hash]
+}
+
+# Two runs of the same CI steps, step by step
+proc bench::compare_text {before before_name after after_name} {
+    variable ci_steps
+    set lines [list "### Before and after" "" \
+        "The same steps of a clean-clone `bash .ci/run` at $before_name and at $after_name, each on an otherwise idle machine." "" \
+        "| step | wall before | core-minutes before | wall after | core-minutes after | change (core-minutes) |" \
+        "|---|---:|---:|---:|---:|---:|"]
+    set sums {0.0 0.0 0.0 0.0}
+    foreach {name label command} $ci_steps {
+        set row {}
+        foreach steps [list $before $after] run [list $before_name $after_name] {
+            if {![dict exists $steps $name]} {
+                error "the run at $run recorded no step $name"
+            }
+            lappend row [dict get $steps $name wall] [dict get $steps $name cpu]
+        }
+        set sums [lmap sum $sums value $row {expr {$sum + $value}}]
+        lassign $row wall_before cpu_before wall_after cpu_after
+        lappend lines [format "| %s | %s | %.1f | %s | %.1f | %+.1f |" $label [bench::minutes $wall_before] \
+            [expr {$cpu_before / 60.0}] [bench::minutes $wall_after] [expr {$cpu_after / 60.0}] \
+            [expr {($cpu_after - $cpu_before) / 60.0}]]
+    }
+    lassign $sums wall_before cpu_before wall_after cpu_after
+    lappend lines [format "| sum | %s | %.1f | %s | %.1f | %+.1f |" [bench::minutes $wall_before] [expr {$cpu_before / 60.0}] \
+        [bench::minutes $wall_after] [expr {$cpu_after / 60.0}] [expr {($cpu_after - $cpu_before) / 60.0}]] ""
+    return [join $lines \n]\n
+}
+
 proc bench::ci_text {steps pool faults commit cores} {
     variable ci_steps
     variable ci_budget
@@ -560,22 +601,21 @@ so the cores were %.1f %% busy (deck seconds over wall time times workers)." \
 }
 
 # The CI section of the report, from the tree of a finished CI run.
-proc bench::ci_report {tree} {
+# base: the clone of an earlier run of the same steps, whose table stands beside this one's
+proc bench::ci_report {tree {base {}}} {
     variable report
     variable history
     set steps [bench::read_steps [file join $tree build ci steps.tsv]]
     set pool [bench::read_pool [file join $tree build char pool.txt]]
     set faults [bench::signoff_faults [file join $tree build signoff accrue report.json]]
-    if {[catch {exec git -C $tree rev-parse --short HEAD} hash]} {
-        error "$tree is not a git tree: $hash"
-    }
-    # a CI run writes reports of its own, so only the sources must equal the commit
-    if {[catch {exec git -C $tree status --porcelain -- tcl decks cells kits bin benches signoff tests Makefile .ci} changes]
-        || [string trim $changes] ne ""} {
-        error "$tree has sources that differ from its commit, so the run is no clean clone"
-    }
-    set commit [string trim $hash]
+    set commit [bench::clean_commit $tree]
     set text [bench::ci_text $steps $pool $faults "commit $commit" [dict get $pool workers]]
+    if {$base ne ""} {
+        set base_steps [bench::read_steps [file join $base build ci steps.tsv]]
+        set base_commit [bench::clean_commit $base]
+        bench::record_run [accrue::path $history] $base_commit $base_steps [bench::read_pool [file join $base build char pool.txt]]
+        append text \n[bench::compare_text $base_steps "commit $base_commit" $steps "commit $commit"]
+    }
     set runs [bench::record_run [accrue::path $history] $commit $steps $pool]
     append text \n[bench::history_text $runs]
     return [util::write_section [accrue::path $report] "# Run time" {ci bench} ci \

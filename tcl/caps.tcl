@@ -527,7 +527,7 @@ proc caps::energy {capacitance vdd} {
     return [expr {$capacitance * $vdd * $vdd}]
 }
 
-# SIZING
+# PLATES AT THE SIZING CORNER
 # The cells of a corner's kit whose description asks for a plate
 proc caps::plated_cells {corner} {
     set cells {}

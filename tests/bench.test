@@ -295,6 +295,19 @@ test bench-5.2 {a missing step, a failed step, a garbled line or faults longer t
         $twice [string match {*:12: step lib is recorded twice} $four] $longer $five
 } -result {1 {the CI run recorded no step signoff_sg13g2} 1 {step char ended with status 2} 1 1 1 1 1 {signoff's faults took 500.1 s of a 500.0 s run}}
 
+# The base run's checks took 40 core-seconds more and its char 60 fewer; by hand the sums
+# are 6959 and 6979 core-seconds, 116.0 and 116.3 core-minutes, +0.3 apart.
+test bench-5.5 {two runs stand side by side, step by step, with the change either way and the sums} -body {
+    set after [bench::read_steps [steps_file $ci_steps]]
+    set before [bench::read_steps [steps_file [lreplace [lreplace $ci_steps 1 1 "char\t290.0\t2340.0\t0"] 3 3 "checks\t210.0\t1540.0\t0"]]]
+    set text [bench::compare_text $before "commit 1111111" $after "commit 2222222"]
+    list [string match "*at commit 1111111 and at commit 2222222*" $text] \
+        [string match {*| characterisation | 4 min 50 s | 39.0 | 5 min 00 s | 40.0 | +1.0 |*} $text] \
+        [string match {*| our own checks | 3 min 30 s | 25.7 | 3 min 20 s | 25.0 | -0.7 |*} $text] \
+        [string match {*| sum | 23 min 11 s | 116.0 | 23 min 11 s | 116.3 | +0.3 |*} $text] \
+        [catch {bench::compare_text [dict remove $before kit_caps] b $after a} message] $message
+} -result {1 1 1 1 1 {the run at b recorded no step kit_caps}}
+
 test bench-5.3 {a pool file or a signoff report without its figures fails} -body {
     set pool [file join [tcltest::temporaryDirectory] pool_[pid].txt]
     util::write_file $pool "decks 150\ndeck_seconds 2000.0\nwall 300.5\nworkers 8\n"

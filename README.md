@@ -13,11 +13,11 @@ Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
 | `make lib` | sizes the plates, characterises the tt corner and writes `build/lib/tt_025C_1v80/accrue_tt_025C_1v80.lib` with the Verilog models in `build/verilog` |
 | `make test` | builds the library on the grids of the committed `lib/accrue_tt_025C_1v80.lib` (a table whose midpoint would need a split fails the build), runs our own checks on it (capacitor playback and plates, independent energy and leakage run, disable delay, timed path, report_power against a hand sum, Yosys mapping) and the tcltest suite; the last line reads `N passed, N failed` |
 
-The second kit, IHP SG13G2, has its own targets, all in `make test`: `make kit-caps` runs and judges the capacitor stage on cap_cmim at the three cap corners (`reports/caps_sg13g2.md`); `make kit-lib` characterises accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 at typ_1p20V_25C, capwcs_1p20V_25C and capbcs_1p20V_25C, each on the grids of its committed library (`lib/accrue_CORNER.lib`), and writes the libraries and Verilog models; `make kit-check` runs the energy, timed-path and mapping checks on them. `make kit-sample` grows those grids and writes the committed libraries. `make corners` writes the committed libraries of the seven corners outside tt (`lib/accrue_CORNER.lib`), with their full checks and `reports/corners.md`; `make test` checks them on a fixed list of unseen points. `make lib` grows the grids where a midpoint misses, and `make sample` grows them and writes the committed library on them as `make test` does, so that CI rebuilds it figure for figure. `make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`), and `make test` runs that many test files at a time. `bin/accrue char` and `bin/accrue check` put every cell, stage and check they are given into one pool of workers.
+Both kits go through the same capacitor stage, decks and checks, and each kit's adapter in `kits/` gives what differs. The second kit, IHP SG13G2, has its own targets, all in `make test`: `make kit-caps` runs and judges the capacitor stage on cap_cmim at the three cap corners (`reports/caps_sg13g2.md`); `make kit-lib` characterises accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 at typ_1p20V_25C, capwcs_1p20V_25C and capbcs_1p20V_25C, each on the grids of its committed library (`lib/accrue_CORNER.lib`), and writes the libraries and Verilog models; `make kit-check` runs the energy, timed-path and mapping checks on them. `make kit-sample` grows those grids and writes the committed libraries. `make corners` writes the committed libraries of the seven corners outside tt (`lib/accrue_CORNER.lib`), with their full checks and `reports/corners.md`; `make test` checks them on a fixed list of unseen points. `make lib` grows the grids where a midpoint misses, and `make sample` grows them and writes the committed library on them as `make test` does, so that CI rebuilds it figure for figure. `make JOBS=2 lib` limits the number of ngspice workers (the default is `nproc`), and `make test` runs that many test files at a time. `bin/accrue char` and `bin/accrue check` put every cell, stage and check they are given into one pool of workers.
 
 ## Run time
 
-`make bench` times one ngspice session against one process per point and characterises every cell in one pool from an empty cache, for the cores' busy share. `.ci/run` records each step's wall and CPU time in `build/ci/steps.tsv` through `bin/step`, and `tclsh bin/accrue report ci CLONE` writes the steps of a finished run in the clone CLONE into `reports/performance.md`.
+`make bench` times one ngspice session against one process per point and characterises every cell in one pool from an empty cache, for the cores' busy share. `.ci/run` records each step's wall and CPU time in `build/ci/steps.tsv` through `bin/step`, and `tclsh bin/accrue report ci CLONE` writes the steps of a finished run in the clone CLONE into `reports/performance.md` (`report ci CLONE BASE` sets them step by step beside those of an earlier run in the clone BASE).
 
 ## Tools
 
