@@ -11,7 +11,7 @@ ACCRUE = tclsh bin/accrue
 STEP = bin/step
 # make lib grows the grids; make test and make signoff write the library on the committed grids
 GRIDS ?=
-test signoff: GRIDS = lib/accrue_$(CORNER).lib
+test signoff corners: GRIDS = lib/accrue_$(CORNER).lib
 
 .PHONY: all caps kit-caps kit-lib kit-sample kit-check char lib sample corners check check-corners test signoff bench clean
 
@@ -40,7 +40,9 @@ sample:
 # the Verilog models written over every corner, the full lists of unseen points checked,
 # and reports/corners.md with the timed paths of every corner in one OpenSTA session.
 # Their capacitor figures (cards, ratios to tt and playback) are judged here, not in CI.
-corners: caps
+# The report compares each switch's C_Z with tt's, so tt is characterised first, on the
+# grids of its committed library.
+corners: char
 	$(ACCRUE) caps $(CORNERS:%=--corner %) -j $(JOBS)
 	$(ACCRUE) char $(CORNERS:%=--corner %) -j $(JOBS)
 	for corner in $(CORNERS); do \
