@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. A later review of the sections that the plan added for the next release (corners, engine, SG13G2, distributed runs and budgets) gave findings 12 to 19. Findings 12 to 16 came from reading the plan, and 17 to 19 from the review's own runs: a clean-clone CI with an empty environment, decks, and the kit files read. The figures in their failing cases are the review's. A third review worked the bare output as the first load index through the design and gave findings 20 to 24, from a random point of the draw that lay below the first index and from short ngspice-45, OpenSTA and Yosys cases. These tables keep each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Two rounds of findings against the plan came before design work. The first round gave eleven, each worked with short ngspice-45 and OpenSTA 3.1.0 runs on this kit before the plan was changed, and the figures in its failing cases are those runs'. The plan carries every fix. The second round gave four cases from reading the plan, which we ran or reasoned through against the built flow. A later review of the sections that the plan added for the next release (corners, engine, SG13G2, distributed runs and budgets) gave findings 12 to 19. Findings 12 to 16 came from reading the plan, and 17 to 19 from the review's own runs: a clean-clone CI with an empty environment, decks, and the kit files read. The figures in their failing cases are the review's. A third review worked the bare output as the first load index through the design and gave findings 20 to 24, from a random point of the draw that lay below the first index and from short ngspice-45, OpenSTA and Yosys cases. A fourth review read the plan's single capacitor stage for both kits, the SG13G2 switch, Slurm in CI and the budgets, and gave findings 25 to 28 from short ngspice-45 probes and package look-ups. These tables keep each finding with the test or run that covers it. A finding whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Tests are named by their tcltest name (``tests/*.test``). Faults are the ``[[fault]]`` entries of ``signoff/accrue.toml``.
 
@@ -56,7 +56,7 @@ First round
      - The process corners carry nominal capacitors, and the plate rows fail at the RC corners.
      - medium
      - Each corner loads the section that signoff loads, plate value rows hold at the tt corners, and the RC corners get rows bounded by the kit's spread.
-     - ``kit::section`` maps each corner to its section, ``run-2.3`` checks that a deck loads the tt section and names every included file, and ``corners-1.1`` to ``corners-1.5`` compare our model lines with the decks that ``signoff sim`` writes at one corner of each kind. The bit-plate row is limited to the tt corners with its reason. The RC corners and their rows are not built yet (``corner:hh_025C_1v80/present``, ``corner:ll_025C_1v80/present``).
+     - ``sky130::section`` maps each corner to its section, ``run-2.3`` checks that a deck loads the tt section and names every included file, and ``corners-1.1`` to ``corners-1.5`` compare our model lines with the decks that ``signoff sim`` writes at one corner of each kind. The plate value rows name the six process and temperature corners with their reason, and the RC corners' rows are finding 17's.
    * - 9
      - The etch bias from the fit alone is ill-conditioned on this kit (a discriminant of exactly zero).
      - high
@@ -117,7 +117,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The SG13G2 Liberty header cannot be read as planned. None of the six sg13g2_stdcell Liberty files has a ``voltage_map`` or a ``pg_pin``, all use a leakage unit of 1pW, and the kit ships no Liberty for the cap corners, so the header reader stops on the missing ``voltage_map (VDD)``.
      - high
      - The header rule sits in the kit adapter: units and thresholds from the kit file, leakage in its unit, ``voltage_map`` from the corner where the kit has none, and the typ_1p20V_25C header under the cap corners' own names. A test reads a real SG13G2 header.
-     - ``sg13g2::header`` in ``kits/sg13g2.tcl`` reads the kit's file with no rails asked for and writes ``voltage_map`` from the corner (VDD at its supply, VSS at 0); ``kit_caps-4.1`` reads the real typ_1p20V_25C header (1ns, 1pW, 1 pf) and gives capwcs_1p20V_25C typical's header under its own name, and ``kit_caps-4.2`` shows the sky130 reader still asking for its four rails. The SG13G2 libraries at typ_1p20V_25C and the two cap corners use it: ``kit_cells-4.1`` reads the committed typical library's 1pW leakage unit, its ``voltage_map`` of VDD at 1.2 V and VSS at 0, and VDD and VSS as each cell's ``pg_pin`` groups, and signoff's liberty check passes on all three (``signoff run signoff/accrue_sg13g2.toml`` in the clean-clone CI run of commit 5fe5e30).
+     - ``sg13g2::header`` in ``kits/sg13g2.tcl`` reads the kit's file with no rails asked for and writes ``voltage_map`` from the corner (VDD at its supply, VSS at 0); ``sg13g2-4.1`` reads the real typ_1p20V_25C header (1ns, 1pW, 1 pf) and gives capwcs_1p20V_25C typical's header under its own name, and ``sg13g2-4.2`` shows the sky130 reader still asking for its four rails. sky130's rule sits in ``sky130::header`` the same way, and ``liberty::kit_header`` asks the corner's adapter (``kit_cells-4.4``). The SG13G2 libraries at typ_1p20V_25C and the two cap corners use it: ``kit_cells-4.1`` reads the committed typical library's 1pW leakage unit, its ``voltage_map`` of VDD at 1.2 V and VSS at 0, and VDD and VSS as each cell's ``pg_pin`` groups, and signoff's liberty check passes on all three (``signoff run signoff/accrue_sg13g2.toml`` in the clean-clone CI run of commit 5fe5e30).
    * - 13
      - CI cannot hold the next release within 60 minutes. A clean-clone CI of the tt library alone took 46 min 44 s wall and 93 core-minutes on 8 cores, with the cores about a third busy during characterisation and 14 minutes in signoff's faults.
      - high
@@ -132,7 +132,7 @@ Corners, engine, SG13G2, budgets and the built flow
      - The SG13G2 cap corners scale only the area term. cornerCAP.lib sets ``CJ`` to 0.9 and 1.1 times typical while the perimeter term ``CJSW`` stays fixed, so a 20 fF plate reads 18.057 and 21.942 fF, and a check that every term scales by 0.9 and 1.1 fails on a correct flow.
      - medium
      - The expected ratio of each term comes from the card (area 0.9 and 1.1, edge 1.0, constant 0), and the report prints the measured ratios beside them, with the card's temperature terms.
-     - The capacitor stage on cap_cmim (``tcl/kit_caps.tcl``, ``make kit-caps`` in CI) takes each expected ratio from the card that the adapter reads (``sg13g2::cmim_card``) and judges the measured ratios within 0.5 %, the constant within 0.01 fF of 0 (``kit_caps-2.1``: a case just past each bound, above and below; ``kit_caps-3.1``: only the area density moves). ``reports/caps_sg13g2.md`` (``bin/accrue check caps`` in the clean-clone CI run of commit 51c59ec) gives ratios of 0.900000 and 1.100000 for the area term and 1.000000 for the edge, and the 20 fF plate at 18.0576 and 21.9424 fF and at −40 and 125 °C. The SG13G2 sampling switch and the slow and fast corners are not built yet (``todo:sg13g2:sampling_switch`` and two ``corner:`` rows).
+     - The capacitor stage (``tcl/caps.tcl``, one for both kits; ``make kit-caps`` in CI) takes each expected ratio from the card that the adapter reads (``sg13g2::card``) and judges the measured ratios within 0.5 % and each fit's constant within 0.01 fF of the card's own (``sg13g2-2.1``: a case just past each bound, above and below; ``sg13g2-2.2``: the constant against sky130's 0.045 fF, both ways; ``sg13g2-3.1``: only the area density moves). ``reports/caps_sg13g2.md`` (``bin/accrue caps`` in the clean-clone CI run of commit 9b1ea8c) gives ratios of 0.900000 and 1.100000 for the area term and 1.000000 for the edge, and the 20 fF plate at 18.0576 and 21.9424 fF and at −40 and 125 °C. The SG13G2 sampling switch and the slow and fast corners are not built yet (``todo:sg13g2:sampling_switch`` and two ``corner:`` rows).
    * - 16
      - The Slurm equality check can pass with no deck run through Slurm, because after the local build every cache key is found and ``srun`` is never called.
      - medium
@@ -191,3 +191,36 @@ The bare output as the first load
      - medium
      - A three-state index is C_Z plus the external ladder from 0, and the switches' max_capacitance is C_Z + 0.5 pF.
      - ``three_state-1.1`` (the index from C_Z, the ladder past it by ratio), ``three_state_index-4.1`` to ``-4.6`` (the built library from no load to the drive limit for all three switches), ``drawn-3.1``.
+
+One capacitor stage, the SG13G2 switch, Slurm in CI and the budgets
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 26 39
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 25
+     - The one-node Slurm cluster never authenticates. slurmd, slurmctld and slurm-client 24.11.5 depend on munge, these machines start no munged, and the plan started only slurmctld and slurmd, so slurmd could not register.
+     - high
+     - The target sets up authentication itself (``auth/slurm`` with a key under ``build/slurm/``, or munged on its own key and socket there), started and stopped by its process ids.
+     - Not built yet: the Slurm pass and its cluster are ``todo:flow:slurm``. ``run-3.2`` to ``run-3.4`` cover the launcher prefix that the pass will set.
+   * - 26
+     - The shared capacitor stage's MOS rules were sky130's and stopped on sg13_lv_pmos: the bin reader found no transistor line in the unbinned PSP 103 model, ``showmod`` asked for ``toxe`` where the card names ``toxo``, and the C–V ran 0 to 1.8 V past the 1.2 V supply.
+     - medium
+     - Each class comes from its kit's adapter with its bin rule (binned, or none), the names of its oxide thickness and permittivity, and a C–V range of 0 to the kit's VDD in 100 mV steps. A test runs the MOS rules on sg13_lv_pmos.
+     - ``tcl/caps.tcl`` and ``tcl/cv.tcl`` serve both kits from the adapters' classes (``kits/sky130.tcl``, ``kits/sg13g2.tcl``), and ``kit_names-1.2`` fails on any cell or device name of either kit in ``tcl/``, read from the kits' own files (``kit_names-1.1``, ``kit_names-1.3``). ``sg13g2-6.1`` runs the rules on sg13_lv_pmos: no bins are read, the C–V has 13 points from 0 to 1.2 V, and ``showmod`` reads toxo as 1.970 nm (Cox 17.53 fF/µm², by hand from ε0·3.9/toxo); ``sg13g2-6.2``: a binned class on this kit fails. At 0 V every terminal of that gate sits at ground and ngspice's operating point falls back to its transient op, whose three warnings the class lets through. Every number that the capacitor reports of a clean-clone CI run of 65a761c print stands again, to its printed digits, in those of 9b1ea8c, compared number by number. The MOS hold plate of SG13G2, its C–V in the stage and the fault's SG13G2 twin come with the switch, ``todo:sg13g2:sampling_switch``.
+   * - 27
+     - The 2-core budget is overdrawn: the step table at d007396 measured 166.0 core-minutes and the record 173.1 to 195.4, 83 to 98 minutes on 2 cores against 60.
+     - medium
+     - The budgets give the idle clean-clone figure and the record, and name the savings that must pay for growth.
+     - ``reports/performance.md`` keeps each step of a clean-clone CI run and the history of every such run. Its table for the one-stage change (``tclsh bin/accrue report ci CLONE BASE``, ``bench-5.5``) sets the steps of 65a761c beside those of 9b1ea8c, from two clean-clone runs made back to back on this 8-core machine with nothing else running: 66.6 and 64.0 core-minutes. Six such runs in all took 98.7, 63.7 and 66.6 core-minutes at 65a761c and 66.6, 68.6 and 64.0 at 9b1ea8c. Each run of 9b1ea8c ran 562 decks, one fewer than 65a761c (the drawn bit plate at tt takes the value of its sized run), and 576 decks of the same text stand in the caches of all six; their run times, which each cache keeps, sum to 3534 to 3826 s in the five later runs and to 5489 s in the first, made just after the machine had started. The steps' CPU time less the decks' run times (from each run's progress lines) was 445 s in the later runs of 65a761c and 436 to 463 s in those of 9b1ea8c, so the change adds no deck and no Tcl time to CI, and the totals differ by the machine's spread between runs of the same decks. Of the named savings, the fixed lists of unseen points at every corner but tt_025C_1v80 and typ_1p20V_25C run in CI (``check-corners``), the fault builds reuse the main cache (``faults-1.1``, ``faults-1.2``), and no cheaper energy reference is used. The Slurm pass on one small cell is ``todo:flow:slurm``.
+   * - 28
+     - The SG13G2 switch's energy reference alone takes the planned 15 core-minutes: a transient of two settled edges costs about 8.5 s at typ and 13.6 s at slow_1p08V_125C, about 11.5 core-minutes with the full list at typ and both cap corners.
+     - medium
+     - The full list runs at typ alone, and the cap, slow and fast corners run fixed lists, about 1 core-minute each for the switch.
+     - Not built yet: the switch is ``todo:sg13g2:sampling_switch`` and the slow and fast corners are two ``corner:`` rows. The fixed-list rule that it will take runs today for the cap corners' other cells (``make kit-check``).

@@ -555,7 +555,7 @@ proc bench::compare_text {before before_name after after_name} {
     }
     lassign $sums wall_before cpu_before wall_after cpu_after
     lappend lines [format "| sum | %s | %.1f | %s | %.1f | %+.1f |" [bench::minutes $wall_before] [expr {$cpu_before / 60.0}] \
-        [bench::minutes $wall_after] [expr {$cpu_after / 60.0}] [expr {($cpu_after - $cpu_before) / 60.0}]] ""
+        [bench::minutes $wall_after] [expr {$cpu_after / 60.0}] [expr {($cpu_after - $cpu_before) / 60.0}]]
     return [join $lines \n]\n
 }
 

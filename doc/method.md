@@ -36,7 +36,9 @@ accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell
 
 ## Capacitor stage
 
-`bin/accrue caps` measures four device classes, fits them, sizes the plates and writes `build/cells`. Its report is `reports/caps.md`, and `bin/accrue check caps` judges the sized plates, the playback and the MIM hold plate.
+One stage (`tcl/caps.tcl`, with the C–V and hold plates in `tcl/cv.tcl`) serves both kits. The device classes with their ladders, bin rules and cards, the plates that no cell draws yet, the hold-plate rows and the documents' own sections come from the kit's adapter (`kits/sky130.tcl`, `kits/sg13g2.tcl`), and no file of `tcl/` names a cell or a device of either kit (`kit_names-1.2`). `bin/accrue caps` with the kit's sizing corner among its corners fits the classes, sizes the plates, runs the C–V and hold plates, writes `build/cells` and writes the kit's report over every corner given (`reports/caps.md`, `reports/caps_sg13g2.md`). At every corner given it measures each class's ladder and fit, the card that the device loads, the drawn plates and the playback of each fit. `bin/accrue check caps` judges what it wrote: the sized plates against their targets, each drawn plate against its card within 0.1 %, each term's ratio to the sizing corner against the card's within 0.5 % and each fit's constant within 0.01 fF of the card's, the playback and the hold plates.
+
+sky130's classes:
 
 | class | device | driven terminal | other terminal | DC bias | ladder (µm) |
 |---|---|---|---|---|---|
@@ -50,7 +52,7 @@ accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell
 - Each class is fitted to C = area·s² + edge·s + const by least squares, with every residual. The documents' three-plate solve is printed beside it (1, 10 and 20 µm for MIM as in "Lab 02: How big is a picofarad?", Part 2; 10, 15 and 20 µm for MOS, which share one model bin).
 - A plate is sized by inverting the fit (positive root) and simulated again. It must land within 0.1 % of its target.
 - The width bias is d = (4·cp − edge)/(2·area), with cp the perimeter density of the card that the device loads. A second estimate solves area·d² + edge·d + const = 0 from the fit alone. Where the discriminant lies within three standard deviations of zero, propagated from the fit's covariance, the double root −edge/(2·area) is given, and no root of a negative number is taken. On the combined models the discriminant is zero up to rounding, because their MIM card is 2·(s + 0.15)² fF with no perimeter term.
-- The documents' MIM figures (camimc, cpmimc, m3_dw, the 30 µm plate and the three-term fit) are recomputed on both model trees. They reproduce on `libs.tech/ngspice`, the tree that the documents used, and not on `libs.tech/combined`, which signoff and our Liberty use (1818.045 fF against 1819.782 fF at 30 µm). The report gives each figure side by side.
+- The documents' MIM figures (camimc, cpmimc, m3_dw, the 30 µm plate and the three-term fit) are recomputed on both model trees, in a section that the sky130 adapter adds to the report. They reproduce on `libs.tech/ngspice`, the tree that the documents used, and not on `libs.tech/combined`, which signoff and our Liberty use (1818.045 fF against 1819.782 fF at 30 µm). The report gives each figure side by side.
 - The fitted C(s) of every class is played back in ngspice as an ideal capacitor beside the device at sides that the fit never saw (3, 7.5 and 25 µm for MIM, 3, 7.5 and 17 µm for MOS), within 0.1 %. This is the model that neither OpenSTA nor Yosys reads.
 
 ### MOS C–V and hold plates
@@ -58,7 +60,7 @@ accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell
 - The nfet_01v8 and pfet_01v8 gates of 10 × 10 µm are swept from 0 to 1.8 V in 100 mV steps (19 points) by the same AC method. The plateau is reported against Cox·A, with Cox = ε0·εr/toxe and toxe and εr (epsrox, 3.9) read by `showmod` from the model that ngspice bound to the device.
 - The hold-plate rows of "Holdcap: a filter capacitor whose value follows the signal voltage (design exercise)" are measured as −Im(I)/(2πf) at 1 kHz: the value at 0.9 V must be within 3 % of 1.5 pF, and (largest C − smallest C)/C(0.9 V) over 13 levels from 0.3 to 1.5 V must be at most 1 %. The MIM hold plate must meet both. The pfet plate of accrue_sample_pmos, sized to 1.5 pF at 0.9 V from the pfet_gate fit (one 13.72 µm square gate, inside the bin of L from 8 to 20.2 µm), meets the first, and its variation (18.4 % at 25 °C) is reported, not judged.
 - The C–V table of each MOS class is played back as an ideal capacitor whose value is the table read by a not-a-knot cubic spline, at biases the table never saw, within 0.1 %. The pfet table misses at 0.05 V and 0.35 V, because the pfet curve bends sharply at 0.30 V, and both points stand on `signoff/pending` with their measured errors.
-- A miss of the playback that has a `miss:caps:` row on `signoff/pending` is printed as listed. Any other miss, and a row under which nothing misses, fails the check.
+- A miss of the playback that has a `miss:caps:` row on `signoff/pending` is printed as listed. Any other miss, and a row of a corner or class that the check judged under which nothing misses, fails the check. The fit playback of the pfet gate misses at 3 µm at every sky130 corner, where the small gates fall in other model bins, and each corner's miss stands on the list; `make corners` judges the capacitor figures of the corners outside tt, and CI those of tt.
 
 ### Decap strip
 
@@ -119,7 +121,7 @@ Index 1 starts from the kit's seven input transitions, 0.01 to 1.5 ns. Index 2 i
 
 Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_100C_1v95, ff_n40C_1v95 and the two RC corners hh_025C_1v80 and ll_025C_1v80 are committed as `lib/accrue_CORNER.lib`. `make corners` writes them: the drawn plates measured at every corner, every cell characterised at every corner in one pool, each library written from the kit's Liberty header of the same corner, the Verilog models over every corner, the full lists of unseen points checked (`reports/energy_CORNER.md`, `reports/disable_CORNER.md`, `reports/path_CORNER.md`, `reports/map_CORNER.md`) and `reports/corners.md`.
 
-- The plates are sized and drawn at tt_025C_1v80 alone, and `cells/sized/` holds that geometry for every corner, as a layout would. At another corner `bin/accrue caps` only measures: each class's ladder and fit, the C–V of the MOS gates, the bit plate and the hold plates as drawn. The combined models' ss and ff sections carry nominal capacitors and the MIM card has no temperature term, so the MIM plates keep 20 and 1500 fF at every process and temperature corner, while the pfet hold plate moves (`reports/corners.md`).
+- The plates are sized and drawn at tt_025C_1v80 alone, and `cells/sized/` holds that geometry for every corner, as a layout would. At another corner `bin/accrue caps` only measures: each class's ladder, fit, card and playback, the C–V of the MOS gates, the bit plate and the hold plates as drawn, and the plates that no cell draws yet at the sides sized at tt_025C_1v80. The combined models' ss and ff sections carry nominal capacitors and the MIM card has no temperature term, so the MIM plates keep 20 and 1500 fF at every process and temperature corner, while the pfet hold plate moves (`reports/corners.md`).
 - The RC corners load the sections hh and ll, tt transistors at 25 °C and 1.80 V with resistors and capacitors high or low. The kit ships no Liberty for them, so they take tt_025C_1v80's header under their own library and operating-condition names, and signoff compares their kit cells with the kit's tt tables. Only the MIM plates move there: the bit plate reads 23.66 and 16.75 fF and the MIM hold plate 1684.1 and 1325.8 fF (`reports/corners.md`, `tclsh bin/accrue report corners` on commit aa50bfe), and their rows hold each within 1 % of the card's value for the drawn side. The kit cells and the MOS plate hold no R or C device, so their transients at hh and ll give tt's figures to every digit (`corners-7.1`, `corners-7.2`).
 - Each deck sets the corner's temperature with `.temp` and its supply with the `vdd` parameter, and `tests/corners.test` runs a session of two points, the second after `alterparam` and `reset`, whose currents must both follow the corner's temperature and supply.
 - A table that misses at one corner is left out of that corner's library and listed as `arc:CELL/CORNER/RELATED-PIN/TABLE`, and a cell left out at a corner as `accrue:liberty:CELL/CORNER/present`.
@@ -182,11 +184,11 @@ In ngspice 45 a failed `reset` leaves no circuit at all, so the point prints not
 
 ## A second kit: the capacitor stage on SG13G2's cap_cmim
 
-Each kit has an adapter in `kits/`, which enters itself in `config::adapters` under the kit name of its limits file (`sky130hd`, `ihp-sg13g2`), and a corner carries the kit of the limits file that names it. `kits/sg13g2.tcl` gives the model lines of a deck (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO at the corner's sections, and the bondpad file, as signoff's decks for this kit carry, `kit_caps-1.3`), the start-up lines (one thread, no model check, the kit's four compiled models, and no hsa mode), the cell netlists, the Liberty header's source and the cap_cmim card. A compiled model that is missing stops the adapter (`kit_caps-1.5`), and a deck whose session drops a model card ("Unknown model type pspnqs103va - ignored") fails (`kit_caps-1.6`).
+Each kit has an adapter in `kits/`, which enters itself in `config::adapters` under the kit name of its limits file (`sky130hd`, `ihp-sg13g2`). Every corner carries the kit of the limits file that names it, every cell description names its kit, and nothing falls back to a kit that is not named. Both adapters give the same things: model lines and start-up lines, rails and `pg_pin` groups, the Liberty header rule, the input transitions, areas, the device classes and cards, the timed path and the mapping, and the commands and checks that are built for the kit. `kits/sg13g2.tcl` gives the model lines of a deck (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO at the corner's sections, and the bondpad file, as signoff's decks for this kit carry, `sg13g2-1.3`), the start-up lines (one thread, no model check, the kit's four compiled models, and no hsa mode), the cell netlists, the Liberty header's source and the cap_cmim card. A compiled model that is missing stops the adapter (`sg13g2-1.5`), and a deck whose session drops a model card ("Unknown model type pspnqs103va - ignored") fails (`sg13g2-1.6`).
 
-`bin/accrue caps` on the corners of that kit runs `tcl/kit_caps.tcl`: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF and 1.5 pF plates sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`bin/accrue check caps` on the three cap corners in the clean-clone CI run of commit 51c59ec). `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them runs the same stage and fails on any figure past its bound (`make kit-caps`, in CI).
+`bin/accrue caps` on the corners of that kit runs the same stage: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF bit plate and the 1.5 pF hold plate of the switch to come sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. The adapter also gives the gate of sg13_lv_pmos as a class for the MOS hold plate to come, which the stage does not run yet: it has no model bins, its oxide is read as toxo and epsroxo, and its C–V runs 0 to 1.2 V in 13 points (`sg13g2-6.1`). With every terminal at 0 V its operating point falls back to ngspice's transient op, and the class lets the three warnings that say so through. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`bin/accrue caps` on the three cap corners in the clean-clone CI run of commit 9b1ea8c). `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them fails on any figure past its bound (`make kit-caps`, in CI).
 
-`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`kit_caps-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF, `signoff run signoff/accrue_sg13g2.toml` on commit f925917 with the configuration not yet committed), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. A second fault, `leakage_in_nw`, writes every library's leakage in nW whatever its header says; under SG13G2's 1pW each state then reads back 1000 times too small, and the leakage reference of `bin/accrue check energy` catches it.
+`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`sg13g2-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF, `signoff run signoff/accrue_sg13g2.toml` on commit f925917 with the configuration not yet committed), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. A second fault, `leakage_in_nw`, writes every library's leakage in nW whatever its header says; under SG13G2's 1pW each state then reads back 1000 times too small, and the leakage reference of `bin/accrue check energy` catches it.
 
 ## SG13G2 cells and their Liberty
 

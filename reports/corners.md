@@ -3,10 +3,10 @@
 <!-- section plates, written by tclsh bin/accrue report corners -->
 ## Plates and output capacitance
 
-Written by `tclsh bin/accrue report corners` on commit 77712be with uncommitted changes, from `bin/accrue caps` and `bin/accrue char` at each corner.
+Written by `tclsh bin/accrue report corners` on commit 9448570, from `bin/accrue caps` and `bin/accrue char` at each corner.
 The plates are sized and drawn at tt_025C_1v80 alone, as a layout is, and every corner measures them as drawn (`cells/sized/`).
 In the combined models the ss and ff sections carry nominal resistors and capacitors, and the MIM card has no temperature term, so the MIM plates keep their value at every process and temperature corner.
-The pfet hold plate is a gate capacitor, so it moves with process and temperature.
+A MOS hold plate is a gate capacitor, so it moves with process and temperature.
 
 | figure | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_100C_1v95 | ff_n40C_1v95 | hh_025C_1v80 | ll_025C_1v80 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -38,6 +38,10 @@ The pfet hold plate is a gate capacitor, so it moves with process and temperatur
 | accrue_sample_pmos, drawn pfet_gate hold plate at 0.9 V (fF) | 1499.9425 | 1474.4855 | 1476.8528 | 1520.1775 | 1472.0838 | 1516.8277 | 1499.9425 | 1499.9425 |
 | accrue_sample_pmos, from tt_025C_1v80 (%) | +0.000 | -1.697 | -1.539 | +1.349 | -1.857 | +1.126 | +0.000 | +0.000 |
 | accrue_sample_pmos, variation from 0.3 to 1.5 V (%) | 18.378 | 31.691 | 29.872 | 15.359 | 33.588 | 15.885 | 18.378 | 18.378 |
+| cap_mim_m3_2, drawn cap_mim_m3_2 plate (fF) | 1500.0000 | 1500.0000 | 1500.0000 | 1500.0000 | 1500.0000 | 1500.0000 | 1684.1236 | 1325.7541 |
+| cap_mim_m3_2, from tt_025C_1v80 (%) | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 | +12.275 | -11.616 |
+| nfet_gate, drawn nfet_gate plate (fF) | 1499.9957 | 1492.5494 | 1491.6982 | 1506.2603 | 1493.4028 | 1507.7979 | 1499.9957 | 1499.9957 |
+| nfet_gate, from tt_025C_1v80 (%) | +0.000 | -0.496 | -0.553 | +0.418 | -0.440 | +0.520 | +0.000 | +0.000 |
 | sky130_fd_sc_hd__ebufn_2, C_Z with the switch off (fF) | 2.8386 | 2.9933 | 2.8880 | 2.5359 | 3.0466 | 2.7728 | 2.8386 | 2.8386 |
 | sky130_fd_sc_hd__ebufn_2, C_Z with the switch off (fF) from tt_025C_1v80 (%) | +0.000 | +5.447 | +1.738 | -10.666 | +7.327 | -2.320 | +0.000 | +0.000 |
 | sky130_fd_sc_hd__ebufn_2, C_Z·VDD², the net's switching energy with no load (fJ) | 9.1972 | 9.6982 | 7.3932 | 6.4919 | 11.5849 | 10.5435 | 9.1972 | 9.1972 |
@@ -60,7 +64,7 @@ The pfet hold plate is a gate capacitor, so it moves with process and temperatur
 <!-- section paths, written by tclsh bin/accrue check corners -->
 ## Timed paths at every corner
 
-Written by `tclsh bin/accrue check corners` on commit 77712be with uncommitted changes.
+Written by `tclsh bin/accrue check corners` on commit 9448570.
 One OpenSTA session (`define_corners`, a library a corner, each built where there is one and else committed) times the paths of `tests/cases/path_top.v` at every corner, and ngspice simulates the chain whole at each corner, as `bin/accrue check path` does at one. Every path must be within 10 % of ngspice. Each cell gives OpenSTA's delay, ngspice's delay and the error, in ns.
 
 | path | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_100C_1v95 | ff_n40C_1v95 | hh_025C_1v80 | ll_025C_1v80 |

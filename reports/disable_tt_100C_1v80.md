@@ -1,6 +1,6 @@
 # Three-state disable delays at tt_100C_1v80
 
-Written by `bin/accrue check disable --corner tt_100C_1v80` on commit aa50bfe, from accrue_tt_100C_1v80.lib.
+Written by `bin/accrue check disable --corner tt_100C_1v80` on commit 9448570, from accrue_tt_100C_1v80.lib.
 The library's three_state_disable tables come from the switch-current method: Z is held 10 % of the swing from its driven level through a 0 V sense, beside a rail copy of the cell held at the driven level, whose sense carries only what the enable edge couples into Z. The delay runs from the enable pin at 50 % to the first time the switch current (the first sense current less the rail copy's) falls to 10 % of its on value.
 The check runs a second method at slews that no table point or midpoint reaches (0.37 of the first, a middle and the last interval): Z is pulled toward the same hold level through 1, 2, 3, 4 units of resistance, each beside a rail copy pulled toward the driven level through the same resistor, the delay runs to the first time Z's offset from the hold level less the rail copy's offset falls to 10 %, and the delays are extrapolated to zero resistance.
 One unit sets R·C on Z (its capacitance in the library plus the load) to 0.5 ps, within 1.0 and 25.0 Ω.

@@ -1,6 +1,6 @@
 # Independent energy run at ff_100C_1v95
 
-Written by `bin/accrue check energy --corner ff_100C_1v95` on commit aa50bfe.
+Written by `bin/accrue check energy --corner ff_100C_1v95` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 38.8 | 4.3 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 39.6 | 4.4 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 37.5 | 4.2 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 41.0 | 4.6 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 84.0 | 4.7 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 9.5 | 1.6 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 8.0 | 2.7 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.0 | 2.7 |
-| accrue_sample_mim | A-Z | 9 | 5 | 136.0 | 15.1 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 317.2 | 17.6 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 8.7 | 1.4 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 7.7 | 2.6 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 7.2 | 2.4 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 132.0 | 14.7 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 345.4 | 19.2 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 8.4 | 1.4 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 8.5 | 2.8 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 7.3 | 2.4 |
-| all | | 144 | | 1244.8 | 8.6 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 31.7 | 3.5 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 30.1 | 3.3 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 28.3 | 3.1 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 29.5 | 3.3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 57.7 | 3.2 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 7.9 | 1.3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 5.4 | 1.8 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 5.9 | 2.0 |
+| accrue_sample_mim | A-Z | 9 | 5 | 118.7 | 13.2 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 274.6 | 15.3 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 5.5 | 0.9 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 7.2 | 2.4 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 6.3 | 2.1 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 117.2 | 13.0 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 277.4 | 15.4 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 6.4 | 1.1 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 5.9 | 2.0 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 5.8 | 1.9 |
+| all | | 144 | | 1021.6 | 7.1 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ff_100C_1v95` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ff_100C_1v95` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

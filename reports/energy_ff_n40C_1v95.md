@@ -1,6 +1,6 @@
 # Independent energy run at ff_n40C_1v95
 
-Written by `bin/accrue check energy --corner ff_n40C_1v95` on commit aa50bfe.
+Written by `bin/accrue check energy --corner ff_n40C_1v95` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 61.2 | 6.8 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 49.2 | 5.5 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 54.0 | 6.0 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 58.2 | 6.5 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 95.6 | 5.3 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 10.6 | 1.8 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 11.7 | 3.9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.8 | 2.9 |
-| accrue_sample_mim | A-Z | 9 | 5 | 162.3 | 18.0 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 395.1 | 21.9 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.0 | 1.5 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 9.2 | 3.1 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 10.6 | 3.5 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 180.8 | 20.1 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 406.5 | 22.6 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 11.4 | 1.9 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 8.2 | 2.7 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 8.6 | 2.9 |
-| all | | 144 | | 1551.1 | 10.8 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 28.4 | 3.2 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 30.9 | 3.4 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 28.4 | 3.2 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 32.1 | 3.6 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 58.8 | 3.3 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 6.2 | 1.0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 6.2 | 2.1 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 6.1 | 2.0 |
+| accrue_sample_mim | A-Z | 9 | 5 | 91.3 | 10.1 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 226.7 | 12.6 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 6.2 | 1.0 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 5.4 | 1.8 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 6.9 | 2.3 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 96.7 | 10.7 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 220.9 | 12.3 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 6.6 | 1.1 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 5.9 | 2.0 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 5.1 | 1.7 |
+| all | | 144 | | 868.8 | 6.0 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ff_n40C_1v95` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ff_n40C_1v95` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

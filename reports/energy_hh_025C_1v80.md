@@ -1,6 +1,6 @@
 # Independent energy run at hh_025C_1v80
 
-Written by `bin/accrue check energy --corner hh_025C_1v80` on commit aa50bfe.
+Written by `bin/accrue check energy --corner hh_025C_1v80` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 63.0 | 7.0 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 61.1 | 6.8 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 61.5 | 6.8 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 59.1 | 6.6 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 114.7 | 6.4 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 12.8 | 2.1 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 13.2 | 4.4 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 11.8 | 3.9 |
-| accrue_sample_mim | A-Z | 9 | 5 | 221.0 | 24.6 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 557.1 | 30.9 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 13.3 | 2.2 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 12.5 | 4.2 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 11.7 | 3.9 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 239.1 | 26.6 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 535.2 | 29.7 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 12.6 | 2.1 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 12.0 | 4.0 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 11.2 | 3.7 |
-| all | | 144 | | 2022.7 | 14.0 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 31.8 | 3.5 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 32.3 | 3.6 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 28.5 | 3.2 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 33.7 | 3.7 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 64.8 | 3.6 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 7.1 | 1.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 6.6 | 2.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 7.2 | 2.4 |
+| accrue_sample_mim | A-Z | 9 | 5 | 106.1 | 11.8 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 251.0 | 13.9 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 7.8 | 1.3 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 6.6 | 2.2 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 5.3 | 1.8 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 100.1 | 11.1 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 246.0 | 13.7 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 5.9 | 1.0 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 6.0 | 2.0 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 6.0 | 2.0 |
+| all | | 144 | | 952.8 | 6.6 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner hh_025C_1v80` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner hh_025C_1v80` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

@@ -1,6 +1,6 @@
 # Independent energy run at ll_025C_1v80
 
-Written by `bin/accrue check energy --corner ll_025C_1v80` on commit aa50bfe.
+Written by `bin/accrue check energy --corner ll_025C_1v80` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 59.9 | 6.7 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 58.2 | 6.5 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 60.4 | 6.7 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 61.8 | 6.9 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 116.7 | 6.5 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 15.2 | 2.5 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 16.1 | 5.4 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 13.9 | 4.6 |
-| accrue_sample_mim | A-Z | 9 | 5 | 205.5 | 22.8 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 488.1 | 27.1 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 14.8 | 2.5 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 11.1 | 3.7 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 9.1 | 3.0 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 241.1 | 26.8 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 562.7 | 31.3 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 11.6 | 1.9 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 9.9 | 3.3 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 12.5 | 4.2 |
-| all | | 144 | | 1968.5 | 13.7 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 36.6 | 4.1 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 37.1 | 4.1 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 33.6 | 3.7 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 37.8 | 4.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 73.8 | 4.1 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 8.1 | 1.3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 6.5 | 2.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 7.0 | 2.3 |
+| accrue_sample_mim | A-Z | 9 | 5 | 117.9 | 13.1 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 260.2 | 14.5 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.0 | 1.5 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 7.7 | 2.6 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 6.4 | 2.1 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 127.4 | 14.2 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 292.2 | 16.2 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 8.2 | 1.4 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 6.7 | 2.2 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 6.8 | 2.3 |
+| all | | 144 | | 1083.0 | 7.5 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ll_025C_1v80` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ll_025C_1v80` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

@@ -1,6 +1,6 @@
 # Independent energy run at ss_100C_1v60
 
-Written by `bin/accrue check energy --corner ss_100C_1v60` on commit aa50bfe.
+Written by `bin/accrue check energy --corner ss_100C_1v60` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 36.5 | 4.1 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 35.2 | 3.9 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 34.6 | 3.8 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 36.9 | 4.1 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 105.9 | 5.9 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 10.4 | 1.7 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 9.1 | 3.0 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 8.4 | 2.8 |
-| accrue_sample_mim | A-Z | 9 | 5 | 216.4 | 24.0 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 567.7 | 31.5 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.4 | 1.6 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 8.1 | 2.7 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 7.4 | 2.5 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 194.3 | 21.6 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 544.7 | 30.3 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 9.1 | 1.5 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 7.3 | 2.4 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 7.4 | 2.5 |
-| all | | 144 | | 1848.8 | 12.8 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 35.6 | 4.0 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 36.8 | 4.1 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 33.8 | 3.8 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 39.5 | 4.4 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 74.4 | 4.1 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 7.3 | 1.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 7.8 | 2.6 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 7.3 | 2.4 |
+| accrue_sample_mim | A-Z | 9 | 5 | 159.2 | 17.7 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 390.0 | 21.7 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 8.1 | 1.3 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 7.1 | 2.4 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 7.9 | 2.6 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 164.5 | 18.3 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 393.5 | 21.9 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 7.1 | 1.2 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 6.8 | 2.3 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 6.2 | 2.1 |
+| all | | 144 | | 1393.0 | 9.7 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ss_100C_1v60` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ss_100C_1v60` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

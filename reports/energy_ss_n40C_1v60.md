@@ -1,6 +1,6 @@
 # Independent energy run at ss_n40C_1v60
 
-Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 77712be with uncommitted changes.
+Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 57.0 | 6.3 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 58.7 | 6.5 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 60.5 | 6.7 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 61.3 | 6.8 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 120.0 | 6.7 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 10.7 | 1.8 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 10.6 | 3.5 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 10.9 | 3.6 |
-| accrue_sample_mim | A-Z | 9 | 5 | 291.0 | 32.3 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 744.5 | 41.4 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 12.6 | 2.1 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 11.9 | 4.0 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 10.6 | 3.5 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 406.8 | 45.2 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 950.0 | 52.8 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 16.6 | 2.8 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 14.9 | 5.0 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 14.7 | 4.9 |
-| all | | 144 | | 2863.2 | 19.9 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 37.5 | 4.2 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 37.1 | 4.1 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 33.5 | 3.7 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 40.0 | 4.4 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 75.3 | 4.2 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 6.6 | 1.1 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 7.6 | 2.5 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 6.5 | 2.2 |
+| accrue_sample_mim | A-Z | 9 | 5 | 208.9 | 23.2 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 515.9 | 28.7 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 6.7 | 1.1 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 8.0 | 2.7 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 6.4 | 2.1 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 214.1 | 23.8 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 516.3 | 28.7 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 6.4 | 1.1 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 7.1 | 2.4 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 6.8 | 2.3 |
+| all | | 144 | | 1740.7 | 12.1 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 77712be with uncommitted changes. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner ss_n40C_1v60` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

@@ -1,6 +1,6 @@
 # Independent energy run at tt_025C_1v80
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit d007396.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 9b1ea8c.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 55.9 | 6.2 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 53.6 | 6.0 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 54.8 | 6.1 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 55.9 | 6.2 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 107.3 | 6.0 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 9.8 | 1.6 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 9.2 | 3.1 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 9.4 | 3.1 |
-| accrue_sample_mim | A-Z | 9 | 5 | 205.9 | 22.9 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 496.5 | 27.6 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 9.3 | 1.5 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 11.5 | 3.8 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 11.4 | 3.8 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 218.5 | 24.3 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 510.2 | 28.3 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 11.4 | 1.9 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 9.6 | 3.2 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 11.7 | 3.9 |
-| all | | 144 | | 1852.1 | 12.9 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 21.8 | 2.4 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 21.9 | 2.4 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 21.2 | 2.4 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 24.4 | 2.7 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 45.5 | 2.5 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 5.8 | 1.0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 4.5 | 1.5 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 5.1 | 1.7 |
+| accrue_sample_mim | A-Z | 9 | 5 | 83.3 | 9.3 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 196.2 | 10.9 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 5.8 | 1.0 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 4.2 | 1.4 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 4.2 | 1.4 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 87.1 | 9.7 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 200.7 | 11.2 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 4.9 | 0.8 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 4.1 | 1.4 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 4.2 | 1.4 |
+| all | | 144 | | 744.8 | 5.2 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_025C_1v80` on commit d007396. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_025C_1v80` on commit 9b1ea8c. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

@@ -1,6 +1,6 @@
 # Independent energy run at tt_100C_1v80
 
-Written by `bin/accrue check energy --corner tt_100C_1v80` on commit aa50bfe.
+Written by `bin/accrue check energy --corner tt_100C_1v80` on commit 9448570.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -116,31 +116,31 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_bitcap_buf | A-Y | 9 | 5 | 33.4 | 3.7 |
-| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 34.2 | 3.8 |
-| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 32.3 | 3.6 |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 35.8 | 4.0 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 91.1 | 5.1 |
-| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 8.4 | 1.4 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 8.2 | 2.7 |
-| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 7.1 | 2.4 |
-| accrue_sample_mim | A-Z | 9 | 5 | 184.5 | 20.5 |
-| accrue_sample_mim | EN-Z | 18 | 9 | 445.0 | 24.7 |
-| accrue_sample_mim | A hidden when !EN | 6 | 1 | 12.0 | 2.0 |
-| accrue_sample_mim | EN hidden when !A | 3 | 1 | 9.4 | 3.1 |
-| accrue_sample_mim | EN hidden when A | 3 | 1 | 8.4 | 2.8 |
-| accrue_sample_pmos | A-Z | 9 | 5 | 150.4 | 16.7 |
-| accrue_sample_pmos | EN-Z | 18 | 9 | 373.0 | 20.7 |
-| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 34.2 | 5.7 |
-| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 33.6 | 11.2 |
-| accrue_sample_pmos | EN hidden when A | 3 | 1 | 33.7 | 11.2 |
-| all | | 144 | | 1534.7 | 10.7 |
+| accrue_bitcap_buf | A-Y | 9 | 5 | 30.2 | 3.4 |
+| sky130_fd_sc_hd__buf_2 | A-X | 9 | 5 | 30.0 | 3.3 |
+| sky130_fd_sc_hd__inv_1 | A-Y | 9 | 5 | 29.9 | 3.3 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 9 | 5 | 32.0 | 3.6 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | 18 | 9 | 60.2 | 3.3 |
+| sky130_fd_sc_hd__ebufn_2 | A hidden when TE_B | 6 | 1 | 7.2 | 1.2 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when !A | 3 | 1 | 5.5 | 1.8 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B hidden when A | 3 | 1 | 5.8 | 1.9 |
+| accrue_sample_mim | A-Z | 9 | 5 | 111.5 | 12.4 |
+| accrue_sample_mim | EN-Z | 18 | 9 | 259.8 | 14.4 |
+| accrue_sample_mim | A hidden when !EN | 6 | 1 | 6.3 | 1.1 |
+| accrue_sample_mim | EN hidden when !A | 3 | 1 | 6.3 | 2.1 |
+| accrue_sample_mim | EN hidden when A | 3 | 1 | 7.0 | 2.3 |
+| accrue_sample_pmos | A-Z | 9 | 5 | 111.3 | 12.4 |
+| accrue_sample_pmos | EN-Z | 18 | 9 | 270.8 | 15.0 |
+| accrue_sample_pmos | A hidden when !EN | 6 | 1 | 6.7 | 1.1 |
+| accrue_sample_pmos | EN hidden when !A | 3 | 1 | 6.5 | 2.2 |
+| accrue_sample_pmos | EN hidden when A | 3 | 1 | 7.3 | 2.4 |
+| all | | 144 | | 994.2 | 6.9 |
 
 accrue_decap_nmos has no timing arcs and is not checked here.
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner tt_100C_1v80` on commit aa50bfe. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner tt_100C_1v80` on commit 9448570. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

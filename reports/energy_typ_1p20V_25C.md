@@ -1,6 +1,6 @@
 # Independent energy run at typ_1p20V_25C
 
-Written by `bin/accrue check energy --corner typ_1p20V_25C` on commit d007396.
+Written by `bin/accrue check energy --corner typ_1p20V_25C` on commit 9b1ea8c.
 Each unseen point runs in its own transient of decks/energy_ref.sp, whose supply and load currents are written by `wrdata` every 5 ps, or every twentieth of the input ramp where that is shorter, and integrated in Tcl by the trapezoid rule.
 The states come from the library's own `when` strings: the leakage of each state, the enable level of a three-state cell's data arc and the data level of each enable table. The library value is interpolated at the point.
 A three-state output's tables are indexed by total net capacitance, so its points load the output with the index less the output's own capacitance in the library, and a rising output's reference leaves the whole net's charge out.
@@ -41,14 +41,14 @@ The reference runs in decks of at most 2 transients, spread over the pool with t
 
 | cell | reference | transients | decks | deck seconds | seconds a transient |
 |---|---|---:|---:|---:|---:|
-| accrue_sg13g2_bitcap_buf | A-X | 9 | 5 | 11.2 | 1.2 |
-| sg13g2_buf_2 | A-X | 9 | 5 | 11.6 | 1.3 |
-| sg13g2_inv_1 | A-Y | 9 | 5 | 16.4 | 1.8 |
-| all | | 27 | | 39.1 | 1.4 |
+| accrue_sg13g2_bitcap_buf | A-X | 9 | 5 | 6.6 | 0.7 |
+| sg13g2_buf_2 | A-X | 9 | 5 | 7.1 | 0.8 |
+| sg13g2_inv_1 | A-Y | 9 | 5 | 9.9 | 1.1 |
+| all | | 27 | | 23.7 | 0.9 |
 
 ## Error histograms
 
-Written by `bin/accrue check energy --corner typ_1p20V_25C` on commit d007396. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
+Written by `bin/accrue check energy --corner typ_1p20V_25C` on commit 9b1ea8c. Each plot bins the error of every energy and leakage comparison above over its own bound, in steps of 0.2, so a point within its bound lies between -1 and 1.
 
 | class | points | worst error | its bound | past the bound | plot |
 |---|---:|---:|---:|---:|---|

@@ -1,8 +1,9 @@
 # Yosys mapping at ff_n40C_1v95
 
-Yosys maps `tests/cases/cdac_slice.v`, four bits of a SAR capacitor-DAC slice with its sampling switch, with every written library.
+Yosys maps `tests/cases/cdac_slice.v` (cdac_slice) with every written library.
 Kit logic and flip-flops come from `sky130_fd_sc_hd__ff_n40C_1v95.lib` by `dfflibmap` and `abc`, and our library (`accrue_ff_n40C_1v95.lib`) is read with `-lib` only, so abc never uses our cells for logic.
-`techmap` with `tests/cases/cdac_map.v` turns the three-state buffer into accrue_sample_mim, and `insbuf` places accrue_bitcap_buf on each DAC bit output.
+`techmap` with `tests/cases/cdac_map.v` turns each three-state buffer into our sampling switch.
+`insbuf` places accrue_bitcap_buf on each of the outputs bit_out.
 The check fails on any warning or error in the log other than ABC's note that its network is combinational, on any internal cell left unmapped, and on a count of our cells other than expected.
 
 | cell | count | library |
@@ -20,4 +21,4 @@ The check fails on any warning or error in the log other than ABC's note that it
 | sky130_fd_sc_hd__nor2b_1 | 2 | kit |
 | sky130_fd_sc_hd__or2_0 | 1 | kit |
 
-Made by `tclsh bin/accrue check map --corner ff_n40C_1v95` from commit aa50bfe.
+Made by `tclsh bin/accrue check map --corner ff_n40C_1v95` from commit 9448570.

@@ -21,4 +21,4 @@ The check fails on any warning or error in the log other than ABC's note that it
 | sky130_fd_sc_hd__nor2b_1 | 2 | kit |
 | sky130_fd_sc_hd__or2_0 | 1 | kit |
 
-Made by `tclsh bin/accrue check map --corner tt_025C_1v80` from commit d007396.
+Made by `tclsh bin/accrue check map --corner tt_025C_1v80` from commit 9b1ea8c.

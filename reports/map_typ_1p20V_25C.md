@@ -15,4 +15,4 @@ The check fails on any warning or error in the log other than ABC's note that it
 | sg13g2_nor2b_1 | 4 | kit |
 | sg13g2_tiehi | 1 | kit |
 
-Made by `tclsh bin/accrue check map --corner typ_1p20V_25C` from commit d007396.
+Made by `tclsh bin/accrue check map --corner typ_1p20V_25C` from commit 9b1ea8c.

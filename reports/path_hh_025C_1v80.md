@@ -16,4 +16,4 @@ Every path must be within 10 % of ngspice.
 
 The worst error is -1.03 % (c1_rise). No path misses the bound.
 
-Made by `tclsh bin/accrue check path --corner hh_025C_1v80` from commit aa50bfe.
+Made by `tclsh bin/accrue check path --corner hh_025C_1v80` from commit 9448570.

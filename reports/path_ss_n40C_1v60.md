@@ -16,4 +16,4 @@ Every path must be within 10 % of ngspice.
 
 The worst error is -0.92 % (c1_rise). No path misses the bound.
 
-Made by `tclsh bin/accrue check path --corner ss_n40C_1v60` from commit 77712be with uncommitted changes.
+Made by `tclsh bin/accrue check path --corner ss_n40C_1v60` from commit 9448570.

@@ -3,28 +3,47 @@
 <!-- section ci, written by tclsh bin/accrue report ci CLONE -->
 ## CI
 
-We ran `bash .ci/run` on a clean clone of commit d007396, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
+We ran `bash .ci/run` on a clean clone of commit 9b1ea8c, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
 
 | step | command | wall | core-minutes |
 |---|---|---:|---:|
-| capacitor stage | `bin/accrue caps` | 1 min 11 s | 5.4 |
-| characterisation | `bin/accrue char` | 4 min 31 s | 33.2 |
-| Liberty and Verilog | `bin/accrue lib` | 0 min 02 s | 0.0 |
-| our own checks | `bin/accrue check caps energy path disable power map` | 4 min 41 s | 34.0 |
-| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 7 min 52 s | 60.8 |
-| capacitor stage of the second kit | `bin/accrue check caps (its cap corners)` | 0 min 01 s | 0.1 |
-| characterisation and Liberty of the second kit | `bin/accrue char, lib (its three corners), verilog` | 1 min 09 s | 4.7 |
-| our own checks of the second kit | `bin/accrue check energy path map (its three corners)` | 0 min 12 s | 1.2 |
-| tcltest | `tclsh tests/all.tcl` | 4 min 17 s | 17.8 |
-| signoff | `signoff run signoff/accrue.toml` | 2 min 36 s | 8.1 |
-| signoff, checks before the faults | | 0 min 42 s | |
-| signoff, faults | | 1 min 53 s | |
-| signoff of the second kit | `signoff run signoff/accrue_sg13g2.toml` | 0 min 14 s | 0.6 |
-| sum | | 26 min 45 s | 166.0 |
+| capacitor stage | `bin/accrue caps` | 0 min 28 s | 2.0 |
+| characterisation | `bin/accrue char` | 1 min 54 s | 13.5 |
+| Liberty and Verilog | `bin/accrue lib` | 0 min 01 s | 0.0 |
+| our own checks | `bin/accrue check caps energy path disable power map` | 1 min 51 s | 13.6 |
+| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 2 min 54 s | 22.1 |
+| capacitor stage of the second kit | `bin/accrue caps, check caps (its cap corners)` | 0 min 01 s | 0.0 |
+| characterisation and Liberty of the second kit | `bin/accrue char, lib (its three corners), verilog` | 0 min 26 s | 1.9 |
+| our own checks of the second kit | `bin/accrue check energy path map (its three corners)` | 0 min 07 s | 0.7 |
+| tcltest | `tclsh tests/all.tcl` | 1 min 34 s | 6.8 |
+| signoff | `signoff run signoff/accrue.toml` | 0 min 53 s | 3.0 |
+| signoff, checks before the faults | | 0 min 17 s | |
+| signoff, faults | | 0 min 36 s | |
+| signoff of the second kit | `signoff run signoff/accrue_sg13g2.toml` | 0 min 05 s | 0.2 |
+| sum | | 10 min 13 s | 64.0 |
 
-The steps sum to 26 min 45 s against CI's 60 min 00 s, 45 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
+The steps sum to 10 min 13 s against CI's 60 min 00 s, 17 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
 
-In that run `bin/accrue char` ran 18 decks, 89 deck-seconds in 20 s of wall time on 8 workers, so the cores were 55.4 % busy (deck seconds over wall time times workers).
+In that run `bin/accrue char` ran 18 decks, 40 deck-seconds in 9 s of wall time on 8 workers, so the cores were 55.5 % busy (deck seconds over wall time times workers).
+
+### Before and after
+
+The same steps of a clean-clone `bash .ci/run` at commit 65a761c and at commit 9b1ea8c, each on an otherwise idle machine.
+
+| step | wall before | core-minutes before | wall after | core-minutes after | change (core-minutes) |
+|---|---:|---:|---:|---:|---:|
+| capacitor stage | 0 min 32 s | 2.3 | 0 min 28 s | 2.0 | -0.3 |
+| characterisation | 2 min 04 s | 15.1 | 1 min 54 s | 13.5 | -1.6 |
+| Liberty and Verilog | 0 min 01 s | 0.0 | 0 min 01 s | 0.0 | -0.0 |
+| our own checks | 1 min 50 s | 13.6 | 1 min 51 s | 13.6 | -0.0 |
+| our own checks outside tt, fixed lists | 3 min 00 s | 22.9 | 2 min 54 s | 22.1 | -0.7 |
+| capacitor stage of the second kit | 0 min 01 s | 0.0 | 0 min 01 s | 0.0 | +0.0 |
+| characterisation and Liberty of the second kit | 0 min 26 s | 1.9 | 0 min 26 s | 1.9 | +0.0 |
+| our own checks of the second kit | 0 min 06 s | 0.5 | 0 min 07 s | 0.7 | +0.1 |
+| tcltest | 1 min 33 s | 6.7 | 1 min 34 s | 6.8 | +0.1 |
+| signoff | 0 min 57 s | 3.2 | 0 min 53 s | 3.0 | -0.1 |
+| signoff of the second kit | 0 min 06 s | 0.3 | 0 min 05 s | 0.2 | -0.0 |
+| sum | 10 min 35 s | 66.6 | 10 min 13 s | 64.0 | -2.6 |
 
 Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, in `reports/`), in order:
 
@@ -38,6 +57,8 @@ Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, i
 | 6f32e57 | 29 min 05 s | 186.5 | 342 s | 2433 | 98 | 88.9 % |
 | fb55057 | 32 min 36 s | 195.4 | 27 s | 118 | 18 | 54.2 % |
 | d007396 | 26 min 45 s | 166.0 | 20 s | 89 | 18 | 55.4 % |
+| 65a761c | 10 min 35 s | 66.6 | 9 s | 39 | 18 | 54.0 % |
+| 9b1ea8c | 10 min 13 s | 64.0 | 9 s | 40 | 18 | 55.5 % |
 
 <!-- section bench, written by make bench -->
 ## One ngspice session against one process per point

@@ -1,6 +1,6 @@
 # report_power against the hand sum at tt_025C_1v80
 
-`tests/cases/power_top.v` holds accrue_sample_mim (u1), ebufn_2 (u2) onto inv_1 (u3), and buf_2 (u4) driving accrue_bitcap_buf (u5).
+`tests/cases/power_top.v` holds accrue_sample_mim (u1), the kit's three-state buffer (u2) onto the kit inverter (u3), and the kit buffer (u4) driving accrue_bitcap_buf (u5).
 Each case of `tests/cases/power_stimulus.txt` sets the port activities in OpenSTA and annotates the activity of each three-state output, both counted from the same pattern.
 The hand sum takes every edge of the pattern with its own table, interpolated at the edge's input transition and the total net capacitance, plus hidden power where the library has it, leakage per state and 0.5·C·VDD² per net edge.
 Every instance and the total must be within 0.5 % of the hand sum.
@@ -33,4 +33,4 @@ These misses stand on `signoff/pending`:
 
 - toggling/u2: report_power 3.741606e-06 W against the hand sum's 3.993007e-06 W (-6.296 %) (listed as miss:power:toggling/u2)
 
-Made by `tclsh bin/accrue check power --corner tt_025C_1v80` from commit d007396.
+Made by `tclsh bin/accrue check power --corner tt_025C_1v80` from commit 9b1ea8c.
