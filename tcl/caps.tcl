@@ -195,15 +195,6 @@ proc caps::measure {class corner sides {label ladder} {models {}}} {
     return [caps::plates_from $class $sides [lindex [run::decks [list $deck]] 0]]
 }
 
-proc caps::ladder {class corner} {
-    set sides [dict get [caps::class $class] ladder]
-    set values [dict create]
-    dict for {side plate} [caps::measure $class $corner $sides] {
-        dict set values $side [dict get $plate c]
-    }
-    return $values
-}
-
 # FIT
 # Least squares through Householder QR, which keeps the s^2 column's range
 # (1 to 900 on the MIM ladder) from squaring the condition number. Returns the

@@ -383,8 +383,8 @@ test caps-6.1 {the real ladder at tt gives 1818.045 fF for the 30 um plate} -set
     set cache [file join [accrue::path build] test-caps-cache-[pid]]
     set ::env(ACCRUE_CACHE) $cache
 } -body {
-    set values [caps::ladder cap_mim_m3_1 $corner]
-    list [dict keys $values] [expr {abs([dict get $values 30] / 1818.045 - 1) < 1e-4}]
+    set values [caps::measure cap_mim_m3_1 $corner [dict get [caps::class cap_mim_m3_1] ladder]]
+    list [dict keys $values] [expr {abs([dict get $values 30 c] / 1818.045 - 1) < 1e-4}]
 } -cleanup {
     unset ::env(ACCRUE_CACHE)
     file delete -force $cache
