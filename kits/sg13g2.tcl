@@ -259,12 +259,7 @@ proc sg13g2::bins_of {corner device} {
 
 # A path inside the kit, from the kit's root
 proc sg13g2::relative {path} {
-    set base [file normalize [sg13g2::root]]
-    set path [file normalize $path]
-    if {[string first $base/ $path] != 0} {
-        return $path
-    }
-    return [string range $path [string length $base]+1 end]
+    return [util::relative [sg13g2::root] $path]
 }
 
 # The stage's own decks and report sections: none on this kit

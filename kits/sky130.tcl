@@ -189,12 +189,7 @@ proc sky130::model_lib {{deck combined}} {
 
 # A path inside the kit, from the kit's root (sky130A)
 proc sky130::relative {path} {
-    set base [file normalize [root]]
-    set path [file normalize $path]
-    if {[string first $base/ $path] != 0} {
-        return $path
-    }
-    return [string range $path [string length $base]+1 end]
+    return [util::relative [sky130::root] $path]
 }
 
 # Signoff loads the same section for each corner: the process sections carry

@@ -189,12 +189,6 @@ proc caps::plates_from {class sides result} {
     return $plates
 }
 
-# Returns side -> {c fF re_im ratio}.
-proc caps::measure {class corner sides {label ladder} {models {}}} {
-    set deck [caps::deck $class $corner $sides $label $models]
-    return [caps::plates_from $class $sides [lindex [run::decks [list $deck]] 0]]
-}
-
 # FIT
 # Least squares through Householder QR, which keeps the s^2 column's range
 # (1 to 900 on the MIM ladder) from squaring the condition number. Returns the

@@ -132,6 +132,16 @@ proc util::write_section {path title order name command text} {
     return [util::write_file $path "[string trimright $text \n]\n"]
 }
 
+# A path inside a folder, from that folder; a path outside it as it is
+proc util::relative {base path} {
+    set base [file normalize $base]
+    set path [file normalize $path]
+    if {[string first $base/ $path] != 0} {
+        return $path
+    }
+    return [string range $path [string length $base]+1 end]
+}
+
 # A kit's folder under PDK_ROOT, which must be there
 proc util::kit_folder {name} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

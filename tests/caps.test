@@ -378,12 +378,18 @@ test caps-9.1 {a deck on the ngspice tree lets the m= warning through, and only 
 } -result {0 1 {deck.sp: ngspice: Warning: m=xx on .subckt line will override the model (log line 1)} 1 0}
 
 # NGSPICE
+# A class's ladder through the stage's own deck and reader, side -> {c fF re_im ratio}
+proc ladder {class sides} {
+    set deck [caps::deck $class $::corner $sides ladder]
+    return [caps::plates_from $class $sides [lindex [run::decks [list $deck]] 0]]
+}
+
 # A private cache makes the ladder run in ngspice rather than come back from build/cache.
 test caps-6.1 {the real ladder at tt gives 1818.045 fF for the 30 um plate} -setup {
     set cache [file join [accrue::path build] test-caps-cache-[pid]]
     set ::env(ACCRUE_CACHE) $cache
 } -body {
-    set values [caps::measure cap_mim_m3_1 $corner [dict get [caps::class cap_mim_m3_1] ladder]]
+    set values [ladder cap_mim_m3_1 [dict get [caps::class cap_mim_m3_1] ladder]]
     list [dict keys $values] [expr {abs([dict get $values 30 c] / 1818.045 - 1) < 1e-4}]
 } -cleanup {
     unset ::env(ACCRUE_CACHE)
@@ -391,7 +397,7 @@ test caps-6.1 {the real ladder at tt gives 1818.045 fF for the 30 um plate} -set
 } -result {{1 2 5 10 20 30} 1}
 
 test caps-6.2 {the nfet gate ladder runs to 20 um with no bin error and 787.8 fF at 10 um} -body {
-    set plates [caps::measure nfet_gate $corner {1 2 5 10 15 20}]
+    set plates [ladder nfet_gate {1 2 5 10 15 20}]
     list [dict keys $plates] [format %.1f [dict get $plates 10 c]] [expr {[dict get $plates 20 re_im] < 1e-3}]
 } -result {{1 2 5 10 15 20} 787.8 1}
 
