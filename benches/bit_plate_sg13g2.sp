@@ -1,8 +1,8 @@
 * bit plate of accrue_sg13g2_bitcap_buf by AC current, less the bare kit buffer
 * Both cells are unpowered, so their output junctions match and the difference is the plate alone.
-* The capacitance is the current's imaginary part: at slow_1p08V_125C the output's junctions
+* The capacitance is the current's imaginary part. At slow_1p08V_125C the output's junctions
 * conduct enough that the difference of the magnitudes read the plate 2.6 % low (19.489 fF,
-* signoff run signoff/accrue_sg13g2.toml on commit f925917 with this bench not yet committed).
+* signoff sim of this bench on commit 693c67d with abs(i(...)) in place of abs(imag(i(...)))).
 Vbit y 0 dc 0 ac 1
 Vbare x 0 dc 0 ac 1
 Va a 0 0

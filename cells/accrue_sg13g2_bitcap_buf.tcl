@@ -13,10 +13,10 @@ set window_per_farad 2e4
 set driver sg13g2_buf_2
 set plate {class cap_cmim target 20e-15}
 set note {{Energy holds for a plate whose other side sits at a fixed voltage; a floating DAC top plate is not modelled (doc/method.md).}}
-# cap_cmim puts 55 mohm in series with the plate. At abstol 1e-15 A a point at
-# capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's
-# branch where the input turns; at 1e-14 A it runs, which is still four decades under
-# the cell's 130 pA of leakage. At typ_1p20V_25C, where both run, the tables of the two
-# differ by at most 0.22 % (a fall transition) and 0.004 fJ (bin/accrue char at both
-# settings on commit 800fb02 with the SG13G2 cells not yet committed).
+# cap_cmim puts 55 mohm in series with the plate. At abstol 1e-15 A the point at
+# capbcs_1p20V_25C with 1.263 ns and 17 fF stopped with "Timestep too small" on the
+# probe's branch where the input turns. At 1e-14 A it runs, which is still about four
+# decades under the cell's leakage (108 pA with A high). At typ_1p20V_25C, where both
+# run, the tables of the two differ by at most 0.22 % (a fall transition) and 0.004 fJ
+# (bin/accrue char at both settings on commit 693c67d).
 set abstol 1e-14

@@ -292,7 +292,7 @@ proc sky130::includes_of {text folder source offset} {
 proc sky130::model_lines {corner {deck combined}} {
     set section [section $corner]
     set lines {}
-    set base [file normalize $::env(PDK_ROOT)]
+    set base [file normalize [util::pdk_root]]
     foreach path [included_files $section $deck] {
         set relative [string range $path [string length $base]+1 end]
         lappend lines "* kit [util::sha256_file $path] $relative"

@@ -27,7 +27,7 @@ proc accrue::report {name} {
     return [accrue::path $reports $name]
 }
 
-foreach part {util config table deck cache run caps cv measure held disable grid liberty check_energy histogram check_path bench check_power check_map corners} {
+foreach part {util config table waveform deck cache run caps cv measure held disable grid liberty check_energy check_disable histogram check_path bench check_power check_map corners} {
     source [file join $accrue::root tcl $part.tcl]
 }
 # every kit adapter, each of which enters itself in config::adapters

@@ -446,9 +446,8 @@ proc bench::write_report {data} {
 }
 
 # CI STEPS
-# The steps that bin/step recorded in a CI run's tree (build/ci/steps.tsv), with the
-# characterisation's pool figures (build/char/pool.txt) and signoff's own time of its
-# faults (report.json), as the CI section of the performance report.
+# A finished CI run's steps (build/ci/steps.tsv, from bin/step), each char call's pool
+# beside them (pools.tsv) and signoff's own time of its faults (report.json)
 namespace eval bench {
     variable ci_budget 3600.0
     variable ci_steps {
@@ -488,20 +487,49 @@ proc bench::read_steps {path} {
     return $steps
 }
 
-proc bench::read_pool {path} {
-    set pool [dict create]
-    foreach line [split [string trim [util::read_file $path]] \n] {
-        if {![regexp {^(\S+) (\S+)$} $line -> key value]} {
-            error "$path: garbled line '$line'"
+# One line a char call: its step, corners, cells, decks, deck-seconds, wall, workers and busy share
+namespace eval bench {
+    variable pool_columns {step corners cells decks deck_seconds wall workers busy}
+}
+
+proc bench::read_pools {path} {
+    variable pool_columns
+    set pools {}
+    set line_number 0
+    foreach line [split [util::read_file $path] \n] {
+        incr line_number
+        if {$line eq ""} {
+            continue
         }
-        dict set pool $key $value
-    }
-    foreach key {decks deck_seconds wall workers busy} {
-        if {![dict exists $pool $key] || ![util::is_number [dict get $pool $key]]} {
-            error "$path: no number for $key"
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $pool_columns]} {
+            error "$path:$line_number: [llength $fields] fields where [llength $pool_columns] were expected"
         }
+        set pool [dict create]
+        foreach column $pool_columns value $fields {
+            if {$column ni {step corners} && ![util::is_number $value]} {
+                error "$path:$line_number: $column '$value' is not a number"
+            }
+            dict set pool $column $value
+        }
+        lappend pools $pool
     }
-    return $pool
+    if {![llength $pools]} {
+        error "$path: no char call"
+    }
+    return $pools
+}
+
+# The one char call of the characterisation step
+proc bench::char_pool {pools} {
+    set found [lmap pool $pools {
+        if {[dict get $pool step] ne "char"} continue
+        set pool
+    }]
+    if {[llength $found] != 1} {
+        error "the step char made [llength $found] char calls, not one"
+    }
+    return [lindex $found 0]
 }
 
 proc bench::signoff_faults {path} {
@@ -559,9 +587,13 @@ proc bench::compare_text {before before_name after after_name} {
     return [join $lines \n]\n
 }
 
-proc bench::ci_text {steps pool faults commit cores} {
+proc bench::ci_text {steps pools faults commit cores} {
     variable ci_steps
     variable ci_budget
+    set labels [dict create]
+    foreach {name label command} $ci_steps {
+        dict set labels $name $label
+    }
     set lines [list "## CI" "" \
         "We ran `bash .ci/run` on a clean clone of $commit, on this machine's $cores cores, with PATH and an empty HOME as its only environment.\
 bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for." "" \
@@ -593,10 +625,16 @@ bin/step times each step: its wall time, and as core-minutes the CPU time of eve
     lappend lines [format "The steps sum to %s against CI's %s, %.0f %% of it.\
 signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run." \
         [bench::minutes $wall_sum] [bench::minutes $ci_budget] [expr {100 * $wall_sum / $ci_budget}]] ""
-    lappend lines [format "In that run `bin/accrue char` ran %d decks, %.0f deck-seconds in %.0f s of wall time on %d workers,\
-so the cores were %.1f %% busy (deck seconds over wall time times workers)." \
-        [dict get $pool decks] [dict get $pool deck_seconds] [dict get $pool wall] [dict get $pool workers] \
-        [expr {100 * [dict get $pool busy]}]]
+    bench::char_pool $pools
+    lappend lines "Each `bin/accrue char` call of that run, under its step, with its pool's decks and deck-seconds.\
+The busy share is deck-seconds over wall time times workers." "" \
+        "| step | corners | cells | decks | deck-seconds | wall | workers | busy |" "|---|---|---:|---:|---:|---:|---:|---:|"
+    foreach pool $pools {
+        set label [expr {[dict exists $labels [dict get $pool step]] ? [dict get $labels [dict get $pool step]] : [dict get $pool step]}]
+        lappend lines [format "| %s | %s | %d | %d | %.0f | %.0f s | %d | %.1f %% |" $label \
+            [join [split [dict get $pool corners] ,] {, }] [dict get $pool cells] [dict get $pool decks] \
+            [dict get $pool deck_seconds] [dict get $pool wall] [dict get $pool workers] [expr {100 * [dict get $pool busy]}]]
+    }
     return [join $lines \n]\n
 }
 
@@ -606,17 +644,25 @@ proc bench::ci_report {tree {base {}}} {
     variable report
     variable history
     set steps [bench::read_steps [file join $tree build ci steps.tsv]]
-    set pool [bench::read_pool [file join $tree build char pool.txt]]
+    set pools [bench::read_pools [file join $tree build ci pools.tsv]]
     set faults [bench::signoff_faults [file join $tree build signoff accrue report.json]]
     set commit [bench::clean_commit $tree]
-    set text [bench::ci_text $steps $pool $faults "commit $commit" [dict get $pool workers]]
+    set text [bench::ci_text $steps $pools $faults "commit $commit" [dict get [bench::char_pool $pools] workers]]
     if {$base ne ""} {
         set base_steps [bench::read_steps [file join $base build ci steps.tsv]]
         set base_commit [bench::clean_commit $base]
-        bench::record_run [accrue::path $history] $base_commit $base_steps [bench::read_pool [file join $base build char pool.txt]]
+
+        # A run before pools.tsv kept the figures of its last char call alone, which was
+        # the second kit's, so it is recorded without the characterisation's.
+        set base_pools [file join $base build ci pools.tsv]
+        set base_pool {}
+        if {[file exists $base_pools]} {
+            set base_pool [bench::char_pool [bench::read_pools $base_pools]]
+        }
+        bench::record_run [accrue::path $history] $base_commit $base_steps $base_pool
         append text \n[bench::compare_text $base_steps "commit $base_commit" $steps "commit $commit"]
     }
-    set runs [bench::record_run [accrue::path $history] $commit $steps $pool]
+    set runs [bench::record_run [accrue::path $history] $commit $steps [bench::char_pool $pools]]
     append text \n[bench::history_text $runs]
     return [util::write_section [accrue::path $report] "# Run time" {ci bench} ci \
         "tclsh bin/accrue report ci CLONE" $text]
@@ -629,10 +675,12 @@ proc bench::ci_report {tree {base {}}} {
 namespace eval bench {
     variable history reports/ci_runs.tsv
     variable history_columns {commit wall core_minutes char_wall char_deck_seconds char_decks busy}
+    variable char_columns {char_wall char_deck_seconds char_decks busy}
 }
 
 proc bench::read_history {path} {
     variable history_columns
+    variable char_columns
     set runs {}
     if {![file exists $path]} {
         return $runs
@@ -652,7 +700,8 @@ proc bench::read_history {path} {
         }
         set run [dict create]
         foreach column $history_columns value $fields {
-            if {$column ne "commit" && ![util::is_number $value]} {
+            set blank [expr {$value eq "-" && $column in $char_columns}]
+            if {$column ne "commit" && !$blank && ![util::is_number $value]} {
                 error "$path:$line_number: $column '$value' is not a number"
             }
             dict set run $column $value
@@ -671,8 +720,13 @@ proc bench::record_run {path commit steps pool} {
         set cpu [expr {$cpu + [dict get $step cpu]}]
     }
     set run [dict create commit $commit wall [format %.1f $wall] core_minutes [format %.1f [expr {$cpu / 60.0}]] \
-        char_wall [dict get $pool wall] char_deck_seconds [dict get $pool deck_seconds] \
-        char_decks [dict get $pool decks] busy [dict get $pool busy]]
+        char_wall - char_deck_seconds - char_decks - busy -]
+    if {[llength $pool]} {
+        dict set run char_wall [dict get $pool wall]
+        dict set run char_deck_seconds [dict get $pool deck_seconds]
+        dict set run char_decks [dict get $pool decks]
+        dict set run busy [dict get $pool busy]
+    }
     set runs [lmap old [bench::read_history $path] {
         if {[dict get $old commit] eq $commit} continue
         set old
@@ -690,10 +744,21 @@ proc bench::history_text {runs} {
     set lines [list "Every clean-clone run that `tclsh bin/accrue report ci` has read ([string map {reports/ {}} $bench::history], in `reports/`), in order:" "" \
         "| commit | CI wall | core-minutes | characterisation wall | its deck-seconds | its decks | busy |" \
         "|---|---:|---:|---:|---:|---:|---:|"]
+    set blank 0
     foreach run $runs {
+        if {[dict get $run char_wall] eq "-"} {
+            incr blank
+            lappend lines [format "| %s | %s | %.1f | | | | |" [dict get $run commit] \
+                [bench::minutes [dict get $run wall]] [dict get $run core_minutes]]
+            continue
+        }
         lappend lines [format "| %s | %s | %.1f | %.0f s | %.0f | %d | %.1f %% |" [dict get $run commit] \
             [bench::minutes [dict get $run wall]] [dict get $run core_minutes] [dict get $run char_wall] \
             [dict get $run char_deck_seconds] [dict get $run char_decks] [expr {100 * [dict get $run busy]}]]
+    }
+    if {$blank} {
+        lappend lines "" "A row without the characterisation's figures is a run that kept only the pool of its last char call,\
+which was the second kit's and not the characterisation's."
     }
     return [join $lines \n]\n
 }

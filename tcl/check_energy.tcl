@@ -80,95 +80,6 @@ proc check_energy::inside {index interval fraction} {
 }
 
 # WAVEFORMS
-proc check_energy::read_waveform {path} {
-    set columns {}
-    set rows {}
-    set line_number 0
-    foreach line [split [util::read_file $path] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {$line_number == 1 && ![string is double -strict [lindex $line 0]]} {
-            set columns $line
-            continue
-        }
-        if {[llength $columns] && [llength $line] != [llength $columns]} {
-            error "$path:$line_number: [llength $line] values where [llength $columns] were expected"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "$path:$line_number: '$value' is not a number"
-            }
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 2} {
-        error "$path: no waveform"
-    }
-    return $rows
-}
-
-# Trapezoid rule over column, from t_from to t_to, with linear interpolation at the ends.
-proc check_energy::integrate {rows column t_from t_to} {
-    set total 0.0
-    set previous {}
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {[llength $previous]} {
-            lassign $previous time_0 value_0
-            set low [expr {max($time_0, $t_from)}]
-            set high [expr {min($time, $t_to)}]
-            if {$high > $low} {
-                set slope [expr {($value - $value_0) / double($time - $time_0)}]
-                set at_low [expr {$value_0 + $slope * ($low - $time_0)}]
-                set at_high [expr {$value_0 + $slope * ($high - $time_0)}]
-                set total [expr {$total + 0.5 * ($at_low + $at_high) * ($high - $low)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    return $total
-}
-
-# First time after t_after at which column crosses level in the given direction.
-proc check_energy::crossing {rows column level direction t_after} {
-    set previous {}
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {[llength $previous] && $time > $t_after} {
-            lassign $previous time_0 value_0
-            set rising [expr {$value_0 < $level && $value >= $level}]
-            set falling [expr {$value_0 > $level && $value <= $level}]
-            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-                return [expr {$time_0 + ($level - $value_0) * ($time - $time_0) / double($value - $value_0)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    error "no $direction crossing of [util::fmt $level] after [util::fmt $t_after] s"
-}
-
-proc check_energy::value_at {rows column time} {
-    set previous {}
-    foreach row $rows {
-        set now [lindex $row 0]
-        if {$now >= $time} {
-            if {![llength $previous]} {
-                return [lindex $row $column]
-            }
-            lassign $previous time_0 value_0
-            set value [lindex $row $column]
-            return [expr {$value_0 + ($value - $value_0) * ($time - $time_0) / double($now - $time_0)}]
-        }
-        set previous [list $now [lindex $row $column]]
-    }
-    error "time [util::fmt $time] s lies past the waveform"
-}
-
 # Columns of the wrdata file: time, v(in), v(out), i(vpwr), i(vpb), i(vgnd), i(vnb), i(vprobe).
 proc check_energy::measure_waveform {rows vdd tw positive} {
     variable ta
@@ -180,18 +91,18 @@ proc check_energy::measure_waveform {rows vdd tw positive} {
     set result [dict create]
     foreach edge {rise fall} start [list $ta $t_mid] stop [list $t_mid $t_end] {
         set out_edge [expr {($edge eq "rise") == $positive ? "rise" : "fall"}]
-        set t_in [check_energy::crossing $rows 1 $half $edge $start]
-        set t_out [check_energy::crossing $rows 2 $half $out_edge $start]
+        set t_in [waveform::crossing $rows 1 $half $edge $start]
+        set t_out [waveform::crossing $rows 2 $half $out_edge $start]
         if {$out_edge eq "rise"} {
-            set slew [expr {[check_energy::crossing $rows 2 $high rise $start] - [check_energy::crossing $rows 2 $low rise $start]}]
+            set slew [expr {[waveform::crossing $rows 2 $high rise $start] - [waveform::crossing $rows 2 $low rise $start]}]
         } else {
-            set slew [expr {[check_energy::crossing $rows 2 $low fall $start] - [check_energy::crossing $rows 2 $high fall $start]}]
+            set slew [expr {[waveform::crossing $rows 2 $low fall $start] - [waveform::crossing $rows 2 $high fall $start]}]
         }
-        set supplied [expr {-([check_energy::integrate $rows 3 $start $stop] + [check_energy::integrate $rows 4 $start $stop])}]
+        set supplied [expr {-([waveform::integrate $rows 3 $start $stop] + [waveform::integrate $rows 4 $start $stop])}]
         dict set result in_$edge [dict create delay [expr {$t_out - $t_in}] slew $slew \
-            supplied $supplied load [check_energy::integrate $rows 7 $start $stop] \
+            supplied $supplied load [waveform::integrate $rows 7 $start $stop] \
             t_cross $t_in start $start stop $stop \
-            out_end [check_energy::value_at $rows 2 [expr {$stop - 1e-15}]]]
+            out_end [waveform::value_at $rows 2 [expr {$stop - 1e-15}]]]
     }
     return $result
 }
@@ -219,44 +130,11 @@ proc check_energy::worst {judgements} {
     return $worst
 }
 
-# WHEN STRINGS
-# Evaluates a Liberty boolean (!, &, |, ^, parentheses, 0, 1, pin names) for pin levels.
-proc check_energy::when_true {expression levels} {
-    set text [string map {" " ""} $expression]
-    if {$text eq ""} {
-        error "empty when string"
-    }
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()*+01]} $text]
-    if {[join $tokens ""] ne $text} {
-        error "cannot read the when string '$expression'"
-    }
-    set program {}
-    foreach token $tokens {
-        switch -- $token {
-            ! { append program "!" }
-            & - * { append program " && " }
-            | - + { append program " || " }
-            ^ { append program " != " }
-            ( - ) - 0 - 1 { append program $token }
-            default {
-                if {![dict exists $levels $token]} {
-                    error "the when string '$expression' names $token, which has no level"
-                }
-                append program [expr {[dict get $levels $token] ? 1 : 0}]
-            }
-        }
-    }
-    if {[catch {expr $program} value]} {
-        error "cannot evaluate the when string '$expression'"
-    }
-    return [expr {$value ? 1 : 0}]
-}
-
 # Leakage power of the state that the pin levels select, from the Liberty's own when strings.
 proc check_energy::leakage_for {states levels} {
     set found {}
     foreach state $states {
-        if {[check_energy::when_true [dict get $state when] $levels]} {
+        if {[liberty::when_true [dict get $state when] $levels]} {
             lappend found [dict get $state power]
         }
     }
@@ -341,10 +219,6 @@ proc check_energy::top_plate_case {corner} {
 }
 
 # RUN
-proc check_energy::library_path {corner_name} {
-    return [accrue::path build lib $corner_name accrue_$corner_name.lib]
-}
-
 # The written library of a corner, which a check that hands it to another tool needs
 # on disk before the tool starts.
 # With committed set (bin/accrue check --committed), the checks read the committed
@@ -358,7 +232,7 @@ proc check_energy::built_library {corner_name} {
         }
         return $path
     }
-    set path [check_energy::library_path $corner_name]
+    set path [liberty::library_path $corner_name]
     if {![file readable $path]} {
         error "no Liberty at build/lib/$corner_name/accrue_$corner_name.lib: run 'accrue char' and 'accrue lib' first"
     }
@@ -471,7 +345,7 @@ proc check_energy::only_level {expression pin others want context} {
     foreach level {0 1} {
         set holds 1
         foreach combination [check_energy::combinations $others] {
-            if {[check_energy::when_true $expression [dict merge $combination [list $pin $level]]] != $want} {
+            if {[liberty::when_true $expression [dict merge $combination [list $pin $level]]] != $want} {
                 set holds 0
             }
         }
@@ -586,10 +460,10 @@ proc check_energy::hidden_arcs {data} {
         set driven {}
         foreach level {0 1} {
             set levels [dict merge $sides [list $pin $level]]
-            if {[dict exists $attributes three_state] && [check_energy::when_true [dict get $attributes three_state] $levels]} {
+            if {[dict exists $attributes three_state] && [liberty::when_true [dict get $attributes three_state] $levels]} {
                 continue
             }
-            lappend driven [check_energy::when_true [dict get $attributes function] $levels]
+            lappend driven [liberty::when_true [dict get $attributes function] $levels]
         }
         set driven [lsort -unique $driven]
         if {[llength $driven] > 1} {
@@ -647,8 +521,8 @@ proc check_energy::measure_hidden {rows vdd tw} {
     set result {}
     foreach name {first second} edge {rise fall} start [list $ta $t_mid] stop [list $t_mid $t_end] {
         dict set result $name [dict create supplied [check_energy::supplied $rows $start $stop] \
-            load [check_energy::integrate $rows 7 $start $stop] \
-            t_cross [check_energy::crossing $rows 1 $half $edge $start] start $start stop $stop \
+            load [waveform::integrate $rows 7 $start $stop] \
+            t_cross [waveform::crossing $rows 1 $half $edge $start] start $start stop $stop \
             tail [check_energy::supplied $rows [expr {$stop - 0.1 * $tw}] $stop] \
             tail_early [check_energy::supplied $rows [expr {$stop - 0.2 * $tw}] [expr {$stop - 0.1 * $tw}]]]
     }
@@ -742,7 +616,7 @@ proc check_energy::hidden_rows {cell data arc plan result vdd {held_levels {}}} 
 proc check_energy::post {vdd kind labels windows directions folder result} {
     set values {}
     foreach label $labels tw $windows direction $directions {
-        set rows [check_energy::read_waveform [file join $folder $label.dat]]
+        set rows [waveform::read_file [file join $folder $label.dat]]
         if {$kind eq "data"} {
             set measured [check_energy::measure_waveform $rows $vdd $tw $direction]
         } elseif {$kind eq "hidden"} {
@@ -767,21 +641,21 @@ proc check_energy::measure_enable {rows vdd tw edge rising} {
     set t_mid [expr {$ta + $tw}]
     set t_end [expr {$ta + 2.0 * $tw}]
     set out_edge [expr {$rising ? "rise" : "fall"}]
-    set t_in [check_energy::crossing $rows 1 $half $edge $ta]
-    set t_out [check_energy::crossing $rows 2 $half $out_edge $ta]
-    set low [check_energy::crossing $rows 2 [expr {0.2 * $vdd}] $out_edge $ta]
-    set high [check_energy::crossing $rows 2 [expr {0.8 * $vdd}] $out_edge $ta]
+    set t_in [waveform::crossing $rows 1 $half $edge $ta]
+    set t_out [waveform::crossing $rows 2 $half $out_edge $ta]
+    set low [waveform::crossing $rows 2 [expr {0.2 * $vdd}] $out_edge $ta]
+    set high [waveform::crossing $rows 2 [expr {0.8 * $vdd}] $out_edge $ta]
     set result [dict create on [dict create delay [expr {$t_out - $t_in}] \
         slew [expr {$rising ? $high - $low : $low - $high}] \
         supplied [check_energy::supplied $rows $ta $t_mid] \
-        load [check_energy::integrate $rows 7 $ta $t_mid] t_cross $t_in start $ta stop $t_mid \
-        out_end [check_energy::value_at $rows 2 [expr {$t_mid - 1e-15}]] \
+        load [waveform::integrate $rows 7 $ta $t_mid] t_cross $t_in start $ta stop $t_mid \
+        out_end [waveform::value_at $rows 2 [expr {$t_mid - 1e-15}]] \
         tail [check_energy::supplied $rows [expr {$t_mid - 0.1 * $tw}] $t_mid] \
         tail_early [check_energy::supplied $rows [expr {$t_mid - 0.2 * $tw}] [expr {$t_mid - 0.1 * $tw}]]]]
-    set t_off [check_energy::crossing $rows 1 $half [expr {$edge eq "rise" ? "fall" : "rise"}] $t_mid]
+    set t_off [waveform::crossing $rows 1 $half [expr {$edge eq "rise" ? "fall" : "rise"}] $t_mid]
     dict set result off [dict create supplied [check_energy::supplied $rows $t_mid $t_end] \
-        load [check_energy::integrate $rows 7 $t_mid $t_end] t_cross $t_off start $t_mid stop $t_end \
-        out_end [check_energy::value_at $rows 2 [expr {$t_end - 1e-15}]] \
+        load [waveform::integrate $rows 7 $t_mid $t_end] t_cross $t_off start $t_mid stop $t_end \
+        out_end [waveform::value_at $rows 2 [expr {$t_end - 1e-15}]] \
         tail [check_energy::supplied $rows [expr {$t_end - 0.1 * $tw}] $t_end] \
         tail_early [check_energy::supplied $rows [expr {$t_end - 0.2 * $tw}] [expr {$t_end - 0.1 * $tw}]]]
     return $result
@@ -789,7 +663,7 @@ proc check_energy::measure_enable {rows vdd tw edge rising} {
 
 # Charge that VPWR and VPB deliver between two times.
 proc check_energy::supplied {rows t_from t_to} {
-    return [expr {-([check_energy::integrate $rows 3 $t_from $t_to] + [check_energy::integrate $rows 4 $t_from $t_to])}]
+    return [expr {-([waveform::integrate $rows 3 $t_from $t_to] + [waveform::integrate $rows 4 $t_from $t_to])}]
 }
 
 # A whole fraction of 5 ps, so that the ramp start and the window ends fall on samples.
@@ -967,7 +841,7 @@ proc check_energy::leakage_energy {states segments} {
         lassign $segment levels seconds
         set found {}
         foreach state $states {
-            if {[check_energy::when_true [dict get $state when] $levels]} {
+            if {[liberty::when_true [dict get $state when] $levels]} {
                 lappend found [dict get $state power]
             }
         }
@@ -1447,7 +1321,7 @@ proc check_energy::top_plate_report {corner} {
     set driver [dict get $description driver]
     set input [lindex [dict get $description inputs] 0]
     set output [lindex [dict get $description outputs] 0]
-    set library [liberty::read [check_energy::library_path $corner_name]]
+    set library [liberty::read [liberty::library_path $corner_name]]
     set data [liberty::cell $library $cell]
     set arc [check_energy::arc_tables $data $input $output]
     # the deck's full ramp of 0.1 ns is an input transition (20-80 %) of 0.06 ns
@@ -1501,7 +1375,7 @@ proc check_energy::state_levels {data when} {
         }
     }
     set found [lmap levels [check_energy::combinations $inputs] {
-        if {[check_energy::when_true $when $levels]} {set levels} else continue
+        if {[liberty::when_true $when $levels]} {set levels} else continue
     }]
     if {[llength $found] != 1} {
         error "[dict get $data name]: the leakage state '$when' selects [llength $found] settings of $inputs"
@@ -1524,8 +1398,8 @@ proc check_energy::leakage_points {data} {
         set z_levels {{}}
         if {$output ne ""} {
             set attributes [dict get $data pins $output]
-            set off [check_energy::when_true [dict get $attributes three_state] $levels]
-            set z_levels [expr {$off ? {0 1} : [check_energy::when_true [dict get $attributes function] $levels]}]
+            set off [liberty::when_true [dict get $attributes three_state] $levels]
+            set z_levels [expr {$off ? {0 1} : [liberty::when_true [dict get $attributes function] $levels]}]
         }
         foreach z $z_levels {
             lappend points [dict create when [dict get $state when] levels $levels z $z \

@@ -1,14 +1,12 @@
-# What each kit maps is its adapter's 'map': the design (verilog, top, an optional techmap),
-# the outputs that get the bit buffer (bit_outputs, buffer: cell, input and output), our
-# cells and the count that the design must hold of each (expected), the kit cells kept off
-# abc's list (dont_use) and off dfflibmap's (flop_dont_use), and the tie cells (tie).
 namespace eval check_map {
     # ABC prints this for logic without latches, which says nothing of the libraries
     variable allowed {{ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}}
     variable keys {verilog top techmap bit_outputs buffer expected dont_use flop_dont_use tie}
 }
 
-# A corner's mapping set-up, from its kit's adapter
+# A corner's mapping set-up, its kit adapter's map. buffer is the bit buffer's cell,
+# input and output, expected the count of each of our cells in the netlist, and
+# dont_use and flop_dont_use keep kit cells off abc's and dfflibmap's lists.
 proc check_map::setup {corner} {
     variable keys
     return [config::adapter_setting $corner map $keys "mapping set-up"]

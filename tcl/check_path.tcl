@@ -1,6 +1,3 @@
-# The chain of each kit is its adapter's 'path': the Verilog top and its cells in order,
-# each as {instance cell input output}. The first cell's input is the top's A, and the
-# last cell's output its Y, which drives the external load.
 namespace eval check_path {
     variable limit 0.10
     # input transition (s) and external load (F), all off the table grids
@@ -54,7 +51,9 @@ proc check_path::judge {rows limit} {
 }
 
 # THE CHAIN
-# A corner's chain, from its kit's adapter
+# A corner's chain, its kit adapter's path. Its cells run in order, each as
+# {instance cell input output}. The first cell's input is the top's A, and the last
+# cell's output is its Y, which drives the external load.
 proc check_path::chain {corner} {
     set chain [config::adapter_setting $corner path {verilog top cells} "timed path"]
     if {[llength [dict get $chain cells]] < 2} {

@@ -176,13 +176,13 @@ proc check_power::net_capacitance {net nets instances cells loads} {
 # The output of a cell for its pin levels, or the held level where the three-state condition holds.
 proc check_power::output_level {attributes levels held} {
     if {[dict exists $attributes three_state]
-        && [check_energy::when_true [dict get $attributes three_state] $levels]} {
+        && [liberty::when_true [dict get $attributes three_state] $levels]} {
         return $held
     }
     if {![dict exists $attributes function]} {
         error "output has no function"
     }
-    return [check_energy::when_true [dict get $attributes function] $levels]
+    return [liberty::when_true [dict get $attributes function] $levels]
 }
 
 # Levels of every pin of an instance, from the net levels.
@@ -405,7 +405,7 @@ proc check_power::matching {groups levels} {
     set found {}
     foreach group $groups {
         set when [dict get $group when]
-        if {$when eq "" || [check_energy::when_true $when $levels]} {
+        if {$when eq "" || [liberty::when_true $when $levels]} {
             lappend found $group
         }
     }

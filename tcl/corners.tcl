@@ -11,7 +11,7 @@ proc corners::libraries {corner} {
     set sizing [set [config::adapter $corner]::sizing_corner]
     set names [concat [list $sizing] [lsearch -all -inline -exact -not [config::corner_names [dict get $corner kit]] $sizing]]
     foreach name $names {
-        foreach path [list [check_energy::library_path $name] [accrue::path lib accrue_$name.lib]] {
+        foreach path [list [liberty::library_path $name] [accrue::path lib accrue_$name.lib]] {
             if {[file readable $path]} {
                 lappend libraries $name $path
                 break

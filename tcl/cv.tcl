@@ -687,10 +687,6 @@ proc cv::xml_text {text} {
     return [string map {& &amp; < &lt; > &gt;} $text]
 }
 
-proc cv::xml_text {text} {
-    return [string map {& &amp; < &lt; > &gt;} $text]
-}
-
 # REPORT
 proc cv::report_lines {result} {
     set lines {}

@@ -52,7 +52,7 @@ proc held::deck {cell corner description states label window} {
 
 # Averages the waveform in the worker folder; the figures are cached, the waveform is not.
 proc held::post {label window folder result} {
-    set rows [check_energy::read_waveform [file join $folder $label.dat]]
+    set rows [waveform::read_file [file join $folder $label.dat]]
     set values {}
     dict for {name value} [held::measure $rows $window] {
         dict set values ${label}_$name $value
@@ -70,7 +70,7 @@ proc held::supply {rows t_from t_to} {
     if {[lindex $rows 0 0] > $t_from || $last < $t_to * (1 - 1e-9)} {
         error "the waveform spans [util::fmt [lindex $rows 0 0]] to [util::fmt $last] s, not [util::fmt $t_from] to [util::fmt $t_to] s"
     }
-    set charge [expr {[check_energy::integrate $rows 2 $t_from $t_to] + [check_energy::integrate $rows 3 $t_from $t_to]}]
+    set charge [expr {[waveform::integrate $rows 2 $t_from $t_to] + [waveform::integrate $rows 3 $t_from $t_to]}]
     return [expr {-$charge / ($t_to - $t_from)}]
 }
 
@@ -83,8 +83,8 @@ proc held::measure {rows window} {
         first [held::supply $rows $half $three_quarters] \
         second [held::supply $rows $three_quarters $window] \
         current [held::supply $rows $half $window] \
-        z_start [check_energy::value_at $rows 1 0.0] \
-        z_end [check_energy::value_at $rows 1 [expr {$window * (1 - 1e-9)}]]]
+        z_start [waveform::value_at $rows 1 0.0] \
+        z_end [waveform::value_at $rows 1 [expr {$window * (1 - 1e-9)}]]]
 }
 
 proc held::settled {first second} {

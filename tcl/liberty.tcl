@@ -566,6 +566,39 @@ proc liberty::table {library cell pin kind args} {
     return [lindex $found 0]
 }
 
+# WHEN STRINGS
+# Evaluates a Liberty boolean (!, &, |, ^, parentheses, 0, 1, pin names) for pin levels.
+proc liberty::when_true {expression levels} {
+    set text [string map {" " ""} $expression]
+    if {$text eq ""} {
+        error "empty when string"
+    }
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()*+01]} $text]
+    if {[join $tokens ""] ne $text} {
+        error "cannot read the when string '$expression'"
+    }
+    set program {}
+    foreach token $tokens {
+        switch -- $token {
+            ! { append program "!" }
+            & - * { append program " && " }
+            | - + { append program " || " }
+            ^ { append program " != " }
+            ( - ) - 0 - 1 { append program $token }
+            default {
+                if {![dict exists $levels $token]} {
+                    error "the when string '$expression' names $token, which has no level"
+                }
+                append program [expr {[dict get $levels $token] ? 1 : 0}]
+            }
+        }
+    }
+    if {[catch {expr $program} value]} {
+        error "cannot evaluate the when string '$expression'"
+    }
+    return [expr {$value ? 1 : 0}]
+}
+
 # KIT HEADER
 # The header of a corner, by its kit adapter's rule
 proc liberty::kit_header {corner_name} {
@@ -729,6 +762,11 @@ proc liberty::cell_units {header} {
 }
 
 # WRITER
+# The library that bin/accrue lib writes for a corner
+proc liberty::library_path {corner_name} {
+    return [accrue::path build lib $corner_name accrue_$corner_name.lib]
+}
+
 proc liberty::write {path library_name corner cells {header {}}} {
     if {$header eq ""} {
         set header [liberty::kit_header [dict get $corner name]]
@@ -879,29 +917,16 @@ proc liberty::number_of {entry key context} {
     return [util::number [dict get $entry $key] "$context $key"]
 }
 
-# Lines of one cell group. Template sizes used by its tables are added to the
-# dict in sizes_name, keyed by template name.
+# CELL CHECKS
+# A cell as the writer takes it, checked before any line is written. Returns the
+# supply pins by pg_type, and the arcs and hidden power by pin.
 # units: the leakage scale and the supplies of the library (liberty::cell_units)
-proc liberty::cell_text {cell sizes_name units} {
-    upvar 1 $sizes_name sizes
-    variable timing_kinds
-    variable power_kinds
-    variable pg_types
-    variable capacitance_unit
-    variable time_unit
-    variable energy_unit
-    set leakage_scale [dict get $units leakage]
-    set supplies [dict get $units supplies]
-
+proc liberty::check_cell {cell units} {
     liberty::need $cell name "cell description"
     set name [dict get $cell name]
     set context "cell $name"
     liberty::need $cell {area pg_pins leakage} $context
-    foreach key {inputs outputs arcs hidden} {
-        if {![dict exists $cell $key]} {
-            dict set cell $key {}
-        }
-    }
+    set cell [liberty::with_lists $cell]
     set inputs [dict get $cell inputs]
     set outputs [dict get $cell outputs]
     foreach pin [dict keys $inputs] {
@@ -909,34 +934,51 @@ proc liberty::cell_text {cell sizes_name units} {
             error "$context has $pin as both an input and an output"
         }
     }
+    liberty::number_of $cell area $context
 
-    set lines [list "    cell (\"$name\") \{"]
-    if {[dict exists $cell note]} {
-        foreach sentence [dict get $cell note] {
-            lappend lines "        /* $sentence */"
-        }
-    }
-    lappend lines "        area : [util::fmt [liberty::number_of $cell area $context]];"
-
-    # leakage
     set states [dict get $cell leakage]
     if {[llength $states] == 0} {
         error "$context has no leakage states"
     }
-    set powers {}
-    set state_lines {}
     foreach state $states {
         liberty::need $state power "$context leakage state"
-        lappend powers [liberty::number_of $state power "$context leakage state"]
-        lappend state_lines "        leakage_power () \{"
-        if {[dict exists $state when] && [dict get $state when] ne ""} {
-            lappend state_lines "            when : \"[dict get $state when]\";"
-        }
-        lappend state_lines "            value : [util::fmt [expr {[lindex $powers end] / $leakage_scale}]];" "        \}"
+        liberty::number_of $state power "$context leakage state"
     }
-    lappend lines "        cell_leakage_power : [util::fmt [expr {[util::mean $powers] / $leakage_scale}]];" {*}$state_lines
 
-    # supply pins
+    set by_type [liberty::check_pg_pins $cell [dict get $units supplies] $context]
+    set arcs_by_pin [liberty::check_arcs $cell $context]
+    set hidden_by_pin [liberty::check_hidden $cell $context]
+
+    dict for {pin attributes} $inputs {
+        set pin_context "$context pin $pin"
+        liberty::need $attributes {rise_capacitance fall_capacitance max_transition} $pin_context
+        liberty::check_pin_common $attributes $pin_context
+    }
+    dict for {pin attributes} $outputs {
+        set pin_context "$context pin $pin"
+        liberty::need $attributes {function max_capacitance} $pin_context
+        if {[dict exists $attributes three_state] && [dict get $attributes three_state] ne ""} {
+            liberty::check_net_index $attributes [expr {[dict exists $arcs_by_pin $pin] ? [dict get $arcs_by_pin $pin] : {}}] $pin_context
+        }
+        liberty::check_pin_common $attributes $pin_context
+        liberty::number_of $attributes max_capacitance $pin_context
+    }
+    return [dict create by_type $by_type arcs_by_pin $arcs_by_pin hidden_by_pin $hidden_by_pin]
+}
+
+# A cell with no inputs, outputs, arcs or hidden power gives empty lists for them
+proc liberty::with_lists {cell} {
+    foreach key {inputs outputs arcs hidden} {
+        if {![dict exists $cell $key]} {
+            dict set cell $key {}
+        }
+    }
+    return $cell
+}
+
+# Supply pins by pg_type
+proc liberty::check_pg_pins {cell supplies context} {
+    variable pg_types
     set by_type [dict create]
     dict for {pg_pin pg_type} [dict get $cell pg_pins] {
         if {$pg_type ni $pg_types} {
@@ -947,36 +989,29 @@ proc liberty::cell_text {cell sizes_name units} {
         }
         dict set by_type $pg_type $pg_pin
     }
-    dict for {pg_pin pg_type} [dict get $cell pg_pins] {
-        lappend lines "        pg_pin (\"$pg_pin\") \{" "            pg_type : \"$pg_type\";" \
-            "            voltage_name : \"$pg_pin\";"
-        set bias [dict get {primary_power nwell primary_ground pwell nwell "" pwell ""} $pg_type]
-        if {$bias ne "" && [dict exists $by_type $bias]} {
-            lappend lines "            related_bias_pin : \"[dict get $by_type $bias]\";"
-        }
-        if {$bias eq ""} {
-            lappend lines "            physical_connection : \"device_layer\";"
-        }
-        lappend lines "        \}"
-    }
-    if {[dict size $inputs] + [dict size $outputs] > 0} {
+    if {[dict size [dict get $cell inputs]] + [dict size [dict get $cell outputs]] > 0} {
         foreach pg_type {primary_power primary_ground} {
             if {![dict exists $by_type $pg_type]} {
                 error "$context has signal pins but no $pg_type pg_pin"
             }
         }
     }
+    return $by_type
+}
 
-    # arcs and hidden power, checked and sorted by pin
+# Arcs by output pin
+proc liberty::check_arcs {cell context} {
+    variable timing_kinds
+    variable power_kinds
     set arcs_by_pin [dict create]
     set power_keys [dict create]
     foreach arc [dict get $cell arcs] {
         liberty::need $arc {related pin sense type index_1 index_2} "$context arc"
         set arc_name "$context arc [dict get $arc related] to [dict get $arc pin] ([dict get $arc type])"
-        if {![dict exists $inputs [dict get $arc related]]} {
+        if {![dict exists [dict get $cell inputs] [dict get $arc related]]} {
             error "$arc_name: [dict get $arc related] is not an input of the cell"
         }
-        if {![dict exists $outputs [dict get $arc pin]]} {
+        if {![dict exists [dict get $cell outputs] [dict get $arc pin]]} {
             error "$arc_name: [dict get $arc pin] is not an output of the cell"
         }
         set present [liberty::present $arc [concat $timing_kinds $power_kinds]]
@@ -1015,11 +1050,17 @@ proc liberty::cell_text {cell sizes_name units} {
         }
         dict lappend arcs_by_pin [dict get $arc pin] $arc
     }
+    return $arcs_by_pin
+}
+
+# Hidden power by input pin
+proc liberty::check_hidden {cell context} {
+    variable power_kinds
     set hidden_by_pin [dict create]
     foreach entry [dict get $cell hidden] {
         liberty::need $entry {pin index_1} "$context hidden power"
         set entry_name "$context hidden power on [dict get $entry pin]"
-        if {![dict exists $inputs [dict get $entry pin]]} {
+        if {![dict exists [dict get $cell inputs] [dict get $entry pin]]} {
             error "$entry_name: [dict get $entry pin] is not an input of the cell"
         }
         set present [liberty::present $entry $power_kinds]
@@ -1038,98 +1079,7 @@ proc liberty::cell_text {cell sizes_name units} {
         }
         dict lappend hidden_by_pin [dict get $entry pin] $entry
     }
-
-    # input pins
-    dict for {pin attributes} $inputs {
-        set pin_context "$context pin $pin"
-        liberty::need $attributes {rise_capacitance fall_capacitance max_transition} $pin_context
-        lappend lines "        pin (\"$pin\") \{" "            direction : \"input\";"
-        lappend lines {*}[liberty::pin_common $attributes $by_type $pin_context]
-        if {[dict exists $hidden_by_pin $pin]} {
-            foreach entry [dict get $hidden_by_pin $pin] {
-                set count [llength [dict get $entry index_1]]
-                lappend lines "            internal_power () \{"
-                if {[dict exists $entry when] && [dict get $entry when] ne ""} {
-                    lappend lines "                when : \"[dict get $entry when]\";"
-                }
-                foreach kind $power_kinds {
-                    if {[dict exists $entry $kind]} {
-                        set template [liberty::template_for [dict get $entry $kind] pwr_1_$count [list $count ""] sizes]
-                        lappend lines {*}[liberty::table_text "                " $kind $template \
-                            [dict get $entry index_1] "" [dict get $entry $kind] $energy_unit]
-                    }
-                }
-                lappend lines "            \}"
-            }
-        }
-        lappend lines "        \}"
-    }
-
-    # output pins
-    dict for {pin attributes} $outputs {
-        set pin_context "$context pin $pin"
-        liberty::need $attributes {function max_capacitance} $pin_context
-        lappend lines "        pin (\"$pin\") \{"
-        if {[dict exists $attributes note]} {
-            lappend lines "            /* [dict get $attributes note] */"
-        }
-        lappend lines "            direction : \"output\";" \
-            "            function : \"[dict get $attributes function]\";"
-        if {[dict exists $attributes three_state] && [dict get $attributes three_state] ne ""} {
-            lappend lines "            three_state : \"[dict get $attributes three_state]\";"
-            liberty::check_net_index $attributes [expr {[dict exists $arcs_by_pin $pin] ? [dict get $arcs_by_pin $pin] : {}}] $pin_context
-        }
-        lappend lines {*}[liberty::pin_common $attributes $by_type $pin_context]
-        lappend lines "            max_capacitance : [util::fmt [expr {[liberty::number_of $attributes max_capacitance $pin_context] / $capacitance_unit}]];"
-        if {![dict exists $arcs_by_pin $pin]} {
-            lappend lines "        \}"
-            continue
-        }
-        foreach arc [dict get $arcs_by_pin $pin] {
-            if {[dict get $arc index_2] eq ""} {
-                set size [llength [dict get $arc index_1]]
-                set counts [list $size ""]
-            } else {
-                set size "[llength [dict get $arc index_1]]_[llength [dict get $arc index_2]]"
-                set counts [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
-            }
-            set timing_lines {}
-            foreach kind $timing_kinds {
-                if {[dict exists $arc $kind]} {
-                    set template [liberty::template_for [dict get $arc $kind] del_1_$size $counts sizes]
-                    lappend timing_lines {*}[liberty::table_text "                " $kind $template \
-                        [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $time_unit]
-                }
-            }
-            if {[llength $timing_lines]} {
-                lappend lines "            timing () \{" \
-                    "                related_pin : \"[dict get $arc related]\";" \
-                    "                timing_sense : \"[dict get $arc sense]\";" \
-                    "                timing_type : \"[dict get $arc type]\";" \
-                    {*}$timing_lines "            \}"
-            }
-            set power_lines {}
-            foreach kind $power_kinds {
-                if {[dict exists $arc $kind]} {
-                    set template [liberty::template_for [dict get $arc $kind] pwr_1_$size $counts sizes]
-                    lappend power_lines {*}[liberty::table_text "                " $kind $template \
-                        [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $energy_unit]
-                }
-            }
-            if {[llength $power_lines]} {
-                lappend lines "            internal_power () \{" \
-                    "                related_pin : \"[dict get $arc related]\";"
-                if {[dict exists $arc when] && [dict get $arc when] ne ""} {
-                    lappend lines "                when : \"[dict get $arc when]\";"
-                }
-                lappend lines {*}$power_lines "            \}"
-            }
-        }
-        lappend lines "        \}"
-    }
-
-    lappend lines "    \}"
-    return $lines
+    return $hidden_by_pin
 }
 
 # A three-state output carries its own capacitance, and OpenSTA adds it to the net,
@@ -1157,19 +1107,189 @@ proc liberty::check_net_index {attributes arcs context} {
     }
 }
 
-# Supply pins, capacitance and max_transition, shared by inputs and outputs.
+proc liberty::check_pin_common {attributes context} {
+    if {[dict exists $attributes capacitance]} {
+        if {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
+            error "$context gives capacitance with rise_capacitance or fall_capacitance"
+        }
+        liberty::number_of $attributes capacitance $context
+    } elseif {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
+        liberty::need $attributes {rise_capacitance fall_capacitance} $context
+        liberty::number_of $attributes rise_capacitance $context
+        liberty::number_of $attributes fall_capacitance $context
+    }
+    if {[dict exists $attributes max_transition]} {
+        liberty::number_of $attributes max_transition $context
+    }
+}
+
+# CELL GROUPS
+# Lines of one cell group. Template sizes used by its tables are added to the
+# dict in sizes_name, keyed by template name.
+proc liberty::cell_text {cell sizes_name units} {
+    upvar 1 $sizes_name sizes
+    set checked [liberty::check_cell $cell $units]
+    set cell [liberty::with_lists $cell]
+    set name [dict get $cell name]
+    set by_type [dict get $checked by_type]
+
+    set lines [list "    cell (\"$name\") \{"]
+    if {[dict exists $cell note]} {
+        foreach sentence [dict get $cell note] {
+            lappend lines "        /* $sentence */"
+        }
+    }
+    set context "cell $name"
+    lappend lines "        area : [util::fmt [liberty::number_of $cell area $context]];"
+    lappend lines {*}[liberty::leakage_lines [dict get $cell leakage] [dict get $units leakage] $context]
+    lappend lines {*}[liberty::pg_pin_lines [dict get $cell pg_pins] $by_type]
+    dict for {pin attributes} [dict get $cell inputs] {
+        set entries [expr {[dict exists $checked hidden_by_pin $pin] ? [dict get $checked hidden_by_pin $pin] : {}}]
+        lappend lines {*}[liberty::input_lines $pin $attributes $by_type $entries "$context pin $pin" sizes]
+    }
+    dict for {pin attributes} [dict get $cell outputs] {
+        set arcs [expr {[dict exists $checked arcs_by_pin $pin] ? [dict get $checked arcs_by_pin $pin] : {}}]
+        lappend lines {*}[liberty::output_lines $pin $attributes $by_type $arcs "$context pin $pin" sizes]
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+# cell_leakage_power is the mean of the states
+proc liberty::leakage_lines {states leakage_scale context} {
+    set powers [lmap state $states {liberty::number_of $state power "$context leakage state"}]
+    set lines [list "        cell_leakage_power : [util::fmt [expr {[util::mean $powers] / $leakage_scale}]];"]
+    foreach state $states power $powers {
+        lappend lines "        leakage_power () \{"
+        if {[dict exists $state when] && [dict get $state when] ne ""} {
+            lappend lines "            when : \"[dict get $state when]\";"
+        }
+        lappend lines "            value : [util::fmt [expr {$power / $leakage_scale}]];" "        \}"
+    }
+    return $lines
+}
+
+proc liberty::pg_pin_lines {pg_pins by_type} {
+    set lines {}
+    dict for {pg_pin pg_type} $pg_pins {
+        lappend lines "        pg_pin (\"$pg_pin\") \{" "            pg_type : \"$pg_type\";" \
+            "            voltage_name : \"$pg_pin\";"
+        set bias [dict get {primary_power nwell primary_ground pwell nwell "" pwell ""} $pg_type]
+        if {$bias ne "" && [dict exists $by_type $bias]} {
+            lappend lines "            related_bias_pin : \"[dict get $by_type $bias]\";"
+        }
+        if {$bias eq ""} {
+            lappend lines "            physical_connection : \"device_layer\";"
+        }
+        lappend lines "        \}"
+    }
+    return $lines
+}
+
+proc liberty::input_lines {pin attributes by_type entries context sizes_name} {
+    upvar 1 $sizes_name sizes
+    variable power_kinds
+    variable energy_unit
+    set lines [list "        pin (\"$pin\") \{" "            direction : \"input\";"]
+    lappend lines {*}[liberty::pin_common $attributes $by_type $context]
+    foreach entry $entries {
+        set count [llength [dict get $entry index_1]]
+        lappend lines "            internal_power () \{"
+        if {[dict exists $entry when] && [dict get $entry when] ne ""} {
+            lappend lines "                when : \"[dict get $entry when]\";"
+        }
+        foreach kind $power_kinds {
+            if {[dict exists $entry $kind]} {
+                set template [liberty::template_for [dict get $entry $kind] pwr_1_$count [list $count ""] sizes]
+                lappend lines {*}[liberty::table_text "                " $kind $template \
+                    [dict get $entry index_1] "" [dict get $entry $kind] $energy_unit]
+            }
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}"
+    return $lines
+}
+
+proc liberty::output_lines {pin attributes by_type arcs context sizes_name} {
+    upvar 1 $sizes_name sizes
+    variable capacitance_unit
+    set lines [list "        pin (\"$pin\") \{"]
+    if {[dict exists $attributes note]} {
+        lappend lines "            /* [dict get $attributes note] */"
+    }
+    lappend lines "            direction : \"output\";" \
+        "            function : \"[dict get $attributes function]\";"
+    if {[dict exists $attributes three_state] && [dict get $attributes three_state] ne ""} {
+        lappend lines "            three_state : \"[dict get $attributes three_state]\";"
+    }
+    lappend lines {*}[liberty::pin_common $attributes $by_type $context]
+    lappend lines "            max_capacitance : [util::fmt [expr {[liberty::number_of $attributes max_capacitance $context] / $capacitance_unit}]];"
+    foreach arc $arcs {
+        lappend lines {*}[liberty::arc_lines $arc sizes]
+    }
+    lappend lines "        \}"
+    return $lines
+}
+
+# The timing group and the internal_power group of one arc
+proc liberty::arc_lines {arc sizes_name} {
+    upvar 1 $sizes_name sizes
+    variable timing_kinds
+    variable power_kinds
+    variable time_unit
+    variable energy_unit
+    if {[dict get $arc index_2] eq ""} {
+        set size [llength [dict get $arc index_1]]
+        set counts [list $size ""]
+    } else {
+        set size "[llength [dict get $arc index_1]]_[llength [dict get $arc index_2]]"
+        set counts [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
+    }
+    set lines {}
+    set timing_lines {}
+    foreach kind $timing_kinds {
+        if {[dict exists $arc $kind]} {
+            set template [liberty::template_for [dict get $arc $kind] del_1_$size $counts sizes]
+            lappend timing_lines {*}[liberty::table_text "                " $kind $template \
+                [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $time_unit]
+        }
+    }
+    if {[llength $timing_lines]} {
+        lappend lines "            timing () \{" \
+            "                related_pin : \"[dict get $arc related]\";" \
+            "                timing_sense : \"[dict get $arc sense]\";" \
+            "                timing_type : \"[dict get $arc type]\";" \
+            {*}$timing_lines "            \}"
+    }
+    set power_lines {}
+    foreach kind $power_kinds {
+        if {[dict exists $arc $kind]} {
+            set template [liberty::template_for [dict get $arc $kind] pwr_1_$size $counts sizes]
+            lappend power_lines {*}[liberty::table_text "                " $kind $template \
+                [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $energy_unit]
+        }
+    }
+    if {[llength $power_lines]} {
+        lappend lines "            internal_power () \{" \
+            "                related_pin : \"[dict get $arc related]\";"
+        if {[dict exists $arc when] && [dict get $arc when] ne ""} {
+            lappend lines "                when : \"[dict get $arc when]\";"
+        }
+        lappend lines {*}$power_lines "            \}"
+    }
+    return $lines
+}
+
+# Supply pins, capacitance and max_transition, shared by inputs and outputs
 proc liberty::pin_common {attributes by_type context} {
     variable capacitance_unit
     variable time_unit
     set lines [list "            related_power_pin : \"[dict get $by_type primary_power]\";" \
         "            related_ground_pin : \"[dict get $by_type primary_ground]\";"]
     if {[dict exists $attributes capacitance]} {
-        if {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
-            error "$context gives capacitance with rise_capacitance or fall_capacitance"
-        }
         lappend lines "            capacitance : [util::fmt [expr {[liberty::number_of $attributes capacitance $context] / $capacitance_unit}]];"
-    } elseif {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
-        liberty::need $attributes {rise_capacitance fall_capacitance} $context
+    } elseif {[dict exists $attributes rise_capacitance]} {
         set rise [liberty::number_of $attributes rise_capacitance $context]
         set fall [liberty::number_of $attributes fall_capacitance $context]
         lappend lines "            capacitance : [util::fmt [expr {($rise + $fall) / 2.0 / $capacitance_unit}]];" \

@@ -642,7 +642,7 @@ proc measure::characterise_all {jobs {characterise measure::characterise}} {
         file delete [measure::char_path $corner_name $cell]
         if {$corner_name ni $corner_names} {
             lappend corner_names $corner_name
-            file delete [check_energy::library_path $corner_name]
+            file delete [liberty::library_path $corner_name]
         }
     }
     set started [clock milliseconds]
@@ -656,12 +656,26 @@ proc measure::characterise_all {jobs {characterise measure::characterise}} {
     run::note [format "pool: %d decks run, %.1f deck-seconds in %.1f s on %d workers, %.1f %% busy" \
         [dict get $figures decks] [dict get $figures deck_seconds] [dict get $figures wall] \
         [dict get $figures workers] [expr {100 * [dict get $figures busy]}]]
-    set lines [list "cells [expr {[llength $jobs] / 2}]" "corners [join $corner_names ,]"]
-    dict for {key value} $figures {
-        lappend lines "$key $value"
-    }
-    util::write_file [accrue::path build char pool.txt] [join $lines \n]\n
+    measure::record_pool $figures $corner_names [expr {[llength $jobs] / 2}]
     return $figures
+}
+
+# Where bin/step times the run (ACCRUE_STEPS), each char call adds its pool's figures
+# to pools.tsv beside the steps, under the step that made it (ACCRUE_STEP).
+proc measure::record_pool {figures corner_names cells} {
+    if {![info exists ::env(ACCRUE_STEPS)] || $::env(ACCRUE_STEPS) eq ""} {
+        return
+    }
+    set step [expr {[info exists ::env(ACCRUE_STEP)] && $::env(ACCRUE_STEP) ne "" ? $::env(ACCRUE_STEP) : "-"}]
+    set fields [list $step [join $corner_names ,] $cells]
+    foreach key {decks deck_seconds wall workers busy} {
+        lappend fields [dict get $figures $key]
+    }
+    set path [file join [file dirname $::env(ACCRUE_STEPS)] pools.tsv]
+    file mkdir [file dirname $path]
+    set channel [open $path a]
+    puts $channel [join $fields \t]
+    close $channel
 }
 
 proc measure::characterise_one {characterise cell corner started} {
@@ -1270,16 +1284,14 @@ proc measure::gate_area {gates} {
     return [expr {$count * ($width + $gate_margin) * ($length + $gate_margin)}]
 }
 
-# The plate is the one square gate of the class's device, because a MOS plate's
-# device is also that of the pass transistors. Each line is matched first and its
-# width after, because a non-greedy quantifier ahead of the number would make the
-# whole Tcl expression non-greedy and keep one digit of it.
 # The sides of the square devices of a class in a cell's built netlist
 proc measure::plate_sides {cell class} {
     return [measure::square_sides [accrue::path build cells $cell.spice] [dict get [caps::class $class] device]]
 }
 
-# The sides of the square instances of a device in a netlist, as written
+# The sides of the square instances of a device in a netlist, as written. Each line
+# is matched first and its width after, because a non-greedy quantifier ahead of the
+# number would make the whole expression non-greedy and keep one digit of it.
 proc measure::square_sides {path device} {
     set text [util::read_file $path]
     set sides {}
@@ -1292,6 +1304,8 @@ proc measure::square_sides {path device} {
     return $sides
 }
 
+# A MOS plate's device is also that of the pass transistors, so the plate is the one
+# square gate of it.
 proc measure::plate_side {cell class} {
     set device [dict get [caps::class $class] device]
     set path [accrue::path build cells $cell.spice]

@@ -142,12 +142,22 @@ proc util::relative {base path} {
     return [string range $path [string length $base]+1 end]
 }
 
-# A kit's folder under PDK_ROOT, which must be there
-proc util::kit_folder {name} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
+# The kits' folder: PDK_ROOT, else where .ci/run and the Makefile look for them
+namespace eval util {
+    variable pdk_root /opt/pdk
+}
+
+proc util::pdk_root {} {
+    variable pdk_root
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
     }
-    set path [file join $::env(PDK_ROOT) $name]
+    return $pdk_root
+}
+
+# A kit's folder, which must be there
+proc util::kit_folder {name} {
+    set path [file join [util::pdk_root] $name]
     if {![file isdirectory $path]} {
         error "missing kit folder $path"
     }

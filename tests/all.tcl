@@ -1,12 +1,11 @@
-# Runs every tests/*.test in its own tclsh, several at once (-j N, by default the
-# machine's cores). A failure whose test name stands as a miss: row in
-# signoff/pending is reported as a listed miss and does not fail the run.
 # Test files, their output and this summary are UTF-8 whatever the locale.
 encoding system utf-8
 fconfigure stdout -encoding utf-8
 set folder [file dirname [file normalize [info script]]]
 set root [file dirname $folder]
 
+# A failing test named by a miss:test: row of signoff/pending is a listed miss, which
+# is reported and does not fail the run.
 set listed {}
 set pending [file join $root signoff pending]
 if {[file exists $pending]} {
@@ -19,6 +18,7 @@ if {[file exists $pending]} {
     close $channel
 }
 
+# test files at once, by default the machine's cores
 set jobs 0
 if {[lindex $argv 0] eq "-j"} {
     set jobs [lindex $argv 1]

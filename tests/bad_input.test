@@ -110,7 +110,7 @@ test bad-1.1 {a missing kit file names the file and line that include it} -setup
     set kit [kit_copy [file join [tcltest::temporaryDirectory] kit_[pid]]]
     set missing [file join $kit sky130A libs.tech combined continuous parameters_cap_nom.spice]
 } -body {
-    set saved $::env(PDK_ROOT)
+    set saved [util::pdk_root]
     set ::env(PDK_ROOT) $kit
     array unset sky130::included
     set whole [expr {$missing in [sky130::included_files tt]}]
@@ -121,6 +121,18 @@ test bad-1.1 {a missing kit file names the file and line that include it} -setup
 } -cleanup {
     file delete -force $kit
 } -match glob -result {1 1 {accrue: */sky130.lib.spice:*: missing kit file */kit_*/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice (section tt)} {} {}}
+
+test bad-1.5 {with PDK_ROOT unset or empty the kits are found in /opt/pdk, and a kit missing there fails} -setup {
+    set saved [util::pdk_root]
+} -body {
+    unset -nocomplain ::env(PDK_ROOT)
+    set unset [util::kit_folder sky130A]
+    set ::env(PDK_ROOT) ""
+    set empty [util::kit_folder ihp-sg13g2]
+    list $unset $empty [catch {util::kit_folder nokit} message] $message
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {/opt/pdk/sky130A /opt/pdk/ihp-sg13g2 1 {missing kit folder /opt/pdk/nokit}}
 
 test bad-1.2 {an unknown cell names the description file it looked for} -body {
     accrue_command {} char --corner tt_025C_1v80 no_such_cell

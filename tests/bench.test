@@ -270,10 +270,11 @@ proc steps_file {lines} {
 
 set ci_steps [list "caps\t60.0\t300.0\t0" "char\t300.2\t2400.0\t0" "lib\t1.0\t1.0\t0" \
     "checks\t200.0\t1500.0\t0" "corners\t100.0\t600.0\t0" "kit_caps\t10.0\t18.0\t0" "kit_lib\t60.0\t240.0\t0" "kit_checks\t20.0\t90.0\t0" "tcltest\t120.0\t600.0\t0" "signoff\t500.0\t1200.0\t0" "signoff_sg13g2\t20.0\t30.0\t0"]
-set ci_pool {decks 150 deck_seconds 2000.0 wall 300.5 workers 8 busy 0.8319}
+set ci_pool {step char corners tt_025C_1v80 cells 7 decks 150 deck_seconds 2000.0 wall 300.5 workers 8 busy 0.8319}
+set ci_pools [list $ci_pool {step kit_lib corners typ_1p20V_25C cells 3 decks 6 deck_seconds 13.0 wall 3.0 workers 8 busy 0.5417}]
 
 test bench-5.1 {the CI table gives each step's wall time and core-minutes, signoff's faults apart, and the sum against 60 minutes} -body {
-    set text [bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pool 180.0 "commit abc1234" 8]
+    set text [bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pools 180.0 "commit abc1234" 8]
     list [string match "*clean clone of commit abc1234, on this machine's 8 cores*" $text] \
         [string match {*| characterisation | `bin/accrue char` | 5 min 00 s | 40.0 |*} $text] \
         [string match {*| signoff | `signoff run signoff/accrue.toml` | 8 min 20 s | 20.0 |
@@ -282,15 +283,16 @@ test bench-5.1 {the CI table gives each step's wall time and core-minutes, signo
         [string match {*| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 1 min 40 s | 10.0 |*} $text] \
         [string match {*| sum | | 23 min 11 s | 116.3 |*} $text] \
         [string match {*23 min 11 s against CI's 60 min 00 s, 39 % of it.*} $text] \
-        [string match {*150 decks, 2000 deck-seconds in 300 s of wall time on 8 workers, so the cores were 83.2 % busy*} $text]
+        [string match {*| characterisation | tt_025C_1v80 | 7 | 150 | 2000 | 300 s | 8 | 83.2 % |
+| characterisation and Liberty of the second kit | typ_1p20V_25C | 3 | 6 | 13 | 3 s | 8 | 54.2 % |*} $text]
 } -result {1 1 1 1 1 1 1}
 
 test bench-5.2 {a missing step, a failed step, a garbled line or faults longer than signoff fail} -body {
-    set missing [catch {bench::ci_text [bench::read_steps [steps_file [lrange $ci_steps 0 end-1]]] $ci_pool 180.0 c 8} one]
-    set failed [catch {bench::ci_text [bench::read_steps [steps_file [lreplace $ci_steps 1 1 "char\t300.5\t2400.0\t2"]]] $ci_pool 180.0 c 8} two]
+    set missing [catch {bench::ci_text [bench::read_steps [steps_file [lrange $ci_steps 0 end-1]]] $ci_pools 180.0 c 8} one]
+    set failed [catch {bench::ci_text [bench::read_steps [steps_file [lreplace $ci_steps 1 1 "char\t300.5\t2400.0\t2"]]] $ci_pools 180.0 c 8} two]
     set garbled [catch {bench::read_steps [steps_file [lreplace $ci_steps 1 1 "char\tlong\t2400.0\t0"]]} three]
     set twice [catch {bench::read_steps [steps_file [concat $ci_steps [list "lib\t1.0\t1.0\t0"]]]} four]
-    set longer [catch {bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pool 500.1 c 8} five]
+    set longer [catch {bench::ci_text [bench::read_steps [steps_file $ci_steps]] $ci_pools 500.1 c 8} five]
     list $missing $one $failed $two $garbled [string match {*:2: garbled step line*} $three] \
         $twice [string match {*:12: step lib is recorded twice} $four] $longer $five
 } -result {1 {the CI run recorded no step signoff_sg13g2} 1 {step char ended with status 2} 1 1 1 1 1 {signoff's faults took 500.1 s of a 500.0 s run}}
@@ -308,15 +310,28 @@ test bench-5.5 {two runs stand side by side, step by step, with the change eithe
         [catch {bench::compare_text [dict remove $before kit_caps] b $after a} message] $message
 } -result {1 1 1 1 1 {the run at b recorded no step kit_caps}}
 
-test bench-5.3 {a pool file or a signoff report without its figures fails} -body {
-    set pool [file join [tcltest::temporaryDirectory] pool_[pid].txt]
-    util::write_file $pool "decks 150\ndeck_seconds 2000.0\nwall 300.5\nworkers 8\n"
+test bench-5.3 {a garbled or empty pools file, or a signoff report without its figures, fails} -body {
+    set pools [file join [tcltest::temporaryDirectory] pools_[pid].tsv]
+    util::write_file $pools "char\ttt_025C_1v80\t7\t150\t2000.0\t300.5\t8\n"
+    set short [catch {bench::read_pools $pools} one]
+    util::write_file $pools "char\ttt_025C_1v80\t7\t150\tlong\t300.5\t8\t0.83\n"
+    set word [catch {bench::read_pools $pools} two]
+    util::write_file $pools "\n"
+    set empty [catch {bench::read_pools $pools} three]
     set report [file join [tcltest::temporaryDirectory] report_[pid].json]
     util::write_file $report {{"checks": {"arcs": {"seconds": 12.5}}}}
-    list [catch {bench::read_pool $pool} one] $one [catch {bench::signoff_faults $report} two] [string match {*no seconds of the faults check} $two]
-} -result {1 {/tmp/accrue-tests-*} 1 1} -match glob
+    list $short [string match {*:1: 7 fields where 8 were expected} $one] $word [string match {*:1: deck_seconds 'long' is not a number} $two] \
+        $empty [string match {*: no char call} $three] \
+        [catch {bench::signoff_faults $report} four] [string match {*no seconds of the faults check} $four]
+} -result {1 1 1 1 1 1 1 1}
 
-test bench-5.5 {each run read is kept in the history, a second run of one commit replacing its line} -body {
+test bench-5.7 {the characterisation is the one char call of the step char, whatever the order} -body {
+    set kit [lindex $ci_pools 1]
+    list [dict get [bench::char_pool [list $kit $ci_pool]] decks] [dict get [bench::char_pool [list $ci_pool $kit]] decks] \
+        [catch {bench::char_pool [list $kit]} one] $one [catch {bench::char_pool [list $ci_pool $ci_pool]} two] $two
+} -result {150 150 1 {the step char made 0 char calls, not one} 1 {the step char made 2 char calls, not one}}
+
+test bench-5.6 {each run read is kept in the history, a second run of one commit replacing its line} -body {
     set path [file join [tcltest::temporaryDirectory] runs_[pid].tsv]
     file delete $path
     set steps [bench::read_steps [steps_file $ci_steps]]
@@ -324,11 +339,17 @@ test bench-5.5 {each run read is kept in the history, a second run of one commit
     bench::record_run $path bbb2222 $steps $ci_pool
     set runs [bench::record_run $path aaa1111 $steps [dict replace $ci_pool wall 200.0]]
     set text [bench::history_text $runs]
+    set blank [bench::history_text [bench::record_run $path ddd4444 $steps {}]]
     util::write_file $path "[util::read_file $path]ccc3333\t1.0\t2.0\n"
+    set garbled [file join [tcltest::temporaryDirectory] garbled_[pid].tsv]
+    util::write_file $garbled "eee5555\t1.0\t2.0\t-\t-\t-\tx\n"
     list [lmap run $runs {dict get $run commit}] [dict get [lindex $runs 0] wall] [dict get [lindex $runs 0] core_minutes] \
         [string match {*| aaa1111 | 23 min 11 s | 116.3 | 200 s | 2000 | 150 | 83.2 % |*} $text] \
-        [catch {bench::read_history $path} message] [string match {*:5: 3 fields where 7 were expected} $message]
-} -result {{bbb2222 aaa1111} 1391.2 116.3 1 1 1}
+        [string match {*A row without*} $text] \
+        [string match {*| ddd4444 | 23 min 11 s | 116.3 | | | | |*A row without the characterisation's figures*} $blank] \
+        [catch {bench::read_history $path} message] [string match {*:6: 3 fields where 7 were expected} $message] \
+        [catch {bench::read_history $garbled} other] [string match {*:1: busy 'x' is not a number} $other]
+} -result {{bbb2222 aaa1111} 1391.2 116.3 1 0 1 1 1 1 1}
 
 test bench-5.4 {a section is written in its place and keeps the others} -body {
     set path [file join [tcltest::temporaryDirectory] sections_[pid].md]

@@ -136,7 +136,7 @@ proc kit_deck {} {
 }
 
 test cache-1.5 {the key follows the content of every included kit file} -setup {
-    set saved $::env(PDK_ROOT)
+    set saved [util::pdk_root]
     set root [kit_copy [file join [tcltest::temporaryDirectory] kit_[pid]]]
     set ::env(PDK_ROOT) $root
     forget_kit

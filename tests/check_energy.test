@@ -30,35 +30,6 @@ test check_energy-1.2 {an index of one value has no interval} -body {
 } -returnCodes error -match glob -result {an index needs two values*}
 
 # WAVEFORMS
-test check_energy-2.1 {the trapezoid rule over a ramp, cut inside a sample step} -body {
-    set rows {{0 0} {1 1} {2 2} {3 3}}
-    list [check_energy::integrate $rows 1 0 3] [check_energy::integrate $rows 1 0.5 2.5]
-} -result {4.5 3.0}
-
-test check_energy-2.2 {crossings in each direction, after a given time} -body {
-    set rows {{0 0} {1 2} {2 0} {3 2}}
-    list [check_energy::crossing $rows 1 1 rise 0] [check_energy::crossing $rows 1 1 fall 0] \
-         [check_energy::crossing $rows 1 1 rise 1.5]
-} -result {0.5 1.5 2.5}
-
-test check_energy-2.3 {a crossing that never comes fails} -body {
-    check_energy::crossing {{0 0} {1 0.2}} 1 1 rise 0
-} -returnCodes error -match glob -result {no rise crossing*}
-
-test check_energy-2.4 {a garbled waveform line fails with its line} -body {
-    set path [file join [tcltest::temporaryDirectory] garbled.dat]
-    set channel [open $path w]
-    puts $channel "time v(a)\n0 0\n1 x1\n"
-    close $channel
-    check_energy::read_waveform $path
-} -cleanup {
-    file delete $path
-} -returnCodes error -match glob -result {*garbled.dat:3: 'x1' is not a number}
-
-test check_energy-2.5 {a missing waveform fails} -body {
-    check_energy::read_waveform [file join [tcltest::temporaryDirectory] absent.dat]
-} -returnCodes error -match glob -result {cannot read*absent.dat}
-
 # A buffer's waveform built in Tcl: the input ramps in 0.1 ns at 10 ps and back at
 # 1.01 ns, the output follows 0.2 ns later with the same ramps, VPWR gives 10 uA while
 # the output rises, and the load takes 5 uA then and gives it back on the fall.
@@ -108,17 +79,7 @@ test check_energy-3.3 {the worst is the largest share of its bound, in either or
          [format %.3g [dict get [check_energy::worst [list $large $small]] error]]
 } -result {-1.5e-15 -1.5e-15}
 
-# WHEN STRINGS
-test check_energy-4.1 {when strings select the state} -body {
-    list [check_energy::when_true "!A" {A 0}] [check_energy::when_true "!A" {A 1}] \
-         [check_energy::when_true "A & !EN" {A 1 EN 0}] [check_energy::when_true "(A | B) & !C" {A 0 B 1 C 1}]
-} -result {1 0 1 0}
-
-test check_energy-4.2 {a when string naming an unknown pin or garbled fails} -body {
-    list [catch {check_energy::when_true "!Q" {A 0}}] [catch {check_energy::when_true "A && B" {A 1 B 1}}] \
-         [catch {check_energy::when_true "" {A 1}}]
-} -result {1 1 1}
-
+# LEAKAGE STATES
 test check_energy-4.3 {exactly one leakage state must match} -body {
     set states [list [dict create when "!A" power 5e-12] [dict create when "A" power 3e-12]]
     list [check_energy::leakage_for $states {A 0}] [check_energy::leakage_for $states {A 1}] \

@@ -137,7 +137,7 @@ test disable-4.3 {a table that still misses when the axis is full is left out wi
 
 # EXTRAPOLATION
 test disable-5.1 {a line through known points gives its intercept} -body {
-    set fit [disable::extrapolate {1 2 3 4} {1.2e-10 1.4e-10 1.6e-10 1.8e-10}]
+    set fit [check_disable::extrapolate {1 2 3 4} {1.2e-10 1.4e-10 1.6e-10 1.8e-10}]
     list [dict get $fit kind] [dict get $fit d0] [dict get $fit slope]
 } -match near -result {line 1e-10 2e-11}
 
@@ -145,8 +145,8 @@ test disable-5.2 {a bend just past 0.05 ps takes a quadratic with its own interc
     # c*R^2 on 1..4 lies c off its best line at R = 1, 2, 3 and 4
     set past [lmap r {1 2 3 4} {expr {1e-10 + 2e-12 * $r + 0.0501e-12 * $r * $r}}]
     set inside [lmap r {1 2 3 4} {expr {1e-10 + 2e-12 * $r + 0.0499e-12 * $r * $r}}]
-    set quadratic [disable::extrapolate {1 2 3 4} $past]
-    set line [disable::extrapolate {1 2 3 4} $inside]
+    set quadratic [check_disable::extrapolate {1 2 3 4} $past]
+    set line [check_disable::extrapolate {1 2 3 4} $inside]
     list [dict get $quadratic kind] [format %.4e [dict get $quadratic d0]] [dict get $line kind] \
          [format %.3e [dict get $line d0]]
 } -result {quadratic 1.0000e-10 line 9.975e-11}
@@ -156,49 +156,49 @@ test disable-5.3 {points more than 0.5 ps off their quadratic fail, just inside 
     set zigzag {-1 3 -3 1}
     set inside [lmap r {1 2 3 4} z $zigzag {expr {1e-10 + 1e-12 * $r * $r + $z * 0.499e-12 / 3.0}}]
     set past [lmap r {1 2 3 4} z $zigzag {expr {1e-10 + 1e-12 * $r * $r + $z * 0.501e-12 / 3.0}}]
-    list [dict get [disable::extrapolate {1 2 3 4} $inside] kind] \
-         [catch {disable::extrapolate {1 2 3 4} $past} message] [string range $message 0 32]
+    list [dict get [check_disable::extrapolate {1 2 3 4} $inside] kind] \
+         [catch {check_disable::extrapolate {1 2 3 4} $past} message] [string range $message 0 32]
 } -result {quadratic 1 {the points lie up to 5.01e-13 s o}}
 
 test disable-5.4 {garbled, short, uneven or repeated input fails} -body {
-    list [catch {disable::extrapolate {1 2 3} {1e-10 x 2e-10}} one] $one \
-         [catch {disable::extrapolate {1 2} {1e-10 2e-10}} two] $two \
-         [catch {disable::extrapolate {1 2 3} {1e-10 2e-10}}] \
-         [catch {disable::extrapolate {1 2 2 3} {1e-10 2e-10 2e-10 3e-10}} three] $three \
-         [catch {disable::extrapolate {1 2 3} {1e-10 1.2e-10 1.5e-10}} four] [string range $four 0 17]
+    list [catch {check_disable::extrapolate {1 2 3} {1e-10 x 2e-10}} one] $one \
+         [catch {check_disable::extrapolate {1 2} {1e-10 2e-10}} two] $two \
+         [catch {check_disable::extrapolate {1 2 3} {1e-10 2e-10}}] \
+         [catch {check_disable::extrapolate {1 2 2 3} {1e-10 2e-10 2e-10 3e-10}} three] $three \
+         [catch {check_disable::extrapolate {1 2 3} {1e-10 1.2e-10 1.5e-10}} four] [string range $four 0 17]
 } -result {1 {pull delay: 'x' is not a number} 1 {an extrapolation needs three points or more, not 2} 1 1 {the pull resistances 1 2 2 3 repeat} 1 {the points bend by}}
 
 # RESISTORS
 test disable-6.1 {one unit sets R*C to 0.5 ps within 1 and 25 ohms} -body {
-    list [disable::resistors 1.5e-12] [disable::resistors 0.128e-12] [disable::resistors 3e-15] \
-         [disable::resistors 0.49e-12] [disable::resistors 0.021e-12] [catch {disable::resistors 0.0}]
+    list [check_disable::resistors 1.5e-12] [check_disable::resistors 0.128e-12] [check_disable::resistors 3e-15] \
+         [check_disable::resistors 0.49e-12] [check_disable::resistors 0.021e-12] [catch {check_disable::resistors 0.0}]
 } -match near -result {{1 2 3 4} {3.90625 7.8125 11.71875 15.625} {25 50 75 100} {1.0204081632653061 2.0408163265306123 3.061224489795918 4.081632653061225} {23.80952380952381 47.61904761904762 71.42857142857143 95.23809523809524} 1}
 
 # LIBRARY
 set library [liberty::read [file join $cases disable_library.lib]]
 
 test disable-7.1 {disable arcs are read back with their kinds, capacitance and limit} -body {
-    lmap entry [disable::library_arcs $library] {
+    lmap entry [check_disable::library_arcs $library] {
         list [dict get $entry cell] [dict get $entry related] [dict get $entry sense] [dict get $entry kinds] \
             [format %.4g [dict get $entry capacitance]] [format %.4g [dict get $entry max_capacitance]]
     }
 } -result {{switch_case EN negative_unate {cell_rise cell_fall} 1.5e-12 2e-12} {buffer_case TE_B positive_unate cell_rise 3e-15 1.28e-13}}
 
 test disable-7.2 {lookups off the grid, in the first and the last interval, on a table whose points all differ} -body {
-    set entry [lindex [disable::library_arcs $library] 0]
+    set entry [lindex [check_disable::library_arcs $library] 0]
     set timing [dict get $entry timing]
-    set slews [disable::unseen_slews [dict get $timing cell_fall index_1]]
+    set slews [check_disable::unseen_slews [dict get $timing cell_fall index_1]]
     # 0.37 of 0.01-0.1, 0.1-0.5 and 0.5-1.5 ns; the chords give 79.8, 153.47 and 304.08 ps
     list [lmap slew $slews {format %.5f [expr {$slew * 1e9}]}] \
-         [lmap slew $slews {format %.2f [expr {[disable::lookup $timing cell_fall $slew] * 1e12}]}] \
-         [format %.3f [expr {[disable::lookup $timing cell_rise 1.2e-9] * 1e12}]]
+         [lmap slew $slews {format %.2f [expr {[check_disable::lookup $timing cell_fall $slew] * 1e12}]}] \
+         [format %.3f [expr {[check_disable::lookup $timing cell_rise 1.2e-9] * 1e12}]]
 } -result {{0.04330 0.24800 0.87000} {79.80 153.47 304.08} 107.500}
 
 test disable-7.3 {the fixed list checks the last interval alone} -body {
-    set entry [lindex [disable::library_arcs $library] 0]
+    set entry [lindex [check_disable::library_arcs $library] 0]
     set check_energy::fixed 1
     try {
-        set slews [disable::unseen_slews [dict get $entry timing cell_fall index_1]]
+        set slews [check_disable::unseen_slews [dict get $entry timing cell_fall index_1]]
     } finally {
         set check_energy::fixed 0
     }
@@ -217,13 +217,13 @@ proc library_with {old new} {
 }
 
 test disable-7.3 {a three-state pin without a disable arc fails} -body {
-    disable::library_arcs [library_with {timing_type : "three_state_disable";
+    check_disable::library_arcs [library_with {timing_type : "three_state_disable";
                 cell_rise ("del_1_3")} {timing_type : "combinational";
                 cell_rise ("del_1_3")}]
 } -returnCodes error -match glob -result {*disable_case.lib: buffer_case pin Z has three_state and 0 three_state_disable arcs}
 
 test disable-7.4 {a disable arc with neither delay table fails} -body {
-    disable::library_arcs [library_with {cell_rise ("del_1_3") {
+    check_disable::library_arcs [library_with {cell_rise ("del_1_3") {
                     index_1 ("0.01, 0.2, 1.5");
                     values ("0.032, 0.075, 0.061");
                 }} {}]
@@ -234,16 +234,16 @@ test disable-7.4 {a disable arc with neither delay table fails} -body {
 # table's delays sit on its own values. The switch case gives 8 ps (cell_rise) and
 # 65 ps (cell_fall) at 0.01 ns, and 420 ps (cell_fall) at 1.5 ns.
 proc judged {kind d0 {slew 1e-11}} {
-    set entry [lindex [disable::library_arcs $::library] 0]
+    set entry [lindex [check_disable::library_arcs $::library] 0]
     set result {}
     foreach level {high low} table {cell_fall cell_rise} {
-        set start [expr {$table eq $kind ? $d0 : [disable::lookup [dict get $entry timing] $table $slew]}]
+        set start [expr {$table eq $kind ? $d0 : [check_disable::lookup [dict get $entry timing] $table $slew]}]
         dict set result p1_held_$level $start
         foreach r {1 2 3 4} {
             dict set result p1_pull_${level}_$r [expr {$start + 1e-12 * $r}]
         }
     }
-    foreach row [disable::judge_cell $entry [list [list $slew 0.0 {1 2 3 4}]] $result] {
+    foreach row [check_disable::judge_cell $entry [list [list $slew 0.0 {1 2 3 4}]] $result] {
         if {[dict get $row kind] eq $kind} {
             return $row
         }
@@ -266,15 +266,15 @@ test disable-8.3 {the tables are judged at their own level, by a line where the 
 test disable-8.4 {the worst row of a group is the largest share of its bound, in either order} -body {
     set small [dict merge [judged cell_fall 66e-12] {cell c}]
     set large [dict merge [judged cell_fall 63.5e-12] {cell c}]
-    set one [disable::report_text tt x.lib [list $small $large]]
-    set two [disable::report_text tt x.lib [list $large $small]]
+    set one [check_disable::report_text tt x.lib [list $small $large]]
+    set two [check_disable::report_text tt x.lib [list $large $small]]
     set pattern {\| c \| cell_fall \| \+1\.500 \| 3\.175 \| 2 of 2 \|}
     list [regexp $pattern $one] [regexp $pattern $two]
 } -result {1 1}
 
 test disable-8.5 {a pull delay that is not a number fails with its point} -body {
-    set entry [lindex [disable::library_arcs $library] 0]
-    disable::judge_cell $entry {{1e-11 0.0 {1 2 3 4}}} {p1_pull_high_1 x}
+    set entry [lindex [check_disable::library_arcs $library] 0]
+    check_disable::judge_cell $entry {{1e-11 0.0 {1 2 3 4}}} {p1_pull_high_1 x}
 } -returnCodes error -result {p1 pull delay: 'x' is not a number}
 
 # SIMULATIONS
@@ -322,12 +322,12 @@ test disable-9.2 {the held delay does not move with the load on Z} -body {
 # Less their rail copies, the pull delays of both levels lie on a line in R.
 test disable-9.3 {the pull delays at zero resistance meet the switch current within 2 ps} -body {
     set slew 0.2e-9
-    set deck [disable::pull_deck $switch [switch_netlist] $corner [list $slew] {0.0} 1.5e-12]
+    set deck [check_disable::pull_deck $switch [switch_netlist] $corner [list $slew] {0.0} 1.5e-12]
     set result [lindex [run::decks [list $deck]] 0]
     set found {}
     foreach level {high low} {
         set delays [lmap number {1 2 3 4} {dict get $result p1_pull_${level}_$number}]
-        set fit [disable::extrapolate [disable::resistors 1.5e-12] $delays]
+        set fit [check_disable::extrapolate [check_disable::resistors 1.5e-12] $delays]
         lappend found [expr {abs([dict get $fit d0] - [dict get $result p1_held_$level]) < 2e-12}] [dict get $fit kind]
     }
     set found
@@ -337,8 +337,8 @@ test disable-9.3 {the pull delays at zero resistance meet the switch current wit
 # offset at 240 ps, 130 ps after the enable pin's 50 % at 110 ps. Measured on Z
 # itself, the offset reads 54 uV and the crossing 0.69 ps late.
 test disable-9.4 {offsets of tens of microvolts keep their digits, at both hold levels} -body {
-    set measures [concat [disable::pull_measures high_1 high z_high 1.62 z_high_rail 1.8 9e-11] \
-        [disable::pull_measures low_1 low z_low 0.18 z_low_rail 0 9e-11]]
+    set measures [concat [check_disable::pull_measures high_1 high z_high 1.62 z_high_rail 1.8 9e-11] \
+        [check_disable::pull_measures low_1 low z_low 0.18 z_low_rail 0 9e-11]]
     set deck [deck::make [dict create template tests/cases/pull_offset.sp corner $corner label "pull offsets" \
         fields [dict create half 0.9 measures [join $measures \n]] points [list [dict create label p1 params {} vars {}]] \
         point_names {pull_high_1 offset_high_1 pull_low_1 offset_low_1}]]

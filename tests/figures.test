@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 # Each reported figure against a second simulation or a hand calculation, on the
 # tt library that `make lib` wrote.
 set corner [config::corner tt_025C_1v80]
-set library [liberty::read [check_energy::library_path tt_025C_1v80]]
+set library [liberty::read [liberty::library_path tt_025C_1v80]]
 set buffer [liberty::cell $library sky130_fd_sc_hd__buf_2]
 set bit [liberty::cell $library accrue_bitcap_buf]
 

@@ -155,7 +155,7 @@ test hidden-3.6 {hidden energy on another count of slews than the enable table f
 } -returnCodes error -result {cell: the enable pin's hidden power has 1 slews, where the enable table has 2}
 
 # THE WRITTEN LIBRARY
-set library_path [check_energy::library_path [dict get $corner name]]
+set library_path [liberty::library_path [dict get $corner name]]
 set library [liberty::read $library_path]
 
 test hidden-4.1 {when strings of the hidden power read back from the written library} -body {

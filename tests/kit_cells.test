@@ -85,8 +85,8 @@ proc probe_current {} {
     set saved [pwd]
     cd $folder
     try {
-        set output [exec env PDK_ROOT=$::env(PDK_ROOT) PDK=ihp-sg13g2 \
-            SPICE_USERINIT_DIR=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice] \
+        set output [exec env PDK_ROOT=[util::pdk_root] PDK=ihp-sg13g2 \
+            SPICE_USERINIT_DIR=[file join [util::pdk_root] ihp-sg13g2 libs.tech ngspice] \
             ngspice -b [accrue::path tests cases sg13g2_inv1_leakage.sp] 2>@1]
     } finally {
         cd $saved

@@ -674,5 +674,16 @@ test liberty-9.7 {a corner that leaves a table out gives no value to that delay'
     set liberty::specify_point $saved
 } -result {(A => Z) = (0.4741:0.9483:1.8965, 0.5173:1.0345:1.0345);}
 
+# WHEN STRINGS
+test liberty-10.1 {when strings select the state} -body {
+    list [liberty::when_true "!A" {A 0}] [liberty::when_true "!A" {A 1}] \
+         [liberty::when_true "A & !EN" {A 1 EN 0}] [liberty::when_true "(A | B) & !C" {A 0 B 1 C 1}]
+} -result {1 0 1 0}
+
+test liberty-10.2 {a when string naming an unknown pin or garbled fails} -body {
+    list [catch {liberty::when_true "!Q" {A 0}}] [catch {liberty::when_true "A && B" {A 1 B 1}}] \
+         [catch {liberty::when_true "" {A 1}}]
+} -result {1 1 1}
+
 file delete -force $folder
 cleanupTests

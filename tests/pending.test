@@ -46,6 +46,8 @@ test pending-1.4 {a garbled pending line fails} -body {
     puts $channel "orphan-key-without-reason"
     close $channel
     config::pending_rows $copy
+} -cleanup {
+    file delete $copy
 } -returnCodes error -match glob -result {*pending: cannot read*}
 
 cleanupTests

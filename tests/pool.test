@@ -126,7 +126,7 @@ test pool-2.1 {a failing deck of one cell fails the run and leaves no library, a
     set accrue::root [file join $folder tree]
     file mkdir [file join $accrue::root tests cases]
     file copy [file join $saved_root tests cases stub.sp] [file join $accrue::root tests cases stub.sp]
-    set library [check_energy::library_path tt_025C_1v80]
+    set library [liberty::library_path tt_025C_1v80]
     util::write_file $library "library (stale) {}\n"
     set marker [file join $folder b1.failed]
     set ::stages [dict create \
@@ -232,5 +232,26 @@ test pool-3.1 {a line a deck, a line a cell with the decks left across the pool,
     rename stub_characterise {}
     stub_cleanup $folder
 } -result {4 2 1 4 2}
+
+test pool-3.2 {where the steps are timed, each char call adds its pool under its step, and elsewhere writes nothing} -setup {
+    set folder [file join [tcltest::temporaryDirectory] steps_[pid]]
+    file delete -force $folder
+    set saved [array get ::env ACCRUE_STEP*]
+    unset -nocomplain ::env(ACCRUE_STEPS) ::env(ACCRUE_STEP)
+    set figures {decks 6 deck_seconds 13.0 wall 3.0 workers 8 busy 0.5417}
+} -body {
+    measure::record_pool $figures {typ_1p20V_25C} 3
+    set before [file exists $folder]
+    set ::env(ACCRUE_STEPS) [file join $folder steps.tsv]
+    set ::env(ACCRUE_STEP) kit_lib
+    measure::record_pool $figures {typ_1p20V_25C} 3
+    set ::env(ACCRUE_STEP) char
+    measure::record_pool [dict replace $figures decks 150] {tt_025C_1v80 ss_100C_1v60} 7
+    list $before [lmap pool [bench::read_pools [file join $folder pools.tsv]] {dict values $pool}]
+} -cleanup {
+    unset -nocomplain ::env(ACCRUE_STEPS) ::env(ACCRUE_STEP)
+    array set ::env $saved
+    file delete -force $folder
+} -result {0 {{kit_lib typ_1p20V_25C 3 6 13.0 3.0 8 0.5417} {char tt_025C_1v80,ss_100C_1v60 7 150 13.0 3.0 8 0.5417}}}
 
 cleanupTests

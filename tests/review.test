@@ -2,17 +2,17 @@ source [file join [file dirname [info script]] common.tcl]
 
 set corner [config::corner tt_025C_1v80]
 
-# Case 3 of the second plan review, on ebufn_2 with A high and 3 fF on Z. OpenSTA
-# charges TE_B's hidden power on every TE_B edge, and the enable table on the edge
-# that turns Z on, so the written library's two tables, read at the event's input
-# transition and net capacitance, must add up to one simulated enable event within
-# 2 fJ. The event is counted as the library counts it, with the whole net's charge
+# ENABLE EVENT OF EBUFN_2
+# A high and 3 fF on Z. OpenSTA charges TE_B's hidden power on every TE_B edge, and
+# the enable table on the edge that turns Z on, so the written library's two tables,
+# read at the event's input transition and net capacitance, must add up to one
+# simulated enable event within 2 fJ. The event is counted as the library counts it, with the whole net's charge
 # left to switching power. The run starts from an operating point, because starting
 # every inner node at 0 V (uic) adds their charging to both events. Leakage over the
 # 5 ns run is under 0.1 aJ and is not taken off.
 test review-8.3 {enable table plus TE_B hidden power against one enable event} -body {
     set cell sky130_fd_sc_hd__ebufn_2
-    set library [liberty::read [check_energy::library_path [dict get $corner name]]]
+    set library [liberty::read [liberty::library_path [dict get $corner name]]]
     set c_z [dict get [liberty::cell $library $cell] pins Z capacitance]
     set cload 3e-15
     set ramp 1e-10
@@ -42,9 +42,10 @@ test review-8.3 {enable table plus TE_B hidden power against one enable event} -
     format "%+.2f %+.2f" $excess $hidden_error
 } -match glob -result *
 
-# The plan draws a MOS plate larger than the last bin as an array of in-bin squares
-# "using mult". In ngspice-45 mult= on the kit's subcircuit leaves the capacitance of
-# one gate, and the instance multiplier m= gives the array.
+# MOS PLATE ARRAYS
+# A MOS plate larger than the last bin is an array of in-bin squares. In ngspice-45
+# mult= on the kit's subcircuit leaves the capacitance of one gate, and the instance
+# multiplier m= gives the array.
 proc gate_ratio {params} {
     global corner
     set deck [deck::make [dict create template tests/cases/mult_gate.sp corner $corner label "multiplier on a gate" \

@@ -105,7 +105,7 @@ test sample_pmos-2.2 {C_Z of the written library against the plate's C-V integra
     set swing [expr {[simpson $step $values] / $vdd}]
     set at_half [lindex $values 18]
 
-    set library [liberty::read [check_energy::library_path tt_025C_1v80] $cell]
+    set library [liberty::read [liberty::library_path tt_025C_1v80] $cell]
     set c_z [dict get [liberty::cell $library $cell] pins Z capacitance]
     set excess [expr {($c_z - $swing) / $c_z}]
     set summary [format "C_Z %.2f fF, plate over the swing %.2f fF, plate at 0.9 V %.2f fF" \
@@ -191,7 +191,7 @@ test sample_pmos-4.3 {the energy reference runs this cell by Gear at abstol 1e-1
 test sample_pmos-4.6 {the reference's hidden-power decks run this cell by Gear at abstol 1e-14 A, and accrue_sample_mim by the trapezoidal rule at 1e-14 A} -body {
     set lines {}
     foreach name [list $cell accrue_sample_mim] {
-        set data [liberty::cell [liberty::read [check_energy::library_path tt_025C_1v80] $name] $name]
+        set data [liberty::cell [liberty::read [liberty::library_path tt_025C_1v80] $name] $name]
         set deck [check_energy::hidden_deck $name $corner [lindex [check_energy::hidden_arcs $data] 0]]
         lappend lines [lsearch -inline -regexp [split [dict get $deck text] \n] {^\.options}]
     }
@@ -213,7 +213,7 @@ test sample_pmos-4.4 {deck options with no abstol of 1e-15 to raise fail for thi
 # 1.8 aJ at 1.8 V, under a thousandth of the check's 2 fJ bound.
 proc enable_reference {external abstol} {
     global cell corner
-    set library [liberty::read [check_energy::library_path tt_025C_1v80] $cell]
+    set library [liberty::read [liberty::library_path tt_025C_1v80] $cell]
     set data [liberty::cell $library $cell]
     set arc [lindex [check_energy::three_state_arcs $data] 1]
     if {[dict get $arc kind] ne "enable"} {
@@ -244,17 +244,17 @@ test sample_pmos-6.1 {the disable table runs this cell by Gear at its own abstol
     set pins [disable::pins $description]
     list [dict get [disable::fields $description $pins $corner] options] \
         [dict get [disable::fields [config::cell accrue_sample_mim] [disable::pins [config::cell accrue_sample_mim]] $corner] options] \
-        [regexp -line {^\.options .* abstol=1e-13 method=gear$} [dict get [disable::pull_deck $description \
+        [regexp -line {^\.options .* abstol=1e-13 method=gear$} [dict get [check_disable::pull_deck $description \
             [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12] text]] \
-        [disable::pull_options [dict remove $description abstol]] \
-        [disable::pull_options [dict replace $description abstol 1e-16]]
+        [check_disable::pull_options [dict remove $description abstol]] \
+        [check_disable::pull_options [dict replace $description abstol 1e-16]]
 } -result {{.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-13 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-13} 1 {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear} {.options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-14 method=gear}}
 
 test sample_pmos-6.3 {the pull check's options with no abstol in the reference fail} -setup {
     set saved $deck::options
     set deck::options ".options reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15"
 } -body {
-    disable::pull_options [config::cell accrue_sample_mim]
+    check_disable::pull_options [config::cell accrue_sample_mim]
 } -cleanup {
     set deck::options $saved
 } -returnCodes error -match glob -result {*set no abstol*}
@@ -264,7 +264,7 @@ test sample_pmos-6.3 {the pull check's options with no abstol in the reference f
 test sample_pmos-6.2 {the pull check's deck stops at abstol 1e-15 A and runs at 1e-14 A} -body {
     set found {}
     foreach abstol {1e-15 1e-14} {
-        set deck [disable::pull_deck $description [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12]
+        set deck [check_disable::pull_deck $description [measure::netlist $cell] $corner {1.4828722e-11} {0.0} 1.418058e-12]
         dict set deck text [regsub -line {(^\.options .*)\mabstol=\S+} [dict get $deck text] "\\1abstol=$abstol"]
         set code [catch {run::decks [list $deck]} message]
         set stopped 0

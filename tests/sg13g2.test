@@ -36,7 +36,7 @@ test sg13g2-1.4 {each cap corner loads its own cornerCAP.lib section once, and a
 
 # A kit of symbolic links to the real one, less one compiled model
 proc kit_without {file body} {
-    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set real [file join [util::pdk_root] ihp-sg13g2]
     set root [file join [tcltest::temporaryDirectory] kit_without]
     file mkdir [file join $root ihp-sg13g2 libs.tech ngspice osdi]
     foreach item [glob -directory $real *] {
@@ -54,7 +54,7 @@ proc kit_without {file body} {
             file link -symbolic [file join $root ihp-sg13g2 libs.tech ngspice osdi [file tail $item]] $item
         }
     }
-    set saved $::env(PDK_ROOT)
+    set saved [util::pdk_root]
     set ::env(PDK_ROOT) $root
     try {
         uplevel 1 $body

@@ -288,7 +288,7 @@ test three_state-3.8 {the enable pin's charge is read by its own edge: EN rises 
 # FIGURES AGAINST A SECOND SIMULATION
 # These read the tt library that `make lib` wrote.
 set tt [config::corner tt_025C_1v80]
-set library [liberty::read [check_energy::library_path tt_025C_1v80]]
+set library [liberty::read [liberty::library_path tt_025C_1v80]]
 
 # Charge over swing equals the mean of the small-signal capacitance over the swing,
 # which an AC sweep of Z with the enable off gives without any transient.

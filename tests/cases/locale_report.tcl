@@ -7,6 +7,6 @@ foreach kind {cell_rise cell_fall} library {10.356e-12 65.995e-12} reference {10
     lappend rows [dict create cell accrue_sample_mim kind $kind slew 1.241e-11 load 0.0 library $library \
         held $library reference $reference fit line error [expr {$library - $reference}] bound 2e-12 pass 1]
 }
-set text [disable::report_text tt_025C_1v80 accrue_tt_025C_1v80.lib $rows]
+set text [check_disable::report_text tt_025C_1v80 accrue_tt_025C_1v80.lib $rows]
 util::write_file $path $text
 puts [lindex [split $text \n] 5]

@@ -6,7 +6,7 @@ The tool is Tcl (tclsh 8.6 with tcllib). `bin/accrue` writes ngspice decks from 
 
 ## Set-up
 
-Two commands, from the project's root with `PDK_ROOT` pointing at the kits:
+Two commands, from the project's root. `PDK_ROOT` names the folder that holds the kits (`sky130A`, `ihp-sg13g2`), and where it is unset `/opt/pdk` is used, as in CI:
 
 | command | what it does |
 |---|---|
@@ -32,7 +32,7 @@ OpenSTA takes the activity of an output from its `function` alone and ignores `t
 | folder | contents |
 |---|---|
 | `bin/` | the `accrue` command |
-| `tcl/` | deck writer, runner, cache, capacitor stage, measurements, grids, Liberty, own checks |
+| `tcl/` | the stages (deck writer, runner, cache, capacitor stage, measurements, grids, Liberty) and, in `check_*.tcl`, our own checks, which the stages never call |
 | `decks/` | SPICE deck templates |
 | `cells/` | cell descriptions, netlist templates and Verilog models; `cells/sized/` holds the sized netlists that `bin/accrue caps` generates, held to the build by `[[rebuilt]]` |
 | `kits/` | the kit adapters, `sky130.tcl` and `sg13g2.tcl` |

@@ -26,7 +26,7 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 - A deck holds up to 49 points, a whole 7 × 7 table. Loading the models takes 8 to 10 s of every deck, while a point takes 0.15 to 1.2 s after it, so fewer and longer decks cut the work, and the pool keeps the cores busy with the other cells meanwhile. Windows carry along a row of rising loads inside a deck, so the cut into decks is fixed by the point order and never by the state of the pool, and a deck's text, key and result do not depend on what else runs.
 - A deck that a second caller asks for while it is queued or running runs once, and both get its result (the MIM ladder that the C-V stage and the capacitor stage both size from).
 - A deck that fails stops the pool: no queued deck starts, the running decks end and are stored, and the command fails with the first failure. `bin/accrue char` removes the corners' written libraries and the cells' earlier results before it starts, so a failed run leaves no library behind, while every deck that ended stays in the cache for the next run.
-- `bin/accrue char` prints a line per cell when the cell is done, with the decks left across the pool, and at the end the decks run, their deck seconds, the wall time, the workers and the busy share (deck seconds over wall time times workers). It writes the same figures to `build/char/pool.txt`.
+- `bin/accrue char` prints a line per cell when the cell is done, with the decks left across the pool, and at the end the decks run, their deck seconds, the wall time, the workers and the busy share (deck seconds over wall time times workers). Where `bin/step` times the run (CI sets `ACCRUE_STEPS`), each call adds the same figures to `build/ci/pools.tsv` under its step, so that the characterisation and the second kit's three calls are reported apart.
 - `bin/accrue caps` runs the C-V stage and the capacitor stage in one pool, and `bin/accrue check` runs the checks it is given in one pool, each printing its items before any failure is raised.
 - signoff plants each fault in a copy of the project with its build, so a fault build or command reads the main build's cache and runs only the decks whose text the patch changes (`faults-1.1` and `faults-1.2`).
 
@@ -188,7 +188,7 @@ Each kit has an adapter in `kits/`, which enters itself in `config::adapters` un
 
 `bin/accrue caps` on the corners of that kit runs the same stage: a square ladder of 2 to 75 µm by the AC current at 1 MHz at each cap corner, the three-term fit, the 20 fF bit plate and the 1.5 pF hold plate of the switch to come sized at typ_1p20V_25C within 0.1 % and simulated at every cap corner and at −40 and 125 °C against the card's own value, the fit played back at 3, 7.5, 25 and 60 µm within 0.1 %, and each term's ratio to typ against the card's. The adapter also gives the gate of sg13_lv_pmos as a class for the MOS hold plate to come, which the stage does not run yet: it has no model bins, its oxide is read as toxo and epsroxo, and its C–V runs 0 to 1.2 V in 13 points (`sg13g2-6.1`). With every terminal at 0 V its operating point falls back to ngspice's transient op, and the class lets the three warnings that say so through. cornerCAP.lib sets only the area density (`CJ = cap_carea`, 0.9 and 1.1 times typical at cap_bcs and cap_wcs); the perimeter density `CJSW` = 0.04 fF/µm stays, so the edge term is 0.16 fF per µm of side at every corner and its ratio is 1. The card has temperature terms TC1 = 3.6e-6 and TC2 = 2e-9 from TNOM = 27 °C, so at 25 °C every plate reads about 7e-6 under its nominal value. `reports/caps_sg13g2.md` holds the figures (`bin/accrue caps` on the three cap corners in the clean-clone CI run of commit 9b1ea8c). `bin/accrue caps` on these corners writes the report and the netlist of accrue_sg13g2_bitcap_buf (the transistors of sg13g2_buf_2 and the sized plate from X to VSS), and `bin/accrue check caps` on them fails on any figure past its bound (`make kit-caps`, in CI).
 
-`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`sg13g2-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer: the difference of the magnitudes read it 2.6 % low at slow_1p08V_125C (19.489 fF, `signoff run signoff/accrue_sg13g2.toml` on commit f925917 with the configuration not yet committed), where the output's junctions conduct. Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. A second fault, `leakage_in_nw`, writes every library's leakage in nW whatever its header says; under SG13G2's 1pW each state then reads back 1000 times too small, and the leakage reference of `bin/accrue check energy` catches it.
+`signoff/accrue_sg13g2.toml` includes the specification's `signoff/accrue_sg13g2.limits.toml` (copied unchanged from the specification). Its bit-plate rows hold the plate to 20 fF within 1 % at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (the typical cap section), and within 1 % of the card's value for the drawn side at capbcs_1p20V_25C (18.0576 fF) and capwcs_1p20V_25C (21.9424 fF), computed in Tcl from the card for the side in `cells/sized/` (`sg13g2-5.1`). Its bench, `benches/bit_plate_sg13g2.sp`, takes the plate as the difference of the imaginary parts of the AC currents into the cell and the bare kit buffer. At slow_1p08V_125C the output's junctions conduct, and the difference of the magnitudes read the plate 2.6 % low (19.489 fF, where the imaginary parts give 20.008 fF, by `signoff sim signoff/accrue_sg13g2.toml bit_plate --corner slow_1p08V_125C` on commit 693c67d with the bench's `abs(imag(i(...)))` replaced by `abs(i(...))`). Its fault is the twin of `area_only_sizing`: on cap_cmim the edge term is 2.9 % of the 20 fF plate, so sizing from the area term alone draws 20.58 to 20.59 fF, which the row catches (the fault in `signoff run signoff/accrue_sg13g2.toml --only spec,rebuilt,lock,faults`, CI of commit 51c59ec), while the plate's C·VDD² at 1.2 V moves by about 0.84 fJ (0.58 fF times 1.44 V², by hand), under the 2 fJ bound of an energy check. A second fault, `leakage_in_nw`, writes every library's leakage in nW whatever its header says; under SG13G2's 1pW each state then reads back 1000 times too small, and the leakage reference of `bin/accrue check energy` catches it.
 
 ## SG13G2 cells and their Liberty
 
@@ -199,7 +199,7 @@ accrue_sg13g2_bitcap_buf, sg13g2_buf_2 and sg13g2_inv_1 are characterised by the
 - A kit cell's area is its LEF SIZE. The bit buffer's is the larger of buf_2's and the plate's footprint, its side plus the 0.60 µm by which Metal5 must enclose MIM (MIM.c of the kit's DRC deck) each way (`kit_cells-3.1`). The 3.5986 µm plate gives 23.026 µm² in `lib/accrue_typ_1p20V_25C.lib` (`make kit-lib` in the clean-clone CI run of commit fb55057).
 - The Liberty takes the kit header of its corner (typ_1p20V_25C's for the cap corners, under their own names), writes `voltage_map` from the corner (VDD at its supply, VSS at 0) and leakage in the header's 1pW, and gives each cell `pg_pin` groups for VDD and VSS (`kit_cells-4.1`, `liberty-4.11b`).
 
-cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A one point of the bit buffer at capbcs_1p20V_25C (1.263 ns, 17 fF) stopped with "Timestep too small" on the probe's branch where the input turns. The cell therefore runs at 1e-14 A. At typ_1p20V_25C, where both settings run, the tables of the two differ by at most 0.22 % and 0.004 fJ (`tclsh bin/accrue char` at both settings on commit 800fb02 with this change not yet committed). In the same runs Gear at 1e-15 A also ran that point, but a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %.
+cap_cmim puts 55 mΩ in series with its plate. At abstol 1e-15 A the bit buffer's point at capbcs_1p20V_25C with a 1.263 ns input transition and a 17 fF load stopped with "Timestep too small" on the probe's branch where the input turns. The cell therefore runs at 1e-14 A. At typ_1p20V_25C, where both settings run, the tables of the two differ by at most 0.22 % (a fall transition at that same point) and 0.004 fJ. Gear's method at 1e-15 A ran the point, but at capbcs_1p20V_25C a probe at 2.5 ns and 1.6 fF then missed the load's charge by 0.10 %, and at typ_1p20V_25C a probe at 2.5 ns and 0.81 fF missed it by as much. Each figure is from `tclsh bin/accrue char --corner CORNER --grids lib/accrue_CORNER.lib accrue_sg13g2_bitcap_buf` on commit 693c67d, once as committed and once with the cell's `set abstol` line at 1e-15, alone and with `set method gear`.
 
 We hold each kind of figure to a hand calculation or a second run:
 
