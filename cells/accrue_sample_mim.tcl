@@ -16,8 +16,8 @@ set window_per_farad 8.5e4
 set driver sky130_fd_sc_hd__buf_2
 set plate {class cap_mim_m3_1 target 1.5e-12}
 
-# At hh_025C_1v80 the first EN-to-Z point (0.2 ns, 50 fF, Z held at 1.8 V) stopped with
-# "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A
-# and at chgtol 1e-19; at abstol 1e-13 A it runs, and its delay, slew and charge agree
-# with a run by Gear within 0.01 %. The pfet switch runs at the same abstol.
+# At hh_025C_1v80 the EN-to-Z points at 104 fF with Z starting at 1.8 V stopped with
+# "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A.
+# At 1e-13 A they run, and agree with a run by Gear within 0.005 % in delay, 0.015 % in
+# slew and 0.12 % in supplied charge. The pfet switch runs at the same abstol.
 set abstol 1e-13

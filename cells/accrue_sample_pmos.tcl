@@ -25,10 +25,9 @@ set method gear
 # A's falling corner, so the bare column runs in decks of its own without load or probe.
 set bare_alone 1
 
-# At ss_100C_1v60 the A-to-Z point at 1.5 ns and 0.5 pF stopped with "timestep too small"
-# on the probe at A's falling corner, by Gear at abstol 1e-15 and 1e-14 A, and at
-# ss_n40C_1v60 a disable deck stopped in its first steps on the sense of the copy held
-# at 0 V. Both run at 1e-13 A, with the timing decks' shunt. By Gear at chgtol 1e-20 a
+# At ss_100C_1v60 A-to-Z points stopped with "timestep too small" on the probe at A's
+# falling edge by Gear at abstol 1e-15 and 1e-14 A, and at ss_n40C_1v60 the disable deck
+# stopped in its first femtoseconds at 1e-15 A. Both run at 1e-13 A. By Gear at chgtol 1e-20 a
 # hidden-power deck stopped at ss_100C_1v60 where 1e-19 runs, so this cell keeps
 # 1e-19 (doc/method.md).
 set abstol 1e-13

@@ -814,7 +814,7 @@ proc check_energy::lookup {arc kind slew load} {
 # check_energy::leakage_rows. Liberty's when cannot name the held level, so the library
 # writes the mean of Z low and high; at the hot corners the two lie far apart (the MIM
 # switch with A high leaks 21.3 nW as that mean at tt_100C_1v80), and a reference that
-# took the mean off a disable event's window of 100 ns missed the table by 2.2 fJ,
+# took the mean off a disable event's window of 100 ns missed the table by 2.1 to 2.6 fJ,
 # where the characterisation takes off the leakage of the level that Z holds.
 proc check_energy::states_at {data held_levels z} {
     set states {}

@@ -10,10 +10,10 @@ namespace eval measure {
     # chgtol of the timing decks, and the floor of the probe check: a bare point's probe
     # (0 F) integrates to a few 1e-30 C of arithmetic noise
     variable chgtol 1e-20
-    # A shunt from every node to ground: at chgtol 1e-20 an enable point of the kit
-    # three-state buffer at ss_100C_1v60 stopped with "timestep too small" on the probe,
-    # which 1e15 ohms lets run. It draws 1.8 fA a node at 1.8 V, a few zC over the
-    # longest window.
+    # A shunt from every node to ground: without it, at chgtol 1e-20, an enable point of
+    # the kit three-state buffer at ss_100C_1v60 stopped with "timestep too small" on the
+    # probe, which 1e15 ohms lets run. It draws 1.8 fA a node at 1.8 V, a few zC over
+    # the longest window.
     variable rshunt 1e15
     variable gmin_tolerance 0.01
     # The kit inverter with A low leaks 10 fA at ss_n40C_1v60, which moved 1.5 % from
@@ -26,9 +26,8 @@ namespace eval measure {
 
 # The probe check resolves 0.1 % of a load's charge, which the deck's chgtol of 1e-17 C
 # leaves to the step control, so transients of timing and energy tighten it to 1e-20 C.
-# A split of the first load interval can reach 0.157 fF, whose 0.1 % is 0.28 aC: there
-# the kit three-state buffer's probe came out 0.47 % short at 1e-19 C and 0.006 % long
-# at 1e-20 C.
+# A split of the first load interval can reach 0.157 fF, whose 0.1 % is 0.28 aC. There,
+# without the shunt, the kit three-state buffer's probe came out 0.25 % short at 1e-19 C.
 proc measure::options {{description {}}} {
     variable chgtol
     variable rshunt

@@ -10,8 +10,8 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 - The models are the section of `libs.tech/combined/sky130.lib.spice` that signoff loads for the corner: `tt`, `ss` or `ff` for the process corners, whose resistors and capacitors are nominal, and `hh` or `ll` for the two RC corners, whose transistors are tt. `tests/corners.test` runs `signoff sim` on the bit-plate bench at one corner of each kind and checks that its deck includes the same parameter and model files, in the same order, at the same temperature. A corner that the limits file lacks, or that no section serves, stops the run with its name.
 - Every deck carries one options line: `reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15`.
   - `chgtol=1e-17` tightens the truncation-error control on charges of a few fC, which the default of 1e-14 C leaves to large steps across fast edges.
-  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15. The leakage states themselves run in `decks/states.sp` at gmin 1e-17, and each must hold within 1 % when gmin is cut to 1e-18, or the run fails. inv_1 with A low draws 0.125 pA at tt, which moved 1.3 % between 1e-15 and 1e-16, and 10.2 fA at ss_n40C_1v60, which moved 1.5 % between 1e-16 and 1e-17 and 0.14 % between 1e-17 and 1e-18 (its levels deck run at both settings on commit 0c7f3b5 with the corner work not yet committed).
-  - The timing decks tighten `chgtol` to 1e-20, because the 0.1 % probe check asks for 0.9 aC at a 0.5 fF load, which 1e-17 does not resolve, and for 0.28 aC at 0.157 fF, a split of the first load interval of ebufn_2 at tt_100C_1v80, where its probe came out 0.47 % short at 1e-19 and 0.006 % long at 1e-20 (the enable deck of `bin/accrue char` run with `ngspice -b` at both settings, on commit 0c7f3b5 with the corner work not yet committed). A full deck ran as fast at either setting.
+  - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15. The leakage states themselves run in `decks/states.sp` at gmin 1e-17, and each must hold within 1 % when gmin is cut to 1e-18, or the run fails. inv_1 with A low draws 0.125 pA at tt, which moved 1.3 % between 1e-15 and 1e-16, and 10.2 fA at ss_n40C_1v60, which moved 1.5 % between 1e-16 and 1e-17 and 0.14 % between 1e-17 and 1e-18 (its levels deck run with `ngspice -b` at each pair of settings, on commit 693c67d).
+  - The timing decks tighten `chgtol` to 1e-20, because the 0.1 % probe check asks for 0.9 aC at a 0.5 fF load, which 1e-17 does not resolve, and for 0.28 aC at 0.157 fF, a split of the first load interval of ebufn_2 at tt_100C_1v80. Without the shunt of the timing decks (below), its enable probe at that load and a 23 ps input transition came out 0.25 % short at 1e-19 and within 0.0002 % at 1e-20. With the shunt every probe of the same decks lies within 0.03 % at either setting, so today the shunt alone would let 1e-19 pass, and 1e-20 is kept as the margin (enable decks of `measure::enable_deck` at the twelve input transitions of the committed table, run with `ngspice -b` at both settings with and without `rshunt`, on commit 693c67d). The deck of the 49 base-grid points took 10.1 s at 1e-19 and 11.3 s at 1e-20.
   - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
 - A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the point ran another point's circuit. A deck holds at most 400 points unless its caller sets a lower count, and a longer list is refused before any run. Every parameter that a point sets must be declared on a `.param` line of the deck, because ngspice ignores `alterparam` of an unknown name and would run the default.
 - Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
@@ -32,7 +32,7 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 
 The maximum time step is capped at 0.1 ns in every transient. Without the cap, the trapezoidal rule rings in the branch currents over long flat tails, and the settling test on charge below never passes. `reports/step_tt_025C_1v80.md` compares one fast point of buf_2 with a 0.1 ps step cap.
 
-accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell file) with the step cap halved to 0.05 ns, because Gear's second-order error constant (2/9) is larger than the trapezoidal rule's (1/12). By the trapezoidal rule at chgtol 1e-19, an A-to-Z deck of its grid stops with "timestep too small" on the probe's current at the last time point of its window (246.01 ns), and again at the end of each doubled window (`tclsh bin/accrue char -j 2 accrue_sample_pmos` with the cell's method line taken out, in a copy of commit 5177c50). `reports/step_tt_025C_1v80.md` runs one point of accrue_sample_mim, the same switch on a MIM plate, both ways: Gear at 0.05 ns and the trapezoidal rule at 0.1 ns agree within 0.063 ps of delay, 0.33 ps of slew and 0.017 fJ of energy. Every other cell keeps the trapezoidal rule, and `tests/sample_pmos.test` checks the options of both kinds. The independent energy run integrates this cell by Gear as well, at abstol 1e-14 A instead of 1e-15 A. Its fixed 1 ps step gives Z a companion conductance C/h of 1.4 to 1.8 S, so once the switch opens Z's current scatters by about 1e-15 A between samples, and at abstol 1e-15 A Newton's test fails there by either method until the step falls to 1e-24 s (the EN-to-Z point at 14.8 ps and 0.367 pF run alone with `ngspice -b`, by Gear and by the trapezoidal rule, on commit d14a9f7 with this cell's files not yet committed). `tests/sample_pmos.test` runs that deck at 0.367 pF, where it stops at 1e-15 A, and at 1.16 fF, where it runs at both settings and the supplied charge of each half moves by at most 0.1 aC (0.2 aJ at 1.8 V).
+accrue_sample_pmos is integrated by Gear's method (`set method gear` in its cell file) with the step cap halved to 0.05 ns, because Gear's second-order error constant (2/9) is larger than the trapezoidal rule's (1/12). By the trapezoidal rule at chgtol 1e-19, an A-to-Z deck of its grid stops with "timestep too small" on the probe's current at the last time point of its window (246.01 ns), and again at the end of each doubled window (`tclsh bin/accrue char -j 2 accrue_sample_pmos` with the cell's method line taken out, in a copy of commit 5177c50). `reports/step_tt_025C_1v80.md` runs one point of accrue_sample_mim, the same switch on a MIM plate, both ways: Gear at 0.05 ns and the trapezoidal rule at 0.1 ns agree within 0.063 ps of delay, 0.33 ps of slew and 0.017 fJ of energy. Every other cell keeps the trapezoidal rule, and `tests/sample_pmos.test` checks the options of both kinds. The independent energy run integrates this cell by Gear as well, at abstol 1e-14 A instead of 1e-15 A. Its fixed 1 ps step gives Z a companion conductance C/h of 1.4 to 1.8 S, so once the switch opens Z's current scatters by about 1e-15 A between samples, and at abstol 1e-15 A Newton's test fails there by either method until the step falls to 1.25e-24 s, where ngspice names A's source (the EN-to-Z point at 14.8 ps and 0.367 pF at tt_025C_1v80 run alone with `ngspice -b`, by Gear and by the trapezoidal rule, on commit 693c67d). `tests/sample_pmos.test` runs that deck at 0.367 pF, where it stops at 1e-15 A, and at 1.16 fF, where it runs at both settings and the supplied charge of each half moves by at most 0.1 aC (0.2 aJ at 1.8 V).
 
 ## Capacitor stage
 
@@ -127,22 +127,22 @@ Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, 
 - A table that misses at one corner is left out of that corner's library and listed as `arc:CELL/CORNER/RELATED-PIN/TABLE`, and a cell left out at a corner as `accrue:liberty:CELL/CORNER/present`.
 - CI writes tt afresh and judges the committed libraries of the other corners as they are: signoff simulates them again, and `bin/accrue check energy path disable map --committed --fixed` runs our own checks on a fixed list of unseen points in each, the last interval of every table in both axes and, at the last input transition, a point inside the first load interval. Its reports go to `build/reports/`, so the committed reports keep the full lists.
 - On a three-state output the capacitance measurement takes off the current that the cell leaks at each held level, the level before the ramp's midpoint and the level after it, as the arcs take off their states' leakage. At 100 °C ebufn_2 leaks about 30 pA into its Z, 0.1 fC over a 4 ns hold, which had stopped the run at ss_100C_1v60 (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed).
-- The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). At chgtol 1e-20 an enable point of ebufn_2 at ss_100C_1v60 stopped with "timestep too small" on the probe, and ran with the shunt (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed). It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
-- accrue_sample_pmos's transients converge on currents to 1e-13 A and keep chgtol at 1e-19 C (its cell file sets `abstol` and `chgtol`): by Gear at 1e-20 C a hidden-power deck of it stopped with "timestep too small" at ss_100C_1v60, where 1e-19 C runs. At ss_100C_1v60 its A-to-Z point at 1.5 ns and 0.5 pF stopped with "timestep too small" on the probe at A's falling corner, at abstol 1e-15 and 1e-14 A by Gear, and at tt_100C_1v80 a point at 0.01 ns did so at 1e-13 A without the shunt; the step it asked for there, 6e-23 s, is the resolution of a double at 234 ns. At ss_n40C_1v60 a disable deck stopped in its first femtoseconds on the sense of the copy held at 0 V, which 1e-13 A lets run and the shunt alone does not. Run at each setting, the ss_100C_1v60 deck's other 41 points moved by at most 0.08 ps and 2 aC, and the disable deck's delays not at all (the decks of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed).
-- At ss_n40C_1v60 accrue_sample_pmos's A-to-Z point at 16.5 ps and 1.58 fF stopped with "timestep too small" on the probe in every window (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed), and the cell was left out of that corner's library; with every setting of this list in place it runs (`bin/accrue char --corner ss_n40C_1v60 accrue_sample_pmos` at commit bf6d363), and the cell is in the library. Which setting let it run was not isolated.
-- accrue_sample_mim's transients converge on currents to 1e-13 A as well (its cell file sets `abstol`): at hh_025C_1v80 its first EN-to-Z point (0.2 ns, 50 fF, Z held at 1.8 V) stopped with "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A and at chgtol 1e-19 C. At 1e-13 A it runs, and its delay, slew and supplied charge agree with a run by Gear within 0.01 % (the deck of `bin/accrue char` run with `ngspice -b`, on commit 0c7f3b5 with the corner work not yet committed). Its energy reference and disable check run at abstol 1e-14 A by the trapezoidal rule: at ss_n40C_1v60 its EN-to-Z reference at 14.8 ps and 0.367 pF stopped at 477 ns on the probe at 1e-15 A, the same arithmetic floor of a large Z node that the pfet switch meets.
+- The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). Without it, at chgtol 1e-20, an enable point of ebufn_2 at ss_100C_1v60 (87.8 ps, 49.9 fF, A low) stopped with "timestep too small" on the probe at 2.54 ns, and its deck runs whole with the shunt (`tclsh bin/accrue char --corner ss_100C_1v60 sky130_fd_sc_hd__ebufn_2` with `rshunt` taken out of `measure::options`, in a copy of commit 693c67d, and that deck run again with `ngspice -b` with the shunt). It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
+- accrue_sample_pmos's transients converge on currents to 1e-13 A and keep chgtol at 1e-19 C (its cell file sets `abstol` and `chgtol`). By Gear at 1e-20 C its hidden-power deck on A with Z held at 1.6 V stopped with "timestep too small" on Z's source at ss_100C_1v60, where 1e-19 C runs. Without the shunt, at ss_100C_1v60, its A-to-Z point at 1.5 ns and 0.5 pF stopped on the probe at A's falling edge at abstol 1e-15 A, and the point at 10 ps and 1.58 fF did so at 1e-14 A. With the shunt, other points of the same grid stop the same way at both settings. At tt_100C_1v80 a point at 10 ps and 104 fF did so at 1e-13 A without the shunt. Every such stop asked for a step of 6.25e-23 s, a few times the spacing of doubles at 234 ns. At ss_n40C_1v60 the disable deck stopped at 22.5 fs in every point at 1e-15 A, with a shunt added on the sense of the copy held at 0 V, and it runs at 1e-14 and 1e-13 A. Run at 1e-15 and 1e-13 A without the shunt, the ss_100C_1v60 deck's other 41 points moved by at most 0.06 ps and 2 aC, and the delays of the disable deck there did not move at 1e-15, 1e-14 or 1e-13 A (`tclsh bin/accrue char` with the cell's `abstol` or `chgtol` line, or `rshunt`, taken out, in copies of commit 693c67d, and the decks of those runs run with `ngspice -b`).
+- At ss_n40C_1v60 accrue_sample_pmos runs with every setting of this list in place, its grid keeps the seven base input transitions, and the cell is in the library (`tclsh bin/accrue char --corner ss_n40C_1v60 accrue_sample_pmos` on commit 693c67d). An earlier run on a tree without these settings stopped on a split point at 16.5 ps and 1.58 fF, but that point now runs with abstol at 1e-15 A, with or without the shunt. Without the shunt at 1e-13 A the 500 fF point of its row stopped once on the probe at 254 ns (the row's deck run with `ngspice -b` at each setting, on commit 693c67d). With both abstol and the shunt taken out, the cell's bare EN-to-Z deck stops at 1.25 fs on the plate's drain before any split runs.
+- accrue_sample_mim's transients converge on currents to 1e-13 A as well (its cell file sets `abstol`). At abstol 1e-15 A, with the shunt in place, its EN-to-Z points at hh_025C_1v80 with Z starting at 1.8 V and 104 fF of load stopped with "timestep too small" on EN's source at 58 fs by the trapezoidal rule, at every input transition and at chgtol 1e-19 or 1e-20 C. Without the shunt they ran. At 1e-13 A they run, and against a run by Gear the 84 points of the two decks agree within 0.005 % in delay, 0.015 % in slew and 0.12 % (2.6 aC) in supplied charge (`tclsh bin/accrue char --corner hh_025C_1v80 accrue_sample_mim` with the cell's abstol line taken out, in a copy of commit 693c67d, and its two enable decks run again with `ngspice -b`). Its energy reference and disable check run at abstol 1e-14 A by the trapezoidal rule: at ss_n40C_1v60 its EN-to-Z reference at 14.8 ps and 0.367 pF stopped at 477 ns on the probe at 1e-15 A, the same arithmetic floor of a large Z node that the pfet switch meets.
 
 ## Own checks
 
 | check | method | bound |
 |---|---|---|
-| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power; the leakage taken off a window where Z floats is the check's own leakage run at the level that Z holds, because the library's held state is the mean of Z low and high, which at tt_100C_1v80 took 2.2 fJ too much off the MIM switch's disable events (`bin/accrue check energy --corner tt_100C_1v80` in `make corners` on commit 0c7f3b5 with the corner work not yet committed) | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
+| independent energy run | `decks/energy_ref.sp`, one transient per unseen point in decks of at most two transients, spread over the pool, supply and load currents written by `wrdata` every 5 ps (or a twentieth of the ramp where that is shorter) and integrated in Tcl; states from the library's `when` strings; on a three-state output the external load is the index less C_Z, and a rising Z subtracts the whole net's charge; hidden power at unseen transitions with Z held by a source, and each enable event against its table plus the enable pin's hidden power; the leakage taken off a window where Z floats is the check's own leakage run at the level that Z holds, because the library's held state is the mean of Z low and high, which at tt_100C_1v80 took 2.1 to 2.6 fJ too much off the MIM switch's disable events with A high, so that all 9 of them missed (the check of accrue_sample_mim on `lib/accrue_tt_100C_1v80.lib` with `check_energy::states_at` returning the library's states, on commit 693c67d) | worse of 5 % or 2 fJ per transition; 5 % or 2 ps for delay and slew |
 | leakage per state | `decks/leakage_ref.sp`, a 40 ns transient per written state with its inputs from the `when` string, Z set by `.ic` at both levels for the held states, averaged by `meas`; a point whose last two quarters differ by more than 1 % runs again, a driven state on twice the window and a held state on half, at most three times | worse of 5 % or 0.05 pW |
 | unseen points | the first, a middle and the last interval of each axis, at 0.37 and 0.61 of the interval, which no halving reaches | as above |
 | disable delay | a pull resistor toward the hold level at 1 to 4 units (one unit gives R·C of 0.5 ps, between 1 and 25 Ω), each beside a rail copy pulled toward the driven level through the same resistor; delay to the first time Z's offset less the rail copy's falls to 10 %, extrapolated to zero resistance by a line or a quadratic, at unseen input transitions; the offset (50 µV to a few mV) is measured on Z less the hold level, because ngspice's `meas` keeps seven digits, 1 µV on Z itself | 5 % or 2 ps |
 | report_power | OpenSTA's `report_power` on `tests/cases/power_top.v` against a Tcl hand sum: each edge of the stimulus with its own table, interpolated at its input transition and total net capacitance, plus hidden power, leakage per state and 0.5·C·VDD² per net edge; Z's activity annotated; one case with the enable toggling at duty 0.5 | 0.5 % per instance and in total |
 | mapping | Yosys maps `tests/cases/cdac_slice.v` with the kit's Liberty for logic and our library read with `-lib`; `techmap` places accrue_sample_mim and `insbuf` accrue_bitcap_buf | no error or library warning, our cells present, no internal cell left |
-| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay; each edge has the ramp plus 10 ns to settle within 0.1 % of VDD before the next (4 ns left Y of the 150 fF path at 1.596306 of 1.6 V at ss_n40C_1v60, `bin/accrue check path` in `make corners` on commit 0c7f3b5 with the corner work not yet committed), and a path that has not settled fails | 10 % |
+| timed path | an input ramp into buf_2, then accrue_bitcap_buf, then a load, simulated whole against OpenSTA's path delay; each edge has the ramp plus 10 ns to settle within 0.1 % of VDD before the next (with the ramp plus 4 ns, Y of the 150 fF path stood at 1.586991 of 1.6 V at ss_n40C_1v60 after a 0.07 ns input, `tclsh bin/accrue check path --corner ss_n40C_1v60 --committed` with `check_path::settle` at 4e-9, in a copy of commit 693c67d), and a path that has not settled fails | 10 % |
 | plate | the sized plate simulated again | 0.1 % |
 
 A resistor that pulls Z to the opposite rail measures mostly its own R·C with the plate (1.9 to 13.4 ns at 5 to 80 kΩ, against 0.1 ns for the switch), so the second method pulls toward the hold level with resistors of a few ohms. The unit's lag is kept at 0.5 ps because a longer one blurs ebufn_2's turn-off into the charge that drains from its inner node through Z about 10 ps later, and its pull delays then jump with R. A rail copy of accrue_sample_pmos pulled to VDD through 1 Ω stops at its first step at abstol 1e-15 A (`sample_pmos-6.2`), so the check runs that cell, like the energy reference, by Gear at abstol 1e-14 A, and accrue_sample_mim by the trapezoidal rule at 1e-14 A. Its disable tables run by Gear at its own abstol of 1e-13 A, as its other decks do. `reports/energy_tt_025C_1v80.md`, `reports/disable_tt_025C_1v80.md` and `reports/path_tt_025C_1v80.md` hold the latest figures. `tests/figures.test` compares one point of each figure that signoff does not simulate again with a second simulation or a hand sum: the bit buffer's energy against the kit buffer's at 20 fF more plus the plate's C·VDD², the pin capacitance against the mean of an AC sweep over the swing, and one leakage state against a DC sweep.

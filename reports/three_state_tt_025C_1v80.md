@@ -16,9 +16,9 @@ Signoff's bench `benches/hold_plate.sp` measures Z as the holdcap design exercis
 The plate alone gives 1.500000 pF at every level, because the combined MIM model has no voltage coefficient. Everything else comes from the switch:
 
 - The pass transistors' drains on Z add 1.436 fF at 0.9 V (0.096 % of C_Z).
-- They carry all of the variation. Their capacitance moves by 0.108 fF from 0.3 V to 1.5 V at 25 °C (7.5 % of their own value) and by 0.140 fF at 100 °C, which is 0.0072 % and 0.0093 % of C_Z.
+- They carry all of the variation. Their capacitance moves by 0.108 fF from 0.3 V to 1.5 V at 25 °C (7.5 % of their own value) and by 0.139 fF at 100 °C, which is 0.0072 % and 0.0093 % of C_Z.
 
-The Liberty pin capacitance of Z in `build/lib/tt_025C_1v80/accrue_tt_025C_1v80.lib` is 1.501450 pF (rise 1.501478, fall 1.501423), from an ideal ramp on Z. It agrees with the bench's charge over the swing within 0.003 %.
+The Liberty pin capacitance of Z in `lib/accrue_tt_025C_1v80.lib` is 1.501423 pF (rise 1.501475, fall 1.501371), from an ideal ramp on Z. It lies 0.0040 % below the bench's charge over the swing.
 
 ## MOS hold plate fault
 
@@ -85,4 +85,4 @@ accrue_sample_pmos is the same switch with a pfet_01v8 gate of 13.72304752 µm s
 | OpenSTA | `tclsh tests/all.tcl three_state_index.test`, and `sta` with the commands of `three_state_index-3.6` for the delay from C_Z with no load |
 | fault catch and signoff's load | `signoff run signoff/accrue.toml`, read from `build/signoff/accrue` |
 
-The hold-plate and MOS-plate runs were made on commit 75783b9 with uncommitted changes. The OpenSTA figures and signoff's load come from the runs at commit 1b7946c, with `build/signoff/accrue` read after `signoff run signoff/accrue.toml`.
+The hold-plate, MOS-plate and Z-capacitance runs were made on commit 693c67d, the MOS plate in a copy with the patch applied. The OpenSTA figures and signoff's load come from the runs at commit 1b7946c, with `build/signoff/accrue` read after `signoff run signoff/accrue.toml`.
