@@ -890,10 +890,10 @@ proc measure::z_cap_deck {cell corner} {
 
 # Charge of the ramp source over the swing, rising and falling, the mean over both
 # data input levels. The source must be quiet over the second half of each hold.
-# The source also carries what the cell leaks at each held level (about 30 pA at
-# 100 C on the kit three-state buffer, 0.1 fC over a hold), so that leakage is taken
-# off each half as the arcs take it off: the level before the ramp's midpoint, then
-# the level after it.
+# The current that it still carries at the end of each hold is taken off each half,
+# as the arcs take off their states' leakage. On the kit three-state buffer at 100 C
+# that current is an inner node settling (12 to 18 nA at ss_100C_1v60, about 0.05 to
+# 0.07 fC a hold) rather than leakage of a few pA.
 proc measure::z_capacitance {result corner cell} {
     variable q_settle
     variable ta

@@ -126,7 +126,7 @@ Besides tt_025C_1v80 the libraries of tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, 
 - Each deck sets the corner's temperature with `.temp` and its supply with the `vdd` parameter, and `tests/corners.test` runs a session of two points, the second after `alterparam` and `reset`, whose currents must both follow the corner's temperature and supply.
 - A table that misses at one corner is left out of that corner's library and listed as `arc:CELL/CORNER/RELATED-PIN/TABLE`, and a cell left out at a corner as `accrue:liberty:CELL/CORNER/present`.
 - CI writes tt afresh and judges the committed libraries of the other corners as they are: signoff simulates them again, and `bin/accrue check energy path disable map --committed --fixed` runs our own checks on a fixed list of unseen points in each, the last interval of every table in both axes and, at the last input transition, a point inside the first load interval. Its reports go to `build/reports/`, so the committed reports keep the full lists.
-- On a three-state output the capacitance measurement takes off the current that the cell leaks at each held level, the level before the ramp's midpoint and the level after it, as the arcs take off their states' leakage. At 100 °C ebufn_2 leaks about 30 pA into its Z, 0.1 fC over a 4 ns hold, which had stopped the run at ss_100C_1v60 (`bin/accrue char` on commit 0c7f3b5 with the corner work not yet committed).
+- On a three-state output the capacitance measurement takes off the current that the ramp source carries at the end of each hold, the hold before the ramp's midpoint and the hold after it, as the arcs take off their states' leakage. On ebufn_2 at 100 °C that current is not steady leakage but an inner node (a_392_47# with A low, a_320_309# with A high) still settling through the pass transistors. At ss_100C_1v60 it is 12.3 and 18.1 nA, where the operating points give 4.4 and 0.8 pA, and the take-off removes 0.049 and 0.071 fC a hold. Without it, 0.055 fC flows in the second half of the low hold with A high, past the 0.05 fC bound, and the run stops (`tclsh bin/accrue char --corner ss_100C_1v60 sky130_fd_sc_hd__ebufn_2` on commit 693c67d with the take-off set to zero in `measure::z_capacitance`). At tt_100C_1v80 the run passes either way, and C_Z moves from 2.993261 fF with the take-off to 3.008306 fF without it.
 - The timing transients carry a shunt of 1e15 Ω from every node to ground (`rshunt`). Without it, at chgtol 1e-20, an enable point of ebufn_2 at ss_100C_1v60 (87.8 ps, 49.9 fF, A low) stopped with "timestep too small" on the probe at 2.54 ns, and its deck runs whole with the shunt (`tclsh bin/accrue char --corner ss_100C_1v60 sky130_fd_sc_hd__ebufn_2` with `rshunt` taken out of `measure::options`, in a copy of commit 693c67d, and that deck run again with `ngspice -b` with the shunt). It draws 1.8 fA from a node at 1.8 V, a few zC over the longest window.
 - accrue_sample_pmos's transients converge on currents to 1e-13 A and keep chgtol at 1e-19 C (its cell file sets `abstol` and `chgtol`). By Gear at 1e-20 C its hidden-power deck on A with Z held at 1.6 V stopped with "timestep too small" on Z's source at ss_100C_1v60, where 1e-19 C runs. Without the shunt, at ss_100C_1v60, its A-to-Z point at 1.5 ns and 0.5 pF stopped on the probe at A's falling edge at abstol 1e-15 A, and the point at 10 ps and 1.58 fF did so at 1e-14 A. With the shunt, other points of the same grid stop the same way at both settings. At tt_100C_1v80 a point at 10 ps and 104 fF did so at 1e-13 A without the shunt. Every such stop asked for a step of 6.25e-23 s, a few times the spacing of doubles at 234 ns. At ss_n40C_1v60 the disable deck stopped at 22.5 fs in every point at 1e-15 A, with a shunt added on the sense of the copy held at 0 V, and it runs at 1e-14 and 1e-13 A. Run at 1e-15 and 1e-13 A without the shunt, the ss_100C_1v60 deck's other 41 points moved by at most 0.06 ps and 2 aC, and the delays of the disable deck there did not move at 1e-15, 1e-14 or 1e-13 A (`tclsh bin/accrue char` with the cell's `abstol` or `chgtol` line, or `rshunt`, taken out, in copies of commit 693c67d, and the decks of those runs run with `ngspice -b`).
 - At ss_n40C_1v60 accrue_sample_pmos runs with every setting of this list in place, its grid keeps the seven base input transitions, and the cell is in the library (`tclsh bin/accrue char --corner ss_n40C_1v60 accrue_sample_pmos` on commit 693c67d). An earlier run on a tree without these settings stopped on a split point at 16.5 ps and 1.58 fF, but that point now runs with abstol at 1e-15 A, with or without the shunt. Without the shunt at 1e-13 A the 500 fF point of its row stopped once on the probe at 254 ns (the row's deck run with `ngspice -b` at each setting, on commit 693c67d). With both abstol and the shunt taken out, the cell's bare EN-to-Z deck stops at 1.25 fs on the plate's drain before any split runs.
