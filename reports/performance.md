@@ -3,47 +3,56 @@
 <!-- section ci, written by tclsh bin/accrue report ci CLONE -->
 ## CI
 
-We ran `bash .ci/run` on a clean clone of commit 9b1ea8c, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
+We ran `bash .ci/run` on a clean clone of commit 7b11d6c, on this machine's 8 cores, with PATH and an empty HOME as its only environment. bin/step times each step: its wall time, and as core-minutes the CPU time of every process that it waited for.
 
 | step | command | wall | core-minutes |
 |---|---|---:|---:|
 | capacitor stage | `bin/accrue caps` | 0 min 28 s | 2.0 |
-| characterisation | `bin/accrue char` | 1 min 54 s | 13.5 |
+| characterisation | `bin/accrue char` | 1 min 57 s | 14.3 |
 | Liberty and Verilog | `bin/accrue lib` | 0 min 01 s | 0.0 |
-| our own checks | `bin/accrue check caps energy path disable power map` | 1 min 51 s | 13.6 |
-| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 2 min 54 s | 22.1 |
+| our own checks | `bin/accrue check caps energy path disable power map` | 1 min 48 s | 13.4 |
+| our own checks outside tt, fixed lists | `bin/accrue check energy path disable map --committed --fixed` | 3 min 06 s | 23.6 |
 | capacitor stage of the second kit | `bin/accrue caps, check caps (its cap corners)` | 0 min 01 s | 0.0 |
-| characterisation and Liberty of the second kit | `bin/accrue char, lib (its three corners), verilog` | 0 min 26 s | 1.9 |
-| our own checks of the second kit | `bin/accrue check energy path map (its three corners)` | 0 min 07 s | 0.7 |
-| tcltest | `tclsh tests/all.tcl` | 1 min 34 s | 6.8 |
-| signoff | `signoff run signoff/accrue.toml` | 0 min 53 s | 3.0 |
+| characterisation and Liberty of the second kit | `bin/accrue char, lib (its three corners), verilog` | 0 min 28 s | 2.0 |
+| our own checks of the second kit | `bin/accrue check energy path map (its three corners)` | 0 min 06 s | 0.5 |
+| tcltest | `tclsh tests/all.tcl` | 1 min 37 s | 7.2 |
+| signoff | `signoff run signoff/accrue.toml` | 1 min 02 s | 3.4 |
 | signoff, checks before the faults | | 0 min 17 s | |
-| signoff, faults | | 0 min 36 s | |
-| signoff of the second kit | `signoff run signoff/accrue_sg13g2.toml` | 0 min 05 s | 0.2 |
-| sum | | 10 min 13 s | 64.0 |
+| signoff, faults | | 0 min 45 s | |
+| signoff of the second kit | `signoff run signoff/accrue_sg13g2.toml` | 0 min 07 s | 0.4 |
+| sum | | 10 min 40 s | 66.8 |
 
-The steps sum to 10 min 13 s against CI's 60 min 00 s, 17 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
+The steps sum to 10 min 40 s against CI's 60 min 00 s, 18 % of it. signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run.
 
-In that run `bin/accrue char` ran 18 decks, 40 deck-seconds in 9 s of wall time on 8 workers, so the cores were 55.5 % busy (deck seconds over wall time times workers).
+Each `bin/accrue char` call of that run, under its step, with its pool's decks and deck-seconds. The busy share is deck-seconds over wall time times workers.
+
+| step | corners | cells | decks | deck-seconds | wall | workers | busy |
+|---|---|---:|---:|---:|---:|---:|---:|
+| characterisation | tt_025C_1v80 | 7 | 98 | 857 | 117 s | 8 | 91.2 % |
+| characterisation and Liberty of the second kit | typ_1p20V_25C | 3 | 18 | 42 | 9 s | 8 | 57.1 % |
+| characterisation and Liberty of the second kit | capwcs_1p20V_25C | 3 | 18 | 39 | 9 s | 8 | 54.6 % |
+| characterisation and Liberty of the second kit | capbcs_1p20V_25C | 3 | 18 | 40 | 9 s | 8 | 53.0 % |
+| signoff | tt_025C_1v80 | 7 | 0 | 0 | 3 s | 1 | 0.0 % |
+| signoff | tt_025C_1v80 | 7 | 0 | 0 | 4 s | 1 | 0.0 % |
 
 ### Before and after
 
-The same steps of a clean-clone `bash .ci/run` at commit 65a761c and at commit 9b1ea8c, each on an otherwise idle machine.
+The same steps of a clean-clone `bash .ci/run` at commit 693c67d and at commit 7b11d6c, each on an otherwise idle machine.
 
 | step | wall before | core-minutes before | wall after | core-minutes after | change (core-minutes) |
 |---|---:|---:|---:|---:|---:|
-| capacitor stage | 0 min 32 s | 2.3 | 0 min 28 s | 2.0 | -0.3 |
-| characterisation | 2 min 04 s | 15.1 | 1 min 54 s | 13.5 | -1.6 |
+| capacitor stage | 0 min 27 s | 1.9 | 0 min 28 s | 2.0 | +0.0 |
+| characterisation | 1 min 58 s | 14.2 | 1 min 57 s | 14.3 | +0.0 |
 | Liberty and Verilog | 0 min 01 s | 0.0 | 0 min 01 s | 0.0 | -0.0 |
-| our own checks | 1 min 50 s | 13.6 | 1 min 51 s | 13.6 | -0.0 |
-| our own checks outside tt, fixed lists | 3 min 00 s | 22.9 | 2 min 54 s | 22.1 | -0.7 |
-| capacitor stage of the second kit | 0 min 01 s | 0.0 | 0 min 01 s | 0.0 | +0.0 |
-| characterisation and Liberty of the second kit | 0 min 26 s | 1.9 | 0 min 26 s | 1.9 | +0.0 |
-| our own checks of the second kit | 0 min 06 s | 0.5 | 0 min 07 s | 0.7 | +0.1 |
-| tcltest | 1 min 33 s | 6.7 | 1 min 34 s | 6.8 | +0.1 |
-| signoff | 0 min 57 s | 3.2 | 0 min 53 s | 3.0 | -0.1 |
-| signoff of the second kit | 0 min 06 s | 0.3 | 0 min 05 s | 0.2 | -0.0 |
-| sum | 10 min 35 s | 66.6 | 10 min 13 s | 64.0 | -2.6 |
+| our own checks | 1 min 58 s | 14.6 | 1 min 48 s | 13.4 | -1.3 |
+| our own checks outside tt, fixed lists | 3 min 09 s | 23.8 | 3 min 06 s | 23.6 | -0.2 |
+| capacitor stage of the second kit | 0 min 01 s | 0.0 | 0 min 01 s | 0.0 | -0.0 |
+| characterisation and Liberty of the second kit | 0 min 28 s | 2.1 | 0 min 28 s | 2.0 | -0.0 |
+| our own checks of the second kit | 0 min 05 s | 0.5 | 0 min 06 s | 0.5 | +0.0 |
+| tcltest | 1 min 40 s | 7.5 | 1 min 37 s | 7.2 | -0.2 |
+| signoff | 0 min 57 s | 3.2 | 1 min 02 s | 3.4 | +0.2 |
+| signoff of the second kit | 0 min 06 s | 0.3 | 0 min 07 s | 0.4 | +0.1 |
+| sum | 10 min 50 s | 68.2 | 10 min 40 s | 66.8 | -1.4 |
 
 Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, in `reports/`), in order:
 
@@ -55,10 +64,14 @@ Every clean-clone run that `tclsh bin/accrue report ci` has read (ci_runs.tsv, i
 | bf6d363 | 23 min 12 s | 150.8 | 282 s | 2126 | 98 | 94.1 % |
 | 51c59ec | 27 min 17 s | 173.1 | 315 s | 2282 | 98 | 90.6 % |
 | 6f32e57 | 29 min 05 s | 186.5 | 342 s | 2433 | 98 | 88.9 % |
-| fb55057 | 32 min 36 s | 195.4 | 27 s | 118 | 18 | 54.2 % |
-| d007396 | 26 min 45 s | 166.0 | 20 s | 89 | 18 | 55.4 % |
-| 65a761c | 10 min 35 s | 66.6 | 9 s | 39 | 18 | 54.0 % |
-| 9b1ea8c | 10 min 13 s | 64.0 | 9 s | 40 | 18 | 55.5 % |
+| fb55057 | 32 min 36 s | 195.4 | | | | |
+| d007396 | 26 min 45 s | 166.0 | | | | |
+| 65a761c | 10 min 35 s | 66.6 | | | | |
+| 9b1ea8c | 10 min 13 s | 64.0 | | | | |
+| 693c67d | 10 min 50 s | 68.2 | | | | |
+| 7b11d6c | 10 min 40 s | 66.8 | 117 s | 857 | 98 | 91.2 % |
+
+A row without the characterisation's figures is a run that kept only the pool of its last char call, which was the second kit's and not the characterisation's.
 
 <!-- section bench, written by make bench -->
 ## One ngspice session against one process per point
