@@ -6,9 +6,6 @@ KIT_CAP_CORNERS = typ_1p20V_25C capbcs_1p20V_25C capwcs_1p20V_25C
 # the corners of the same file whose libraries are written and committed (typical first)
 KIT_CORNERS = typ_1p20V_25C capwcs_1p20V_25C capbcs_1p20V_25C
 JOBS ?= $(shell nproc)
-# the kits' folder where the shell names none, as in .ci/run
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
 ACCRUE = tclsh bin/accrue
 # each step's wall and CPU time go to $(ACCRUE_STEPS) where it is set (.ci/run sets it)
 STEP = bin/step

@@ -19,5 +19,6 @@ set plate {class cap_mim_m3_1 target 1.5e-12}
 # At hh_025C_1v80 the EN-to-Z points at 104 fF with Z starting at 1.8 V stopped with
 # "timestep too small" on EN's source at 58 fs by the trapezoidal rule at abstol 1e-15 A.
 # At 1e-13 A they run, and agree with a run by Gear within 0.005 % in delay, 0.015 % in
-# slew and 0.12 % in supplied charge. The pfet switch runs at the same abstol.
+# slew and 0.12 % in supplied charge (doc/method.md, commit 693c67d). The pfet switch
+# runs at the same abstol.
 set abstol 1e-13

@@ -625,6 +625,7 @@ bin/step times each step: its wall time, and as core-minutes the CPU time of eve
     lappend lines [format "The steps sum to %s against CI's %s, %.0f %% of it.\
 signoff's split between its faults and its other checks is its own count (report.json), and its core-minutes are given for the whole run." \
         [bench::minutes $wall_sum] [bench::minutes $ci_budget] [expr {100 * $wall_sum / $ci_budget}]] ""
+    # the characterisation must be one call of its own step
     bench::char_pool $pools
     lappend lines "Each `bin/accrue char` call of that run, under its step, with its pool's decks and deck-seconds.\
 The busy share is deck-seconds over wall time times workers." "" \

@@ -289,19 +289,6 @@ proc check_disable::library_arcs {library} {
     return $arcs
 }
 
-proc check_disable::lookup {timing kind slew} {
-    set table [dict get $timing $kind]
-    return [table::interpolate_1d [dict get $table index_1] [dict get $table values] $slew]
-}
-
-proc check_disable::unseen_slews {index} {
-    variable fraction
-    if {$check_energy::fixed} {
-        return [check_energy::fixed_slews $index $fraction]
-    }
-    return [lmap interval [check_energy::intervals $index] {check_energy::inside $index $interval $fraction}]
-}
-
 # The check's rows for one cell from its deck's result: per slew, load and level,
 # the table value, the held simulation, the extrapolated pull delay and the judgement.
 proc check_disable::judge_cell {entry plan result} {
@@ -324,7 +311,7 @@ proc check_disable::judge_cell {entry plan result} {
             } on error message {
                 error "$context: $message"
             }
-            set library [check_disable::lookup [dict get $entry timing] $kind $slew]
+            set library [check_energy::lookup_1d [dict get $entry timing] $kind $slew]
             set judgement [check_energy::judge time $library [dict get $fit d0]]
             lappend rows [dict merge $judgement [dict create cell [dict get $entry cell] kind $kind \
                 slew $slew load $load library $library reference [dict get $fit d0] \
@@ -355,7 +342,7 @@ proc check_disable::check {corner {path {}} {cells check_disable::cell_source}} 
                 error "$path: $cell three_state_disable has $key '[dict get $entry $key]' where its description gives '$value'"
             }
         }
-        set slews [check_disable::unseen_slews [dict get $entry timing [lindex [dict get $entry kinds] 0] index_1]]
+        set slews [check_energy::unseen_slews [dict get $entry timing [lindex [dict get $entry kinds] 0] index_1] $check_disable::fraction]
         set largest [expr {[dict get $entry max_capacitance] - [dict get $entry capacitance]}]
         if {$largest <= 0} {
             error "$path: $cell pin [dict get $entry pin] has max_capacitance [util::fmt [dict get $entry max_capacitance]] F, not above its own [util::fmt [dict get $entry capacitance]] F"

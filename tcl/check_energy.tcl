@@ -495,14 +495,17 @@ proc check_energy::enable_hidden {data enable data_pin} {
 }
 
 # Unseen input transitions of a 1-D table: inside the first, a middle and the last interval.
-proc check_energy::unseen_slews {index} {
+proc check_energy::unseen_slews {index {fraction {}}} {
     variable fractions
     variable fixed
+    if {$fraction eq ""} {
+        set fraction [lindex $fractions 0]
+    }
     if {$fixed} {
-        return [check_energy::fixed_slews $index]
+        return [check_energy::fixed_slews $index $fraction]
     }
     return [lmap interval [check_energy::intervals $index] {
-        check_energy::inside $index $interval [lindex $fractions 0]
+        check_energy::inside $index $interval $fraction
     }]
 }
 
@@ -814,8 +817,9 @@ proc check_energy::lookup {arc kind slew load} {
 # check_energy::leakage_rows. Liberty's when cannot name the held level, so the library
 # writes the mean of Z low and high; at the hot corners the two lie far apart (the MIM
 # switch with A high leaks 21.3 nW as that mean at tt_100C_1v80), and a reference that
-# took the mean off a disable event's window of 100 ns missed the table by 2.1 to 2.6 fJ,
-# where the characterisation takes off the leakage of the level that Z holds.
+# took the mean off a disable event's window of 100 ns missed the table by 2.1 to 2.6 fJ
+# (doc/method.md, commit 693c67d), where the characterisation takes off the leakage of
+# the level that Z holds.
 proc check_energy::states_at {data held_levels z} {
     set states {}
     foreach state [dict get $data leakage] {

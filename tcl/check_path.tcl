@@ -7,7 +7,7 @@ namespace eval check_path {
         {c3 0.9e-9 150e-15}
     }
     # window after the ramp before the next edge: at ss_n40C_1v60, 4 ns left Y of the
-    # 150 fF path at 1.586991 of 1.6 V before the falling edge
+    # 150 fF path at 1.586991 of 1.6 V before the falling edge (doc/method.md, commit 693c67d)
     variable settle 1e-8
     variable settle_fraction 1e-3
     variable grid_tolerance 1e-3  ;# closer than this to a grid point counts as on it

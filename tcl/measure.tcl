@@ -893,7 +893,7 @@ proc measure::z_cap_deck {cell corner} {
 # The current that it still carries at the end of each hold is taken off each half,
 # as the arcs take off their states' leakage. On the kit three-state buffer at 100 C
 # that current is an inner node settling (12 to 18 nA at ss_100C_1v60, about 0.05 to
-# 0.07 fC a hold) rather than leakage of a few pA.
+# 0.07 fC a hold) rather than leakage of a few pA (doc/method.md, runs on commit 693c67d).
 proc measure::z_capacitance {result corner cell} {
     variable q_settle
     variable ta

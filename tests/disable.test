@@ -187,18 +187,18 @@ test disable-7.1 {disable arcs are read back with their kinds, capacitance and l
 test disable-7.2 {lookups off the grid, in the first and the last interval, on a table whose points all differ} -body {
     set entry [lindex [check_disable::library_arcs $library] 0]
     set timing [dict get $entry timing]
-    set slews [check_disable::unseen_slews [dict get $timing cell_fall index_1]]
+    set slews [check_energy::unseen_slews [dict get $timing cell_fall index_1] $check_disable::fraction]
     # 0.37 of 0.01-0.1, 0.1-0.5 and 0.5-1.5 ns; the chords give 79.8, 153.47 and 304.08 ps
     list [lmap slew $slews {format %.5f [expr {$slew * 1e9}]}] \
-         [lmap slew $slews {format %.2f [expr {[check_disable::lookup $timing cell_fall $slew] * 1e12}]}] \
-         [format %.3f [expr {[check_disable::lookup $timing cell_rise 1.2e-9] * 1e12}]]
+         [lmap slew $slews {format %.2f [expr {[check_energy::lookup_1d $timing cell_fall $slew] * 1e12}]}] \
+         [format %.3f [expr {[check_energy::lookup_1d $timing cell_rise 1.2e-9] * 1e12}]]
 } -result {{0.04330 0.24800 0.87000} {79.80 153.47 304.08} 107.500}
 
 test disable-7.3 {the fixed list checks the last interval alone} -body {
     set entry [lindex [check_disable::library_arcs $library] 0]
     set check_energy::fixed 1
     try {
-        set slews [check_disable::unseen_slews [dict get $entry timing cell_fall index_1]]
+        set slews [check_energy::unseen_slews [dict get $entry timing cell_fall index_1] $check_disable::fraction]
     } finally {
         set check_energy::fixed 0
     }
@@ -237,7 +237,7 @@ proc judged {kind d0 {slew 1e-11}} {
     set entry [lindex [check_disable::library_arcs $::library] 0]
     set result {}
     foreach level {high low} table {cell_fall cell_rise} {
-        set start [expr {$table eq $kind ? $d0 : [check_disable::lookup [dict get $entry timing] $table $slew]}]
+        set start [expr {$table eq $kind ? $d0 : [check_energy::lookup_1d [dict get $entry timing] $table $slew]}]
         dict set result p1_held_$level $start
         foreach r {1 2 3 4} {
             dict set result p1_pull_${level}_$r [expr {$start + 1e-12 * $r}]

@@ -63,6 +63,16 @@ test hidden-2.1 {unseen slews of a 1-D table lie inside the first, a middle and 
     lmap slew [check_energy::unseen_slews {1 2 4 8 16}] {format %.4g $slew}
 } -result {1.37 5.48 10.96}
 
+test hidden-2.3 {a fraction given moves every unseen slew, and the fixed list's} -setup {
+    set saved $check_energy::fixed
+} -body {
+    set free [lmap slew [check_energy::unseen_slews {1 2 4 8 16} 0.5] {format %.4g $slew}]
+    set check_energy::fixed 1
+    list $free [check_energy::unseen_slews {1 2 4 8 16} 0.5]
+} -cleanup {
+    set check_energy::fixed $saved
+} -result {{1.5 6 12} 12.0}
+
 test hidden-2.2 {a 1-D lookup off the grid in the last interval of a table whose values all differ} -body {
     set table [dict create rise_power [dict create index_1 {1 2 4} values {10.0 12.0 20.0}]]
     # 3.5 lies three quarters of the way from 2 to 4: 12 + 0.75 * 8

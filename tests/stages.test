@@ -63,11 +63,8 @@ proc stages::procedures {} {
     try {
         $accrue eval [list set argv0 -]
         $accrue eval [list source [accrue::path bin accrue]]
-        foreach name [$accrue eval {info procs ::command_*}] {
+        foreach name [$accrue eval {info procs ::*}] {
             dict set result [string trimleft $name :] [$accrue eval [list info body $name]]
-        }
-        foreach name {write_verilog run_check options} {
-            dict set result $name [$accrue eval [list info body $name]]
         }
     } finally {
         interp delete $accrue

@@ -11,7 +11,7 @@ Every deck is filled from a template in `decks/` by `tcl/deck.tcl`.
 - Every deck carries one options line: `reltol=1e-4 trtol=1 chgtol=1e-17 gmin=1e-15 abstol=1e-15`.
   - `chgtol=1e-17` tightens the truncation-error control on charges of a few fC, which the default of 1e-14 C leaves to large steps across fast edges.
   - `gmin=1e-15` keeps the solver's junction shunts out of the leakage. At the default 1e-12 S they add 1.8 pA for each reverse-biased drain of buf_2, which is most of its leakage. In `signoff run signoff/accrue.toml` at commit 3c0726a, the A low state of buf_2 drew 15.24 pW at signoff's default gmin and 5.531 pW at 1e-15. The leakage states themselves run in `decks/states.sp` at gmin 1e-17, and each must hold within 1 % when gmin is cut to 1e-18, or the run fails. inv_1 with A low draws 0.125 pA at tt, which moved 1.3 % between 1e-15 and 1e-16, and 10.2 fA at ss_n40C_1v60, which moved 1.5 % between 1e-16 and 1e-17 and 0.14 % between 1e-17 and 1e-18 (its levels deck run with `ngspice -b` at each pair of settings, on commit 693c67d).
-  - The timing decks tighten `chgtol` to 1e-20, because the 0.1 % probe check asks for 0.9 aC at a 0.5 fF load, which 1e-17 does not resolve, and for 0.28 aC at 0.157 fF, a split of the first load interval of ebufn_2 at tt_100C_1v80. Without the shunt of the timing decks (below), its enable probe at that load and a 23 ps input transition came out 0.25 % short at 1e-19 and within 0.0002 % at 1e-20. With the shunt every probe of the same decks lies within 0.03 % at either setting, so today the shunt alone would let 1e-19 pass, and 1e-20 is kept as the margin (enable decks of `measure::enable_deck` at the twelve input transitions of the committed table, run with `ngspice -b` at both settings with and without `rshunt`, on commit 693c67d). The deck of the 49 base-grid points took 10.1 s at 1e-19 and 11.3 s at 1e-20.
+  - The timing decks tighten `chgtol` to 1e-20, because the 0.1 % probe check asks for 0.9 aC at a 0.5 fF load, which 1e-17 does not resolve, and for 0.28 aC at 0.157 fF, a split of the first load interval of ebufn_2 at tt_100C_1v80. Without the shunt of the timing decks (below), its enable probe at that load and a 23 ps input transition came out 0.25 % short at 1e-19 and within 0.0002 % at 1e-20. With the shunt every probe of the same decks lies within 0.03 % at either setting, so today the shunt alone would let 1e-19 pass, and 1e-20 is kept as the margin (enable decks of `measure::enable_deck` at the twelve input transitions of the committed table, run with `ngspice -b` at both settings with and without `rshunt`, on commit 693c67d). The enable deck of the 49 base-grid points, run alone with `ngspice -b` twice at each setting on the same commit, took 10.1 s at 1e-19 and 11.3 s at 1e-20.
   - Temperature is set by `.temp` in the deck, because `option temp` in the control section does not survive `reset` in ngspice-45.
 - A deck loads the models once and runs all its points in one session. Each point sets its parameters with `alterparam`, runs `reset` and an operating point that prints the point's mark (a DC source set to the point's index), then its own analysis, and ends with `destroy all`. A mark that differs from the index means that the point ran another point's circuit. A deck holds at most 400 points unless its caller sets a lower count, and a longer list is refused before any run. Every parameter that a point sets must be declared on a `.param` line of the deck, because ngspice ignores `alterparam` of an unknown name and would run the default.
 - Results are printed as `name = value` with `print` at 12 digits and read by name. A missing name, a repeated name, a value that is not a plain number, any line that starts with `Error` or `Warning`, and the lines `could not find a valid modelname`, `circuit not parsed`, `can't find model`, `failed` and `is not available` fail the whole deck with its path and the log line. No failed run is cached.
